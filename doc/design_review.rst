@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, in three parts (ordinary operation, limits and mode changes, budgets), and once more after the CI budget and the layout steps changed (DR1 to DR12). A second review of the plan by reading added cases C1 to C4, and we ran the shortest schematic simulation that shows each case where one exists. Every row names the test or run that covers it. Where that test or run is not built yet, the row names the issue that adds it and the row of ``signoff/pending`` that holds it open.
+
+Severity is either *blocks release* (the macro would fail its specification) or *test gap* (a fault would go unseen).
+
+Rows of the plan's review
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - status
+   * - DR1
+     - The bias ratios contradicted each other, so the swing clipped near 0.9 V and the power table was four times low.
+     - blocks release
+     - Swing is (m/n)(VDD - VGS) with 0.5 um loads, n = 5 and m = 4. Power table redone.
+     - tx bench rows tx_swing and tx_tail at six corners; bias bench rows bias_branch and bias_vbn in epb_cells; hand check of swing against tail current times load resistance
+     - not built: bias and transmitter issue (``epb_cells:spec``, ``epb_bridge:*``)
+   * - DR2
+     - The receiver's mirror-side pair drain misses its headroom at ss, because the preamplifier's common mode is higher than planned.
+     - blocks release
+     - Shared PMOS shifts the preamplifier's common mode down, the mirror is 8 um or wider, and every headroom condition is a margin that the rx bench prints. Extended by C1.
+     - rx bench row rx_headroom at six corners, schematic first, then extracted
+     - not built: receiver issue (``epb_bridge:*``, ``epb:case:rx_headroom_switched``)
+   * - DR3
+     - The logical-effort path started at the first leaf, which gave a 14 % worse chain that also inverted RX_Y.
+     - blocks release
+     - The restoring inverter is stage 1 and fixes H. Only chains with an even number of leaves are chosen or swept.
+     - effort bench row effort_gap at three corners; lane bench errors row
+     - not built: effort-study issue (``epb:study:effort``)
+   * - DR4
+     - Magic's IHP tech has no boundary layer, so the LEF took the paint's box (4.22 um high) and the GDS had no prBoundary. The platform's tap script places no end cap.
+     - blocks release
+     - FIXED_BBOX at the abutment box before GDS and LEF are written. The routed block brings its own TAPCELL_TCL.
+     - signoff lef (passes for all six cells); test ``test_lef_size_is_the_abutment_box`` checks SIZE against width by 3.78 um in whole sites; signoff routed
+     - built, except routed: routed-block issue (``epb_cells:routed``)
+   * - DR5
+     - Magic wrote the committed views in place, so the rebuilt check compared fresh files with themselves.
+     - test gap
+     - Generators write under build/ only, ``make views`` copies, and each [[rebuilt]] entry pairs a committed folder with its build/ copy.
+     - signoff rebuilt (passes); planted fault ``tests/faults/stale_lef.patch`` edits a committed LEF and must fail rebuilt (caught); test ``test_committed_views_equal_the_build``
+     - built
+   * - DR6
+     - The lane bench read tail currents from devices inside the extracted macro, which would crash under the crossed-input fault.
+     - blocks release
+     - Tail currents come from the tx and rx benches on their own supplies. The lane and macro benches read ports only.
+     - crossed-input fault must fail lvs and the lane bench's errors row
+     - not built: receiver and lane issue (``epb:fault:crossed_inputs``)
+   * - DR7
+     - The receiver was only driven by our own transmitter, so its range from 150 mV was never tested.
+     - test gap
+     - An rx bench drives the receiver from ideal CML sources at 150 mV and 500 mV.
+     - rx bench rows rx_errors and rx_dcd at both swings, six corners
+     - not built: receiver issue (``epb_bridge:*``)
+   * - DR8
+     - With ties only at the lane ends, the receiver's pair would sit 21 to 35 um from a substrate tie (LU.b allows 20 um).
+     - blocks release
+     - Every leaf cell carries ties under its rails, and epb_tap_1 is the end cap.
+     - test ``test_row_has_ties_under_both_rails``; signoff drc and abutment on the six leaf cells (pass); signoff drc on epb_lane and both macros
+     - ties built; lane and macro drc not built: lane issue (``epb:lane:epb_lane``)
+   * - DR9
+     - The rate list and Monte Carlo on the 8-lane macro would take far past the CI budget, and a sweep over every width a million chains.
+     - blocks release
+     - Rate list and Monte Carlo on epb_lane only, one PRBS7 pass on the macros, a monotone ladder sweep, budget set for 2 cores.
+     - CI step times measured in each issue's closing note
+     - measured for the leaf cells in the leaf-inverter issue; repeated with each new bench
+   * - DR10
+     - ngspice starts two OpenMP threads per run by default, so two runs on 2 cores were 13 times slower.
+     - blocks release
+     - ``set num_threads=1`` beside every deck of ours and in ``[spice] init`` of both configurations.
+     - ``[spice] init`` of epb_cells; a test that an ngspice run of ours has user time no larger than its wall time
+     - init built; test: characterisation issue
+   * - DR11
+     - Monte Carlo samples would repeat the rate list, and the crossed-input fault's lane run was missing from the budget.
+     - blocks release
+     - The rate list moves into its own bench, and the fault is in the budget row.
+     - CI step times in the lane issue's closing note
+     - not built: lane issue (``epb:montecarlo:lane``)
+   * - DR12
+     - Half the square-root-of-2 ladder sizes cannot be built from leaves, and a rounded chosen chain could beat every ladder chain.
+     - blocks release
+     - Ladder 1, 2, 3, 4, 6, 8, 11, 16, 23, 32, 45, and the chosen chain is one more candidate.
+     - the effort study's own tests, and a run that prints the best ladder chain beside the chosen one
+     - not built: effort-study issue (``epb:study:effort``)
+
+Cases of the second review
+--------------------------
+
+Cases C1 and C4 were run as schematic decks of the plan's devices (``benches/review/``). They are studies of the plan, not benches of the product, and the numbers below come from those runs at one corner each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - status
+   * - C1
+     - The headroom conditions use the balanced gate voltage, so they pass while the conducting devices are in triode. At ss, 1.08 V, 125 C with a settled 500 mV input (``op_case1_preamp_ss125.sp``, ``op_case1_amp_ss125.sp``) the conducting preamplifier device had a margin of -269 mV and the amplifier's mirror-side device -154 mV. The same run gave the preamplifier tail 4 mV in the balanced state and a preamplifier swing of 0.64 V.
+     - blocks release
+     - Every receiver headroom condition is written for the settled, switched state as well as the balanced one, and the level shift and preamplifier swing are settled against it at six corners before layout.
+     - rx bench row rx_headroom, switched and balanced, at 150 mV and 500 mV, six corners
+     - case holds; not built: receiver issue (``epb:case:rx_headroom_switched``)
+   * - C2
+     - Monte Carlo never runs the receiver at its minimum swing, and no Monte Carlo row counts errors, so a sample with bit errors or a late weak side passes.
+     - blocks release
+     - Mismatch samples also run the rx bench at 150 mV, at typical and at ss, 1.08 V, -40 C, with zero PRBS7 errors in every sample and dcd_pct held to the mc_dcd limits.
+     - rx bench Monte Carlo rows at 150 mV; lane Monte Carlo errors row
+     - case holds by reading the plan; not built: Monte Carlo issue (``epb:case:mc_rx_min_swing``)
+   * - C3
+     - No bench runs a receiver beside a transmitter that carries unrelated data, so crosstalk from TX_A and neighbouring RX_Y edges onto a weak receiver crossing is never simulated.
+     - blocks release
+     - Lane and macro runs with RX pairs driven at 150 mV from sources of realistic impedance, independent data per lane, and the phase between directions swept. Zero errors.
+     - lane and macro benches with independent RX drive
+     - case holds by reading the plan; not built: lane issue (``epb:case:rx_with_unrelated_tx``)
+   * - C4
+     - Swing has no stated pattern, so a settled reading passes while the swing at 2 Gb/s is below 200 mV. At ss, 1.08 V, -40 C the plan's transmitter (``tran_case4_tx_1010_ssm40.sp``) gave 241 mV settled and 159 mV at the end of each bit of 1010, with 40 fF per wire.
+     - blocks release
+     - swing_mv is the smallest peak-to-peak excursion of each wire over 1010 and PRBS7 at 2 Gb/s, swing_settled_mv the settled swing, both held to 200 mV to 500 mV. The transmitter's load and tail are chosen for this.
+     - tx and lane bench rows on both figures at six corners
+     - case holds; not built: transmitter issue (``epb:case:swing_at_rate``)

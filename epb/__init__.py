@@ -1,0 +1,1 @@
+"""evenpitch-bridge cell generators for IHP SG13G2."""

@@ -1,0 +1,129 @@
+"""Leaf inverters: N unit fingers side by side on shared diffusion."""
+
+from .cell import Cell, Device, Port
+from .geometry import Box, CellError, Drawing, snap
+from .kit import (ACTIV_OVER_CONTACT, ACTIV_SPACE, CONTACT, CONTACT_SPACE, CONTACT_TO_GATE,
+                  GATE_ENDCAP, GATE_LENGTH, METAL1_ENDCAP, POLY_OVER_CONTACT,
+                  ROW_HEIGHT, SITE_WIDTH)
+from .row import draw_row
+
+# unit finger until the P:N sweep picks beta
+NMOS_WIDTH = 0.74
+PMOS_WIDTH = 1.12
+
+# fingers and width in sites (the kit's inverters of equal drive are as wide)
+SIZES = {
+    "epb_inv_1": (1, 3),
+    "epb_inv_2": (2, 4),
+    "epb_inv_4": (4, 6),
+    "epb_inv_8": (8, 10),
+    "epb_inv_16": (16, 19),
+}
+
+N_ACTIV = (0.52, 0.52 + NMOS_WIDTH)
+P_ACTIV = (2.10, 2.10 + PMOS_WIDTH)
+PITCH = CONTACT + 2 * CONTACT_TO_GATE + GATE_LENGTH
+COLUMN_EDGE = ACTIV_OVER_CONTACT + CONTACT / 2
+STRAP = CONTACT + 2 * METAL1_ENDCAP
+PAD = CONTACT + 2 * POLY_OVER_CONTACT
+GAP_BAR = (1.53, 1.83)
+A_METAL = (1.42, 1.94)
+
+PORTS = (
+    Port("Y", "output"),
+    Port("A", "input"),
+    Port("VDD", "inout", "power"),
+    Port("VSS", "inout", "ground"),
+)
+
+
+def contact_rows(bottom, top):
+    """Contact cuts that fit across one diffusion, centred."""
+    room = top - bottom - 2 * ACTIV_OVER_CONTACT
+    count = int((room + CONTACT_SPACE) / (CONTACT + CONTACT_SPACE) + 1e-9)
+    if count < 1:
+        raise CellError(f"diffusion {top - bottom:g} um holds no contact")
+    used = count * CONTACT + (count - 1) * CONTACT_SPACE
+    first = bottom + ACTIV_OVER_CONTACT + (room - used) / 2
+    return [snap(first + i * (CONTACT + CONTACT_SPACE)) for i in range(count)]
+
+
+def diffusion_width(fingers):
+    return 2 * COLUMN_EDGE + fingers * PITCH
+
+
+def inverter(name, fingers, sites):
+    if fingers < 1:
+        raise CellError(f"{name}: an inverter needs at least one finger, not {fingers}")
+    drawing = Drawing(name, sites * SITE_WIDTH)
+    width = drawing.width
+    span = diffusion_width(fingers)
+    x0 = snap((width - span) / 2)
+    if x0 < ACTIV_SPACE / 2:
+        raise CellError(f"{name}: {fingers} fingers need {span:.3f} um of diffusion, "
+                        f"more than {sites} sites hold")
+
+    draw_row(drawing)
+    columns = [snap(x0 + COLUMN_EDGE + i * PITCH) for i in range(fingers + 1)]
+    gates = [snap(c + CONTACT / 2 + CONTACT_TO_GATE) for c in columns[:-1]]
+    n_cuts = contact_rows(*N_ACTIV)
+    p_cuts = contact_rows(*P_ACTIV)
+
+    # diffusion; poly over it later makes the devices
+    drawing.paint("nmos", "ndiff", x0, N_ACTIV[0], x0 + span, N_ACTIV[1])
+    drawing.paint("pmos", "pdiff", x0, P_ACTIV[0], x0 + span, P_ACTIV[1])
+
+    # gates, joined by a poly bar between the diffusions
+    for g in gates:
+        drawing.paint("gate", "poly", g, N_ACTIV[0] - GATE_ENDCAP, g + GATE_LENGTH,
+                      P_ACTIV[1] + GATE_ENDCAP)
+    drawing.paint("gate", "poly", columns[0] - PAD / 2, GAP_BAR[0], gates[-1] + GATE_LENGTH,
+                  GAP_BAR[1])
+    contact_y = snap(sum(GAP_BAR) / 2 - CONTACT / 2)
+    drawing.paint("gate", "pc", columns[0] - CONTACT / 2, contact_y,
+                  columns[0] + CONTACT / 2, contact_y + CONTACT)
+
+    # source and drain contacts
+    for c in columns:
+        for y in n_cuts:
+            drawing.paint("contacts", "ndc", c - CONTACT / 2, y, c + CONTACT / 2, y + CONTACT)
+        for y in p_cuts:
+            drawing.paint("contacts", "pdc", c - CONTACT / 2, y, c + CONTACT / 2, y + CONTACT)
+
+    # sources (even columns) to the rails, drains (odd columns) to Y
+    n_top = n_cuts[-1] + CONTACT + METAL1_ENDCAP
+    p_bottom = p_cuts[0] - METAL1_ENDCAP
+    for i, c in enumerate(columns):
+        left, right = c - STRAP / 2, c + STRAP / 2
+        if i % 2 == 0:
+            drawing.paint("wiring", "m1", left, 0, right, n_top)
+            drawing.paint("wiring", "m1", left, p_bottom, right, ROW_HEIGHT)
+        else:
+            drawing.paint("wiring", "m1", left, n_cuts[0] - METAL1_ENDCAP, right,
+                          p_cuts[-1] + CONTACT + METAL1_ENDCAP)
+    drains = columns[1::2]
+    if len(drains) > 1:
+        drawing.paint("wiring", "m1", drains[0] - STRAP / 2, GAP_BAR[0],
+                      drains[-1] + STRAP / 2, GAP_BAR[1])
+    a_pad = Box(columns[0] - PAD / 2, A_METAL[0], columns[0] + PAD / 2, A_METAL[1])
+    drawing.paint("wiring", "m1", a_pad.x1, a_pad.y1, a_pad.x2, a_pad.y2)
+
+    drawing.pin("A", "m1", a_pad, "input")
+    y_strap = drains[0]
+    drawing.pin("Y", "m1", Box(y_strap - STRAP / 2, GAP_BAR[0], y_strap + STRAP / 2, GAP_BAR[1]),
+                "output")
+
+    devices = []
+    for i in range(fingers):
+        devices.append(Device(f"MN{i}", "sg13_lv_nmos", "Y", "A", "VSS", "VSS", NMOS_WIDTH, GATE_LENGTH))
+    for i in range(fingers):
+        devices.append(Device(f"MP{i}", "sg13_lv_pmos", "Y", "A", "VDD", "VDD", PMOS_WIDTH, GATE_LENGTH))
+
+    about = (f"inverter, {fingers} finger{'s' if fingers > 1 else ''} of "
+             f"{NMOS_WIDTH} um NMOS and {PMOS_WIDTH} um PMOS")
+    return Cell(name, PORTS, drawing, devices, {"Y": "!A"}, about)
+
+
+def cells():
+    return {name: (lambda name=name, size=size: inverter(name, *size))
+            for name, size in SIZES.items()}

@@ -1,0 +1,12 @@
+# CoreSite of the kit's rows, written by epb (python3 -m epb build), do not edit
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+SITE CoreSite
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.48 BY 3.78 ;
+END CoreSite
+
+END LIBRARY

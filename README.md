@@ -1,0 +1,43 @@
+# evenpitch-bridge
+
+evenpitch-bridge is a level-bridge macro for IHP SG13G2. Each lane carries one signal from 1.2 V CMOS to CML and one from CML back to CMOS, and it is exactly one standard-cell row high, so lanes stack like rows into a macro of 4 or 8 lanes. Every shape comes from our own leaf cells: CMOS-to-CML and CML-to-CMOS converters, a bias cell, inverters in five widths and a tap. The receiver's inverter chain is sized by logical effort and checked against a brute-force sweep, and mismatch tolerance is the figure we lead with.
+
+The leaf cells are ordinary row cells on the kit's CoreSite. They abut the kit's cells, carry LEF, SPICE and Verilog views, and are described once in Python (epb/), which writes Magic Tcl and runs Magic in batch. The design is described in doc/design.md.
+
+| cell | function | width (sites) | state |
+|---|---|---|---|
+| epb_inv_1, _2, _4, _8, _16 | Y = !A | 3, 4, 6, 10, 19 | drawn and checked |
+| epb_tap_1 | end cap | 2 | drawn and checked |
+| epb_cmos2cml_1, epb_cml2cmos_1, epb_bias_1 | converters and bias | | not built yet |
+
+What is not built or not met yet is listed in `signoff/pending`, which CI prints on every run.
+
+## Set-up
+
+On a fresh machine with the tools below, two commands:
+
+    make          # builds every view from source under build/
+    make check    # runs the tests and `signoff run signoff/epb_cells.toml`
+
+`make views` copies the built LEF, netlists and Verilog into lef/, spice/ and verilog/, which are committed. `make clean` removes build/.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| magic | drawing every cell, GDS and LEF |
+| signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic and the rest |
+| netgen, klayout, ngspice | run by signoff |
+| python3 with pytest | the generators and their tests |
+| IHP SG13G2 under $PDK_ROOT (default /opt/pdk) | the kit |
+
+`signoff` is a tool the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state until the whole first release exists. CI (.ci/run) installs the packages it uses, runs `make check` and fails when the sign-off fails.
+
+## Layout
+
+    epb/            cell descriptions, Magic writer, views (Python)
+    spice/ lef/ verilog/    committed views, copies of build/
+    signoff/        configuration, locked limits and the pending list
+    benches/        ngspice decks
+    tests/          tests, tests/cases, tests/fixtures, tests/faults (planted faults)
+    doc/            design document and design review
