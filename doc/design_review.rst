@@ -130,3 +130,37 @@ Cases C1 and C4 were run as schematic decks of the plan's devices (``benches/rev
      - swing_mv is the smallest peak-to-peak excursion of each wire over 1010 and PRBS7 at 2 Gb/s, swing_settled_mv the settled swing, both held to 200 mV to 500 mV. The transmitter's load and tail are chosen for this.
      - tx and lane bench rows on both figures at six corners
      - case holds; not built: transmitter issue (``epb:case:swing_at_rate``)
+
+Review of the changed design
+----------------------------
+
+After the leaf cells were drawn and cases C1 to C4 were added to the design, one reviewer got the plan's requirements and the changed design, and reported only faults shown with a failing case. The reviewer ran the C4 transmitter deck with the load width swept and found no failing case in the drawn row template, the inverter layout, the bias_vbn row or the new headroom and Monte Carlo rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - status
+   * - R1
+     - The first fix written for C4 (a smaller load with a larger tail at the same m/n) cannot meet swing at rate and the tail limit together. With n = 5, m = 4 and 40 fF per wire, loads of 0.80, 0.82 and 0.85 um gave 198, 200 and 202 mV at rate at ss, 1.08 V, -40 C, while the tail at ff, 1.32 V, -40 C rose to 200, 204 and about 210 uA (tx_tail allows 200 uA) and the branch past the 50 uA of bias_branch. A larger m/n fails 500 mV at ff, because the settled swing spreads 2 to 1. The plan also gives only 188 mV at rate at ss, 1.08 V, 125 C.
+     - blocks release
+     - The bias narrows the corner spread of the swing (for example a replica bias with feedback) before load and tail are set, centred on both slow corners. bias_branch is set from the chosen m.
+     - six-corner schematic tx bench printing swing_mv, swing_settled_mv, tail_ua and branch current over a sweep of load width and m/n, then the same on the extracted cells
+     - not built: transmitter and bias issue (``epb:case:swing_at_rate``)
+   * - R2
+     - The eight-step phase sweep of C3 on the macros would cost about 24.5 core-minutes per corner (8 passes of about 3 core-minutes on x8 and x4), about 147 core-minutes over six corners, or 73 minutes on 2 cores against 20 for all of epb_bridge.
+     - blocks release
+     - The eight-step sweep runs on epb_lane only. In x8, lane i gets a phase offset of i/8 of a bit, so one pass covers every phase, and x4 takes two passes. Each transmitter is checked in the same pass.
+     - CI step times in the lane issue's closing note, with the macro pass timed on 2 cores
+     - not built: lane issue (``epb:case:rx_with_unrelated_tx``)
+   * - R3
+     - The 150 mV drive of the C3 bench was not defined at the RX pins. Read as a settled level behind the transmitter's load and 40 fF, it gives 99 mV at the pins at ss, 1.08 V, -40 C on 1010 at 2 Gb/s (129 mV with a 0.82 um load), so a receiver that meets its 150 mV requirement would fail the bench.
+     - blocks release
+     - The drive is set per corner so that the swing at the RX pins, by the swing_mv definition, is 150 mV to 160 mV, and the bench prints it.
+     - lane and macro benches print swing_mv of their own RX drive, with a row holding it at 150 mV to 160 mV at every corner
+     - not built: lane issue (``epb:case:rx_with_unrelated_tx``)

@@ -89,7 +89,7 @@ The swing of a CML wire is judged at rate, not only settled. The tx and lane ben
 | swing_mv | smallest peak-to-peak excursion of each wire, over a 1010 pattern and one PRBS7 pass at 2 Gb/s, read at the end of each bit |
 | swing_settled_mv | settled swing after a long run of one value |
 
-A schematic run of the plan's transmitter at ss, 1.08 V and -40 C gave 241 mV settled but only 159 mV at the end of each bit of 1010 at 2 Gb/s, with 40 fF per wire. The load resistance and tail current must therefore be chosen for a time constant that meets 200 mV at rate at the cold slow corner, for example a smaller load with a larger tail at the same ratio.
+A schematic run of the plan's transmitter at ss, 1.08 V and -40 C gave 241 mV settled but only 159 mV at the end of each bit of 1010 at 2 Gb/s, with 40 fF per wire. The plan also leaves about 188 mV at rate at ss, 1.08 V and 125 C. A smaller load with a larger tail at the same m/n does not close this. Widening the loads until swing_mv reaches 200 mV at ss and -40 C (about 0.82 um) takes the tail to about 204 uA at ff, 1.32 V and -40 C, past the 200 uA of tx_tail, and the branch past 50 uA. A larger m/n is closed too, because the settled swing already spreads 2 to 1 over the corners and ff would pass 500 mV. The bias must therefore narrow the corner spread of the swing (for example a replica bias with feedback on the swing) before the load and tail are set, and it must be centred on both slow corners. A six-corner schematic tx bench prints swing_mv, swing_settled_mv, tail_ua and the branch current side by side over a sweep of load width and m/n before layout. The bias_branch row is then set from the chosen m.
 
 ### Receiver headroom
 
@@ -103,4 +103,4 @@ Monte Carlo also runs the rx bench at 150 mV input, with the same 30 fixed seeds
 
 ### Receiver beside a busy transmitter
 
-A lane and a macro bench drive every RX pair at 150 mV from sources with a realistic output impedance (the transmitter's own load resistance and 30 fF), with data independent of TX_A. Each lane gets a different pattern, and the phase between the two directions is swept over one bit in eight steps. Every run must count zero errors on RX_Y.
+A lane and a macro bench drive every RX pair from sources with a realistic output impedance (the transmitter's own load resistance and 30 fF), with data independent of TX_A. The drive level is set per corner so that the swing at the RX pins, by the swing_mv definition above, is 150 mV to 160 mV, and the bench prints that swing with a row holding it there. Each lane gets a different pattern. On epb_lane the phase between the two directions is swept over one bit in eight steps. On epb_bridge_x8, lane i gets a phase offset of i/8 of a bit, so one pass covers all eight phases, and epb_bridge_x4 takes two passes with offsets. Each transmitter is checked by its own output sense in the same pass, so the macros need no second pass. Every run must count zero errors on RX_Y.
