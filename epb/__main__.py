@@ -2,9 +2,13 @@ import argparse
 import sys
 from pathlib import Path
 
+from . import library
 from .build import build, copy_views
+from .characterise import CharacterisationError
+from .corners import CornerError
 from .geometry import CellError
 from .kit import KIT, KitError
+from .ngspice import SimulationError
 
 
 def main(argv=None):
@@ -14,7 +18,12 @@ def main(argv=None):
     make.add_argument("cells", nargs="*", help="cell names (default: every cell)")
     make.add_argument("--kit", default=KIT)
     make.add_argument("--out", default="build", type=Path)
-    views = commands.add_parser("views", help="copy built LEF, netlists and models into the committed folders")
+    char = commands.add_parser("char", help="characterise extracted cells, write Liberty and Verilog under build/")
+    char.add_argument("cells", nargs="*", help="cell names (default: every cell)")
+    char.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one per core)")
+    char.add_argument("--kit", default=KIT)
+    char.add_argument("--out", default="build", type=Path)
+    views = commands.add_parser("views", help="copy built LEF, netlists, models and Liberty into the committed folders")
     views.add_argument("--out", default="build", type=Path)
     args = parser.parse_args(argv)
 
@@ -22,10 +31,15 @@ def main(argv=None):
         if args.command == "build":
             for cell in build(args.cells, args.kit, args.out):
                 print(f"{cell.name}: {cell.drawing.sites} sites, {cell.area:g} um2")
+        elif args.command == "char":
+            arcs = library.build(args.cells, args.out, args.jobs, args.kit)
+            for corner, cells in arcs.items():
+                print(f"{corner}: {len(cells)} cells characterised")
         else:
             for path in copy_views(args.out):
                 print(path)
-    except (CellError, KitError, FileNotFoundError) as error:
+    except (CellError, KitError, CornerError, CharacterisationError, SimulationError,
+            FileNotFoundError, ValueError) as error:
         print(f"epb: {error}", file=sys.stderr)
         return 2
     return 0

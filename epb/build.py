@@ -13,7 +13,6 @@ FOLDERS = {
     ".gds": "gds",
     ".lef": "lef",
     ".spice": "spice",
-    ".v": "verilog",
 }
 
 
@@ -33,7 +32,6 @@ def build(names=None, kit=KIT, out=Path("build")):
             mag, gds, lef = magic.run(cell, folder, kit)
             lef.write_text(views.clean_lef(lef.read_text(), cell.name))
             (folder / f"{cell.name}.spice").write_text(views.schematic(cell))
-            (folder / f"{cell.name}.v").write_text(views.verilog(cell))
             written += [folder / f"{cell.name}{suffix}" for suffix in FOLDERS]
         site = staging / "epb_site.lef"
         site.write_text(views.site_lef())
@@ -49,11 +47,11 @@ def build(names=None, kit=KIT, out=Path("build")):
     return cells
 
 
-COMMITTED = {"lef": "lef", "spice": "spice", "verilog": "verilog"}
+COMMITTED = {"lef": "lef", "spice": "spice", "verilog": "verilog", "lib": "lib"}
 
 
 def copy_views(out=Path("build"), root=Path(".")):
-    """Copy the built LEF, netlists and models into the committed folders."""
+    """Copy the built LEF, netlists, models and Liberty into the committed folders."""
     copied = []
     for built, committed in COMMITTED.items():
         source = Path(out) / built

@@ -41,6 +41,7 @@ class Cell:
     devices: list = field(default_factory=list)
     function: dict = field(default_factory=dict)
     about: str = ""
+    drive: int = 1
 
     def __post_init__(self):
         if self.drawing.name != self.name:

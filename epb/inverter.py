@@ -7,9 +7,9 @@ from .kit import (ACTIV_OVER_CONTACT, ACTIV_SPACE, CONTACT, CONTACT_SPACE, CONTA
                   ROW_HEIGHT, SITE_WIDTH)
 from .row import draw_row
 
-# unit finger until the P:N sweep picks beta
+# unit finger; beta = 1.60 balances rise and fall at every kit corner (P:N ratio report)
 NMOS_WIDTH = 0.74
-PMOS_WIDTH = 1.12
+PMOS_WIDTH = 1.185
 
 # fingers and width in sites (the kit's inverters of equal drive are as wide)
 SIZES = {
@@ -20,8 +20,11 @@ SIZES = {
     "epb_inv_16": (16, 19),
 }
 
-N_ACTIV = (0.52, 0.52 + NMOS_WIDTH)
-P_ACTIV = (2.10, 2.10 + PMOS_WIDTH)
+N_BOTTOM = 0.52
+P_BOTTOM = 2.10
+# the PMOS stays 0.33 um below the NWell tie, so that pSD still covers its gate (pSD.i)
+P_TOP_LIMIT = 3.30
+N_TOP_LIMIT = 1.26
 PITCH = CONTACT + 2 * CONTACT_TO_GATE + GATE_LENGTH
 COLUMN_EDGE = ACTIV_OVER_CONTACT + CONTACT / 2
 STRAP = CONTACT + 2 * METAL1_ENDCAP
@@ -52,9 +55,17 @@ def diffusion_width(fingers):
     return 2 * COLUMN_EDGE + fingers * PITCH
 
 
-def inverter(name, fingers, sites):
+def inverter(name, fingers, sites, nmos_width=NMOS_WIDTH, pmos_width=PMOS_WIDTH):
     if fingers < 1:
         raise CellError(f"{name}: an inverter needs at least one finger, not {fingers}")
+    n_activ = (N_BOTTOM, snap(N_BOTTOM + nmos_width))
+    p_activ = (P_BOTTOM, snap(P_BOTTOM + pmos_width))
+    if n_activ[1] > N_TOP_LIMIT + 1e-9:
+        raise CellError(f"{name}: an NMOS finger of {nmos_width:g} um is wider than the row's "
+                        f"{N_TOP_LIMIT - N_BOTTOM:.2f} um")
+    if p_activ[1] > P_TOP_LIMIT + 1e-9:
+        raise CellError(f"{name}: a PMOS finger of {pmos_width:g} um is wider than the row's "
+                        f"{P_TOP_LIMIT - P_BOTTOM:.2f} um")
     drawing = Drawing(name, sites * SITE_WIDTH)
     width = drawing.width
     span = diffusion_width(fingers)
@@ -66,17 +77,17 @@ def inverter(name, fingers, sites):
     draw_row(drawing)
     columns = [snap(x0 + COLUMN_EDGE + i * PITCH) for i in range(fingers + 1)]
     gates = [snap(c + CONTACT / 2 + CONTACT_TO_GATE) for c in columns[:-1]]
-    n_cuts = contact_rows(*N_ACTIV)
-    p_cuts = contact_rows(*P_ACTIV)
+    n_cuts = contact_rows(*n_activ)
+    p_cuts = contact_rows(*p_activ)
 
     # diffusion; poly over it later makes the devices
-    drawing.paint("nmos", "ndiff", x0, N_ACTIV[0], x0 + span, N_ACTIV[1])
-    drawing.paint("pmos", "pdiff", x0, P_ACTIV[0], x0 + span, P_ACTIV[1])
+    drawing.paint("nmos", "ndiff", x0, n_activ[0], x0 + span, n_activ[1])
+    drawing.paint("pmos", "pdiff", x0, p_activ[0], x0 + span, p_activ[1])
 
     # gates, joined by a poly bar between the diffusions
     for g in gates:
-        drawing.paint("gate", "poly", g, N_ACTIV[0] - GATE_ENDCAP, g + GATE_LENGTH,
-                      P_ACTIV[1] + GATE_ENDCAP)
+        drawing.paint("gate", "poly", g, n_activ[0] - GATE_ENDCAP, g + GATE_LENGTH,
+                      p_activ[1] + GATE_ENDCAP)
     drawing.paint("gate", "poly", columns[0] - PAD / 2, GAP_BAR[0], gates[-1] + GATE_LENGTH,
                   GAP_BAR[1])
     contact_y = snap(sum(GAP_BAR) / 2 - CONTACT / 2)
@@ -115,13 +126,13 @@ def inverter(name, fingers, sites):
 
     devices = []
     for i in range(fingers):
-        devices.append(Device(f"MN{i}", "sg13_lv_nmos", "Y", "A", "VSS", "VSS", NMOS_WIDTH, GATE_LENGTH))
+        devices.append(Device(f"MN{i}", "sg13_lv_nmos", "Y", "A", "VSS", "VSS", nmos_width, GATE_LENGTH))
     for i in range(fingers):
-        devices.append(Device(f"MP{i}", "sg13_lv_pmos", "Y", "A", "VDD", "VDD", PMOS_WIDTH, GATE_LENGTH))
+        devices.append(Device(f"MP{i}", "sg13_lv_pmos", "Y", "A", "VDD", "VDD", pmos_width, GATE_LENGTH))
 
     about = (f"inverter, {fingers} finger{'s' if fingers > 1 else ''} of "
-             f"{NMOS_WIDTH} um NMOS and {PMOS_WIDTH} um PMOS")
-    return Cell(name, PORTS, drawing, devices, {"Y": "!A"}, about)
+             f"{nmos_width:g} um NMOS and {pmos_width:g} um PMOS")
+    return Cell(name, PORTS, drawing, devices, {"Y": "!A"}, about, fingers)
 
 
 def cells():

@@ -21,11 +21,12 @@ def verilog_expression(expression):
     return expression.replace("!", "~")
 
 
-def verilog(cell):
+def verilog(cell, delays=None, corner=""):
+    """Functional model; delays = (rise, fall, slew, load) from the Liberty tables."""
     signals = [port for port in cell.ports if port.use == "signal"]
     names = ", ".join(port.name for port in signals)
     lines = [f"// {cell.name}: {cell.about}",
-             f"// written by epb ({GENERATOR}) from the cell description, do not edit",
+             f"// written by epb (python3 -m epb char) from the cell description, do not edit",
              "`timescale 1ns/1ps",
              "`celldefine",
              f"module {cell.name} ({names});" if signals else f"module {cell.name} ();"]
@@ -33,6 +34,16 @@ def verilog(cell):
         lines.append(f"  {port.direction} {port.name};")
     for output, expression in cell.function.items():
         lines.append(f"  assign {output} = {verilog_expression(expression)};")
+    if delays:
+        rise, fall, slew, load = delays
+        inputs = [port.name for port in signals if port.direction == "input"]
+        lines += ["",
+                  f"  // cell_rise and cell_fall of {corner} at {slew:g} ns input slew and {load:g} pF",
+                  "  specify"]
+        for output in cell.function:
+            for name in inputs:
+                lines.append(f"    ({name} => {output}) = ({rise:g}, {fall:g});")
+        lines.append("  endspecify")
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
 

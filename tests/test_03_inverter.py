@@ -13,7 +13,7 @@ def test_sizes(name, fingers, sites):
     pmos = [d for d in cell.devices if d.model == "sg13_lv_pmos"]
     assert len(nmos) == len(pmos) == fingers
     assert {(d.w, d.l) for d in nmos} == {(0.74, 0.13)}
-    assert {(d.w, d.l) for d in pmos} == {(1.12, 0.13)}
+    assert {(d.w, d.l) for d in pmos} == {(1.185, 0.13)}
     assert len(cell.drawing.boxes("poly")) == fingers + 1
     assert cell.function == {"Y": "!A"}
 

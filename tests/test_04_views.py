@@ -8,7 +8,7 @@ def test_schematic_repeats_fingers():
     text = views.schematic(catalogue.describe("epb_inv_4"))
     assert ".subckt epb_inv_4 Y A VDD VSS" in text
     assert text.count("sg13_lv_nmos w=0.74u l=0.13u") == 4
-    assert text.count("sg13_lv_pmos w=1.12u l=0.13u") == 4
+    assert text.count("sg13_lv_pmos w=1.185u l=0.13u") == 4
     assert " m=" not in text
 
 
@@ -21,6 +21,18 @@ def test_verilog_function():
     text = views.verilog(catalogue.describe("epb_inv_1"))
     assert "module epb_inv_1 (Y, A);" in text
     assert "assign Y = ~A;" in text
+    assert "specify" not in text
+
+
+def test_verilog_delays_keep_their_edges():
+    text = views.verilog(catalogue.describe("epb_inv_2"), (0.031, 0.027, 0.04, 0.02), "typ_1p20V_25C")
+    assert "(A => Y) = (0.031, 0.027);" in text
+    assert "typ_1p20V_25C at 0.04 ns input slew and 0.02 pF" in text
+
+
+def test_tap_verilog_has_no_ports():
+    text = views.verilog(catalogue.describe("epb_tap_1"))
+    assert "module epb_tap_1 ();" in text
 
 
 LEF = """VERSION 5.7 ;

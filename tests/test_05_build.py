@@ -38,7 +38,7 @@ def test_lef_row_cell_header(fresh_build, name):
 def test_every_view_written(fresh_build):
     for name in catalogue.names():
         for folder, suffix in (("magic", ".tcl"), ("mag", ".mag"), ("gds", ".gds"),
-                               ("lef", ".lef"), ("spice", ".spice"), ("verilog", ".v")):
+                               ("lef", ".lef"), ("spice", ".spice")):
             assert (fresh_build / folder / f"{name}{suffix}").stat().st_size > 0
     assert not list(fresh_build.glob(".staging-*"))
 
@@ -89,7 +89,7 @@ def test_failed_build_leaves_build_as_it_was(root, tmp_path, monkeypatch):
 
 
 def test_committed_views_equal_the_build(fresh_build, root):
-    for folder in ("lef", "spice", "verilog"):
+    for folder in ("lef", "spice"):
         built = sorted(p.name for p in (fresh_build / folder).iterdir())
         committed = sorted(p.name for p in (root / folder).iterdir())
         assert built == committed

@@ -1,0 +1,73 @@
+"""ngspice in batch, one thread, in a run folder of its own."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .kit import KIT, kit_root
+
+RESULT = "epb_result"
+ERROR = re.compile(r"\berror\b|\bunknown\b.*\bmodel\b|\bsingular\b|timestep too small|RHS invalid", re.I)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def spiceinit(folder, kit=KIT):
+    source = kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit"
+    if not source.is_file():
+        raise SimulationError(f"the kit's .spiceinit is missing: {source}")
+    text = source.read_text()
+    # ngspice starts two OpenMP threads unless told, whatever OMP_NUM_THREADS says
+    text += "\nset num_threads=1\nset numdgt=10\n"
+    (Path(folder) / ".spiceinit").write_text(text)
+
+
+def result_lines(names):
+    """Control-block lines that print each named vector for parse()."""
+    return [f'echo "{RESULT} {name} $&{name}"' for name in names]
+
+
+def parse(log, names):
+    values = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == RESULT:
+            try:
+                values[fields[1]] = float(fields[2])
+            except ValueError:
+                raise SimulationError(f"unreadable result line: {line.strip()}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        shown = ", ".join(missing[:5]) + (" ..." if len(missing) > 5 else "")
+        raise SimulationError(f"{len(missing)} results missing from the log: {shown}")
+    return values
+
+
+def errors(log):
+    return [line.strip() for line in log.splitlines() if ERROR.search(line)]
+
+
+def run(deck, folder, names, kit=KIT):
+    """Run one deck in folder and return the named results; any error fails the run."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    spiceinit(folder, kit)
+    (folder / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK=kit, PDK_ROOT=str(kit_root(kit).parent), OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    found = errors(log)
+    if result.returncode != 0 or found:
+        detail = found[0] if found else f"exit {result.returncode}"
+        raise SimulationError(f"{folder}: ngspice failed: {detail}")
+    return parse(log, names)

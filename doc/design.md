@@ -15,7 +15,7 @@ This document describes what is built. The parts not built yet are listed at the
 | epb_inv_16 | Y = !A | 16 fingers each | 19 | 34.474 | sg13g2_inv_16, 19 sites |
 | epb_tap_1 | none | ties only | 2 | 3.629 | end cap |
 
-A finger is an sg13_lv_nmos of 0.74 um and an sg13_lv_pmos of 1.12 um, both at L = 0.13 um. This ratio of 1.5 stands until the P:N sweep of the characterisation work picks beta. The areas are those that `signoff run signoff/epb_cells.toml` reports as CELL.area_um2.
+A finger is an sg13_lv_nmos of 0.74 um and an sg13_lv_pmos of 1.185 um, both at L = 0.13 um. The ratio beta = 1.60 comes from the P:N ratio sweep on extracted layouts (report "P:N ratio of the unit inverter"), where it gives the least worst-corner difference between rise and fall and lies within 0.1 % of the least FO4 delay at every kit corner. We chose balanced edges over the last fraction of a percent of delay because the receiver chain is judged on duty cycle. The areas are those that `signoff run signoff/epb_cells.toml` reports as CELL.area_um2.
 
 Ports follow the kit's order, outputs first, then inputs, then VDD and VSS.
 
@@ -51,7 +51,7 @@ The fingers stand side by side on one NMOS and one PMOS diffusion, with a contac
 | NMOS diffusion | 0.52 to 1.26, two contacts per column |
 | poly bar joining the gates, Y bar | 1.53 to 1.83 |
 | A contact and its Metal1 pad (0.30 um wide) | contact 1.60 to 1.76, pad 1.42 to 1.94 |
-| PMOS diffusion | 2.10 to 3.22, three contacts per column |
+| PMOS diffusion | 2.10 to 3.285, three contacts per column |
 
 The A contact sits in the gap above the first source column, which no drain strap crosses, so the gate needs no room beyond the diffusion. This is why sixteen fingers fit in 19 sites. The drain straps and the A pad are at least 0.26 um wide, so a Via1 lands on either pin without a patch. The diffusion is centred in the cell, which leaves 0.21 um (epb_inv_8) to 0.33 um (epb_inv_16) to each side.
 
