@@ -76,8 +76,8 @@ Rows of the plan's review
      - ngspice starts two OpenMP threads per run by default, so two runs on 2 cores were 13 times slower.
      - blocks release
      - ``set num_threads=1`` beside every deck of ours and in ``[spice] init`` of both configurations.
-     - ``[spice] init`` of epb_cells; a test that an ngspice run of ours has user time no larger than its wall time
-     - init built; test: characterisation issue
+     - ``[spice] init`` of epb_cells; the .spiceinit that epb.ngspice writes beside every deck; test ``test_one_thread_per_run`` (user time of a transistor deck no larger than 1.2 times its wall time; with two threads the same deck gave 25.7 s user against 13.2 s wall)
+     - built for epb_cells; epb_bridge: lane issue
    * - DR11
      - Monte Carlo samples would repeat the rate list, and the crossed-input fault's lane run was missing from the budget.
      - blocks release

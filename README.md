@@ -6,7 +6,7 @@ The leaf cells are ordinary row cells on the kit's CoreSite. They abut the kit's
 
 | cell | function | width (sites) | state |
 |---|---|---|---|
-| epb_inv_1, _2, _4, _8, _16 | Y = !A | 3, 4, 6, 10, 19 | drawn and checked |
+| epb_inv_1, _2, _4, _8, _16 | Y = !A | 3, 4, 6, 10, 19 | drawn, checked and characterised |
 | epb_tap_1 | end cap | 2 | drawn and checked |
 | epb_cmos2cml_1, epb_cml2cmos_1, epb_bias_1 | converters and bias | | not built yet |
 
@@ -19,7 +19,7 @@ On a fresh machine with the tools below, two commands:
     make          # builds every view from source under build/
     make check    # runs the tests and `signoff run signoff/epb_cells.toml`
 
-`make views` copies the built LEF, netlists and Verilog into lef/, spice/ and verilog/, which are committed. `make clean` removes build/.
+`make` draws the cells, extracts them and characterises them at three corners (a few minutes on two cores). `make views` copies the built LEF, netlists, Verilog and Liberty into lef/, spice/, verilog/ and lib/, which are committed. `make clean` removes build/. The reports in doc/ are made by `python3 -m epb.beta` (P:N ratio sweep) and `python3 -m epb.compare` (comparison with the kit's inverters), and each names the run that made it.
 
 ## Tools
 
@@ -28,7 +28,7 @@ On a fresh machine with the tools below, two commands:
 | magic | drawing every cell, GDS and LEF |
 | signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic and the rest |
 | netgen, klayout, ngspice | run by signoff |
-| python3 with pytest | the generators and their tests |
+| python3 (3.11 or later) with venv | the generators; the tests run in build/venv with pytest and liberty-parser from PyPI |
 | IHP SG13G2 under $PDK_ROOT (default /opt/pdk) | the kit |
 
 `signoff` is a tool the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state until the whole first release exists. CI (.ci/run) installs the packages it uses, runs `make check` and fails when the sign-off fails.
@@ -36,8 +36,8 @@ On a fresh machine with the tools below, two commands:
 ## Layout
 
     epb/            cell descriptions, Magic writer, views (Python)
-    spice/ lef/ verilog/    committed views, copies of build/
+    spice/ lef/ lib/ verilog/    committed views, copies of build/
     signoff/        configuration, locked limits and the pending list
     benches/        ngspice decks
     tests/          tests, tests/cases, tests/fixtures, tests/faults (planted faults)
-    doc/            design document and design review
+    doc/            design document, design review, P:N ratio sweep, kit comparison

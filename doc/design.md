@@ -61,6 +61,24 @@ Magic writes the gate poly into the A pin of the LEF, because the tech declares 
 
 epb_tap_1 is two sites of the row alone: rails, both tie strips and the NWell. It closes the wells and implants at the end of a lane and at the end of every row of the routed block, where the block's own tap script places it.
 
+## Characterisation
+
+The characteriser simulates the netlists that `signoff extract` writes, at the three kit corners of the specification. Every deck holds one input slew and all seven loads, with a rising and then a falling input edge, so a cell takes seven decks per corner. The decks run in a pool of workers whose size is a count (one per core by default), each in its own folder with one ngspice thread.
+
+| item | value |
+|---|---|
+| corners | typ_1p20V_25C (tt, 1.20 V, 25 C), slow_1p08V_125C (ss, 1.08 V, 125 C), fast_1p32V_m40C (ff, 1.32 V, -40 C) |
+| input slew (20 % to 80 %) | 10, 20, 40, 80, 160, 320 and 640 ps, as a straight ramp |
+| load | 0.5, 2, 5, 10, 20, 40 and 80 fF times the drive (1 to 16) |
+| delay, slew | 50 % to 50 %, and 20 % to 80 % of the output |
+| energy | supply energy of each edge, less leakage, and on a rising output less the charge that the load took |
+| pin capacitance | input charge over the swing at 80 ps and 10 fF per unit of drive, rising and falling |
+| leakage | by input state, from the supply and from the input (gate tunnelling), in pW |
+
+The supply energy of a single edge can be negative: when A rises, the PMOS gate-to-source capacitance pushes charge back into VDD, and the falling edge draws it again. Only the sum of a rise and a fall is a switching energy, and that is what the arcs check compares.
+
+The Verilog models take their specify delays from the typical Liberty tables at 40 ps input slew and 10 fF per unit of drive. Figures that signoff does not simulate again (FO4 delay, input capacitance, energy and leakage in the kit comparison and the beta sweep) are checked against the Liberty tables and against a small-signal sum of the input capacitance in tests/test_30_second_opinion.py.
+
 ## Views and build
 
 | view | made by | where |
@@ -68,9 +86,10 @@ epb_tap_1 is two sites of the row alone: rails, both tie strips and the NWell. I
 | Magic Tcl, .mag, GDS | `python3 -m epb build` and Magic | build/ only |
 | LEF and site LEF | Magic, then the LEF step | build/lef, copied to lef/ |
 | schematic netlist | the cell description | build/spice, copied to spice/ |
-| Verilog model | the cell description | build/verilog, copied to verilog/ |
+| Verilog model | the cell description and the typical Liberty | build/verilog, copied to verilog/ |
+| Liberty, three corners | the characteriser | build/lib, copied to lib/ |
 
-`make` draws every cell into a fresh staging folder and moves the views into build/ only when every cell succeeded, so a failed build leaves build/ as it was. `make views` copies the LEF, netlists and models into the committed folders, and the rebuilt check of signoff compares each committed file with its build/ copy.
+`make` draws every cell into a fresh staging folder and moves the views into build/ only when every cell succeeded, so a failed build leaves build/ as it was. It then extracts the cells with `signoff extract` and characterises them. `make views` copies the LEF, netlists, models and Liberty into the committed folders, and the rebuilt check of signoff compares each committed file with its build/ copy.
 
 ## Parts not built yet
 
