@@ -5,7 +5,6 @@ from pathlib import Path
 
 from . import ngspice
 from .kit import KIT, kit_root
-from .magic import um
 
 SLEWS_NS = (0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64)
 LOADS_PF = (0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08)   # per unit of drive
@@ -71,15 +70,12 @@ def tran_deck(cell, netlist, corner, models, slew, loads, leakage=False):
     t1 = START_NS
     t2 = START_NS + window_ns(slew)
     stop = t2 + window_ns(slew)
-    lines = [f"* tran_{cell}_{corner.name}: input slew {slew} ns, {len(loads)} loads",
-             *models,
-             f".temp {um(corner.temp)}",
-             f".include {Path(netlist).resolve()}",
-             ""]
+    lines = ngspice.preamble(f"tran_{cell}_{corner.name}: input slew {slew} ns, {len(loads)} loads",
+                             models, corner.temp, [netlist]) + [""]
     for k, load in enumerate(loads):
         lines += [
             f"vdd{k} vdd{k} 0 {vdd}",
-            f"va{k} a{k} 0 pwl(0 0 {t1}n 0 {t1 + ramp:.6g}n {vdd} {t2:.6g}n {vdd} {t2 + ramp:.6g}n 0)",
+            f"va{k} a{k} 0 {ngspice.up_and_down(t1, t2, ramp, vdd)}",
             f"x{k} y{k} a{k} vdd{k} 0 {cell}",
             f"cl{k} y{k} 0 {load}p",
         ]

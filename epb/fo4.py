@@ -10,7 +10,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ngspice
-from .magic import um
 
 RAMP_PS = 50.0
 START_NS = 0.2
@@ -60,14 +59,9 @@ def build_deck(chains, corner, models, load_ff=None):
     t1, t2 = START_NS, START_NS + WINDOW_NS
     stop = t2 + WINDOW_NS
     ramp = RAMP_PS / 1000
-    includes = sorted({str(Path(chain.netlist).resolve()) for chain in chains})
-    lines = [f"* tran_fo4_{corner.name}: {len(chains)} chains",
-             *models,
-             f".temp {um(corner.temp)}",
-             *[f".include {path}" for path in includes],
-             f"vdd vdd 0 {vdd}",
-             f"va a 0 pwl(0 0 {t1}n 0 {t1 + ramp:.6g}n {vdd} {t2}n {vdd} {t2 + ramp:.6g}n 0)",
-             ""]
+    lines = ngspice.preamble(f"tran_fo4_{corner.name}: {len(chains)} chains", models, corner.temp,
+                             [chain.netlist for chain in chains])
+    lines += [f"vdd vdd 0 {vdd}", f"va a 0 {ngspice.up_and_down(t1, t2, ramp, vdd)}", ""]
     for i, chain in enumerate(chains):
         lines += [
             f"* chain {i}: {chain.label}",

@@ -5,10 +5,8 @@ point, so we sum it over evenly spaced points from 0 to VDD; the sum is the char
 the swing that a slow ramp would draw.
 """
 
-from pathlib import Path
 
 from . import ngspice
-from .magic import um
 
 POINTS = 41
 FREQUENCY = 1e6
@@ -16,11 +14,8 @@ FREQUENCY = 1e6
 
 def deck(cell, netlist, corner, models, points=POINTS):
     vdd = corner.vdd
-    lines = [f"* ac_{cell}_input_{corner.name}",
-             *models,
-             f".temp {um(corner.temp)}",
-             f".include {Path(netlist).resolve()}",
-             f"vdd vdd 0 {vdd}",
+    lines = ngspice.preamble(f"ac_{cell}_input_{corner.name}", models, corner.temp, [netlist])
+    lines += [f"vdd vdd 0 {vdd}",
              "vin a 0 dc 0 ac 1",
              f"x1 y a vdd 0 {cell}",
              "",

@@ -26,6 +26,18 @@ def spiceinit(folder, kit=KIT):
     (Path(folder) / ".spiceinit").write_text(text)
 
 
+def preamble(title, models, temp, netlists):
+    """Title, corner models, temperature and the included netlists of a deck."""
+    includes = sorted({str(Path(path).resolve()) for path in netlists})
+    return [f"* {title}", *models, f".temp {temp:g}", *[f".include {path}" for path in includes]]
+
+
+def up_and_down(t1_ns, t2_ns, ramp_ns, vdd):
+    """PWL arguments of an input that rises at t1 and falls at t2, each over ramp_ns."""
+    return (f"pwl(0 0 {t1_ns:.6g}n 0 {t1_ns + ramp_ns:.6g}n {vdd} "
+            f"{t2_ns:.6g}n {vdd} {t2_ns + ramp_ns:.6g}n 0)")
+
+
 def result_lines(names):
     """Control-block lines that print each named vector for parse()."""
     return [f'echo "{RESULT} {name} $&{name}"' for name in names]
