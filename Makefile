@@ -4,11 +4,12 @@ PYTHON ?= /usr/bin/python3
 SIGNOFF ?= signoff
 JOBS ?=
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 VENV = build/venv
 
-.PHONY: all cells extract char views test signoff check clean
+.PHONY: all cells extract char block views test signoff check clean
 
-all: char
+all: char block
 
 cells:
 	$(PYTHON) -m epb build
@@ -19,7 +20,10 @@ extract: cells
 char: extract
 	$(PYTHON) -m epb char $(if $(JOBS),--jobs $(JOBS))
 
-views: all
+block: char
+	$(MAKE) -C flow/loopback block
+
+views: char
 	$(PYTHON) -m epb views
 
 $(VENV)/bin/pytest: tests/requirements.txt
@@ -28,6 +32,7 @@ $(VENV)/bin/pytest: tests/requirements.txt
 
 test: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
+	$(MAKE) -C flow/loopback sim sim_final
 
 signoff: all
 	$(SIGNOFF) run signoff/epb_cells.toml

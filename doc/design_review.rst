@@ -40,8 +40,8 @@ Rows of the plan's review
      - Magic's IHP tech has no boundary layer, so the LEF took the paint's box (4.22 um high) and the GDS had no prBoundary. The platform's tap script places no end cap.
      - blocks release
      - FIXED_BBOX at the abutment box before GDS and LEF are written. The routed block brings its own TAPCELL_TCL.
-     - signoff lef (passes for all six cells); test ``test_lef_size_is_the_abutment_box`` checks SIZE against width by 3.78 um in whole sites; signoff routed
-     - built, except routed: routed-block issue (``epb_cells:routed``)
+     - signoff lef (passes for all six cells); test ``test_lef_size_is_the_abutment_box`` checks SIZE against width by 3.78 um in whole sites; signoff routed on flow/loopback, whose tap script places epb_tap_1 as the end cap of every row (passes)
+     - built for the leaf cells; the converters and bias cell join the block when they exist (``epb:block:loopback``)
    * - DR5
      - Magic wrote the committed views in place, so the rebuilt check compared fresh files with themselves.
      - test gap

@@ -10,6 +10,7 @@ module tb_loopback;
   integer clean_cycles = 300;
   integer inject_at = 300;
   integer cycle;
+  integer ones = 0;
   reg     flipped;
 
   loopback dut (.clk(clk), .rst_n(rst_n), .error(error));
@@ -26,6 +27,15 @@ module tb_loopback;
 
     for (cycle = 0; cycle < clean_cycles + 20; cycle = cycle + 1) begin
       @(negedge clk);
+
+      // Two PRBS7 periods hold exactly 128 ones, which an all-zero stream would
+      // not, although the checker would accept it.
+      if (cycle < 254)
+        ones = ones + dut.chain_1.A;
+      if (cycle == 254 && ones != 128) begin
+        $display("FAIL: %0d ones in 254 sent bits, 128 expected", ones);
+        $fatal(1);
+      end
 
       // Force the chain output for exactly one clock, so one received bit is wrong.
       if (cycle == inject_at) begin

@@ -19,7 +19,7 @@ On a fresh machine with the tools below, two commands:
     make          # builds every view from source under build/
     make check    # runs the tests and `signoff run signoff/epb_cells.toml`
 
-`make` draws the cells, extracts them and characterises them at three corners (a few minutes on two cores). `make views` copies the built LEF, netlists, Verilog and Liberty into lef/, spice/, verilog/ and lib/, which are committed. `make clean` removes build/. The reports in doc/ are made by `python3 -m epb.beta` (P:N ratio sweep) and `python3 -m epb.compare` (comparison with the kit's inverters), and each names the run that made it.
+`make` draws the cells, extracts them, characterises them at three corners and routes the loopback block of flow/loopback (a few minutes on two cores). `make views` copies the built LEF, netlists, Verilog and Liberty into lef/, spice/, verilog/ and lib/, which are committed. `make clean` removes build/. The reports in doc/ are made by `python3 -m epb.beta` (P:N ratio sweep) and `python3 -m epb.compare` (comparison with the kit's inverters), and each names the run that made it.
 
 ## Tools
 
@@ -27,7 +27,9 @@ On a fresh machine with the tools below, two commands:
 |---|---|
 | magic | drawing every cell, GDS and LEF |
 | signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic and the rest |
-| netgen, klayout, ngspice | run by signoff |
+| netgen, klayout, ngspice | run by signoff and by our characteriser |
+| OpenROAD flow scripts in $FLOW_HOME (default /opt/orfs/flow), yosys, openroad | the routed loopback block |
+| iverilog | the loopback block's testbench |
 | python3 (3.11 or later) with venv | the generators; the tests run in build/venv with pytest and liberty-parser from PyPI |
 | IHP SG13G2 under $PDK_ROOT (default /opt/pdk) | the kit |
 
@@ -39,5 +41,6 @@ On a fresh machine with the tools below, two commands:
     spice/ lef/ lib/ verilog/    committed views, copies of build/
     signoff/        configuration, locked limits and the pending list
     benches/        ngspice decks
+    flow/loopback/  the routed PRBS7 block
     tests/          tests, tests/cases, tests/fixtures, tests/faults (planted faults)
     doc/            design document, design review, P:N ratio sweep, kit comparison

@@ -79,6 +79,19 @@ The supply energy of a single edge can be negative: when A rises, the PMOS gate-
 
 The Verilog models take their specify delays from the typical Liberty tables at 40 ps input slew and 10 fF per unit of drive. Figures that signoff does not simulate again (FO4 delay, input capacitance, energy and leakage in the kit comparison and the beta sweep) are checked against the Liberty tables and against a small-signal sum of the input capacitance in tests/test_30_second_opinion.py.
 
+## Routed block
+
+flow/loopback is a small block that takes our row cells through the flow scripts' ihp-sg13g2 platform. A PRBS7 generator (x^7 + x^6 + 1) built from the kit's cells drives a chain of epb_inv_1, _2, _4, _8 and _16, and a self-synchronising checker on the chain's inverse sets a sticky error. Our cells enter through ADDITIONAL_LEFS, ADDITIONAL_GDS and the per-corner Liberty variables, stay out of synthesis through DONT_USE_CELLS, and are kept with `(* keep, dont_touch = 1 *)`. The block's own tap script places epb_tap_1 as the end cap of every row, and its own power grid fits the small core.
+
+| item | value |
+|---|---|
+| clock | 5 ns |
+| core | about 55 um by 49 um at 35 % utilisation |
+| instances | about 250, of which 41 are epb_tap_1 |
+| run | one thread, results under build/flow/loopback, nothing committed |
+
+An Icarus testbench runs 300 clean cycles, then forces one wrong bit after the chain and expects the error flag. It runs on the RTL and on the routed netlist. The converters and the bias cell join the block when they exist.
+
 ## Views and build
 
 | view | made by | where |
