@@ -365,7 +365,7 @@ def main():
         config = FOLDER / "epb_beta.toml"
         config.write_text(study.config_text(names, f"{cell_folder}/{{cell}}/{{cell}}.gds",
                                             f"{cell_folder}/{{cell}}/{{cell}}.spice"))
-        netlists = study.extract(names, config)
+        netlists = study.extract(names, config, FOLDER)
 
         # FO4 at every kit corner
         corner_list = corners.load()

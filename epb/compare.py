@@ -3,14 +3,13 @@
 import argparse
 import math
 import re
-import shutil
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import catalogue, corners, fo4
+from . import catalogue, corners, fo4, study
 from .corners import CornerError
 from .geometry import CellError
 from .kit import KIT, KitError, kit_root
@@ -245,25 +244,15 @@ def report(pairs, corner_list, results, areas, made):
 
 def extract(pairs, work, config=CONFIG):
     """Extract both families into work/extracted; returns {cell: netlist}."""
-    if shutil.which("signoff") is None:
-        raise CompareError("signoff is not on PATH")
     missing = [str(LAYOUT / f"{ours}.gds") for _, ours, _ in pairs
                if not (LAYOUT / f"{ours}.gds").is_file()]
     if missing:
         raise CompareError(f"no layout {', '.join(missing)}; run python3 -m epb build first")
     cells = [name for _, ours, theirs in pairs for name in (ours, theirs)]
-    folder = Path(work) / "extracted"
-    # Extract into our own folders, because build/extracted and build/signoff are shared
-    # with whoever runs signoff at the same time.
-    result = subprocess.run(["signoff", "extract", str(config), *cells, "--to", str(folder),
-                             "--out", str(Path(work) / "signoff"), "-j", str(JOBS)],
-                            capture_output=True, text=True)
-    netlists = {name: folder / f"{name}.spice" for name in cells}
-    absent = [name for name, path in netlists.items() if not path.is_file()]
-    if result.returncode != 0 or absent:
-        raise CompareError(f"signoff extract failed (exit {result.returncode}) "
-                           f"for {', '.join(absent) or 'the cells'}: {result.stderr.strip()[-400:]}")
-    return netlists
+    try:
+        return study.extract(cells, config, work, JOBS)
+    except CellError as error:
+        raise CompareError(str(error)) from None
 
 
 def simulate(pairs, corner_list, netlists, work, jobs=JOBS, kit=KIT):

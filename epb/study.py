@@ -45,14 +45,20 @@ def config_text(names, layout, schematic, kit=KIT):
         ""])
 
 
-def extract(names, config, root=Path("."), kit_cells=()):
-    """Run signoff extract on study cells and kit cells; returns {name: netlist path}."""
+def extract(names, config, folder, jobs=None):
+    """Run signoff extract into folder/extracted (logs in folder/signoff); returns {name: netlist}.
+
+    Study runs keep out of build/extracted and build/signoff, which a sign-off run may be using.
+    """
     if shutil.which("signoff") is None:
         raise CellError("signoff is not on PATH")
-    wanted = list(names) + list(kit_cells)
-    result = subprocess.run(["signoff", "extract", str(config), *wanted], cwd=root,
-                            capture_output=True, text=True)
-    netlists = {name: Path(root) / "build" / "extracted" / f"{name}.spice" for name in wanted}
+    folder = Path(folder)
+    command = ["signoff", "extract", str(config), *names, "--to", str(folder / "extracted"),
+               "--out", str(folder / "signoff")]
+    if jobs:
+        command += ["-j", str(jobs)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    netlists = {name: folder / "extracted" / f"{name}.spice" for name in names}
     missing = [name for name, path in netlists.items() if not path.is_file()]
     if result.returncode != 0 or missing:
         raise CellError(f"signoff extract failed (exit {result.returncode}) for "

@@ -21,22 +21,21 @@ def liberty_cell(root, corner, cell):
     return parse_liberty(path.read_text()).get_group("cell", cell)
 
 
+def look_up(table, slew_ps, load_pf):
+    index_1 = [float(v) for v in table.get_array("index_1")[0]]
+    index_2 = [float(v) for v in table.get_array("index_2")[0]]
+    return tables.lookup(index_1, index_2, table.get_array("values"), slew_ps / 1000, load_pf)
+
+
 def table_ps(cell_group, kind, slew_ps, load_pf):
-    group = cell_group.get_group("pin", "Y").get_group("timing").get_group(kind)
-    index_1 = [float(v) for v in group.get_array("index_1")[0]]
-    index_2 = [float(v) for v in group.get_array("index_2")[0]]
-    return tables.lookup(index_1, index_2, group.get_array("values"), slew_ps / 1000, load_pf) * 1000
+    timing = cell_group.get_group("pin", "Y").get_group("timing")
+    return look_up(timing.get_group(kind), slew_ps, load_pf) * 1000
 
 
 def energy_fj(cell_group, slew_ps, load_pf):
-    group = cell_group.get_group("pin", "Y").get_group("internal_power")
-    total = 0.0
-    for kind in ("rise_power", "fall_power"):
-        table = group.get_group(kind)
-        index_1 = [float(v) for v in table.get_array("index_1")[0]]
-        index_2 = [float(v) for v in table.get_array("index_2")[0]]
-        total += tables.lookup(index_1, index_2, table.get_array("values"), slew_ps / 1000, load_pf)
-    return total * 1000
+    power = cell_group.get_group("pin", "Y").get_group("internal_power")
+    return sum(look_up(power.get_group(kind), slew_ps, load_pf)
+               for kind in ("rise_power", "fall_power")) * 1000
 
 
 @pytest.fixture(scope="module", params=["typ_1p20V_25C", "slow_1p08V_125C"])
@@ -76,7 +75,7 @@ def test_fo4_edges_on_a_skewed_inverter(tmp_path):
     config = tmp_path / "skew.toml"
     config.write_text(study.config_text([cell.name], f"{tmp_path}/cells/{{cell}}/{{cell}}.gds",
                                         f"{tmp_path}/cells/{{cell}}/{{cell}}.spice"))
-    path = study.extract([cell.name], config)[cell.name]
+    path = study.extract([cell.name], config, tmp_path)[cell.name]
     slews, loads = (0.005, 0.01, 0.02, 0.04), (0.004, 0.008, 0.016, 0.03)
     runs = characterise.jobs(cell.name, path, corner, tmp_path / "char", KIT, slews, loads)
     values = [ngspice.run(deck, folder, names) for deck, folder, names in runs]
