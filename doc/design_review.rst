@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, in three parts (ordinary operation, limits and mode changes, budgets), and once more after the CI budget and the layout steps changed (DR1 to DR12). A second review of the plan by reading added cases C1 to C4, and we ran the shortest schematic simulation that shows each case where one exists. Every row names the test or run that covers it. Where that test or run is not built yet, the row names the issue that adds it and the row of ``signoff/pending`` that holds it open.
+The plan was reviewed once before any design work, in three parts (ordinary operation, limits and mode changes, budgets), and once more after the CI budget and the layout steps changed (DR1 to DR12). A second review of the plan by reading added cases C1 to C4, and we ran the shortest schematic simulation that shows each case where one exists. After those cases the plan's circuits changed to rhigh loads with a replica-feedback bias and a folded receiver, and two more rounds of review of the changed circuits added DR13 to DR19. Every row names the test or run that covers it. Where that test or run is not built yet, the row names the issue that adds it and the row of ``signoff/pending`` that holds it open.
 
 Severity is either *blocks release* (the macro would fail its specification) or *test gap* (a fault would go unseen).
 
@@ -40,13 +40,13 @@ Rows of the plan's review
      - Magic's IHP tech has no boundary layer, so the LEF took the paint's box (4.22 um high) and the GDS had no prBoundary. The platform's tap script places no end cap.
      - blocks release
      - FIXED_BBOX at the abutment box before GDS and LEF are written. The routed block brings its own TAPCELL_TCL.
-     - signoff lef (passes for all six cells); test ``test_lef_size_is_the_abutment_box`` checks SIZE against width by 3.78 um in whole sites; signoff routed on flow/loopback, whose tap script places epb_tap_1 as the end cap of every row (passes)
+     - signoff lef, which judges each LEF's size and site against its layout (passes for all six cells); signoff routed on flow/loopback, whose tap script places epb_tap_1 as the end cap of every row (passes); test ``test_width_off_the_site_grid`` checks that the generator refuses a width that is no whole number of sites
      - built for the leaf cells; the converters and bias cell join the block when they exist (``epb:block:loopback``)
    * - DR5
      - Magic wrote the committed views in place, so the rebuilt check compared fresh files with themselves.
      - test gap
      - Generators write under build/ only, ``make views`` copies, and each [[rebuilt]] entry pairs a committed folder with its build/ copy.
-     - signoff rebuilt (passes); planted fault ``tests/faults/stale_lef.patch`` edits a committed LEF and must fail rebuilt (caught); test ``test_committed_views_equal_the_build``
+     - signoff rebuilt, which compares every committed LEF, netlist, model and Liberty file with its build/ copy (passes); planted fault ``tests/faults/stale_lef.patch`` edits a committed LEF and must fail rebuilt (caught)
      - built
    * - DR6
      - The lane bench read tail currents from devices inside the extracted macro, which would crash under the crossed-input fault.
@@ -109,7 +109,7 @@ Cases C1 and C4 were run as schematic decks of the plan's devices (``benches/rev
    * - C1
      - The headroom conditions use the balanced gate voltage, so they pass while the conducting devices are in triode. At ss, 1.08 V, 125 C with a settled 500 mV input (``op_case1_preamp_ss125.sp``, ``op_case1_amp_ss125.sp``) the conducting preamplifier device had a margin of -269 mV and the amplifier's mirror-side device -154 mV. The same run gave the preamplifier tail 4 mV in the balanced state and a preamplifier swing of 0.64 V.
      - blocks release
-     - Every receiver headroom condition is written for the settled, switched state as well as the balanced one, and the level shift and preamplifier swing are settled against it at six corners before layout.
+     - Every receiver headroom condition is written for the settled, switched state as well as the balanced one. The plan has since replaced the preamplifier and amplifier by a folded stage whose pair drains hang from rhigh feeds near VDD, and the rx bench prints every margin in the balanced and both switched states before layout.
      - rx bench row rx_headroom, switched and balanced, at 150 mV and 500 mV, six corners
      - case holds; not built: receiver issue (``epb:case:rx_headroom_switched``)
    * - C2
@@ -149,7 +149,7 @@ After the leaf cells were drawn and cases C1 to C4 were added to the design, one
    * - R1
      - The first fix written for C4 (a smaller load with a larger tail at the same m/n) cannot meet swing at rate and the tail limit together. With n = 5, m = 4 and 40 fF per wire, loads of 0.80, 0.82 and 0.85 um gave 198, 200 and 202 mV at rate at ss, 1.08 V, -40 C, while the tail at ff, 1.32 V, -40 C rose to 200, 204 and about 210 uA (tx_tail allows 200 uA) and the branch past the 50 uA of bias_branch. A larger m/n fails 500 mV at ff, because the settled swing spreads 2 to 1. The plan also gives only 188 mV at rate at ss, 1.08 V, 125 C.
      - blocks release
-     - The bias narrows the corner spread of the swing (for example a replica bias with feedback) before load and tail are set, centred on both slow corners. bias_branch is set from the chosen m.
+     - The bias narrows the corner spread of the swing before load and tail are set. The plan now uses rhigh loads and a replica-feedback bias that holds the settled swing at 0.3 VDD.
      - six-corner schematic tx bench printing swing_mv, swing_settled_mv, tail_ua and branch current over a sweep of load width and m/n, then the same on the extracted cells
      - not built: transmitter and bias issue (``epb:case:swing_at_rate``)
    * - R2
@@ -164,3 +164,61 @@ After the leaf cells were drawn and cases C1 to C4 were added to the design, one
      - The drive is set per corner so that the swing at the RX pins, by the swing_mv definition, is 150 mV to 160 mV, and the bench prints it.
      - lane and macro benches print swing_mv of their own RX drive, with a row holding it at 150 mV to 160 mV at every corner
      - not built: lane issue (``epb:case:rx_with_unrelated_tx``)
+
+Rows of the changed circuits
+----------------------------
+
+The changed circuits had two more rounds of review: DR13 to DR16 on the rhigh transmitter, the replica-feedback bias and the folded receiver, and DR17 to DR19 on the receiver with split outputs and restoring inverters balanced by feedback resistors. Each reviewer ran short schematic decks to show a fault. The issue named in the last column adds the test or run that covers the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - status
+   * - DR13
+     - The bias loop needs about 300 fF from VG to VDD to stay stable, about 26 to 28 um2 of PMOS gate, far more than the cell's first width allowed, and an NMOS cannot give capacitance to VDD.
+     - blocks release
+     - The compensation is sized from the drawn device's own capacitance at its bias, or the loop is changed so that it needs less. The bias cell is 40 to 80 sites wide.
+     - VDD step and start-up runs on the drawn capacitor with the real VBN load, at ff -40 C worst-case, ss 125 C best-case and ss -40 C resistor, on the schematic and then extracted
+     - not built: transmitter and bias issue (``epb:cell:epb_bias_1``, ``epb_cells:spec``)
+   * - DR14
+     - Load-resistor mismatch moves each wire's swing, and the loop cannot correct it. Small rhigh units put the 3 sigma end of the settled swing below 200 mV at ss, -40 C and one sample above 500 mV at ff, -40 C.
+     - blocks release
+     - Loads and replica units are sized for matching, and the swing at rate is checked again with their larger capacitance.
+     - tx bench under MOS and resistor mismatch, 30 fixed seeds, at ss, 1.08 V, -40 C and ff, 1.32 V, -40 C, with swing_mv and swing_settled_mv within 200 mV to 500 mV in every sample
+     - not built: transmitter and bias issue (``epb:cell:epb_cmos2cml_1``, ``epb_bridge:*``)
+   * - DR15
+     - The receiver's offset left out resistor mismatch, which is about as large as the MOS part, and the only mismatch sentinel was an NMOS pair, so a run without the resistor sections would pass.
+     - test gap
+     - Every Monte Carlo sample loads the MOS and the resistor mismatch sections, an rhigh sentinel stands beside the NMOS one, and the feeds and the cascode-gate replica are sized for matching.
+     - rx Monte Carlo at 150 mV with both sections; sentinel rows for both device kinds
+     - not built: receiver issue (``epb:case:mc_rx_min_swing``, ``epb_bridge:*``)
+   * - DR16
+     - The budget for epb_bridge does not hold on 2 cores if all 18 combinations of MOS and resistor corners run as corners, and extracted netlists are slower than the schematic decks it was measured on.
+     - blocks release
+     - Each locked corner is paired with its worst resistor corner by the ``res`` key, with the reason, and the 18 combinations run in a schematic study outside CI. The extracted lane and one macro are timed on 2 cores before more benches are added.
+     - CI step times on 2 cores (taskset -c 0,1) in each issue's closing note, and the budget table in doc/
+     - not built: transmitter and bias issue (``epb_bridge:*``)
+   * - DR17
+     - With static inputs the restoring inverter's output, loaded by its feedback resistor, stays 0.13 V to 0.19 V from a rail at ss, 125 C, outside 10 % of the supply, so the logic check on the cell would fail.
+     - blocks release
+     - The cell's output port is a node that no feedback resistor loads, for example a first chain leaf inside the cell.
+     - static operating points at ss 125 C and ss -40 C, three resistor corners, 150 mV and 500 mV, both states, with the port within 10 % of a rail; signoff logic on epb_cml2cmos_1
+     - not built: receiver issue (``epb:cell:epb_cml2cmos_1``)
+   * - DR18
+     - Through the expected chain into 150 fF the delay is 588 ps to 596 ps at ss, -40 C with the worst-case resistor against 600 ps, because the resistor-loaded stage 1 gives the first leaf a slow edge. A little more wiring breaks the row.
+     - blocks release
+     - Stage 1 and the chain are sized for the corner where rx_delay binds, with stage 1 counted as the slow stage it is.
+     - rx bench with the chosen chain on the extracted cell at ss -40 C with the worst-case resistor, both swings (receiver issue); the effort study reports rx_delay there (effort-study issue)
+     - not built: receiver and effort-study issues (``epb:cell:epb_cml2cmos_1``, ``epb:study:effort``)
+   * - DR19
+     - The rx bench reads only ports, and the receiver's supply current is well above its tail current, so rx_tail either fails its 400 uA row or cannot be read at all.
+     - blocks release
+     - The tails return through a port of their own, tied to VSS in the lane, and the rx bench reads rx_tail there.
+     - rx bench tail_ua, checked once against the device currents in a schematic operating point at ff -40 C and ss 125 C with the best-case resistor
+     - not built: receiver issue (``epb:cell:epb_cml2cmos_1``, ``epb_bridge:*``)

@@ -236,8 +236,10 @@ def report(sweeps, date, commit, seconds):
         "## Sweep",
         "",
         f"Every point is a one-finger inverter in {SITES} sites, drawn by the same generator as "
-        "the leaves, extracted by `signoff extract` and run in the FO4 testbench of epb/fo4.py "
-        "(a shaping copy in front, four copies as the load, sixteen behind them). The PMOS "
+        "the leaves, extracted by `signoff extract` and run in the FO4 testbench of epb/fo4.py. "
+        "The cell under test drives four copies with four more behind each, and its input "
+        "comes from two shaping copies in front, each at fanout 4 with its side loads loaded "
+        "in turn, so the input edge is like the cell's own output edge. The PMOS "
         f"is {NMOS_LIMIT} um times beta up to the row's limit of {PMOS_LIMIT:.2f} um. Above "
         f"beta = {full_nmos:.2f} the PMOS stays at that limit and the NMOS shrinks to PMOS / "
         "beta instead, so every point fits the row template as it is drawn. Widths are "
@@ -292,6 +294,12 @@ def report(sweeps, date, commit, seconds):
     else:
         lines.append("The minimum-delay beta and the equal-edge beta differ, and the last "
                      "column gives what balancing the edges costs in mean delay.")
+        if all(not sweep.minimum.edge and sweep.minimum.beta > sweep.equal for sweep in sweeps):
+            lines[-1] += (" On our cell the least delay lies above the equal-edge beta at every "
+                          "corner, the other way round from the lecture's model, and close to "
+                          f"beta = {full_nmos:.2f}, where the PMOS reaches the row's limit and the "
+                          "sweep starts to shrink the NMOS instead. The kink in the sweep's "
+                          "geometry may set that minimum as much as the devices do.")
     lines += ["",
               f"Note that the cell's size changes along the sweep. Up to beta = {full_nmos:.2f} "
               "the NMOS stays at its full width and the cell grows, above it the NMOS shrinks "
@@ -323,7 +331,7 @@ def report(sweeps, date, commit, seconds):
                      "per finger.")
     elif chosen_point.nmos >= NMOS_LIMIT:
         lines.append(f"At beta = {chosen:.2f} the finger keeps its {chosen_point.nmos:.2f} um "
-                     f"NMOS and the PMOS grows from {PMOS_WIDTH} um to "
+                     f"NMOS and the PMOS changes from {PMOS_WIDTH} um to "
                      f"{chosen_point.pmos:.3f} um, inside the row's {PMOS_LIMIT:.2f} um, so "
                      "every leaf keeps its width in sites and its NMOS drive.")
     else:

@@ -1,5 +1,6 @@
 """Delay, slew, energy, pin capacitance and leakage of one-input cells from extracted netlists."""
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -111,9 +112,18 @@ def tran_deck(cell, netlist, corner, models, slew, loads, leakage=False):
     return "\n".join(lines + control), names
 
 
+def result(values, name):
+    if name not in values:
+        raise CharacterisationError(f"result {name} is missing")
+    value = values[name]
+    if not math.isfinite(value):
+        raise CharacterisationError(f"result {name} is {value}")
+    return value
+
+
 def settle_check(values, k, vdd):
-    low, high = values[f"y_low_{k}"], values[f"y_high_{k}"]
-    if low > SETTLED * vdd or high < (1 - SETTLED) * vdd:
+    low, high = result(values, f"y_low_{k}"), result(values, f"y_high_{k}")
+    if not (low <= SETTLED * vdd and high >= (1 - SETTLED) * vdd):
         raise CharacterisationError(
             f"load {k}: output not settled {SETTLE_NS} ns after the input edge "
             f"(low {low:.3f} V, high {high:.3f} V)")
@@ -132,25 +142,25 @@ def reduce_row(vdd, slew, loads, values, leak_low_w, leak_high_w):
                                  "rise_power", "fall_power")}
     for k, load in enumerate(loads):
         settle_check(values, k, vdd)
-        row["cell_rise"].append(positive(values[f"cell_rise_{k}"], f"cell_rise at load {k}") * 1e9)
-        row["cell_fall"].append(positive(values[f"cell_fall_{k}"], f"cell_fall at load {k}") * 1e9)
-        row["rise_transition"].append(positive(values[f"rise_tr_{k}"], f"rise_transition at load {k}") * 1e9)
-        row["fall_transition"].append(positive(values[f"fall_tr_{k}"], f"fall_transition at load {k}") * 1e9)
+        for table, name in (("cell_rise", "cell_rise"), ("cell_fall", "cell_fall"),
+                            ("rise_transition", "rise_tr"), ("fall_transition", "fall_tr")):
+            value = positive(result(values, f"{name}_{k}"), f"{table} at load {k}")
+            row[table].append(value * 1e9)
 
         # supply charge less leakage; on the rising output, less what the load took
-        low, high = values[f"y_low_{k}"], values[f"y_high_{k}"]
+        low, high = result(values, f"y_low_{k}"), result(values, f"y_high_{k}")
         load_charge = load * 1e-12 * (high - low)
-        energy_fall = -values[f"q_fall_{k}"] * vdd - leak_high_w * window
-        energy_rise = (-values[f"q_rise_{k}"] - load_charge) * vdd - leak_low_w * window
+        energy_fall = -result(values, f"q_fall_{k}") * vdd - leak_high_w * window
+        energy_rise = (-result(values, f"q_rise_{k}") - load_charge) * vdd - leak_low_w * window
         row["fall_power"].append(energy_fall * 1e12)
         row["rise_power"].append(energy_rise * 1e12)
     return row
 
 
 def leakage_watts(vdd, values):
-    low = values["leak_low"] * vdd
-    high = values["leak_high"] * vdd
-    gate = values["leak_in_high"] * vdd
+    low = result(values, "leak_low") * vdd
+    high = result(values, "leak_high") * vdd
+    gate = result(values, "leak_in_high") * vdd
     return low, high, gate
 
 
@@ -170,9 +180,9 @@ def reduce(cell, corner, slews, loads, results):
         raise CharacterisationError(f"{cell}: capacitance point {CAPACITANCE_POINT} is outside "
                                     f"the {len(slews)} by {len(loads)} table")
     values = results[slew_index]
-    arcs.rise_capacitance = positive(-values[f"qa_rise_{load_index}"] / corner.vdd,
+    arcs.rise_capacitance = positive(-result(values, f"qa_rise_{load_index}") / corner.vdd,
                                      f"{cell} rise capacitance") * 1e12
-    arcs.fall_capacitance = positive(values[f"qa_fall_{load_index}"] / corner.vdd,
+    arcs.fall_capacitance = positive(result(values, f"qa_fall_{load_index}") / corner.vdd,
                                      f"{cell} fall capacitance") * 1e12
     arcs.leakage = {"!A": positive(leak_low, f"{cell} leakage, A low") * 1e12,
                     "A": positive(leak_high + gate, f"{cell} leakage, A high") * 1e12}

@@ -205,9 +205,10 @@ def report(pairs, corner_list, results, areas, made):
         f"We compare our inverters ({names}) with the kit's of equal drive ({kits}). "
         "Both families are extracted the same way, by `signoff extract` with "
         f"{CONFIG}, which takes the kit's own GDS, CDL and LEF for its cells. "
-        "Both then run through the same FO4 bench (epb/fo4.py): an ideal 50 ps ramp drives a "
-        "shaping copy of the cell, which drives the cell under test on a supply of its own, "
-        "with four copies as its load and sixteen more behind them. "
+        "Both then run through the same FO4 bench (epb/fo4.py). The cell under test sits on "
+        "a supply of its own and drives four copies, each loaded by four more. Its input "
+        "comes from two shaping copies, each at fanout 4 with its side loads loaded in turn, "
+        "behind an ideal 50 ps ramp, so the input edge is like the cell's own output edge. "
         "Our cell and the kit's cell of the same drive sit side by side in one deck, "
         "so they share the ramp, the models and the corner.",
         "",

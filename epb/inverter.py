@@ -7,9 +7,9 @@ from .kit import (ACTIV_OVER_CONTACT, ACTIV_SPACE, CONTACT, CONTACT_SPACE, CONTA
                   ROW_HEIGHT, SITE_WIDTH)
 from .row import draw_row
 
-# unit finger; beta = 1.60 balances rise and fall at every kit corner (P:N ratio report)
+# unit finger; beta = 1.40 balances rise and fall best over the kit corners (P:N ratio report)
 NMOS_WIDTH = 0.74
-PMOS_WIDTH = 1.185
+PMOS_WIDTH = 1.035
 
 # fingers and width in sites (the kit's inverters of equal drive are as wide)
 SIZES = {

@@ -183,6 +183,9 @@ def write(name, corner, cells, arcs_by_cell, max_transition):
         if cell.name in arcs_by_cell:
             library.add(logic_cell(cell, arcs_by_cell[cell.name], delay_template,
                                    energy_template, max_transition))
+        elif cell.function:
+            raise ValueError(f"{cell.name} has the function {cell.function} but no arcs, "
+                             f"so it cannot be written as a physical cell")
         else:
             library.add(physical_cell(cell))
     return "\n".join(render(library)) + "\n"

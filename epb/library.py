@@ -18,9 +18,10 @@ def library_name(corner):
 
 
 def workers(count=None):
-    count = count or os.cpu_count() or 1
+    if count is None:
+        return os.cpu_count() or 1
     if count < 1:
-        raise ValueError(f"worker count {count} is not positive")
+        raise ValueError(f"--jobs {count}: the number of ngspice runs at once must be 1 or more")
     return count
 
 

@@ -1,5 +1,6 @@
 """ngspice in batch, one thread, in a run folder of its own."""
 
+import math
 import os
 import re
 import shutil
@@ -49,9 +50,13 @@ def parse(log, names):
         fields = line.split()
         if len(fields) == 3 and fields[0] == RESULT:
             try:
-                values[fields[1]] = float(fields[2])
+                value = float(fields[2])
             except ValueError:
                 raise SimulationError(f"unreadable result line: {line.strip()}") from None
+            # float() takes nan and inf, which a failed or diverged measurement prints
+            if not math.isfinite(value):
+                raise SimulationError(f"result {fields[1]} is not a finite number: {line.strip()}")
+            values[fields[1]] = value
     missing = [name for name in names if name not in values]
     if missing:
         shown = ", ".join(missing[:5]) + (" ..." if len(missing) > 5 else "")

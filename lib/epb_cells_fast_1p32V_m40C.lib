@@ -39,13 +39,13 @@ library (epb_cells_fast_1p32V_m40C) {
   }
   cell (epb_inv_1) {
     area : 5.4432;
-    cell_leakage_power : 110.879;
+    cell_leakage_power : 105.262;
     leakage_power () {
-      value : 69.4882;
+      value : 60.7486;
       when : "!A";
     }
     leakage_power () {
-      value : 152.27;
+      value : 149.776;
       when : "A";
     }
     pin (Y) {
@@ -60,52 +60,52 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0101479, 0.0128187, 0.0180248, 0.0264793, 0.0431493, 0.0762863, 0.142424", \
-  "0.0134832, 0.0167652, 0.0219112, 0.0303679, 0.0470828, 0.0802696, 0.146442", \
-  "0.0174687, 0.0223129, 0.0294882, 0.0383581, 0.0550628, 0.0882823, 0.1545", \
-  "0.0222461, 0.0291772, 0.0396446, 0.0525749, 0.0712745, 0.104475, 0.170684", \
-  "0.0275014, 0.0372705, 0.0521513, 0.0710177, 0.098507, 0.137109, 0.2033", \
-  "0.0332242, 0.0467414, 0.0673248, 0.0936406, 0.133344, 0.190139, 0.268796", \
-  "0.0386688, 0.0565367, 0.0843788, 0.120936, 0.176659, 0.258251, 0.373567" \
+  "0.010642, 0.0137011, 0.01964, 0.0292897, 0.0483203, 0.0861559, 0.161676", \
+  "0.0141817, 0.0176339, 0.0235073, 0.0331639, 0.0522461, 0.0901391, 0.1657", \
+  "0.0185333, 0.0236983, 0.0313826, 0.0411591, 0.0602331, 0.0981556, 0.173768", \
+  "0.0239314, 0.0313274, 0.0425228, 0.0562527, 0.076465, 0.114371, 0.189969", \
+  "0.0303074, 0.0405865, 0.0565865, 0.0765715, 0.105652, 0.147155, 0.222645", \
+  "0.0380314, 0.0521305, 0.0741292, 0.102513, 0.144542, 0.204531, 0.288466", \
+  "0.0470566, 0.0660782, 0.0962288, 0.1348, 0.193685, 0.280147, 0.402059" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.00614032, 0.00951357, 0.0167697, 0.028891, 0.0531327, 0.101623, 0.198608", \
-  "0.00870364, 0.0111077, 0.0172095, 0.0289035, 0.0531343, 0.10163, 0.198608", \
-  "0.0135201, 0.0166344, 0.021333, 0.0307817, 0.0532358, 0.101648, 0.198619", \
-  "0.020499, 0.0250152, 0.0317617, 0.0400649, 0.0582376, 0.102175, 0.198644", \
-  "0.0320576, 0.0382686, 0.0476662, 0.0599116, 0.0778238, 0.113402, 0.200212", \
-  "0.0488522, 0.058273, 0.0710553, 0.0887674, 0.114989, 0.15278, 0.223163", \
-  "0.0728813, 0.0860751, 0.105947, 0.131006, 0.169169, 0.223808, 0.301444" \
+  "0.00654504, 0.0105136, 0.0188124, 0.0326342, 0.060288, 0.115595, 0.226222", \
+  "0.00895848, 0.0118658, 0.0190462, 0.0326467, 0.0602944, 0.115603, 0.22622", \
+  "0.0137228, 0.0171412, 0.022744, 0.0340588, 0.0602935, 0.115605, 0.226233", \
+  "0.0211837, 0.0256155, 0.033204, 0.0425185, 0.0642612, 0.115759, 0.226264", \
+  "0.0322855, 0.038319, 0.0499814, 0.0631299, 0.0822794, 0.124854, 0.226579", \
+  "0.0492029, 0.0584835, 0.0739023, 0.0923595, 0.120895, 0.161286, 0.245469", \
+  "0.0741639, 0.0871668, 0.108663, 0.135538, 0.176673, 0.235803, 0.31865" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.00999324, 0.012399, 0.0170131, 0.0244884, 0.0392248, 0.0685287, 0.127028", \
-  "0.0135191, 0.0165126, 0.0211253, 0.0286257, 0.043411, 0.0727583, 0.131289", \
-  "0.0181216, 0.0225141, 0.0290611, 0.0370877, 0.0518687, 0.0812543, 0.139822", \
-  "0.0241621, 0.0305905, 0.0401609, 0.0520041, 0.0690202, 0.0983868, 0.156943", \
-  "0.0321757, 0.0409624, 0.0549663, 0.0725537, 0.0976322, 0.132897, 0.191401", \
-  "0.0432108, 0.0551907, 0.0748719, 0.0999148, 0.136623, 0.18878, 0.260578", \
-  "0.0580313, 0.0752486, 0.102182, 0.137174, 0.189347, 0.265212, 0.37122" \
+  "0.00974463, 0.0121431, 0.0167339, 0.0241869, 0.0389027, 0.0681941, 0.126686", \
+  "0.0131786, 0.0162359, 0.0208654, 0.0283503, 0.0431094, 0.0724364, 0.130953", \
+  "0.0175651, 0.0221223, 0.0287621, 0.0368293, 0.0515879, 0.0809523, 0.139499", \
+  "0.0233129, 0.0299266, 0.0396762, 0.0516524, 0.0687447, 0.0980969, 0.156633", \
+  "0.0302641, 0.0396377, 0.0539971, 0.0718347, 0.0971679, 0.132582, 0.191097", \
+  "0.0393644, 0.0524312, 0.0727558, 0.0983056, 0.135609, 0.188183, 0.260188", \
+  "0.0509534, 0.0690442, 0.0975134, 0.133211, 0.186659, 0.263584, 0.370291" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.00514361, 0.0079688, 0.0140657, 0.0242366, 0.0445739, 0.0852506, 0.166607", \
-  "0.00749434, 0.00946269, 0.0144929, 0.0242531, 0.0445833, 0.0852571, 0.166609", \
-  "0.0118429, 0.0144646, 0.0184331, 0.0261713, 0.0447392, 0.0852663, 0.166623", \
-  "0.0190085, 0.0225731, 0.0282828, 0.0352135, 0.0498017, 0.0860336, 0.166637", \
-  "0.0296431, 0.0349906, 0.0432968, 0.0538717, 0.0686068, 0.0969939, 0.168483", \
-  "0.0462461, 0.0537473, 0.0661307, 0.0820092, 0.103493, 0.135628, 0.191251", \
-  "0.0712534, 0.0836678, 0.101439, 0.123472, 0.155598, 0.202235, 0.267131" \
+  "0.00502023, 0.00779015, 0.0138775, 0.0240395, 0.0443754, 0.0850534, 0.166409", \
+  "0.0074007, 0.00934365, 0.0143408, 0.0240589, 0.0443789, 0.0850568, 0.166411", \
+  "0.0117841, 0.0143388, 0.0183436, 0.026057, 0.0445523, 0.0850579, 0.166421", \
+  "0.0187962, 0.0224684, 0.0281759, 0.0351588, 0.0496751, 0.0858517, 0.166446", \
+  "0.0300469, 0.0350034, 0.0432776, 0.0540488, 0.0686026, 0.0968814, 0.168321", \
+  "0.0469852, 0.0544505, 0.0669029, 0.0825448, 0.103999, 0.135782, 0.191281", \
+  "0.0727636, 0.0843353, 0.101992, 0.124728, 0.156799, 0.203292, 0.267623" \
 );
         }
       }
@@ -115,47 +115,47 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0049031, 0.00502597, 0.00516957, 0.00527966, 0.00536335, 0.00541589, 0.00544612", \
-  "0.00484924, 0.00491589, 0.00503546, 0.00515809, 0.00527398, 0.00535846, 0.00541047", \
-  "0.00494678, 0.00497138, 0.00497949, 0.00506212, 0.00517617, 0.00528481, 0.00536295", \
-  "0.00531422, 0.00522083, 0.00520045, 0.00512244, 0.0051367, 0.00521616, 0.00529959", \
-  "0.00610537, 0.00593794, 0.0058351, 0.00564093, 0.00545362, 0.00530301, 0.00530354", \
-  "0.00817627, 0.00775613, 0.00738423, 0.00695457, 0.00655026, 0.00611769, 0.00571404", \
-  "0.0121613, 0.0116438, 0.0110587, 0.0103131, 0.00936987, 0.00835466, 0.00737984" \
+  "0.00459167, 0.00471333, 0.00485438, 0.0049617, 0.00504248, 0.00509304, 0.00512142", \
+  "0.0045356, 0.00460563, 0.00472317, 0.00484342, 0.00495615, 0.00503799, 0.00508842", \
+  "0.00463264, 0.00464397, 0.00466324, 0.0047468, 0.00485913, 0.00496566, 0.00504222", \
+  "0.00497185, 0.00486657, 0.00486084, 0.00477979, 0.00481372, 0.00489437, 0.00497886", \
+  "0.00566082, 0.00558063, 0.00539464, 0.00529393, 0.00505223, 0.00496327, 0.00497225", \
+  "0.00761064, 0.00714216, 0.00690853, 0.00643281, 0.00607522, 0.00565018, 0.00532731", \
+  "0.0112657, 0.0108211, 0.0101969, 0.00951352, 0.00864549, 0.00771595, 0.00680568" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "-0.000902208, -0.000763232, -0.000614409, -0.000508788, -0.000432711, -0.000386297, -0.00036054", \
-  "-0.000987439, -0.00089289, -0.000752479, -0.000622671, -0.000509811, -0.000432117, -0.000385944", \
-  "-0.000942672, -0.00090803, -0.000842019, -0.000734596, -0.000607634, -0.000498905, -0.000425363", \
-  "-0.000634953, -0.000705809, -0.000731618, -0.000725493, -0.000658801, -0.00056015, -0.000471125", \
-  "0.000120938, -2.31638e-05, -0.000196929, -0.000348893, -0.000454579, -0.000485476, -0.000456324", \
-  "0.00197241, 0.0016842, 0.00128161, 0.000867105, 0.000447228, 9.22905e-05, -0.000138005", \
-  "0.0060014, 0.00552063, 0.00478893, 0.00398274, 0.0030209, 0.00204623, 0.00119156" \
+  "-0.000808824, -0.000676292, -0.000541987, -0.000450956, -0.000387269, -0.000349102, -0.000328096", \
+  "-0.000890585, -0.000797282, -0.000664328, -0.000548125, -0.000451348, -0.000386622, -0.00034879", \
+  "-0.000856092, -0.000817831, -0.000749911, -0.00064773, -0.000534189, -0.000441485, -0.000380622", \
+  "-0.000576516, -0.000638016, -0.000659755, -0.000646587, -0.000580437, -0.00049211, -0.000417003", \
+  "0.00013443, -1.71436e-05, -0.000178232, -0.000317814, -0.000406322, -0.000427386, -0.000400772", \
+  "0.00185269, 0.00155796, 0.00117662, 0.000781869, 0.000395076, 7.88113e-05, -0.000121048", \
+  "0.00559505, 0.00511176, 0.00441187, 0.00363952, 0.00272965, 0.0018259, 0.00105355" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00340347;
-      rise_capacitance : 0.00339752;
-      fall_capacitance : 0.00340942;
+      capacitance : 0.0032204;
+      rise_capacitance : 0.00321499;
+      fall_capacitance : 0.0032258;
       max_transition : 0.64;
     }
   }
   cell (epb_inv_2) {
     area : 7.2576;
-    cell_leakage_power : 221.758;
+    cell_leakage_power : 210.525;
     leakage_power () {
-      value : 138.976;
+      value : 121.497;
       when : "!A";
     }
     leakage_power () {
-      value : 304.54;
+      value : 299.552;
       when : "A";
     }
     pin (Y) {
@@ -170,52 +170,52 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.00934068, 0.0120255, 0.0172408, 0.0256983, 0.0423701, 0.0755055, 0.141641", \
-  "0.0123131, 0.0158861, 0.0211332, 0.0295931, 0.0463071, 0.0794904, 0.145662", \
-  "0.0158109, 0.0210261, 0.0285593, 0.0376062, 0.0543019, 0.0875141, 0.153724", \
-  "0.0198727, 0.0273131, 0.0383258, 0.0515812, 0.0705221, 0.103699, 0.169907", \
-  "0.0244149, 0.0349034, 0.0503072, 0.0695271, 0.0974264, 0.136355, 0.202542", \
-  "0.0291525, 0.0435571, 0.0648539, 0.0916458, 0.131861, 0.189082, 0.268038", \
-  "0.0327928, 0.0516873, 0.0809312, 0.118262, 0.174514, 0.25676, 0.372477" \
+  "0.00976269, 0.0128316, 0.0187845, 0.0284409, 0.0474716, 0.0853055, 0.160824", \
+  "0.0129745, 0.0167936, 0.0226595, 0.0323189, 0.0514028, 0.0892902, 0.16485", \
+  "0.0167823, 0.0224082, 0.0304174, 0.0403401, 0.0593965, 0.0973182, 0.172922", \
+  "0.0214446, 0.0294923, 0.0411295, 0.0552113, 0.075655, 0.113541, 0.189133", \
+  "0.0269474, 0.0380905, 0.0546212, 0.0751564, 0.104602, 0.146329, 0.221805", \
+  "0.0335876, 0.0488287, 0.0715305, 0.100376, 0.143061, 0.20347, 0.287644", \
+  "0.041419, 0.0615729, 0.0925166, 0.131947, 0.191552, 0.278638, 0.400977" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.00536336, 0.00850939, 0.015778, 0.0278903, 0.0521373, 0.100628, 0.197611", \
-  "0.00819208, 0.0103952, 0.0163369, 0.0279002, 0.0521431, 0.10063, 0.19761", \
-  "0.0123531, 0.0157215, 0.0205882, 0.0300322, 0.0522621, 0.100643, 0.19762", \
-  "0.0188112, 0.0239657, 0.0310581, 0.039443, 0.0574671, 0.10127, 0.197623", \
-  "0.0300847, 0.0370194, 0.0465255, 0.0591753, 0.0772509, 0.11254, 0.199236", \
-  "0.0457089, 0.0557647, 0.0694531, 0.0873183, 0.113865, 0.152176, 0.222368", \
-  "0.0696669, 0.0832686, 0.103569, 0.129223, 0.167819, 0.222877, 0.300817" \
+  "0.00562066, 0.00945666, 0.0177351, 0.0315604, 0.0592144, 0.114522, 0.225149", \
+  "0.00839144, 0.0110471, 0.0180806, 0.0315703, 0.0592197, 0.11453, 0.225146", \
+  "0.0128997, 0.0165263, 0.0219604, 0.0330664, 0.0592533, 0.114546, 0.22516", \
+  "0.0191371, 0.0246969, 0.0322145, 0.0419153, 0.0633017, 0.114709, 0.225184", \
+  "0.030766, 0.0374722, 0.0488109, 0.0622329, 0.0813944, 0.123948, 0.225589", \
+  "0.046984, 0.0570255, 0.0715795, 0.0912236, 0.120126, 0.160654, 0.244505", \
+  "0.0699065, 0.0837125, 0.106069, 0.133729, 0.175456, 0.234834, 0.317896" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.00924761, 0.0116683, 0.0163035, 0.0237825, 0.0385214, 0.0678241, 0.126323", \
-  "0.0124471, 0.015686, 0.0204234, 0.0279245, 0.0427088, 0.0720571, 0.130585", \
-  "0.0165137, 0.0213401, 0.0282069, 0.0363944, 0.0511768, 0.0805591, 0.13912", \
-  "0.0218603, 0.0288212, 0.0389251, 0.0510912, 0.0683334, 0.0976894, 0.156247", \
-  "0.0287485, 0.0385835, 0.0531554, 0.0711125, 0.096624, 0.132192, 0.190719", \
-  "0.0384146, 0.0519048, 0.0723764, 0.0979184, 0.135204, 0.187805, 0.259862", \
-  "0.0521295, 0.0704993, 0.0988778, 0.134432, 0.187358, 0.263794, 0.370206" \
+  "0.0090375, 0.0114562, 0.0160625, 0.0235189, 0.0382359, 0.0675255, 0.126017", \
+  "0.0121215, 0.015436, 0.0202079, 0.0276827, 0.0424427, 0.0717708, 0.130285", \
+  "0.0160377, 0.0209602, 0.027928, 0.0361687, 0.0509355, 0.0802913, 0.138831", \
+  "0.0209696, 0.0281602, 0.0384995, 0.0507828, 0.0680952, 0.0974334, 0.155975", \
+  "0.0270643, 0.0373774, 0.0522756, 0.0704671, 0.0962104, 0.131911, 0.190448", \
+  "0.0349563, 0.0493233, 0.0703844, 0.0964098, 0.134261, 0.187255, 0.259507", \
+  "0.0453018, 0.0646292, 0.0940486, 0.130563, 0.184766, 0.262236, 0.369327" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.00449873, 0.00715352, 0.0132366, 0.0233984, 0.0437367, 0.0844143, 0.165772", \
-  "0.00701688, 0.00891423, 0.0137721, 0.0234058, 0.0437475, 0.0844201, 0.165771", \
-  "0.0110015, 0.0138677, 0.0178873, 0.0255315, 0.0439132, 0.0844351, 0.165779", \
-  "0.0173767, 0.0214999, 0.0274405, 0.0347166, 0.0491343, 0.0852197, 0.165822", \
-  "0.0288318, 0.0337615, 0.0423414, 0.0533494, 0.0680682, 0.0963865, 0.167728", \
-  "0.0448428, 0.0521135, 0.0650747, 0.0810537, 0.102931, 0.135035, 0.190725", \
-  "0.0683482, 0.0810738, 0.0990755, 0.121951, 0.154493, 0.201538, 0.266596" \
+  "0.00443002, 0.00701923, 0.0130904, 0.0232521, 0.0435879, 0.0842639, 0.16562", \
+  "0.00697097, 0.0088331, 0.0136529, 0.0232608, 0.0435966, 0.08427, 0.165622", \
+  "0.0109847, 0.0138403, 0.0177886, 0.0254307, 0.0437735, 0.0842875, 0.165631", \
+  "0.0173494, 0.0214061, 0.0273007, 0.0346985, 0.0490334, 0.0850759, 0.165674", \
+  "0.0290699, 0.0341128, 0.042683, 0.0535329, 0.0681558, 0.0963852, 0.167606", \
+  "0.0454766, 0.0535715, 0.0658546, 0.0815667, 0.103458, 0.135211, 0.190783", \
+  "0.0684761, 0.0807765, 0.0995598, 0.123109, 0.155943, 0.20262, 0.267114" \
 );
         }
       }
@@ -225,47 +225,47 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.00874102, 0.00900357, 0.00930756, 0.00953513, 0.00970356, 0.00980719, 0.00986527", \
-  "0.00870002, 0.00881097, 0.00905161, 0.00929885, 0.00952998, 0.0096963, 0.00979663", \
-  "0.00891697, 0.00896713, 0.00896435, 0.00911932, 0.0093424, 0.00955374, 0.00970686", \
-  "0.00964869, 0.00953472, 0.00942212, 0.0092723, 0.00927719, 0.00942701, 0.00958674", \
-  "0.0115143, 0.0108993, 0.0107777, 0.010301, 0.00994628, 0.00961443, 0.00960388", \
-  "0.0154828, 0.014821, 0.0138174, 0.0130156, 0.0121534, 0.0112697, 0.0104407", \
-  "0.0236387, 0.0225431, 0.0213264, 0.0197565, 0.0178279, 0.0157629, 0.0137921" \
+  "0.00810417, 0.00836223, 0.00865936, 0.0088798, 0.00904203, 0.00914196, 0.0091974", \
+  "0.00805194, 0.00817347, 0.00840935, 0.00865052, 0.00887479, 0.00903504, 0.00913272", \
+  "0.00825649, 0.00829913, 0.00830982, 0.00846967, 0.00868866, 0.00889643, 0.00904428", \
+  "0.00896594, 0.00878277, 0.0087363, 0.00856048, 0.00861143, 0.0087631, 0.00892415", \
+  "0.0105448, 0.010154, 0.00987202, 0.00959495, 0.00911619, 0.00891489, 0.00892017", \
+  "0.0143996, 0.0135074, 0.0128694, 0.0119181, 0.0111787, 0.0103127, 0.00964482", \
+  "0.0218736, 0.0208086, 0.0195615, 0.0181351, 0.0163506, 0.0144614, 0.0126214" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "-0.00239931, -0.00209433, -0.00177327, -0.00155298, -0.00139897, -0.00130703, -0.00125674", \
-  "-0.00251262, -0.00232923, -0.00204086, -0.00177586, -0.00154931, -0.00139584, -0.00130572", \
-  "-0.00237571, -0.00232246, -0.00219719, -0.00198765, -0.00173736, -0.00152433, -0.00138138", \
-  "-0.00172689, -0.00186096, -0.00195124, -0.00194753, -0.00182587, -0.00163774, -0.00146712", \
-  "-6.3947e-05, -0.000457699, -0.000835424, -0.00116869, -0.00139755, -0.00147379, -0.00142771", \
-  "0.00372699, 0.00303571, 0.00218112, 0.00130519, 0.000434532, -0.000298593, -0.000776168", \
-  "0.0118818, 0.0108084, 0.00928039, 0.00760078, 0.005623, 0.00363659, 0.00190248" \
+  "-0.00210499, -0.00181311, -0.00152415, -0.00133533, -0.0012071, -0.00113183, -0.00109101", \
+  "-0.00221724, -0.00203455, -0.00176138, -0.0015249, -0.00133152, -0.00120427, -0.00113075", \
+  "-0.00209937, -0.00204315, -0.00191264, -0.00171323, -0.00149012, -0.0013093, -0.00119153", \
+  "-0.00151138, -0.00163019, -0.00170923, -0.00169125, -0.00156992, -0.00140217, -0.00125903", \
+  "5.33718e-05, -0.000348483, -0.000704219, -0.00100953, -0.00120337, -0.00125918, -0.00121756", \
+  "0.00357254, 0.00287553, 0.00205928, 0.00122863, 0.000425992, -0.000228336, -0.000644169", \
+  "0.01114, 0.0100734, 0.00860941, 0.0070021, 0.00513299, 0.00329135, 0.00172356" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0064884;
-      rise_capacitance : 0.00647735;
-      fall_capacitance : 0.00649945;
+      capacitance : 0.00610596;
+      rise_capacitance : 0.00609616;
+      fall_capacitance : 0.00611577;
       max_transition : 0.64;
     }
   }
   cell (epb_inv_4) {
     area : 10.8864;
-    cell_leakage_power : 443.517;
+    cell_leakage_power : 421.049;
     leakage_power () {
-      value : 277.954;
+      value : 242.995;
       when : "!A";
     }
     leakage_power () {
-      value : 609.08;
+      value : 599.103;
       when : "A";
     }
     pin (Y) {
@@ -280,52 +280,52 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.00931297, 0.0119942, 0.0172063, 0.0256613, 0.0423308, 0.0754648, 0.1416", \
-  "0.0122761, 0.0158517, 0.0211008, 0.0295581, 0.0462694, 0.0794507, 0.145621", \
-  "0.0157707, 0.0209873, 0.0285251, 0.0375744, 0.0542673, 0.0874766, 0.153684", \
-  "0.0198265, 0.0272703, 0.0382881, 0.0515462, 0.0704898, 0.103663, 0.16987", \
-  "0.0243639, 0.0348578, 0.0502654, 0.0694865, 0.0973895, 0.136322, 0.202507", \
-  "0.0290935, 0.0435047, 0.0648077, 0.0916024, 0.131822, 0.189046, 0.268005", \
-  "0.0327125, 0.0516194, 0.0808767, 0.118214, 0.174468, 0.25672, 0.37244" \
+  "0.00973718, 0.0128022, 0.0187501, 0.0284027, 0.0474308, 0.0852631, 0.160781", \
+  "0.0129418, 0.0167646, 0.0226271, 0.0322839, 0.0513639, 0.0892493, 0.164807", \
+  "0.0167473, 0.0223748, 0.0303844, 0.040308, 0.0593606, 0.0972794, 0.17288", \
+  "0.0214068, 0.0294543, 0.0410946, 0.0551774, 0.0756229, 0.113505, 0.189095", \
+  "0.0269093, 0.0380548, 0.0545849, 0.0751224, 0.104569, 0.146296, 0.221769", \
+  "0.0335475, 0.0487922, 0.0714943, 0.100338, 0.143025, 0.203437, 0.287611", \
+  "0.0413768, 0.0615333, 0.0924766, 0.131909, 0.191516, 0.278604, 0.400944" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.00536386, 0.00849906, 0.0157691, 0.0278827, 0.0521286, 0.100619, 0.197602", \
-  "0.00818689, 0.010394, 0.016337, 0.0278926, 0.0521339, 0.100622, 0.197601", \
-  "0.0123494, 0.0157069, 0.0205962, 0.0300325, 0.0522564, 0.100633, 0.197612", \
-  "0.0188178, 0.0239539, 0.0310555, 0.0394411, 0.05747, 0.101265, 0.197614", \
-  "0.0300556, 0.0370081, 0.046521, 0.059173, 0.0772546, 0.112537, 0.199228", \
-  "0.0456629, 0.0557324, 0.0694381, 0.0873027, 0.113862, 0.152175, 0.222368", \
-  "0.0696378, 0.0832432, 0.103547, 0.12921, 0.167808, 0.222876, 0.300817" \
+  "0.00562786, 0.0094533, 0.017731, 0.0315578, 0.0592115, 0.114519, 0.225146", \
+  "0.00840015, 0.0110542, 0.0180812, 0.0315678, 0.059217, 0.114527, 0.225143", \
+  "0.0128964, 0.0165295, 0.0219671, 0.0330655, 0.0592504, 0.114543, 0.225157", \
+  "0.019117, 0.0247041, 0.0322159, 0.0419218, 0.0633075, 0.114707, 0.22518", \
+  "0.0307614, 0.0374807, 0.0488083, 0.0622329, 0.0813983, 0.12395, 0.22559", \
+  "0.0469758, 0.057027, 0.0715782, 0.0912234, 0.120131, 0.16066, 0.244506", \
+  "0.0698968, 0.0836992, 0.106061, 0.13373, 0.175457, 0.234835, 0.317898" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.00922209, 0.0116405, 0.0162717, 0.0237486, 0.0384856, 0.0677874, 0.126286", \
-  "0.0124127, 0.0156547, 0.0203946, 0.0278924, 0.0426742, 0.0720211, 0.130548", \
-  "0.0164761, 0.0213036, 0.0281739, 0.0363647, 0.051145, 0.0805248, 0.139084", \
-  "0.0218131, 0.0287793, 0.0388906, 0.0510595, 0.068304, 0.0976569, 0.156213", \
-  "0.0286935, 0.0385393, 0.0531152, 0.0710739, 0.09659, 0.132162, 0.190687", \
-  "0.0383473, 0.0518531, 0.0723309, 0.0978758, 0.135167, 0.187772, 0.259831", \
-  "0.0520508, 0.0704336, 0.0988263, 0.134382, 0.187316, 0.263757, 0.370173" \
+  "0.00901579, 0.0114311, 0.0160333, 0.0234877, 0.0382029, 0.0674917, 0.125982", \
+  "0.0120933, 0.0154086, 0.0201816, 0.0276531, 0.0424114, 0.0717377, 0.130252", \
+  "0.0160084, 0.0209301, 0.0278991, 0.0361416, 0.0509063, 0.0802597, 0.138798", \
+  "0.0209361, 0.0281279, 0.0384707, 0.050755, 0.0680682, 0.0974035, 0.155943", \
+  "0.0270287, 0.0373459, 0.0522446, 0.0704353, 0.0961806, 0.131883, 0.190418", \
+  "0.0349173, 0.0492898, 0.0703522, 0.0963772, 0.13423, 0.187226, 0.259479", \
+  "0.0452601, 0.064591, 0.0940106, 0.130529, 0.184734, 0.262205, 0.369298" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.00450458, 0.00714888, 0.0132304, 0.023392, 0.0437293, 0.0844072, 0.165765", \
-  "0.0070219, 0.00891384, 0.0137709, 0.0233968, 0.0437405, 0.0844132, 0.165764", \
-  "0.0110055, 0.0138727, 0.0178862, 0.0255322, 0.0439063, 0.0844284, 0.165773", \
-  "0.017372, 0.0214859, 0.0274315, 0.0347184, 0.0491325, 0.0852138, 0.165815", \
-  "0.0288316, 0.0337501, 0.0423468, 0.0533537, 0.0680739, 0.0963928, 0.167724", \
-  "0.0448393, 0.0521228, 0.0650732, 0.0810499, 0.102935, 0.135036, 0.19073", \
-  "0.068314, 0.0810495, 0.099052, 0.121941, 0.154487, 0.20154, 0.266598" \
+  "0.00443651, 0.00702093, 0.0130881, 0.0232501, 0.0435858, 0.0842619, 0.165618", \
+  "0.00697706, 0.00884075, 0.0136601, 0.0232595, 0.0435943, 0.0842678, 0.16562", \
+  "0.0109918, 0.0138478, 0.0177968, 0.0254352, 0.043774, 0.0842856, 0.16563", \
+  "0.017351, 0.0214106, 0.0272965, 0.0347052, 0.049036, 0.0850748, 0.165672", \
+  "0.029071, 0.0341264, 0.0426926, 0.0535412, 0.0681653, 0.0963953, 0.167607", \
+  "0.045476, 0.0535795, 0.0658592, 0.0815687, 0.103467, 0.135216, 0.190792", \
+  "0.0684721, 0.0807584, 0.0995661, 0.123107, 0.155951, 0.202627, 0.267121" \
 );
         }
       }
@@ -335,47 +335,47 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.0172563, 0.0177743, 0.0183741, 0.0188228, 0.019155, 0.0193609, 0.0194745", \
-  "0.017179, 0.0173957, 0.0178697, 0.0183572, 0.0188131, 0.0191405, 0.0193398", \
-  "0.0176143, 0.0177109, 0.0177014, 0.0180049, 0.0184435, 0.0188606, 0.0191603", \
-  "0.0190768, 0.0188503, 0.0186198, 0.018318, 0.0183207, 0.0186125, 0.0189253", \
-  "0.0228162, 0.0215795, 0.0213354, 0.0203778, 0.0196658, 0.0189952, 0.0189675", \
-  "0.0307468, 0.0294292, 0.027415, 0.0258125, 0.0240837, 0.0223136, 0.0206491", \
-  "0.0470628, 0.0448732, 0.042437, 0.039295, 0.0354356, 0.0313014, 0.0273559" \
+  "0.0159619, 0.0164704, 0.0170555, 0.0174898, 0.01781, 0.0180054, 0.0181163", \
+  "0.0158614, 0.0160989, 0.0165632, 0.0170382, 0.01748, 0.0177968, 0.0179869", \
+  "0.0162709, 0.0163534, 0.01637, 0.0166834, 0.0171144, 0.0175209, 0.017814", \
+  "0.0176895, 0.0173238, 0.0172266, 0.0168719, 0.0169665, 0.0172622, 0.0175777", \
+  "0.0208526, 0.0200656, 0.0195021, 0.0189437, 0.0179829, 0.0175737, 0.0175763", \
+  "0.0285573, 0.0267777, 0.0254968, 0.0235943, 0.0221131, 0.0203773, 0.0190336", \
+  "0.0435085, 0.0413785, 0.0388836, 0.0360293, 0.0324591, 0.0286773, 0.0249919" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "-0.00461801, -0.00401599, -0.00338248, -0.00294783, -0.00264385, -0.00246231, -0.002363", \
-  "-0.00483998, -0.00447936, -0.00391035, -0.00338748, -0.00294044, -0.00263755, -0.00245964", \
-  "-0.00456408, -0.00446033, -0.00421597, -0.00380356, -0.00331042, -0.00289053, -0.00260863", \
-  "-0.00326458, -0.00353386, -0.00371839, -0.0037161, -0.00347984, -0.00311121, -0.00277611", \
-  "6.50794e-05, -0.000726595, -0.00148255, -0.00215313, -0.00261579, -0.00277562, -0.00269113", \
-  "0.00764848, 0.00626287, 0.00455379, 0.00279832, 0.00105375, -0.000417644, -0.00138018", \
-  "0.0239619, 0.0218117, 0.0187541, 0.0153928, 0.0114345, 0.00745821, 0.00398471" \
+  "-0.00399027, -0.00341535, -0.00284647, -0.00247463, -0.00222197, -0.00207357, -0.00199306", \
+  "-0.00421026, -0.00385173, -0.00331367, -0.00284795, -0.00246701, -0.00221623, -0.0020713", \
+  "-0.00397288, -0.00386333, -0.00360903, -0.00321723, -0.00277842, -0.00242263, -0.00219079", \
+  "-0.00279566, -0.00303409, -0.00319632, -0.00316587, -0.00293059, -0.00260258, -0.00232212", \
+  "0.000337145, -0.000470833, -0.00118209, -0.00179695, -0.00218987, -0.00230909, -0.00223338", \
+  "0.0073762, 0.00597896, 0.00434778, 0.00268293, 0.00107447, -0.00023959, -0.00107887", \
+  "0.0225136, 0.020377, 0.0174488, 0.0142328, 0.0104923, 0.00680556, 0.00366442" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0127016;
-      rise_capacitance : 0.01268;
-      fall_capacitance : 0.0127231;
+      capacitance : 0.0119202;
+      rise_capacitance : 0.0119011;
+      fall_capacitance : 0.0119392;
       max_transition : 0.64;
     }
   }
   cell (epb_inv_8) {
     area : 18.144;
-    cell_leakage_power : 887.035;
+    cell_leakage_power : 842.097;
     leakage_power () {
-      value : 555.906;
+      value : 485.988;
       when : "!A";
     }
     leakage_power () {
-      value : 1218.16;
+      value : 1198.21;
       when : "A";
     }
     pin (Y) {
@@ -390,52 +390,52 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.00929906, 0.0119786, 0.0171891, 0.0256429, 0.0423111, 0.0754445, 0.141579", \
-  "0.0122576, 0.0158345, 0.0210846, 0.0295406, 0.0462506, 0.0794309, 0.145601", \
-  "0.0157506, 0.0209679, 0.028508, 0.0375585, 0.05425, 0.0874578, 0.153664", \
-  "0.0198034, 0.027249, 0.0382693, 0.0515288, 0.0704736, 0.103645, 0.169851", \
-  "0.0243384, 0.0348351, 0.0502445, 0.0694663, 0.097371, 0.136306, 0.20249", \
-  "0.029064, 0.0434785, 0.0647846, 0.0915807, 0.131802, 0.189028, 0.267988", \
-  "0.0326724, 0.0515855, 0.0808495, 0.11819, 0.174445, 0.256701, 0.372422" \
+  "0.00972439, 0.0127874, 0.0187329, 0.0283835, 0.0474104, 0.0852419, 0.160759", \
+  "0.0129255, 0.0167501, 0.0226108, 0.0322664, 0.0513445, 0.0892288, 0.164786", \
+  "0.0167299, 0.0223582, 0.0303679, 0.040292, 0.0593426, 0.09726, 0.17286", \
+  "0.0213879, 0.0294354, 0.0410772, 0.0551605, 0.0756068, 0.113487, 0.189075", \
+  "0.0268903, 0.038037, 0.0545668, 0.0751054, 0.104552, 0.14628, 0.221751", \
+  "0.0335275, 0.0487739, 0.0714762, 0.100319, 0.143006, 0.203421, 0.287595", \
+  "0.0413558, 0.0615136, 0.0924567, 0.131889, 0.191497, 0.278586, 0.400927" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.00536391, 0.00849381, 0.0157647, 0.0278788, 0.0521243, 0.100615, 0.197598", \
-  "0.0081841, 0.0103932, 0.0163369, 0.0278888, 0.0521292, 0.100617, 0.197597", \
-  "0.0123475, 0.0156994, 0.0206002, 0.0300326, 0.0522536, 0.100628, 0.197607", \
-  "0.018821, 0.0239478, 0.0310542, 0.0394401, 0.0574714, 0.101262, 0.197609", \
-  "0.0300409, 0.0370023, 0.0465188, 0.0591718, 0.0772565, 0.112536, 0.199224", \
-  "0.0456398, 0.0557161, 0.0694306, 0.0872948, 0.113861, 0.152175, 0.222367", \
-  "0.0696231, 0.0832306, 0.103536, 0.129204, 0.167803, 0.222875, 0.300817" \
+  "0.00563202, 0.00945157, 0.0177289, 0.0315565, 0.0592101, 0.114518, 0.225144", \
+  "0.00840433, 0.0110576, 0.0180814, 0.0315665, 0.0592157, 0.114525, 0.225142", \
+  "0.0128947, 0.016531, 0.0219704, 0.033065, 0.059249, 0.114541, 0.225155", \
+  "0.0191153, 0.0247077, 0.0322166, 0.0419249, 0.0633104, 0.114706, 0.225178", \
+  "0.0307591, 0.037485, 0.048807, 0.0622329, 0.0814003, 0.12395, 0.225591", \
+  "0.0469718, 0.0570278, 0.0715776, 0.0912233, 0.120133, 0.160662, 0.244507", \
+  "0.0698919, 0.0836925, 0.106056, 0.133731, 0.175457, 0.234835, 0.317899" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.00920929, 0.0116266, 0.0162558, 0.0237317, 0.0384677, 0.067769, 0.126267", \
-  "0.0123956, 0.0156391, 0.0203802, 0.0278763, 0.042657, 0.0720032, 0.13053", \
-  "0.0164574, 0.0212854, 0.0281574, 0.0363499, 0.0511291, 0.0805076, 0.139066", \
-  "0.0217895, 0.0287583, 0.0388733, 0.0510437, 0.0682893, 0.0976406, 0.156196", \
-  "0.0286661, 0.0385173, 0.0530952, 0.0710547, 0.096573, 0.132146, 0.190671", \
-  "0.0383136, 0.0518272, 0.0723082, 0.0978544, 0.135149, 0.187756, 0.259816", \
-  "0.0520114, 0.0704008, 0.0988006, 0.134357, 0.187295, 0.263739, 0.370156" \
+  "0.00900503, 0.0114185, 0.0160186, 0.023472, 0.0381865, 0.0674748, 0.125965", \
+  "0.0120791, 0.0153949, 0.0201685, 0.0276383, 0.0423957, 0.0717212, 0.130235", \
+  "0.0159938, 0.020915, 0.0278846, 0.036128, 0.0508917, 0.0802439, 0.138781", \
+  "0.0209194, 0.0281118, 0.0384563, 0.0507411, 0.0680548, 0.0973886, 0.155928", \
+  "0.027011, 0.0373301, 0.0522291, 0.0704194, 0.0961657, 0.131869, 0.190404", \
+  "0.0348977, 0.049273, 0.0703361, 0.0963609, 0.134215, 0.187212, 0.259465", \
+  "0.0452392, 0.0645719, 0.0939917, 0.130512, 0.184719, 0.26219, 0.369283" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.00450735, 0.00714651, 0.0132273, 0.0233888, 0.043726, 0.0844035, 0.165761", \
-  "0.00702432, 0.00891354, 0.0137703, 0.0233922, 0.043737, 0.0844097, 0.165761", \
-  "0.0110074, 0.0138751, 0.0178856, 0.0255324, 0.0439043, 0.0844251, 0.165769", \
-  "0.0173697, 0.0214787, 0.027427, 0.0347201, 0.0491316, 0.0852109, 0.165812", \
-  "0.0288315, 0.0337443, 0.0423494, 0.0533558, 0.0680768, 0.0963959, 0.167722", \
-  "0.0448376, 0.0521276, 0.0650725, 0.0810481, 0.102937, 0.135036, 0.190733", \
-  "0.0682967, 0.0810374, 0.0990402, 0.121936, 0.154485, 0.20154, 0.266599" \
+  "0.00443962, 0.00702257, 0.013087, 0.0232491, 0.0435848, 0.0842609, 0.165616", \
+  "0.00698001, 0.00884447, 0.0136637, 0.0232588, 0.0435931, 0.0842667, 0.165619", \
+  "0.0109952, 0.0138515, 0.0178013, 0.0254375, 0.0437742, 0.0842846, 0.165629", \
+  "0.0173517, 0.0214128, 0.0272982, 0.0347085, 0.0490372, 0.0850743, 0.165671", \
+  "0.0290715, 0.0341332, 0.0426975, 0.0535454, 0.0681701, 0.0964003, 0.167607", \
+  "0.0454759, 0.0535837, 0.0658616, 0.0815697, 0.103472, 0.135218, 0.190797", \
+  "0.0684701, 0.0807493, 0.0995692, 0.123106, 0.155955, 0.20263, 0.267124" \
 );
         }
       }
@@ -445,47 +445,47 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.0342866, 0.0353155, 0.0365068, 0.0373979, 0.0380592, 0.0384658, 0.0386928", \
-  "0.0341366, 0.034565, 0.0355058, 0.0364739, 0.0373794, 0.0380302, 0.0384249", \
-  "0.0350089, 0.0351983, 0.0351755, 0.0357756, 0.0366468, 0.0374731, 0.0380685", \
-  "0.0379329, 0.0374812, 0.0370152, 0.0364091, 0.0364078, 0.0369834, 0.0376025", \
-  "0.0454196, 0.0429396, 0.0424508, 0.0405314, 0.0391045, 0.0377555, 0.0376935", \
-  "0.0612747, 0.0586456, 0.0546101, 0.0514068, 0.0479457, 0.0444002, 0.0410659", \
-  "0.0939107, 0.0895331, 0.0846586, 0.0783714, 0.0706521, 0.062381, 0.0544847" \
+  "0.0316771, 0.0326862, 0.0338477, 0.0347093, 0.0353442, 0.0357336, 0.0359527", \
+  "0.0314803, 0.0319499, 0.0328709, 0.033813, 0.0346908, 0.0353178, 0.035698", \
+  "0.0322994, 0.0324621, 0.0324906, 0.0331107, 0.0339634, 0.0347726, 0.0353521", \
+  "0.0351363, 0.0344059, 0.0342071, 0.0334948, 0.0336783, 0.0342604, 0.0348848", \
+  "0.0414682, 0.0398888, 0.0387619, 0.0376409, 0.0357176, 0.0348913, 0.0348887", \
+  "0.056873, 0.0533184, 0.0507516, 0.0469467, 0.0439794, 0.0405051, 0.0378124", \
+  "0.0867783, 0.0825181, 0.0775282, 0.0718179, 0.0646741, 0.0571105, 0.0497343" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "-0.00905535, -0.00785917, -0.00660079, -0.00573741, -0.00513349, -0.00477273, -0.00457539", \
-  "-0.0094946, -0.00877953, -0.00764921, -0.00661061, -0.00572257, -0.00512083, -0.00476735", \
-  "-0.00894066, -0.00873593, -0.0082534, -0.00743528, -0.00645644, -0.0056228, -0.00506304", \
-  "-0.00633986, -0.00687951, -0.00725258, -0.00725309, -0.00678769, -0.00605799, -0.00539397", \
-  "0.000323298, -0.00126428, -0.00277669, -0.00412189, -0.00505214, -0.00537915, -0.00521786", \
-  "0.0154916, 0.0127172, 0.00929918, 0.00578465, 0.00229229, -0.000655632, -0.00258808", \
-  "0.048122, 0.0438184, 0.0377014, 0.0309772, 0.0230577, 0.0151015, 0.00814929" \
+  "-0.00776079, -0.00661975, -0.00549101, -0.00475312, -0.00425157, -0.00395691, -0.00379705", \
+  "-0.00819623, -0.00748598, -0.00641815, -0.0054939, -0.00473786, -0.00424004, -0.0039523", \
+  "-0.0077197, -0.00750356, -0.00700171, -0.00622511, -0.00535493, -0.00464914, -0.00418917", \
+  "-0.00536414, -0.00584177, -0.00617039, -0.00611497, -0.00565179, -0.00500328, -0.00444816", \
+  "0.000904837, -0.000715429, -0.0021377, -0.00337169, -0.00416274, -0.0044088, -0.0042649", \
+  "0.0149836, 0.0121858, 0.00892478, 0.00559161, 0.00237152, -0.000261978, -0.00194815", \
+  "0.0452608, 0.0409846, 0.0351275, 0.0286943, 0.021211, 0.0138342, 0.00754631" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0251278;
-      rise_capacitance : 0.0250853;
-      fall_capacitance : 0.0251704;
+      capacitance : 0.0235485;
+      rise_capacitance : 0.0235111;
+      fall_capacitance : 0.0235859;
       max_transition : 0.64;
     }
   }
   cell (epb_inv_16) {
     area : 34.4736;
-    cell_leakage_power : 1774.07;
+    cell_leakage_power : 1684.2;
     leakage_power () {
-      value : 1111.81;
+      value : 971.978;
       when : "!A";
     }
     leakage_power () {
-      value : 2436.32;
+      value : 2396.42;
       when : "A";
     }
     pin (Y) {
@@ -500,52 +500,52 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.00929209, 0.0119707, 0.0171805, 0.0256336, 0.0423012, 0.0754344, 0.141569", \
-  "0.0122483, 0.015826, 0.0210765, 0.0295318, 0.0462412, 0.079421, 0.145591", \
-  "0.0157406, 0.0209582, 0.0284995, 0.0375506, 0.0542413, 0.0874484, 0.153654", \
-  "0.0197919, 0.0272383, 0.0382599, 0.0515201, 0.0704655, 0.103636, 0.169842", \
-  "0.0243257, 0.0348237, 0.0502341, 0.0694561, 0.0973618, 0.136298, 0.202481", \
-  "0.0290493, 0.0434654, 0.064773, 0.0915698, 0.131792, 0.189019, 0.26798", \
-  "0.0326523, 0.0515686, 0.0808359, 0.118178, 0.174434, 0.256691, 0.372413" \
+  "0.00971798, 0.01278, 0.0187243, 0.028374, 0.0474002, 0.0852313, 0.160749", \
+  "0.0129173, 0.0167429, 0.0226027, 0.0322576, 0.0513348, 0.0892185, 0.164775", \
+  "0.0167211, 0.0223498, 0.0303597, 0.0402839, 0.0593337, 0.0972503, 0.172849", \
+  "0.0213785, 0.0294259, 0.0410684, 0.055152, 0.0755987, 0.113478, 0.189065", \
+  "0.0268808, 0.0380281, 0.0545577, 0.0750969, 0.104543, 0.146272, 0.221741", \
+  "0.0335175, 0.0487648, 0.0714672, 0.10031, 0.142997, 0.203412, 0.287586", \
+  "0.0413452, 0.0615037, 0.0924467, 0.13188, 0.191488, 0.278578, 0.400919" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.00536388, 0.00849117, 0.0157624, 0.0278768, 0.0521221, 0.100613, 0.197596", \
-  "0.00818266, 0.0103928, 0.0163369, 0.0278868, 0.0521268, 0.100615, 0.197595", \
-  "0.0123465, 0.0156983, 0.0206021, 0.0300326, 0.0522521, 0.100626, 0.197605", \
-  "0.0188226, 0.0239447, 0.0310535, 0.0394396, 0.0574721, 0.101261, 0.197606", \
-  "0.0300336, 0.0369994, 0.0465176, 0.0591712, 0.0772574, 0.112535, 0.199223", \
-  "0.0456281, 0.0557079, 0.0694268, 0.0872909, 0.113861, 0.152175, 0.222367", \
-  "0.0696156, 0.0832242, 0.10353, 0.129201, 0.1678, 0.222875, 0.300817" \
+  "0.00563514, 0.00945069, 0.0177279, 0.0315559, 0.0592093, 0.114517, 0.225143", \
+  "0.00840637, 0.0110593, 0.0180815, 0.0315659, 0.059215, 0.114524, 0.225141", \
+  "0.0128937, 0.0165317, 0.0219721, 0.0330648, 0.0592483, 0.11454, 0.225154", \
+  "0.0191144, 0.0247094, 0.0322169, 0.0419265, 0.0633118, 0.114705, 0.225177", \
+  "0.0307579, 0.0374871, 0.0488063, 0.0622329, 0.0814013, 0.123951, 0.225592", \
+  "0.0469697, 0.0570281, 0.0715773, 0.0912232, 0.120134, 0.160664, 0.244507", \
+  "0.0698895, 0.0836891, 0.106054, 0.133731, 0.175458, 0.234835, 0.317901" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.00920288, 0.0116197, 0.0162479, 0.0237232, 0.0384588, 0.0677598, 0.126258", \
-  "0.012387, 0.0156313, 0.0203729, 0.0278682, 0.0426483, 0.0719942, 0.13052", \
-  "0.016448, 0.0212763, 0.0281492, 0.0363425, 0.0511212, 0.080499, 0.139057", \
-  "0.0217777, 0.0287479, 0.0388647, 0.0510358, 0.0682819, 0.0976325, 0.156187", \
-  "0.0286524, 0.0385063, 0.0530852, 0.071045, 0.0966028, 0.132126, 0.190655", \
-  "0.0382968, 0.0518143, 0.0722968, 0.0979846, 0.135228, 0.187831, 0.259843", \
-  "0.0519918, 0.0703844, 0.0987877, 0.134345, 0.187285, 0.26373, 0.370147" \
+  "0.00899964, 0.0114122, 0.0160113, 0.0234642, 0.0381782, 0.0674663, 0.125957", \
+  "0.0120721, 0.015388, 0.0201619, 0.0276309, 0.0423878, 0.0717129, 0.130226", \
+  "0.0159865, 0.0209075, 0.0278774, 0.0361212, 0.0508844, 0.080236, 0.138773", \
+  "0.020911, 0.0281038, 0.0384491, 0.0507341, 0.068048, 0.0973811, 0.15592", \
+  "0.0270021, 0.0373223, 0.0522213, 0.0704115, 0.0961722, 0.131845, 0.190388", \
+  "0.0348879, 0.0492645, 0.070328, 0.0963528, 0.134212, 0.187274, 0.259505", \
+  "0.0452288, 0.0645623, 0.0939822, 0.130503, 0.184711, 0.262183, 0.369276" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.0045087, 0.00714531, 0.0132257, 0.0233872, 0.0437243, 0.0844015, 0.165759", \
-  "0.0070255, 0.00891336, 0.0137699, 0.02339, 0.0437352, 0.0844079, 0.165759", \
-  "0.0110084, 0.0138763, 0.0178853, 0.0255326, 0.0439032, 0.0844234, 0.165767", \
-  "0.0173685, 0.0214751, 0.0274247, 0.0347209, 0.0491312, 0.0852094, 0.16581", \
-  "0.0288314, 0.0337414, 0.0423508, 0.0532509, 0.0683282, 0.0963192, 0.167738", \
-  "0.0448367, 0.05213, 0.0647467, 0.0807796, 0.102836, 0.134793, 0.190691", \
-  "0.068288, 0.0810313, 0.0990342, 0.121933, 0.154483, 0.201541, 0.2666" \
+  "0.00444114, 0.00702336, 0.0130864, 0.0232486, 0.0435843, 0.0842603, 0.165616", \
+  "0.00698146, 0.0088463, 0.0136654, 0.0232585, 0.0435926, 0.0842662, 0.165619", \
+  "0.0109969, 0.0138534, 0.0178035, 0.0254386, 0.0437744, 0.0842841, 0.165628", \
+  "0.0173521, 0.0214138, 0.0272997, 0.0347102, 0.0490378, 0.085074, 0.165671", \
+  "0.0290718, 0.0341365, 0.0426998, 0.0535027, 0.0684166, 0.0963679, 0.167631", \
+  "0.0454758, 0.0535859, 0.0658627, 0.0815237, 0.103271, 0.13511, 0.190615", \
+  "0.0684691, 0.0807447, 0.0995708, 0.123105, 0.155957, 0.202632, 0.267126" \
 );
         }
       }
@@ -555,35 +555,35 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.0683525, 0.0704031, 0.0727775, 0.0745529, 0.0758703, 0.0766821, 0.0771375", \
-  "0.0680568, 0.0689084, 0.070783, 0.0727115, 0.0745159, 0.0758135, 0.0765963", \
-  "0.0698031, 0.0701782, 0.0701282, 0.0713228, 0.073056, 0.0747034, 0.0758835", \
-  "0.0756505, 0.0747483, 0.0738109, 0.0725965, 0.0725873, 0.0737304, 0.0749594", \
-  "0.0906315, 0.0856657, 0.0846863, 0.0808437, 0.0779886, 0.0752826, 0.0751441", \
-  "0.122335, 0.117083, 0.109006, 0.102598, 0.0956737, 0.0885787, 0.0819022", \
-  "0.187612, 0.178858, 0.169106, 0.15653, 0.141088, 0.124543, 0.10875" \
+  "0.0631133, 0.0651238, 0.0674372, 0.0691545, 0.0704191, 0.0711953, 0.0716336", \
+  "0.0627238, 0.0636575, 0.0654915, 0.0673699, 0.0691162, 0.0703676, 0.0711187", \
+  "0.0643625, 0.0646851, 0.0647377, 0.0659706, 0.0676708, 0.0692799, 0.0704323", \
+  "0.0700358, 0.0685757, 0.0681736, 0.0667454, 0.0671058, 0.0682634, 0.0695082", \
+  "0.082705, 0.0795413, 0.0772881, 0.0750415, 0.071191, 0.0695318, 0.0695213", \
+  "0.11351, 0.106406, 0.101267, 0.0936559, 0.0877211, 0.0807661, 0.0753686", \
+  "0.173324, 0.164803, 0.154821, 0.143401, 0.129112, 0.113981, 0.0992205" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "-0.0179351, -0.0155505, -0.0130424, -0.0113216, -0.0101178, -0.00939858, -0.00900518", \
-  "-0.0188088, -0.0173849, -0.015132, -0.0130619, -0.0112919, -0.0100924, -0.00938772", \
-  "-0.0176988, -0.0172921, -0.0163333, -0.0147038, -0.0127535, -0.0110923, -0.00997685", \
-  "-0.0124954, -0.0135758, -0.014326, -0.0143321, -0.0134083, -0.0119566, -0.0106347", \
-  "0.000429698, -0.00202768, -0.00540616, -0.00807426, -0.009972, -0.0105979, -0.0102753", \
-  "0.0316707, 0.0258929, 0.01873, 0.0118602, 0.00485925, -0.00107664, -0.00496148", \
-  "0.0964373, 0.0878268, 0.0755912, 0.0621408, 0.0462992, 0.0303833, 0.0164734" \
+  "-0.0153077, -0.0130344, -0.0107859, -0.00931585, -0.00831653, -0.00772937, -0.00741079", \
+  "-0.016174, -0.0147603, -0.0126329, -0.0107916, -0.0092853, -0.0082934, -0.00772003", \
+  "-0.0152191, -0.0147897, -0.0137928, -0.0122466, -0.0105137, -0.00910792, -0.00819168", \
+  "-0.0105069, -0.0114629, -0.0121243, -0.0120189, -0.0110999, -0.00981044, -0.00870598", \
+  "0.00170888, -0.000953695, -0.00409123, -0.00653209, -0.00815373, -0.00861982, -0.00833274", \
+  "0.0298772, 0.0249819, 0.0180459, 0.0114557, 0.0049855, -0.000305567, -0.00366447", \
+  "0.0907497, 0.0821937, 0.0704792, 0.0576116, 0.0426424, 0.0278853, 0.0153043" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0499804;
-      rise_capacitance : 0.049896;
-      fall_capacitance : 0.0500648;
+      capacitance : 0.0468053;
+      rise_capacitance : 0.0467311;
+      fall_capacitance : 0.0468795;
       max_transition : 0.64;
     }
   }

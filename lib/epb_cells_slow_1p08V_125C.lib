@@ -39,13 +39,13 @@ library (epb_cells_slow_1p08V_125C) {
   }
   cell (epb_inv_1) {
     area : 5.4432;
-    cell_leakage_power : 317.004;
+    cell_leakage_power : 285.633;
     leakage_power () {
-      value : 132.251;
+      value : 131.475;
       when : "!A";
     }
     leakage_power () {
-      value : 501.756;
+      value : 439.791;
       when : "A";
     }
     pin (Y) {
@@ -60,52 +60,52 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0202971, 0.02694, 0.0396253, 0.0603037, 0.101309, 0.183073, 0.346457", \
-  "0.024398, 0.0310325, 0.0438201, 0.0646165, 0.105726, 0.187561, 0.350984", \
-  "0.0332517, 0.0397609, 0.0524986, 0.0733761, 0.114605, 0.196549, 0.360043", \
-  "0.0459567, 0.0559774, 0.0704098, 0.0912362, 0.13253, 0.214582, 0.378175", \
-  "0.062438, 0.0778766, 0.100483, 0.127157, 0.168792, 0.250865, 0.414537", \
-  "0.0827613, 0.106161, 0.140761, 0.182026, 0.239552, 0.32401, 0.487615", \
-  "0.105809, 0.140242, 0.192072, 0.255226, 0.343948, 0.464065, 0.634393" \
+  "0.0215926, 0.0291645, 0.0436155, 0.0671842, 0.113935, 0.207169, 0.393478", \
+  "0.025653, 0.0332189, 0.047783, 0.0714855, 0.118351, 0.211662, 0.398015", \
+  "0.0345063, 0.0418903, 0.0564353, 0.0802287, 0.127234, 0.220663, 0.407094", \
+  "0.0480974, 0.0588192, 0.0743648, 0.0980852, 0.145163, 0.238724, 0.425268", \
+  "0.0657309, 0.0823617, 0.106217, 0.134481, 0.181466, 0.275055, 0.461705", \
+  "0.0880505, 0.113134, 0.149951, 0.193424, 0.254105, 0.348378, 0.534934", \
+  "0.115182, 0.15183, 0.206907, 0.273589, 0.36692, 0.493134, 0.682124" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0147136, 0.0234864, 0.0410232, 0.070265, 0.128743, 0.245711, 0.47965", \
-  "0.014733, 0.0234911, 0.0410327, 0.0702666, 0.12875, 0.245709, 0.479648", \
-  "0.0175522, 0.0246057, 0.041071, 0.0702943, 0.128758, 0.245723, 0.479644", \
-  "0.0282536, 0.0333638, 0.0458867, 0.0713251, 0.128818, 0.245752, 0.479659", \
-  "0.0454902, 0.053652, 0.0659988, 0.084389, 0.132841, 0.245823, 0.479692", \
-  "0.0710264, 0.0839237, 0.102595, 0.125895, 0.162227, 0.255849, 0.479768", \
-  "0.109363, 0.129925, 0.159862, 0.19469, 0.243546, 0.317482, 0.50165" \
+  "0.0159718, 0.0259677, 0.045968, 0.0793058, 0.145975, 0.27933, 0.546038", \
+  "0.015999, 0.0259817, 0.0459751, 0.0793093, 0.14598, 0.279326, 0.546036", \
+  "0.0184316, 0.0267481, 0.0460094, 0.079316, 0.145995, 0.27934, 0.546032", \
+  "0.029046, 0.0348992, 0.0497008, 0.0796564, 0.146037, 0.279343, 0.546056", \
+  "0.0462347, 0.0557324, 0.0683533, 0.0908325, 0.14847, 0.27939, 0.546106", \
+  "0.0725511, 0.0868974, 0.107186, 0.131288, 0.173728, 0.285748, 0.546197", \
+  "0.111609, 0.133536, 0.165474, 0.202537, 0.254483, 0.340073, 0.560362" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.019447, 0.0254024, 0.0367588, 0.055292, 0.0920716, 0.165437, 0.312055", \
-  "0.0236421, 0.0296353, 0.0411142, 0.0597621, 0.0966331, 0.170057, 0.316707", \
-  "0.0325696, 0.0385565, 0.0500571, 0.0687982, 0.105789, 0.179305, 0.326012", \
-  "0.0457679, 0.0550305, 0.0684777, 0.0871936, 0.124235, 0.197854, 0.344643", \
-  "0.063806, 0.0781404, 0.0991907, 0.123825, 0.16158, 0.235149, 0.381992", \
-  "0.0879406, 0.109786, 0.142193, 0.180348, 0.2337, 0.310458, 0.457073", \
-  "0.119639, 0.151936, 0.200564, 0.259382, 0.341875, 0.453408, 0.608286" \
+  "0.0187398, 0.0246596, 0.035972, 0.0544732, 0.0912304, 0.164582, 0.311192", \
+  "0.0229867, 0.0289493, 0.0403797, 0.0589805, 0.0958147, 0.169215, 0.315852", \
+  "0.0318408, 0.0379219, 0.0493816, 0.0680705, 0.105008, 0.178486, 0.325169", \
+  "0.0447094, 0.0541653, 0.067848, 0.0865282, 0.123506, 0.197072, 0.343822", \
+  "0.0621305, 0.0768489, 0.0981664, 0.123076, 0.160911, 0.234416, 0.381207", \
+  "0.0850595, 0.107564, 0.140471, 0.179155, 0.232895, 0.309768, 0.456332", \
+  "0.113882, 0.147396, 0.197491, 0.257246, 0.340467, 0.452466, 0.607541" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0123303, 0.0197069, 0.0344728, 0.0590853, 0.108311, 0.206771, 0.403693", \
-  "0.0123576, 0.0197257, 0.0344824, 0.0590919, 0.108317, 0.206771, 0.403691", \
-  "0.0152075, 0.0208518, 0.0345125, 0.0591138, 0.108323, 0.206776, 0.403693", \
-  "0.0248856, 0.0295384, 0.0394637, 0.0603796, 0.108348, 0.206789, 0.403699", \
-  "0.0416909, 0.0483712, 0.0590553, 0.0738067, 0.112818, 0.206951, 0.403775", \
-  "0.0669806, 0.0775035, 0.0940838, 0.113847, 0.142578, 0.217965, 0.403776", \
-  "0.104719, 0.123412, 0.149621, 0.179474, 0.220957, 0.280619, 0.428121" \
+  "0.0117965, 0.0191735, 0.033939, 0.0585515, 0.107779, 0.206236, 0.403159", \
+  "0.0118125, 0.0191794, 0.033947, 0.0585541, 0.107781, 0.206237, 0.403157", \
+  "0.0148559, 0.0203922, 0.033979, 0.0585885, 0.107799, 0.206249, 0.40316", \
+  "0.0246249, 0.0293241, 0.0391638, 0.0598977, 0.107841, 0.20627, 0.403175", \
+  "0.0415389, 0.0481633, 0.0589309, 0.0735254, 0.112394, 0.206423, 0.403248", \
+  "0.0667266, 0.077234, 0.0939832, 0.113714, 0.142471, 0.217529, 0.403268", \
+  "0.104589, 0.123422, 0.150198, 0.180028, 0.221229, 0.280616, 0.42774" \
 );
         }
       }
@@ -115,47 +115,47 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.00329414, 0.00336928, 0.00343027, 0.00346598, 0.0034891, 0.0035025, 0.00350955", \
-  "0.00320308, 0.00328217, 0.00336313, 0.00341953, 0.00345993, 0.00348446, 0.0034981", \
-  "0.00313365, 0.0031977, 0.00328119, 0.00335484, 0.00341749, 0.00346005, 0.00348492", \
-  "0.00312436, 0.00313668, 0.00319565, 0.00326854, 0.00334728, 0.00341198, 0.00345467", \
-  "0.00313939, 0.00317449, 0.00317958, 0.00319141, 0.00326475, 0.00334144, 0.003404", \
-  "0.00334041, 0.00326553, 0.00325997, 0.0032673, 0.00323544, 0.00328633, 0.00335083", \
-  "0.00375744, 0.00366812, 0.00356365, 0.00347556, 0.00340666, 0.00334944, 0.00335908" \
+  "0.00310063, 0.00317519, 0.00323477, 0.00326931, 0.00329146, 0.00330432, 0.00331137", \
+  "0.00301329, 0.00309133, 0.00317038, 0.00322492, 0.00326381, 0.00328736, 0.00330067", \
+  "0.00294753, 0.00301003, 0.00309139, 0.00316271, 0.00322309, 0.00326392, 0.00328803", \
+  "0.00293338, 0.00294803, 0.00300941, 0.00307975, 0.00315579, 0.00321812, 0.00325951", \
+  "0.00294629, 0.0029917, 0.00297611, 0.00300684, 0.00307618, 0.0031505, 0.00321143", \
+  "0.00312617, 0.00307168, 0.00305411, 0.00306048, 0.00304342, 0.00309463, 0.00315794", \
+  "0.00351995, 0.00342881, 0.00333404, 0.00325416, 0.00319023, 0.00314413, 0.00315841" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "-0.000245848, -0.000173404, -0.000117463, -8.59382e-05, -6.59496e-05, -5.45954e-05, -4.86616e-05", \
-  "-0.000339874, -0.000256675, -0.000176995, -0.000124725, -8.86881e-05, -6.71644e-05, -5.54508e-05", \
-  "-0.000425266, -0.000350859, -0.000260232, -0.00018636, -0.000127531, -8.92602e-05, -6.72375e-05", \
-  "-0.000454068, -0.000421667, -0.000347986, -0.000268014, -0.000188075, -0.00012705, -8.85339e-05", \
-  "-0.000432044, -0.000413003, -0.000386141, -0.000337299, -0.000259571, -0.000181741, -0.000122968", \
-  "-0.000258978, -0.000277408, -0.00031219, -0.000312753, -0.000290047, -0.000230714, -0.000165092", \
-  "0.000209419, 0.000118495, 1.52887e-05, -7.45526e-05, -0.000148895, -0.000181619, -0.000166247" \
+  "-0.000223685, -0.000157442, -0.000108849, -8.23537e-05, -6.58638e-05, -5.65746e-05, -5.17442e-05", \
+  "-0.000309063, -0.000230607, -0.000159432, -0.000114661, -8.45711e-05, -6.68802e-05, -5.73273e-05", \
+  "-0.000389615, -0.000316425, -0.000232129, -0.000166853, -0.000116764, -8.49566e-05, -6.69068e-05", \
+  "-0.000418333, -0.000384016, -0.000312447, -0.000238307, -0.000167889, -0.000116159, -8.42717e-05", \
+  "-0.000398562, -0.000382695, -0.000351842, -0.000303143, -0.000230559, -0.00016212, -0.000112515", \
+  "-0.000240576, -0.000261886, -0.000291324, -0.000287575, -0.000261637, -0.000205186, -0.000147532", \
+  "0.00018753, 0.000101193, 3.13571e-06, -7.90573e-05, -0.000143041, -0.000166448, -0.000148828" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00315343;
-      rise_capacitance : 0.00314818;
-      fall_capacitance : 0.00315868;
+      capacitance : 0.00298682;
+      rise_capacitance : 0.00298192;
+      fall_capacitance : 0.00299173;
       max_transition : 0.64;
     }
   }
   cell (epb_inv_2) {
     area : 7.2576;
-    cell_leakage_power : 633.871;
+    cell_leakage_power : 571.13;
     leakage_power () {
-      value : 264.246;
+      value : 262.692;
       when : "!A";
     }
     leakage_power () {
-      value : 1003.5;
+      value : 879.568;
       when : "A";
     }
     pin (Y) {
@@ -170,52 +170,52 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.0178617, 0.0246302, 0.0373748, 0.0580686, 0.0990767, 0.18084, 0.344222", \
-  "0.0220378, 0.0287341, 0.0415696, 0.062383, 0.103497, 0.18533, 0.348751", \
-  "0.030469, 0.0374971, 0.0502654, 0.0711464, 0.112384, 0.194322, 0.357811", \
-  "0.0417322, 0.0528296, 0.0682053, 0.0890262, 0.130304, 0.212365, 0.375949", \
-  "0.0559252, 0.0732975, 0.097051, 0.124695, 0.166558, 0.248649, 0.412323", \
-  "0.072914, 0.0988912, 0.135526, 0.178244, 0.23696, 0.321814, 0.485416", \
-  "0.0924215, 0.129746, 0.184431, 0.249583, 0.340146, 0.461457, 0.632216" \
+  "0.0189612, 0.0266633, 0.0411765, 0.06476, 0.111513, 0.204745, 0.391053", \
+  "0.0231013, 0.0307239, 0.0453456, 0.0690637, 0.115932, 0.209241, 0.395592", \
+  "0.0318165, 0.0394714, 0.0540111, 0.0778135, 0.12482, 0.218246, 0.404673", \
+  "0.0438582, 0.0556575, 0.0719641, 0.0956903, 0.142759, 0.236313, 0.422852", \
+  "0.0594394, 0.0775672, 0.102893, 0.13205, 0.17908, 0.272651, 0.459292", \
+  "0.0783193, 0.106115, 0.145006, 0.189792, 0.251549, 0.346018, 0.532564", \
+  "0.101378, 0.141336, 0.19939, 0.267986, 0.363096, 0.490488, 0.67978" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.0118917, 0.0206601, 0.0381981, 0.0674382, 0.125918, 0.242884, 0.476823", \
-  "0.0119191, 0.0206694, 0.0382078, 0.0674407, 0.125923, 0.242882, 0.476821", \
-  "0.0157974, 0.0223101, 0.0382288, 0.067469, 0.125936, 0.242894, 0.476818", \
-  "0.0262553, 0.0319641, 0.0435956, 0.0687624, 0.125981, 0.242894, 0.476844", \
-  "0.0417488, 0.0511196, 0.0640476, 0.0826849, 0.130411, 0.243051, 0.476885", \
-  "0.0658698, 0.0810867, 0.10042, 0.124155, 0.160634, 0.253246, 0.476896", \
-  "0.100735, 0.124014, 0.155599, 0.191834, 0.241663, 0.31561, 0.499175" \
+  "0.0129466, 0.0229353, 0.0429355, 0.076271, 0.142941, 0.276296, 0.543004", \
+  "0.0129666, 0.0229531, 0.0429423, 0.0762749, 0.14295, 0.276294, 0.543003", \
+  "0.0164623, 0.0240888, 0.0429505, 0.0762886, 0.142959, 0.276302, 0.542999", \
+  "0.0265994, 0.033004, 0.0471492, 0.076938, 0.142967, 0.276335, 0.54301", \
+  "0.0434348, 0.0529591, 0.0668972, 0.0887953, 0.145475, 0.276416, 0.543045", \
+  "0.0675642, 0.0827624, 0.104594, 0.129445, 0.17178, 0.28305, 0.543122", \
+  "0.103406, 0.127599, 0.161765, 0.199654, 0.252514, 0.338035, 0.557642" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.0172021, 0.0232841, 0.0346985, 0.0532466, 0.090029, 0.163394, 0.31001", \
-  "0.0214413, 0.0275098, 0.0390494, 0.0577166, 0.0945925, 0.168016, 0.314664", \
-  "0.029929, 0.0364823, 0.0479944, 0.0667622, 0.103754, 0.177267, 0.323971", \
-  "0.0418088, 0.0520889, 0.0664407, 0.0851692, 0.122211, 0.195823, 0.342606", \
-  "0.0578811, 0.0738619, 0.0958557, 0.121469, 0.159584, 0.233117, 0.379957", \
-  "0.0788959, 0.103376, 0.137159, 0.176785, 0.231299, 0.308475, 0.455068", \
-  "0.106516, 0.141974, 0.193359, 0.254147, 0.338314, 0.450902, 0.606292" \
+  "0.0166352, 0.0226683, 0.0340281, 0.0525402, 0.089299, 0.16265, 0.309259", \
+  "0.0209092, 0.0269572, 0.0384341, 0.0570496, 0.0938859, 0.167285, 0.313919", \
+  "0.0292792, 0.035961, 0.0474428, 0.0661494, 0.103087, 0.17656, 0.32324", \
+  "0.0407889, 0.0513782, 0.0658782, 0.08461, 0.121602, 0.195155, 0.341898", \
+  "0.056141, 0.0727609, 0.0950174, 0.12085, 0.159021, 0.232503, 0.379282", \
+  "0.0758935, 0.101112, 0.135715, 0.175787, 0.230624, 0.30789, 0.454439", \
+  "0.101082, 0.137935, 0.190399, 0.252139, 0.337099, 0.450095, 0.605652" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.00995535, 0.0173299, 0.0320969, 0.0567087, 0.105936, 0.204395, 0.401317", \
-  "0.0100015, 0.0173538, 0.0321086, 0.0567161, 0.105942, 0.204395, 0.401316", \
-  "0.01376, 0.019022, 0.0321541, 0.0567367, 0.105948, 0.2044, 0.401317", \
-  "0.0233992, 0.0282997, 0.0376909, 0.0581422, 0.106023, 0.204442, 0.401341", \
-  "0.0388014, 0.0466209, 0.0579, 0.0720595, 0.110912, 0.204573, 0.401407", \
-  "0.06171, 0.0750757, 0.0920387, 0.112069, 0.141405, 0.215813, 0.401476", \
-  "0.0976686, 0.117968, 0.146178, 0.177503, 0.219636, 0.279373, 0.426063" \
+  "0.00954887, 0.0169314, 0.0317016, 0.0563135, 0.105541, 0.203999, 0.400921", \
+  "0.00963918, 0.0169524, 0.0317076, 0.0563136, 0.105542, 0.203999, 0.400919", \
+  "0.0135399, 0.0187098, 0.0318047, 0.0563498, 0.105562, 0.20401, 0.400921", \
+  "0.0231355, 0.0282029, 0.0373972, 0.05784, 0.105621, 0.204043, 0.400944", \
+  "0.0379175, 0.0464047, 0.0577858, 0.0719146, 0.11066, 0.204166, 0.401008", \
+  "0.0613996, 0.0754657, 0.0920187, 0.11191, 0.14135, 0.215498, 0.401094", \
+  "0.0981154, 0.118971, 0.146936, 0.178097, 0.219962, 0.27943, 0.425804" \
 );
         }
       }
@@ -225,47 +225,47 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.00576746, 0.0059548, 0.00609462, 0.00617099, 0.0062182, 0.00624469, 0.006259", \
-  "0.00560147, 0.00578193, 0.00596016, 0.00607897, 0.00616106, 0.00620969, 0.00623632", \
-  "0.00548739, 0.00562333, 0.00579912, 0.00595119, 0.00607757, 0.00616195, 0.00621039", \
-  "0.00550012, 0.00553409, 0.00563667, 0.00578399, 0.00594093, 0.00606851, 0.00615205", \
-  "0.00560378, 0.00558384, 0.0056415, 0.00563762, 0.00578213, 0.00593196, 0.00605374", \
-  "0.00597351, 0.00583103, 0.0058098, 0.00580613, 0.00573422, 0.00582918, 0.00595215", \
-  "0.00687957, 0.00667711, 0.00643184, 0.00623659, 0.00608821, 0.0059648, 0.00597684" \
+  "0.00537192, 0.0055559, 0.00569114, 0.00576448, 0.00580942, 0.00583493, 0.00584924", \
+  "0.00521336, 0.00539001, 0.00556261, 0.00567688, 0.00575552, 0.00580199, 0.00582764", \
+  "0.00510419, 0.00523768, 0.00540784, 0.0055544, 0.0056757, 0.00575629, 0.00580387", \
+  "0.00511607, 0.00513806, 0.00525284, 0.0053939, 0.005545, 0.0056675, 0.00574769", \
+  "0.00518172, 0.00521882, 0.00521576, 0.00525605, 0.00539226, 0.00553679, 0.00565477", \
+  "0.0055614, 0.00540295, 0.00537759, 0.00538526, 0.00533613, 0.0054326, 0.00555362", \
+  "0.00636372, 0.00616779, 0.00595114, 0.00577889, 0.00564228, 0.00554046, 0.00556104" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "-0.0010167, -0.000829552, -0.000698713, -0.000630664, -0.000589599, -0.000567038, -0.000555389", \
-  "-0.00119466, -0.000998601, -0.000819365, -0.000707984, -0.000634241, -0.000591457, -0.000568541", \
-  "-0.00133806, -0.00117808, -0.000984115, -0.000829833, -0.000710341, -0.000634323, -0.000591251", \
-  "-0.00136865, -0.00129441, -0.00115037, -0.000988412, -0.000828135, -0.000707546, -0.000632326", \
-  "-0.00126011, -0.00126689, -0.0012096, -0.00111655, -0.000964794, -0.000812626, -0.000698423", \
-  "-0.000878263, -0.000968668, -0.00104165, -0.00105447, -0.00101509, -0.000903428, -0.000777838", \
-  "7.25441e-05, -0.000128561, -0.000362425, -0.000558896, -0.000720252, -0.000795126, -0.000772684" \
+  "-0.000882968, -0.000712492, -0.000599912, -0.000543235, -0.000509584, -0.000491235, -0.000481802", \
+  "-0.0010464, -0.000861323, -0.000702041, -0.000607322, -0.000546151, -0.000511171, -0.000492562", \
+  "-0.00118246, -0.00102603, -0.000845843, -0.000710145, -0.000608959, -0.000546098, -0.000510942", \
+  "-0.0012192, -0.00113926, -0.000998636, -0.000848696, -0.000708072, -0.000606313, -0.000544305", \
+  "-0.00111678, -0.00112583, -0.00106238, -0.00096899, -0.000827547, -0.000694252, -0.000598275", \
+  "-0.000766117, -0.000859572, -0.00092199, -0.000925996, -0.000879833, -0.00077371, -0.000663849", \
+  "0.000106993, -8.82214e-05, -0.000310864, -0.000491036, -0.000630852, -0.000686682, -0.000659439" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00598769;
-      rise_capacitance : 0.00597781;
-      fall_capacitance : 0.00599757;
+      capacitance : 0.00563838;
+      rise_capacitance : 0.00562922;
+      fall_capacitance : 0.00564754;
       max_transition : 0.64;
     }
   }
   cell (epb_inv_4) {
     area : 10.8864;
-    cell_leakage_power : 1267.74;
+    cell_leakage_power : 1142.26;
     leakage_power () {
-      value : 528.492;
+      value : 525.384;
       when : "!A";
     }
     leakage_power () {
-      value : 2006.99;
+      value : 1759.13;
       when : "A";
     }
     pin (Y) {
@@ -280,52 +280,52 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.0177865, 0.0245445, 0.0372804, 0.0579696, 0.098975, 0.180737, 0.344118", \
-  "0.0219676, 0.0286546, 0.0414802, 0.0622881, 0.103397, 0.185228, 0.348648", \
-  "0.0303834, 0.0374232, 0.0501828, 0.0710571, 0.112288, 0.194222, 0.357709", \
-  "0.0416239, 0.0527384, 0.0681283, 0.0889441, 0.130213, 0.212269, 0.375849", \
-  "0.0557893, 0.0731896, 0.096951, 0.124607, 0.166476, 0.248558, 0.412227", \
-  "0.0727562, 0.0987475, 0.135408, 0.178141, 0.236872, 0.32173, 0.485325", \
-  "0.0922228, 0.129578, 0.184291, 0.24946, 0.340044, 0.46137, 0.632131" \
+  "0.0188863, 0.0265764, 0.0410788, 0.0646575, 0.111407, 0.204637, 0.390944", \
+  "0.0230318, 0.0306448, 0.0452546, 0.0689655, 0.115829, 0.209135, 0.395484", \
+  "0.0317376, 0.0393967, 0.053928, 0.0777218, 0.124721, 0.218142, 0.404566", \
+  "0.0437678, 0.0555694, 0.0718853, 0.0956069, 0.142666, 0.236214, 0.422748", \
+  "0.0593199, 0.077471, 0.102806, 0.131968, 0.178996, 0.272559, 0.459191", \
+  "0.0781925, 0.106008, 0.144908, 0.189701, 0.251466, 0.345933, 0.532471", \
+  "0.101249, 0.141215, 0.199279, 0.267881, 0.363003, 0.490404, 0.679695" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.0118732, 0.0206389, 0.0381759, 0.0674171, 0.125897, 0.242863, 0.476802", \
-  "0.0119031, 0.0206511, 0.0381861, 0.0674207, 0.125901, 0.242862, 0.476799", \
-  "0.0158131, 0.0223099, 0.0382031, 0.0674472, 0.125915, 0.242872, 0.476797", \
-  "0.0262694, 0.031991, 0.0436111, 0.0687534, 0.125961, 0.242875, 0.476823", \
-  "0.0416925, 0.0511534, 0.0640628, 0.0827068, 0.130407, 0.243031, 0.476865", \
-  "0.0658672, 0.0810846, 0.100444, 0.124165, 0.16065, 0.253235, 0.476878", \
-  "0.10071, 0.123968, 0.155604, 0.191838, 0.241675, 0.315623, 0.499174" \
+  "0.012939, 0.0229293, 0.0429284, 0.0762627, 0.142934, 0.276288, 0.542997", \
+  "0.0129624, 0.0229469, 0.0429334, 0.0762684, 0.142942, 0.276287, 0.542995", \
+  "0.0164825, 0.024092, 0.0429379, 0.0762828, 0.142951, 0.276294, 0.542991", \
+  "0.0266429, 0.0330294, 0.047181, 0.076943, 0.142956, 0.276327, 0.543002", \
+  "0.0434363, 0.0529527, 0.0669283, 0.0888124, 0.14547, 0.276409, 0.543036", \
+  "0.067572, 0.0827965, 0.104604, 0.129469, 0.171817, 0.283059, 0.543113", \
+  "0.103392, 0.127607, 0.16178, 0.199686, 0.252542, 0.33806, 0.557649" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.0171306, 0.0232031, 0.0346109, 0.0531553, 0.0899356, 0.1633, 0.309915", \
-  "0.0213748, 0.0274359, 0.0389667, 0.0576279, 0.0945006, 0.167922, 0.314569", \
-  "0.0298518, 0.0364131, 0.0479183, 0.0666786, 0.103666, 0.177175, 0.323877", \
-  "0.0417091, 0.0520069, 0.0663644, 0.0850916, 0.122128, 0.195734, 0.342514", \
-  "0.0577505, 0.0737653, 0.0957642, 0.121389, 0.159507, 0.233033, 0.379868", \
-  "0.0787386, 0.103244, 0.137049, 0.17669, 0.23122, 0.308398, 0.454984", \
-  "0.106334, 0.141823, 0.193224, 0.254032, 0.338221, 0.450819, 0.606214" \
+  "0.0165727, 0.0225951, 0.0339473, 0.0524563, 0.0892131, 0.162563, 0.309171", \
+  "0.0208498, 0.0268899, 0.038358, 0.0569685, 0.0938016, 0.167198, 0.313832", \
+  "0.0292132, 0.0358985, 0.0473733, 0.0660725, 0.103005, 0.176475, 0.323153", \
+  "0.0407088, 0.0513076, 0.0658098, 0.0845389, 0.121525, 0.195074, 0.341813", \
+  "0.056043, 0.0726676, 0.094939, 0.120778, 0.15895, 0.232426, 0.3792", \
+  "0.0757838, 0.101007, 0.135626, 0.175707, 0.230552, 0.307819, 0.454362", \
+  "0.100965, 0.137829, 0.190298, 0.252046, 0.33702, 0.450022, 0.605581" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.00993987, 0.0173142, 0.0320784, 0.0566902, 0.105919, 0.204377, 0.4013", \
-  "0.00998715, 0.0173376, 0.03209, 0.0566984, 0.105924, 0.204378, 0.401298", \
-  "0.0137603, 0.0190242, 0.0321429, 0.0567206, 0.105932, 0.204383, 0.401298", \
-  "0.0234151, 0.0283276, 0.0376907, 0.0581385, 0.106005, 0.204425, 0.401323", \
-  "0.038759, 0.0466259, 0.0579172, 0.0720653, 0.110916, 0.204555, 0.401389", \
-  "0.0616289, 0.0751012, 0.0920447, 0.112076, 0.141427, 0.215806, 0.40146", \
-  "0.0976422, 0.117965, 0.146182, 0.177521, 0.219662, 0.279395, 0.426061" \
+  "0.00954703, 0.0169267, 0.0316956, 0.0563073, 0.105536, 0.203993, 0.400916", \
+  "0.00964408, 0.0169439, 0.0317035, 0.0563095, 0.105537, 0.203994, 0.400914", \
+  "0.0135604, 0.018717, 0.0318123, 0.0563444, 0.105557, 0.204005, 0.400916", \
+  "0.0231495, 0.0282337, 0.0374228, 0.0578461, 0.105615, 0.204037, 0.400938", \
+  "0.0379293, 0.046419, 0.0578107, 0.0719497, 0.110674, 0.204159, 0.401002", \
+  "0.0614387, 0.0754999, 0.0920662, 0.111928, 0.14138, 0.215514, 0.40109", \
+  "0.0981099, 0.118987, 0.146958, 0.178127, 0.219997, 0.279462, 0.425818" \
 );
         }
       }
@@ -335,47 +335,47 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.0113779, 0.0117464, 0.0120216, 0.0121722, 0.0122652, 0.012317, 0.0123452", \
-  "0.0110496, 0.0114053, 0.0117564, 0.0119906, 0.0121527, 0.012249, 0.0123009", \
-  "0.0108242, 0.0110919, 0.0114384, 0.0117383, 0.0119876, 0.0121539, 0.0122501", \
-  "0.0108503, 0.0109175, 0.0111181, 0.0114086, 0.0117178, 0.0119692, 0.0121335", \
-  "0.0110614, 0.0110171, 0.0111321, 0.0111201, 0.011405, 0.0117002, 0.011939", \
-  "0.0117992, 0.0115156, 0.0114706, 0.0114606, 0.0113138, 0.0114992, 0.0117412", \
-  "0.0136148, 0.0132082, 0.0127161, 0.012324, 0.012025, 0.0117743, 0.0117938" \
+  "0.0105729, 0.010934, 0.0111996, 0.0113438, 0.0114324, 0.0114822, 0.0115095", \
+  "0.0102595, 0.0106069, 0.0109466, 0.0111715, 0.0113264, 0.0114174, 0.0114695", \
+  "0.0100435, 0.0103061, 0.010641, 0.0109296, 0.0111686, 0.0113277, 0.0114209", \
+  "0.0100683, 0.0101106, 0.0103357, 0.0106135, 0.0109108, 0.0111516, 0.0113107", \
+  "0.0102022, 0.0102727, 0.0102657, 0.0103422, 0.0106101, 0.0108945, 0.011127", \
+  "0.0109606, 0.0106438, 0.0105914, 0.0106045, 0.0105028, 0.0106913, 0.010929", \
+  "0.012567, 0.0121742, 0.0117396, 0.0113937, 0.0111182, 0.0109114, 0.0109493" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "-0.00191891, -0.00155076, -0.00129321, -0.00115912, -0.00107815, -0.00103363, -0.00101062", \
-  "-0.00227096, -0.0018845, -0.00153128, -0.00131168, -0.00116621, -0.00108178, -0.00103655", \
-  "-0.0025547, -0.00223898, -0.0018564, -0.0015521, -0.00131639, -0.00116639, -0.00108137", \
-  "-0.00261327, -0.00246755, -0.00218411, -0.00186474, -0.00154867, -0.0013108, -0.0011624", \
-  "-0.00239358, -0.00241044, -0.00229812, -0.00211618, -0.0018174, -0.00151764, -0.00129255", \
-  "-0.00162873, -0.00181202, -0.00195975, -0.00198752, -0.00191296, -0.00169452, -0.00144797", \
-  "0.000273018, -0.000129904, -0.000599107, -0.000993702, -0.00131901, -0.00147278, -0.00143288" \
+  "-0.00162533, -0.00129111, -0.00107009, -0.000958629, -0.000892379, -0.000856224, -0.00083763", \
+  "-0.00194824, -0.00158441, -0.00127125, -0.00108487, -0.000964398, -0.000895461, -0.000858793", \
+  "-0.00221736, -0.00190925, -0.00155458, -0.00128743, -0.00108816, -0.000964305, -0.000895015", \
+  "-0.00228835, -0.00213154, -0.00185533, -0.00156016, -0.00128329, -0.00108289, -0.000960733", \
+  "-0.00208109, -0.0021026, -0.00197816, -0.0017959, -0.00151783, -0.00125567, -0.00106682", \
+  "-0.00137884, -0.00156821, -0.00169486, -0.00170514, -0.00161732, -0.00141003, -0.00119477", \
+  "0.000367105, -2.38116e-05, -0.00047043, -0.000832433, -0.00111481, -0.00123074, -0.00118131" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0117;
-      rise_capacitance : 0.0116808;
-      fall_capacitance : 0.0117193;
+      capacitance : 0.010985;
+      rise_capacitance : 0.0109672;
+      fall_capacitance : 0.0110027;
       max_transition : 0.64;
     }
   }
   cell (epb_inv_8) {
     area : 18.144;
-    cell_leakage_power : 2535.49;
+    cell_leakage_power : 2284.52;
     leakage_power () {
-      value : 1056.98;
+      value : 1050.77;
       when : "!A";
     }
     leakage_power () {
-      value : 4013.99;
+      value : 3518.27;
       when : "A";
     }
     pin (Y) {
@@ -390,52 +390,52 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.0177493, 0.0245016, 0.0372332, 0.0579201, 0.0989241, 0.180686, 0.344067", \
-  "0.0219325, 0.0286148, 0.0414354, 0.0622406, 0.103348, 0.185177, 0.348596", \
-  "0.0303405, 0.0373862, 0.0501415, 0.0710125, 0.11224, 0.194172, 0.357658", \
-  "0.0415699, 0.0526928, 0.0680897, 0.0889031, 0.130167, 0.212221, 0.375799", \
-  "0.0557215, 0.0731356, 0.096901, 0.124563, 0.166435, 0.248512, 0.412178", \
-  "0.0726774, 0.0986758, 0.135349, 0.17809, 0.236828, 0.321687, 0.48528", \
-  "0.0921236, 0.129494, 0.184221, 0.249399, 0.339993, 0.461326, 0.632089" \
+  "0.0188487, 0.0265329, 0.04103, 0.0646063, 0.111354, 0.204583, 0.39089", \
+  "0.0229969, 0.0306052, 0.045209, 0.0689164, 0.115777, 0.209082, 0.39543", \
+  "0.0316982, 0.0393593, 0.0538865, 0.077676, 0.124672, 0.21809, 0.404513", \
+  "0.0437226, 0.0555254, 0.0718458, 0.0955653, 0.14262, 0.236164, 0.422696", \
+  "0.0592603, 0.077423, 0.102762, 0.131926, 0.178954, 0.272513, 0.459141", \
+  "0.0781291, 0.105955, 0.14486, 0.189656, 0.251425, 0.34589, 0.532424", \
+  "0.101184, 0.141155, 0.199223, 0.267829, 0.362957, 0.490362, 0.679652" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.0118636, 0.0206281, 0.0381645, 0.0674064, 0.125887, 0.242853, 0.476791", \
-  "0.011895, 0.0206418, 0.0381751, 0.0674106, 0.12589, 0.242852, 0.476789", \
-  "0.0158206, 0.0223095, 0.0381902, 0.0674363, 0.125905, 0.242861, 0.476787", \
-  "0.026276, 0.0320041, 0.0436187, 0.0687487, 0.125951, 0.242865, 0.476812", \
-  "0.0416636, 0.0511702, 0.0640704, 0.0827176, 0.130405, 0.243021, 0.476855", \
-  "0.0658658, 0.0810833, 0.100456, 0.12417, 0.160659, 0.25323, 0.476868", \
-  "0.100698, 0.123945, 0.155606, 0.19184, 0.241681, 0.315629, 0.499174" \
+  "0.0129349, 0.0229262, 0.0429248, 0.0762585, 0.14293, 0.276285, 0.542993", \
+  "0.0129602, 0.0229436, 0.0429289, 0.0762651, 0.142938, 0.276283, 0.542992", \
+  "0.0164922, 0.0240934, 0.0429352, 0.0762798, 0.142947, 0.27629, 0.542987", \
+  "0.0266644, 0.0330419, 0.0471967, 0.0769455, 0.142951, 0.276323, 0.542998", \
+  "0.0434369, 0.0529493, 0.0669437, 0.0888208, 0.145467, 0.276406, 0.543032", \
+  "0.0675755, 0.0828135, 0.10461, 0.129481, 0.171835, 0.283063, 0.543109", \
+  "0.103385, 0.127611, 0.161788, 0.199702, 0.252555, 0.338073, 0.557653" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.0170947, 0.0231625, 0.0345672, 0.0531096, 0.0898888, 0.163252, 0.309868", \
-  "0.0213414, 0.0273988, 0.0389253, 0.0575835, 0.0944546, 0.167875, 0.314522", \
-  "0.0298133, 0.0363784, 0.0478803, 0.0666368, 0.103621, 0.177129, 0.32383", \
-  "0.0416594, 0.0519659, 0.0663263, 0.0850527, 0.122086, 0.195689, 0.342468", \
-  "0.0576854, 0.073717, 0.0957185, 0.121349, 0.159468, 0.232991, 0.379823", \
-  "0.0786601, 0.103174, 0.136994, 0.176643, 0.23118, 0.308359, 0.454942", \
-  "0.106244, 0.141747, 0.193157, 0.253974, 0.338175, 0.450778, 0.606175" \
+  "0.0165414, 0.0225584, 0.0339069, 0.0524144, 0.0891701, 0.16252, 0.309128", \
+  "0.0208211, 0.0268562, 0.0383199, 0.0569279, 0.0937594, 0.167155, 0.313789", \
+  "0.0291802, 0.0358672, 0.0473385, 0.066034, 0.102964, 0.176433, 0.32311", \
+  "0.0406688, 0.0512724, 0.0657756, 0.0845033, 0.121487, 0.195033, 0.341771", \
+  "0.0559941, 0.072621, 0.0948998, 0.120743, 0.158914, 0.232388, 0.37916", \
+  "0.0757291, 0.100955, 0.135582, 0.175666, 0.230516, 0.307784, 0.454323", \
+  "0.100907, 0.137777, 0.190247, 0.252, 0.33698, 0.449985, 0.605545" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.0099319, 0.0173062, 0.0320689, 0.0566808, 0.10591, 0.204368, 0.401291", \
-  "0.00998033, 0.0173293, 0.0320806, 0.0566894, 0.105916, 0.204369, 0.401289", \
-  "0.01376, 0.019025, 0.0321371, 0.0567126, 0.105924, 0.204374, 0.40129", \
-  "0.0234225, 0.0283412, 0.0376903, 0.0581366, 0.105996, 0.204416, 0.401314", \
-  "0.038737, 0.0466283, 0.0579257, 0.072068, 0.110918, 0.204545, 0.40138", \
-  "0.0615875, 0.0751138, 0.0920476, 0.112079, 0.141438, 0.215802, 0.401452", \
-  "0.0976289, 0.117963, 0.146184, 0.177529, 0.219674, 0.279407, 0.426059" \
+  "0.00954598, 0.0169252, 0.0316925, 0.0563042, 0.105533, 0.20399, 0.400913", \
+  "0.00964613, 0.0169392, 0.0317014, 0.0563074, 0.105534, 0.203991, 0.400911", \
+  "0.0135704, 0.0187204, 0.031816, 0.0563417, 0.105554, 0.204002, 0.400913", \
+  "0.0231561, 0.0282489, 0.0374356, 0.057849, 0.105611, 0.204034, 0.400935", \
+  "0.0379351, 0.046426, 0.0578231, 0.0719672, 0.110681, 0.204156, 0.400999", \
+  "0.0614582, 0.0755169, 0.0920898, 0.111936, 0.141396, 0.215521, 0.401088", \
+  "0.0981071, 0.118996, 0.146969, 0.178143, 0.220015, 0.279478, 0.425824" \
 );
         }
       }
@@ -445,47 +445,47 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.0225987, 0.0233297, 0.0238756, 0.0241748, 0.0243596, 0.0244634, 0.0245176", \
-  "0.0219459, 0.0226519, 0.0233489, 0.0238141, 0.024136, 0.0243262, 0.0244301", \
-  "0.0214977, 0.022029, 0.0227171, 0.0233129, 0.0238076, 0.0241382, 0.0243286", \
-  "0.0215507, 0.0216842, 0.022081, 0.0226573, 0.0232719, 0.023771, 0.0240974", \
-  "0.0219763, 0.0218836, 0.022113, 0.0220848, 0.0226507, 0.0232362, 0.0237117", \
-  "0.0234503, 0.0228847, 0.0227922, 0.0227703, 0.0224733, 0.0228396, 0.0233193", \
-  "0.0270852, 0.0262704, 0.0252845, 0.0244988, 0.0238984, 0.0233941, 0.0234279" \
+  "0.0209749, 0.0216899, 0.0222167, 0.022503, 0.022678, 0.0227775, 0.0228321", \
+  "0.0203517, 0.0210407, 0.0217145, 0.0221606, 0.0224674, 0.0226489, 0.0227522", \
+  "0.0199219, 0.0204429, 0.0211073, 0.02168, 0.0221542, 0.0224696, 0.0226539", \
+  "0.0199725, 0.0200557, 0.0205013, 0.0210524, 0.0216422, 0.0221218, 0.0224367", \
+  "0.0202431, 0.0203802, 0.0203655, 0.0205145, 0.0210459, 0.0216097, 0.0220715", \
+  "0.021759, 0.0211254, 0.0210193, 0.0210434, 0.0208361, 0.0212077, 0.0216777", \
+  "0.0249735, 0.0241871, 0.0233165, 0.0226229, 0.02207, 0.0216521, 0.0217236" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "-0.00372331, -0.00299312, -0.00248215, -0.00221593, -0.00205512, -0.00196669, -0.00192099", \
-  "-0.00442351, -0.00365625, -0.00295502, -0.002519, -0.00223008, -0.00206236, -0.00197251", \
-  "-0.00498789, -0.00436072, -0.00360089, -0.00299658, -0.00252839, -0.00223043, -0.00206153", \
-  "-0.00510247, -0.00481376, -0.00425151, -0.00361734, -0.00298964, -0.00251723, -0.00222246", \
-  "-0.00466043, -0.00469747, -0.00447507, -0.00411539, -0.00352254, -0.00292756, -0.00248075", \
-  "-0.00312955, -0.00349866, -0.00379584, -0.00385356, -0.00370863, -0.00327663, -0.00278815", \
-  "0.00067405, -0.000132506, -0.00107239, -0.00186322, -0.00251645, -0.00282801, -0.00275319" \
+  "-0.00311007, -0.00244831, -0.00201038, -0.00178934, -0.00165785, -0.00158609, -0.00154919", \
+  "-0.00375189, -0.00303052, -0.00240958, -0.00203987, -0.00180081, -0.00166397, -0.00159117", \
+  "-0.00428707, -0.00367565, -0.00297197, -0.00244194, -0.00204647, -0.00180063, -0.00166306", \
+  "-0.00442662, -0.00411604, -0.00356864, -0.00298302, -0.00243366, -0.00203595, -0.0017935", \
+  "-0.00400962, -0.00405607, -0.00380966, -0.00344963, -0.0028983, -0.00237842, -0.00200383", \
+  "-0.00260417, -0.00298543, -0.00324053, -0.00326334, -0.0030922, -0.00268257, -0.00225651", \
+  "0.00088741, 0.000105088, -0.000789483, -0.00151514, -0.00208264, -0.00231876, -0.00222496" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0231249;
-      rise_capacitance : 0.023087;
-      fall_capacitance : 0.0231628;
+      capacitance : 0.0216781;
+      rise_capacitance : 0.0216432;
+      fall_capacitance : 0.021713;
       max_transition : 0.64;
     }
   }
   cell (epb_inv_16) {
     area : 34.4736;
-    cell_leakage_power : 5070.97;
+    cell_leakage_power : 4569.04;
     leakage_power () {
-      value : 2113.96;
+      value : 2101.54;
       when : "!A";
     }
     leakage_power () {
-      value : 8027.97;
+      value : 7036.55;
       when : "A";
     }
     pin (Y) {
@@ -500,52 +500,52 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.0177307, 0.0244801, 0.0372096, 0.0578953, 0.0988987, 0.18066, 0.344041", \
-  "0.0219149, 0.0285948, 0.041413, 0.0622168, 0.103323, 0.185151, 0.34857", \
-  "0.0303191, 0.0373677, 0.0501209, 0.0709901, 0.112216, 0.194147, 0.357633", \
-  "0.0415428, 0.05267, 0.0680704, 0.0888825, 0.130144, 0.212196, 0.375774", \
-  "0.0556876, 0.0731087, 0.096876, 0.124541, 0.166415, 0.248489, 0.412154", \
-  "0.072638, 0.0986399, 0.13532, 0.178064, 0.236806, 0.321666, 0.485257", \
-  "0.092074, 0.129452, 0.184186, 0.249368, 0.339967, 0.461304, 0.632068" \
+  "0.01883, 0.0265111, 0.0410056, 0.0645806, 0.111328, 0.204557, 0.390863", \
+  "0.0229794, 0.0305854, 0.0451862, 0.0688918, 0.115752, 0.209055, 0.395403", \
+  "0.0316784, 0.0393406, 0.0538656, 0.0776531, 0.124647, 0.218064, 0.404486", \
+  "0.0436999, 0.0555034, 0.0718261, 0.0955444, 0.142597, 0.23614, 0.42267", \
+  "0.0592305, 0.077399, 0.10274, 0.131906, 0.178933, 0.27249, 0.459116", \
+  "0.0780975, 0.105928, 0.144835, 0.189633, 0.251404, 0.345869, 0.532401", \
+  "0.101152, 0.141125, 0.199195, 0.267803, 0.362933, 0.490341, 0.679631" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.0118588, 0.0206227, 0.0381588, 0.067401, 0.125882, 0.242848, 0.476786", \
-  "0.0118909, 0.0206371, 0.0381696, 0.0674056, 0.125885, 0.242847, 0.476783", \
-  "0.0158243, 0.0223092, 0.0381838, 0.0674308, 0.1259, 0.242856, 0.476781", \
-  "0.0262791, 0.0320105, 0.0436225, 0.0687464, 0.125947, 0.242861, 0.476807", \
-  "0.041649, 0.0511785, 0.0640741, 0.082723, 0.130404, 0.243016, 0.47685", \
-  "0.065865, 0.0810826, 0.100462, 0.124172, 0.160663, 0.253227, 0.476864", \
-  "0.100692, 0.123934, 0.155607, 0.19184, 0.241684, 0.315632, 0.499174" \
+  "0.0129329, 0.0229246, 0.042923, 0.0762564, 0.142928, 0.276283, 0.542991", \
+  "0.012959, 0.022942, 0.0429266, 0.0762634, 0.142936, 0.276281, 0.54299", \
+  "0.0164969, 0.024094, 0.0429344, 0.0762783, 0.142945, 0.276288, 0.542985", \
+  "0.0266751, 0.0330481, 0.0472045, 0.0769466, 0.142949, 0.276321, 0.542995", \
+  "0.043437, 0.0529475, 0.0669514, 0.088825, 0.145466, 0.276405, 0.543029", \
+  "0.0675771, 0.082822, 0.104612, 0.129487, 0.171844, 0.283065, 0.543107", \
+  "0.103381, 0.127613, 0.161792, 0.199709, 0.252562, 0.338079, 0.557655" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.0170767, 0.0231422, 0.0345452, 0.0530867, 0.0898654, 0.163229, 0.309844", \
-  "0.0213247, 0.0273803, 0.0389046, 0.0575615, 0.0944316, 0.167851, 0.314498", \
-  "0.029794, 0.036361, 0.0478612, 0.0666159, 0.103599, 0.177106, 0.323807", \
-  "0.0416345, 0.0519453, 0.0663072, 0.0850333, 0.122065, 0.195667, 0.342445", \
-  "0.0576528, 0.0736929, 0.0956956, 0.12133, 0.159449, 0.23297, 0.3798", \
-  "0.0786208, 0.103139, 0.136967, 0.17662, 0.23116, 0.30834, 0.454921", \
-  "0.106199, 0.14171, 0.193123, 0.253945, 0.338151, 0.450758, 0.606155" \
+  "0.0165257, 0.02254, 0.0338867, 0.0523934, 0.0891487, 0.162498, 0.309106", \
+  "0.0208069, 0.0268394, 0.0383008, 0.0569076, 0.0937384, 0.167134, 0.313767", \
+  "0.0291637, 0.0358515, 0.047321, 0.0660148, 0.102944, 0.176412, 0.323089", \
+  "0.0406488, 0.0512547, 0.0657585, 0.0844855, 0.121467, 0.195012, 0.34175", \
+  "0.0559696, 0.0725977, 0.0948802, 0.120725, 0.158897, 0.232368, 0.379139", \
+  "0.0757017, 0.100929, 0.135559, 0.175646, 0.230498, 0.307766, 0.454304", \
+  "0.100878, 0.13775, 0.190222, 0.251977, 0.33696, 0.449966, 0.605527" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.00992784, 0.0173021, 0.0320642, 0.0566763, 0.105905, 0.204364, 0.401286", \
-  "0.00997686, 0.0173252, 0.0320759, 0.0566849, 0.105911, 0.204365, 0.401285", \
-  "0.0137597, 0.0190254, 0.0321342, 0.0567085, 0.10592, 0.20437, 0.401285", \
-  "0.023426, 0.028348, 0.0376901, 0.0581357, 0.105992, 0.204411, 0.40131", \
-  "0.0387259, 0.0466295, 0.0579299, 0.0720694, 0.110919, 0.20454, 0.401376", \
-  "0.0615666, 0.07512, 0.0920491, 0.112081, 0.141443, 0.2158, 0.401448", \
-  "0.0976221, 0.117962, 0.146185, 0.177534, 0.219681, 0.279413, 0.426059" \
+  "0.00954542, 0.0169243, 0.0316909, 0.0563026, 0.105531, 0.203989, 0.400911", \
+  "0.00964705, 0.0169369, 0.0317003, 0.0563064, 0.105533, 0.20399, 0.40091", \
+  "0.0135754, 0.0187219, 0.0318178, 0.0563403, 0.105553, 0.204001, 0.400912", \
+  "0.0231593, 0.0282565, 0.0374419, 0.0578505, 0.10561, 0.204033, 0.400934", \
+  "0.0379381, 0.0464295, 0.0578293, 0.0719759, 0.110685, 0.204154, 0.400997", \
+  "0.061468, 0.0755253, 0.0921016, 0.111941, 0.141403, 0.215525, 0.401087", \
+  "0.0981056, 0.119, 0.146974, 0.178151, 0.220024, 0.279486, 0.425828" \
 );
         }
       }
@@ -555,35 +555,35 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.0450437, 0.0464996, 0.0475871, 0.0481823, 0.0485507, 0.0487572, 0.0488646", \
-  "0.0437416, 0.0451483, 0.0465373, 0.047464, 0.0481057, 0.048485, 0.0486917", \
-  "0.0428481, 0.0439063, 0.045278, 0.0464639, 0.0474511, 0.0481091, 0.0484865", \
-  "0.0429547, 0.0432209, 0.0440099, 0.0451591, 0.0463829, 0.0473778, 0.0480327", \
-  "0.0438096, 0.04362, 0.0440788, 0.0440194, 0.0451449, 0.0463105, 0.0472549", \
-  "0.0467561, 0.0456262, 0.045439, 0.0453915, 0.0447944, 0.0455226, 0.0464767", \
-  "0.0540294, 0.0523981, 0.0504253, 0.0488518, 0.0476488, 0.0466382, 0.0467024" \
+  "0.0417825, 0.0432058, 0.0442543, 0.0448235, 0.0451735, 0.0453724, 0.0454763", \
+  "0.04054, 0.0419122, 0.0432542, 0.0441431, 0.0447544, 0.0451164, 0.0453143", \
+  "0.0396826, 0.0407203, 0.0420445, 0.043185, 0.0441301, 0.0447578, 0.0451306", \
+  "0.0397847, 0.0399495, 0.0408358, 0.0419342, 0.0431094, 0.0440632, 0.0446877", \
+  "0.0403289, 0.0405992, 0.0405688, 0.0408626, 0.0419211, 0.0430445, 0.0439638", \
+  "0.0433598, 0.0420925, 0.0418783, 0.0419237, 0.0415058, 0.0422458, 0.0431826", \
+  "0.0497904, 0.0482167, 0.0464736, 0.0450859, 0.0439779, 0.0431379, 0.0432787" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "-0.00733547, -0.00588118, -0.00486336, -0.00433293, -0.00401242, -0.00383616, -0.0037451", \
-  "-0.00873201, -0.00720312, -0.00580587, -0.00493698, -0.00436116, -0.00402687, -0.00384776", \
-  "-0.00985767, -0.00860755, -0.00709325, -0.00588887, -0.00495576, -0.00436185, -0.00402517", \
-  "-0.0100842, -0.00950955, -0.00838967, -0.00712588, -0.00587496, -0.00493343, -0.00434594", \
-  "-0.00919745, -0.00927487, -0.00883234, -0.00811715, -0.00693615, -0.00575078, -0.00486048", \
-  "-0.00613452, -0.00687529, -0.00747143, -0.00758897, -0.00730335, -0.00644422, -0.00547186", \
-  "0.00147272, -0.00014108, -0.00202232, -0.00360565, -0.00491469, -0.00554184, -0.0053972" \
+  "-0.00608343, -0.00476655, -0.0038948, -0.00345457, -0.00319261, -0.00304966, -0.00297614", \
+  "-0.00736311, -0.00592663, -0.00469011, -0.00395373, -0.00347748, -0.00320485, -0.00305977", \
+  "-0.0084304, -0.00721232, -0.00581061, -0.00475479, -0.00396697, -0.00347713, -0.00320305", \
+  "-0.00870699, -0.00808889, -0.00699913, -0.00583259, -0.00473825, -0.00394593, -0.00346289", \
+  "-0.0078705, -0.00796689, -0.00747647, -0.00676095, -0.00566311, -0.00462777, -0.0038817", \
+  "-0.00505868, -0.00582372, -0.00633572, -0.00638358, -0.00604584, -0.00523151, -0.00438386", \
+  "0.00192414, 0.000359024, -0.00143146, -0.00288443, -0.00402218, -0.00449868, -0.00431614" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0459745;
-      rise_capacitance : 0.0458994;
-      fall_capacitance : 0.0460497;
+      capacitance : 0.0430644;
+      rise_capacitance : 0.0429954;
+      fall_capacitance : 0.0431335;
       max_transition : 0.64;
     }
   }

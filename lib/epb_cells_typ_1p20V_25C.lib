@@ -39,13 +39,13 @@ library (epb_cells_typ_1p20V_25C) {
   }
   cell (epb_inv_1) {
     area : 5.4432;
-    cell_leakage_power : 59.8527;
+    cell_leakage_power : 55.555;
     leakage_power () {
-      value : 38.651;
+      value : 35.9512;
       when : "!A";
     }
     leakage_power () {
-      value : 81.0544;
+      value : 75.1589;
       when : "A";
     }
     pin (Y) {
@@ -60,52 +60,52 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0140521, 0.0183224, 0.0264942, 0.0397573, 0.0659695, 0.118153, 0.222368", \
-  "0.0181947, 0.0223616, 0.0305355, 0.0438662, 0.0701635, 0.122413, 0.226671", \
-  "0.0248109, 0.0304968, 0.0389715, 0.0522777, 0.0786291, 0.130964, 0.235286", \
-  "0.0330042, 0.0416441, 0.0542818, 0.0694718, 0.0957907, 0.148166, 0.252556", \
-  "0.0429094, 0.0556857, 0.0748312, 0.0977628, 0.130366, 0.182861, 0.28722", \
-  "0.054425, 0.0727019, 0.100719, 0.134921, 0.184239, 0.251821, 0.356963", \
-  "0.0672457, 0.0926797, 0.132022, 0.181789, 0.25491, 0.356822, 0.494794" \
+  "0.0148566, 0.0197319, 0.0290577, 0.0441966, 0.0741226, 0.13371, 0.252721", \
+  "0.0189775, 0.0237479, 0.0330745, 0.0482894, 0.0783104, 0.137973, 0.257031", \
+  "0.026011, 0.0321432, 0.0414769, 0.0566871, 0.0867744, 0.146529, 0.26566", \
+  "0.0348704, 0.0441831, 0.0576269, 0.0739125, 0.103933, 0.163735, 0.28295", \
+  "0.0460925, 0.0597833, 0.0798291, 0.104193, 0.138735, 0.198505, 0.317699", \
+  "0.0594309, 0.0789861, 0.108664, 0.145162, 0.196903, 0.268446, 0.387643", \
+  "0.0759426, 0.102854, 0.144745, 0.19769, 0.274882, 0.382223, 0.52777" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.00930349, 0.01496, 0.0263062, 0.0452152, 0.0830399, 0.158685, 0.309989", \
-  "0.0103116, 0.0151285, 0.0263145, 0.0452235, 0.0830387, 0.158691, 0.309988", \
-  "0.0156761, 0.0191286, 0.0279096, 0.0452785, 0.083063, 0.158694, 0.309999", \
-  "0.0244898, 0.0295694, 0.0369498, 0.0505795, 0.083925, 0.158739, 0.31", \
-  "0.0377, 0.0459256, 0.056787, 0.07045, 0.0964253, 0.161234, 0.310114", \
-  "0.0572171, 0.069372, 0.086848, 0.107114, 0.136924, 0.188068, 0.31625", \
-  "0.0875263, 0.104151, 0.129964, 0.161572, 0.20616, 0.267855, 0.37025" \
+  "0.0100987, 0.0165702, 0.0295067, 0.0510848, 0.0942379, 0.180548, 0.353178", \
+  "0.0108759, 0.0166013, 0.029523, 0.0510844, 0.094243, 0.180547, 0.353176", \
+  "0.0160451, 0.0199987, 0.0305634, 0.0511233, 0.0942564, 0.180564, 0.353174", \
+  "0.025309, 0.0307315, 0.0387937, 0.0552163, 0.0945537, 0.180601, 0.353198", \
+  "0.0395291, 0.0472662, 0.0594537, 0.0740036, 0.104816, 0.18202, 0.353293", \
+  "0.0589854, 0.0720815, 0.0903189, 0.111938, 0.14368, 0.204367, 0.356627", \
+  "0.0888906, 0.10723, 0.134938, 0.168413, 0.215866, 0.282062, 0.402566" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0132147, 0.0168225, 0.0236889, 0.0348245, 0.0568536, 0.100738, 0.188402", \
-  "0.0175206, 0.0210863, 0.0279902, 0.0391959, 0.0612988, 0.105235, 0.192929", \
-  "0.0243256, 0.0294079, 0.0368611, 0.0480731, 0.0702432, 0.114244, 0.201986", \
-  "0.0333961, 0.0411858, 0.0525283, 0.0661368, 0.0883139, 0.132347, 0.220136", \
-  "0.0455847, 0.0571186, 0.0744564, 0.094992, 0.124227, 0.168805, 0.256558", \
-  "0.0613767, 0.0781967, 0.104189, 0.135188, 0.179673, 0.240319, 0.329891", \
-  "0.0823131, 0.106348, 0.143441, 0.189655, 0.256732, 0.34875, 0.472514" \
+  "0.012819, 0.0164126, 0.0232431, 0.0343518, 0.05636, 0.100231, 0.187888", \
+  "0.0171514, 0.0207047, 0.027578, 0.0387561, 0.0608252, 0.10474, 0.192422", \
+  "0.0237245, 0.028959, 0.0364832, 0.0476734, 0.0698026, 0.113771, 0.20149", \
+  "0.0324966, 0.04048, 0.0520287, 0.0657331, 0.0879107, 0.131903, 0.219661", \
+  "0.0438365, 0.0558611, 0.0736669, 0.0943805, 0.123773, 0.168383, 0.25611", \
+  "0.0581932, 0.0758443, 0.102575, 0.134062, 0.178913, 0.239809, 0.329451", \
+  "0.0768196, 0.101718, 0.140005, 0.187123, 0.255067, 0.347773, 0.471909" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.00729098, 0.0117305, 0.020622, 0.0354621, 0.0651397, 0.124494, 0.243218", \
-  "0.0083095, 0.0119659, 0.0206261, 0.0354723, 0.0651455, 0.124501, 0.243216", \
-  "0.0132309, 0.0158453, 0.022337, 0.0356754, 0.0651673, 0.124512, 0.243223", \
-  "0.0212789, 0.0256676, 0.0314396, 0.0413051, 0.0663974, 0.124576, 0.24326", \
-  "0.0346302, 0.0407607, 0.0496524, 0.0609718, 0.0798165, 0.128352, 0.243344", \
-  "0.0541606, 0.0636073, 0.0782887, 0.0950039, 0.11916, 0.15612, 0.25176", \
-  "0.0831963, 0.09887, 0.120524, 0.147249, 0.18368, 0.233187, 0.308082" \
+  "0.00697986, 0.0114211, 0.0203229, 0.0351573, 0.0648341, 0.12419, 0.242913", \
+  "0.00807333, 0.0117639, 0.0203385, 0.0351658, 0.0648382, 0.124196, 0.242911", \
+  "0.0130907, 0.0156846, 0.0221489, 0.0354169, 0.06485, 0.124199, 0.242922", \
+  "0.0212354, 0.0254701, 0.0313781, 0.0410836, 0.0660942, 0.124271, 0.242952", \
+  "0.0342476, 0.0401577, 0.0497041, 0.0608791, 0.0797012, 0.128108, 0.243051", \
+  "0.0537448, 0.0636684, 0.078752, 0.0953198, 0.119178, 0.156069, 0.25152", \
+  "0.0841014, 0.0996836, 0.121786, 0.148089, 0.184379, 0.233547, 0.30808" \
 );
         }
       }
@@ -115,47 +115,47 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.00403505, 0.00414236, 0.00424661, 0.00431592, 0.00436392, 0.00439249, 0.00440845", \
-  "0.00393451, 0.00402375, 0.00413649, 0.00423084, 0.0043074, 0.00435781, 0.00438685", \
-  "0.00390748, 0.00394266, 0.00403075, 0.00412812, 0.00422868, 0.0043074, 0.00435793", \
-  "0.00394176, 0.00398503, 0.00397907, 0.0040332, 0.00412776, 0.00422556, 0.00430152", \
-  "0.00418322, 0.00413545, 0.00411482, 0.00408875, 0.00406392, 0.00414108, 0.00422484", \
-  "0.00466606, 0.00463095, 0.00444258, 0.0043777, 0.00429946, 0.00418619, 0.00420623", \
-  "0.00599124, 0.00576639, 0.00549752, 0.00521984, 0.0049274, 0.00467037, 0.00445929" \
+  "0.00378812, 0.00389434, 0.00399628, 0.00406333, 0.00410953, 0.00413701, 0.00415226", \
+  "0.00369225, 0.00378, 0.00389017, 0.00398173, 0.00405553, 0.00410389, 0.00413186", \
+  "0.00366057, 0.00370129, 0.00378764, 0.00388237, 0.00397969, 0.00405565, 0.00410413", \
+  "0.00369806, 0.0037356, 0.0037284, 0.00378997, 0.00388165, 0.00397681, 0.00405037", \
+  "0.00393003, 0.00384898, 0.00387312, 0.00380748, 0.00381852, 0.00389328, 0.00397561", \
+  "0.00435831, 0.00433787, 0.00415414, 0.00408191, 0.00400163, 0.00392412, 0.0039498", \
+  "0.00558993, 0.00535479, 0.00509961, 0.00484965, 0.00458637, 0.00434446, 0.00416602" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "-0.000530087, -0.000419067, -0.000320929, -0.000260691, -0.000220877, -0.000197663, -0.000185215", \
-  "-0.000643643, -0.000539773, -0.00042117, -0.000331773, -0.000264595, -0.00022251, -0.000198728", \
-  "-0.00070358, -0.000644164, -0.000536374, -0.000430917, -0.000333807, -0.000264111, -0.000221728", \
-  "-0.000688597, -0.000653518, -0.000608812, -0.000527952, -0.00042299, -0.000327302, -0.00025978", \
-  "-0.000478602, -0.000515347, -0.000540938, -0.000528113, -0.00047844, -0.000391796, -0.000308881", \
-  "5.49103e-05, -5.91579e-05, -0.000184389, -0.000286552, -0.000351238, -0.000365041, -0.000324469", \
-  "0.001307, 0.00107337, 0.000797173, 0.0005276, 0.000249021, 1.45773e-05, -0.000130647" \
+  "-0.000476193, -0.000372824, -0.000286293, -0.000235207, -0.000202173, -0.000183141, -0.000173012", \
+  "-0.000582001, -0.000481427, -0.000372895, -0.000294981, -0.000238315, -0.000203533, -0.000184089", \
+  "-0.000639406, -0.000579859, -0.000476432, -0.000380515, -0.000296229, -0.000237703, -0.0002028", \
+  "-0.000629426, -0.000595539, -0.000547003, -0.000468729, -0.000373034, -0.00029027, -0.000233834", \
+  "-0.000444107, -0.000470809, -0.00049467, -0.000476097, -0.000425077, -0.000345459, -0.000274059", \
+  "4.76727e-05, -5.32535e-05, -0.000175924, -0.000267148, -0.00032006, -0.000325379, -0.000286481", \
+  "0.00121147, 0.000988307, 0.000722434, 0.00046715, 0.000210598, 3.07907e-06, -0.000119571" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00327495;
-      rise_capacitance : 0.00326953;
-      fall_capacitance : 0.00328038;
+      capacitance : 0.00310034;
+      rise_capacitance : 0.00309521;
+      fall_capacitance : 0.00310548;
       max_transition : 0.64;
     }
   }
   cell (epb_inv_2) {
     area : 7.2576;
-    cell_leakage_power : 119.705;
+    cell_leakage_power : 111.11;
     leakage_power () {
-      value : 77.3018;
+      value : 71.9021;
       when : "!A";
     }
     leakage_power () {
-      value : 162.109;
+      value : 150.318;
       when : "A";
     }
     pin (Y) {
@@ -170,52 +170,52 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.0126459, 0.0169611, 0.0251682, 0.0384431, 0.0646562, 0.116838, 0.221052", \
-  "0.0168503, 0.02103, 0.0292126, 0.0425527, 0.0688533, 0.121101, 0.225357", \
-  "0.0226057, 0.0288646, 0.0376686, 0.0509778, 0.0773303, 0.129658, 0.233976", \
-  "0.0298482, 0.0392119, 0.052542, 0.0681833, 0.0945151, 0.146871, 0.251247", \
-  "0.0382184, 0.052098, 0.0722906, 0.0958179, 0.129019, 0.181559, 0.285918", \
-  "0.0481122, 0.0677871, 0.096817, 0.132139, 0.182243, 0.250445, 0.35569", \
-  "0.0585887, 0.0855719, 0.126655, 0.177858, 0.251946, 0.354766, 0.493384" \
+  "0.0133394, 0.0182606, 0.0276175, 0.0427661, 0.0726938, 0.13228, 0.251289", \
+  "0.0175262, 0.0222987, 0.0316435, 0.046865, 0.0768863, 0.136546, 0.255601", \
+  "0.0237502, 0.0304555, 0.040088, 0.055266, 0.0853548, 0.145105, 0.264233", \
+  "0.0315873, 0.0416655, 0.0558439, 0.072511, 0.102534, 0.162329, 0.281534", \
+  "0.0410201, 0.0559607, 0.0772611, 0.10232, 0.137336, 0.197102, 0.316285", \
+  "0.0526504, 0.0737376, 0.105019, 0.142379, 0.194903, 0.267059, 0.386251", \
+  "0.0666381, 0.0959517, 0.139509, 0.19358, 0.271913, 0.380212, 0.526358" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.00762809, 0.0132907, 0.0246343, 0.0435429, 0.0813656, 0.157011, 0.308315", \
-  "0.00909063, 0.013692, 0.0246496, 0.0435429, 0.0813701, 0.157016, 0.308312", \
-  "0.0144795, 0.0180548, 0.0264466, 0.0437035, 0.0813873, 0.157028, 0.308324", \
-  "0.0227341, 0.0282074, 0.0360497, 0.0493138, 0.0824346, 0.157022, 0.308345", \
-  "0.0352616, 0.0436784, 0.0556058, 0.0694924, 0.0953624, 0.159789, 0.308417", \
-  "0.0549413, 0.0668424, 0.0848873, 0.10586, 0.135493, 0.18679, 0.314813", \
-  "0.0814825, 0.100159, 0.126642, 0.159348, 0.204338, 0.266849, 0.369034" \
+  "0.0083101, 0.0147641, 0.02771, 0.0492826, 0.0924381, 0.178748, 0.351377", \
+  "0.00948665, 0.0149328, 0.0277068, 0.0492929, 0.0924416, 0.17875, 0.351374", \
+  "0.0149546, 0.0189502, 0.029099, 0.0493307, 0.0924404, 0.178762, 0.351377", \
+  "0.0233004, 0.0293379, 0.0378289, 0.0539124, 0.0928691, 0.178781, 0.351396", \
+  "0.0359339, 0.0453576, 0.0579035, 0.0729048, 0.103523, 0.180236, 0.351484", \
+  "0.0545262, 0.0683314, 0.0876157, 0.110633, 0.142816, 0.20303, 0.354953", \
+  "0.0830663, 0.102241, 0.131214, 0.165996, 0.21434, 0.280945, 0.401158" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.0119812, 0.0156505, 0.02255, 0.0336958, 0.0557266, 0.0996102, 0.187273", \
-  "0.0162702, 0.0199326, 0.0268539, 0.0380715, 0.0601745, 0.104108, 0.191801", \
-  "0.0223376, 0.027933, 0.0357285, 0.0469626, 0.0691223, 0.113122, 0.20086", \
-  "0.0305388, 0.0389703, 0.0509831, 0.0649619, 0.0872112, 0.131227, 0.219014", \
-  "0.0408687, 0.0536742, 0.0721249, 0.093246, 0.122964, 0.167688, 0.255448", \
-  "0.0547567, 0.0732875, 0.100529, 0.13261, 0.177812, 0.239033, 0.328794", \
-  "0.0737761, 0.0997594, 0.138549, 0.185862, 0.25396, 0.346892, 0.471231" \
+  "0.0116628, 0.0153076, 0.0221663, 0.0332827, 0.0552918, 0.0991623, 0.186818", \
+  "0.0159075, 0.0196173, 0.0265084, 0.0376881, 0.0597605, 0.103673, 0.191353", \
+  "0.0218272, 0.0275154, 0.0354138, 0.0466193, 0.0687384, 0.112707, 0.200424", \
+  "0.0296869, 0.0383761, 0.0505594, 0.0646195, 0.0868641, 0.13084, 0.218596", \
+  "0.0393858, 0.0525995, 0.0713285, 0.0927261, 0.122576, 0.167323, 0.255057", \
+  "0.0519555, 0.0711902, 0.0989675, 0.131618, 0.17715, 0.238591, 0.32841", \
+  "0.0678911, 0.0952661, 0.135197, 0.183523, 0.252436, 0.346012, 0.470692" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.00598652, 0.0104225, 0.0193146, 0.0341508, 0.0638278, 0.123182, 0.241906", \
-  "0.0074126, 0.0108609, 0.0193202, 0.034163, 0.0638342, 0.123189, 0.241904", \
-  "0.0121895, 0.0151065, 0.0213385, 0.0344617, 0.0638555, 0.123203, 0.241918", \
-  "0.0202382, 0.0243393, 0.0308188, 0.0401836, 0.0652064, 0.123253, 0.241934", \
-  "0.0325831, 0.0388232, 0.0489734, 0.0601492, 0.0789871, 0.127148, 0.242059", \
-  "0.0507428, 0.0613719, 0.0770505, 0.0941154, 0.118254, 0.155357, 0.250567", \
-  "0.0789231, 0.0949662, 0.118185, 0.145358, 0.18254, 0.232419, 0.307205" \
+  "0.00573494, 0.01018, 0.0190841, 0.0339176, 0.0635979, 0.122953, 0.241676", \
+  "0.00725941, 0.0107085, 0.0191064, 0.0339282, 0.0636011, 0.12296, 0.241674", \
+  "0.012073, 0.0150116, 0.021189, 0.0342575, 0.0636311, 0.122975, 0.241687", \
+  "0.0199895, 0.0242588, 0.0307401, 0.0399899, 0.0650329, 0.123014, 0.241696", \
+  "0.0325233, 0.0391407, 0.0490933, 0.0601506, 0.0789033, 0.126961, 0.241834", \
+  "0.0507181, 0.0620653, 0.0774628, 0.0944313, 0.118297, 0.155345, 0.250391", \
+  "0.0792859, 0.0952109, 0.119382, 0.146217, 0.183282, 0.232815, 0.307249" \
 );
         }
       }
@@ -225,47 +225,47 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.00712593, 0.00737077, 0.00759961, 0.00774505, 0.00784249, 0.00789937, 0.00793058", \
-  "0.00695684, 0.00714637, 0.00738325, 0.00757765, 0.00773209, 0.00783217, 0.00788858", \
-  "0.00695631, 0.00700908, 0.007182, 0.00737808, 0.00757837, 0.00773377, 0.00783217", \
-  "0.00706111, 0.00710532, 0.0071088, 0.00719892, 0.00738432, 0.00757536, 0.00772297", \
-  "0.0074826, 0.00750011, 0.00735995, 0.00734579, 0.00726695, 0.00741455, 0.00757536", \
-  "0.00865516, 0.00841473, 0.00808725, 0.00792993, 0.00775929, 0.00751653, 0.00754774", \
-  "0.011263, 0.0108396, 0.0102324, 0.00963857, 0.00902789, 0.00850049, 0.0080649" \
+  "0.0066214, 0.00686174, 0.00708398, 0.00722378, 0.00731715, 0.00737139, 0.00740139", \
+  "0.00646104, 0.00664598, 0.00687614, 0.00706382, 0.00721202, 0.00730779, 0.00736179", \
+  "0.00644916, 0.00650882, 0.00668126, 0.00687086, 0.00706418, 0.00721298, 0.00730779", \
+  "0.00653382, 0.00660541, 0.00658478, 0.0066971, 0.00687602, 0.00706178, 0.00720458", \
+  "0.00697448, 0.00690085, 0.00687313, 0.00676081, 0.00676009, 0.00690217, 0.00706057", \
+  "0.00795623, 0.00784427, 0.00746219, 0.00731819, 0.00714899, 0.00697535, 0.00701856", \
+  "0.0104355, 0.00996031, 0.00940603, 0.00887371, 0.00832699, 0.00783091, 0.00746132" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "-0.00163018, -0.00136666, -0.00114619, -0.00101837, -0.000937187, -0.00089115, -0.000866783", \
-  "-0.00182905, -0.00160108, -0.00134579, -0.0011591, -0.00102285, -0.000939362, -0.000892926", \
-  "-0.00190321, -0.00178451, -0.0015675, -0.00135276, -0.00115779, -0.00102005, -0.000937248", \
-  "-0.00181613, -0.00178552, -0.00169192, -0.00153592, -0.00132934, -0.0011418, -0.00101043", \
-  "-0.00140442, -0.00145802, -0.00153913, -0.00152067, -0.00142832, -0.00126284, -0.0011034", \
-  "-0.000280892, -0.000499992, -0.000796933, -0.0010128, -0.00115979, -0.00119718, -0.00112608", \
-  "0.0023188, 0.00182193, 0.00121711, 0.000643608, 6.23767e-05, -0.000423445, -0.000726547" \
+  "-0.00142297, -0.00117759, -0.00098433, -0.000876719, -0.000809787, -0.000772248, -0.000752497", \
+  "-0.00161104, -0.00138967, -0.00115648, -0.000994586, -0.000880288, -0.000811623, -0.000773818", \
+  "-0.00168664, -0.00156448, -0.0013561, -0.00116127, -0.00099278, -0.000877631, -0.000809728", \
+  "-0.00160767, -0.00157977, -0.00147937, -0.0013279, -0.00114004, -0.000978482, -0.000869149", \
+  "-0.00124114, -0.00128586, -0.001358, -0.00132856, -0.00123314, -0.0010815, -0.000944827", \
+  "-0.00020346, -0.00040932, -0.000693425, -0.000887531, -0.00100987, -0.00102995, -0.000961772", \
+  "0.00220568, 0.00173248, 0.00114905, 0.000606982, 7.1694e-05, -0.00035921, -0.000616662" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00623068;
-      rise_capacitance : 0.00622044;
-      fall_capacitance : 0.00624092;
+      capacitance : 0.00586534;
+      rise_capacitance : 0.00585569;
+      fall_capacitance : 0.00587498;
       max_transition : 0.64;
     }
   }
   cell (epb_inv_4) {
     area : 10.8864;
-    cell_leakage_power : 239.41;
+    cell_leakage_power : 222.219;
     leakage_power () {
-      value : 154.603;
+      value : 143.804;
       when : "!A";
     }
     leakage_power () {
-      value : 324.217;
+      value : 300.635;
       when : "A";
     }
     pin (Y) {
@@ -280,52 +280,52 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.0126018, 0.0169091, 0.0251109, 0.0383823, 0.0645929, 0.116773, 0.220986", \
-  "0.0168063, 0.0209811, 0.0291596, 0.0424955, 0.0687921, 0.121037, 0.225292", \
-  "0.0225458, 0.0288103, 0.03762, 0.0509249, 0.0772725, 0.129596, 0.233912", \
-  "0.029769, 0.0391487, 0.0524859, 0.0681335, 0.0944616, 0.146813, 0.251185", \
-  "0.038135, 0.0520234, 0.0722196, 0.0957579, 0.128967, 0.181503, 0.28586", \
-  "0.0480163, 0.0677022, 0.0967376, 0.132071, 0.182181, 0.250392, 0.355637", \
-  "0.0584735, 0.0854681, 0.126565, 0.177781, 0.251875, 0.354705, 0.49333" \
+  "0.013296, 0.0182091, 0.0275592, 0.0427032, 0.0726278, 0.132212, 0.25122", \
+  "0.0174846, 0.0222526, 0.0315896, 0.0468058, 0.0768227, 0.136479, 0.255533", \
+  "0.023695, 0.0304035, 0.0400389, 0.0552108, 0.0852945, 0.145041, 0.264166", \
+  "0.0315284, 0.041607, 0.0557891, 0.0724603, 0.10248, 0.162269, 0.28147", \
+  "0.0409529, 0.0558957, 0.077204, 0.102267, 0.137286, 0.197046, 0.316225", \
+  "0.0525806, 0.0736705, 0.104959, 0.142316, 0.194848, 0.267008, 0.386196", \
+  "0.0665619, 0.0958759, 0.139444, 0.193514, 0.271852, 0.380157, 0.526306" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.00761127, 0.0132786, 0.0246203, 0.0435292, 0.0813518, 0.156998, 0.308302", \
-  "0.00909393, 0.0136912, 0.0246357, 0.0435306, 0.0813566, 0.157003, 0.308298", \
-  "0.0144673, 0.0180614, 0.0264376, 0.0436929, 0.0813745, 0.157015, 0.308311", \
-  "0.0227206, 0.0281946, 0.0360535, 0.0493115, 0.0824272, 0.15701, 0.308331", \
-  "0.0352759, 0.0436821, 0.0556143, 0.0694989, 0.0953692, 0.159788, 0.308403", \
-  "0.054926, 0.0668266, 0.0848761, 0.105862, 0.135498, 0.186791, 0.31481", \
-  "0.0814542, 0.100132, 0.126623, 0.159336, 0.204328, 0.266855, 0.369036" \
+  "0.00830288, 0.0147615, 0.0277054, 0.0492769, 0.0924337, 0.178743, 0.351372", \
+  "0.00949967, 0.014945, 0.0277042, 0.0492877, 0.0924361, 0.178746, 0.35137", \
+  "0.0149627, 0.018963, 0.0291046, 0.0493262, 0.0924373, 0.178757, 0.351372", \
+  "0.0233069, 0.0293477, 0.0378457, 0.0539225, 0.0928733, 0.178775, 0.351392", \
+  "0.0359307, 0.0453638, 0.0579166, 0.0729132, 0.10353, 0.180239, 0.351479", \
+  "0.0545476, 0.0683088, 0.0876255, 0.110645, 0.142831, 0.203038, 0.354953", \
+  "0.0830418, 0.102219, 0.131212, 0.165993, 0.214348, 0.280954, 0.401166" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.0119403, 0.0156052, 0.0224995, 0.0336425, 0.0556714, 0.0995541, 0.187216", \
-  "0.0162255, 0.0198905, 0.026807, 0.0380204, 0.0601208, 0.104053, 0.191745", \
-  "0.0222858, 0.0278823, 0.0356844, 0.0469154, 0.0690709, 0.113068, 0.200805", \
-  "0.0304774, 0.0389145, 0.0509343, 0.0649162, 0.0871639, 0.131175, 0.21896", \
-  "0.0407875, 0.0536045, 0.07206, 0.0931931, 0.122916, 0.16764, 0.255397", \
-  "0.0546593, 0.073205, 0.100453, 0.132548, 0.177756, 0.238985, 0.328746", \
-  "0.073652, 0.0996642, 0.138468, 0.185788, 0.253895, 0.346838, 0.471183" \
+  "0.0116283, 0.0152662, 0.0221198, 0.0332335, 0.055241, 0.0991106, 0.186766", \
+  "0.0158667, 0.0195792, 0.0264653, 0.037641, 0.059711, 0.103622, 0.191301", \
+  "0.0217843, 0.0274717, 0.0353751, 0.046576, 0.0686911, 0.112658, 0.200373", \
+  "0.02963, 0.0383303, 0.0505168, 0.0645781, 0.0868206, 0.130792, 0.218547", \
+  "0.0393285, 0.0525464, 0.0712754, 0.0926803, 0.122532, 0.167278, 0.25501", \
+  "0.0518925, 0.0711322, 0.0989098, 0.131568, 0.177102, 0.238547, 0.328367", \
+  "0.0678187, 0.0951959, 0.135133, 0.183468, 0.252383, 0.345965, 0.470648" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.00597521, 0.0104121, 0.0193028, 0.0341401, 0.0638173, 0.123171, 0.241895", \
-  "0.00741829, 0.0108627, 0.0193119, 0.0341524, 0.0638234, 0.123178, 0.241893", \
-  "0.012194, 0.0151138, 0.0213366, 0.0344573, 0.0638456, 0.123193, 0.241907", \
-  "0.0202335, 0.0243453, 0.0308281, 0.0401788, 0.065202, 0.123241, 0.241922", \
-  "0.0325776, 0.0388447, 0.0489908, 0.0601528, 0.078995, 0.127145, 0.242049", \
-  "0.0507236, 0.0613786, 0.0770558, 0.0941271, 0.118259, 0.155367, 0.250563", \
-  "0.0788963, 0.0949283, 0.118178, 0.145353, 0.182547, 0.232432, 0.307211" \
+  "0.00573518, 0.0101745, 0.0190815, 0.0339152, 0.0635942, 0.122951, 0.241673", \
+  "0.00727066, 0.0107142, 0.0191038, 0.0339237, 0.0635971, 0.122957, 0.241671", \
+  "0.0120812, 0.0150261, 0.021201, 0.034259, 0.063628, 0.122972, 0.241684", \
+  "0.0199872, 0.0242708, 0.0307536, 0.0400122, 0.0650422, 0.12301, 0.241692", \
+  "0.0325256, 0.0391667, 0.0491153, 0.0601754, 0.0789168, 0.126964, 0.241831", \
+  "0.0507128, 0.0620808, 0.0774757, 0.0944498, 0.118309, 0.155361, 0.250393", \
+  "0.0792699, 0.0952061, 0.119388, 0.146223, 0.183298, 0.232833, 0.307262" \
 );
         }
       }
@@ -335,47 +335,47 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.0140623, 0.0145449, 0.0149961, 0.0152827, 0.0154747, 0.0155863, 0.0156476", \
-  "0.0137279, 0.0141018, 0.0145691, 0.0149526, 0.0152575, 0.0154543, 0.015566", \
-  "0.013729, 0.0138317, 0.0141719, 0.0145584, 0.0149539, 0.0152599, 0.0154543", \
-  "0.0139416, 0.0140252, 0.0140309, 0.0142061, 0.0145711, 0.0149479, 0.0152383", \
-  "0.0147828, 0.0148189, 0.0145343, 0.0145051, 0.0143419, 0.0146323, 0.0149479", \
-  "0.0171349, 0.0166472, 0.0159937, 0.0156761, 0.0153319, 0.0148423, 0.0148975", \
-  "0.0223487, 0.0215012, 0.0202845, 0.0190952, 0.0178722, 0.0168126, 0.0159378" \
+  "0.0130361, 0.013509, 0.0139462, 0.0142216, 0.0144056, 0.0145124, 0.0145712", \
+  "0.012719, 0.0130833, 0.0135366, 0.0139064, 0.014198, 0.0143864, 0.0144944", \
+  "0.0126971, 0.0128129, 0.0131522, 0.0135257, 0.0139064, 0.0142004, 0.0143864", \
+  "0.0128682, 0.013008, 0.0129644, 0.013184, 0.0135356, 0.0139004, 0.0141812", \
+  "0.0137483, 0.0136023, 0.0135426, 0.0133167, 0.0133099, 0.0135895, 0.0138991", \
+  "0.0157166, 0.0154884, 0.0147242, 0.0144344, 0.0140935, 0.0137419, 0.0138199", \
+  "0.0206734, 0.019723, 0.018613, 0.0175469, 0.0164514, 0.0154566, 0.0147126" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "-0.00311501, -0.00259545, -0.0021609, -0.00190885, -0.00174866, -0.00165779, -0.00160967", \
-  "-0.00350889, -0.00305867, -0.00255497, -0.00218664, -0.00191776, -0.00175295, -0.00166126", \
-  "-0.00365311, -0.00342039, -0.00299237, -0.00256871, -0.002184, -0.00191216, -0.00174873", \
-  "-0.00347665, -0.00341873, -0.0032355, -0.00292886, -0.00252175, -0.00215202, -0.00189294", \
-  "-0.00265387, -0.00276007, -0.00292637, -0.00289247, -0.00271352, -0.00238874, -0.00207524", \
-  "-0.000404887, -0.000841915, -0.00143925, -0.00187313, -0.00217051, -0.002251, -0.00211508", \
-  "0.00479748, 0.00380265, 0.00259144, 0.0014426, 0.000277669, -0.000697721, -0.0013095" \
+  "-0.00266821, -0.0021858, -0.00180583, -0.00159404, -0.0014622, -0.00138822, -0.00134927", \
+  "-0.00304053, -0.00260424, -0.00214512, -0.00182632, -0.00160114, -0.00146579, -0.00139126", \
+  "-0.0031878, -0.00294864, -0.00253835, -0.00215465, -0.00182275, -0.00159585, -0.00146201", \
+  "-0.00302778, -0.00297548, -0.00277902, -0.00248179, -0.00211217, -0.00179418, -0.0015789", \
+  "-0.00229591, -0.00238396, -0.00253264, -0.00247696, -0.00229221, -0.00199511, -0.00172689", \
+  "-0.000219259, -0.000629087, -0.00120078, -0.00159115, -0.00183943, -0.00188561, -0.00175553", \
+  "0.00460113, 0.00365455, 0.00248655, 0.00140079, 0.000327745, -0.000538026, -0.00105877" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0121861;
-      rise_capacitance : 0.0121662;
-      fall_capacitance : 0.012206;
+      capacitance : 0.0114389;
+      rise_capacitance : 0.0114202;
+      fall_capacitance : 0.0114576;
       max_transition : 0.64;
     }
   }
   cell (epb_inv_8) {
     area : 18.144;
-    cell_leakage_power : 478.822;
+    cell_leakage_power : 444.44;
     leakage_power () {
-      value : 309.208;
+      value : 287.609;
       when : "!A";
     }
     leakage_power () {
-      value : 648.436;
+      value : 601.271;
       when : "A";
     }
     pin (Y) {
@@ -390,52 +390,52 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.0125797, 0.016883, 0.0250822, 0.0383518, 0.0645612, 0.116741, 0.220953", \
-  "0.0167842, 0.0209565, 0.0291335, 0.0424669, 0.0687614, 0.121005, 0.225259", \
-  "0.0225158, 0.0287832, 0.0375957, 0.0508984, 0.0772436, 0.129566, 0.23388", \
-  "0.0297295, 0.0391171, 0.0524578, 0.0681086, 0.0944349, 0.146784, 0.251154", \
-  "0.0380934, 0.0519861, 0.0721841, 0.0957278, 0.128941, 0.181476, 0.285831", \
-  "0.0479684, 0.0676599, 0.096698, 0.132037, 0.18215, 0.250366, 0.35561", \
-  "0.0584159, 0.0854163, 0.12652, 0.177742, 0.25184, 0.354674, 0.493303" \
+  "0.0132742, 0.0181834, 0.0275301, 0.0426718, 0.0725948, 0.132178, 0.251186", \
+  "0.0174637, 0.0222295, 0.0315627, 0.0467761, 0.0767908, 0.136446, 0.255499", \
+  "0.0236675, 0.0303775, 0.0400144, 0.0551832, 0.0852644, 0.145009, 0.264133", \
+  "0.031499, 0.0415778, 0.0557618, 0.072435, 0.102453, 0.162239, 0.281438", \
+  "0.0409194, 0.0558633, 0.0771754, 0.10224, 0.137261, 0.197019, 0.316194", \
+  "0.0525458, 0.0736371, 0.104928, 0.142285, 0.19482, 0.266983, 0.386168", \
+  "0.0665239, 0.095838, 0.139411, 0.193481, 0.271821, 0.380129, 0.52628" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.00760264, 0.0132725, 0.0246132, 0.0435224, 0.0813449, 0.156991, 0.308295", \
-  "0.00909524, 0.0136906, 0.0246287, 0.0435244, 0.0813499, 0.156997, 0.308292", \
-  "0.0144608, 0.0180646, 0.0264329, 0.0436876, 0.0813682, 0.157008, 0.308304", \
-  "0.0227137, 0.028188, 0.0360553, 0.0493103, 0.0824234, 0.157004, 0.308325", \
-  "0.0352828, 0.0436838, 0.0556185, 0.0695022, 0.0953725, 0.159788, 0.308396", \
-  "0.0549181, 0.0668186, 0.0848704, 0.105864, 0.135501, 0.186791, 0.314808", \
-  "0.08144, 0.100118, 0.126613, 0.159331, 0.204323, 0.266858, 0.369037" \
+  "0.00829914, 0.0147601, 0.027703, 0.049274, 0.0924315, 0.178741, 0.35137", \
+  "0.009506, 0.014951, 0.0277028, 0.0492851, 0.0924334, 0.178744, 0.351368", \
+  "0.0149666, 0.0189692, 0.0291074, 0.0493239, 0.0924357, 0.178755, 0.35137", \
+  "0.02331, 0.0293525, 0.0378539, 0.0539275, 0.0928754, 0.178772, 0.35139", \
+  "0.0359291, 0.0453668, 0.057923, 0.0729173, 0.103535, 0.18024, 0.351476", \
+  "0.0545582, 0.0682974, 0.0876304, 0.110651, 0.142839, 0.203043, 0.354954", \
+  "0.0830295, 0.102207, 0.131211, 0.165992, 0.214353, 0.280959, 0.40117" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.0119198, 0.0155825, 0.0224743, 0.0336159, 0.0556439, 0.099526, 0.187188", \
-  "0.0162031, 0.0198695, 0.0267835, 0.0379949, 0.060094, 0.104025, 0.191717", \
-  "0.02226, 0.027857, 0.0356623, 0.0468919, 0.0690453, 0.113042, 0.200777", \
-  "0.0304467, 0.0388866, 0.0509099, 0.0648934, 0.0871403, 0.13115, 0.218933", \
-  "0.040747, 0.0535697, 0.0720275, 0.0931667, 0.122891, 0.167616, 0.255371", \
-  "0.0546107, 0.0731638, 0.100415, 0.132517, 0.177729, 0.23896, 0.328723", \
-  "0.07359, 0.0996166, 0.138428, 0.185752, 0.253863, 0.346811, 0.471159" \
+  "0.011611, 0.0152455, 0.0220965, 0.0332089, 0.0552156, 0.0990848, 0.18674", \
+  "0.015846, 0.0195601, 0.0264437, 0.0376175, 0.0596863, 0.103597, 0.191275", \
+  "0.0217628, 0.0274498, 0.0353557, 0.0465544, 0.0686675, 0.112633, 0.200348", \
+  "0.0296015, 0.0383075, 0.0504955, 0.0645574, 0.0867989, 0.130769, 0.218522", \
+  "0.0392999, 0.0525199, 0.071249, 0.0926574, 0.122511, 0.167256, 0.254987", \
+  "0.0518636, 0.071105, 0.0988817, 0.131543, 0.177078, 0.238525, 0.328345", \
+  "0.0677826, 0.0951609, 0.135102, 0.18344, 0.252357, 0.345942, 0.470626" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.00596938, 0.0104067, 0.0192969, 0.0341348, 0.0638121, 0.123166, 0.24189", \
-  "0.00742083, 0.0108635, 0.0193077, 0.034147, 0.063818, 0.123172, 0.241888", \
-  "0.0121962, 0.0151173, 0.0213355, 0.034455, 0.0638406, 0.123188, 0.241902", \
-  "0.0202309, 0.0243483, 0.0308326, 0.0401762, 0.0651998, 0.123236, 0.241916", \
-  "0.0325748, 0.0388553, 0.0489994, 0.0601545, 0.0789989, 0.127143, 0.242044", \
-  "0.050714, 0.0613819, 0.0770584, 0.094133, 0.118262, 0.155372, 0.250561", \
-  "0.0788828, 0.0949091, 0.118175, 0.14535, 0.182551, 0.232438, 0.307215" \
+  "0.00573506, 0.0101739, 0.0190801, 0.0339139, 0.0635923, 0.122949, 0.241671", \
+  "0.00727922, 0.010717, 0.0191024, 0.0339215, 0.063595, 0.122955, 0.241669", \
+  "0.0120852, 0.0150332, 0.0212069, 0.0342597, 0.0636265, 0.12297, 0.241682", \
+  "0.0199859, 0.0242767, 0.0307602, 0.0400234, 0.0650468, 0.123007, 0.24169", \
+  "0.0325267, 0.0391796, 0.0491263, 0.0601877, 0.0789236, 0.126966, 0.241829", \
+  "0.0507096, 0.0620865, 0.0774812, 0.0944588, 0.118315, 0.155369, 0.250395", \
+  "0.0792618, 0.0952037, 0.11939, 0.146226, 0.183305, 0.232843, 0.307268" \
 );
         }
       }
@@ -445,47 +445,47 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.0279351, 0.028893, 0.0297887, 0.0303579, 0.0307395, 0.0309615, 0.0310839", \
-  "0.02727, 0.0280127, 0.0289407, 0.0297027, 0.0303075, 0.0306975, 0.0309207", \
-  "0.0272742, 0.0274768, 0.0281517, 0.0289191, 0.0297039, 0.0303123, 0.0306987", \
-  "0.0277026, 0.0278653, 0.0278748, 0.0282206, 0.0289442, 0.0296919, 0.0302703", \
-  "0.0293833, 0.0294564, 0.0288828, 0.0288242, 0.028493, 0.0290654, 0.0296918", \
-  "0.0340941, 0.0331121, 0.0318062, 0.0311689, 0.0304765, 0.0294937, 0.0295981", \
-  "0.0445197, 0.0428242, 0.0403888, 0.0380087, 0.0355596, 0.0334392, 0.0316848" \
+  "0.0258656, 0.0268035, 0.0276707, 0.0282171, 0.0285819, 0.0287944, 0.0289108", \
+  "0.0252349, 0.0259578, 0.0268575, 0.0275919, 0.0281715, 0.0285435, 0.0287572", \
+  "0.0251929, 0.025421, 0.0260941, 0.0268347, 0.0275919, 0.0281751, 0.0285448", \
+  "0.025537, 0.0258131, 0.0257235, 0.0261579, 0.0268563, 0.0275787, 0.0281367", \
+  "0.0272959, 0.0270051, 0.0268816, 0.0264279, 0.0264099, 0.0269619, 0.0275751", \
+  "0.0312373, 0.0307765, 0.0292481, 0.028667, 0.0279818, 0.027275, 0.027425", \
+  "0.0411489, 0.0392481, 0.0370268, 0.0348936, 0.0327, 0.0307068, 0.0292153" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "-0.0060846, -0.00505297, -0.00419024, -0.00368972, -0.00337152, -0.00319093, -0.00309531", \
-  "-0.00686849, -0.00597376, -0.00497325, -0.00424162, -0.00370748, -0.00338004, -0.00319782", \
-  "-0.00715286, -0.00669207, -0.00584201, -0.00500049, -0.00423633, -0.00369629, -0.0033716", \
-  "-0.00679759, -0.00668508, -0.0063226, -0.00571465, -0.0049065, -0.00417236, -0.00365785", \
-  "-0.00515268, -0.00536406, -0.00570079, -0.00563598, -0.00528381, -0.00464044, -0.0040188", \
-  "-0.000652799, -0.00152566, -0.00272377, -0.0035937, -0.00419185, -0.00435853, -0.00409299", \
-  "0.00975494, 0.00776419, 0.00534021, 0.00304068, 0.000708353, -0.00124618, -0.0024753" \
+  "-0.00515867, -0.00420217, -0.00344874, -0.00302858, -0.0027669, -0.00262002, -0.00254267", \
+  "-0.00589945, -0.00503331, -0.00412232, -0.00348969, -0.00304273, -0.00277402, -0.00262603", \
+  "-0.00619006, -0.00571687, -0.00490276, -0.0041413, -0.00348256, -0.00303218, -0.00276646", \
+  "-0.00586789, -0.00576683, -0.00537824, -0.00478948, -0.00405634, -0.00342547, -0.00299831", \
+  "-0.00440539, -0.00458005, -0.00488182, -0.00477365, -0.00441025, -0.00382222, -0.00329091", \
+  "-0.000249861, -0.00106769, -0.00221492, -0.00299815, -0.00349839, -0.00359681, -0.00334292", \
+  "0.00939212, 0.00749879, 0.00516164, 0.00298849, 0.000839949, -0.000895555, -0.00194288" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.024097;
-      rise_capacitance : 0.0240578;
-      fall_capacitance : 0.0241362;
+      capacitance : 0.022586;
+      rise_capacitance : 0.0225493;
+      fall_capacitance : 0.0226228;
       max_transition : 0.64;
     }
   }
   cell (epb_inv_16) {
     area : 34.4736;
-    cell_leakage_power : 957.641;
+    cell_leakage_power : 888.881;
     leakage_power () {
-      value : 618.415;
+      value : 575.218;
       when : "!A";
     }
     leakage_power () {
-      value : 1296.87;
+      value : 1202.55;
       when : "A";
     }
     pin (Y) {
@@ -500,52 +500,52 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.0125686, 0.01687, 0.0250678, 0.0383366, 0.0645454, 0.116724, 0.220937", \
-  "0.0167732, 0.0209443, 0.0291204, 0.0424526, 0.0687461, 0.120989, 0.225243", \
-  "0.0225009, 0.0287696, 0.0375835, 0.0508852, 0.0772291, 0.12955, 0.233864", \
-  "0.0297097, 0.0391013, 0.0524437, 0.0680962, 0.0944215, 0.146769, 0.251139", \
-  "0.0380726, 0.0519675, 0.0721664, 0.0957128, 0.128928, 0.181462, 0.285817", \
-  "0.0479444, 0.0676387, 0.0966782, 0.13202, 0.182134, 0.250353, 0.355597", \
-  "0.0583871, 0.0853903, 0.126497, 0.177723, 0.251822, 0.354658, 0.49329" \
+  "0.0132633, 0.0181705, 0.0275155, 0.0426561, 0.0725783, 0.132161, 0.251169", \
+  "0.0174532, 0.022218, 0.0315492, 0.0467613, 0.0767749, 0.136429, 0.255482", \
+  "0.0236538, 0.0303646, 0.0400021, 0.0551694, 0.0852493, 0.144993, 0.264116", \
+  "0.0314843, 0.0415632, 0.0557481, 0.0724223, 0.102439, 0.162224, 0.281422", \
+  "0.0409026, 0.055847, 0.0771612, 0.102227, 0.137248, 0.197005, 0.316179", \
+  "0.0525283, 0.0736203, 0.104913, 0.142269, 0.194806, 0.26697, 0.386154", \
+  "0.0665049, 0.0958191, 0.139395, 0.193465, 0.271806, 0.380115, 0.526267" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.00759827, 0.0132694, 0.0246096, 0.0435189, 0.0813414, 0.156987, 0.308291", \
-  "0.0090958, 0.0136903, 0.0246252, 0.0435213, 0.0813465, 0.156993, 0.308288", \
-  "0.014461, 0.0180661, 0.0264305, 0.0436849, 0.081365, 0.157004, 0.308301", \
-  "0.0227101, 0.0281846, 0.0360561, 0.0493096, 0.0824215, 0.157002, 0.308322", \
-  "0.0352862, 0.0436847, 0.0556206, 0.0695038, 0.0953742, 0.159788, 0.308392", \
-  "0.0549141, 0.0668146, 0.0848675, 0.105864, 0.135502, 0.186792, 0.314808", \
-  "0.0814329, 0.100112, 0.126608, 0.159328, 0.20432, 0.266859, 0.369038" \
+  "0.00829723, 0.0147594, 0.0277018, 0.0492725, 0.0924303, 0.17874, 0.351368", \
+  "0.00950911, 0.0149539, 0.0277021, 0.0492838, 0.092432, 0.178742, 0.351366", \
+  "0.0149684, 0.0189723, 0.0291087, 0.0493228, 0.0924349, 0.178754, 0.35137", \
+  "0.0233116, 0.0293549, 0.037858, 0.05393, 0.0928764, 0.178771, 0.351389", \
+  "0.0359282, 0.0453682, 0.0579262, 0.0729194, 0.103536, 0.180241, 0.351475", \
+  "0.0545634, 0.0682916, 0.0876328, 0.110654, 0.142843, 0.203045, 0.354954", \
+  "0.0830233, 0.102201, 0.13121, 0.165992, 0.214355, 0.280962, 0.401173" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.0119096, 0.0155711, 0.0224617, 0.0336026, 0.0556301, 0.0995119, 0.187174", \
-  "0.016192, 0.0198589, 0.0267717, 0.0379821, 0.0600805, 0.104011, 0.191703", \
-  "0.022247, 0.0278443, 0.0356517, 0.0468801, 0.0690324, 0.113028, 0.200763", \
-  "0.0304313, 0.0388727, 0.0508977, 0.0648819, 0.0871284, 0.131137, 0.218919", \
-  "0.0407267, 0.0535523, 0.0720113, 0.0931534, 0.122879, 0.167623, 0.255352", \
-  "0.0545917, 0.073146, 0.100397, 0.132502, 0.177715, 0.239046, 0.328704", \
-  "0.073559, 0.0995928, 0.138407, 0.185733, 0.253846, 0.346797, 0.471147" \
+  "0.0116023, 0.0152352, 0.0220849, 0.0331966, 0.0552029, 0.0990718, 0.186727", \
+  "0.0158357, 0.0195506, 0.0264329, 0.0376057, 0.0596739, 0.103584, 0.191262", \
+  "0.0217521, 0.0274389, 0.035346, 0.0465435, 0.0686556, 0.11262, 0.200335", \
+  "0.0295873, 0.038296, 0.0504849, 0.0645471, 0.086788, 0.130757, 0.218509", \
+  "0.0392856, 0.0525066, 0.0712357, 0.092646, 0.1225, 0.167266, 0.254969", \
+  "0.0518479, 0.0710904, 0.0988673, 0.131531, 0.177066, 0.238605, 0.328328", \
+  "0.0677645, 0.0951433, 0.135086, 0.183426, 0.252344, 0.34593, 0.470615" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.00596641, 0.0104041, 0.0192938, 0.0341321, 0.0638095, 0.123163, 0.241887", \
-  "0.00742201, 0.0108639, 0.0193056, 0.0341442, 0.0638153, 0.123169, 0.241885", \
-  "0.0121972, 0.0151189, 0.021335, 0.0344538, 0.0638382, 0.123185, 0.241899", \
-  "0.0202295, 0.0243498, 0.0308349, 0.040175, 0.0651987, 0.123233, 0.241914", \
-  "0.0325734, 0.0388606, 0.0490037, 0.0601554, 0.07889, 0.127211, 0.242019", \
-  "0.0507071, 0.0613797, 0.0770585, 0.0941356, 0.118145, 0.155267, 0.250564", \
-  "0.078876, 0.0948995, 0.118173, 0.145348, 0.182552, 0.232441, 0.307216" \
+  "0.00573498, 0.0101737, 0.0190794, 0.0339132, 0.0635914, 0.122948, 0.24167", \
+  "0.00728347, 0.0107183, 0.0191016, 0.0339203, 0.063594, 0.122955, 0.241668", \
+  "0.0120872, 0.0150367, 0.0212098, 0.03426, 0.0636257, 0.122969, 0.241681", \
+  "0.0199852, 0.0242797, 0.0307635, 0.0400289, 0.0650491, 0.123006, 0.241689", \
+  "0.0325272, 0.0391861, 0.0491318, 0.0601939, 0.0788256, 0.127045, 0.241811", \
+  "0.0507082, 0.0620903, 0.0774844, 0.0944634, 0.118219, 0.155275, 0.250404", \
+  "0.0792577, 0.0952024, 0.119392, 0.146227, 0.183309, 0.232848, 0.307272" \
 );
         }
       }
@@ -555,35 +555,35 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.0556845, 0.0575936, 0.0593789, 0.0605129, 0.0612738, 0.0617166, 0.0619542", \
-  "0.0543582, 0.0558384, 0.0576881, 0.0592061, 0.0604121, 0.0611898, 0.0616302", \
-  "0.0543688, 0.0547711, 0.0561149, 0.0576449, 0.0592085, 0.0604205, 0.0611862", \
-  "0.0552287, 0.0555493, 0.0555665, 0.0562529, 0.0576953, 0.0591845, 0.0603341", \
-  "0.0585883, 0.0587355, 0.0575836, 0.0574648, 0.0567976, 0.0579376, 0.0591821", \
-  "0.0680168, 0.0660461, 0.0634358, 0.0621566, 0.0607706, 0.0588003, 0.0590019", \
-  "0.088866, 0.0854747, 0.0806015, 0.0758387, 0.0709379, 0.0666947, 0.0631776" \
+  "0.0515291, 0.0533972, 0.0551239, 0.0562135, 0.0569407, 0.0573631, 0.0575983", \
+  "0.0502713, 0.0517115, 0.0535039, 0.0549655, 0.0561211, 0.0568651, 0.0572863", \
+  "0.0501892, 0.050642, 0.0519822, 0.0534594, 0.0549655, 0.0561283, 0.0568663", \
+  "0.0508793, 0.0514282, 0.0512466, 0.0521094, 0.0535002, 0.0549414, 0.0560503", \
+  "0.054396, 0.0538152, 0.0535649, 0.0526565, 0.0526145, 0.0537126, 0.0549342", \
+  "0.0622835, 0.0613573, 0.0583, 0.057136, 0.055762, 0.0543436, 0.054634", \
+  "0.0821047, 0.0783037, 0.0738589, 0.0695905, 0.0652033, 0.0612133, 0.0582217" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "-0.0120279, -0.00997216, -0.00825306, -0.0072556, -0.00662135, -0.00626138, -0.00607076", \
-  "-0.0135919, -0.0118081, -0.00981394, -0.00835573, -0.00729106, -0.00663835, -0.00627511", \
-  "-0.0141564, -0.0132396, -0.0115455, -0.0098682, -0.00834513, -0.00726871, -0.00662146", \
-  "-0.0134436, -0.0132219, -0.012501, -0.0112904, -0.00968014, -0.00821718, -0.00719184", \
-  "-0.0101524, -0.0105747, -0.011252, -0.0111186, -0.0104322, -0.00914712, -0.00790863", \
-  "-0.001151, -0.00289496, -0.00529589, -0.00697203, -0.00827183, -0.00858219, -0.00805322", \
-  "0.0196656, 0.0156831, 0.0108336, 0.00623267, 0.00156556, -0.00234724, -0.00481107" \
+  "-0.0101444, -0.0082397, -0.00673932, -0.00590243, -0.00538105, -0.0050884, -0.00493426", \
+  "-0.0116221, -0.00989623, -0.00808147, -0.0068212, -0.00593065, -0.00539523, -0.00510031", \
+  "-0.0121993, -0.0112581, -0.00963635, -0.00811937, -0.00680697, -0.00590959, -0.00538012", \
+  "-0.0115528, -0.0113543, -0.0105814, -0.0094096, -0.00794942, -0.00669282, -0.00584186", \
+  "-0.00862726, -0.0089756, -0.00958339, -0.00936408, -0.00865439, -0.00748045, -0.00642245", \
+  "-0.000319241, -0.00195058, -0.00424879, -0.00575416, -0.00685284, -0.00702816, -0.00652271", \
+  "0.0189693, 0.0151825, 0.0105071, 0.00615912, 0.00185958, -0.00161539, -0.00371589" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0479186;
-      rise_capacitance : 0.0478408;
-      fall_capacitance : 0.0479965;
+      capacitance : 0.0448803;
+      rise_capacitance : 0.0448074;
+      fall_capacitance : 0.0449532;
       max_transition : 0.64;
     }
   }

@@ -1,6 +1,6 @@
 import pytest
 
-from epb import inverter
+from epb import compare, inverter, kit
 from epb.geometry import CellError
 
 
@@ -13,14 +13,17 @@ def test_sizes(name, fingers, sites):
     pmos = [d for d in cell.devices if d.model == "sg13_lv_pmos"]
     assert len(nmos) == len(pmos) == fingers
     assert {(d.w, d.l) for d in nmos} == {(0.74, 0.13)}
-    assert {(d.w, d.l) for d in pmos} == {(1.185, 0.13)}
+    assert {(d.w, d.l) for d in pmos} == {(1.035, 0.13)}
     assert len(cell.drawing.boxes("poly")) == fingers + 1
     assert cell.function == {"Y": "!A"}
 
 
 def test_widths_match_the_kit_inverters():
-    assert {name: size[1] for name, size in inverter.SIZES.items()} == {
-        "epb_inv_1": 3, "epb_inv_2": 4, "epb_inv_4": 6, "epb_inv_8": 10, "epb_inv_16": 19}
+    lef = kit.kit_root() / compare.KIT_LEF
+    for name, (fingers, sites) in inverter.SIZES.items():
+        width, _ = compare.lef_size(lef.read_text(), name.replace("epb_", "sg13g2_"), str(lef))
+        assert sites == round(width / kit.SITE_WIDTH), name
+        assert sites * kit.SITE_WIDTH == pytest.approx(width), name
 
 
 def test_too_many_fingers_for_the_width():

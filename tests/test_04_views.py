@@ -8,7 +8,7 @@ def test_schematic_repeats_fingers():
     text = views.schematic(catalogue.describe("epb_inv_4"))
     assert ".subckt epb_inv_4 Y A VDD VSS" in text
     assert text.count("sg13_lv_nmos w=0.74u l=0.13u") == 4
-    assert text.count("sg13_lv_pmos w=1.185u l=0.13u") == 4
+    assert text.count("sg13_lv_pmos w=1.035u l=0.13u") == 4
     assert " m=" not in text
 
 

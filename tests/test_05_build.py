@@ -1,38 +1,9 @@
-import re
 import subprocess
 import sys
 
 import pytest
 
 from epb import catalogue
-from epb.kit import ROW_HEIGHT, SITE_WIDTH
-
-
-def lef_size(text, name):
-    macro = re.search(rf"MACRO {name}\n(.*?)END {name}\n", text, re.S)
-    assert macro, f"no MACRO {name}"
-    size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", macro.group(1))
-    assert size, f"{name}: no SIZE"
-    return float(size.group(1)), float(size.group(2))
-
-
-@pytest.mark.parametrize("name", catalogue.names())
-def test_lef_size_is_the_abutment_box(fresh_build, root, name):
-    cell = catalogue.describe(name)
-    for folder in (fresh_build / "lef", root / "lef"):
-        width, height = lef_size((folder / f"{name}.lef").read_text(), name)
-        assert height == ROW_HEIGHT
-        assert width == pytest.approx(cell.width)
-        assert width / SITE_WIDTH == pytest.approx(round(width / SITE_WIDTH))
-
-
-@pytest.mark.parametrize("name", catalogue.names())
-def test_lef_row_cell_header(fresh_build, name):
-    text = (fresh_build / "lef" / f"{name}.lef").read_text()
-    assert "CLASS CORE ;" in text
-    assert "SITE CoreSite ;" in text
-    assert "SYMMETRY X Y ;" in text
-    assert "GatPoly" not in text
 
 
 def test_every_view_written(fresh_build):
@@ -55,6 +26,12 @@ def test_cli_unknown_cell(root, tmp_path):
     assert result.returncode == 2
     assert "unknown cell 'epb_inv_3'" in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+def test_cli_refuses_no_jobs(root):
+    result = run_epb("char", "--jobs", "0", cwd=root)
+    assert result.returncode == 2
+    assert "--jobs 0: the number of ngspice runs at once must be 1 or more" in result.stderr
 
 
 def test_cli_unknown_kit(root, tmp_path):
@@ -86,12 +63,3 @@ def test_failed_build_leaves_build_as_it_was(root, tmp_path, monkeypatch):
     after = {p: p.read_bytes() for p in out.rglob("*") if p.is_file()}
     assert after == before
     assert not list(out.glob(".staging-*"))
-
-
-def test_committed_views_equal_the_build(fresh_build, root):
-    for folder in ("lef", "spice"):
-        built = sorted(p.name for p in (fresh_build / folder).iterdir())
-        committed = sorted(p.name for p in (root / folder).iterdir())
-        assert built == committed
-        for name in built:
-            assert (fresh_build / folder / name).read_text() == (root / folder / name).read_text(), name

@@ -22,6 +22,12 @@ def test_garbled_result():
         ngspice.parse("epb_result delay 1.5e-1l\n", ["delay"])
 
 
+@pytest.mark.parametrize("text", ["nan", "-nan", "inf", "-inf"])
+def test_non_finite_result_is_refused(text):
+    with pytest.raises(ngspice.SimulationError, match=f"result delay is not a finite number: epb_result delay {text}$"):
+        ngspice.parse(f"epb_result slew 2e-12\nepb_result delay {text}\n", ["slew", "delay"])
+
+
 def test_errors_are_found():
     log = "ok line\nError: measure  cell_fall_0  failed\nTransient op started\n"
     assert ngspice.errors(log) == ["Error: measure  cell_fall_0  failed"]

@@ -45,6 +45,13 @@ def test_settled_just_inside_and_outside():
         characterise.settle_check(point(0, y_high=1.1399), 0, 1.2)
 
 
+@pytest.mark.parametrize("key", ["y_low", "y_high"])
+@pytest.mark.parametrize("level", [math.nan, math.inf, -math.inf])
+def test_non_finite_level_is_not_settled(key, level):
+    with pytest.raises(characterise.CharacterisationError, match=f"result {key}_0 is"):
+        characterise.settle_check(point(0, **{key: level}), 0, 1.2)
+
+
 def test_row_keeps_rise_and_fall_apart():
     row = characterise.reduce_row(1.2, 0.01, LOADS, deck_values(), 0.0, 0.0)
     assert row["cell_rise"] == pytest.approx([0.025, 0.025])
@@ -77,7 +84,7 @@ def test_non_positive_delay_fails(key):
 
 
 def test_nan_delay_fails():
-    with pytest.raises(characterise.CharacterisationError):
+    with pytest.raises(characterise.CharacterisationError, match="result cell_rise_0 is nan"):
         characterise.reduce_row(1.2, 0.01, LOADS, deck_values(cell_rise=math.nan), 0.0, 0.0)
 
 
@@ -86,11 +93,20 @@ def test_reduce_needs_a_deck_per_slew():
         characterise.reduce("epb_inv_1", TYP, (0.01, 0.02), LOADS, [deck_values()])
 
 
-def test_truncated_table_fails():
+@pytest.mark.parametrize("name", ["cell_rise_1", "q_fall_0", "y_high_1"])
+def test_truncated_table_fails(name):
     values = deck_values()
-    del values["cell_rise_1"]
-    with pytest.raises(KeyError):
+    del values[name]
+    with pytest.raises(characterise.CharacterisationError, match=f"result {name} is missing"):
         characterise.reduce_row(1.2, 0.01, LOADS, values, 0.0, 0.0)
+
+
+def test_missing_leakage_fails(monkeypatch):
+    monkeypatch.setattr(characterise, "CAPACITANCE_POINT", (0, 0))
+    values = deck_values()
+    del values["leak_in_high"]
+    with pytest.raises(characterise.CharacterisationError, match="result leak_in_high is missing"):
+        characterise.reduce("epb_inv_1", TYP, (0.01,), LOADS, [values])
 
 
 def test_capacitance_and_leakage(monkeypatch):

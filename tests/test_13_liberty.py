@@ -67,6 +67,12 @@ def test_missing_row_fails():
         liberty.write("x", TYP, [catalogue.describe("epb_inv_1")], {"epb_inv_1": arcs}, 0.64)
 
 
+def test_logic_cell_without_arcs_fails():
+    cells = [catalogue.describe("epb_inv_1"), catalogue.describe("epb_inv_2")]
+    with pytest.raises(ValueError, match="epb_inv_2 has the function .* but no arcs"):
+        liberty.write("x", TYP, cells, {"epb_inv_1": fake_arcs()}, 0.64)
+
+
 def test_specify_takes_rise_and_fall_at_the_stated_point(monkeypatch):
     monkeypatch.setattr(library, "SPECIFY_POINT", (1, 2))
     rise, fall, slew, load = library.specify_delays(fake_arcs())
@@ -76,6 +82,11 @@ def test_specify_takes_rise_and_fall_at_the_stated_point(monkeypatch):
 
 def test_workers_are_counted():
     assert library.workers(3) == 3
+    assert library.workers(1) == 1
     assert library.workers() >= 1
-    with pytest.raises(ValueError):
-        library.workers(-1)
+
+
+@pytest.mark.parametrize("count", [0, -1])
+def test_no_workers_is_refused(count):
+    with pytest.raises(ValueError, match=f"--jobs {count}: .* must be 1 or more"):
+        library.workers(count)

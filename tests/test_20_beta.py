@@ -207,3 +207,12 @@ def test_recommendation_of_one_corner_is_its_equal_edge_on_the_grid():
 
 def test_recommendation_stays_inside_the_sweep():
     assert beta.recommend([sweep("typ_1p20V_25C", 1.6, 2.59)]) == 2.6
+
+
+def test_report_notes_a_minimum_above_the_equal_edge():
+    above = [sweep("typ_1p20V_25C", 1.6, 1.41), sweep("slow_1p08V_125C", 1.6, 1.38)]
+    text = beta.report(above, "Mon Jan  1 00:00:00 UTC 2024", "abc1234", 1.0)
+    assert "least delay lies above the equal-edge beta at every corner" in text
+    mixed = [sweep("typ_1p20V_25C", 1.6, 1.41), sweep("slow_1p08V_125C", 1.3, 1.38)]
+    text = beta.report(mixed, "Mon Jan  1 00:00:00 UTC 2024", "abc1234", 1.0)
+    assert "least delay lies above" not in text

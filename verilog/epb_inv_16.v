@@ -1,4 +1,4 @@
-// epb_inv_16: inverter, 16 fingers of 0.74 um NMOS and 1.185 um PMOS
+// epb_inv_16: inverter, 16 fingers of 0.74 um NMOS and 1.035 um PMOS
 // written by epb (python3 -m epb char) from the cell description, do not edit
 `timescale 1ns/1ps
 `celldefine
@@ -9,7 +9,7 @@ module epb_inv_16 (Y, A);
 
   // cell_rise and cell_fall of typ_1p20V_25C at 0.04 ns input slew and 0.16 pF
   specify
-    (A => Y) = (0.0508852, 0.0468801);
+    (A => Y) = (0.0551694, 0.0465435);
   endspecify
 endmodule
 `endcelldefine

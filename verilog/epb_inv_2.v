@@ -1,4 +1,4 @@
-// epb_inv_2: inverter, 2 fingers of 0.74 um NMOS and 1.185 um PMOS
+// epb_inv_2: inverter, 2 fingers of 0.74 um NMOS and 1.035 um PMOS
 // written by epb (python3 -m epb char) from the cell description, do not edit
 `timescale 1ns/1ps
 `celldefine
@@ -9,7 +9,7 @@ module epb_inv_2 (Y, A);
 
   // cell_rise and cell_fall of typ_1p20V_25C at 0.04 ns input slew and 0.02 pF
   specify
-    (A => Y) = (0.0509778, 0.0469626);
+    (A => Y) = (0.055266, 0.0466193);
   endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-// epb_inv_4: inverter, 4 fingers of 0.74 um NMOS and 1.185 um PMOS
+// epb_inv_4: inverter, 4 fingers of 0.74 um NMOS and 1.035 um PMOS
 // written by epb (python3 -m epb char) from the cell description, do not edit
 `timescale 1ns/1ps
 `celldefine
@@ -9,7 +9,7 @@ module epb_inv_4 (Y, A);
 
   // cell_rise and cell_fall of typ_1p20V_25C at 0.04 ns input slew and 0.04 pF
   specify
-    (A => Y) = (0.0509249, 0.0469154);
+    (A => Y) = (0.0552108, 0.046576);
   endspecify
 endmodule
 `endcelldefine

@@ -1,6 +1,6 @@
 # evenpitch-bridge
 
-evenpitch-bridge is a level-bridge macro for IHP SG13G2. Each lane carries one signal from 1.2 V CMOS to CML and one from CML back to CMOS, and it is exactly one standard-cell row high, so lanes stack like rows into a macro of 4 or 8 lanes. Every shape comes from our own leaf cells: CMOS-to-CML and CML-to-CMOS converters, a bias cell, inverters in five widths and a tap. The receiver's inverter chain is sized by logical effort and checked against a brute-force sweep, and mismatch tolerance is the figure we lead with.
+evenpitch-bridge is a level-bridge macro for IHP SG13G2. Each lane carries one signal from 1.2 V CMOS to CML and one from CML back to CMOS, and it is exactly one standard-cell row high, so lanes stack like rows into a macro of 4 or 8 lanes. Every shape comes from our own leaf cells: CMOS-to-CML and CML-to-CMOS converters, a bias cell, inverters in five widths and a tap. Mismatch tolerance is the figure we lead with. The receiver's inverter chain is to be sized by logical effort and checked against a brute-force sweep, which is planned and not built yet.
 
 The leaf cells are ordinary row cells on the kit's CoreSite. They abut the kit's cells, carry LEF, SPICE and Verilog views, and are described once in Python (epb/), which writes Magic Tcl and runs Magic in batch. The design is described in doc/design.md.
 
@@ -9,6 +9,7 @@ The leaf cells are ordinary row cells on the kit's CoreSite. They abut the kit's
 | epb_inv_1, _2, _4, _8, _16 | Y = !A | 3, 4, 6, 10, 19 | drawn, checked and characterised |
 | epb_tap_1 | end cap | 2 | drawn and checked |
 | epb_cmos2cml_1, epb_cml2cmos_1, epb_bias_1 | converters and bias | | not built yet |
+| logical-effort chain, lane, macros | receiver chain into 150 fF, 4 and 8 lanes | | planned, not built yet |
 
 What is not built or not met yet is listed in `signoff/pending`, which CI prints on every run.
 

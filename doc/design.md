@@ -15,7 +15,7 @@ This document describes what is built. The parts not built yet are listed at the
 | epb_inv_16 | Y = !A | 16 fingers each | 19 | 34.474 | sg13g2_inv_16, 19 sites |
 | epb_tap_1 | none | ties only | 2 | 3.629 | end cap |
 
-A finger is an sg13_lv_nmos of 0.74 um and an sg13_lv_pmos of 1.185 um, both at L = 0.13 um. The ratio beta = 1.60 comes from the P:N ratio sweep on extracted layouts (report "P:N ratio of the unit inverter"), where it gives the least worst-corner difference between rise and fall and lies within 0.1 % of the least FO4 delay at every kit corner. We chose balanced edges over the last fraction of a percent of delay because the receiver chain is judged on duty cycle. The areas are those that `signoff run signoff/epb_cells.toml` reports as CELL.area_um2.
+A finger is an sg13_lv_nmos of 0.74 um and an sg13_lv_pmos of 1.035 um, both at L = 0.13 um. The ratio beta = 1.40 comes from the P:N ratio sweep on extracted layouts (report "P:N ratio of the unit inverter", written by `python3 -m epb.beta`). On the FO4 bench described below it gives the least worst-corner difference between rise and fall (0.4 ps), while the least mean FO4 delay lies near beta = 1.6 and is 1.7 % to 1.9 % faster, depending on the corner. We chose balanced edges over that delay because the receiver chain is judged on duty cycle. An earlier sweep chose 1.60 on a bench whose input edge came from a copy at fanout 1. That edge was too fast, and it turned the sign of rise minus fall at beta = 1.6. The areas are those that `signoff run signoff/epb_cells.toml` reports as CELL.area_um2, and they equal the kit's at every drive.
 
 Ports follow the kit's order, outputs first, then inputs, then VDD and VSS.
 
@@ -51,7 +51,7 @@ The fingers stand side by side on one NMOS and one PMOS diffusion, with a contac
 | NMOS diffusion | 0.52 to 1.26, two contacts per column |
 | poly bar joining the gates, Y bar | 1.53 to 1.83 |
 | A contact and its Metal1 pad (0.30 um wide) | contact 1.60 to 1.76, pad 1.42 to 1.94 |
-| PMOS diffusion | 2.10 to 3.285, three contacts per column |
+| PMOS diffusion | 2.10 to 3.135, three contacts per column |
 
 The A contact sits in the gap above the first source column, which no drain strap crosses, so the gate needs no room beyond the diffusion. This is why sixteen fingers fit in 19 sites. The drain straps and the A pad are at least 0.26 um wide, so a Via1 lands on either pin without a patch. The diffusion is centred in the cell, which leaves 0.21 um (epb_inv_8) to 0.33 um (epb_inv_16) to each side.
 
@@ -77,7 +77,38 @@ The characteriser simulates the netlists that `signoff extract` writes, at the t
 
 The supply energy of a single edge can be negative: when A rises, the PMOS gate-to-source capacitance pushes charge back into VDD, and the falling edge draws it again. Only the sum of a rise and a fall is a switching energy, and that is what the arcs check compares.
 
-The Verilog models take their specify delays from the typical Liberty tables at 40 ps input slew and 10 fF per unit of drive. Figures that signoff does not simulate again (FO4 delay, input capacitance, energy and leakage in the kit comparison and the beta sweep) are checked against the Liberty tables and against a small-signal sum of the input capacitance in tests/test_30_second_opinion.py.
+The Verilog models take their specify delays from the typical Liberty tables at 40 ps input slew and 10 fF per unit of drive.
+
+## FO4 bench
+
+FO4 delay follows the field's definition: the cell under test drives four copies of itself, and its input edge looks like its own output edge. In epb/fo4.py an ideal 50 ps ramp drives two shaping copies in a row. Each shaping copy drives the next stage and three side copies, and every side copy is loaded by four more, so both shaping stages work at fanout 4 with loaded loads. The cell under test sits on a supply of its own behind a zero-volt source that reads its input charge, and it drives four copies with four more behind each. Rise and fall are named by the output edge, and delays are taken at half the supply.
+
+| figure | how it is read |
+|---|---|
+| rise, fall | 50 % of the cell's input to 50 % of its output |
+| input capacitance | charge into the input over one rising and one falling swing, averaged, over VDD |
+| energy per transition | supply charge of the cell under test over a rise and a fall, times VDD, less leakage, halved |
+| leakage | from the cell's supply, its input and its output, with the input held low and high |
+
+The same bench serves the P:N ratio sweep and the comparison with the kit's inverters. A bench with one shaping copy that drives only the cell under test gives an input edge that is too fast and a delay that is too short, and the second-opinion test below requires it to fall more than 3 % below a long chain, where the bench above must agree with the chain within 3 %.
+
+## Second opinions
+
+tests/test_30_second_opinion.py checks the figures that signoff does not simulate again. It reads the extracted netlists in build/extracted and the committed Liberty files, and it runs epb_inv_1 and epb_inv_16 at typ_1p20V_25C and slow_1p08V_125C, except where the table says otherwise.
+
+| figure | compared with | band |
+|---|---|---|
+| FO4 rise and fall, the mean too | the middle (fourth) stage of a chain of seven identical stages, each driving the next stage and three side copies loaded by four | within 3 % |
+| FO4 mean of the bench with one shaping copy at fanout 1 | the same chain | more than 3 % below it, so the chain tells the two benches apart |
+| FO4 rise and fall, loads replaced by a capacitor of 4 C_in | the Liberty cell_rise and cell_fall at the bench's own input slew and 4 C_in | 1.00 to 1.22 times the table, because the shaped edge has an inverter's tail where the table's ramp is straight |
+| FO4 rise and fall with real loads | the same table points | 0.85 to 1.05 times the table |
+| energy per transition | half the Liberty rise_power plus fall_power at that point, plus half of 4 C_in VDD squared | within 10 % |
+| leakage in each input state | the Liberty leakage_power | within 1 % |
+| input charge of the cell under test, over VDD | the Liberty pin capacitance | within 2 % |
+| Liberty pin capacitance, typ_1p20V_25C only | a small-signal capacitance summed over 41 bias points from 0 to VDD (epb/gatecap.py) | within 3 % |
+| FO4 rise and fall of a skewed inverter (0.74 um NMOS, 0.4 um PMOS), typ_1p20V_25C only | its own characterised table, into 4 C_in | rise above 1.35 times fall in both, each 1.00 to 1.25 times the table, and rise against the table's fall (and the other way round) outside that band |
+
+The skewed inverter is drawn, extracted and characterised by the test itself, so that a swapped edge or sense cannot hide behind a balanced cell.
 
 ## Routed block
 
@@ -106,33 +137,50 @@ An Icarus testbench runs 300 clean cycles, then forces one wrong bit after the c
 
 ## Parts not built yet
 
-These parts are planned. Each rule below was added after a second review of the plan (cases C1 to C4 of the design review table), and each part's case stands in `signoff/pending` until its bench passes.
+These parts are planned, and each has a row in `signoff/pending` until its bench passes. The sizes in the plan come from schematic studies and are a starting point. The rules below come from the design review table (cases C1 to C4 and rows DR13 to DR19), and every figure they name is a limit or a run of ours.
 
-### Bias cell
+### Bias cell and transmitter
 
-The bias cell's stated bench prints the replica branch current and VBN at each kit corner. Rows bias_branch (7.5 uA to 50 uA, so that four times it lies inside the 30 uA to 200 uA of tx_tail) and bias_vbn (0.35 V to 0.65 V) are already in the configuration and fail until the cell exists.
+The transmitter steers an NMOS tail between two rhigh loads, so each wire swings down from VDD by the load times the tail current. Its input is split into a true and a complementary gate drive of equal delay (an inverter and an always-on transmission gate), because two inverters in a row would skew the pair by one inverter delay.
 
-### Transmitter swing
+The bias cell holds the swing with a loop rather than open-loop ratios. A replica of one transmitter half, carrying a fixed fraction of the tail, ends at a node that an amplifier forces to VREF = 0.7 VDD from an rhigh divider, so the settled swing is 0.3 VDD whatever the resistor's process and temperature. The amplifier drives a PMOS into an NMOS diode that makes VBN, because VBN sits too low for the amplifier's output to drive it directly, and a long device with its gate at VDD keeps the amplifier biased at power-up. The rules it must meet are these.
 
-The swing of a CML wire is judged at rate, not only settled. The tx and lane benches print two figures per wire, and both must lie within 200 mV to 500 mV.
+| rule | from |
+|---|---|
+| The loop's compensation is sized from the drawn device's own capacitance at its bias, and the VDD step and start-up runs use that device and the real VBN load. | DR13 |
+| Loads and replica units are sized for matching, and the tx bench under MOS and resistor mismatch holds both swing figures in 200 mV to 500 mV in every sample at ss, 1.08 V, -40 C and ff, 1.32 V, -40 C. | DR14 |
+| Each locked corner is paired with the resistor corner that is worst for its limiting rows, and the 18 combinations run as a schematic study outside CI. | DR16 |
+| Swing is judged at rate as well as settled (below). | C4, R1 |
 
 | figure | definition |
 |---|---|
-| swing_mv | smallest peak-to-peak excursion of each wire, over a 1010 pattern and one PRBS7 pass at 2 Gb/s, read at the end of each bit |
-| swing_settled_mv | settled swing after a long run of one value |
+| swing_mv | per wire, the lowest high level less the highest low level, read at the end of each bit over a 1010 pattern and one PRBS7 pass at 2 Gb/s, the worse wire |
+| swing_settled_mv | the swing after a run of 20 equal bits |
 
-A schematic run of the plan's transmitter at ss, 1.08 V and -40 C gave 241 mV settled but only 159 mV at the end of each bit of 1010 at 2 Gb/s, with 40 fF per wire. The plan also leaves about 188 mV at rate at ss, 1.08 V and 125 C. A smaller load with a larger tail at the same m/n does not close this. Widening the loads until swing_mv reaches 200 mV at ss and -40 C (about 0.82 um) takes the tail to about 204 uA at ff, 1.32 V and -40 C, past the 200 uA of tx_tail, and the branch past 50 uA. A larger m/n is closed too, because the settled swing already spreads 2 to 1 over the corners and ff would pass 500 mV. The bias must therefore narrow the corner spread of the swing (for example a replica bias with feedback on the swing) before the load and tail are set, and it must be centred on both slow corners. A six-corner schematic tx bench prints swing_mv, swing_settled_mv, tail_ua and the branch current side by side over a sweep of load width and m/n before layout. The bias_branch row is then set from the chosen m.
+Both must lie within 200 mV to 500 mV at every corner. A schematic run of the first plan's transmitter at ss, 1.08 V and -40 C (benches/review/tran_case4_tx_1010_ssm40.sp) gave 241 mV settled but only 159 mV at the end of each bit of 1010, with 40 fF per wire, which is why the loads and the bias changed.
 
-### Receiver headroom
+### Receiver
 
-Every headroom condition of the receiver is written for the settled, switched state, not for the balanced one. In the preamplifier the conducting input gate is at VDD and its source follows it; in the amplifier the conducting gate is at the preamplifier's high output level, VDD minus the shift. The rx bench prints the margin VDS - VDSAT - 50 mV of every saturated device in both the balanced and the switched state, at 150 mV and 500 mV input, at all six bridge corners, first on the schematic and then on the extracted cell. The level-shift structure and the preamplifier swing are settled against these margins before layout.
+The receiver's inputs sit within 75 mV to 250 mV of VDD, so every pair device that conducts in the settled, switched state has its gate at VDD. The plan's receiver is therefore a folded stage. An NMOS pair takes RX_P and RX_N directly and draws its current through rhigh feed resistors, so its drains stay a few hundred millivolts below VDD in every state. PMOS common-gate devices fold the rest of each feed's current down into NMOS mirrors, and each cascode is split so that two complementary outputs are formed. Each output drives a restoring inverter with an rhigh resistor across it, which holds the inverter's input at its own switching point at balance. The pair's tail runs from VBL, a node at half the current density of VBN, because the stack cannot afford VBN's density at 1.08 V.
 
-A schematic run of the plan's preamplifier and amplifier at ss, 1.08 V and 125 C with a settled 500 mV input gave margins of -269 mV on the conducting preamplifier device and -154 mV on the amplifier's mirror-side device. The same run gave the preamplifier tail only 4 mV of margin in the balanced state, and 0.5 um loads gave 0.64 V of preamplifier swing, above its 0.44 V limit. The receiver structure must change before layout.
+| rule | from |
+|---|---|
+| Every headroom margin is printed by the rx bench in the balanced state and in both settled switched states, at 150 mV and 500 mV, at all corners, and must be at least 0. Only a device whose drain is the rail-to-rail output, or a pair device carrying under 5 % of the tail, is excluded, and the bench lists the exclusions. | C1, DR2 |
+| The output port is a node that no feedback resistor loads, so that it settles within 10 % of a rail with static inputs at ss 125 C and ss -40 C at every resistor corner. | DR17 |
+| Stage 1 and the chain are sized at the corner where rx_delay binds (ss, -40 C, worst-case resistor), counting the resistor-loaded stage 1 as the slow stage it is. | DR18 |
+| The tails return through a port of their own, tied to VSS in the lane, and the rx bench reads rx_tail there. | DR19 |
+| Monte Carlo loads the MOS and the resistor mismatch sections, and the feeds and the cascode-gate replica are sized for matching. Beside the NMOS sentinel stands an rhigh sentinel. | DR15 |
+
+A schematic run of the first plan's preamplifier and amplifier at ss, 1.08 V and 125 C with a settled 500 mV input (benches/review/op_case1_preamp_ss125.sp and op_case1_amp_ss125.sp) gave margins of -269 mV on the conducting preamplifier device and -154 mV on the amplifier's mirror-side device, which is why that structure was dropped.
 
 ### Mismatch at the minimum swing
 
-Monte Carlo also runs the rx bench at 150 mV input, with the same 30 fixed seeds, at the typical corner and at ss, 1.08 V and -40 C. Every sample must have zero PRBS7 errors, and dcd_pct is held to the limits of mc_dcd. In the lane's Monte Carlo, every sample must also count zero errors, not only meet the duty-cycle and delay rows.
+Monte Carlo also runs the rx bench at 150 mV input, with 30 fixed seeds, at the typical corner and at ss, 1.08 V and -40 C. Every sample must have zero PRBS7 errors, and dcd_pct is held to the limits of mc_dcd. In the lane's Monte Carlo, every sample must also count zero errors, not only meet the duty-cycle and delay rows (case C2).
 
 ### Receiver beside a busy transmitter
 
-A lane and a macro bench drive every RX pair from sources with a realistic output impedance (the transmitter's own load resistance and 30 fF), with data independent of TX_A. The drive level is set per corner so that the swing at the RX pins, by the swing_mv definition above, is 150 mV to 160 mV, and the bench prints that swing with a row holding it there. Each lane gets a different pattern. On epb_lane the phase between the two directions is swept over one bit in eight steps. On epb_bridge_x8, lane i gets a phase offset of i/8 of a bit, so one pass covers all eight phases, and epb_bridge_x4 takes two passes with offsets. Each transmitter is checked by its own output sense in the same pass, so the macros need no second pass. Every run must count zero errors on RX_Y.
+A lane and a macro bench drive every RX pair from sources with a realistic output impedance (the transmitter's own load resistance and 30 fF), with data independent of TX_A (cases C3, R2 and R3). The drive level is set per corner so that the swing at the RX pins, by the swing_mv definition above, is 150 mV to 160 mV, and the bench prints that swing with a row holding it there. Each lane gets a different pattern. On epb_lane the phase between the two directions is swept over one bit in eight steps. On epb_bridge_x8, lane i gets a phase offset of i/8 of a bit, so one pass covers all eight phases, and epb_bridge_x4 takes two passes with offsets. Each transmitter is checked by its own output sense in the same pass. Every run must count zero errors on RX_Y.
+
+### Inverter chain
+
+The receiver's restoring inverter is stage 1 of a chain of leaf inverters into 150 fF on RX_Y. The chain is sized by logical effort from fits of delay against fanout on extracted cells, with an even number of leaves after stage 1 so that RX_Y follows RX_P, and the choice is checked against a brute-force sweep of monotone chains (DR3, DR12).
