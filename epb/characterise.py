@@ -1,6 +1,5 @@
 """Delay, slew, energy, pin capacitance and leakage of one-input cells from extracted netlists."""
 
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -113,12 +112,7 @@ def tran_deck(cell, netlist, corner, models, slew, loads, leakage=False):
 
 
 def result(values, name):
-    if name not in values:
-        raise CharacterisationError(f"result {name} is missing")
-    value = values[name]
-    if not math.isfinite(value):
-        raise CharacterisationError(f"result {name} is {value}")
-    return value
+    return ngspice.take(values, name, CharacterisationError)
 
 
 def settle_check(values, k, vdd):

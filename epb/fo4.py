@@ -6,7 +6,6 @@ side loads loaded in turn, so that the edge looks like the cell's own output edg
 zero-volt source in front of the cell under test reads the charge its input draws.
 """
 
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -144,12 +143,7 @@ def build_deck(chains, corner, models, load_ff=None, shaping=SHAPING):
 
 
 def result(values, name, label):
-    if name not in values:
-        raise BenchError(f"{label}: result {name} is missing")
-    value = values[name]
-    if not math.isfinite(value):
-        raise BenchError(f"{label}: result {name} is {value}")
-    return value
+    return ngspice.take(values, name, BenchError, label)
 
 
 def reduce(chains, corner, values):

@@ -64,6 +64,17 @@ def parse(log, names):
     return values
 
 
+def take(values, name, error=SimulationError, label=""):
+    """One parsed result, raising error when it is missing or not a finite number."""
+    where = f"{label}: " if label else ""
+    if name not in values:
+        raise error(f"{where}result {name} is missing")
+    value = values[name]
+    if not math.isfinite(value):
+        raise error(f"{where}result {name} is {value}")
+    return value
+
+
 def errors(log):
     return [line.strip() for line in log.splitlines() if ERROR.search(line)]
 
