@@ -164,8 +164,8 @@ def test_fo4_agrees_with_the_middle_of_a_chain(runs):
 
 
 def test_fanout_one_shaping_falls_outside_the_chain_band(runs):
-    # the old bench drove the cell from a copy that drove nothing else, an edge about three
-    # times faster than the cell's own, and its FO4 must lie outside the band above
+    # the old bench drove the cell from a copy that drove nothing else, an edge faster than
+    # the cell's own, and its FO4 must lie outside the band above
     corner, _, results = runs
     for cell in CELLS:
         old = results[cell, "fanout_one"]
