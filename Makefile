@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 VENV = build/venv
 
-.PHONY: all cells extract char block views test signoff check clean
+.PHONY: all cells extract char block views decks study test signoff check clean
 
 all: char block
 
@@ -26,6 +26,13 @@ block: char
 views: char
 	$(PYTHON) -m epb views
 
+# bench decks in benches/ from the cell sizes; the design study is not a CI step
+decks:
+	$(PYTHON) -m epb.benches decks
+
+study:
+	$(PYTHON) -m epb.benches study $(if $(JOBS),--jobs $(JOBS))
+
 $(VENV)/bin/pytest: tests/requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r tests/requirements.txt
@@ -34,8 +41,12 @@ test: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 	$(MAKE) -C flow/loopback sim sim_final
 
+# both configurations run, and either one failing fails the target
 signoff: all
-	$(SIGNOFF) run signoff/epb_cells.toml
+	status=0; \
+	$(SIGNOFF) run signoff/epb_cells.toml || status=1; \
+	$(SIGNOFF) run signoff/epb_bridge.toml || status=1; \
+	exit $$status
 
 check: all test signoff
 

@@ -33,6 +33,8 @@ def build(names=None, kit=KIT, out=Path("build")):
             lef.write_text(views.clean_lef(lef.read_text(), cell.name))
             (folder / f"{cell.name}.spice").write_text(views.schematic(cell))
             written += [folder / f"{cell.name}{suffix}" for suffix in FOLDERS]
+            # generated resistor cells and the nSD cell, for opening the .mag in Magic
+            written += [path for path in folder.glob("*.mag") if path.stem != cell.name]
         site = staging / "epb_site.lef"
         site.write_text(views.site_lef())
         written.append(site)

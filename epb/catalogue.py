@@ -1,18 +1,26 @@
 """Every leaf cell the library builds, by name."""
 
-from . import inverter, tap
+from . import converters, inverter, tap
 from .geometry import CellError
 
+# the row cells that are characterised into Liberty; the converters have benches instead
+LIBRARY = (inverter, tap)
+FAMILIES = LIBRARY + (converters,)
 
-def builders():
+
+def builders(families=FAMILIES):
     table = {}
-    for family in (inverter, tap):
+    for family in families:
         table.update(family.cells())
     return table
 
 
 def names():
     return list(builders())
+
+
+def library_names():
+    return list(builders(LIBRARY))
 
 
 def describe(name):

@@ -32,6 +32,33 @@ class Device:
     w: float
     l: float
 
+    @property
+    def nets(self):
+        return (self.drain, self.gate, self.source, self.bulk)
+
+    def card(self):
+        return f"X{self.name} {' '.join(self.nets)} {self.model}"
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """A kit poly resistor; bulk is the well or substrate under its body."""
+
+    name: str
+    model: str
+    plus: str
+    minus: str
+    bulk: str
+    w: float
+    l: float
+
+    @property
+    def nets(self):
+        return (self.plus, self.minus, self.bulk)
+
+    def card(self):
+        return f"X{self.name} {' '.join(self.nets)} {self.model}"
+
 
 @dataclass
 class Cell:
@@ -54,7 +81,7 @@ class Cell:
             raise CellError(f"{self.name}: ports {sorted(names)} but pins drawn for {sorted(pinned)}")
         nets = set(names)
         for device in self.devices:
-            nets.update((device.drain, device.gate, device.source, device.bulk))
+            nets.update(device.nets)
         for output, expression in self.function.items():
             if output not in names:
                 raise CellError(f"{self.name}: function of unknown port {output}")

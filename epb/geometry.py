@@ -47,13 +47,19 @@ class Pin:
 
 @dataclass
 class Drawing:
-    """Magic layers painted part by part, in order, plus the pins."""
+    """Magic layers painted part by part, in order, plus the pins.
+
+    Resistors are (device, poly box) pairs that the kit's generator draws lying along x,
+    and nsd holds the boxes that a first Magic run writes as nSD drawing.
+    """
 
     name: str
     width: float
     parts: dict = field(default_factory=dict)
     pins: list = field(default_factory=list)
     properties: dict = field(default_factory=dict)
+    resistors: list = field(default_factory=list)
+    nsd: list = field(default_factory=list)
 
     def __post_init__(self):
         sites = self.width / SITE_WIDTH

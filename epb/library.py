@@ -66,7 +66,7 @@ def specify_delays(arcs):
 
 
 def build(names=None, out=Path("build"), count=None, kit=KIT, typical="typ_1p20V_25C"):
-    names = list(names) if names else catalogue.names()
+    names = list(names) if names else catalogue.library_names()
     cells = [catalogue.describe(name) for name in names]
     corner_list = corners.load()
     count = workers(count)

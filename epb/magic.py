@@ -58,14 +58,50 @@ def tcl(cell):
         lines.append(f"    property {key} \"{' '.join(um(v) for v in values)}\"")
     lines.append("}")
 
-    steps = " ; ".join(list(drawing.parts) + ["pins", "properties"])
+    steps = list(drawing.parts)
+    if drawing.resistors:
+        # The generator draws a unit upright and at the box, so we keep only its cell and
+        # place that turned by 90 degrees. Both commands leave another cell current.
+        lines += ["", "proc rhigh_units {} {"]
+        for device, poly in drawing.resistors:
+            lines += [
+                "    box 0 0 0 0",
+                f"    magic::gencell sg13g2::rhigh {device.name} w {um(device.w)} l {um(device.l)} "
+                "guard 0 bar 0 vias 0 doports 0",
+                f"    set unit [instance list celldef {device.name}]",
+                f"    select cell {device.name}",
+                "    delete",
+                f"    box {um(poly.x1)}um {um(poly.y1)}um {um(poly.x1)}um {um(poly.y1)}um",
+                "    getcell $unit 90",
+                f"    load {cell.name}",
+            ]
+        lines.append("}")
+        steps.append("rhigh_units")
+    if drawing.nsd:
+        # read back as it is, so that Magic writes the nSD drawing it cannot make itself
+        lines += ["", "proc nsd {} {",
+                  "    box 0 0 0 0",
+                  f"    getcell {nsd_name(cell)} child 0 0 parent 0 0",
+                  f"    load {cell.name}",
+                  "}"]
+        steps.append("nsd")
+    steps += ["pins", "properties"]
+
+    # save does not write the generated resistor cells, and after reading the nSD cell
+    # the writers need the top cell selected again
+    store = "writeall force" if drawing.resistors else f"save {cell.name}"
+    read = []
+    if drawing.nsd:
+        read = ["    gds readonly true", f"    gds read {nsd_name(cell)}.gds"]
     lines += [
         "",
         "proc build {} {",
+        *read,
         f"    load {cell.name}",
         "    snap internal",
-        f"    {steps}",
-        f"    save {cell.name}",
+        f"    {' ; '.join(steps)}",
+        f"    {store}",
+        *(["    select top cell"] if drawing.nsd else []),
         f"    gds write {cell.name}.gds",
         f"    lef write {cell.name}.lef",
         "}",
@@ -79,21 +115,59 @@ def tcl(cell):
     return "\n".join(lines)
 
 
+def nsd_name(cell):
+    return f"{cell.name}_nsd"
+
+
+def nsd_tcl(cell):
+    name = nsd_name(cell)
+    lines = [f"# {name}: nSD of the rhigh units of {cell.name}, written by epb.magic ({GENERATOR})",
+             "",
+             "proc build {} {",
+             f"    load {name}",
+             "    snap internal"]
+    for box in cell.drawing.nsd:
+        lines += [f"    box {' '.join(um(v) + 'um' for v in (box.x1, box.y1, box.x2, box.y2))}",
+                  "    paint NSD"]
+    lines += [f"    gds write {name}.gds",
+              "}",
+              "",
+              "if {[catch build message]} {",
+              f"    puts \"{FAILED} $message\"",
+              "}",
+              "quit -noprompt",
+              ""]
+    return "\n".join(lines)
+
+
+def batch(name, options, folder):
+    script = folder / f"{name}.tcl"
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", *options, script.name],
+        cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    (folder / f"{name}.magic.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or FAILED in result.stdout:
+        detail = [line for line in result.stdout.splitlines() if FAILED in line]
+        raise CellError(f"{name}: Magic failed (exit {result.returncode}) "
+                        f"{' '.join(detail)}; see {folder / (name + '.magic.log')}")
+
+
 def run(cell, folder, kit):
     """Draw one cell in an empty folder; returns the .mag, .gds and .lef paths."""
     if shutil.which("magic") is None:
         raise CellError("magic is not on PATH")
     rc = magicrc(kit)
-    script = folder / f"{cell.name}.tcl"
-    script.write_text(tcl(cell))
-    result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
-        cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    (folder / f"{cell.name}.magic.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or FAILED in result.stdout:
-        detail = [line for line in result.stdout.splitlines() if FAILED in line]
-        raise CellError(f"{cell.name}: Magic failed (exit {result.returncode}) "
-                        f"{' '.join(detail)}; see {folder / (cell.name + '.magic.log')}")
+
+    # the nSD drawing comes from the kit's GDS tech, one Magic session before the cell's
+    if cell.drawing.nsd:
+        (folder / f"{nsd_name(cell)}.tcl").write_text(nsd_tcl(cell))
+        gds_tech = rc.parent / f"{kit}-GDS.tech"
+        if not gds_tech.is_file():
+            raise CellError(f"{cell.name}: the kit's GDS tech is missing: {gds_tech}")
+        batch(nsd_name(cell), ["-rcfile", "/dev/null", "-T", str(gds_tech)], folder)
+
+    (folder / f"{cell.name}.tcl").write_text(tcl(cell))
+    batch(cell.name, ["-rcfile", str(rc)], folder)
     outputs = [folder / f"{cell.name}{suffix}" for suffix in (".mag", ".gds", ".lef")]
     missing = [path.name for path in outputs if not path.is_file() or path.stat().st_size == 0]
     if missing:

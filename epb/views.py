@@ -11,8 +11,7 @@ def schematic(cell):
              f"* written by epb ({GENERATOR}) from the cell description, do not edit",
              f".subckt {cell.name} {ports}"]
     for device in cell.devices:
-        lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
-                     f"{device.model} w={um(device.w)}u l={um(device.l)}u")
+        lines.append(f"{device.card()} w={um(device.w)}u l={um(device.l)}u")
     lines += [".ends", ""]
     return "\n".join(lines)
 

@@ -1,0 +1,650 @@
+"""Transmitter and bias benches: deck writer, schematic runner and the corner study.
+
+The decks in benches/ are plain ngspice decks that signoff runs on extracted netlists. The
+same decks run here on the schematic netlists of epb.cml, at every bridge corner and every
+resistor corner of the kit, with the model lines that signoff would give them.
+"""
+
+import argparse
+import json
+import re
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cml, measure, ngspice, views
+from .catalogue import describe
+from .corners import Corner, CornerError
+from .kit import KIT, kit_root
+
+GENERATOR = "python3 -m epb.benches decks"
+BRIDGE_LIMITS = Path("signoff/epb_bridge.limits.toml")
+RESISTOR_CORNERS = ("typ", "bcs", "wcs")
+DRIVER = "epb_inv_2"
+
+# bit pattern of the tx bench
+UNIT_NS = 0.5
+EDGE_PS = 30.0
+LEAD_BITS = 8
+ALTERNATING_BITS = 16
+RUN_BITS = 20
+WIRE_FF = 30.0
+
+# receiver input on each wire until the receiver is drawn; the receiver must not load a
+# wire with more (doc/circuits.md)
+RECEIVER_FF = 10.0
+
+# step and start-up runs
+STEP_MV = 30.0
+STEP_AT_NS = 100.0
+STEP_STOP_NS = 400.0
+RAMP_US = 10.0
+START_STOP_US = 14.0
+STEP_BAND = 0.1
+START_BAND = 0.02
+
+# The rhigh models can give a singular matrix on the first direct Newton step of the
+# operating point, so the decks go straight to gmin stepping from a guess of VBN.
+NODESET = ".nodeset v(vbn)=0.5\n.option noopiter"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: Corner
+    res: str = "typ"
+    seed: int = None
+
+    @property
+    def label(self):
+        seed = f"_s{self.seed}" if self.seed is not None else ""
+        return f"{self.corner.name}_res_{self.res}{seed}"
+
+
+def bridge_corners(path=BRIDGE_LIMITS):
+    if not Path(path).is_file():
+        raise CornerError(f"no corner file {path}")
+    data = tomllib.loads(Path(path).read_text())
+    return [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
+            for c in data.get("corner", [])]
+
+
+def corner_named(name, corners):
+    for corner in corners:
+        if corner.name == name:
+            return corner
+    raise CornerError(f"unknown corner '{name}'")
+
+
+# patterns
+
+def prbs7(seed=0x7F):
+    """One pass of x^7 + x^6 + 1 from an all-ones register."""
+    state, bits = seed, []
+    for _ in range(127):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return bits
+
+
+def tx_pattern():
+    """Bits at A with their start times in ns, and the marks the measurements need."""
+    lead = [0] * LEAD_BITS
+    alternating = [1, 0] * (ALTERNATING_BITS // 2)
+    runs = [1] * RUN_BITS + [0] * RUN_BITS
+    sequence = prbs7()
+    bits = lead + alternating + runs + sequence + [0]
+    starts = [i * UNIT_NS for i in range(len(bits) + 1)]
+    first = LEAD_BITS
+    runs_at = first + ALTERNATING_BITS
+    prbs_at = runs_at + 2 * RUN_BITS
+    return {
+        "bits": bits,
+        "starts_ns": starts,
+        "measured": (first, prbs_at + len(sequence)),
+        "alternating": (first, runs_at),
+        "high_at_ns": starts[runs_at + RUN_BITS],
+        "low_at_ns": starts[prbs_at],
+        "stop_ns": starts[-1],
+    }
+
+
+def pwl(bits, starts_ns, high, invert=False, edge_ps=EDGE_PS):
+    """Source whose 50 % points fall exactly on the bit boundaries."""
+    half = edge_ps / 2000
+    level = lambda bit: high if bool(bit) != invert else "0"
+    points = [f"0 {level(bits[0])}"]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            t = starts_ns[k]
+            points.append(f"{t - half:.4f}n {level(bits[k - 1])}")
+            points.append(f"{t + half:.4f}n {level(bits[k])}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+# decks
+
+def header_lines(title):
+    return [f"* {title}",
+            f"* written by epb ({GENERATOR}), do not edit",
+            "* signoff or epb.benches supply the models, .temp, .param vdd and the cells"]
+
+
+def tx_deck(sizes=cml.DEFAULT):
+    pattern = tx_pattern()
+    stop = pattern["stop_ns"]
+    lines = header_lines("tx bench: epb_cmos2cml_1 with epb_bias_1, 1010, runs of 20 and PRBS7 at 2 Gb/s")
+    lines += [
+        "",
+        "* supplies; the transmitter's own source reads its tail current",
+        "vtx vdd_tx 0 {vdd}",
+        "vbias vdd_bias 0 {vdd}",
+        "vdrv vdd_drv 0 {vdd}",
+        "",
+        "* data through a leaf inverter, so A has a real edge",
+        f"vdata d 0 {pwl(pattern['bits'], pattern['starts_ns'], '{vdd}', invert=True)}",
+        f"Xdrv a d vdd_drv 0 {DRIVER}",
+        "",
+        "XB vbn vdd_bias 0 epb_bias_1",
+        "XT yp yn a vbn vdd_tx 0 epb_cmos2cml_1",
+        NODESET,
+        "",
+        "* wire and receiver input on each output",
+        f"cwp yp 0 {WIRE_FF + RECEIVER_FF:g}f",
+        f"cwn yn 0 {WIRE_FF + RECEIVER_FF:g}f",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 2p {stop:.3f}n 0 5p",
+        f"meas tran itx_high avg i(vtx) from={pattern['high_at_ns'] - 1:.3f}n to={pattern['high_at_ns']:.3f}n",
+        f"meas tran itx_low avg i(vtx) from={pattern['low_at_ns'] - 1:.3f}n to={pattern['low_at_ns']:.3f}n",
+        f"meas tran vbn_end find v(vbn) at={pattern['low_at_ns']:.3f}n",
+        "let tail_ua = -1e6 * max(itx_high, itx_low)",
+        "let vbn_v = vbn_end",
+        'echo "tail_ua = $&tail_ua"',
+        'echo "vbn_v = $&vbn_v"',
+        "wrdata tx_wave.txt v(a) v(yp) v(yn)",
+        ".endc",
+        "",
+        ".end",
+        ""]
+    return "\n".join(lines)
+
+
+def tx_marks(sizes=cml.DEFAULT):
+    pattern = tx_pattern()
+    first, last = pattern["measured"]
+    ns = 1e-9
+    return {
+        "bits": pattern["bits"][first:last],
+        "starts": [t * ns for t in pattern["starts_ns"][first:last + 1]],
+        "high_at": pattern["high_at_ns"] * ns,
+        "low_at": pattern["low_at_ns"] * ns,
+        "alternating": [pattern["starts_ns"][i] * ns for i in pattern["alternating"]],
+        "period": 2 * UNIT_NS * ns,
+    }
+
+
+SENTINEL_NMOS_UA = 10
+SENTINEL_RES_UA = 20
+
+
+def sentinels(sizes=cml.DEFAULT):
+    """Two equal NMOS diodes and two equal load units at equal currents."""
+    return [
+        "* mismatch sentinels",
+        "vsen vdd_sen 0 {vdd}",
+        f"isn0 vdd_sen sn0 {SENTINEL_NMOS_UA}u",
+        f"isn1 vdd_sen sn1 {SENTINEL_NMOS_UA}u",
+        "Xsn0 sn0 sn0 0 0 sg13_lv_nmos w=1u l=0.13u",
+        "Xsn1 sn1 sn1 0 0 sg13_lv_nmos w=1u l=0.13u",
+        f"isr0 vdd_sen sr0 {SENTINEL_RES_UA}u",
+        f"isr1 vdd_sen sr1 {SENTINEL_RES_UA}u",
+        f"Xsr0 sr0 0 0 rhigh w={sizes.load_w:g}u l={sizes.load_l:g}u",
+        f"Xsr1 sr1 0 0 rhigh w={sizes.load_w:g}u l={sizes.load_l:g}u",
+        ".nodeset v(sn0)=0.5 v(sn1)=0.5",
+    ]
+
+
+def mc_tx_deck(sizes=cml.DEFAULT):
+    lines = tx_deck(sizes).splitlines()
+    lines[0] = "* tx bench under MOS and resistor mismatch, with the mismatch sentinels"
+    body = lines.index(".control")
+    lines[body:body] = [
+        "* mismatch sections; signoff and epb.benches put in those of the corner",
+        ".lib cornerMOSlv.lib mos_tt_mismatch",
+        ".lib cornerRES.lib res_typ_mismatch",
+        "",
+        *sentinels(sizes),
+        ""]
+    end = lines.index(".endc")
+    lines[end:end] = [
+        f"meas tran sn_dv find v(sn0) at=1n",
+        f"meas tran sn_dv1 find v(sn1) at=1n",
+        f"meas tran sr_dv find v(sr0) at=1n",
+        f"meas tran sr_dv1 find v(sr1) at=1n",
+        "let sentinel_mv = 1e3 * (sn_dv - sn_dv1)",
+        "let sentinel_res_mv = 1e3 * (sr_dv - sr_dv1)",
+        'echo "sentinel_mv = $&sentinel_mv"',
+        'echo "sentinel_res_mv = $&sentinel_res_mv"']
+    return "\n".join(lines)
+
+
+def bias_deck(sizes=cml.DEFAULT):
+    fingers = sizes.replica_fingers
+    switch_w = cml.replica_switch_width(sizes)
+    lines = header_lines("bias bench: epb_bias_1 with one transmitter on VBN, operating point")
+    lines += [
+        "",
+        "vbias vdd_bias 0 {vdd}",
+        "vtx vdd_tx 0 {vdd}",
+        "XB vbn vdd_bias 0 epb_bias_1",
+        "XT yp yn vdd_tx vbn vdd_tx 0 epb_cmos2cml_1",
+        NODESET,
+        "",
+        f"* replica branch read through a copy of the replica's switch and tail on VBN",
+        f"vsense sense 0 {{vdd*{sizes.ratio:g}}}",
+        f"Xsense_switch sense vdd_tx sense_tail 0 sg13_lv_nmos w={switch_w:g}u l={sizes.pair_l:g}u",
+        *[f"Xsense{i} sense_tail vbn 0 0 sg13_lv_nmos w={sizes.tail_w:g}u l={sizes.tail_l:g}u"
+          for i in range(fingers)],
+        "",
+        ".control",
+        "op",
+        "let vbn_v = v(vbn)",
+        "let branch_ua = -1e6 * i(vsense)",
+        "let total_ua = -1e6 * i(vbias)",
+        "let tail_ua = -1e6 * i(vtx)",
+        'echo "vbn_v = $&vbn_v"',
+        'echo "branch_ua = $&branch_ua"',
+        'echo "total_ua = $&total_ua"',
+        'echo "tail_ua = $&tail_ua"',
+        ".endc",
+        "",
+        ".end",
+        ""]
+    return "\n".join(lines)
+
+
+def opinion_deck(sizes=cml.DEFAULT):
+    """Operating point that gives a second opinion on the swing and the tail current:
+    one load unit alone at a known current gives R, and the replica's drop over its units
+    gives the branch current, so neither figure passes through a device model's current."""
+    units = sizes.replica_units
+    lines = header_lines("second opinion on the transmitter's swing and tail current, operating point")
+    lines += [
+        "",
+        "vbias vdd_bias 0 {vdd}",
+        "vtx vdd_tx 0 {vdd}",
+        "XB vbn vdd_bias 0 epb_bias_1",
+        "XT yp yn vdd_tx vbn vdd_tx 0 epb_cmos2cml_1",
+        NODESET,
+        "",
+        "* one load unit alone, at a known current and over the same well",
+        "vr vdd_r 0 {vdd}",
+        f"ir runit 0 {SENTINEL_RES_UA}u",
+        f"Xr vdd_r runit vdd_r rhigh w={sizes.load_w:g}u l={sizes.load_l:g}u",
+        "",
+        ".control",
+        "op",
+        f"let r_unit = (v(vdd_r) - v(runit)) / {SENTINEL_RES_UA}u",
+        "let settled_mv = 1e3 * (v(yp) - v(yn))",
+        "let tail_ua = -1e6 * i(vtx)",
+        f"let branch_ua = 1e6 * (v(vdd_bias) - v(xb.vrep)) / ({units} * r_unit)",
+        'echo "r_unit = $&r_unit"',
+        'echo "settled_mv = $&settled_mv"',
+        'echo "tail_ua = $&tail_ua"',
+        'echo "branch_ua = $&branch_ua"',
+        ".endc",
+        "",
+        ".end",
+        ""]
+    return "\n".join(lines)
+
+
+def second_opinion(point, folder, sizes=cml.DEFAULT, kit=KIT):
+    """Settled swing over tail current times load, and tail over its replica's share."""
+    values = run_deck(opinion_deck(sizes), point, folder, schematic_netlist(sizes),
+                      ["r_unit", "settled_mv", "tail_ua", "branch_ua"], kit)
+    ratio = sizes.tail_fingers / sizes.replica_fingers
+    values["swing_over_ir"] = values["settled_mv"] / (values["tail_ua"] * values["r_unit"] * 1e-3)
+    values["tail_over_branches"] = values["tail_ua"] / (ratio * values["branch_ua"])
+    return values
+
+
+def loop_deck(kind, sizes=cml.DEFAULT):
+    """VDD step or VDD start-up of one bias cell with its real VBN load."""
+    if kind == "step":
+        title = f"bias loop: {STEP_MV:g} mV step on VDD at {STEP_AT_NS:g} ns"
+        supply = (f"pwl(0 {{vdd}} {STEP_AT_NS:g}n {{vdd}} {STEP_AT_NS + 0.1:g}n "
+                  f"{{vdd + {STEP_MV / 1000:g}}})")
+        analysis = f"tran 20p {STEP_STOP_NS:g}n 0 200p"
+    elif kind == "start":
+        title = f"bias loop: VDD ramped from 0 in {RAMP_US:g} us, every node from 0"
+        supply = f"pwl(0 0 {RAMP_US:g}u {{vdd}})"
+        analysis = f"tran 1n {START_STOP_US:g}u 0 5n uic"
+    else:
+        raise BenchError(f"unknown loop run '{kind}'")
+    lines = header_lines(title)
+    lines += [
+        "",
+        f"vdd vdd 0 {supply}",
+        "XB vbn vdd 0 epb_bias_1",
+        NODESET,
+        "",
+        "* real VBN load: a transmitter with A high and the receiver's VBL finger",
+        "XT yp yn vdd vbn vdd 0 epb_cmos2cml_1",
+        "cwp yp 0 30f",
+        "cwn yn 0 30f",
+        "Xvbl vbl vbn 0 0 sg13_lv_nmos w=1u l=0.5u",
+        "rvbl vdd vbl 20k",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        analysis,
+        "let swing = v(yp) - v(yn)",
+        f"wrdata {kind}_wave.txt v(vbn) swing v(vdd)",
+        ".endc",
+        "",
+        ".end",
+        ""]
+    return "\n".join(lines)
+
+
+DECKS = {
+    "tx_epb_cmos2cml_1.sp": tx_deck,
+    "mc_tx_epb_cmos2cml_1.sp": mc_tx_deck,
+    "dc_epb_bias_1.sp": bias_deck,
+    "step_epb_bias_1.sp": lambda sizes=cml.DEFAULT: loop_deck("step", sizes),
+    "start_epb_bias_1.sp": lambda sizes=cml.DEFAULT: loop_deck("start", sizes),
+}
+
+
+def write_decks(folder=Path("benches"), sizes=cml.DEFAULT):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, writer in DECKS.items():
+        (folder / name).write_text(writer(sizes))
+        written.append(folder / name)
+    marks = folder / "tx_epb_cmos2cml_1.marks.json"
+    marks.write_text(json.dumps(tx_marks(sizes), indent=1) + "\n")
+    written.append(marks)
+    return written
+
+
+# schematic runs
+
+def schematic_netlist(sizes=cml.DEFAULT):
+    parts = [cml.subckt("epb_cmos2cml_1", cml.TRANSMITTER_PORTS, cml.transmitter_devices(sizes),
+                        "CMOS-to-CML transmitter", GENERATOR),
+             cml.subckt("epb_bias_1", cml.BIAS_PORTS, cml.bias_devices(sizes),
+                        "replica-feedback bias", GENERATOR),
+             views.schematic(describe(DRIVER))]
+    return "\n".join(parts)
+
+
+def model_lines(point, kit=KIT):
+    models = kit_root(kit) / "libs.tech" / "ngspice" / "models"
+    end = "_mismatch" if point.seed is not None else ""
+    return [f".lib {models / 'cornerMOSlv.lib'} mos_{point.corner.process}{end}",
+            f".lib {models / 'cornerRES.lib'} res_{point.res}{end}",
+            f".option seed={point.seed if point.seed is not None else 1}",
+            f".temp {point.corner.temp:g}",
+            f".param vdd={point.corner.vdd:g}"]
+
+
+def assemble(deck_text, point, netlist_path, kit=KIT):
+    """The deck with the point's models in place of its own .lib lines, as signoff runs it."""
+    lines = deck_text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError("a deck must begin with its title line")
+    body = [line for line in lines[1:] if not line.lower().startswith(".lib ")]
+    return "\n".join([lines[0], *model_lines(point, kit), f".include {netlist_path}", *body, ""])
+
+
+def figures(log):
+    """Every 'name = number' line of a log; a garbled or non-finite number fails."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        if value != value or value in (float("inf"), float("-inf")):
+            raise BenchError(f"figure {match.group(1)} is not a finite number: {line.strip()}")
+        found[match.group(1)] = value
+    return found
+
+
+def run_deck(deck_text, point, folder, netlist_text, wanted, kit=KIT):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder.parent / f"{folder.name}.cells.spice"
+    netlist.write_text(netlist_text)
+    text = assemble(deck_text, point, netlist.resolve(), kit)
+    try:
+        ngspice.run(text, folder, [], kit)
+    except ngspice.SimulationError as error:
+        raise BenchError(f"{point.label}: {error}") from None
+    values = figures((folder / "run.log").read_text())
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise BenchError(f"{point.label}: {folder / 'run.log'} prints no {', '.join(missing)}")
+    return values
+
+
+def run_tx(point, folder, sizes=cml.DEFAULT, kit=KIT):
+    values = run_deck(tx_deck(sizes), point, folder, schematic_netlist(sizes), ["tail_ua", "vbn_v"], kit)
+    marks = Path(folder) / "marks.json"
+    marks.write_text(json.dumps(tx_marks(sizes)))
+    values.update(measure.transmitter(Path(folder) / "tx_wave.txt", marks, point.corner.vdd))
+    return values
+
+
+def run_mc_tx(point, folder, sizes=cml.DEFAULT, kit=KIT):
+    if point.seed is None:
+        raise BenchError(f"{point.label}: a mismatch sample needs a seed")
+    values = run_deck(mc_tx_deck(sizes), point, folder, schematic_netlist(sizes),
+                      ["tail_ua", "sentinel_mv", "sentinel_res_mv"], kit)
+    marks = Path(folder) / "marks.json"
+    marks.write_text(json.dumps(tx_marks(sizes)))
+    values.update(measure.transmitter(Path(folder) / "tx_wave.txt", marks, point.corner.vdd))
+    return values
+
+
+def run_bias(point, folder, sizes=cml.DEFAULT, kit=KIT):
+    return run_deck(bias_deck(sizes), point, folder, schematic_netlist(sizes),
+                    ["vbn_v", "branch_ua", "total_ua", "tail_ua"], kit)
+
+
+def run_loop(kind, point, folder, sizes=cml.DEFAULT, kit=KIT):
+    """Response of VBN and of a transmitter's static swing to a VDD step (peak error,
+    excursions past a tenth of it, settling), or to a start-up with VDD ramped from 0
+    (overshoot and settling within 2 % of the final level, counted from the ramp's end)."""
+    run_deck(loop_deck(kind, sizes), point, folder, schematic_netlist(sizes), [], kit)
+    data = measure.read_wave(Path(folder) / f"{kind}_wave.txt", ["time", "v(vbn)", "swing"])
+    times = data["time"]
+    found = {}
+    for name, column in (("vbn", "v(vbn)"), ("swing", "swing")):
+        values = data[column]
+        if kind == "step":
+            response = measure.disturbance(times, values, STEP_AT_NS * 1e-9, STEP_BAND)
+        else:
+            final = measure.value_at(times, values, times[-1])
+            response = measure.step_response(times, values, times[1], START_BAND * abs(final))
+            response["settling_ns"] -= RAMP_US * 1e3
+        for key, value in response.items():
+            found[f"{name}_{key}"] = value
+    return found
+
+
+# study
+
+LOOP_POINTS = (("slow_1p08V_125C", "bcs"), ("slow_1p08V_125C", "wcs"),
+               ("slow_1p08V_m40C", "bcs"), ("slow_1p08V_m40C", "wcs"),
+               ("fast_1p32V_m40C", "bcs"), ("fast_1p32V_m40C", "wcs"))
+
+
+def study(folder, sizes=cml.DEFAULT, jobs=2, loops=True, kit=KIT):
+    corners = bridge_corners()
+    points = [Point(c, r) for c in corners for r in RESISTOR_CORNERS]
+    work = []
+    for point in points:
+        work.append(("tx", point, lambda p=point: run_tx(p, Path(folder) / "tx" / p.label, sizes, kit)))
+        work.append(("bias", point, lambda p=point: run_bias(p, Path(folder) / "bias" / p.label, sizes, kit)))
+    if loops:
+        for name, res in LOOP_POINTS:
+            point = Point(corner_named(name, corners), res)
+            for kind in ("step", "start"):
+                work.append((kind, point, lambda p=point, k=kind:
+                             run_loop(k, p, Path(folder) / k / p.label, sizes, kit)))
+    results = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [(bench, point, pool.submit(job)) for bench, point, job in work]
+        for bench, point, future in futures:
+            try:
+                results[(bench, point.label)] = future.result()
+            except (BenchError, measure.MeasureError) as error:
+                results[(bench, point.label)] = {"error": str(error)}
+    return points, results
+
+
+MC_POINTS = (("slow_1p08V_m40C", "wcs"), ("fast_1p32V_m40C", "bcs"))
+MC_SEEDS = range(1, 31)
+SWING_LIMITS = (200.0, 500.0)
+
+
+def monte_carlo(folder, sizes=cml.DEFAULT, jobs=2, seeds=MC_SEEDS, kit=KIT):
+    corners = bridge_corners()
+    work = [Point(corner_named(name, corners), res, seed) for name, res in MC_POINTS for seed in seeds]
+    results = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [(point, pool.submit(run_mc_tx, point, Path(folder) / point.label, sizes, kit))
+                   for point in work]
+        for point, future in futures:
+            try:
+                results[point] = future.result()
+            except (BenchError, measure.MeasureError) as error:
+                results[point] = {"error": str(error)}
+    return results
+
+
+def sigma(values):
+    mean = sum(values) / len(values)
+    return (sum((v - mean) ** 2 for v in values) / (len(values) - 1)) ** 0.5
+
+
+def mc_table(results):
+    rows = ["| point | samples | swing_mv least | swing_mv greatest | settled least | settled greatest | "
+            "outside 200 to 500 mV | NMOS sentinel sigma mV | rhigh sentinel sigma mV |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    misses = []
+    for name, res in MC_POINTS:
+        samples = {p: v for p, v in results.items() if p.corner.name == name and p.res == res}
+        good = [v for v in samples.values() if "error" not in v]
+        for point, values in samples.items():
+            if "error" in values:
+                misses.append(f"{point.label}: {values['error']}")
+            else:
+                outside = [f for f in ("swing_mv", "swing_settled_mv")
+                           if not SWING_LIMITS[0] <= values[f] <= SWING_LIMITS[1]]
+                if outside:
+                    misses.append(f"{point.label}: {', '.join(f'{f} {values[f]:.0f}' for f in outside)}")
+        if len(good) < 2:
+            rows.append(f"| {name} {res} | {len(good)} of {len(samples)} ran | |")
+            continue
+        swing = [v["swing_mv"] for v in good]
+        settled = [v["swing_settled_mv"] for v in good]
+        out = sum(1 for v in good if not (SWING_LIMITS[0] <= min(v["swing_mv"], v["swing_settled_mv"])
+                                          and max(v["swing_mv"], v["swing_settled_mv"]) <= SWING_LIMITS[1]))
+        rows.append(f"| {name} {res} | {len(good)} of {len(samples)} | {min(swing):.0f} | {max(swing):.0f} | "
+                    f"{min(settled):.0f} | {max(settled):.0f} | {out} | "
+                    f"{sigma([v['sentinel_mv'] for v in good]):.2f} | "
+                    f"{sigma([v['sentinel_res_mv'] for v in good]):.2f} |")
+    return "\n".join(rows), misses
+
+
+def table(points, results):
+    rows = ["| corner | res | swing_mv | settled_mv | tail_ua | delay_ps | dcd_pct | vbn_v | branch_ua | bias_ua |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+    for point in points:
+        tx = results.get(("tx", point.label), {})
+        bias = results.get(("bias", point.label), {})
+        if "error" in tx or "error" in bias:
+            rows.append(f"| {point.corner.name} | {point.res} | error: {tx.get('error') or bias.get('error')} |")
+            continue
+        rows.append(f"| {point.corner.name} | {point.res} | {tx['swing_mv']:.0f} | {tx['swing_settled_mv']:.0f} | "
+                    f"{tx['tail_ua']:.1f} | {tx['tx_delay_ps']:.0f} | {tx['tx_dcd_pct']:+.2f} | "
+                    f"{bias['vbn_v']:.3f} | {bias['branch_ua']:.1f} | {bias['total_ua']:.1f} |")
+    loop_rows = ["| run | point | VBN | VBN excursions or overshoots | VBN settling ns | swing | "
+                 "swing excursions or overshoots | swing settling ns |",
+                 "|---|---|---|---|---|---|---|---|"]
+    for (bench, label), values in sorted(results.items()):
+        if bench not in ("step", "start"):
+            continue
+        if "error" in values:
+            loop_rows.append(f"| {bench} | {label} | error: {values['error']} |")
+            continue
+        cells = []
+        for name in ("vbn", "swing"):
+            if bench == "step":
+                cells += [f"peak {values[name + '_peak_mv']:.1f} mV", str(values[name + "_excursions"])]
+            else:
+                cells += [f"overshoot {values[name + '_overshoot_pct']:.1f} %", str(values[name + "_overshoots"])]
+            cells.append(f"{values[name + '_settling_ns']:.1f}")
+        loop_rows.append(f"| {bench} | {label} | " + " | ".join(cells) + " |")
+    return "\n".join(rows), "\n".join(loop_rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m epb.benches")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("decks", help="write the bench decks into benches/")
+    run = commands.add_parser("study", help="schematic sweep over six corners and three resistor corners")
+    run.add_argument("--out", default=Path("build/study/cml"), type=Path)
+    run.add_argument("--jobs", type=int, default=2)
+    run.add_argument("--no-loops", action="store_true")
+    mc = commands.add_parser("mc", help="tx bench under mismatch, 30 fixed seeds at the two cold corners")
+    mc.add_argument("--out", default=Path("build/study/mc_tx"), type=Path)
+    mc.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "decks":
+            for path in write_decks():
+                print(path)
+            return 0
+        if args.jobs < 1:
+            raise BenchError(f"--jobs {args.jobs}: the number of ngspice runs at once must be 1 or more")
+        if args.command == "mc":
+            text, misses = mc_table(monte_carlo(args.out, jobs=args.jobs))
+            print(text)
+            for miss in misses:
+                print(f"miss: {miss}")
+            return 1 if misses else 0
+        points, results = study(args.out, jobs=args.jobs, loops=not args.no_loops)
+        figures_table, loop_table = table(points, results)
+        print(figures_table)
+        print()
+        print(loop_table)
+        failed = [key for key, values in results.items() if "error" in values]
+        return 1 if failed else 0
+    except (BenchError, CornerError, measure.MeasureError) as error:
+        print(f"epb.benches: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

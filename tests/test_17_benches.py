@@ -1,0 +1,192 @@
+import json
+
+import pytest
+
+from epb import benches, cml
+from epb.benches import BenchError, Point
+from epb.corners import Corner, CornerError
+
+TT = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+SS = Corner("slow_1p08V_m40C", "ss", 1.08, -40.0)
+
+
+def test_prbs7_is_one_maximal_pass():
+    bits = benches.prbs7()
+    assert len(bits) == 127
+    assert sum(bits) == 64
+    runs, run = [], 1
+    for before, after in zip(bits, bits[1:]):
+        if after == before:
+            run += 1
+        else:
+            runs.append(run)
+            run = 1
+    assert max(runs + [run]) == 7
+
+
+def test_pattern_marks():
+    pattern = benches.tx_pattern()
+    bits, starts = pattern["bits"], pattern["starts_ns"]
+    assert len(starts) == len(bits) + 1
+    first, runs_at = pattern["alternating"]
+    assert bits[first:runs_at] == [1, 0] * (benches.ALTERNATING_BITS // 2)
+    high = starts.index(pattern["high_at_ns"])
+    low = starts.index(pattern["low_at_ns"])
+    assert bits[high - benches.RUN_BITS:high] == [1] * benches.RUN_BITS
+    assert bits[low - benches.RUN_BITS:low] == [0] * benches.RUN_BITS
+
+
+def test_source_crosses_half_at_each_boundary():
+    text = benches.pwl([0, 1, 1, 0], [0, 0.5, 1.0, 1.5, 2.0], "1.2", edge_ps=30)
+    numbers = text[len("pwl("):-1].split()
+    points = [(float(t.rstrip("n")), v) for t, v in zip(numbers[::2], numbers[1::2])]
+    assert points == [(0.0, "0"), (0.485, "0"), (0.515, "1.2"), (1.485, "1.2"), (1.515, "0")]
+
+
+def test_inverted_source():
+    text = benches.pwl([1, 0], [0, 0.5, 1.0], "{vdd}", invert=True)
+    assert text.startswith("pwl(0 0 ") and text.endswith("{vdd})")
+
+
+def test_model_lines_of_a_point():
+    lines = benches.model_lines(Point(SS, "wcs"))
+    assert lines[0].endswith("cornerMOSlv.lib mos_ss")
+    assert lines[1].endswith("cornerRES.lib res_wcs")
+    assert ".temp -40" in lines and ".param vdd=1.08" in lines
+
+
+def test_model_lines_of_a_sample():
+    lines = benches.model_lines(Point(TT, "bcs", seed=7))
+    assert lines[0].endswith("mos_tt_mismatch")
+    assert lines[1].endswith("res_bcs_mismatch")
+    assert ".option seed=7" in lines
+
+
+def test_assemble_puts_the_point_in_place_of_the_deck_models():
+    deck = "* title\n.lib cornerMOSlv.lib mos_tt_mismatch\nXB vbn vdd 0 epb_bias_1\n.end\n"
+    text = benches.assemble(deck, Point(SS, "wcs"), "/x/cells.spice")
+    lines = text.splitlines()
+    assert lines[0] == "* title"
+    assert not any("mos_tt_mismatch" in line for line in lines)
+    assert any(line.endswith("mos_ss") for line in lines)
+    assert ".include /x/cells.spice" in lines
+
+
+def test_assemble_needs_a_title():
+    with pytest.raises(BenchError, match="title line"):
+        benches.assemble("vdd vdd 0 1.2\n", Point(TT), "/x/cells.spice")
+
+
+def test_figures_of_a_log():
+    log = "Circuit: * tx\nvbn_v = 0.46\ntail_ua = 1.13e+02\nnote = text\n  swing_mv=340\n"
+    assert benches.figures(log) == {"vbn_v": 0.46, "tail_ua": 113.0, "swing_mv": 340.0}
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
+def test_non_finite_figure(text):
+    with pytest.raises(BenchError, match="tail_ua is not a finite number"):
+        benches.figures(f"vbn_v = 0.4\ntail_ua = {text}\n")
+
+
+def test_missing_figure_fails_the_run(tmp_path):
+    deck = "* op of a divider\nv1 top 0 1.2\nr1 top mid 1k\nr2 mid 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(BenchError, match="prints no vbn_v"):
+        benches.run_deck(deck, Point(TT), tmp_path / "run", "* no cells\n", ["vbn_v"])
+
+
+def test_decks_name_their_generator(tmp_path):
+    written = benches.write_decks(tmp_path)
+    names = {path.name for path in written}
+    assert {"tx_epb_cmos2cml_1.sp", "mc_tx_epb_cmos2cml_1.sp", "dc_epb_bias_1.sp",
+            "tx_epb_cmos2cml_1.marks.json"} <= names
+    for path in written:
+        if path.suffix == ".sp":
+            lines = path.read_text().splitlines()
+            assert lines[0].startswith("* ") and benches.GENERATOR in lines[1]
+
+
+def test_committed_decks_are_current(root, tmp_path):
+    for path in benches.write_decks(tmp_path):
+        assert (root / "benches" / path.name).read_text() == path.read_text(), path.name
+
+
+def test_mismatch_deck_asks_for_both_sections():
+    deck = benches.mc_tx_deck()
+    assert ".lib cornerMOSlv.lib mos_tt_mismatch" in deck
+    assert ".lib cornerRES.lib res_typ_mismatch" in deck
+    assert 'echo "sentinel_mv = ' in deck and 'echo "sentinel_res_mv = ' in deck
+
+
+def test_replica_must_divide_the_tail():
+    with pytest.raises(Exception, match="cannot copy a tail of 12"):
+        cml.DEFAULT.changed(replica_fingers=5).replica_units
+
+
+def test_mismatch_run_needs_a_seed(tmp_path):
+    with pytest.raises(BenchError, match="needs a seed"):
+        benches.run_mc_tx(Point(SS, "wcs"), tmp_path)
+
+
+def test_bad_jobs_are_refused(capsys):
+    assert benches.main(["study", "--jobs", "0", "--out", "/nonexistent"]) == 2
+    assert "--jobs 0" in capsys.readouterr().err
+
+
+# Monte Carlo summary
+
+def sample(seed, swing, settled, sentinel=1.0, res=0.5, name="slow_1p08V_m40C", corner_res="wcs"):
+    corner = TT if name == "typ_1p20V_25C" else Corner(name, "ss", 1.08, -40.0)
+    return Point(corner, corner_res, seed), {"swing_mv": swing, "swing_settled_mv": settled,
+                                             "sentinel_mv": sentinel, "sentinel_res_mv": res}
+
+
+def summary(entries, monkeypatch):
+    monkeypatch.setattr(benches, "MC_POINTS", (("slow_1p08V_m40C", "wcs"),))
+    return benches.mc_table(dict(entries))
+
+
+@pytest.mark.parametrize("swings", [(230, 300), (300, 230)])
+def test_least_and_greatest_swing_in_both_orders(swings, monkeypatch):
+    text, misses = summary([sample(1, swings[0], 320, 1.0), sample(2, swings[1], 330, 3.0)], monkeypatch)
+    row = text.splitlines()[-1].split(" | ")
+    assert row[2:7] == ["230", "300", "320", "330", "0"]
+    assert misses == []
+
+
+@pytest.mark.parametrize("swing,settled,missed", [(199.9, 300, True), (200.1, 300, False),
+                                                   (300, 500.1, True), (300, 499.9, False)])
+def test_sample_just_past_the_limits(swing, settled, missed, monkeypatch):
+    text, misses = summary([sample(1, swing, settled), sample(2, 300, 320)], monkeypatch)
+    assert bool(misses) == missed
+    assert text.splitlines()[-1].split(" | ")[6] == ("1" if missed else "0")
+
+
+def test_failed_sample_is_a_miss(monkeypatch):
+    point, _ = sample(3, 0, 0)
+    text, misses = summary([sample(1, 300, 320), sample(2, 310, 330), (point, {"error": "no crossing"})],
+                           monkeypatch)
+    assert "2 of 3" in text
+    assert misses == [f"{point.label}: no crossing"]
+
+
+def test_sentinel_sigma(monkeypatch):
+    text, _ = summary([sample(1, 300, 320, 1.0, 2.0), sample(2, 300, 320, 3.0, 2.0)], monkeypatch)
+    row = text.splitlines()[-1].split(" | ")
+    assert float(row[7]) == pytest.approx(2 ** 0.5, abs=0.01)
+    assert float(row[8].rstrip(" |")) == 0.0
+
+
+def test_bridge_corners_read_from_the_limits(root, monkeypatch):
+    monkeypatch.chdir(root)
+    names = [corner.name for corner in benches.bridge_corners()]
+    assert len(names) == 6 and "slow_1p08V_m40C" in names
+    with pytest.raises(CornerError, match="unknown corner 'nokit_corner'"):
+        benches.corner_named("nokit_corner", benches.bridge_corners())
+    with pytest.raises(CornerError, match="no corner file"):
+        benches.bridge_corners(root / "signoff" / "missing.toml")
+
+
+def test_marks_match_the_pattern(root):
+    marks = json.loads((root / "benches" / "tx_epb_cmos2cml_1.marks.json").read_text())
+    assert len(marks["starts"]) == len(marks["bits"]) + 1
+    assert marks["period"] == pytest.approx(2 * benches.UNIT_NS * 1e-9)
