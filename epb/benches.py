@@ -446,18 +446,18 @@ def run_deck(deck_text, point, folder, netlist_text, wanted, kit=KIT):
     return values
 
 
-def run_tx(point, folder, sizes=cml.DEFAULT, kit=KIT):
-    values = run_deck(tx_deck(sizes), point, folder, schematic_netlist(sizes), ["tail_ua", "vbn_v"], kit)
+def run_tx(point, folder, sizes=cml.DEFAULT, kit=KIT, cells=None):
+    values = run_deck(tx_deck(sizes), point, folder, cells or schematic_netlist(sizes), ["tail_ua", "vbn_v"], kit)
     marks = Path(folder) / "marks.json"
     marks.write_text(json.dumps(tx_marks(sizes)))
     values.update(measure.transmitter(Path(folder) / "tx_wave.txt", marks, point.corner.vdd))
     return values
 
 
-def run_mc_tx(point, folder, sizes=cml.DEFAULT, kit=KIT):
+def run_mc_tx(point, folder, sizes=cml.DEFAULT, kit=KIT, cells=None):
     if point.seed is None:
         raise BenchError(f"{point.label}: a mismatch sample needs a seed")
-    values = run_deck(mc_tx_deck(sizes), point, folder, schematic_netlist(sizes),
+    values = run_deck(mc_tx_deck(sizes), point, folder, cells or schematic_netlist(sizes),
                       ["tail_ua", "sentinel_mv", "sentinel_res_mv"], kit)
     marks = Path(folder) / "marks.json"
     marks.write_text(json.dumps(tx_marks(sizes)))
@@ -465,16 +465,16 @@ def run_mc_tx(point, folder, sizes=cml.DEFAULT, kit=KIT):
     return values
 
 
-def run_bias(point, folder, sizes=cml.DEFAULT, kit=KIT):
-    return run_deck(bias_deck(sizes), point, folder, schematic_netlist(sizes),
+def run_bias(point, folder, sizes=cml.DEFAULT, kit=KIT, cells=None):
+    return run_deck(bias_deck(sizes), point, folder, cells or schematic_netlist(sizes),
                     ["vbn_v", "branch_ua", "total_ua", "tail_ua"], kit)
 
 
-def run_loop(kind, point, folder, sizes=cml.DEFAULT, kit=KIT):
+def run_loop(kind, point, folder, sizes=cml.DEFAULT, kit=KIT, cells=None):
     """Response of VBN and of a transmitter's static swing to a VDD step (peak error,
     excursions past a tenth of it, settling), or to a start-up with VDD ramped from 0
     (overshoot and settling within 2 % of the final level, counted from the ramp's end)."""
-    run_deck(loop_deck(kind, sizes), point, folder, schematic_netlist(sizes), [], kit)
+    run_deck(loop_deck(kind, sizes), point, folder, cells or schematic_netlist(sizes), [], kit)
     data = measure.read_wave(Path(folder) / f"{kind}_wave.txt", ["time", "v(vbn)", "swing"])
     times = data["time"]
     found = {}
@@ -498,19 +498,28 @@ LOOP_POINTS = (("slow_1p08V_125C", "bcs"), ("slow_1p08V_125C", "wcs"),
                ("fast_1p32V_m40C", "bcs"), ("fast_1p32V_m40C", "wcs"))
 
 
-def study(folder, sizes=cml.DEFAULT, jobs=2, loops=True, kit=KIT):
+def extracted_cells(folder):
+    """Netlists that signoff extracted, in place of the schematic ones."""
+    names = ("epb_cmos2cml_1", "epb_bias_1", DRIVER)
+    missing = [name for name in names if not (Path(folder) / f"{name}.spice").is_file()]
+    if missing:
+        raise BenchError(f"{folder} holds no extracted {', '.join(missing)}; run signoff first")
+    return "\n".join((Path(folder) / f"{name}.spice").read_text() for name in names)
+
+
+def study(folder, sizes=cml.DEFAULT, jobs=2, loops=True, kit=KIT, cells=None):
     corners = bridge_corners()
     points = [Point(c, r) for c in corners for r in RESISTOR_CORNERS]
     work = []
     for point in points:
-        work.append(("tx", point, lambda p=point: run_tx(p, Path(folder) / "tx" / p.label, sizes, kit)))
-        work.append(("bias", point, lambda p=point: run_bias(p, Path(folder) / "bias" / p.label, sizes, kit)))
+        work.append(("tx", point, lambda p=point: run_tx(p, Path(folder) / "tx" / p.label, sizes, kit, cells)))
+        work.append(("bias", point, lambda p=point: run_bias(p, Path(folder) / "bias" / p.label, sizes, kit, cells)))
     if loops:
         for name, res in LOOP_POINTS:
             point = Point(corner_named(name, corners), res)
             for kind in ("step", "start"):
                 work.append((kind, point, lambda p=point, k=kind:
-                             run_loop(k, p, Path(folder) / k / p.label, sizes, kit)))
+                             run_loop(k, p, Path(folder) / k / p.label, sizes, kit, cells)))
     results = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [(bench, point, pool.submit(job)) for bench, point, job in work]
@@ -617,6 +626,8 @@ def main(argv=None):
     run.add_argument("--out", default=Path("build/study/cml"), type=Path)
     run.add_argument("--jobs", type=int, default=2)
     run.add_argument("--no-loops", action="store_true")
+    run.add_argument("--extracted", type=Path, default=None,
+                     help="folder of netlists from signoff extract, in place of the schematic")
     mc = commands.add_parser("mc", help="tx bench under mismatch, 30 fixed seeds at the two cold corners")
     mc.add_argument("--out", default=Path("build/study/mc_tx"), type=Path)
     mc.add_argument("--jobs", type=int, default=2)
@@ -634,7 +645,8 @@ def main(argv=None):
             for miss in misses:
                 print(f"miss: {miss}")
             return 1 if misses else 0
-        points, results = study(args.out, jobs=args.jobs, loops=not args.no_loops)
+        cells = extracted_cells(args.extracted) if args.extracted else None
+        points, results = study(args.out, jobs=args.jobs, loops=not args.no_loops, cells=cells)
         figures_table, loop_table = table(points, results)
         print(figures_table)
         print()

@@ -2,8 +2,8 @@
 
 The bias cell closes a loop on a replica of one transmitter half, so the settled swing of
 every transmitter on its VBN is the replica's load drop, which the amplifier holds at
-VDD - VREF = (1 - DIVIDER_RATIO) VDD.  Both cells are described by one Sizes record so
-that the schematic study, the netlists and the layout read the same numbers.
+VDD - VREF = (1 - ratio) VDD. Both cells read one Sizes record, so the schematic study,
+the netlists and the layout use the same numbers.
 """
 
 from dataclasses import dataclass, replace
@@ -19,7 +19,8 @@ RHIGH = "rhigh"
 @dataclass(frozen=True)
 class Sizes:
     # input split: an inverter on one branch and an always-on transmission gate on the
-    # other, then an equal inverter on each branch to drive the pair
+    # other, then an equal inverter on each branch to drive the pair. The split PMOS is
+    # set on the extracted cell, whose wiring loads AT about 2 fF more than AB.
     split_fingers: int = 2
     split_n: float = 0.74
     split_p: float = 0.55
@@ -70,7 +71,8 @@ class Sizes:
     diode_w: float = 1.0
     diode_l: float = 0.5
 
-    # compensation, PMOS gates on VG with source, drain and well at VDD
+    # compensation, PMOS gates with source, drain and well at VDD, reached from VG through
+    # the zero resistor
     comp_fingers: int = 4
     comp_w: float = 1.0
     comp_l: float = 4.0

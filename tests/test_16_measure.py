@@ -565,3 +565,49 @@ def test_turnaround_needs_a_crossing():
         measure.turnaround(times, signals["yp"], signals["yn"], starts[2:4])
     with pytest.raises(MeasureError, match="no boundary"):
         measure.turnaround(times, signals["yp"], signals["yn"], [])
+
+
+# disturbance after a supply step
+
+def kick(points, at=1.0, fraction=0.1):
+    times, signals = wave(NS, v=points)
+    return measure.disturbance(times, signals["v"], at * NS, fraction)
+
+
+def test_disturbance_with_no_overshoot():
+    result = kick([(0, 0.50), (1, 0.50), (1.1, 0.53), (3, 0.501), (4, 0.501), (20, 0.501)])
+    assert result["final"] == pytest.approx(0.501)
+    assert result["peak_mv"] == pytest.approx(29.0)
+    assert result["excursions"] == 1
+    # settles where the decay passes final + 2.9 mV
+    assert result["settling_ns"] == pytest.approx(0.1 + 1.9 * (29 - 2.9) / 29, abs=1e-6)
+
+
+def test_ringing_disturbance():
+    result = kick([(0, 0.50), (1, 0.50), (1.1, 0.53), (2, 0.49), (3, 0.506), (4, 0.501), (20, 0.501)])
+    assert result["excursions"] == 3
+
+
+@pytest.mark.parametrize("dip,count", [(0.501 - 0.0028, 1), (0.501 - 0.0030, 2)])
+def test_disturbance_counts_past_the_band(dip, count):
+    # the band is 2.9 mV, a tenth of the 29 mV peak
+    result = kick([(0, 0.50), (1, 0.50), (1.1, 0.53), (2, dip), (3, 0.501), (20, 0.501)])
+    assert result["excursions"] == count
+
+
+def test_disturbance_that_never_moves():
+    with pytest.raises(MeasureError, match="never leaves its final value"):
+        kick([(0, 0.5), (20, 0.5)])
+
+
+def test_disturbance_that_never_settles():
+    with pytest.raises(MeasureError, match="outside"):
+        kick([(0, 0.5), (1, 0.5), (2, 0.6), (19, 0.4), (20, 0.6)])
+
+
+@pytest.mark.parametrize("at,fraction,message", [(0.0, 0.1, "not inside the record"),
+                                                 (1.0, 0.0, "not between 0 and 1"),
+                                                 (1.0, 1.0, "not between 0 and 1")])
+def test_disturbance_with_bad_arguments(at, fraction, message):
+    with pytest.raises(MeasureError, match=message):
+        kick([(0, 0.5), (1, 0.5), (1.1, 0.6), (20, 0.5)], at=at, fraction=fraction)

@@ -190,3 +190,9 @@ def test_marks_match_the_pattern(root):
     marks = json.loads((root / "benches" / "tx_epb_cmos2cml_1.marks.json").read_text())
     assert len(marks["starts"]) == len(marks["bits"]) + 1
     assert marks["period"] == pytest.approx(2 * benches.UNIT_NS * 1e-9)
+
+
+def test_extracted_cells_must_all_be_there(tmp_path):
+    (tmp_path / "epb_cmos2cml_1.spice").write_text(".subckt epb_cmos2cml_1 YP YN A VBN VDD VSS\n.ends\n")
+    with pytest.raises(BenchError, match="no extracted epb_bias_1, epb_inv_2"):
+        benches.extracted_cells(tmp_path)
