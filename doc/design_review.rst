@@ -23,13 +23,13 @@ Rows of the plan's review
      - blocks release
      - Swing is (m/n)(VDD - VGS) with 0.5 um loads, n = 5 and m = 4. Power table redone.
      - tx bench rows tx_swing and tx_tail at six corners; bias bench rows bias_branch and bias_vbn in epb_cells; hand check of swing against tail current times load resistance
-     - not built: bias and transmitter issue (``epb_cells:spec``, ``epb_bridge:*``)
+     - tx rows pass on the extracted cells at the six corners and six paired resistor corners (``signoff run signoff/epb_bridge.toml``, doc/circuits.md); the bias cell's ratios are now a replica of 3 tail fingers with 4 load units, so each tail carries four times the branch; ``tests/test_31_cml_opinion.py`` checks swing against tail current times one load unit (within 2 %) and the tail against four replica branches (within 5 %) at three points; the bias bench runs in the schematic study, and in epb_cells once the bias cell is listed there (``epb_cells:spec``)
    * - DR2
      - The receiver's mirror-side pair drain misses its headroom at ss, because the preamplifier's common mode is higher than planned.
      - blocks release
      - Shared PMOS shifts the preamplifier's common mode down, the mirror is 8 um or wider, and every headroom condition is a margin that the rx bench prints. Extended by C1.
      - rx bench row rx_headroom at six corners, schematic first, then extracted
-     - not built: receiver issue (``epb_bridge:*``, ``epb:case:rx_headroom_switched``)
+     - not built: receiver issue (``epb_bridge:spec:rx_*``, ``epb:case:rx_headroom_switched``)
    * - DR3
      - The logical-effort path started at the first leaf, which gave a 14 % worse chain that also inverted RX_Y.
      - blocks release
@@ -59,7 +59,7 @@ Rows of the plan's review
      - test gap
      - An rx bench drives the receiver from ideal CML sources at 150 mV and 500 mV.
      - rx bench rows rx_errors and rx_dcd at both swings, six corners
-     - not built: receiver issue (``epb_bridge:*``)
+     - not built: receiver issue (``epb_bridge:spec:rx_*``)
    * - DR8
      - With ties only at the lane ends, the receiver's pair would sit 21 to 35 um from a substrate tie (LU.b allows 20 um).
      - blocks release
@@ -77,7 +77,7 @@ Rows of the plan's review
      - blocks release
      - ``set num_threads=1`` beside every deck of ours and in ``[spice] init`` of both configurations.
      - ``[spice] init`` of epb_cells; the .spiceinit that epb.ngspice writes beside every deck; test ``test_one_thread_per_run`` (user time of a transistor deck no larger than 1.2 times its wall time; with two threads the same deck gave 25.7 s user against 13.2 s wall)
-     - built for epb_cells; epb_bridge: lane issue
+     - built for both configurations
    * - DR11
      - Monte Carlo samples would repeat the rate list, and the crossed-input fault's lane run was missing from the budget.
      - blocks release
@@ -129,7 +129,7 @@ Cases C1 and C4 were run as schematic decks of the plan's devices (``benches/rev
      - blocks release
      - swing_mv is the smallest peak-to-peak excursion of each wire over 1010 and PRBS7 at 2 Gb/s, swing_settled_mv the settled swing, both held to 200 mV to 500 mV. The transmitter's load and tail are chosen for this.
      - tx and lane bench rows on both figures at six corners
-     - case holds; not built: transmitter issue (``epb:case:swing_at_rate``)
+     - covered for the transmitter: tx_swing (bit ends over 1010 and one PRBS7 pass) and tx_swing_settled pass on the extracted cells at twelve corners, least 275 mV at ss, -40 C with the worst-case resistor (doc/circuits.md); through the lane and the real receiver input not built (``epb:case:swing_at_rate``)
 
 Review of the changed design
 ----------------------------
@@ -151,7 +151,7 @@ After the leaf cells were drawn and cases C1 to C4 were added to the design, one
      - blocks release
      - The bias narrows the corner spread of the swing before load and tail are set. The plan now uses rhigh loads and a replica-feedback bias that holds the settled swing at 0.3 VDD.
      - six-corner schematic tx bench printing swing_mv, swing_settled_mv, tail_ua and branch current over a sweep of load width and m/n, then the same on the extracted cells
-     - not built: transmitter and bias issue (``epb:case:swing_at_rate``)
+     - covered: ``make study`` over 18 combinations gives 282 mV to 382 mV at rate with the tail at 78 uA to 180 uA, and the extracted cells give 275 mV to 370 mV with 79 uA to 178 uA (doc/circuits.md)
    * - R2
      - The eight-step phase sweep of C3 on the macros would cost about 24.5 core-minutes per corner (8 passes of about 3 core-minutes on x8 and x4), about 147 core-minutes over six corners, or 73 minutes on 2 cores against 20 for all of epb_bridge.
      - blocks release
@@ -185,25 +185,25 @@ The changed circuits had two more rounds of review: DR13 to DR16 on the rhigh tr
      - blocks release
      - The compensation is sized from the drawn device's own capacitance at its bias, or the loop is changed so that it needs less. The bias cell is 40 to 80 sites wide.
      - VDD step and start-up runs on the drawn capacitor with the real VBN load, at ff -40 C worst-case, ss 125 C best-case and ss -40 C resistor, on the schematic and then extracted
-     - not built: transmitter and bias issue (``epb:cell:epb_bias_1``, ``epb_cells:spec``)
+     - schematic runs built (``make study``): the compensation is four PMOS gates of 1 um by 4 um behind a 6.8 kOhm rhigh zero, simulated as the kit's device with the transmitter's tail and a VBL finger on VBN; every run settles, and two of six step runs show a second overshoot (``epb:case:bias_step_overshoot``); the runs on the extracted bias cell are not built (``epb:case:bias_loop_extracted``); the cell is 187 sites, not 40 to 80
    * - DR14
      - Load-resistor mismatch moves each wire's swing, and the loop cannot correct it. Small rhigh units put the 3 sigma end of the settled swing below 200 mV at ss, -40 C and one sample above 500 mV at ff, -40 C.
      - blocks release
      - Loads and replica units are sized for matching, and the swing at rate is checked again with their larger capacitance.
      - tx bench under MOS and resistor mismatch, 30 fixed seeds, at ss, 1.08 V, -40 C and ff, 1.32 V, -40 C, with swing_mv and swing_settled_mv within 200 mV to 500 mV in every sample
-     - not built: transmitter and bias issue (``epb:cell:epb_cmos2cml_1``, ``epb_bridge:*``)
+     - covered: rows mc_tx_swing and mc_tx_swing_settled in epb_bridge pass on the extracted cells at ss, -40 C with the worst-case resistor and ff, -40 C with the best-case one (242 mV to 430 mV over 60 samples), with loads of 1 um by 1.85 um and four amplifier input fingers
    * - DR15
      - The receiver's offset left out resistor mismatch, which is about as large as the MOS part, and the only mismatch sentinel was an NMOS pair, so a run without the resistor sections would pass.
      - test gap
      - Every Monte Carlo sample loads the MOS and the resistor mismatch sections, an rhigh sentinel stands beside the NMOS one, and the feeds and the cascode-gate replica are sized for matching.
      - rx Monte Carlo at 150 mV with both sections; sentinel rows for both device kinds
-     - not built: receiver issue (``epb:case:mc_rx_min_swing``, ``epb_bridge:*``)
+     - held for the receiver: the tx Monte Carlo already loads both sections and carries both sentinels (rows mc_tx_sentinel and mc_tx_sentinel_res pass); rx Monte Carlo not built: receiver issue (``epb:case:mc_rx_min_swing``, ``epb_bridge:spec:rx_*``)
    * - DR16
      - The budget for epb_bridge does not hold on 2 cores if all 18 combinations of MOS and resistor corners run as corners, and extracted netlists are slower than the schematic decks it was measured on.
      - blocks release
      - Each locked corner is paired with its worst resistor corner by the ``res`` key, with the reason, and the 18 combinations run in a schematic study outside CI. The extracted lane and one macro are timed on 2 cores before more benches are added.
      - CI step times on 2 cores (taskset -c 0,1) in each issue's closing note, and the budget table in doc/
-     - not built: transmitter and bias issue (``epb_bridge:*``)
+     - pairing built as six added corners, because signoff refuses ``res`` on a locked corner (``epb:tool:res_on_locked_corners``); the 18 combinations run in ``make study``; the epb_bridge step with the transmitter's rows is timed in the transmitter issue's closing note; the lane and macro timing waits for the lane
    * - DR17
      - With static inputs the restoring inverter's output, loaded by its feedback resistor, stays 0.13 V to 0.19 V from a rail at ss, 125 C, outside 10 % of the supply, so the logic check on the cell would fail.
      - blocks release
@@ -221,4 +221,4 @@ The changed circuits had two more rounds of review: DR13 to DR16 on the rhigh tr
      - blocks release
      - The tails return through a port of their own, tied to VSS in the lane, and the rx bench reads rx_tail there.
      - rx bench tail_ua, checked once against the device currents in a schematic operating point at ff -40 C and ss 125 C with the best-case resistor
-     - not built: receiver issue (``epb:cell:epb_cml2cmos_1``, ``epb_bridge:*``)
+     - not built: receiver issue (``epb:cell:epb_cml2cmos_1``, ``epb_bridge:spec:rx_*``)

@@ -61,6 +61,18 @@ Magic writes the gate poly into the A pin of the LEF, because the tech declares 
 
 epb_tap_1 is two sites of the row alone: rails, both tie strips and the NWell. It closes the wells and implants at the end of a lane and at the end of every row of the routed block, where the block's own tap script places it.
 
+## Transmitter and bias cell
+
+epb_cmos2cml_1 steers a tail of 12 NMOS fingers between two rhigh loads, so each wire swings down from VDD by one load times the tail current. Its input is split into a true and a complementary drive through an inverter on one branch and an always-on transmission gate on the other, and an equal inverter after each branch drives the pair. epb_bias_1 makes the tails' gate voltage VBN with a loop: a replica of a quarter of one transmitter half ends at VREP, and an amplifier holds VREP at VREF = 0.7 VDD from an rhigh divider, so the settled swing of every transmitter on that VBN is 0.3 VDD whatever the resistor's corner.
+
+Both cells are placed by the placement layer (epb/place.py), which puts NMOS fingers in the lower half of the row, PMOS fingers and the loads in the upper half under the pSD band, and joins each net with Metal2 straps on fixed rows. The rhigh units come from the kit's Magic generator, with EXTBlock through the cell property MASKHINTS_EXTBLOCK and nSD from a small cell that a first Magic run writes and the cell's run reads back with `gds readonly true`. The sizes, the schematic study over 18 corner combinations, the loop's step and start-up runs, the Monte Carlo and the figures of the extracted cells are in doc/circuits.md.
+
+| port | direction | level |
+|---|---|---|
+| YP, YN | output | CML, high at VDD, low about 0.3 VDD below it |
+| A | input | CMOS |
+| VBN | input (transmitter), output (bias cell) | about 0.4 V to 0.6 V |
+
 ## Characterisation
 
 The characteriser simulates the netlists that `signoff extract` writes, at the three kit corners of the specification. Every deck holds one input slew and all seven loads, with a rising and then a falling input edge, so a cell takes seven decks per corner. The decks run in a pool of workers whose size is a count (one per core by default), each in its own folder with one ngspice thread.
@@ -137,27 +149,7 @@ An Icarus testbench runs 300 clean cycles, then forces one wrong bit after the c
 
 ## Parts not built yet
 
-These parts are planned, and each has a row in `signoff/pending` until its bench passes. The sizes in the plan come from schematic studies and are a starting point. The rules below come from the design review table (cases C1 to C4 and rows DR13 to DR19), and every figure they name is a limit or a run of ours.
-
-### Bias cell and transmitter
-
-The transmitter steers an NMOS tail between two rhigh loads, so each wire swings down from VDD by the load times the tail current. Its input is split into a true and a complementary gate drive of equal delay (an inverter and an always-on transmission gate), because two inverters in a row would skew the pair by one inverter delay.
-
-The bias cell holds the swing with a loop rather than open-loop ratios. A replica of one transmitter half, carrying a fixed fraction of the tail, ends at a node that an amplifier forces to VREF = 0.7 VDD from an rhigh divider, so the settled swing is 0.3 VDD whatever the resistor's process and temperature. The amplifier drives a PMOS into an NMOS diode that makes VBN, because VBN sits too low for the amplifier's output to drive it directly, and a long device with its gate at VDD keeps the amplifier biased at power-up. The rules it must meet are these.
-
-| rule | from |
-|---|---|
-| The loop's compensation is sized from the drawn device's own capacitance at its bias, and the VDD step and start-up runs use that device and the real VBN load. | DR13 |
-| Loads and replica units are sized for matching, and the tx bench under MOS and resistor mismatch holds both swing figures in 200 mV to 500 mV in every sample at ss, 1.08 V, -40 C and ff, 1.32 V, -40 C. | DR14 |
-| Each locked corner is paired with the resistor corner that is worst for its limiting rows, and the 18 combinations run as a schematic study outside CI. | DR16 |
-| Swing is judged at rate as well as settled (below). | C4, R1 |
-
-| figure | definition |
-|---|---|
-| swing_mv | per wire, the lowest high level less the highest low level, read at the end of each bit over a 1010 pattern and one PRBS7 pass at 2 Gb/s, the worse wire |
-| swing_settled_mv | the swing after a run of 20 equal bits |
-
-Both must lie within 200 mV to 500 mV at every corner. A schematic run of the first plan's transmitter at ss, 1.08 V and -40 C (benches/review/tran_case4_tx_1010_ssm40.sp) gave 241 mV settled but only 159 mV at the end of each bit of 1010, with 40 fF per wire, which is why the loads and the bias changed.
+These parts are planned, and each has a row in `signoff/pending` until its bench passes. The sizes in the plan come from schematic studies and are a starting point. The rules below come from the design review table (cases C1 to C4 and rows DR15 to DR19) and from the transmitter's study, and every figure they name is a limit or a run of ours.
 
 ### Receiver
 
@@ -169,6 +161,7 @@ The receiver's inputs sit within 75 mV to 250 mV of VDD, so every pair device th
 | The output port is a node that no feedback resistor loads, so that it settles within 10 % of a rail with static inputs at ss 125 C and ss -40 C at every resistor corner. | DR17 |
 | Stage 1 and the chain are sized at the corner where rx_delay binds (ss, -40 C, worst-case resistor), counting the resistor-loaded stage 1 as the slow stage it is. | DR18 |
 | The tails return through a port of their own, tied to VSS in the lane, and the rx bench reads rx_tail there. | DR19 |
+| Each input loads its wire with at most about 20 fF, because the transmitter's swing at rate at ss, -40 C with the worst-case resistor was 245 mV with 20 fF and 132 mV with the plan's 28-finger pair (doc/circuits.md). | transmitter study |
 | Monte Carlo loads the MOS and the resistor mismatch sections, and the feeds and the cascode-gate replica are sized for matching. Beside the NMOS sentinel stands an rhigh sentinel. | DR15 |
 
 A schematic run of the first plan's preamplifier and amplifier at ss, 1.08 V and 125 C with a settled 500 mV input (benches/review/op_case1_preamp_ss125.sp and op_case1_amp_ss125.sp) gave margins of -269 mV on the conducting preamplifier device and -154 mV on the amplifier's mirror-side device, which is why that structure was dropped.

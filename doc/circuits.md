@@ -1,0 +1,181 @@
+# Transmitter and bias cell
+
+The transmitter (epb_cmos2cml_1) turns a CMOS input into a CML pair that swings down from VDD. An NMOS pair steers a tail current between two rhigh loads. The bias cell (epb_bias_1) makes VBN, the gate voltage of that tail, with a loop that holds the swing of a replica at 0.3 VDD. The settled swing of every transmitter on the same VBN then follows VDD and not the resistor's process or temperature, which only moves the tail current and the load time constant.
+
+Both cells are described once in epb/cml.py (class Sizes), and the schematic netlists, the layouts and the benches read the same record. The tables below come from the runs named with each. The schematic runs are made by `make study` (`python3 -m epb.benches study`) and `python3 -m epb.benches mc` at commit 4ea5267, and the extracted runs by `signoff run signoff/epb_bridge.toml` on the cells drawn at that commit. The reasons for the sizes quote figures from exploratory runs of the same schematic bench at single points while sizing. Those runs changed one size at a time, their scripts were not kept, and they are marked (sizing run) where they appear.
+
+## Transmitter
+
+| part | devices (W by L per finger) | role |
+|---|---|---|
+| split inverter | 2 NMOS fingers of 0.74 um, 2 PMOS fingers of 0.55 um, L = 0.13 um | N1 = !A |
+| transmission gate | 2 NMOS fingers of 0.5 um (gate at VDD), 2 PMOS fingers of 0.75 um (gate at VSS) | N2 = A, delayed as the inverter is |
+| drive inverters | two equal inverters of 2 NMOS fingers of 0.75 um and 2 PMOS fingers of 1.0 um | AT = A from N1, AB = !A from N2 |
+| pair | 2 fingers of 1 um by 0.13 um a side | AB on the YP side, AT on the YN side |
+| tail | 12 fingers of 1 um by 0.5 um on VBN | 70 uA to 180 uA over corners |
+| loads | one rhigh unit of 1 um by 1.85 um a side, over the NWell | 3.05 kOhm at typical by the kit's model |
+
+The cell is 56 sites wide (26.9 um).
+
+The plan split A with an inverter on one side and a transmission gate on the other, straight into the pair. On the schematic that split left a duty-cycle error spread of 3 % to 4 % across corners, and no sizing of the inverter, the gate or a pair of cross-coupled keepers brought the spread under 2.7 % (sizing runs). The pair turns on when its rising gate passes the tail node plus a threshold, which is late in the edge. On one side that edge comes from the inverter and on the other from the transmission gate, and the two move differently over corners. With an equal inverter between each branch and the pair, both gates are driven by the same kind of stage, and the spread fell to about 1 %. The extra stage costs about 50 ps at ss, -40 C (sizing runs).
+
+The split's PMOS was then set on the extracted cell. The drawn cell's wiring puts 4.3 fF on AT and 2.0 fF on AB (3.0 fF on N2 and 1.8 fF on N1), which slows the rising edge of AT and gave the extracted cell up to -1.8 % of duty-cycle error with a 0.75 um split PMOS (a signoff run of the uncommitted cell). A 0.55 um PMOS moves the inverter's threshold down and brings the extracted error to -0.28 % to +0.63 % (table below). On the schematic, which has no wiring, the same size reads +0.24 % to +1.07 %. A floorplan with equal wires on both branches would be the better cure, and the placement layer could not route the ones we tried.
+
+The loads were chosen for matching and for speed. The plan gives a sigma of 7.3 % for one 0.5 um by 0.9 um unit. For our 1 um by 1.85 um unit the rhigh sentinel below gives about 3.7 % (4.45 mV sigma on the difference of two units at about 84 mV). The tail current is bounded by tx_tail at ss, 125 C with the best-case resistor, and the swing at rate and the delay are bounded at ss, -40 C with the worst-case resistor. The resistor moves 2.4 times between those two points, so the load value sets how the margin is shared. At 1.85 um the tail reaches 178 uA (11 % below the row) and the delay 233 ps (7 % below the row).
+
+The bench loads each wire with 30 fF of wire and 10 fF for the receiver input, as the plan's study did. The plan's receiver pair (28 fingers of 1 um by 0.2 um a side) would load each wire with about 55 fF. We found that number by sweeping an ideal capacitor until the swing at rate at ss, -40 C with the worst-case resistor matched the one with that pair as load, 132 mV, and with 20 fF the swing was 245 mV (sizing runs, on an earlier split). The receiver's input must therefore stay at or under about 20 fF a wire, or the transmitter must be sized again. This is a new requirement on the receiver.
+
+## Bias cell
+
+| part | devices (W by L per finger) | role |
+|---|---|---|
+| divider | 10 equal rhigh units of 0.5 um by 2 um, 3 above VREF and 7 below | VREF = 0.7 VDD, 68 kOhm in all |
+| replica | 4 load units in series (as the transmitter's), a 0.5 um switch with its gate at VDD, 3 tail fingers on VBN | a quarter of a transmitter half, ending at VREP |
+| amplifier pair | 4 fingers of 0.3 um by 2 um a side | VREF on the mirror's diode side, VREP on the output side |
+| amplifier mirror | 4 PMOS fingers of 1 um by 2 um a side | |
+| amplifier bias | NMOS 0.15 um by 0.5 um on VBN, with NMOS 0.15 um by 4 um whose gate is at VDD | keeps the loop out of the zero-current state |
+| output | 4 PMOS fingers of 1 um by 0.5 um from VG into one NMOS diode finger of 1 um by 0.5 um | VBN |
+| compensation | rhigh 0.5 um by 2 um (6.8 kOhm) from VG to 4 PMOS gates of 1 um by 4 um with source, drain and well at VDD | the dominant pole at VG, with a zero |
+
+The cell is 187 sites wide (89.8 um). The divider and the amplifier pair fill the lower half of the row, so the plan's 40 to 80 sites are not reached.
+
+The replica has 3 of the 12 tail fingers and 4 load units in series, so its drop equals the swing when the amplifier forces VREP to VREF. Each tail then carries four times the replica branch, and the branch stays inside bias_branch (7.5 uA to 50 uA) at every corner. The plan's replica carried an eighth of a tail with 8 units, which gives the same drop, but a replica tail of one finger matches the transmitter's twelve far worse.
+
+The amplifier's input common mode is VREF, 0.756 V at ss, 1.08 V. With a mirror of one 1 um by 2 um finger, its VSG at 125 C left the diode-side input device with about 110 mV across it, on the edge of saturation in weak inversion, and the swing rose 53 mV above 0.3 VDD at ss, 125 C with the best-case resistor (sizing runs). Four mirror fingers lower VSG, and the settled swing there is now 318 mV against 324 mV for 0.3 VDD (study table). Four input fingers lowered the swing's sigma under mismatch at ss, -40 C from 18.7 mV to 15.1 mV (sizing runs, 30 seeds each).
+
+The compensation is the gate of four PMOS fingers of 16 um2 in all, whose capacitance at its bias is about 170 fF to 190 fF by the plan's 10.7 to 11.7 fF/um2, and the step and start-up runs simulate that device itself with the real VBN load (the transmitter's tail and a receiver VBL finger). Without the series resistor, seven fingers still left three to four excursions at ff, -40 C and ss, -40 C (sizing runs), because the replica node (four units and the amplifier's gates) and VBN add poles near the loop's crossover. The 6.8 kOhm resistor adds a zero, and with it four fingers settled the step as well as seven did (sizing runs). The table below gives the result at the chosen sizes.
+
+## Schematic study
+
+All 18 combinations of the six bridge corners and the kit's three resistor corners, from `make study` at commit 4ea5267. The tx bench drives A through epb_inv_2 with 1010, runs of 20 ones and 20 zeros, and one PRBS7 pass at 2 Gb/s. The bias bench is an operating point of epb_bias_1 with one transmitter on VBN, and it reads the replica branch through a copy of the replica's switch and tail at VBN.
+
+| corner | res | swing_mv | settled_mv | tail_ua | delay_ps | dcd_pct | vbn_v | branch_ua | bias_ua |
+|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | typ | 347 | 369 | 124.2 | 151 | +0.58 | 0.470 | 30.9 | 65.1 |
+| typ_1p20V_25C | bcs | 355 | 366 | 162.3 | 131 | +0.56 | 0.501 | 40.4 | 84.2 |
+| typ_1p20V_25C | wcs | 330 | 365 | 100.6 | 170 | +0.59 | 0.447 | 25.0 | 53.3 |
+| slow_1p08V_125C | typ | 316 | 327 | 140.0 | 172 | +0.86 | 0.530 | 34.5 | 71.7 |
+| slow_1p08V_125C | bcs | 314 | 318 | 179.7 | 158 | +0.66 | 0.583 | 43.6 | 93.3 |
+| slow_1p08V_125C | wcs | 310 | 330 | 113.6 | 187 | +1.04 | 0.497 | 28.2 | 58.2 |
+| fast_1p32V_m40C | typ | 367 | 397 | 118.3 | 143 | +0.55 | 0.423 | 29.5 | 65.3 |
+| fast_1p32V_m40C | bcs | 382 | 399 | 154.7 | 120 | +0.55 | 0.448 | 38.6 | 83.4 |
+| fast_1p32V_m40C | wcs | 350 | 400 | 95.8 | 164 | +0.56 | 0.405 | 23.9 | 54.1 |
+| slow_1p08V_m40C | typ | 302 | 340 | 96.6 | 207 | +0.73 | 0.529 | 24.0 | 51.0 |
+| slow_1p08V_m40C | bcs | 316 | 336 | 126.3 | 185 | +0.67 | 0.554 | 31.3 | 66.0 |
+| slow_1p08V_m40C | wcs | 282 | 340 | 78.2 | 228 | +0.75 | 0.511 | 19.4 | 41.8 |
+| sf_1p20V_25C | typ | 347 | 369 | 124.2 | 149 | +1.05 | 0.499 | 30.9 | 64.7 |
+| sf_1p20V_25C | bcs | 355 | 364 | 162.3 | 129 | +1.02 | 0.531 | 40.3 | 83.8 |
+| sf_1p20V_25C | wcs | 327 | 367 | 100.6 | 168 | +1.07 | 0.477 | 25.0 | 52.9 |
+| fs_1p20V_25C | typ | 345 | 368 | 124.3 | 153 | +0.25 | 0.441 | 31.0 | 65.6 |
+| fs_1p20V_25C | bcs | 355 | 363 | 162.3 | 133 | +0.24 | 0.472 | 40.4 | 84.6 |
+| fs_1p20V_25C | wcs | 332 | 364 | 100.7 | 172 | +0.25 | 0.419 | 25.1 | 53.8 |
+
+VBN stays 55 mV inside the low end of bias_vbn (0.405 V at ff, -40 C, worst-case resistor) and 67 mV inside the high end (0.583 V at ss, 125 C, best-case resistor). The duty-cycle error passes 1 % at four combinations on the schematic, by up to 0.07 %, because the split is sized for the drawn cell's wiring (above).
+
+### Step and start-up
+
+A 30 mV step on VDD, and a start-up with VDD ramped from 0 in 10 us and every node at 0, at the three corners and two resistor corners the plan names, from the same run. After a step the band is a tenth of the peak error, and an excursion is a stretch outside it, so one excursion is a response with no overshoot and two is one overshoot. After a start-up the band is 2 % of the final level, and the settling time is counted from the end of the ramp (negative: settled before VDD stopped rising).
+
+| run | point | VBN | VBN excursions or overshoots | VBN settling ns | swing | swing excursions or overshoots | swing settling ns |
+|---|---|---|---|---|---|---|---|
+| start | fast_1p32V_m40C_res_bcs | overshoot 0.0 % | 0 | -1571.3 | overshoot 0.0 % | 0 | -199.8 |
+| start | fast_1p32V_m40C_res_wcs | overshoot 0.1 % | 0 | -1894.8 | overshoot 0.0 % | 0 | -200.5 |
+| start | slow_1p08V_125C_res_bcs | overshoot 0.0 % | 0 | -1334.5 | overshoot 0.0 % | 0 | -137.8 |
+| start | slow_1p08V_125C_res_wcs | overshoot 0.0 % | 0 | -2640.5 | overshoot 0.0 % | 0 | -197.6 |
+| start | slow_1p08V_m40C_res_bcs | overshoot 7.6 % | 1 | -1472.8 | overshoot 0.0 % | 0 | -207.6 |
+| start | slow_1p08V_m40C_res_wcs | overshoot 8.4 % | 1 | -2337.5 | overshoot 0.0 % | 0 | -200.9 |
+| step | fast_1p32V_m40C_res_bcs | peak 2.2 mV | 3 | 4.3 | peak 8.9 mV | 3 | 4.3 |
+| step | fast_1p32V_m40C_res_wcs | peak 2.6 mV | 2 | 1.4 | peak 10.7 mV | 2 | 1.6 |
+| step | slow_1p08V_125C_res_bcs | peak 4.7 mV | 1 | 17.9 | peak 11.7 mV | 2 | 14.9 |
+| step | slow_1p08V_125C_res_wcs | peak 2.2 mV | 3 | 18.7 | peak 9.1 mV | 3 | 16.5 |
+| step | slow_1p08V_m40C_res_bcs | peak 2.7 mV | 2 | 8.2 | peak 8.8 mV | 2 | 8.4 |
+| step | slow_1p08V_m40C_res_wcs | peak 2.9 mV | 2 | 6.3 | peak 10.2 mV | 2 | 7.0 |
+
+Two of the six step runs show a second overshoot (three excursions), at ff, -40 C with the best-case resistor and at ss, 125 C with the worst-case one. The plan asked for at most one, so this is a listed miss (epb:case:bias_step_overshoot). Both settle within 19 ns, and the peak swing error is under 12 mV. The extracted cells below show the same kind of miss at one other point.
+
+### Mismatch
+
+The tx bench with the kit's MOS and resistor mismatch sections, 30 fixed seeds (1 to 30), from `python3 -m epb.benches mc` at commit 4ea5267. The bench carries two sentinels: two equal NMOS diodes of 1 um by 0.13 um at 10 uA, and two equal load units at 20 uA.
+
+| point | samples | swing_mv least | swing_mv greatest | settled least | settled greatest | outside 200 to 500 mV | NMOS sentinel sigma mV | rhigh sentinel sigma mV |
+|---|---|---|---|---|---|---|---|---|
+| slow_1p08V_m40C wcs | 30 of 30 | 233 | 296 | 289 | 357 | 0 | 15.08 | 4.45 |
+| fast_1p32V_m40C bcs | 30 of 30 | 336 | 399 | 347 | 418 | 0 | 14.97 | 2.67 |
+
+The NMOS sentinel's sigma agrees with the kit's coefficient: 3.9 mV um over the square root of 0.13 um2 is 10.8 mV per device, or 15.3 mV for the difference of two.
+
+## Extracted cells
+
+`signoff run signoff/epb_bridge.toml` runs the tx bench on the netlists that signoff extracts, at the six locked corners (typical resistor) and at six more that pair each with its worst resistor corner (the configuration gives the reason). The Monte Carlo rows run 30 samples at ss, -40 C with the worst-case resistor and at ff, -40 C with the best-case one.
+
+| row | least | greatest | limit |
+|---|---|---|---|
+| tx_swing (mV) | 275 (ss, -40 C, wcs) | 370 | 200 to 500 |
+| tx_swing_settled (mV) | 309 (ss, 125 C, bcs) | 389 | 200 to 500 |
+| tx_tail (uA) | 79 | 178 (ss, 125 C, bcs) | 30 to 200 |
+| tx_delay (ps) | 125 | 233 (ss, -40 C, wcs) | 0 to 250 |
+| tx_dcd (%) | -0.28 | +0.63 (sf, 25 C) | -1 to 1 |
+| mc_tx_swing (mV) | 242 | 415 | 200 to 500, every sample |
+| mc_tx_swing_settled (mV) | 297 | 430 | 200 to 500, every sample |
+| mc_tx_sentinel (mV, sigma) | 11.1 | | at least 0.5 |
+| mc_tx_sentinel_res (mV, sigma) | 3.9 | | at least 0.5 |
+
+The locked corners name no resistor corner, and signoff refuses a `res` key on a corner of a locked file, so the six paired corners are added under names of their own. This is listed as a tool row in signoff/pending.
+
+### Extracted cells at all 18 combinations
+
+The same study on the netlists that signoff extracted from the drawn cells (build/signoff/epb_bridge/netlists after `signoff run signoff/epb_bridge.toml`), from `python3 -m epb.benches study --extracted FOLDER` at commit 8bf3431, with the cells drawn at commit 4ea5267 (their sizes are unchanged since).
+
+| corner | res | swing_mv | settled_mv | tail_ua | delay_ps | dcd_pct | vbn_v | branch_ua | bias_ua |
+|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | typ | 339 | 358 | 124.0 | 156 | +0.13 | 0.471 | 31.3 | 65.1 |
+| typ_1p20V_25C | bcs | 349 | 357 | 162.0 | 136 | +0.16 | 0.502 | 40.9 | 84.2 |
+| typ_1p20V_25C | wcs | 313 | 354 | 100.5 | 175 | +0.08 | 0.449 | 25.4 | 53.3 |
+| slow_1p08V_125C | typ | 313 | 320 | 139.6 | 179 | +0.23 | 0.533 | 35.1 | 71.5 |
+| slow_1p08V_125C | bcs | 306 | 309 | 177.7 | 164 | +0.06 | 0.587 | 44.2 | 93.2 |
+| slow_1p08V_125C | wcs | 306 | 323 | 113.6 | 194 | +0.37 | 0.500 | 28.7 | 58.0 |
+| fast_1p32V_m40C | typ | 349 | 388 | 117.3 | 148 | +0.19 | 0.423 | 29.4 | 65.6 |
+| fast_1p32V_m40C | bcs | 370 | 389 | 153.5 | 125 | +0.26 | 0.448 | 38.5 | 83.7 |
+| fast_1p32V_m40C | wcs | 328 | 391 | 94.9 | 168 | +0.13 | 0.405 | 23.8 | 54.4 |
+| slow_1p08V_m40C | typ | 299 | 331 | 97.8 | 213 | -0.11 | 0.533 | 25.1 | 50.5 |
+| slow_1p08V_m40C | bcs | 317 | 331 | 127.6 | 191 | -0.11 | 0.558 | 32.6 | 65.3 |
+| slow_1p08V_m40C | wcs | 275 | 330 | 79.3 | 233 | -0.23 | 0.515 | 20.4 | 41.3 |
+| sf_1p20V_25C | typ | 342 | 362 | 124.5 | 154 | +0.63 | 0.502 | 31.6 | 64.5 |
+| sf_1p20V_25C | bcs | 353 | 360 | 162.7 | 134 | +0.64 | 0.533 | 41.2 | 83.5 |
+| sf_1p20V_25C | wcs | 310 | 357 | 100.9 | 173 | +0.60 | 0.479 | 25.6 | 52.7 |
+| fs_1p20V_25C | typ | 336 | 355 | 123.5 | 158 | -0.21 | 0.441 | 31.0 | 65.7 |
+| fs_1p20V_25C | bcs | 348 | 355 | 161.3 | 138 | -0.17 | 0.472 | 40.5 | 84.8 |
+| fs_1p20V_25C | wcs | 316 | 354 | 100.0 | 177 | -0.28 | 0.419 | 25.1 | 53.9 |
+
+| run | point | VBN | VBN excursions or overshoots | VBN settling ns | swing | swing excursions or overshoots | swing settling ns |
+|---|---|---|---|---|---|---|---|
+| start | fast_1p32V_m40C_res_bcs | overshoot 0.0 % | 0 | -1542.5 | overshoot 0.0 % | 0 | -198.4 |
+| start | fast_1p32V_m40C_res_wcs | overshoot 0.0 % | 0 | -1844.4 | overshoot 0.0 % | 0 | -198.7 |
+| start | slow_1p08V_125C_res_bcs | overshoot 0.1 % | 0 | -1419.1 | overshoot 0.1 % | 0 | -131.3 |
+| start | slow_1p08V_125C_res_wcs | overshoot 0.0 % | 0 | -2761.6 | overshoot 0.0 % | 0 | -192.2 |
+| start | slow_1p08V_m40C_res_bcs | overshoot 12.0 % | 1 | -1456.3 | overshoot 0.0 % | 0 | -200.1 |
+| start | slow_1p08V_m40C_res_wcs | overshoot 13.6 % | 1 | -2327.0 | overshoot 0.0 % | 0 | -199.8 |
+| step | fast_1p32V_m40C_res_bcs | peak 3.2 mV | 2 | 1.4 | peak 11.8 mV | 2 | 1.5 |
+| step | fast_1p32V_m40C_res_wcs | peak 3.6 mV | 3 | 4.2 | peak 16.2 mV | 3 | 4.4 |
+| step | slow_1p08V_125C_res_bcs | peak 5.9 mV | 1 | 17.6 | peak 12.3 mV | 2 | 15.0 |
+| step | slow_1p08V_125C_res_wcs | peak 3.3 mV | 2 | 16.4 | peak 9.3 mV | 2 | 15.2 |
+| step | slow_1p08V_m40C_res_bcs | peak 3.7 mV | 2 | 5.8 | peak 11.4 mV | 2 | 6.3 |
+| step | slow_1p08V_m40C_res_wcs | peak 3.9 mV | 2 | 2.6 | peak 15.1 mV | 2 | 2.9 |
+
+On the drawn cells the duty-cycle error stays within -0.28 % to +0.64 % and VBN within 0.405 V to 0.587 V. One step run (ff, -40 C, worst-case resistor) shows a second overshoot and settles in 4.4 ns.
+
+## How the figures are read
+
+| figure | definition |
+|---|---|
+| swing_mv | per wire, the lowest high level less the highest low level, over 1010 and one PRBS7 pass, the worse wire |
+| swing_settled_mv | per wire, the level at the end of 20 ones less the level at the end of 20 zeros, the worse wire |
+| tx_delay_ps | A at 50 % to the YP and YN crossing, the mean over rising and over falling A edges of 1010, the worse of the two |
+| tx_dcd_pct | time with YP above YN over whole periods of 1010, over the period, less 50 % |
+| tail_ua | the transmitter's own supply current at the end of each run of 20 equal bits, the larger |
+
+A bit ends at the outputs where the wires turn toward the next bit. The bench finds that turnaround as the extreme of YP - YN before each crossing of 1010 and samples every bit at its boundary plus the earliest turnaround, so a sample never catches a wire already on its way to the next bit. The figures are computed by epb/measure.py from the waveform that the deck writes, both in our study and as signoff's post step.
+
+## Second opinions
+
+tests/test_31_cml_opinion.py checks the swing and the tail current at tt with the typical resistor, ss, 125 C with the best-case one, and ss, -40 C with the worst-case one, against an operating point of the schematic. The settled swing equals the tail current times one load unit's resistance within 2 %, where the resistance comes from a unit alone at 20 uA. The tail current equals four times the replica branch within 5 %, where the branch is the drop over the replica's four units divided by four unit resistances. At these three points the ratios were 1.000 and 1.004 to 1.024. The duty-cycle error from the crossings is compared with the time YP spends above YN, integrated over whole periods, within 0.2 %.
