@@ -185,7 +185,7 @@ The changed circuits had two more rounds of review: DR13 to DR16 on the rhigh tr
      - blocks release
      - The compensation is sized from the drawn device's own capacitance at its bias, or the loop is changed so that it needs less. The bias cell is 40 to 80 sites wide.
      - VDD step and start-up runs on the drawn capacitor with the real VBN load, at ff -40 C worst-case, ss 125 C best-case and ss -40 C resistor, on the schematic and then extracted
-     - schematic runs built (``make study``): the compensation is four PMOS gates of 1 um by 4 um behind a 6.8 kOhm rhigh zero, simulated as the kit's device with the transmitter's tail and a VBL finger on VBN; every run settles, and two of six step runs show a second overshoot (``epb:case:bias_step_overshoot``); the runs on the extracted bias cell are not built (``epb:case:bias_loop_extracted``); the cell is 187 sites, not 40 to 80
+     - schematic runs built (``make study``): the compensation is four PMOS gates of 1 um by 4 um behind a 6.8 kOhm rhigh zero, simulated as the kit's device with the transmitter's tail and a VBL finger on VBN; the same runs on the extracted cells come from ``python3 -m epb.benches study --extracted``; every run settles, and a second overshoot shows at two of six step points on the schematic and one on the extracted cells (``epb:case:bias_step_overshoot``); the cell is 187 sites, not 40 to 80
    * - DR14
      - Load-resistor mismatch moves each wire's swing, and the loop cannot correct it. Small rhigh units put the 3 sigma end of the settled swing below 200 mV at ss, -40 C and one sample above 500 mV at ff, -40 C.
      - blocks release

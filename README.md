@@ -8,7 +8,9 @@ The leaf cells are ordinary row cells on the kit's CoreSite. They abut the kit's
 |---|---|---|---|
 | epb_inv_1, _2, _4, _8, _16 | Y = !A | 3, 4, 6, 10, 19 | drawn, checked and characterised |
 | epb_tap_1 | end cap | 2 | drawn and checked |
-| epb_cmos2cml_1, epb_cml2cmos_1, epb_bias_1 | converters and bias | | not built yet |
+| epb_cmos2cml_1 | CMOS to CML, YP = A, YN = !A | 56 | drawn and checked, tx bench rows pass at six corners (doc/circuits.md) |
+| epb_bias_1 | VBN for the lane's tails | 187 | drawn and checked, bias bench in the corner study |
+| epb_cml2cmos_1 | CML to CMOS | | not built yet |
 | logical-effort chain, lane, macros | receiver chain into 150 fF, 4 and 8 lanes | | planned, not built yet |
 
 What is not built or not met yet is listed in `signoff/pending`, which CI prints on every run.
@@ -18,9 +20,9 @@ What is not built or not met yet is listed in `signoff/pending`, which CI prints
 On a fresh machine with the tools below, two commands:
 
     make          # builds every view from source under build/
-    make check    # runs the tests and `signoff run signoff/epb_cells.toml`
+    make check    # runs the tests and `signoff run` on signoff/epb_cells.toml and signoff/epb_bridge.toml
 
-`make` draws the cells, extracts them, characterises them at three corners and routes the loopback block of flow/loopback (a few minutes on two cores). `make views` copies the built LEF, netlists, Verilog and Liberty into lef/, spice/, verilog/ and lib/, which are committed. `make clean` removes build/. The reports in doc/ are made by `python3 -m epb.beta` (P:N ratio sweep) and `python3 -m epb.compare` (comparison with the kit's inverters), and each names the run that made it.
+`make` draws the cells, extracts them, characterises them at three corners and routes the loopback block of flow/loopback (a few minutes on two cores). `make views` copies the built LEF, netlists, Verilog and Liberty into lef/, spice/, verilog/ and lib/, which are committed. `make clean` removes build/. The reports in doc/ are made by `python3 -m epb.beta` (P:N ratio sweep) and `python3 -m epb.compare` (comparison with the kit's inverters), and each names the run that made it. `make study` runs the transmitter's and bias cell's schematic benches over the six bridge corners and the kit's three resistor corners, and `python3 -m epb.benches mc` their Monte Carlo; both are design studies reported in doc/circuits.md, not CI steps.
 
 ## Tools
 
