@@ -132,6 +132,10 @@ def pwl(bits, starts_ns, high, invert=False, edge_ps=EDGE_PS):
 
 # decks
 
+def deck_text(lines):
+    return "\n".join(lines + ["", ".end", ""])
+
+
 def header_lines(title):
     return [f"* {title}",
             f"* written by epb ({GENERATOR}), do not edit",
@@ -173,11 +177,8 @@ def tx_deck(sizes=cml.DEFAULT):
         'echo "tail_ua = $&tail_ua"',
         'echo "vbn_v = $&vbn_v"',
         "wrdata tx_wave.txt v(a) v(yp) v(yn)",
-        ".endc",
-        "",
-        ".end",
-        ""]
-    return "\n".join(lines)
+        ".endc"]
+    return deck_text(lines)
 
 
 def tx_marks(sizes=cml.DEFAULT):
@@ -239,17 +240,23 @@ def mc_tx_deck(sizes=cml.DEFAULT):
     return "\n".join(lines)
 
 
+# a bias cell and a transmitter with A held high, each on a supply of its own
+STATIC_PAIR = (
+    "",
+    "vbias vdd_bias 0 {vdd}",
+    "vtx vdd_tx 0 {vdd}",
+    "XB vbn vdd_bias 0 epb_bias_1",
+    "XT yp yn vdd_tx vbn vdd_tx 0 epb_cmos2cml_1",
+    NODESET,
+)
+
+
 def bias_deck(sizes=cml.DEFAULT):
     fingers = sizes.replica_fingers
     switch_w = cml.replica_switch_width(sizes)
     lines = header_lines("bias bench: epb_bias_1 with one transmitter on VBN, operating point")
     lines += [
-        "",
-        "vbias vdd_bias 0 {vdd}",
-        "vtx vdd_tx 0 {vdd}",
-        "XB vbn vdd_bias 0 epb_bias_1",
-        "XT yp yn vdd_tx vbn vdd_tx 0 epb_cmos2cml_1",
-        NODESET,
+        *STATIC_PAIR,
         "",
         f"* replica branch read through a copy of the replica's switch and tail on VBN",
         f"vsense sense 0 {{vdd*{sizes.ratio:g}}}",
@@ -267,11 +274,8 @@ def bias_deck(sizes=cml.DEFAULT):
         'echo "branch_ua = $&branch_ua"',
         'echo "total_ua = $&total_ua"',
         'echo "tail_ua = $&tail_ua"',
-        ".endc",
-        "",
-        ".end",
-        ""]
-    return "\n".join(lines)
+        ".endc"]
+    return deck_text(lines)
 
 
 def opinion_deck(sizes=cml.DEFAULT):
@@ -281,12 +285,7 @@ def opinion_deck(sizes=cml.DEFAULT):
     units = sizes.replica_units
     lines = header_lines("second opinion on the transmitter's swing and tail current, operating point")
     lines += [
-        "",
-        "vbias vdd_bias 0 {vdd}",
-        "vtx vdd_tx 0 {vdd}",
-        "XB vbn vdd_bias 0 epb_bias_1",
-        "XT yp yn vdd_tx vbn vdd_tx 0 epb_cmos2cml_1",
-        NODESET,
+        *STATIC_PAIR,
         "",
         "* one load unit alone, at a known current and over the same well",
         "vr vdd_r 0 {vdd}",
@@ -303,11 +302,8 @@ def opinion_deck(sizes=cml.DEFAULT):
         'echo "settled_mv = $&settled_mv"',
         'echo "tail_ua = $&tail_ua"',
         'echo "branch_ua = $&branch_ua"',
-        ".endc",
-        "",
-        ".end",
-        ""]
-    return "\n".join(lines)
+        ".endc"]
+    return deck_text(lines)
 
 
 def second_opinion(point, folder, sizes=cml.DEFAULT, kit=KIT):
@@ -353,11 +349,8 @@ def loop_deck(kind, sizes=cml.DEFAULT):
         analysis,
         "let swing = v(yp) - v(yn)",
         f"wrdata {kind}_wave.txt v(vbn) swing v(vdd)",
-        ".endc",
-        "",
-        ".end",
-        ""]
-    return "\n".join(lines)
+        ".endc"]
+    return deck_text(lines)
 
 
 DECKS = {

@@ -105,14 +105,15 @@ def tcl(cell):
         f"    gds write {cell.name}.gds",
         f"    lef write {cell.name}.lef",
         "}",
-        "",
-        "if {[catch build message]} {",
-        f"    puts \"{FAILED} $message\"",
-        "}",
-        "quit -noprompt",
-        "",
+        *batch_tail(),
     ]
     return "\n".join(lines)
+
+
+def batch_tail():
+    """Run build, report a failure where run() looks for it, and leave Magic."""
+    return ["", "if {[catch build message]} {", f"    puts \"{FAILED} $message\"", "}",
+            "quit -noprompt", ""]
 
 
 def nsd_name(cell):
@@ -129,14 +130,7 @@ def nsd_tcl(cell):
     for box in cell.drawing.nsd:
         lines += [f"    box {' '.join(um(v) + 'um' for v in (box.x1, box.y1, box.x2, box.y2))}",
                   "    paint NSD"]
-    lines += [f"    gds write {name}.gds",
-              "}",
-              "",
-              "if {[catch build message]} {",
-              f"    puts \"{FAILED} $message\"",
-              "}",
-              "quit -noprompt",
-              ""]
+    lines += [f"    gds write {name}.gds", "}", *batch_tail()]
     return "\n".join(lines)
 
 
