@@ -142,7 +142,7 @@ def header_lines(title):
             "* signoff or epb.benches supply the models, .temp, .param vdd and the cells"]
 
 
-def tx_deck(sizes=cml.DEFAULT):
+def tx_deck(sizes=cml.DEFAULT, receiver_ff=RECEIVER_FF):
     pattern = tx_pattern()
     stop = pattern["stop_ns"]
     lines = header_lines("tx bench: epb_cmos2cml_1 with epb_bias_1, 1010, runs of 20 and PRBS7 at 2 Gb/s")
@@ -162,8 +162,8 @@ def tx_deck(sizes=cml.DEFAULT):
         NODESET,
         "",
         "* wire and receiver input on each output",
-        f"cwp yp 0 {WIRE_FF + RECEIVER_FF:g}f",
-        f"cwn yn 0 {WIRE_FF + RECEIVER_FF:g}f",
+        f"cwp yp 0 {WIRE_FF + receiver_ff:g}f",
+        f"cwn yn 0 {WIRE_FF + receiver_ff:g}f",
         "",
         ".control",
         "set wr_singlescale",
@@ -439,8 +439,9 @@ def run_deck(deck_text, point, folder, netlist_text, wanted, kit=KIT):
     return values
 
 
-def run_tx(point, folder, sizes=cml.DEFAULT, kit=KIT, cells=None):
-    values = run_deck(tx_deck(sizes), point, folder, cells or schematic_netlist(sizes), ["tail_ua", "vbn_v"], kit)
+def run_tx(point, folder, sizes=cml.DEFAULT, kit=KIT, cells=None, receiver_ff=RECEIVER_FF):
+    values = run_deck(tx_deck(sizes, receiver_ff), point, folder, cells or schematic_netlist(sizes),
+                      ["tail_ua", "vbn_v"], kit)
     marks = Path(folder) / "marks.json"
     marks.write_text(json.dumps(tx_marks(sizes)))
     values.update(measure.transmitter(Path(folder) / "tx_wave.txt", marks, point.corner.vdd))
@@ -522,6 +523,25 @@ def study(folder, sizes=cml.DEFAULT, jobs=2, loops=True, kit=KIT, cells=None):
             except (BenchError, measure.MeasureError) as error:
                 results[(bench, point.label)] = {"error": str(error)}
     return points, results
+
+
+BUDGET_POINT = ("slow_1p08V_m40C", "wcs")
+BUDGET_FF = (10, 12, 14, 16, 18, 20)
+
+
+def receiver_budget(folder, sizes=cml.DEFAULT, jobs=2, cells=None, loads=BUDGET_FF, kit=KIT):
+    """Swing and slowest delay against the receiver's input capacitance per wire, at the
+    point where both bind."""
+    name, res = BUDGET_POINT
+    point = Point(corner_named(name, bridge_corners()), res)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {load: pool.submit(run_tx, point, Path(folder) / f"rx_{load}ff", sizes, kit, cells, load)
+                   for load in loads}
+        rows = ["| receiver input per wire (fF) | swing_mv | tx_delay_ps |", "|---|---|---|"]
+        for load, future in futures.items():
+            values = future.result()
+            rows.append(f"| {load} | {values['swing_mv']:.0f} | {values['tx_delay_ps']:.1f} |")
+    return "\n".join(rows)
 
 
 MC_POINTS = (("slow_1p08V_m40C", "wcs"), ("fast_1p32V_m40C", "bcs"))
@@ -621,6 +641,11 @@ def main(argv=None):
     run.add_argument("--no-loops", action="store_true")
     run.add_argument("--extracted", type=Path, default=None,
                      help="folder of netlists from signoff extract, in place of the schematic")
+    budget = commands.add_parser("budget", help="swing and delay against the receiver's input capacitance")
+    budget.add_argument("--out", default=Path("build/study/budget"), type=Path)
+    budget.add_argument("--jobs", type=int, default=2)
+    budget.add_argument("--extracted", type=Path, default=None,
+                        help="folder of netlists from signoff extract, in place of the schematic")
     mc = commands.add_parser("mc", help="tx bench under mismatch, 30 fixed seeds at the two cold corners")
     mc.add_argument("--out", default=Path("build/study/mc_tx"), type=Path)
     mc.add_argument("--jobs", type=int, default=2)
@@ -632,6 +657,10 @@ def main(argv=None):
             return 0
         if args.jobs < 1:
             raise BenchError(f"--jobs {args.jobs}: the number of ngspice runs at once must be 1 or more")
+        if args.command == "budget":
+            cells = extracted_cells(args.extracted) if args.extracted else None
+            print(receiver_budget(args.out, jobs=args.jobs, cells=cells))
+            return 0
         if args.command == "mc":
             text, misses = mc_table(monte_carlo(args.out, jobs=args.jobs))
             print(text)

@@ -3,9 +3,9 @@
 from . import converters, inverter, tap
 from .geometry import CellError
 
-# the row cells that are characterised into Liberty; the converters have benches instead
-LIBRARY = (inverter, tap)
-FAMILIES = LIBRARY + (converters,)
+# the row cells that are characterised into Liberty
+LIBRARY = (inverter, tap, converters)
+FAMILIES = LIBRARY
 
 
 def builders(families=FAMILIES):

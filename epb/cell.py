@@ -69,6 +69,8 @@ class Cell:
     function: dict = field(default_factory=dict)
     about: str = ""
     drive: int = 1
+    # a CML cell: the cell whose VBN biases it, in the characteriser's fixture
+    biased_by: str = ""
 
     def __post_init__(self):
         if self.drawing.name != self.name:

@@ -191,3 +191,238 @@ def jobs(cell, netlist, corner, folder, kit=KIT, slews=SLEWS_NS, loads=()):
         deck, names = tran_deck(cell, netlist, corner, models, slew, loads, leakage=(i == 0))
         out.append((deck, Path(folder) / f"slew{i}", names))
     return out
+
+
+# CML cells: pin capacitance and static power with the bias cell in the deck
+CML_QUANTITIES = ("qa_rise", "qa_fall", "qb_rise", "qb_fall", "yp_high", "yn_high", "yp_low", "yn_low")
+CML_STATIC = ("supply_low", "supply_high")
+CML_SETTLE_NS = 5.0
+CML_MIN_SWING = 0.1     # share of the supply that YP - YN must reach after each edge
+
+
+@dataclass
+class Static:
+    """Pin capacitances (rise, fall) in pF, static power in pW and, for a CML cell, Arcs by output."""
+    cell: str
+    corner: str
+    pins: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)
+    outputs: dict = field(default_factory=dict)
+
+    def capacitance(self, pin):
+        rise, fall = self.pins[pin]
+        return (rise + fall) / 2
+
+
+def cml_deck(cell, bias_cell, netlists, corner, models):
+    """A and VBN each driven rail to rail once, the cell's outputs loaded.
+
+    Instance x0 switches A with the bias cell on VBN; instance x1 holds A low and takes VBN
+    from a source, so that its charge is the VBN pin's own. Each has a supply of its own.
+    """
+    vdd = corner.vdd
+    slew = SLEWS_NS[CAPACITANCE_POINT[0]]
+    load = LOADS_PF[CAPACITANCE_POINT[1]]
+    ramp = ramp_ns(slew)
+    t1 = START_NS + CML_SETTLE_NS
+    t2 = t1 + ramp + CML_SETTLE_NS
+    stop = t2 + ramp + CML_SETTLE_NS
+    lines = ngspice.preamble(f"cml_{cell}_{corner.name}: pin capacitance and static power",
+                             models, corner.temp, netlists) + [""]
+    lines += [
+        f"vbias vdd_bias 0 {vdd}",
+        f"vtx vdd_tx 0 {vdd}",
+        f"vpin vdd_pin 0 {vdd}",
+        f"xbias vbn vdd_bias 0 {bias_cell}",
+        f"va a 0 {ngspice.up_and_down(t1, t2, ramp, vdd)}",
+        f"x0 yp yn a vbn vdd_tx 0 {cell}",
+        f"cp yp 0 {load}p",
+        f"cn yn 0 {load}p",
+        f"vb b 0 {ngspice.up_and_down(t1, t2, ramp, vdd)}",
+        f"x1 yp1 yn1 0 b vdd_pin 0 {cell}",
+        f"cp1 yp1 0 {load}p",
+        f"cn1 yn1 0 {load}p",
+        ".nodeset v(vbn)=0.5",
+    ]
+    control = ["", ".control", f"tran 1p {stop + 0.01:.6g}n 0 {max_step_ps(slew):.3g}p",
+               f"meas tran qa_rise integ i(va) from={t1:.6g}n to={t2:.6g}n",
+               f"meas tran qa_fall integ i(va) from={t2:.6g}n to={stop:.6g}n",
+               f"meas tran qb_rise integ i(vb) from={t1:.6g}n to={t2:.6g}n",
+               f"meas tran qb_fall integ i(vb) from={t2:.6g}n to={stop:.6g}n",
+               f"meas tran yp_high find v(yp) at={t2:.6g}n",
+               f"meas tran yn_high find v(yn) at={t2:.6g}n",
+               f"meas tran yp_low find v(yp) at={stop:.6g}n",
+               f"meas tran yn_low find v(yn) at={stop:.6g}n"]
+    # Static power is the supply's at the end of each settled half. The tail current is
+    # some 10^4 times the gate leakage of A, which is left out.
+    control += [f"meas tran supply_high find i(vtx) at={t2:.6g}n",
+                f"meas tran supply_low find i(vtx) at={stop:.6g}n"]
+    control += ngspice.result_lines(CML_QUANTITIES)
+    control += ngspice.result_lines(CML_STATIC)
+    control += [".endc", ".end", ""]
+    return "\n".join(lines + control), list(CML_QUANTITIES + CML_STATIC)
+
+
+def cml_jobs(cell, bias_cell, netlists, corner, folder, kit=KIT):
+    models = corner.model_lines(kit_root(kit))
+    deck, names = cml_deck(cell, bias_cell, netlists, corner, models)
+    return [(deck, Path(folder) / "cml", names)]
+
+
+def reduce_cml(cell, input_pin, bias_pin, corner, values):
+    """Static record of a CML cell from the values of its one deck."""
+    vdd = corner.vdd
+    high = result(values, "yp_high") - result(values, "yn_high")
+    low = result(values, "yp_low") - result(values, "yn_low")
+    if not (high >= CML_MIN_SWING * vdd and low <= -CML_MIN_SWING * vdd):
+        raise CharacterisationError(
+            f"{cell}: outputs do not follow {input_pin} (YP - YN {high:.3f} V after the rise, "
+            f"{low:.3f} V after the fall)")
+    static = Static(cell, corner.name)
+    for pin, prefix in ((input_pin, "qa"), (bias_pin, "qb")):
+        rise = positive(-result(values, f"{prefix}_rise") / vdd, f"{cell} {pin} rise capacitance")
+        fall = positive(result(values, f"{prefix}_fall") / vdd, f"{cell} {pin} fall capacitance")
+        static.pins[pin] = (rise * 1e12, fall * 1e12)
+    low_state = positive(-result(values, "supply_low") * vdd, f"{cell} static power, {input_pin} low")
+    high_state = positive(-result(values, "supply_high") * vdd,
+                          f"{cell} static power, {input_pin} high")
+    static.leakage = {f"!{input_pin}": low_state * 1e12, input_pin: high_state * 1e12}
+    return static
+
+
+def supply_deck(cell, netlist, corner, models):
+    """Operating point of a cell with no inputs, its outputs open."""
+    ports = []
+    for port in cell.ports:
+        if port.use == "power":
+            ports.append("vdd")
+        elif port.use == "ground":
+            ports.append("0")
+        elif port.direction == "output":
+            ports.append(port.name.lower())
+        else:
+            raise CharacterisationError(f"{cell.name}: input {port.name} has no level in the supply deck")
+    lines = ngspice.preamble(f"supply_{cell.name}_{corner.name}: static power", models,
+                             corner.temp, [netlist])
+    # Straight to gmin stepping, because the first Newton step of a loop with a gate-only
+    # node such as the bias cell's VC hits a singular matrix, which the run would fail on.
+    lines += ["", f"vdd vdd 0 {corner.vdd}", f"x0 {' '.join(ports)} {cell.name}", ".option noopiter",
+              "", ".control", "op", "let supply = -i(vdd)"]
+    lines += ngspice.result_lines(["supply"]) + [".endc", ".end", ""]
+    return "\n".join(lines), ["supply"]
+
+
+def supply_jobs(cell, netlist, corner, folder, kit=KIT):
+    models = corner.model_lines(kit_root(kit))
+    deck, names = supply_deck(cell, netlist, corner, models)
+    return [(deck, Path(folder) / "supply", names)]
+
+
+def reduce_supply(cell, corner, values):
+    power = positive(result(values, "supply") * corner.vdd, f"{cell} static power")
+    return Static(cell, corner.name, leakage={"": power * 1e12})
+
+
+# CML delay and slew: thresholds are shares of each output's own settled swing
+CML_ARC_QUANTITIES = ("cell_rise", "rise_tr", "cell_fall", "fall_tr", "high", "low")
+# The pair's gain makes an output edge of some 20 ps even on a slow input ramp, which
+# the inverters' 20 ps step cap would read 20 % long.
+CML_MAX_STEP_PS = 4.0
+
+
+def cml_arc_deck(cell, bias_cell, netlists, corner, models, slew, loads, outputs):
+    """One input slew and every load on both outputs, each copy with a bias cell of its own.
+
+    outputs maps each output to True where it follows the input and False where it is
+    inverted. The settled levels are read before each edge and set the thresholds.
+    """
+    vdd = corner.vdd
+    ramp = ramp_ns(slew)
+    t1 = START_NS + CML_SETTLE_NS
+    t2 = t1 + window_ns(slew)
+    stop = t2 + window_ns(slew)
+    lines = ngspice.preamble(f"cml_tran_{cell}_{corner.name}: input slew {slew} ns, {len(loads)} loads",
+                             models, corner.temp, netlists) + [""]
+    names = list(outputs)
+    for k, load in enumerate(loads):
+        nodes = " ".join(f"{name.lower()}{k}" for name in names)
+        lines += [
+            f"vdd{k} vdd{k} 0 {vdd}",
+            f"vbias{k} vdd_bias{k} 0 {vdd}",
+            f"xbias{k} vbn{k} vdd_bias{k} 0 {bias_cell}",
+            f"va{k} a{k} 0 {ngspice.up_and_down(t1, t2, ramp, vdd)}",
+            f"x{k} {nodes} a{k} vbn{k} vdd{k} 0 {cell}",
+            *[f"cl_{name.lower()}{k} {name.lower()}{k} 0 {load}p" for name in names],
+            f".nodeset v(vbn{k})=0.5",
+        ]
+
+    mid = DELAY_THRESHOLD * vdd
+    # A stop time 10 ps past the last reading once failed on a step of 5e-24 s just
+    # short of it, so the run ends on a whole 10 ps, 50 ps to 60 ps later.
+    step = min(CML_MAX_STEP_PS, max_step_ps(slew))
+    control = ["", ".control", f"tran 1p {round(stop, 2) + 0.05:.6g}n 0 {step:.3g}p"]
+    results = []
+    for k in range(len(loads)):
+        for name, follows in outputs.items():
+            node = f"v({name.lower()}{k})"
+            key = f"{name.lower()}_{k}"
+            # a following output is low before the rising input, an inverted one high
+            before_rise, before_fall = ("low", "high") if follows else ("high", "low")
+            control += [
+                f"meas tran {before_rise}_{key} find {node} at={t1:.6g}n",
+                f"meas tran {before_fall}_{key} find {node} at={t2:.6g}n",
+                f"let swing_{key} = high_{key} - low_{key}",
+                f"let mid_{key} = low_{key} + {DELAY_THRESHOLD} * swing_{key}",
+                f"let lower_{key} = low_{key} + {SLEW_LOW} * swing_{key}",
+                f"let upper_{key} = low_{key} + {SLEW_HIGH} * swing_{key}",
+            ]
+            # Each search starts at its input edge, because the outputs cross their
+            # thresholds while the bias cell starts up.
+            rise_edge, fall_edge = ("rise", "fall") if follows else ("fall", "rise")
+            rise_at, fall_at = (t1, t2) if follows else (t2, t1)
+            control += [
+                f"meas tran cell_rise_{key} trig v(a{k}) val={mid} {rise_edge}=1 "
+                f"targ {node} val=$&mid_{key} rise=1 td={rise_at:.6g}n",
+                f"meas tran rise_tr_{key} trig {node} val=$&lower_{key} rise=1 td={rise_at:.6g}n "
+                f"targ {node} val=$&upper_{key} rise=1 td={rise_at:.6g}n",
+                f"meas tran cell_fall_{key} trig v(a{k}) val={mid} {fall_edge}=1 "
+                f"targ {node} val=$&mid_{key} fall=1 td={fall_at:.6g}n",
+                f"meas tran fall_tr_{key} trig {node} val=$&upper_{key} fall=1 td={fall_at:.6g}n "
+                f"targ {node} val=$&lower_{key} fall=1 td={fall_at:.6g}n",
+            ]
+            results += [f"{quantity}_{key}" for quantity in CML_ARC_QUANTITIES]
+    control += ngspice.result_lines(results)
+    control += [".endc", ".end", ""]
+    return "\n".join(lines + control), results
+
+
+def cml_arc_jobs(cell, bias_cell, netlists, corner, folder, outputs, kit=KIT,
+                 slews=SLEWS_NS, loads=()):
+    models = corner.model_lines(kit_root(kit))
+    out = []
+    for i, slew in enumerate(slews):
+        deck, names = cml_arc_deck(cell, bias_cell, netlists, corner, models, slew, loads, outputs)
+        out.append((deck, Path(folder) / f"slew{i}", names))
+    return out
+
+
+def reduce_cml_arcs(cell, corner, slews, loads, outputs, results):
+    """Arcs of each output from the decks of every slew."""
+    if len(results) != len(slews):
+        raise CharacterisationError(f"{cell}: {len(results)} decks for {len(slews)} slews")
+    arcs = {name: Arcs(cell, corner.name, tuple(slews), tuple(loads)) for name in outputs}
+    for values in results:
+        for name, table in arcs.items():
+            row = {kind: [] for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+            for k in range(len(loads)):
+                key = f"{name.lower()}_{k}"
+                swing = result(values, f"high_{key}") - result(values, f"low_{key}")
+                if not swing >= CML_MIN_SWING * corner.vdd:
+                    raise CharacterisationError(f"{cell}: {name} swings {swing:.3f} V at load {k}")
+                for kind, quantity in (("cell_rise", "cell_rise"), ("rise_transition", "rise_tr"),
+                                       ("cell_fall", "cell_fall"), ("fall_transition", "fall_tr")):
+                    value = positive(result(values, f"{quantity}_{key}"), f"{name} {kind} at load {k}")
+                    row[kind].append(value * 1e9)
+            for kind, entries in row.items():
+                getattr(table, kind).append(entries)
+    return arcs

@@ -1,6 +1,7 @@
 """Row cells of the CML transmitter and its bias cell, drawn from their device lists."""
 
 import itertools
+from dataclasses import replace
 
 from . import cml, place
 from .place import Stack
@@ -22,8 +23,9 @@ def transmitter(name="epb_cmos2cml_1", sizes=cml.DEFAULT):
         Stack(("MT*",)),
         Stack(("RLP*", "RLN*"), align="MT*"),
     ]
-    return place.draw(name, cml.transmitter_devices(sizes), cml.TRANSMITTER_PORTS, stacks,
+    cell = place.draw(name, cml.transmitter_devices(sizes), cml.TRANSMITTER_PORTS, stacks,
                       "CMOS to CML transmitter, rhigh loads on an NMOS pair and tail")
+    return replace(cell, function={"YP": "A", "YN": "!A"}, biased_by="epb_bias_1")
 
 
 def bias(name="epb_bias_1", sizes=cml.DEFAULT):

@@ -21,7 +21,9 @@ class Corner:
 
     def model_lines(self, kit_root):
         models = Path(kit_root) / "libs.tech" / "ngspice" / "models"
-        return [f".lib {models / 'cornerMOSlv.lib'} mos_{self.process}"]
+        # the locked corners take the kit's typical resistor
+        return [f".lib {models / 'cornerMOSlv.lib'} mos_{self.process}",
+                f".lib {models / 'cornerRES.lib'} res_typ"]
 
 
 def load(path=LIMITS, root=Path(".")):

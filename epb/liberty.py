@@ -135,12 +135,7 @@ def logic_cell(cell, arcs, delay_template, energy_template, max_transition):
     pin_in = inputs[0]
     group = Group("cell", cell.name)
     group.set("area", cell.area)
-    leakage = arcs.leakage
-    group.set("cell_leakage_power", sum(leakage.values()) / len(leakage))
-    for when, value in leakage.items():
-        state = group.add(Group("leakage_power"))
-        state.set("value", value)
-        state.set("when", when)
+    leakage_states(group, arcs.leakage)
 
     out = group.add(Group("pin", output))
     out.set("direction", Bare("output"))
@@ -150,8 +145,7 @@ def logic_cell(cell, arcs, delay_template, energy_template, max_transition):
     timing.set("related_pin", pin_in)
     timing.set("timing_sense", Bare("negative_unate" if function.startswith("!") else "positive_unate"))
     timing.set("timing_type", Bare("combinational"))
-    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        timing.add(table(kind, delay_template, arcs.slews, arcs.loads, getattr(arcs, kind)))
+    delay_tables(timing, delay_template, arcs)
     power = out.add(Group("internal_power"))
     power.set("related_pin", pin_in)
     for kind in ("rise_power", "fall_power"):
@@ -166,26 +160,97 @@ def logic_cell(cell, arcs, delay_template, energy_template, max_transition):
     return group
 
 
-def physical_cell(cell):
+def leakage_states(group, leakage):
+    group.set("cell_leakage_power", sum(leakage.values()) / len(leakage))
+    for when, value in leakage.items():
+        state = group.add(Group("leakage_power"))
+        state.set("value", value)
+        state.set("when", when)
+
+
+def delay_tables(timing, template, arcs):
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        timing.add(table(kind, template, arcs.slews, arcs.loads, getattr(arcs, kind)))
+
+
+def cml_cell(cell, static, delay_template, max_transition):
+    """A cell whose outputs swing less than the rails: no function and no energy on them.
+
+    Delays and slews are taken at shares of each output's own swing.
+    """
     group = Group("cell", cell.name)
     group.set("area", cell.area)
-    group.set("cell_leakage_power", 0.0)
+    leakage_states(group, static.leakage)
+    signals = [port for port in cell.ports if port.use == "signal"]
+    for port in signals:
+        if port.direction != "output":
+            continue
+        if port.name not in static.outputs:
+            raise ValueError(f"{cell.name}: output {port.name} has no arcs")
+        expression = cell.function[port.name]
+        arcs = static.outputs[port.name]
+        pin = group.add(Group("pin", port.name))
+        pin.set("direction", Bare("output"))
+        pin.set("max_capacitance", arcs.loads[-1])
+        timing = pin.add(Group("timing"))
+        timing.set("related_pin", expression.lstrip("!"))
+        timing.set("timing_sense", Bare("negative_unate" if expression.startswith("!") else "positive_unate"))
+        timing.set("timing_type", Bare("combinational"))
+        delay_tables(timing, delay_template, arcs)
+    for port in signals:
+        if port.direction != "input":
+            continue
+        if port.name not in static.pins:
+            raise ValueError(f"{cell.name}: input {port.name} has no measured capacitance")
+        rise, fall = static.pins[port.name]
+        pin = group.add(Group("pin", port.name))
+        pin.set("direction", Bare("input"))
+        pin.set("capacitance", static.capacitance(port.name))
+        pin.set("rise_capacitance", rise)
+        pin.set("fall_capacitance", fall)
+        pin.set("max_transition", max_transition)
+    return group
+
+
+def physical_cell(cell, static=None):
+    """A cell with no logic, kept out of synthesis: pins with a direction only."""
+    group = Group("cell", cell.name)
+    group.set("area", cell.area)
+    if static is not None:
+        (power,) = static.leakage.values()
+        group.set("cell_leakage_power", power)
+    elif not cell.devices:
+        group.set("cell_leakage_power", 0.0)
+    else:
+        raise ValueError(f"{cell.name} has devices but no measured static power")
     group.set("dont_touch", Bare("true"))
     group.set("dont_use", Bare("true"))
+    for port in cell.ports:
+        if port.use != "signal":
+            continue
+        if port.direction != "output":
+            raise ValueError(f"{cell.name}: input {port.name} of a cell with no logic")
+        pin = group.add(Group("pin", port.name))
+        pin.set("direction", Bare("output"))
     return group
 
 
 def write(name, corner, cells, arcs_by_cell, max_transition):
     library = header(name, corner)
-    size = len(max(arcs_by_cell.values(), key=lambda a: len(a.slews)).slews) if arcs_by_cell else 7
+    tables = [arcs for arcs in arcs_by_cell.values() if hasattr(arcs, "slews")]
+    size = len(max(tables, key=lambda a: len(a.slews)).slews) if tables else 7
     delay_template, energy_template = templates(library, size)
     for cell in cells:
-        if cell.name in arcs_by_cell:
-            library.add(logic_cell(cell, arcs_by_cell[cell.name], delay_template,
-                                   energy_template, max_transition))
+        measured = arcs_by_cell.get(cell.name)
+        if cell.biased_by:
+            if measured is None:
+                raise ValueError(f"{cell.name} is a CML cell but was not characterised")
+            library.add(cml_cell(cell, measured, delay_template, max_transition))
         elif cell.function:
-            raise ValueError(f"{cell.name} has the function {cell.function} but no arcs, "
-                             f"so it cannot be written as a physical cell")
+            if measured is None:
+                raise ValueError(f"{cell.name} has the function {cell.function} but no arcs, "
+                                 f"so it cannot be written as a physical cell")
+            library.add(logic_cell(cell, measured, delay_template, energy_template, max_transition))
         else:
-            library.add(physical_cell(cell))
+            library.add(physical_cell(cell, measured))
     return "\n".join(render(library)) + "\n"

@@ -1,4 +1,4 @@
-"""Characterise every logic cell at every kit corner and write Liberty and Verilog."""
+"""Characterise every cell at every kit corner and write Liberty and Verilog."""
 
 import os
 import shutil
@@ -32,29 +32,87 @@ def run_all(runs, count):
         return [future.result() for future in futures]
 
 
+def extracted_netlist(extracted, name):
+    netlist = Path(extracted) / f"{name}.spice"
+    if not netlist.is_file():
+        raise FileNotFoundError(f"no extracted netlist {netlist}; run signoff extract first")
+    return netlist
+
+
+def cml_pins(cell, bias):
+    """The logic input and the bias input of a CML cell, by the bias cell's output."""
+    outputs = [port.name for port in bias.ports if port.use == "signal" and port.direction == "output"]
+    inputs = [port.name for port in cell.ports if port.use == "signal" and port.direction == "input"]
+    if len(outputs) != 1 or outputs[0] not in inputs:
+        raise ValueError(f"{cell.name}: {bias.name} must have one output that is an input here, "
+                         f"not {outputs}")
+    logic = [name for name in inputs if name != outputs[0]]
+    if len(logic) != 1:
+        raise ValueError(f"{cell.name}: only CML cells with one logic input are characterised, not {logic}")
+    return logic[0], outputs[0]
+
+
+def cml_outputs(cell, pin):
+    """Each output of a CML cell, True where it follows pin and False where it is inverted."""
+    outputs = {}
+    for output, expression in cell.function.items():
+        if expression not in (pin, f"!{pin}"):
+            raise ValueError(f"{cell.name}: {output} = {expression} is neither {pin} nor !{pin}")
+        outputs[output] = expression == pin
+    if not outputs:
+        raise ValueError(f"{cell.name}: a CML cell needs a function of {pin}")
+    return outputs
+
+
+def plan_cell(cell, corner, extracted, work, kit, known=None):
+    """(reducer, runs) of one cell at one corner, or None for a cell with no devices."""
+    folder = Path(work) / corner.name / cell.name
+    netlist = extracted_netlist(extracted, cell.name)
+    if cell.biased_by:
+        known = known or {}
+        bias = known.get(cell.biased_by) or catalogue.describe(cell.biased_by)
+        pin, bias_pin = cml_pins(cell, bias)
+        netlists = [netlist, extracted_netlist(extracted, bias.name)]
+        outputs = cml_outputs(cell, pin)
+        loads = characterise.loads_for(cell.drive)
+        runs = characterise.cml_jobs(cell.name, bias.name, netlists, corner, folder, kit)
+        runs += characterise.cml_arc_jobs(cell.name, bias.name, netlists, corner, folder, outputs,
+                                          kit, characterise.SLEWS_NS, loads)
+
+        def reduce_cml(values):
+            static = characterise.reduce_cml(cell.name, pin, bias_pin, corner, values[0])
+            static.outputs = characterise.reduce_cml_arcs(cell.name, corner, characterise.SLEWS_NS,
+                                                          loads, outputs, values[1:])
+            return static
+        return reduce_cml, runs
+    if cell.function:
+        loads = characterise.loads_for(cell.drive)
+        runs = characterise.jobs(cell.name, netlist, corner, folder, kit, characterise.SLEWS_NS, loads)
+        return (lambda values: characterise.reduce(cell.name, corner, characterise.SLEWS_NS,
+                                                   loads, values)), runs
+    if cell.devices:
+        runs = characterise.supply_jobs(cell, netlist, corner, folder, kit)
+        return (lambda values: characterise.reduce_supply(cell.name, corner, values[0])), runs
+    return None
+
+
 def characterise_all(cells, corner_list, extracted, work, count, kit=KIT):
-    """arcs[corner name][cell name] for every cell with a function."""
+    """arcs[corner name][cell name]: Arcs of logic cells, Static of CML and bias cells."""
     kit_root(kit)
+    known = {cell.name: cell for cell in cells}
     plan = []
     for corner in corner_list:
         for cell in cells:
-            if not cell.function:
-                continue
-            netlist = Path(extracted) / f"{cell.name}.spice"
-            if not netlist.is_file():
-                raise FileNotFoundError(f"no extracted netlist {netlist}; run signoff extract first")
-            loads = characterise.loads_for(cell.drive)
-            runs = characterise.jobs(cell.name, netlist, corner, Path(work) / corner.name / cell.name,
-                                     kit, characterise.SLEWS_NS, loads)
-            plan.append((corner, cell, loads, runs))
+            planned = plan_cell(cell, corner, extracted, work, kit, known)
+            if planned:
+                plan.append((corner, cell, *planned))
 
     flat = [run for *_, runs in plan for run in runs]
     results = iter(run_all(flat, count))
     arcs = {corner.name: {} for corner in corner_list}
-    for corner, cell, loads, runs in plan:
+    for corner, cell, reducer, runs in plan:
         values = [next(results) for _ in runs]
-        arcs[corner.name][cell.name] = characterise.reduce(
-            cell.name, corner, characterise.SLEWS_NS, loads, values)
+        arcs[corner.name][cell.name] = reducer(values)
     return arcs
 
 
@@ -63,6 +121,20 @@ def specify_delays(arcs):
     rise = float(liberty.number(arcs.cell_rise[slew][load]))
     fall = float(liberty.number(arcs.cell_fall[slew][load]))
     return rise, fall, arcs.slews[slew], arcs.loads[load]
+
+
+def verilog_delays(cell, timing):
+    """(paths, slew, load) for the Verilog specify block, paths {output: (rise, fall)}."""
+    if isinstance(timing, characterise.Arcs):
+        rise, fall, slew, load = specify_delays(timing)
+        return {output: (rise, fall) for output in cell.function}, slew, load
+    if isinstance(timing, characterise.Static) and timing.outputs:
+        paths = {}
+        for output, arcs in timing.outputs.items():
+            rise, fall, slew, load = specify_delays(arcs)
+            paths[output] = (rise, fall)
+        return paths, slew, load
+    return None
 
 
 def build(names=None, out=Path("build"), count=None, kit=KIT, typical="typ_1p20V_25C"):
@@ -83,9 +155,9 @@ def build(names=None, out=Path("build"), count=None, kit=KIT, typical="typ_1p20V
                                           max_transition))
             written.append(("lib", path))
         for cell in cells:
-            timing = arcs[typical].get(cell.name)
+            delays = verilog_delays(cell, arcs[typical].get(cell.name))
             path = staging / f"{cell.name}.v"
-            path.write_text(views.verilog(cell, specify_delays(timing) if timing else None, typical))
+            path.write_text(views.verilog(cell, delays, typical))
             written.append(("verilog", path))
         for folder, path in written:
             target = out / folder / path.name

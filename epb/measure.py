@@ -237,7 +237,8 @@ def crossing_delay(times, a, vp, vn, threshold, start, stop):
             raise MeasureError(f"no {edge_name} edge of A from {start:g} s to {stop:g} s")
     rise = sum(delays[1]) / len(delays[1]) * 1e12
     fall = sum(delays[-1]) / len(delays[-1]) * 1e12
-    return {"rise_ps": rise, "fall_ps": fall, "delay_ps": max(rise, fall)}
+    worst = max(delays[1] + delays[-1]) * 1e12
+    return {"rise_ps": rise, "fall_ps": fall, "delay_ps": max(rise, fall), "worst_ps": worst}
 
 
 def duty_cycle_error(times, vp, vn, start, stop, period):
@@ -406,15 +407,19 @@ def transmitter(wave_path, marks_path, vdd):
     worse, per_wire = swing(times, vp, vn, marks["bits"], marks["starts"], lag)
     settled, _ = settled_swing(times, vp, vn, marks["high_at"] + lag, marks["low_at"] + lag)
     delay = crossing_delay(times, a, vp, vn, vdd / 2, start + 2 * unit, stop)
+
+    # an edge after a run of equal bits starts from the full swing and is the slowest
+    slowest = crossing_delay(times, a, vp, vn, vdd / 2, start + 2 * unit, marks["starts"][-1])
     dcd = duty_cycle_error(times, vp, vn, start + 2 * unit + lag, stop + lag, marks["period"])
     return {
         "swing_mv": worse,
         "swing_yp_mv": per_wire["yp"],
         "swing_yn_mv": per_wire["yn"],
         "swing_settled_mv": settled,
-        "tx_delay_ps": delay["delay_ps"],
+        "tx_delay_ps": slowest["worst_ps"],
         "tx_rise_ps": delay["rise_ps"],
         "tx_fall_ps": delay["fall_ps"],
+        "tx_delay_1010_ps": delay["delay_ps"],
         "tx_dcd_pct": dcd,
         "turnaround_ps": lag * 1e12,
     }

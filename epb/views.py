@@ -1,5 +1,7 @@
 """Views written from the cell description: schematic, Verilog, LEF clean-up and site."""
 
+import re
+
 from .geometry import CellError
 from .kit import ROW_HEIGHT, SITE_WIDTH
 from .magic import GENERATOR, um
@@ -20,8 +22,14 @@ def verilog_expression(expression):
     return expression.replace("!", "~")
 
 
+def inputs_of(expression, signals):
+    """Inputs named in a function, in port order."""
+    words = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expression))
+    return [port.name for port in signals if port.direction == "input" and port.name in words]
+
+
 def verilog(cell, delays=None, corner=""):
-    """Functional model; delays = (rise, fall, slew, load) from the Liberty tables."""
+    """Functional model; delays = ({output: (rise, fall)}, slew, load) from the Liberty tables."""
     signals = [port for port in cell.ports if port.use == "signal"]
     names = ", ".join(port.name for port in signals)
     lines = [f"// {cell.name}: {cell.about}",
@@ -34,13 +42,16 @@ def verilog(cell, delays=None, corner=""):
     for output, expression in cell.function.items():
         lines.append(f"  assign {output} = {verilog_expression(expression)};")
     if delays:
-        rise, fall, slew, load = delays
-        inputs = [port.name for port in signals if port.direction == "input"]
+        paths, slew, load = delays
+        unknown = set(paths) - set(cell.function)
+        if unknown or not paths:
+            raise CellError(f"{cell.name}: delays for {sorted(unknown) or 'no output'}, "
+                            f"outputs are {sorted(cell.function)}")
         lines += ["",
                   f"  // cell_rise and cell_fall of {corner} at {slew:g} ns input slew and {load:g} pF",
                   "  specify"]
-        for output in cell.function:
-            for name in inputs:
+        for output, (rise, fall) in paths.items():
+            for name in inputs_of(cell.function[output], signals):
                 lines.append(f"    ({name} => {output}) = ({rise:g}, {fall:g});")
         lines.append("  endspecify")
     lines += ["endmodule", "`endcelldefine", ""]

@@ -593,4 +593,161 @@ library (epb_cells_fast_1p32V_m40C) {
     dont_touch : true;
     dont_use : true;
   }
+  cell (epb_cmos2cml_1) {
+    area : 101.606;
+    cell_leakage_power : 1.5486e+08;
+    leakage_power () {
+      value : 1.54689e+08;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 1.5503e+08;
+      when : "A";
+    }
+    pin (YP) {
+      direction : output;
+      max_capacitance : 0.08;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0461465, 0.0495649, 0.0566096, 0.0683121, 0.0917222, 0.138578, 0.232113", \
+  "0.0485799, 0.0520304, 0.0590555, 0.0706896, 0.0940169, 0.14082, 0.234329", \
+  "0.0547029, 0.0575674, 0.0640297, 0.0751774, 0.0980761, 0.144603, 0.237963", \
+  "0.0502505, 0.0666269, 0.071739, 0.0817822, 0.103603, 0.149394, 0.242362", \
+  "0.0554883, 0.0592931, 0.0694796, 0.0898482, 0.110257, 0.154743, 0.246964", \
+  "0.0643088, 0.0678847, 0.0746433, 0.0878242, 0.117677, 0.160743, 0.251284", \
+  "0.072271, 0.0760118, 0.0829084, 0.0936993, 0.11769, 0.165893, 0.254541" \
+);
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0376453, 0.0421282, 0.0536927, 0.0754915, 0.12124, 0.214184, 0.400699", \
+  "0.0392759, 0.0428815, 0.0540089, 0.0756465, 0.12131, 0.214208, 0.400711", \
+  "0.0467999, 0.0502026, 0.0563857, 0.0760503, 0.121414, 0.214255, 0.40077", \
+  "0.0531214, 0.0567369, 0.065823, 0.0845487, 0.12317, 0.214409, 0.40081", \
+  "0.0648666, 0.0668195, 0.0732488, 0.0897458, 0.130824, 0.216368, 0.400907", \
+  "0.0849504, 0.0856902, 0.0888193, 0.100156, 0.13584, 0.222354, 0.401662", \
+  "0.102715, 0.103891, 0.108463, 0.11873, 0.147624, 0.227087, 0.406857" \
+);
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0487985, 0.0516517, 0.0572715, 0.0675673, 0.0912461, 0.138691, 0.231059", \
+  "0.05241, 0.0552578, 0.0608255, 0.0710862, 0.0947597, 0.142222, 0.234594", \
+  "0.060361, 0.0631159, 0.0684753, 0.0785377, 0.102151, 0.149697, 0.24211", \
+  "0.0747712, 0.0772474, 0.0822785, 0.0914743, 0.114441, 0.162279, 0.254898", \
+  "0.0949446, 0.0972825, 0.101902, 0.110227, 0.131939, 0.179576, 0.27252", \
+  "0.122741, 0.125075, 0.129378, 0.136732, 0.155746, 0.203902, 0.297246", \
+  "0.162084, 0.16451, 0.168991, 0.176169, 0.19297, 0.239511, 0.333489" \
+);
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0145986, 0.0207398, 0.037636, 0.0659475, 0.11643, 0.211811, 0.396637", \
+  "0.014501, 0.0205497, 0.0374333, 0.0658122, 0.116347, 0.211785, 0.396635", \
+  "0.0139875, 0.0197676, 0.0363376, 0.0651283, 0.115941, 0.211637, 0.396626", \
+  "0.0127646, 0.0172316, 0.0318227, 0.0617056, 0.11383, 0.210672, 0.396254", \
+  "0.0122343, 0.0159109, 0.027167, 0.0564223, 0.109876, 0.208348, 0.394947", \
+  "0.0130208, 0.0157806, 0.0236279, 0.0490958, 0.105836, 0.205428, 0.39428", \
+  "0.0161541, 0.0185583, 0.0247927, 0.0436928, 0.1003, 0.201972, 0.39302" \
+);
+        }
+      }
+    }
+    pin (YN) {
+      direction : output;
+      max_capacitance : 0.08;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.064313, 0.0675181, 0.0737819, 0.0845469, 0.106995, 0.153045, 0.246067", \
+  "0.0680026, 0.0711939, 0.0774399, 0.0881807, 0.11059, 0.156604, 0.249601", \
+  "0.0759193, 0.0790417, 0.0851926, 0.0958793, 0.118209, 0.164178, 0.257136", \
+  "0.0900028, 0.0928669, 0.0987751, 0.109122, 0.131208, 0.176962, 0.269806", \
+  "0.110163, 0.112651, 0.117991, 0.127754, 0.149143, 0.194475, 0.287033", \
+  "0.138301, 0.140431, 0.145026, 0.153979, 0.174577, 0.219197, 0.31123", \
+  "0.17819, 0.180337, 0.184796, 0.193101, 0.212553, 0.256197, 0.347586" \
+);
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.026749, 0.0343421, 0.0491634, 0.0731853, 0.120458, 0.214259, 0.401298", \
+  "0.0267279, 0.0343263, 0.0491425, 0.0731715, 0.120451, 0.214277, 0.401288", \
+  "0.0266942, 0.0343115, 0.0491484, 0.0731647, 0.120422, 0.214271, 0.401287", \
+  "0.0271225, 0.0347428, 0.0494167, 0.0732674, 0.120432, 0.214268, 0.401281", \
+  "0.0463283, 0.0380688, 0.0519581, 0.0742051, 0.12053, 0.214179, 0.401299", \
+  "0.053167, 0.057714, 0.0673595, 0.0837243, 0.122101, 0.214292, 0.401289", \
+  "0.0608351, 0.0646484, 0.0736548, 0.0914736, 0.130544, 0.215108, 0.401306" \
+);
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0531968, 0.0566374, 0.0633667, 0.0748987, 0.098671, 0.145327, 0.236876", \
+  "0.0564452, 0.0597894, 0.066341, 0.0776717, 0.101333, 0.147956, 0.239461", \
+  "0.0619894, 0.0651079, 0.0713205, 0.0822579, 0.1057, 0.152298, 0.243741", \
+  "0.0696844, 0.0724984, 0.0781591, 0.0882, 0.111277, 0.157932, 0.249285", \
+  "0.0811179, 0.0836695, 0.0883786, 0.0968467, 0.117925, 0.1647, 0.256099", \
+  "0.0949707, 0.0974232, 0.101856, 0.109402, 0.127661, 0.172955, 0.263717", \
+  "0.108079, 0.110478, 0.114859, 0.122227, 0.139491, 0.18132, 0.271399" \
+);
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0180291, 0.0249032, 0.0406116, 0.0666182, 0.115282, 0.208716, 0.392157", \
+  "0.0172367, 0.0239305, 0.0395897, 0.0657928, 0.114696, 0.208341, 0.391775", \
+  "0.0155881, 0.0219071, 0.0372702, 0.0639522, 0.113405, 0.20753, 0.39108", \
+  "0.0127794, 0.0179411, 0.0325714, 0.0602353, 0.110841, 0.205878, 0.389599", \
+  "0.0104761, 0.0139726, 0.0247042, 0.0512888, 0.105015, 0.201902, 0.386804", \
+  "0.0100983, 0.0129919, 0.0207807, 0.0423253, 0.095988, 0.194349, 0.380773", \
+  "0.0109073, 0.0135614, 0.0207001, 0.038262, 0.0868183, 0.18516, 0.370123" \
+);
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0179447;
+      rise_capacitance : 0.0179341;
+      fall_capacitance : 0.0179553;
+      max_transition : 0.64;
+    }
+    pin (VBN) {
+      direction : input;
+      capacitance : 0.068666;
+      rise_capacitance : 0.0690838;
+      fall_capacitance : 0.0682482;
+      max_transition : 0.64;
+    }
+  }
+  cell (epb_bias_1) {
+    area : 339.293;
+    cell_leakage_power : 8.65973e+07;
+    dont_touch : true;
+    dont_use : true;
+    pin (VBN) {
+      direction : output;
+    }
+  }
 }

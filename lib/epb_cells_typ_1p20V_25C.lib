@@ -593,4 +593,161 @@ library (epb_cells_typ_1p20V_25C) {
     dont_touch : true;
     dont_use : true;
   }
+  cell (epb_cmos2cml_1) {
+    area : 101.606;
+    cell_leakage_power : 1.49015e+08;
+    leakage_power () {
+      value : 1.48949e+08;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 1.49082e+08;
+      when : "A";
+    }
+    pin (YP) {
+      direction : output;
+      max_capacitance : 0.08;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0528331, 0.055924, 0.0621528, 0.0724014, 0.0926179, 0.133028, 0.213826", \
+  "0.0549689, 0.0582612, 0.064586, 0.0748813, 0.0950896, 0.135471, 0.216256", \
+  "0.0618253, 0.0652317, 0.071403, 0.0814918, 0.101509, 0.141757, 0.222487", \
+  "0.0693576, 0.0783655, 0.0850915, 0.0943019, 0.113388, 0.152996, 0.233387", \
+  "0.0835512, 0.087208, 0.0954645, 0.111808, 0.130485, 0.16871, 0.248194", \
+  "0.106059, 0.109457, 0.115923, 0.126837, 0.150787, 0.189047, 0.266584", \
+  "0.132172, 0.135657, 0.142209, 0.152037, 0.170399, 0.211091, 0.287607" \
+);
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.042071, 0.0446169, 0.0514838, 0.0669855, 0.105097, 0.185163, 0.346246", \
+  "0.0426908, 0.0452108, 0.0520962, 0.0673145, 0.105144, 0.185181, 0.346259", \
+  "0.0440617, 0.0466205, 0.0536613, 0.0684319, 0.105276, 0.185192, 0.346271", \
+  "0.0496624, 0.0519358, 0.0587858, 0.0738311, 0.107498, 0.185265, 0.346299", \
+  "0.0611801, 0.0625493, 0.067397, 0.0803199, 0.114133, 0.188504, 0.346457", \
+  "0.0804896, 0.081402, 0.0840403, 0.0926428, 0.121076, 0.19344, 0.348614", \
+  "0.0951102, 0.0961592, 0.100622, 0.11256, 0.136394, 0.200177, 0.352703" \
+);
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0654591, 0.0679532, 0.0725743, 0.0802306, 0.0979965, 0.138991, 0.219614", \
+  "0.0690223, 0.0715238, 0.0761329, 0.0837886, 0.101537, 0.142528, 0.223149", \
+  "0.077306, 0.0797958, 0.0843526, 0.0919173, 0.10957, 0.15053, 0.231145", \
+  "0.0944736, 0.0968022, 0.101276, 0.108597, 0.125927, 0.166859, 0.247559", \
+  "0.124099, 0.126404, 0.130607, 0.137496, 0.153429, 0.19354, 0.274563", \
+  "0.165268, 0.167467, 0.171511, 0.17796, 0.192174, 0.23079, 0.311919", \
+  "0.220967, 0.223311, 0.227553, 0.234042, 0.247156, 0.281847, 0.363372" \
+);
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0136546, 0.016945, 0.0260059, 0.0486575, 0.0951888, 0.180157, 0.342868", \
+  "0.0137296, 0.0170083, 0.0260185, 0.0486418, 0.0951677, 0.180123, 0.342826", \
+  "0.013601, 0.01694, 0.025773, 0.0482889, 0.094892, 0.179942, 0.342724", \
+  "0.0132495, 0.0163581, 0.0246633, 0.0467784, 0.0939618, 0.179373, 0.342491", \
+  "0.0132802, 0.0158659, 0.0229379, 0.0416032, 0.0897628, 0.176552, 0.341053", \
+  "0.0147043, 0.0168134, 0.0222963, 0.0368798, 0.084641, 0.172131, 0.338434", \
+  "0.0185922, 0.020515, 0.0250519, 0.0358531, 0.0769961, 0.167078, 0.334786" \
+);
+        }
+      }
+    }
+    pin (YN) {
+      direction : output;
+      max_capacitance : 0.08;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0801668, 0.082494, 0.0871433, 0.0954746, 0.113763, 0.152675, 0.232458", \
+  "0.083828, 0.0861563, 0.0908016, 0.0991259, 0.117393, 0.156272, 0.236026", \
+  "0.0920807, 0.0943691, 0.0989736, 0.107245, 0.125453, 0.164284, 0.243984", \
+  "0.109024, 0.111207, 0.115679, 0.123832, 0.141955, 0.180707, 0.260377", \
+  "0.137389, 0.13938, 0.143565, 0.151375, 0.169088, 0.20751, 0.286973", \
+  "0.173991, 0.176386, 0.18141, 0.189513, 0.206523, 0.244239, 0.323184", \
+  "0.213715, 0.217591, 0.226183, 0.239511, 0.258219, 0.294914, 0.373172" \
+);
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0397955, 0.044223, 0.0528305, 0.0686321, 0.10548, 0.185284, 0.346678", \
+  "0.0397415, 0.0441832, 0.0528599, 0.0686746, 0.105499, 0.185289, 0.346689", \
+  "0.0405443, 0.0449291, 0.0534621, 0.0690663, 0.105581, 0.185296, 0.346661", \
+  "0.043804, 0.0476237, 0.055618, 0.0703792, 0.105887, 0.185311, 0.346672", \
+  "0.0487958, 0.0523106, 0.0602437, 0.075293, 0.108283, 0.185484, 0.346685", \
+  "0.0560668, 0.058949, 0.0657687, 0.0802296, 0.113952, 0.186842, 0.346703", \
+  "0.0665659, 0.0684358, 0.0735191, 0.0858488, 0.118412, 0.191794, 0.346944" \
+);
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.064503, 0.0672596, 0.0724069, 0.0809217, 0.099669, 0.140109, 0.21986", \
+  "0.0681955, 0.0708838, 0.0759244, 0.0842672, 0.102764, 0.143116, 0.222859", \
+  "0.0759103, 0.0784887, 0.0834324, 0.0914846, 0.10967, 0.149894, 0.229616", \
+  "0.0889075, 0.0914755, 0.0961087, 0.103853, 0.121436, 0.161528, 0.241231", \
+  "0.108097, 0.110515, 0.114826, 0.121773, 0.137675, 0.177553, 0.257429", \
+  "0.133899, 0.136208, 0.140436, 0.147082, 0.161685, 0.198795, 0.278274", \
+  "0.163754, 0.166091, 0.170339, 0.177007, 0.191385, 0.22586, 0.30389" \
+);
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0144618, 0.0183487, 0.028418, 0.0501477, 0.0946341, 0.177965, 0.338631", \
+  "0.0140953, 0.0178568, 0.0276307, 0.0491898, 0.0939094, 0.177508, 0.338429", \
+  "0.0136474, 0.0172138, 0.0266127, 0.0478662, 0.0929055, 0.176839, 0.338018", \
+  "0.0128004, 0.0160004, 0.0246621, 0.0453918, 0.0910302, 0.175577, 0.337212", \
+  "0.0114357, 0.0140745, 0.0209489, 0.0392636, 0.0867091, 0.172621, 0.335705", \
+  "0.0117318, 0.0141022, 0.0199753, 0.0343404, 0.0787318, 0.16631, 0.330987", \
+  "0.0133209, 0.0155706, 0.0210901, 0.0340183, 0.0715291, 0.158534, 0.322065" \
+);
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.0174562;
+      rise_capacitance : 0.0174794;
+      fall_capacitance : 0.017433;
+      max_transition : 0.64;
+    }
+    pin (VBN) {
+      direction : input;
+      capacitance : 0.0625702;
+      rise_capacitance : 0.0629748;
+      fall_capacitance : 0.0621657;
+      max_transition : 0.64;
+    }
+  }
+  cell (epb_bias_1) {
+    area : 339.293;
+    cell_leakage_power : 7.81003e+07;
+    dont_touch : true;
+    dont_use : true;
+    pin (VBN) {
+      direction : output;
+    }
+  }
 }

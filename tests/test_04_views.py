@@ -25,7 +25,8 @@ def test_verilog_function():
 
 
 def test_verilog_delays_keep_their_edges():
-    text = views.verilog(catalogue.describe("epb_inv_2"), (0.031, 0.027, 0.04, 0.02), "typ_1p20V_25C")
+    text = views.verilog(catalogue.describe("epb_inv_2"), ({"Y": (0.031, 0.027)}, 0.04, 0.02),
+                         "typ_1p20V_25C")
     assert "(A => Y) = (0.031, 0.027);" in text
     assert "typ_1p20V_25C at 0.04 ns input slew and 0.02 pF" in text
 

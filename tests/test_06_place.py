@@ -113,7 +113,6 @@ def test_bias_pins_and_schematic():
     assert cards == [f"X{device.name}" for device in cml.bias_devices(cml.DEFAULT)]
 
 
-def test_converters_are_not_characterised():
+def test_converters_are_characterised():
     from epb import catalogue
-    assert {"epb_cmos2cml_1", "epb_bias_1"} <= set(catalogue.names())
-    assert not {"epb_cmos2cml_1", "epb_bias_1"} & set(catalogue.library_names())
+    assert {"epb_cmos2cml_1", "epb_bias_1"} <= set(catalogue.library_names())

@@ -298,6 +298,12 @@ def test_crossing_delay_is_a_mean_over_edges():
     assert delay["fall_ps"] == pytest.approx(30)
 
 
+@pytest.mark.parametrize("shift,worst", [({1: 10, 2: 4}, 40), ({1: 4, 2: 10}, 40), ({1: -5, 2: 12}, 42)])
+def test_slowest_single_edge(shift, worst):
+    delay = tx_delay(shift=shift)
+    assert delay["worst_ps"] == pytest.approx(worst)
+
+
 def test_crossing_delay_window():
     # only the edges of A at 100 ps and 200 ps are inside
     delay = tx_delay(shift={1: 10, 3: 20}, window=(99 * PS, 201 * PS))

@@ -11,13 +11,17 @@ SIM_DIR := $(WORK_HOME)/sim
 
 FLOW = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(HERE)/config.mk
 KIT_MODELS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-EPB_CELLS = epb_inv_1 epb_inv_2 epb_inv_4 epb_inv_8 epb_inv_16 epb_tap_1
+EPB_CELLS = epb_inv_1 epb_inv_2 epb_inv_4 epb_inv_8 epb_inv_16 epb_tap_1 epb_cmos2cml_1 epb_bias_1
 EPB_VIEWS = $(foreach cell,$(EPB_CELLS),$(REPO_ROOT)/build/lef/$(cell).lef $(REPO_ROOT)/build/gds/$(cell).gds)
 EPB_MODELS = $(foreach cell,$(EPB_CELLS),$(REPO_ROOT)/build/verilog/$(cell).v)
 
 .PHONY: block sim sim_final clean
 
+# The flow writes its KLayout tech file once, with the LEF list of that run, and
+# the GDS merge then flips a cell added later about the wrong edge. Remove it so
+# that every run writes it again.
 block: $(EPB_VIEWS)
+	rm -f $(WORK_HOME)/objects/ihp-sg13g2/loopback/base/klayout*.lyt
 	$(FLOW) finish
 	test -s $(RESULTS)/6_final.odb
 	test -s $(RESULTS)/6_final.gds

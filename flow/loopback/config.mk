@@ -1,5 +1,4 @@
 # loopback block: the bridge's row cells in the ihp-sg13g2 flow
-# The converters and the bias cell will join this block once they are drawn.
 
 LOOPBACK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 REPO_ROOT    := $(abspath $(LOOPBACK_DIR)/../..)
@@ -22,7 +21,7 @@ export OR_SEED   = 1
 
 # our cells
 EPB_INVERTERS = epb_inv_1 epb_inv_2 epb_inv_4 epb_inv_8 epb_inv_16
-EPB_CELLS     = $(EPB_INVERTERS) epb_tap_1
+EPB_CELLS     = $(EPB_INVERTERS) epb_tap_1 epb_cmos2cml_1 epb_bias_1
 
 # Leave out build/lef/epb_site.lef, because the kit's stdcell LEF already defines CoreSite.
 export ADDITIONAL_LEFS      = $(foreach cell,$(EPB_CELLS),$(EPB_BUILD)/lef/$(cell).lef)
@@ -32,12 +31,13 @@ export ADDITIONAL_SLOW_LIBS = $(EPB_BUILD)/lib/epb_cells_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(EPB_BUILD)/lib/epb_cells_fast_1p32V_m40C.lib
 
 # Synthesis and the resizer see our inverters as ordinary cells, so they are
-# kept out and used only where loopback.v instantiates them.
+# kept out and used only where loopback.v instantiates them, as are the rest.
 export DONT_USE_CELLS += $(EPB_CELLS)
 
 # floorplan
-export CORE_UTILIZATION  = 35
-export CORE_ASPECT_RATIO = 1
+# The core is twice as wide as it is high, because epb_bias_1 is 90 um wide.
+export CORE_UTILIZATION  = 25
+export CORE_ASPECT_RATIO = 0.5
 export CORE_MARGIN       = 12
 export PLACE_DENSITY     = 0.60
 

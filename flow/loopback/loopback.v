@@ -1,8 +1,8 @@
 // PRBS7 loopback through every row cell of the bridge. A generator
-// (x^7 + x^6 + 1) drives the chain epb_inv_1 to epb_inv_16, and a
-// self-synchronising checker predicts each received bit from the seven
-// before it. The chain has five stages, so the checker takes its inverse.
-// Any mismatch after the checker has filled sets error until reset.
+// (x^7 + x^6 + 1) drives the chain epb_inv_1 to epb_inv_16 and the CML
+// transmitter, and a self-synchronising checker predicts each received bit
+// from the seven before it. The chain has five stages, so the checker takes
+// its inverse. Any mismatch after the checker has filled sets error until reset.
 
 module loopback (
   input  wire clk,
@@ -29,6 +29,13 @@ module loopback (
   (* keep, dont_touch = 1 *) epb_inv_4  chain_4  (.A(stage[2]), .Y(stage[3]));
   (* keep, dont_touch = 1 *) epb_inv_8  chain_8  (.A(stage[3]), .Y(stage[4]));
   (* keep, dont_touch = 1 *) epb_inv_16 chain_16 (.A(stage[4]), .Y(stage[5]));
+
+  // CML transmitter on the sent bits, biased by its own cell. Its outputs stay
+  // open, because a CMOS port buffer on a CML wire would always read 1.
+  wire vbn;
+
+  (* keep, dont_touch = 1 *) epb_bias_1     bias        (.VBN(vbn));
+  (* keep, dont_touch = 1 *) epb_cmos2cml_1 transmitter (.A(sent[0]), .VBN(vbn), .YP(), .YN());
 
   // checker
   wire       received = ~stage[5];
