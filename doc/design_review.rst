@@ -222,3 +222,43 @@ The changed circuits had two more rounds of review: DR13 to DR16 on the rhigh tr
      - The tails return through a port of their own, tied to VSS in the lane, and the rx bench reads rx_tail there.
      - rx bench tail_ua, checked once against the device currents in a schematic operating point at ff -40 C and ss 125 C with the best-case resistor
      - not built: receiver issue (``epb:cell:epb_cml2cmos_1``, ``epb_bridge:spec:rx_*``)
+
+Review of the transmitter and bias cell as built (fifth round)
+--------------------------------------------------------------
+
+After the transmitter and bias cell were sized and drawn (doc/circuits.md), one fresh reviewer got the plan's requirements and the changed design and reported only faults it showed with a run of the benches, on the extracted cells of commit 4ea5267. The reviewer also reproduced the study's figures at ss, -40 C with the worst-case resistor, ran the extracted cells at resistor combinations that signoff does not run (ss, 125 C and sf with the worst-case resistor), repeated the step and start-up runs on the extracted cells and two Monte Carlo seeds, and checked that the bit-end sampling can only read a swing low. None of those failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - status
+   * - DR20
+     - With the plan's receiver input stage on each wire (the 28-finger pair with its tail, feeds, cascodes and mirrors) in place of the bench's 10 fF, the extracted transmitter gave 152.5 mV of swing at rate and 279 ps of delay at ss, 1.08 V, -40 C with the worst-case resistor, against 200 mV and 250 ps.
+     - blocks release
+     - The receiver's input is held to a stated budget per wire, and the receiver issue sizes its pair for it, or the transmitter is sized again for the receiver's real input. The tx bench replaces its 10 fF by the extracted receiver once it exists.
+     - tx bench with the extracted receiver's input on each wire (receiver issue); lane bench rows lane_swing and lane_delay
+     - open: receiver issue (``epb:case:swing_at_rate``)
+   * - DR21
+     - The stated budget of about 20 fF a wire came from the swing alone. At 20 fF the extracted transmitter's delay was 249.3 ps and at 21 fF 250.7 ps, so a receiver drawn to the budget fails tx_delay.
+     - blocks release
+     - The budget is stated from tx_delay as well as the swing, on the slowest edge (DR22).
+     - doc/circuits.md gives the budget at the chosen sizes from a sweep of the receiver capacitor on the extracted cells
+     - fixed in doc/circuits.md at the sizes of this issue
+   * - DR22
+     - tx_delay was the mean over the rising and over the falling edges of 1010, which are the fastest. Every edge after two or more equal bits is 13 ps to 25 ps slower, because the wires start from the full swing, and with 15 fF for the receiver the bench read 241.4 ps while edges of the PRBS7 pass took 260.4 ps.
+     - test gap
+     - tx_delay is the slowest single edge over 1010, the runs of 20 and the PRBS7 pass.
+     - epb/measure.py reports the slowest edge, with test ``test_slowest_single_edge``; row tx_delay in epb_bridge
+     - fixed
+   * - DR23
+     - bias_vbn was judged only at the three kit corners with the typical resistor, while VBN is highest at ss, 125 C with the best-case resistor. With 1.2 um tail fingers VBN read 0.665 V there while the three kit corners stayed inside, and the loop had lost regulation (261 mV settled against 324 mV).
+     - test gap
+     - A row of our own holds tx.vbn_v to 0.35 V to 0.65 V at every corner of epb_bridge, the paired resistor corners too.
+     - row tx_vbn in epb_bridge
+     - fixed

@@ -2,7 +2,7 @@
 
 The transmitter (epb_cmos2cml_1) turns a CMOS input into a CML pair that swings down from VDD. An NMOS pair steers a tail current between two rhigh loads. The bias cell (epb_bias_1) makes VBN, the gate voltage of that tail, with a loop that holds the swing of a replica at 0.3 VDD. The settled swing of every transmitter on the same VBN then follows VDD and not the resistor's process or temperature, which only moves the tail current and the load time constant.
 
-Both cells are described once in epb/cml.py (class Sizes), and the schematic netlists, the layouts and the benches read the same record. The tables below come from the runs named with each. The schematic runs are made by `make study` (`python3 -m epb.benches study`) and `python3 -m epb.benches mc` at commit 4ea5267, and the extracted runs by `signoff run signoff/epb_bridge.toml` on the cells drawn at that commit. The reasons for the sizes quote figures from exploratory runs of the same schematic bench at single points while sizing. Those runs changed one size at a time, their scripts were not kept, and they are marked (sizing run) where they appear.
+Both cells are described once in epb/cml.py (class Sizes), and the schematic netlists, the layouts and the benches read the same record. The tables below come from the runs named with each. The schematic study is made by `make study` (`python3 -m epb.benches study`) at commit ed91f8e and the Monte Carlo by `python3 -m epb.benches mc` at commit 4ea5267, whose cells and benches are the same (only the delay's definition changed since, and the Monte Carlo table holds no delay). The extracted runs come from `signoff run signoff/epb_bridge.toml` at commit ed91f8e. The reasons for the sizes quote figures from exploratory runs of the same schematic bench at single points while sizing. Those runs changed one size at a time, their scripts were not kept, and they are marked (sizing run) where they appear.
 
 ## Transmitter
 
@@ -21,9 +21,20 @@ The plan split A with an inverter on one side and a transmission gate on the oth
 
 The split's PMOS was then set on the extracted cell. The drawn cell's wiring puts 4.3 fF on AT and 2.0 fF on AB (3.0 fF on N2 and 1.8 fF on N1), which slows the rising edge of AT and gave the extracted cell up to -1.8 % of duty-cycle error with a 0.75 um split PMOS (a signoff run of the uncommitted cell). A 0.55 um PMOS moves the inverter's threshold down and brings the extracted error to -0.28 % to +0.63 % (table below). On the schematic, which has no wiring, the same size reads +0.24 % to +1.07 %. A floorplan with equal wires on both branches would be the better cure, and the placement layer could not route the ones we tried.
 
-The loads were chosen for matching and for speed. The plan gives a sigma of 7.3 % for one 0.5 um by 0.9 um unit. For our 1 um by 1.85 um unit the rhigh sentinel below gives about 3.7 % (4.45 mV sigma on the difference of two units at about 84 mV). The tail current is bounded by tx_tail at ss, 125 C with the best-case resistor, and the swing at rate and the delay are bounded at ss, -40 C with the worst-case resistor. The resistor moves 2.4 times between those two points, so the load value sets how the margin is shared. At 1.85 um the tail reaches 178 uA (11 % below the row) and the delay 233 ps (7 % below the row).
+The loads were chosen for matching and for speed. The plan gives a sigma of 7.3 % for one 0.5 um by 0.9 um unit. For our 1 um by 1.85 um unit the rhigh sentinel below gives about 3.7 % (4.45 mV sigma on the difference of two units at about 84 mV). The tail current is bounded by tx_tail at ss, 125 C with the best-case resistor, and the swing at rate and the delay are bounded at ss, -40 C with the worst-case resistor. The resistor moves 2.4 times between those two points, so the load value sets how the margin is shared. At 1.85 um the tail reaches 178 uA (11 % below the row), and the slowest edge takes 246 ps, only 4 ps inside tx_delay. An 11-unit divider (swing 3/11 VDD) with 1.6 um loads brought the slowest edge to 228 ps with the tail at 177 uA on the extracted cells, but with those sizes the routed block failed DRC (a router via merged with one of ours on the transmitter's A pin, M2.c1 and V1.a) and the planted fault's bias layout found no free Metal2 row, so we kept the sizes that route. The thin delay margin is a listed miss (epb:case:tx_delay_margin).
 
-The bench loads each wire with 30 fF of wire and 10 fF for the receiver input, as the plan's study did. The plan's receiver pair (28 fingers of 1 um by 0.2 um a side) would load each wire with about 55 fF. We found that number by sweeping an ideal capacitor until the swing at rate at ss, -40 C with the worst-case resistor matched the one with that pair as load, 132 mV, and with 20 fF the swing was 245 mV (sizing runs, on an earlier split). The receiver's input must therefore stay at or under about 20 fF a wire, or the transmitter must be sized again. This is a new requirement on the receiver.
+The bench loads each wire with 30 fF of wire and 10 fF for the receiver input, as the plan's study did. The plan's receiver pair (28 fingers of 1 um by 0.2 um a side) would load each wire with about 55 fF. We found that number by sweeping an ideal capacitor until the swing at rate at ss, -40 C with the worst-case resistor matched the one with that pair as load, 132 mV (sizing runs, on an earlier split). A review with the plan's whole receiver input stage on each wire gave 152.5 mV and 279 ps there (DR20). The sweep below, on the extracted cells, sets the budget from the slowest edge, which binds before the swing does.
+
+| receiver input per wire (fF) | swing_mv | tx_delay_ps |
+|---|---|---|
+| 10 | 275 | 246.0 |
+| 12 | 269 | 251.8 |
+| 14 | 263 | 257.5 |
+| 16 | 257 | 263.3 |
+| 18 | 251 | 269.0 |
+| 20 | 245 | 274.8 |
+
+The receiver's input must therefore stay at or under 10 fF a wire, or the transmitter must be sized again. This is a new requirement on the receiver, and the receiver issue takes it up.
 
 ## Bias cell
 
@@ -41,34 +52,34 @@ The cell is 187 sites wide (89.8 um). The divider and the amplifier pair fill th
 
 The replica has 3 of the 12 tail fingers and 4 load units in series, so its drop equals the swing when the amplifier forces VREP to VREF. Each tail then carries four times the replica branch, and the branch stays inside bias_branch (7.5 uA to 50 uA) at every corner. The plan's replica carried an eighth of a tail with 8 units, which gives the same drop, but a replica tail of one finger matches the transmitter's twelve far worse.
 
-The amplifier's input common mode is VREF, 0.756 V at ss, 1.08 V. With a mirror of one 1 um by 2 um finger, its VSG at 125 C left the diode-side input device with about 110 mV across it, on the edge of saturation in weak inversion, and the swing rose 53 mV above 0.3 VDD at ss, 125 C with the best-case resistor (sizing runs). Four mirror fingers lower VSG, and the settled swing there is now 318 mV against 324 mV for 0.3 VDD (study table). Four input fingers lowered the swing's sigma under mismatch at ss, -40 C from 18.7 mV to 15.1 mV (sizing runs, 30 seeds each).
+The amplifier's input common mode is VREF, 0.756 V at ss, 1.08 V. With a mirror of one 1 um by 2 um finger, its VSG at 125 C left the diode-side input device with about 110 mV across it, on the edge of saturation in weak inversion, and the swing rose 53 mV above 0.3 VDD at ss, 125 C with the best-case resistor (sizing runs). Four mirror fingers lower VSG, and the settled swing there is now 318 mV against 324 mV for 0.3 VDD (study table). The amplifier itself still shows about +29 mV of systematic offset there (VREP above VREF, sizing run on an operating point of the bias bench), and an error of the opposite sign between the replica's tail and the transmitter's hides most of it. On the extracted cells the settled swing there is 309 mV. This is a listed weakness (epb:case:bias_offset_hot), because a change that moves either error alone shows it. Four input fingers lowered the swing's sigma under mismatch at ss, -40 C from 18.7 mV to 15.1 mV (sizing runs, 30 seeds each).
 
 The compensation is the gate of four PMOS fingers of 16 um2 in all, whose capacitance at its bias is about 170 fF to 190 fF by the plan's 10.7 to 11.7 fF/um2, and the step and start-up runs simulate that device itself with the real VBN load (the transmitter's tail and a receiver VBL finger). Without the series resistor, seven fingers still left three to four excursions at ff, -40 C and ss, -40 C (sizing runs), because the replica node (four units and the amplifier's gates) and VBN add poles near the loop's crossover. The 6.8 kOhm resistor adds a zero, and with it four fingers settled the step as well as seven did (sizing runs). The table below gives the result at the chosen sizes.
 
 ## Schematic study
 
-All 18 combinations of the six bridge corners and the kit's three resistor corners, from `make study` at commit 4ea5267. The tx bench drives A through epb_inv_2 with 1010, runs of 20 ones and 20 zeros, and one PRBS7 pass at 2 Gb/s. The bias bench is an operating point of epb_bias_1 with one transmitter on VBN, and it reads the replica branch through a copy of the replica's switch and tail at VBN.
+All 18 combinations of the six bridge corners and the kit's three resistor corners, from `make study` at commit ed91f8e. The tx bench drives A through epb_inv_2 with 1010, runs of 20 ones and 20 zeros, and one PRBS7 pass at 2 Gb/s. The bias bench is an operating point of epb_bias_1 with one transmitter on VBN, and it reads the replica branch through a copy of the replica's switch and tail at VBN.
 
 | corner | res | swing_mv | settled_mv | tail_ua | delay_ps | dcd_pct | vbn_v | branch_ua | bias_ua |
 |---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | typ | 347 | 369 | 124.2 | 151 | +0.58 | 0.470 | 30.9 | 65.1 |
-| typ_1p20V_25C | bcs | 355 | 366 | 162.3 | 131 | +0.56 | 0.501 | 40.4 | 84.2 |
-| typ_1p20V_25C | wcs | 330 | 365 | 100.6 | 170 | +0.59 | 0.447 | 25.0 | 53.3 |
-| slow_1p08V_125C | typ | 316 | 327 | 140.0 | 172 | +0.86 | 0.530 | 34.5 | 71.7 |
+| typ_1p20V_25C | typ | 347 | 369 | 124.2 | 153 | +0.58 | 0.470 | 30.9 | 65.1 |
+| typ_1p20V_25C | bcs | 355 | 366 | 162.3 | 132 | +0.56 | 0.501 | 40.4 | 84.2 |
+| typ_1p20V_25C | wcs | 330 | 365 | 100.6 | 175 | +0.59 | 0.447 | 25.0 | 53.3 |
+| slow_1p08V_125C | typ | 316 | 327 | 140.0 | 173 | +0.86 | 0.530 | 34.5 | 71.7 |
 | slow_1p08V_125C | bcs | 314 | 318 | 179.7 | 158 | +0.66 | 0.583 | 43.6 | 93.3 |
-| slow_1p08V_125C | wcs | 310 | 330 | 113.6 | 187 | +1.04 | 0.497 | 28.2 | 58.2 |
-| fast_1p32V_m40C | typ | 367 | 397 | 118.3 | 143 | +0.55 | 0.423 | 29.5 | 65.3 |
-| fast_1p32V_m40C | bcs | 382 | 399 | 154.7 | 120 | +0.55 | 0.448 | 38.6 | 83.4 |
-| fast_1p32V_m40C | wcs | 350 | 400 | 95.8 | 164 | +0.56 | 0.405 | 23.9 | 54.1 |
-| slow_1p08V_m40C | typ | 302 | 340 | 96.6 | 207 | +0.73 | 0.529 | 24.0 | 51.0 |
-| slow_1p08V_m40C | bcs | 316 | 336 | 126.3 | 185 | +0.67 | 0.554 | 31.3 | 66.0 |
-| slow_1p08V_m40C | wcs | 282 | 340 | 78.2 | 228 | +0.75 | 0.511 | 19.4 | 41.8 |
-| sf_1p20V_25C | typ | 347 | 369 | 124.2 | 149 | +1.05 | 0.499 | 30.9 | 64.7 |
-| sf_1p20V_25C | bcs | 355 | 364 | 162.3 | 129 | +1.02 | 0.531 | 40.3 | 83.8 |
-| sf_1p20V_25C | wcs | 327 | 367 | 100.6 | 168 | +1.07 | 0.477 | 25.0 | 52.9 |
-| fs_1p20V_25C | typ | 345 | 368 | 124.3 | 153 | +0.25 | 0.441 | 31.0 | 65.6 |
+| slow_1p08V_125C | wcs | 310 | 330 | 113.6 | 189 | +1.04 | 0.497 | 28.2 | 58.2 |
+| fast_1p32V_m40C | typ | 367 | 397 | 118.3 | 147 | +0.55 | 0.423 | 29.5 | 65.3 |
+| fast_1p32V_m40C | bcs | 382 | 399 | 154.7 | 121 | +0.55 | 0.448 | 38.6 | 83.4 |
+| fast_1p32V_m40C | wcs | 350 | 400 | 95.8 | 172 | +0.56 | 0.405 | 23.9 | 54.1 |
+| slow_1p08V_m40C | typ | 302 | 340 | 96.6 | 211 | +0.73 | 0.529 | 24.0 | 51.0 |
+| slow_1p08V_m40C | bcs | 316 | 336 | 126.3 | 186 | +0.67 | 0.554 | 31.3 | 66.0 |
+| slow_1p08V_m40C | wcs | 282 | 340 | 78.2 | 237 | +0.75 | 0.511 | 19.4 | 41.8 |
+| sf_1p20V_25C | typ | 347 | 369 | 124.2 | 151 | +1.05 | 0.499 | 30.9 | 64.7 |
+| sf_1p20V_25C | bcs | 355 | 364 | 162.3 | 130 | +1.02 | 0.531 | 40.3 | 83.8 |
+| sf_1p20V_25C | wcs | 327 | 367 | 100.6 | 173 | +1.07 | 0.477 | 25.0 | 52.9 |
+| fs_1p20V_25C | typ | 345 | 368 | 124.3 | 155 | +0.25 | 0.441 | 31.0 | 65.6 |
 | fs_1p20V_25C | bcs | 355 | 363 | 162.3 | 133 | +0.24 | 0.472 | 40.4 | 84.6 |
-| fs_1p20V_25C | wcs | 332 | 364 | 100.7 | 172 | +0.25 | 0.419 | 25.1 | 53.8 |
+| fs_1p20V_25C | wcs | 332 | 364 | 100.7 | 177 | +0.25 | 0.419 | 25.1 | 53.8 |
 
 VBN stays 55 mV inside the low end of bias_vbn (0.405 V at ff, -40 C, worst-case resistor) and 67 mV inside the high end (0.583 V at ss, 125 C, best-case resistor). The duty-cycle error passes 1 % at four combinations on the schematic, by up to 0.07 %, because the split is sized for the drawn cell's wiring (above).
 
@@ -106,14 +117,15 @@ The NMOS sentinel's sigma agrees with the kit's coefficient: 3.9 mV um over the 
 
 ## Extracted cells
 
-`signoff run signoff/epb_bridge.toml` runs the tx bench on the netlists that signoff extracts, at the six locked corners (typical resistor) and at six more that pair each with its worst resistor corner (the configuration gives the reason). The Monte Carlo rows run 30 samples at ss, -40 C with the worst-case resistor and at ff, -40 C with the best-case one.
+`signoff run signoff/epb_bridge.toml` at commit ed91f8e runs the tx bench on the netlists that signoff extracts, at the six locked corners (typical resistor) and at six more that pair each with its worst resistor corner (the configuration gives the reason). The Monte Carlo rows run 30 samples at ss, -40 C with the worst-case resistor and at ff, -40 C with the best-case one.
 
 | row | least | greatest | limit |
 |---|---|---|---|
 | tx_swing (mV) | 275 (ss, -40 C, wcs) | 370 | 200 to 500 |
 | tx_swing_settled (mV) | 309 (ss, 125 C, bcs) | 389 | 200 to 500 |
 | tx_tail (uA) | 79 | 178 (ss, 125 C, bcs) | 30 to 200 |
-| tx_delay (ps) | 125 | 233 (ss, -40 C, wcs) | 0 to 250 |
+| tx_delay (ps) | 126 | 246 (ss, -40 C, wcs) | 0 to 250 |
+| tx_vbn (V) | 0.419 | 0.587 (ss, 125 C, bcs) | 0.35 to 0.65 |
 | tx_dcd (%) | -0.28 | +0.63 (sf, 25 C) | -1 to 1 |
 | mc_tx_swing (mV) | 242 | 415 | 200 to 500, every sample |
 | mc_tx_swing_settled (mV) | 297 | 430 | 200 to 500, every sample |
@@ -124,28 +136,28 @@ The locked corners name no resistor corner, and signoff refuses a `res` key on a
 
 ### Extracted cells at all 18 combinations
 
-The same study on the netlists that signoff extracted from the drawn cells (build/signoff/epb_bridge/netlists after `signoff run signoff/epb_bridge.toml`), from `python3 -m epb.benches study --extracted FOLDER` at commit 8bf3431, with the cells drawn at commit 4ea5267 (their sizes are unchanged since).
+The same study on the netlists that signoff extracted from the drawn cells (build/signoff/epb_bridge/netlists after `signoff run signoff/epb_bridge.toml`), from `python3 -m epb.benches study --extracted FOLDER` at commit ed91f8e, with the cells drawn at commit 4ea5267 (they are unchanged since). The receiver budget in the transmitter's section comes from `python3 -m epb.benches budget --extracted FOLDER` on the same netlists, at ss, -40 C with the worst-case resistor.
 
 | corner | res | swing_mv | settled_mv | tail_ua | delay_ps | dcd_pct | vbn_v | branch_ua | bias_ua |
 |---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | typ | 339 | 358 | 124.0 | 156 | +0.13 | 0.471 | 31.3 | 65.1 |
+| typ_1p20V_25C | typ | 339 | 358 | 124.0 | 159 | +0.13 | 0.471 | 31.3 | 65.1 |
 | typ_1p20V_25C | bcs | 349 | 357 | 162.0 | 136 | +0.16 | 0.502 | 40.9 | 84.2 |
-| typ_1p20V_25C | wcs | 313 | 354 | 100.5 | 175 | +0.08 | 0.449 | 25.4 | 53.3 |
-| slow_1p08V_125C | typ | 313 | 320 | 139.6 | 179 | +0.23 | 0.533 | 35.1 | 71.5 |
+| typ_1p20V_25C | wcs | 313 | 354 | 100.5 | 183 | +0.08 | 0.449 | 25.4 | 53.3 |
+| slow_1p08V_125C | typ | 313 | 320 | 139.6 | 180 | +0.23 | 0.533 | 35.1 | 71.5 |
 | slow_1p08V_125C | bcs | 306 | 309 | 177.7 | 164 | +0.06 | 0.587 | 44.2 | 93.2 |
-| slow_1p08V_125C | wcs | 306 | 323 | 113.6 | 194 | +0.37 | 0.500 | 28.7 | 58.0 |
-| fast_1p32V_m40C | typ | 349 | 388 | 117.3 | 148 | +0.19 | 0.423 | 29.4 | 65.6 |
-| fast_1p32V_m40C | bcs | 370 | 389 | 153.5 | 125 | +0.26 | 0.448 | 38.5 | 83.7 |
-| fast_1p32V_m40C | wcs | 328 | 391 | 94.9 | 168 | +0.13 | 0.405 | 23.8 | 54.4 |
-| slow_1p08V_m40C | typ | 299 | 331 | 97.8 | 213 | -0.11 | 0.533 | 25.1 | 50.5 |
-| slow_1p08V_m40C | bcs | 317 | 331 | 127.6 | 191 | -0.11 | 0.558 | 32.6 | 65.3 |
-| slow_1p08V_m40C | wcs | 275 | 330 | 79.3 | 233 | -0.23 | 0.515 | 20.4 | 41.3 |
-| sf_1p20V_25C | typ | 342 | 362 | 124.5 | 154 | +0.63 | 0.502 | 31.6 | 64.5 |
+| slow_1p08V_125C | wcs | 306 | 323 | 113.6 | 196 | +0.37 | 0.500 | 28.7 | 58.0 |
+| fast_1p32V_m40C | typ | 349 | 388 | 117.3 | 154 | +0.19 | 0.423 | 29.4 | 65.6 |
+| fast_1p32V_m40C | bcs | 370 | 389 | 153.5 | 126 | +0.26 | 0.448 | 38.5 | 83.7 |
+| fast_1p32V_m40C | wcs | 328 | 391 | 94.9 | 181 | +0.13 | 0.405 | 23.8 | 54.4 |
+| slow_1p08V_m40C | typ | 299 | 331 | 97.8 | 219 | -0.11 | 0.533 | 25.1 | 50.5 |
+| slow_1p08V_m40C | bcs | 317 | 331 | 127.6 | 193 | -0.11 | 0.558 | 32.6 | 65.3 |
+| slow_1p08V_m40C | wcs | 275 | 330 | 79.3 | 246 | -0.23 | 0.515 | 20.4 | 41.3 |
+| sf_1p20V_25C | typ | 342 | 362 | 124.5 | 157 | +0.63 | 0.502 | 31.6 | 64.5 |
 | sf_1p20V_25C | bcs | 353 | 360 | 162.7 | 134 | +0.64 | 0.533 | 41.2 | 83.5 |
-| sf_1p20V_25C | wcs | 310 | 357 | 100.9 | 173 | +0.60 | 0.479 | 25.6 | 52.7 |
-| fs_1p20V_25C | typ | 336 | 355 | 123.5 | 158 | -0.21 | 0.441 | 31.0 | 65.7 |
-| fs_1p20V_25C | bcs | 348 | 355 | 161.3 | 138 | -0.17 | 0.472 | 40.5 | 84.8 |
-| fs_1p20V_25C | wcs | 316 | 354 | 100.0 | 177 | -0.28 | 0.419 | 25.1 | 53.9 |
+| sf_1p20V_25C | wcs | 310 | 357 | 100.9 | 181 | +0.60 | 0.479 | 25.6 | 52.7 |
+| fs_1p20V_25C | typ | 336 | 355 | 123.5 | 161 | -0.21 | 0.441 | 31.0 | 65.7 |
+| fs_1p20V_25C | bcs | 348 | 355 | 161.3 | 139 | -0.17 | 0.472 | 40.5 | 84.8 |
+| fs_1p20V_25C | wcs | 316 | 354 | 100.0 | 185 | -0.28 | 0.419 | 25.1 | 53.9 |
 
 | run | point | VBN | VBN excursions or overshoots | VBN settling ns | swing | swing excursions or overshoots | swing settling ns |
 |---|---|---|---|---|---|---|---|
@@ -170,7 +182,7 @@ On the drawn cells the duty-cycle error stays within -0.28 % to +0.64 % and VBN 
 |---|---|
 | swing_mv | per wire, the lowest high level less the highest low level, over 1010 and one PRBS7 pass, the worse wire |
 | swing_settled_mv | per wire, the level at the end of 20 ones less the level at the end of 20 zeros, the worse wire |
-| tx_delay_ps | A at 50 % to the YP and YN crossing, the mean over rising and over falling A edges of 1010, the worse of the two |
+| tx_delay_ps | A at 50 % to the YP and YN crossing, the slowest single edge over 1010, the runs of 20 and the PRBS7 pass (edges after a run start from the full swing and are the slowest) |
 | tx_dcd_pct | time with YP above YN over whole periods of 1010, over the period, less 50 % |
 | tail_ua | the transmitter's own supply current at the end of each run of 20 equal bits, the larger |
 

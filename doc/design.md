@@ -14,6 +14,8 @@ This document describes what is built. The parts not built yet are listed at the
 | epb_inv_8 | Y = !A | 8 fingers each | 10 | 18.144 | sg13g2_inv_8, 10 sites |
 | epb_inv_16 | Y = !A | 16 fingers each | 19 | 34.474 | sg13g2_inv_16, 19 sites |
 | epb_tap_1 | none | ties only | 2 | 3.629 | end cap |
+| epb_cmos2cml_1 | YP = A, YN = !A (CML) | split, drive inverters, NMOS pair, 12 tail fingers, two rhigh loads | 56 | 101.606 | none |
+| epb_bias_1 | VBN | divider, replica, amplifier, VBN diode, compensation | 187 | 339.293 | none |
 
 A finger is an sg13_lv_nmos of 0.74 um and an sg13_lv_pmos of 1.035 um, both at L = 0.13 um. The ratio beta = 1.40 comes from the P:N ratio sweep on extracted layouts (report "P:N ratio of the unit inverter", written by `python3 -m epb.beta`). On the FO4 bench described below it gives the least worst-corner difference between rise and fall (0.4 ps), while the least mean FO4 delay lies near beta = 1.6 and is 1.7 % to 1.9 % faster, depending on the corner. We chose balanced edges over that delay because the receiver chain is judged on duty cycle. An earlier sweep chose 1.60 on a bench whose input edge came from a copy at fanout 1. That edge was too fast, and it turned the sign of rise minus fall at beta = 1.6. The areas are those that `signoff run signoff/epb_cells.toml` reports as CELL.area_um2, and they equal the kit's at every drive.
 
@@ -63,7 +65,7 @@ epb_tap_1 is two sites of the row alone: rails, both tie strips and the NWell. I
 
 ## Transmitter and bias cell
 
-epb_cmos2cml_1 steers a tail of 12 NMOS fingers between two rhigh loads, so each wire swings down from VDD by one load times the tail current. Its input is split into a true and a complementary drive through an inverter on one branch and an always-on transmission gate on the other, and an equal inverter after each branch drives the pair. epb_bias_1 makes the tails' gate voltage VBN with a loop: a replica of a quarter of one transmitter half ends at VREP, and an amplifier holds VREP at VREF = 0.7 VDD from an rhigh divider, so the settled swing of every transmitter on that VBN is 0.3 VDD whatever the resistor's corner.
+epb_cmos2cml_1 steers a tail of 12 NMOS fingers between two rhigh loads, so each wire swings down from VDD by one load times the tail current. Its input is split into a true and a complementary drive through an inverter on one branch and an always-on transmission gate on the other, and an equal inverter after each branch drives the pair. epb_bias_1 makes the tails' gate voltage VBN with a loop: a replica of a quarter of one transmitter half ends at VREP, and an amplifier holds VREP at VREF = 0.7 VDD from an rhigh divider, so the settled swing of every transmitter on that VBN is near 0.3 VDD whatever the resistor's corner.
 
 Both cells are placed by the placement layer (epb/place.py), which puts NMOS fingers in the lower half of the row, PMOS fingers and the loads in the upper half under the pSD band, and joins each net with Metal2 straps on fixed rows. The rhigh units come from the kit's Magic generator, with EXTBlock through the cell property MASKHINTS_EXTBLOCK and nSD from a small cell that a first Magic run writes and the cell's run reads back with `gds readonly true`. The sizes, the schematic study over 18 corner combinations, the loop's step and start-up runs, the Monte Carlo and the figures of the extracted cells are in doc/circuits.md.
 
@@ -124,16 +126,16 @@ The skewed inverter is drawn, extracted and characterised by the test itself, so
 
 ## Routed block
 
-flow/loopback is a small block that takes our row cells through the flow scripts' ihp-sg13g2 platform. A PRBS7 generator (x^7 + x^6 + 1) built from the kit's cells drives a chain of epb_inv_1, _2, _4, _8 and _16, and a self-synchronising checker on the chain's inverse sets a sticky error. Our cells enter through ADDITIONAL_LEFS, ADDITIONAL_GDS and the per-corner Liberty variables, stay out of synthesis through DONT_USE_CELLS, and are kept with `(* keep, dont_touch = 1 *)`. The block's own tap script places epb_tap_1 as the end cap of every row, and its own power grid fits the small core.
+flow/loopback is a small block that takes our row cells through the flow scripts' ihp-sg13g2 platform. A PRBS7 generator (x^7 + x^6 + 1) built from the kit's cells drives a chain of epb_inv_1, _2, _4, _8 and _16, and a self-synchronising checker on the chain's inverse sets a sticky error. The generator also drives epb_cmos2cml_1, whose VBN comes from an epb_bias_1. Its YP and YN stay open until the receiver exists, because a CMOS port buffer on a CML wire would always read 1. Our cells enter through ADDITIONAL_LEFS, ADDITIONAL_GDS and the per-corner Liberty variables, stay out of synthesis through DONT_USE_CELLS, and are kept with `(* keep, dont_touch = 1 *)`. The block's own tap script places epb_tap_1 as the end cap of every row, and its own power grid fits the small core.
 
 | item | value |
 |---|---|
 | clock | 5 ns |
-| core | about 55 um by 49 um at 35 % utilisation |
-| instances | about 250, of which 41 are epb_tap_1 |
+| core | about 5,350 um2 at 25 % utilisation and aspect ratio 0.5, so that the 187-site bias cell fits |
+| instances | about 400 in the routed DEF, of which 33 are epb_tap_1, placed 120 um apart in a row |
 | run | one thread, results under build/flow/loopback, nothing committed |
 
-An Icarus testbench runs 300 clean cycles, then forces one wrong bit after the chain and expects the error flag. It runs on the RTL and on the routed netlist. The converters and the bias cell join the block when they exist.
+An Icarus testbench runs 300 clean cycles, then forces one wrong bit after the chain and expects the error flag. It runs on the RTL and on the routed netlist. The receiver joins the block when it exists.
 
 ## Views and build
 
