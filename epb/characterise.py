@@ -196,7 +196,7 @@ def jobs(cell, netlist, corner, folder, kit=KIT, slews=SLEWS_NS, loads=()):
 # CML cells: pin capacitance and static power with the bias cell in the deck
 CML_QUANTITIES = ("qa_rise", "qa_fall", "qb_rise", "qb_fall", "yp_high", "yn_high", "yp_low", "yn_low")
 CML_STATIC = ("supply_low", "supply_high")
-CML_SETTLE_NS = 5.0
+CML_SETTLE_NS = 1.0
 CML_MIN_SWING = 0.1     # share of the supply that YP - YN must reach after each edge
 
 

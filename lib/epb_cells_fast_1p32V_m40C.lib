@@ -595,13 +595,13 @@ library (epb_cells_fast_1p32V_m40C) {
   }
   cell (epb_cmos2cml_1) {
     area : 101.606;
-    cell_leakage_power : 1.5486e+08;
+    cell_leakage_power : 1.55292e+08;
     leakage_power () {
-      value : 1.54689e+08;
+      value : 1.5514e+08;
       when : "!A";
     }
     leakage_power () {
-      value : 1.5503e+08;
+      value : 1.55445e+08;
       when : "A";
     }
     pin (YP) {
@@ -647,7 +647,7 @@ library (epb_cells_fast_1p32V_m40C) {
   "0.0747712, 0.0772474, 0.0822785, 0.0914743, 0.114441, 0.162279, 0.254898", \
   "0.0949446, 0.0972825, 0.101902, 0.110227, 0.131939, 0.179576, 0.27252", \
   "0.122741, 0.125075, 0.129378, 0.136732, 0.155746, 0.203902, 0.297246", \
-  "0.162084, 0.16451, 0.168991, 0.176169, 0.19297, 0.239511, 0.333489" \
+  "0.162082, 0.164508, 0.168989, 0.176168, 0.192967, 0.239509, 0.333487" \
 );
         }
         fall_transition (delay_7x7) {
@@ -660,7 +660,7 @@ library (epb_cells_fast_1p32V_m40C) {
   "0.0127646, 0.0172316, 0.0318227, 0.0617056, 0.11383, 0.210672, 0.396254", \
   "0.0122343, 0.0159109, 0.027167, 0.0564223, 0.109876, 0.208348, 0.394947", \
   "0.0130208, 0.0157806, 0.0236279, 0.0490958, 0.105836, 0.205428, 0.39428", \
-  "0.0161541, 0.0185583, 0.0247927, 0.0436928, 0.1003, 0.201972, 0.39302" \
+  "0.0161532, 0.0185585, 0.0247927, 0.0436917, 0.1003, 0.201972, 0.39302" \
 );
         }
       }
@@ -682,7 +682,7 @@ library (epb_cells_fast_1p32V_m40C) {
   "0.0900028, 0.0928669, 0.0987751, 0.109122, 0.131208, 0.176962, 0.269806", \
   "0.110163, 0.112651, 0.117991, 0.127754, 0.149143, 0.194475, 0.287033", \
   "0.138301, 0.140431, 0.145026, 0.153979, 0.174577, 0.219197, 0.31123", \
-  "0.17819, 0.180337, 0.184796, 0.193101, 0.212553, 0.256197, 0.347586" \
+  "0.178188, 0.180333, 0.184795, 0.193099, 0.212552, 0.256196, 0.347584" \
 );
         }
         rise_transition (delay_7x7) {
@@ -695,7 +695,7 @@ library (epb_cells_fast_1p32V_m40C) {
   "0.0271225, 0.0347428, 0.0494167, 0.0732674, 0.120432, 0.214268, 0.401281", \
   "0.0463283, 0.0380688, 0.0519581, 0.0742051, 0.12053, 0.214179, 0.401299", \
   "0.053167, 0.057714, 0.0673595, 0.0837243, 0.122101, 0.214292, 0.401289", \
-  "0.0608351, 0.0646484, 0.0736548, 0.0914736, 0.130544, 0.215108, 0.401306" \
+  "0.0608332, 0.0646492, 0.0736538, 0.091473, 0.130544, 0.215108, 0.401306" \
 );
         }
         cell_fall (delay_7x7) {
@@ -728,16 +728,16 @@ library (epb_cells_fast_1p32V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0179447;
-      rise_capacitance : 0.0179341;
-      fall_capacitance : 0.0179553;
+      capacitance : 0.0179609;
+      rise_capacitance : 0.017933;
+      fall_capacitance : 0.0179889;
       max_transition : 0.64;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.068666;
-      rise_capacitance : 0.0690838;
-      fall_capacitance : 0.0682482;
+      capacitance : 0.0686255;
+      rise_capacitance : 0.0690511;
+      fall_capacitance : 0.0681999;
       max_transition : 0.64;
     }
   }

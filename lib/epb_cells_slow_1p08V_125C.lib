@@ -595,13 +595,13 @@ library (epb_cells_slow_1p08V_125C) {
   }
   cell (epb_cmos2cml_1) {
     area : 101.606;
-    cell_leakage_power : 1.50972e+08;
+    cell_leakage_power : 1.51338e+08;
     leakage_power () {
-      value : 1.50928e+08;
+      value : 1.51262e+08;
       when : "!A";
     }
     leakage_power () {
-      value : 1.51015e+08;
+      value : 1.51414e+08;
       when : "A";
     }
     pin (YP) {
@@ -615,52 +615,52 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0605571, 0.0639803, 0.0712235, 0.0816249, 0.0982445, 0.130362, 0.194411", \
-  "0.0631013, 0.0664556, 0.0735223, 0.083917, 0.100572, 0.132701, 0.196761", \
-  "0.0703176, 0.0735789, 0.0803679, 0.0906726, 0.107302, 0.139378, 0.203427", \
-  "0.0872394, 0.0902867, 0.0965495, 0.106828, 0.123301, 0.155035, 0.218932", \
-  "0.11562, 0.11835, 0.123691, 0.133136, 0.151412, 0.18196, 0.244891", \
-  "0.153887, 0.15659, 0.161729, 0.169753, 0.185684, 0.218598, 0.279412", \
-  "0.199888, 0.202657, 0.207953, 0.216076, 0.230479, 0.259063, 0.321038" \
+  "0.0605573, 0.0639802, 0.0712227, 0.081624, 0.0982441, 0.130362, 0.194412", \
+  "0.0631015, 0.0664556, 0.0735216, 0.0839162, 0.100571, 0.132701, 0.196762", \
+  "0.0703179, 0.073579, 0.0803674, 0.0906718, 0.107301, 0.139378, 0.203428", \
+  "0.0872398, 0.0902869, 0.0965492, 0.106827, 0.123301, 0.155036, 0.218934", \
+  "0.115621, 0.118351, 0.123692, 0.133136, 0.151412, 0.181961, 0.244893", \
+  "0.153888, 0.156591, 0.16173, 0.169754, 0.185685, 0.218599, 0.279413", \
+  "0.199889, 0.202658, 0.207954, 0.216077, 0.23048, 0.259064, 0.32104" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0410231, 0.0425192, 0.047704, 0.0595567, 0.0872437, 0.147492, 0.274243", \
-  "0.0409632, 0.0424389, 0.0476856, 0.0595914, 0.0873126, 0.147524, 0.274255", \
-  "0.0411802, 0.0426665, 0.0479168, 0.0598469, 0.0875525, 0.147636, 0.27426", \
-  "0.0433133, 0.044554, 0.0495324, 0.0610342, 0.0884389, 0.148068, 0.27428", \
-  "0.0559854, 0.0564314, 0.0592305, 0.067958, 0.0927945, 0.151288, 0.274595", \
-  "0.0730503, 0.0742521, 0.0776465, 0.0844615, 0.10365, 0.156867, 0.278479", \
-  "0.0933933, 0.093927, 0.096656, 0.104915, 0.126561, 0.170922, 0.283309" \
+  "0.0410208, 0.0425173, 0.0477028, 0.0595563, 0.0872447, 0.147494, 0.274246", \
+  "0.0409608, 0.0424369, 0.0476844, 0.0595909, 0.0873136, 0.147526, 0.274258", \
+  "0.0411777, 0.0426644, 0.0479155, 0.0598464, 0.0875534, 0.147638, 0.274263", \
+  "0.0433106, 0.0445516, 0.0495308, 0.0610334, 0.0884395, 0.14807, 0.274283", \
+  "0.0559823, 0.0564285, 0.0592284, 0.0679565, 0.0927944, 0.151289, 0.274598", \
+  "0.0730358, 0.0742388, 0.0776361, 0.0844527, 0.10364, 0.156852, 0.27848", \
+  "0.0933858, 0.0939188, 0.0966474, 0.104904, 0.126549, 0.170906, 0.283309" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0933474, 0.095674, 0.0999764, 0.106603, 0.119502, 0.148235, 0.211361", \
-  "0.0965678, 0.0988986, 0.103213, 0.109858, 0.122773, 0.15151, 0.214648", \
-  "0.104497, 0.10685, 0.11115, 0.117795, 0.13072, 0.159415, 0.222546", \
-  "0.122383, 0.124657, 0.128959, 0.135583, 0.148401, 0.177025, 0.240154", \
-  "0.158899, 0.161171, 0.165313, 0.171682, 0.184264, 0.212595, 0.275718", \
-  "0.219116, 0.221365, 0.225477, 0.231761, 0.243964, 0.271363, 0.333641", \
-  "0.302632, 0.305001, 0.309365, 0.315944, 0.32814, 0.353841, 0.414881" \
+  "0.0933468, 0.0956734, 0.0999757, 0.106602, 0.119501, 0.148232, 0.21135", \
+  "0.0965671, 0.0988979, 0.103212, 0.109857, 0.122771, 0.151507, 0.214638", \
+  "0.104496, 0.10685, 0.111149, 0.117795, 0.130719, 0.159412, 0.222536", \
+  "0.122383, 0.124657, 0.128958, 0.135582, 0.1484, 0.177022, 0.240144", \
+  "0.158899, 0.161171, 0.165313, 0.171682, 0.184264, 0.212593, 0.275709", \
+  "0.219117, 0.221366, 0.225477, 0.231761, 0.243965, 0.271363, 0.333636", \
+  "0.30263, 0.304998, 0.309362, 0.315942, 0.328139, 0.35384, 0.414876" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0185002, 0.0207931, 0.0261248, 0.0375172, 0.0693349, 0.136677, 0.265812", \
-  "0.0187323, 0.0210096, 0.0263396, 0.0377019, 0.0694611, 0.136772, 0.265898", \
-  "0.0188564, 0.021171, 0.0265098, 0.0377786, 0.0694478, 0.136765, 0.26589", \
-  "0.0186989, 0.0209949, 0.0262782, 0.0375669, 0.0691628, 0.136545, 0.265734", \
-  "0.0182773, 0.0204603, 0.0255571, 0.0364937, 0.0677947, 0.135578, 0.265091", \
-  "0.0210134, 0.0229645, 0.0275287, 0.0372368, 0.0661448, 0.13285, 0.262586", \
-  "0.0280572, 0.029829, 0.0337582, 0.0419008, 0.0659776, 0.131198, 0.259989" \
+  "0.018502, 0.020795, 0.0261268, 0.0375185, 0.0693307, 0.13666, 0.26577", \
+  "0.0187341, 0.0210114, 0.0263415, 0.0377031, 0.069457, 0.136755, 0.265856", \
+  "0.0188583, 0.0211729, 0.0265117, 0.0377799, 0.069444, 0.136749, 0.265848", \
+  "0.0187008, 0.0209968, 0.0262802, 0.0375683, 0.0691592, 0.136529, 0.265692", \
+  "0.0182794, 0.0204625, 0.0255596, 0.0364957, 0.0677922, 0.135563, 0.265051", \
+  "0.0210149, 0.0229661, 0.0275307, 0.0372389, 0.0661437, 0.132837, 0.26255", \
+  "0.028057, 0.0298315, 0.03376, 0.0419036, 0.0659804, 0.13119, 0.259962" \
 );
         }
       }
@@ -676,68 +676,68 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0944507, 0.0975437, 0.103885, 0.113698, 0.129518, 0.159257, 0.221354", \
-  "0.0979323, 0.101029, 0.107381, 0.117217, 0.133058, 0.162778, 0.224844", \
-  "0.106055, 0.10913, 0.115439, 0.125279, 0.141157, 0.170857, 0.232872", \
-  "0.123663, 0.126698, 0.132881, 0.142716, 0.158673, 0.188352, 0.250334", \
-  "0.158333, 0.16119, 0.167211, 0.177187, 0.193461, 0.223176, 0.285147", \
-  "0.210893, 0.213568, 0.219042, 0.228982, 0.247331, 0.277315, 0.338944", \
-  "0.283842, 0.286438, 0.291523, 0.29998, 0.318169, 0.351047, 0.411976" \
+  "0.0944483, 0.097541, 0.103882, 0.113695, 0.129516, 0.159256, 0.221352", \
+  "0.0979299, 0.101026, 0.107378, 0.117214, 0.133055, 0.162776, 0.224842", \
+  "0.106053, 0.109128, 0.115436, 0.125276, 0.141155, 0.170854, 0.23287", \
+  "0.12366, 0.126696, 0.132878, 0.142713, 0.15867, 0.188351, 0.250331", \
+  "0.158331, 0.161188, 0.167209, 0.177184, 0.193459, 0.223175, 0.285145", \
+  "0.210892, 0.213567, 0.219041, 0.228979, 0.247329, 0.277313, 0.338943", \
+  "0.283838, 0.286434, 0.291519, 0.299976, 0.318163, 0.351041, 0.41197" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0468931, 0.0493982, 0.0549887, 0.0662086, 0.092994, 0.151432, 0.274905", \
-  "0.0468202, 0.0493481, 0.0549557, 0.0661937, 0.0929938, 0.151432, 0.274908", \
-  "0.0469514, 0.0495154, 0.0550853, 0.0662913, 0.0930346, 0.151471, 0.274919", \
-  "0.0475144, 0.0500363, 0.0555472, 0.0665713, 0.0932082, 0.151585, 0.274943", \
-  "0.0502922, 0.0524757, 0.0573954, 0.0677801, 0.0938809, 0.152068, 0.275012", \
-  "0.057757, 0.0593823, 0.0633867, 0.072242, 0.0965333, 0.154259, 0.275843", \
-  "0.0680182, 0.0698998, 0.0737914, 0.0813163, 0.102342, 0.157523, 0.278781" \
+  "0.0468909, 0.0493962, 0.0549876, 0.0662087, 0.0929964, 0.151422, 0.274918", \
+  "0.046818, 0.0493463, 0.0549545, 0.0661938, 0.0929962, 0.151439, 0.274921", \
+  "0.0469461, 0.0495102, 0.0550804, 0.0662914, 0.093037, 0.151478, 0.274901", \
+  "0.047509, 0.0500309, 0.0555417, 0.0665659, 0.0932105, 0.151591, 0.274926", \
+  "0.0502864, 0.0524701, 0.0573898, 0.067774, 0.0938737, 0.152058, 0.275024", \
+  "0.0577539, 0.05938, 0.063385, 0.0722413, 0.0965348, 0.154265, 0.275856", \
+  "0.0680131, 0.0698967, 0.0737898, 0.0813143, 0.102343, 0.157529, 0.278793" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0883017, 0.0908627, 0.0955365, 0.102586, 0.116222, 0.145683, 0.208097", \
-  "0.0924084, 0.0949634, 0.0996142, 0.106645, 0.12023, 0.14961, 0.212009", \
-  "0.100859, 0.103403, 0.107998, 0.114975, 0.128482, 0.157744, 0.22007", \
-  "0.117818, 0.120295, 0.124873, 0.131833, 0.14524, 0.174397, 0.236645", \
-  "0.145615, 0.148089, 0.152631, 0.159413, 0.172651, 0.201561, 0.263815", \
-  "0.186377, 0.1888, 0.193214, 0.199859, 0.212575, 0.240087, 0.301793", \
-  "0.23895, 0.241355, 0.245833, 0.252626, 0.265607, 0.292593, 0.352217" \
+  "0.0883026, 0.0908638, 0.095538, 0.102588, 0.116226, 0.145688, 0.208105", \
+  "0.0924094, 0.0949646, 0.0996158, 0.106648, 0.120234, 0.149616, 0.212018", \
+  "0.10086, 0.103405, 0.108, 0.114977, 0.128486, 0.15775, 0.220078", \
+  "0.117819, 0.120297, 0.124875, 0.131836, 0.145244, 0.174403, 0.236653", \
+  "0.145617, 0.14809, 0.152633, 0.159416, 0.172655, 0.201567, 0.263824", \
+  "0.186379, 0.188802, 0.193216, 0.199861, 0.212579, 0.240093, 0.3018", \
+  "0.238952, 0.241357, 0.245835, 0.252629, 0.265611, 0.292599, 0.352224" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0183847, 0.0206686, 0.0263588, 0.0385587, 0.0698021, 0.135474, 0.262983", \
-  "0.0182992, 0.0205799, 0.026216, 0.0383284, 0.069515, 0.135291, 0.263002", \
-  "0.0182201, 0.020437, 0.026062, 0.0380196, 0.0690578, 0.134867, 0.262613", \
-  "0.0181705, 0.0203914, 0.0258473, 0.0377105, 0.0686248, 0.134463, 0.262262", \
-  "0.0179052, 0.0200021, 0.0252501, 0.0367232, 0.0674449, 0.133552, 0.261587", \
-  "0.0182225, 0.0201814, 0.0249174, 0.0350575, 0.0630887, 0.129924, 0.25878", \
-  "0.021287, 0.023234, 0.0277957, 0.0373707, 0.0624, 0.125283, 0.252326" \
+  "0.0183891, 0.0206734, 0.0263653, 0.0385681, 0.069815, 0.135486, 0.263006", \
+  "0.0183039, 0.020585, 0.0262225, 0.0383375, 0.0695279, 0.135308, 0.263025", \
+  "0.0182236, 0.0204416, 0.0260674, 0.0380293, 0.0690712, 0.134883, 0.262627", \
+  "0.0181739, 0.0203953, 0.0258523, 0.0377183, 0.0686376, 0.134478, 0.262277", \
+  "0.0179093, 0.0200068, 0.0252562, 0.0367309, 0.0674558, 0.133563, 0.261604", \
+  "0.018227, 0.0201866, 0.024924, 0.0350659, 0.0631004, 0.129936, 0.258794", \
+  "0.0212917, 0.0232392, 0.0278022, 0.0373783, 0.0624112, 0.125295, 0.252337" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0171023;
-      rise_capacitance : 0.017126;
-      fall_capacitance : 0.0170786;
+      capacitance : 0.017119;
+      rise_capacitance : 0.0171262;
+      fall_capacitance : 0.0171118;
       max_transition : 0.64;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.0575127;
-      rise_capacitance : 0.0577299;
-      fall_capacitance : 0.0572956;
+      capacitance : 0.0574348;
+      rise_capacitance : 0.0577285;
+      fall_capacitance : 0.0571411;
       max_transition : 0.64;
     }
   }

@@ -595,13 +595,13 @@ library (epb_cells_typ_1p20V_25C) {
   }
   cell (epb_cmos2cml_1) {
     area : 101.606;
-    cell_leakage_power : 1.49015e+08;
+    cell_leakage_power : 1.49288e+08;
     leakage_power () {
-      value : 1.48949e+08;
+      value : 1.49197e+08;
       when : "!A";
     }
     leakage_power () {
-      value : 1.49082e+08;
+      value : 1.4938e+08;
       when : "A";
     }
     pin (YP) {
@@ -647,7 +647,7 @@ library (epb_cells_typ_1p20V_25C) {
   "0.0944736, 0.0968022, 0.101276, 0.108597, 0.125927, 0.166859, 0.247559", \
   "0.124099, 0.126404, 0.130607, 0.137496, 0.153429, 0.19354, 0.274563", \
   "0.165268, 0.167467, 0.171511, 0.17796, 0.192174, 0.23079, 0.311919", \
-  "0.220967, 0.223311, 0.227553, 0.234042, 0.247156, 0.281847, 0.363372" \
+  "0.220964, 0.223308, 0.22755, 0.234039, 0.247154, 0.281844, 0.36337" \
 );
         }
         fall_transition (delay_7x7) {
@@ -660,7 +660,7 @@ library (epb_cells_typ_1p20V_25C) {
   "0.0132495, 0.0163581, 0.0246633, 0.0467784, 0.0939618, 0.179373, 0.342491", \
   "0.0132802, 0.0158659, 0.0229379, 0.0416032, 0.0897628, 0.176552, 0.341053", \
   "0.0147043, 0.0168134, 0.0222963, 0.0368798, 0.084641, 0.172131, 0.338434", \
-  "0.0185922, 0.020515, 0.0250519, 0.0358531, 0.0769961, 0.167078, 0.334786" \
+  "0.0185926, 0.0205132, 0.0250507, 0.0358535, 0.0769959, 0.167078, 0.334787" \
 );
         }
       }
@@ -682,7 +682,7 @@ library (epb_cells_typ_1p20V_25C) {
   "0.109024, 0.111207, 0.115679, 0.123832, 0.141955, 0.180707, 0.260377", \
   "0.137389, 0.13938, 0.143565, 0.151375, 0.169088, 0.20751, 0.286973", \
   "0.173991, 0.176386, 0.18141, 0.189513, 0.206523, 0.244239, 0.323184", \
-  "0.213715, 0.217591, 0.226183, 0.239511, 0.258219, 0.294914, 0.373172" \
+  "0.213712, 0.217588, 0.226181, 0.239509, 0.258216, 0.294911, 0.37317" \
 );
         }
         rise_transition (delay_7x7) {
@@ -695,7 +695,7 @@ library (epb_cells_typ_1p20V_25C) {
   "0.043804, 0.0476237, 0.055618, 0.0703792, 0.105887, 0.185311, 0.346672", \
   "0.0487958, 0.0523106, 0.0602437, 0.075293, 0.108283, 0.185484, 0.346685", \
   "0.0560668, 0.058949, 0.0657687, 0.0802296, 0.113952, 0.186842, 0.346703", \
-  "0.0665659, 0.0684358, 0.0735191, 0.0858488, 0.118412, 0.191794, 0.346944" \
+  "0.0665656, 0.0684346, 0.0735186, 0.0858483, 0.118412, 0.191794, 0.346944" \
 );
         }
         cell_fall (delay_7x7) {
@@ -728,16 +728,16 @@ library (epb_cells_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0174562;
-      rise_capacitance : 0.0174794;
-      fall_capacitance : 0.017433;
+      capacitance : 0.017473;
+      rise_capacitance : 0.0174793;
+      fall_capacitance : 0.0174668;
       max_transition : 0.64;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.0625702;
-      rise_capacitance : 0.0629748;
-      fall_capacitance : 0.0621657;
+      capacitance : 0.0625157;
+      rise_capacitance : 0.0629664;
+      fall_capacitance : 0.062065;
       max_transition : 0.64;
     }
   }
