@@ -387,9 +387,11 @@ def schematic_netlist(sizes=cml.DEFAULT):
 
 
 def model_lines(point, kit=KIT):
-    sample = point.seed is not None
-    return [*point.corner.model_lines(kit_root(kit), point.res, sample),
-            f".option seed={point.seed if sample else 1}",
+    models = kit_root(kit) / "libs.tech" / "ngspice" / "models"
+    end = "_mismatch" if point.seed is not None else ""
+    return [f".lib {models / 'cornerMOSlv.lib'} mos_{point.corner.process}{end}",
+            f".lib {models / 'cornerRES.lib'} res_{point.res}{end}",
+            f".option seed={point.seed if point.seed is not None else 1}",
             f".temp {point.corner.temp:g}",
             f".param vdd={point.corner.vdd:g}"]
 

@@ -19,12 +19,11 @@ class Corner:
     vdd: float
     temp: float
 
-    def model_lines(self, kit_root, res="typ", mismatch=False):
-        """The kit's MOS and resistor sections; the locked corners take the typical resistor."""
+    def model_lines(self, kit_root):
         models = Path(kit_root) / "libs.tech" / "ngspice" / "models"
-        end = "_mismatch" if mismatch else ""
-        return [f".lib {models / 'cornerMOSlv.lib'} mos_{self.process}{end}",
-                f".lib {models / 'cornerRES.lib'} res_{res}{end}"]
+        # the locked corners take the kit's typical resistor
+        return [f".lib {models / 'cornerMOSlv.lib'} mos_{self.process}",
+                f".lib {models / 'cornerRES.lib'} res_typ"]
 
 
 def load(path=LIMITS, root=Path(".")):
