@@ -117,10 +117,10 @@ def tx_pattern():
     }
 
 
-def pwl(bits, starts_ns, high, invert=False, edge_ps=EDGE_PS):
+def pwl(bits, starts_ns, high, invert=False, edge_ps=EDGE_PS, low="0"):
     """Source whose 50 % points fall exactly on the bit boundaries."""
     half = edge_ps / 2000
-    level = lambda bit: high if bool(bit) != invert else "0"
+    level = lambda bit: high if bool(bit) != invert else low
     points = [f"0 {level(bits[0])}"]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:

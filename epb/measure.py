@@ -425,6 +425,205 @@ def transmitter(wave_path, marks_path, vdd):
     }
 
 
+# receiver
+
+HEADROOM_V = 0.05
+QUIET_SHARE = 0.05
+STATE = "epb_state"
+
+
+def device_table(cells_path, cell):
+    """Drain, gate and source of each MOS card of one subcircuit, by lower-case name."""
+    try:
+        lines = Path(cells_path).read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{cells_path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{cells_path}: cannot read: {error}") from None
+
+    devices, inside, found = {}, False, False
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        word = fields[0].lower()
+        if word == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            inside = found = True
+            continue
+        if inside and word == ".ends":
+            inside = False
+            continue
+        if inside and word.startswith("x") and len(fields) >= 6 and fields[5].startswith("sg13_lv_"):
+            devices[word] = {"drain": fields[1].lower(), "gate": fields[2].lower(),
+                             "source": fields[3].lower(), "model": fields[5]}
+    if not found:
+        raise MeasureError(f"{cells_path}: no subcircuit {cell}")
+    if not devices:
+        raise MeasureError(f"{cells_path}: subcircuit {cell} holds no MOS device")
+    return devices
+
+
+def operating_points(log_path, instance):
+    """VDS, VDSAT and drain current of every device under one instance, for each state
+    that the log announces with an 'epb_state NAME' line."""
+    try:
+        lines = Path(log_path).read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{log_path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{log_path}: cannot read: {error}") from None
+
+    prefix = f"n.{instance.lower()}."
+    states, state, names, mos = {}, None, [], False
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == STATE:
+            if len(fields) != 2 or fields[1] in states:
+                raise MeasureError(f"{log_path}: line {number}: state line '{line.strip()}' is garbled or repeated")
+            state = fields[1]
+            states[state] = {}
+            names = []
+            continue
+        if state is None:
+            continue
+        if fields[0] == "device":
+            names = fields[1:] if mos else []
+            continue
+        if fields[0] not in ("model", "vds", "vdss", "ids"):
+            # a block header names the model kind; resistors print no operating point
+            mos = line.lstrip().startswith("PSP103")
+            names = []
+            continue
+        if fields[0] in ("vds", "vdss", "ids") and names:
+            if len(fields) != len(names) + 1:
+                raise MeasureError(f"{log_path}: line {number} has {len(fields) - 1} values for {len(names)} devices")
+            for name, text in zip(names, fields[1:]):
+                try:
+                    value = float(text)
+                except ValueError:
+                    raise MeasureError(f"{log_path}: line {number}: '{text}' is not a number") from None
+                if not math.isfinite(value):
+                    raise MeasureError(f"{log_path}: line {number}: {fields[0]} of {name} is not finite")
+                if name.startswith(prefix):
+                    # show cuts names to 20 characters, the instance survives
+                    key = name[len(prefix):].split(".")[0]
+                    states[state].setdefault(key, {})[fields[0]] = value
+    return states
+
+
+def headroom(states, devices, analogue_gates, output_nets):
+    """Least VDS - VDSAT - 50 mV over the analogue devices in every state.
+
+    A device whose drain is a rail-to-rail output is excluded, and so is a pair device
+    (gate on an input) that carries under 5 % of the pair's current in that state."""
+    if not states:
+        raise MeasureError("no operating point state to judge")
+    gates = {net.lower() for net in analogue_gates}
+    outputs = {net.lower() for net in output_nets}
+    inputs = {"ap", "an"}
+    judged = {name: d for name, d in devices.items() if d["gate"] in gates}
+    if not judged:
+        raise MeasureError("no device of the analogue stage in the netlist")
+
+    worst, excluded = None, []
+    for state, points in states.items():
+        missing = [name for name in judged if name not in points or len(points[name]) < 3]
+        if missing:
+            raise MeasureError(f"state {state}: no operating point of {', '.join(sorted(missing))}")
+        pair = sum(abs(points[n]["ids"]) for n, d in judged.items() if d["gate"] in inputs)
+        for name, device in sorted(judged.items()):
+            point = points[name]
+            if device["drain"] in outputs:
+                excluded.append((state, name, "drain is the rail-to-rail output"))
+                continue
+            if device["gate"] in inputs and abs(point["ids"]) < QUIET_SHARE * pair:
+                excluded.append((state, name, "pair device under 5 % of the pair current"))
+                continue
+            margin = abs(point["vds"]) - abs(point["vdss"]) - HEADROOM_V
+            if worst is None or margin < worst[0]:
+                worst = (margin, state, name)
+    if worst is None:
+        raise MeasureError("every device was excluded")
+    return {"margin_mv": worst[0] * 1e3, "state": worst[1], "device": worst[2], "excluded": excluded}
+
+
+def paired_delays(times, x, y, threshold, start, stop):
+    """Delay from each crossing of x through zero to the crossing of y through threshold
+    in the same sense, taken in order, so a delay may be longer than a bit."""
+    _check(times, x, y)
+    start, stop = _window(times, start, stop)
+    inputs = _crossings(times, x, times[0], times[-1])
+    outputs = _crossings(times, [value - threshold for value in y], times[0], times[-1])
+    delays = {1: [], -1: []}
+    j = 0
+    for edge, sense in inputs:
+        if edge > stop:
+            break
+        while j < len(outputs) and (outputs[j][0] <= edge or outputs[j][1] != sense):
+            j += 1
+        if j == len(outputs):
+            edge_name = "rising" if sense > 0 else "falling"
+            raise MeasureError(f"the {edge_name} input edge at {edge * 1e12:.1f} ps has no output crossing after it")
+        if edge >= start:
+            delays[sense].append(outputs[j][0] - edge)
+        j += 1
+    for sense, edge_name in ((1, "rising"), (-1, "falling")):
+        if not delays[sense]:
+            raise MeasureError(f"no {edge_name} input edge from {start:g} s to {stop:g} s")
+    rise = sum(delays[1]) / len(delays[1]) * 1e12
+    fall = sum(delays[-1]) / len(delays[-1]) * 1e12
+    return {"rise_ps": rise, "fall_ps": fall, "worst_ps": max(delays[1] + delays[-1]) * 1e12}
+
+
+def bit_errors(times, y, threshold, bits, starts, latency):
+    """Bits where y, sampled half a bit after each start plus the latency, differs."""
+    _check(times, y)
+    if len(starts) != len(bits) + 1:
+        raise MeasureError(f"{len(bits)} bits need {len(bits) + 1} start times, not {len(starts)}")
+    errors = 0
+    for bit, start, end in zip(bits, starts, starts[1:]):
+        when = (start + end) / 2 + latency
+        if when > times[-1]:
+            raise MeasureError(f"the record ends before the bit at {start * 1e9:.3f} ns is read")
+        if (_interpolate(times, y, when) > threshold) != bool(bit):
+            errors += 1
+    return errors
+
+
+def receiver(wave_path, marks_path, vdd, log_path, cells_path, instance, cell,
+             analogue_gates=("AP", "AN", "VBL", "VBP", "VB1", "MA", "MB", "VBN"),
+             output_nets=("OUT", "OUTB")):
+    vdd = _number({"vdd": vdd}, "vdd", "the supply")
+    marks = _marks(marks_path)
+    wave = read_wave(wave_path, ["time", "v(ap)", "v(an)", "v(rx_y)"])
+    times, ap, an, y = wave["time"], wave["v(ap)"], wave["v(an)"], wave["v(rx_y)"]
+    half = [vdd / 2] * len(times)
+    difference = [p - n for p, n in zip(ap, an)]
+    start, stop = marks["alternating"]
+    unit = marks["period"] / 2
+
+    delay = paired_delays(times, difference, y, vdd / 2, start + 2 * unit, stop)
+    slowest = paired_delays(times, difference, y, vdd / 2, start + 2 * unit, marks["starts"][-1])
+    latency = (delay["rise_ps"] + delay["fall_ps"]) / 2e12
+    dcd = duty_cycle_error(times, y, half, start + 2 * unit + latency, stop + latency, marks["period"])
+    errors = bit_errors(times, y, vdd / 2, marks["bits"], marks["starts"], latency)
+
+    margin = headroom(operating_points(log_path, instance), device_table(cells_path, cell),
+                      analogue_gates, output_nets)
+    return {
+        "rx_delay_ps": slowest["worst_ps"],
+        "rx_rise_ps": delay["rise_ps"],
+        "rx_fall_ps": delay["fall_ps"],
+        "dcd_pct": dcd,
+        "errors": errors,
+        "margin_mv": margin["margin_mv"],
+        "margin_device": f"{margin['device']} {margin['state']}",
+        "excluded": margin["excluded"],
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     commands = parser.add_subparsers(dest="command", required=True)
