@@ -47,7 +47,8 @@ def contact_rows(bottom, top):
     if count < 1:
         raise CellError(f"diffusion {top - bottom:g} um holds no contact")
     used = count * CONTACT + (count - 1) * CONTACT_SPACE
-    first = bottom + ACTIV_OVER_CONTACT + (room - used) / 2
+    # snap the first cut only, so that rounding never closes the space between cuts
+    first = snap(bottom + ACTIV_OVER_CONTACT + (room - used) / 2)
     return [snap(first + i * (CONTACT + CONTACT_SPACE)) for i in range(count)]
 
 
