@@ -50,7 +50,8 @@ class Drawing:
     """Magic layers painted part by part, in order, plus the pins.
 
     Resistors are (device, poly box) pairs that the kit's generator draws lying along x,
-    and nsd holds the boxes that a first Magic run writes as nSD drawing.
+    and nsd and extblock hold the boxes that a first Magic run writes as nSD and EXTBlock
+    drawing.
     """
 
     name: str
@@ -60,6 +61,7 @@ class Drawing:
     properties: dict = field(default_factory=dict)
     resistors: list = field(default_factory=list)
     nsd: list = field(default_factory=list)
+    extblock: list = field(default_factory=list)
 
     def __post_init__(self):
         sites = self.width / SITE_WIDTH

@@ -122,14 +122,16 @@ def nsd_name(cell):
 
 def nsd_tcl(cell):
     name = nsd_name(cell)
-    lines = [f"# {name}: nSD of the rhigh units of {cell.name}, written by epb.magic ({GENERATOR})",
+    lines = [f"# {name}: nSD and EXTBlock of the rhigh units of {cell.name}, written by epb.magic "
+             f"({GENERATOR})",
              "",
              "proc build {} {",
              f"    load {name}",
              "    snap internal"]
-    for box in cell.drawing.nsd:
-        lines += [f"    box {' '.join(um(v) + 'um' for v in (box.x1, box.y1, box.x2, box.y2))}",
-                  "    paint NSD"]
+    for layer, boxes in (("NSD", cell.drawing.nsd), ("EXTBLOCK", cell.drawing.extblock)):
+        for box in boxes:
+            lines += [f"    box {' '.join(um(v) + 'um' for v in (box.x1, box.y1, box.x2, box.y2))}",
+                      f"    paint {layer}"]
     lines += [f"    gds write {name}.gds", "}", *batch_tail()]
     return "\n".join(lines)
 

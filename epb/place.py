@@ -501,8 +501,10 @@ class Layout:
                 self.terminals.append(Terminal(net, box, "head"))
             grown = Box(poly.x1 - RESISTOR_IMPLANT, poly.y1 - RESISTOR_IMPLANT,
                         poly.x2 + RESISTOR_IMPLANT, poly.y2 + RESISTOR_IMPLANT)
+            # EXTBlock as a mask hint keeps only the first box in some cells, so it comes
+            # with the nSD from the first Magic run
             self.drawing.nsd.append(grown)
-            self.hint("MASKHINTS_EXTBLOCK", grown)
+            self.drawing.extblock.append(grown)
             if grown.y2 < PSD_BAND[0]:
                 self.hint("MASKHINTS_PSD", Box(grown.x1, 0, grown.x2, grown.y2))
 
