@@ -8,8 +8,8 @@ from .cell import Cell, Resistor
 from .geometry import Box, CellError, Drawing, snap
 from .inverter import contact_rows
 from .kit import (ACTIV_OVER_CONTACT, GRID, CONTACT, CONTACT_TO_GATE, GATE_ENDCAP, METAL1_ENDCAP,
-                  METAL1_SPACE, POLY_OVER_CONTACT, PSD_BAND, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH,
-                  TIE_WIDTH)
+                  METAL1_SPACE, NWELL_BOTTOM, POLY_OVER_CONTACT, PSD_BAND, RAIL_WIDTH, ROW_HEIGHT,
+                  SITE_WIDTH, TIE_WIDTH)
 from .row import draw_row
 
 NMOS_MODELS = ("sg13_lv_nmos",)
@@ -67,6 +67,11 @@ RESISTOR_BOTTOM = round(max(GATE_POLY[1] + 2 * SALBLOCK, PSD_BAND[0] + RESISTOR_
 LOWER_RESISTOR_BOTTOM = round(TIE_WIDTH / 2 + 2 * SALBLOCK, 3)
 LOWER_RESISTOR_TOP = round(GATE_POLY[0] - 2 * SALBLOCK, 3)
 
+# An upper unit wider than the half may reach down to just inside the NWell edge. Its
+# SalBlock then comes too close to the channel's poly and to any NMOS gate, so nothing
+# else of either half is placed beneath it.
+DEEP_RESISTOR_BOTTOM = round(NWELL_BOTTOM + 0.05, 3)
+
 # fingers narrower than a contact get 0.30 um of Activ at each column, kept 0.07 um from
 # the gate (Gat.d)
 NARROW = 2 * ACTIV_OVER_CONTACT + CONTACT
@@ -87,12 +92,21 @@ class Stack:
     first column of that device's island. ends puts the gate contacts of the runs at
     either end of an island beyond its outer columns, which keeps the channel above the
     inner columns free for their own wires. An optional stack may match no device.
+
+    pattern interleaves the fingers of the stack's device patterns, A for the first, B for
+    the second and so on. Each letter takes an equal block of its group's fingers, so
+    "ABBA" draws a common-centroid pair and "ABAB" an interleaved one. Blocks whose nets
+    do not meet become islands of their own.
+
+    turned draws resistors with their second terminal on the left.
     """
 
     devices: tuple
     align: str = None
     ends: bool = False
     optional: bool = False
+    pattern: str = None
+    turned: bool = False
 
 
 @dataclass
@@ -230,6 +244,8 @@ class Layout:
         self.terminals = []
         self.islands = []
         self.resistors = []
+        self.reserved = []
+        self.turned = set()
 
     def expand(self, stack):
         if isinstance(stack, (list, tuple)):
@@ -242,6 +258,12 @@ class Layout:
             found += [self.devices[n] for n in names]
         if not found:
             return None
+        if stack.pattern:
+            letters = sorted(set(stack.pattern))
+            expected = [chr(ord("A") + i) for i in range(len(stack.devices))]
+            if letters != expected:
+                raise CellError(f"{self.name}: pattern {stack.pattern} must use exactly the "
+                                f"letters {''.join(expected)}, one for each of {', '.join(stack.devices)}")
         halves = {half_of(device) for device in found}
         if len(halves) > 1:
             raise CellError(f"{self.name}: stack {', '.join(stack.devices)} mixes devices of "
@@ -266,17 +288,41 @@ class Layout:
         self.channel = {"lower": [], "upper": []}
         for stack, half, devices in self.stacks:
             if isinstance(devices[0], Resistor):
-                x = self.cursor[half]
+                deep = half == "upper" and any(
+                    device.w > RESISTOR_TOP - RESISTOR_BOTTOM + 1e-9 for device in devices)
+                x = max(self.cursor.values()) if deep else self.cursor[half]
                 if stack.align:
                     x = self.aligned(stack.align, "upper" if half == "lower" else "lower", x)
                 self.cursor[half] = self.place_resistors(half, devices, x)
+                if stack.turned:
+                    self.turned.update(device.name for device in devices)
+                if deep:
+                    self.cursor["lower"] = self.cursor[half]
             else:
                 self.place_transistors(stack, half, devices)
         return max(self.cursor.values()) - ISLAND_GAP + EDGE_MARGIN
 
+    def fingers(self, stack, devices):
+        """The stack's fingers in drawing order, interleaved by its pattern."""
+        if not stack.pattern:
+            return [f for run in parallel(devices) for f in fold(run)]
+        blocks = {}
+        for letter, pattern in zip("ABCDEFGH", stack.devices):
+            group = [d for d in devices if fnmatch.fnmatchcase(d.name, pattern)]
+            fingers = [f for run in parallel(group) for f in fold(run)]
+            count = stack.pattern.count(letter)
+            size, extra = divmod(len(fingers), count)
+            sizes = [size + (1 if i < extra else 0) for i in range(count)]
+            starts = [sum(sizes[:i]) for i in range(count)]
+            blocks[letter] = [fingers[a:a + n] for a, n in zip(starts, sizes)]
+        order = []
+        for letter in stack.pattern:
+            order += blocks[letter].pop(0)
+        return order
+
     def place_transistors(self, stack, half, devices):
         islands = []
-        for finger in (f for run in parallel(devices) for f in fold(run)):
+        for finger in self.fingers(stack, devices):
             if not (islands and self.join(islands[-1], finger)):
                 finger.left, finger.right = finger.device.source, finger.device.drain
                 islands.append(Island(half, [finger]))
@@ -366,7 +412,7 @@ class Layout:
                 lowest, bottom, highest = (LOWER_RESISTOR_BOTTOM, LOWER_RESISTOR_BOTTOM,
                                            LOWER_RESISTOR_TOP)
             else:
-                lowest, bottom, highest = (RESISTOR_BOTTOM, snap(RESISTOR_TOP - device.w),
+                lowest, bottom, highest = (DEEP_RESISTOR_BOTTOM, snap(RESISTOR_TOP - device.w),
                                            RESISTOR_TOP)
             if device.w > highest - lowest + 1e-9:
                 raise CellError(f"{device.name}: an rhigh of {device.w:g} um is wider than the "
@@ -493,8 +539,11 @@ class Layout:
         for device, poly in self.resistors:
             self.drawing.resistors.append((device, poly))
             self.shapes.append(("poly", f"{device.name} body", poly))
-            heads = ((device.plus, poly.x1 + RESISTOR_CONTACT[0]),
-                     (device.minus, poly.x2 - RESISTOR_CONTACT[1]))
+            nets = (device.plus, device.minus)
+            if device.name in self.turned:
+                nets = nets[::-1]
+            heads = ((nets[0], poly.x1 + RESISTOR_CONTACT[0]),
+                     (nets[1], poly.x2 - RESISTOR_CONTACT[1]))
             for net, x in heads:
                 box = self.paint("m1", net, x - METAL1_ENDCAP, poly.y1 + 0.02,
                                  x + CONTACT + METAL1_ENDCAP, poly.y2 - 0.02, "resistors")
@@ -541,17 +590,20 @@ class Layout:
         """Route, and when a net finds no way, route again with that net first.
 
         The channel's row is first spared for the gate contacts; when that fails too,
-        it is taken like any other row.
+        it is taken like any other row. Last, each gate contact keeps its own stretch of
+        the channel's row, which cross-coupled gates need.
         """
         shapes = list(self.shapes)
         parts = {name: list(items) for name, items in self.drawing.parts.items()}
         boxes = [(t.box, t.stub) for t in self.terminals]
         last = None
-        for weight in PAD_ROW_WEIGHTS:
+        modes = [(weight, False) for weight in PAD_ROW_WEIGHTS]
+        modes += [(weight, True) for weight in PAD_ROW_WEIGHTS]
+        for weight, reserve in modes:
             first, seen = [], set()
             for _ in range(MAX_REROUTES):
                 try:
-                    return self.route(first, weight)
+                    return self.route(first, weight, reserve)
                 except Unrouted as failure:
                     last = failure
                     if failure.net in first:
@@ -566,7 +618,7 @@ class Layout:
                     seen.add(tuple(first))
         raise Unrouted(last.net, str(last))
 
-    def route(self, first, weight):
+    def route(self, first, weight, reserve=False):
         nets = {}
         for terminal in self.terminals:
             nets.setdefault(terminal.net, []).append(terminal)
@@ -577,6 +629,12 @@ class Layout:
             left = [t for t in terminals if not self.to_rail(t, rail)]
             stranded += [(t, rail, [tap for tap in terminals if tap not in left]) for t in left]
         pending = {net: terms for net, terms in nets.items() if len(terms) > 1}
+
+        # A gate contact reaches the channel's row alone, so no other net may cover it there.
+        gates = [t for terms in pending.values() for t in terms] + [t for t, _, _ in stranded]
+        self.reserved = [(t.net, (t.box.x1 + t.box.x2) / 2 - STRAP_END,
+                          (t.box.x1 + t.box.x2) / 2 + STRAP_END)
+                         for t in gates if reserve and t.kind == "gate"]
         while pending:
             options = {net: self.rows_for(net, terms, busy, weight)
                        for net, terms in pending.items()}
@@ -635,7 +693,9 @@ class Layout:
         """Ways to strap the terminals, cheapest first.
 
         A way is one Metal2 row that every terminal reaches, or two rows joined by a
-        vertical Metal2 jog where no row between them is taken.
+        vertical Metal2 jog where no row between them is taken. Only when neither exists
+        are three rows with two jogs tried, which a net needs when its gate contacts lie
+        between terminals that cannot reach the channel's row.
         """
         reach = [self.reach(t) for t in terminals]
         centre = [snap((t.box.x1 + t.box.x2) / 2) for t in terminals]
@@ -653,7 +713,10 @@ class Layout:
             return (x1, max(x2, x1 + STRAP_MIN_LENGTH))
 
         def free(row, x1, x2):
-            return all(x2 + METAL2_SPACE <= a or x1 >= b + METAL2_SPACE for a, b in busy[row])
+            taken = list(busy[row])
+            if row == PAD_ROW:
+                taken += [(a, b) for other, a, b in self.reserved if other != net]
+            return all(x2 + METAL2_SPACE <= a or x1 >= b + METAL2_SPACE for a, b in taken)
 
         def length(row, x1, x2):
             return (x2 - x1) * (weight if row == PAD_ROW else 1.0)
@@ -665,7 +728,7 @@ class Layout:
                 x1, x2 = span(centre)
                 if free(row, x1, x2):
                     cost = sum(stretch(i, row) for i in everyone) + length(row, x1, x2)
-                    found.append((cost, [(row, list(everyone), (x1, x2))], None))
+                    found.append((cost, [(row, list(everyone), (x1, x2))], []))
 
         order = sorted(everyone, key=lambda i: centre[i])
         for left_row in ROWS:
@@ -690,11 +753,42 @@ class Layout:
                                 + sum(stretch(i, right_row) for i in right)
                                 + length(left_row, *first) + length(right_row, *second))
                         found.append((cost, [(left_row, left, first), (right_row, right, second)],
-                                      (x, low, high)))
-        return [(plan, jog) for _, plan, jog in sorted(found, key=lambda f: f[0])]
+                                      [(x, low, high)]))
+        if not found:
+            found = self.three_rows(order, centre, fits, stretch, span, free, length)
+        return [(plan, jogs) for _, plan, jogs in sorted(found, key=lambda f: f[0])]
+
+    @staticmethod
+    def three_rows(order, centre, fits, stretch, span, free, length):
+        found = []
+        rows_of = {i: [row for row in ROWS if fits(i, row)] for i in order}
+        for a in range(1, len(order) - 1):
+            for b in range(a + 1, len(order)):
+                groups = [order[:a], order[a:b], order[b:]]
+                choices = [[row for row in ROWS if all(row in rows_of[i] for i in group)]
+                           for group in groups]
+                for rows in ((r1, r2, r3) for r1 in choices[0] for r2 in choices[1]
+                             for r3 in choices[2] if r1 != r2 and r2 != r3):
+                    for xa in {centre[groups[0][-1]], centre[groups[1][0]]}:
+                        for xb in {centre[groups[1][-1]], centre[groups[2][0]]}:
+                            ends = [[xa], [xa, xb], [xb]]
+                            spans = [span([centre[i] for i in group] + extra)
+                                     for group, extra in zip(groups, ends)]
+                            if not all(free(row, *where) for row, where in zip(rows, spans)):
+                                continue
+                            jogs = [(xa, *sorted(rows[:2])), (xb, *sorted(rows[1:]))]
+                            if not all(free(row, x - VIA / 2, x + VIA / 2)
+                                       for x, low, high in jogs for row in ROWS if low < row < high):
+                                continue
+                            cost = 2 * JOG_COST + sum(
+                                sum(stretch(i, row) for i in group) + length(row, *where)
+                                for group, row, where in zip(groups, rows, spans))
+                            found.append((cost, [(row, group, where) for group, row, where
+                                                 in zip(groups, rows, spans)], jogs))
+        return found
 
     def strap(self, net, terminals, way, busy):
-        plan, jog = way
+        plan, jogs = way
         for row, members, span in plan:
             busy[row].append(span)
             self.paint("m2", net, span[0], row - STRAP_WIDTH / 2, span[1], row + STRAP_WIDTH / 2,
@@ -710,8 +804,7 @@ class Layout:
                     terminal.stub = None
                 self.paint("via1", net, x - VIA / 2, row - VIA / 2, x + VIA / 2, row + VIA / 2,
                            "wiring")
-        if jog:
-            x, low, high = jog
+        for x, low, high in jogs or ():
             for row in ROWS:
                 if low < row < high:
                     busy[row].append((x - VIA / 2, x + VIA / 2))
