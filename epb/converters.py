@@ -3,7 +3,7 @@
 import itertools
 from dataclasses import replace
 
-from . import cml, place
+from . import cml, place, rx
 from .place import Stack
 
 
@@ -49,5 +49,50 @@ def bias(name="epb_bias_1", sizes=cml.DEFAULT):
                             "replica bias of the CML transmitter, VBN held by an amplifier loop")
 
 
+def receiver(name="epb_cml2cmos_1", sizes=rx.DEFAULT):
+    # The routing rows, not the devices, set this order. OUT, OUTB, O1 and O2 meet in the
+    # inverters, so each feedback resistor lies beside its own inverter with the head it
+    # shares turned inwards, and the gates on O1 stay apart from those on O2.
+    stacks = [
+        # VBL and VBP generators, the tails and the pair
+        Stack(("MVN*",)),
+        Stack(("MVM*", "MVO*"), pattern="ABBA"),
+        Stack(("MVD*",)),
+        Stack(("MRT*",)),
+        Stack(("RV*",)),
+        Stack(("MRD*",)),
+        Stack(("MT*",)),
+        Stack(("MPA*", "MPB*"), pattern="ABBA"),
+
+        # feeds reach below the upper half, so nothing stands under them
+        Stack(("RFA*", "RFB*")),
+
+        # cascodes and NMOS mirrors
+        Stack(("MCA*", "MDA*"), ends=True),
+        Stack(("MCB*", "MDB*"), ends=True),
+        Stack(("MMA*", "MMO*"), pattern="ABBA"),
+        Stack(("MMB*", "MMP*"), pattern="ABBA"),
+
+        # restoring inverters, output leaf and cross-coupled pair
+        Stack(("RB1",), optional=True),
+        Stack(("MIN1*",)),
+        Stack(("MIP1*",), align="MIN1*"),
+        Stack(("MYN*",), optional=True),
+        Stack(("MYP*",), optional=True, align="MYN*"),
+        Stack(("MXNA*",), optional=True),
+        Stack(("MXPA*",), optional=True, align="MXNA*"),
+        Stack(("MXNB*",), optional=True),
+        Stack(("MXPB*",), optional=True, align="MXNB*"),
+        Stack(("MZN*",)),
+        Stack(("MZP*",), align="MZN*"),
+        Stack(("MIN2*",)),
+        Stack(("MIP2*",), align="MIN2*"),
+        Stack(("RB2",), optional=True, turned=True),
+    ]
+    cell = place.draw(name, rx.receiver_devices(sizes), rx.PORTS, stacks,
+                      "CML to CMOS receiver, folded NMOS pair on rhigh feeds with restoring inverters")
+    return replace(cell, function={"Y": "AP"}, biased_by="epb_bias_1")
+
+
 def cells():
-    return {"epb_cmos2cml_1": transmitter, "epb_bias_1": bias}
+    return {"epb_cmos2cml_1": transmitter, "epb_bias_1": bias, "epb_cml2cmos_1": receiver}
