@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from epb import catalogue
+from epb import catalogue, kit
 
 
 def test_every_view_written(fresh_build):
@@ -12,6 +12,16 @@ def test_every_view_written(fresh_build):
                                ("lef", ".lef"), ("spice", ".spice")):
             assert (fresh_build / folder / f"{name}{suffix}").stat().st_size > 0
     assert not list(fresh_build.glob(".staging-*"))
+
+
+def test_every_lef_is_as_wide_as_its_sites(fresh_build):
+    from epb import compare
+    for name in catalogue.names():
+        cell = catalogue.describe(name)
+        lef = (fresh_build / "lef" / f"{name}.lef").read_text()
+        width, height = compare.lef_size(lef, name)
+        assert width == pytest.approx(cell.drawing.sites * kit.SITE_WIDTH), name
+        assert height == pytest.approx(kit.ROW_HEIGHT), name
 
 
 def run_epb(*args, cwd):

@@ -1,6 +1,6 @@
 import pytest
 
-from epb import cml, converters, magic, place, views
+from epb import cml, converters, magic, place, rx, views
 from epb.cell import Device, Port, Resistor
 from epb.geometry import CellError
 from epb.place import Stack
@@ -75,6 +75,57 @@ def test_wide_fingers_are_split():
     assert [f.w for f in fingers] == [0.5, 0.5]
 
 
+def mirror_devices():
+    return [Device("MA", "sg13_lv_nmos", "A", "A", "VSS", "VSS", 1.0, 0.3),
+            Device("MB", "sg13_lv_nmos", "Y", "A", "VSS", "VSS", 1.0, 0.3)]
+
+
+def test_common_centroid_pattern():
+    stack = Stack(("MA", "MB"), pattern="ABBA")
+    layout = place.Layout("epb_test_mirror", mirror_devices(), PORTS, [stack])
+    order = [f.device.name for f in layout.fingers(stack, mirror_devices())]
+    assert order == ["MA", "MB", "MB", "MA"]
+
+
+def test_pattern_shares_one_island():
+    # the mirror's fingers meet at VSS, so ABBA stays one diffusion
+    cell = place.draw("epb_test_mirror", mirror_devices() + inverter_devices()[1:], PORTS,
+                      [Stack(("MA", "MB"), pattern="ABBA"), Stack(("MP",))])
+    assert len(cell.drawing.boxes("ndiff")) == 1
+
+
+def test_pattern_needs_a_letter_per_group():
+    with pytest.raises(CellError, match="pattern ABCA must use exactly the letters AB"):
+        place.draw("epb_test_mirror", mirror_devices(), PORTS,
+                   [Stack(("MA", "MB"), pattern="ABCA")])
+
+
+def test_wide_feed_keeps_the_lower_half_clear():
+    # 1.4 um is more than the upper half holds, so the unit reaches down to the NWell edge
+    devices = inverter_devices() + [Resistor("RL", "rhigh", "VDD", "Y", "VDD", 1.4, 2.8),
+                                    Device("MN2", "sg13_lv_nmos", "Y", "A", "VSS", "VSS", 0.74, 0.13)]
+    layout = place.Layout("epb_test_inv", devices, PORTS,
+                          [Stack(("MN",)), Stack(("MP",), align="MN"), Stack(("RL",)),
+                           Stack(("MN2",))])
+    layout.place()
+    (_, poly), = layout.resistors
+    assert poly.y1 == pytest.approx(1.83)
+    assert layout.islands[-1].x > poly.x2 + 0.5
+
+
+def test_turned_resistor_swaps_its_heads():
+    devices = inverter_devices() + [Resistor("RL", "rhigh", "VDD", "Y", "VDD", 1.0, 2.0)]
+    left = {}  # net of the left head
+    for turned in (False, True):
+        layout = place.Layout("epb_test_inv", devices, PORTS,
+                              [Stack(("MN",)), Stack(("MP",), align="MN"),
+                               Stack(("RL",), turned=turned)])
+        layout.build("")
+        heads = sorted((t.box.x1, t.net) for t in layout.terminals if t.kind == "head")
+        left[turned] = heads[0][1]
+    assert left == {False: "VDD", True: "Y"}
+
+
 @pytest.fixture(scope="module")
 def transmitter():
     return converters.transmitter()
@@ -118,4 +169,50 @@ def test_bias_pins_and_schematic():
 
 def test_converters_are_characterised():
     from epb import catalogue
-    assert {"epb_cmos2cml_1", "epb_bias_1"} <= set(catalogue.library_names())
+    assert {"epb_cmos2cml_1", "epb_bias_1", "epb_cml2cmos_1"} <= set(catalogue.library_names())
+
+
+# receiver
+
+@pytest.fixture(scope="module")
+def receiver():
+    return converters.receiver()
+
+
+def test_receiver_pins(receiver):
+    pins = {pin.name: pin for pin in receiver.drawing.pins}
+    assert set(pins) == {port.name for port in rx.PORTS}
+    assert pins["VSST"].use == "ground" and not pins["VSST"].abutment
+    for name, pin in pins.items():
+        assert pin.layer == "m1"
+        assert min(pin.box.width, pin.box.height) >= 0.26, name
+        assert 0 <= pin.box.x1 and pin.box.x2 <= receiver.width, name
+    assert receiver.drawing.sites * 0.48 == pytest.approx(receiver.width)
+    assert receiver.function == {"Y": "AP"} and receiver.biased_by == "epb_bias_1"
+
+
+def test_receiver_schematic_lists_every_device(receiver):
+    netlist = views.schematic(receiver)
+    cards = [line.split()[0] for line in netlist.splitlines() if line.startswith("X")]
+    assert cards == [f"X{device.name}" for device in rx.receiver_devices()]
+    assert ".subckt epb_cml2cmos_1 Y AP AN VBN VDD VSS VSST" in netlist
+    assert " m=" not in netlist
+
+
+def test_receiver_resistors_for_magic(receiver):
+    resistors = [d for d in rx.receiver_devices() if d.model == "rhigh"]
+    assert len(receiver.drawing.nsd) == len(resistors)
+    assert receiver.drawing.extblock == receiver.drawing.nsd
+    script = magic.tcl(receiver)
+    for device in resistors:
+        assert f"magic::gencell sg13g2::rhigh {device.name} " in script
+
+
+@pytest.mark.parametrize("change", [{"leaf_fingers": 0}, {"cross_fingers": 0}, {"pair_fingers": 4}],
+                         ids=["no leaf", "no cross-coupled pair", "pair of 4"])
+def test_receiver_floorplan_follows_the_counts(change):
+    sizes = rx.DEFAULT.changed(**change)
+    cell = converters.receiver(sizes=sizes)
+    assert {pin.name for pin in cell.drawing.pins} == {port.name for port in rx.PORTS}
+    cards = [line.split()[0] for line in views.schematic(cell).splitlines() if line.startswith("X")]
+    assert cards == [f"X{device.name}" for device in rx.receiver_devices(sizes)]

@@ -276,3 +276,10 @@ def test_bias_verilog_has_no_logic(bias):
 def test_verilog_delays_of_an_unknown_output(transmitter):
     with pytest.raises(CellError, match=r"delays for \['Y'\]"):
         views.verilog(transmitter, ({"Y": (0.05, 0.04)}, 0.04, 0.01))
+
+
+def test_receiver_verilog():
+    text = views.verilog(catalogue.describe("epb_cml2cmos_1"))
+    assert "module epb_cml2cmos_1 (Y, AP, AN, VBN);" in text
+    assert "assign Y = AP;" in text
+    assert "VSST" not in text
