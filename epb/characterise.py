@@ -208,6 +208,8 @@ class Static:
     pins: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
     outputs: dict = field(default_factory=dict)
+    # a receiver's CML input pairs, true wire to complement
+    pairs: dict = field(default_factory=dict)
 
     def capacitance(self, pin):
         rise, fall = self.pins[pin]
@@ -426,3 +428,225 @@ def reduce_cml_arcs(cell, corner, slews, loads, outputs, results):
             for kind, entries in row.items():
                 getattr(table, kind).append(entries)
     return arcs
+
+
+# Receivers: a CML input pair into a CMOS output. Every copy in a deck shares one bias
+# cell, since VBN feeds gates only and moved by under 0.1 mV with seven receivers on it.
+
+# Each input wire swings this share of VDD down from VDD, the transmitter's settled swing.
+# signoff drives the receiver's inputs at the levels of its [[cell]] entry in
+# signoff/epb_cells.toml, which must therefore read ["0.7 * vdd", "vdd"] for AP and AN.
+RX_SWING = 0.3
+RX_SETTLE_NS = 2.0
+# Truncation error sets the step here, not a step cap: with signoff's own trtol of 0.15
+# ngspice takes short steps on the edges only, and matched a 1 ps cap within 0.1 ps at a
+# tenth of its run time.
+RX_OPTIONS = ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+RX_MAX_STEP_PS = 50.0
+RX_LEVEL_TOLERANCE = 0.001      # V between a wire's level in the deck and the one stated
+RX_VBN_DRIFT = 0.001            # V that the shared VBN may move over a deck
+RX_QUANTITIES = ("cell_rise", "rise_tr", "cell_fall", "fall_tr", "y_up", "y_down",
+                 "q_up", "q_down", "supply_up", "supply_down", "qp_up", "qp_down",
+                 "qn_up", "qn_down", "p_up", "p_down", "n_up", "n_down")
+RX_DECK = ("vbn_low", "vbn_high")
+RX_BIAS_PIN = ("qb_rise", "qb_fall")
+
+
+def rx_levels(vdd):
+    """Low and high level of each CML input wire."""
+    return round(vdd * (1 - RX_SWING), 6), vdd
+
+
+def rx_edges(slew):
+    """Rising edge of the true wire, its falling edge and the end of the run, in ns."""
+    window = ramp_ns(slew) + RX_SETTLE_NS
+    up = START_NS + CML_SETTLE_NS
+    return up, up + window, up + 2 * window
+
+
+def level_pwl(t1_ns, t2_ns, ramp, low, high, invert=False):
+    """A wire that moves from low to high at t1 and back at t2, or the other way round."""
+    first, second = (high, low) if invert else (low, high)
+    return (f"pwl(0 {first} {t1_ns:.6g}n {first} {t1_ns + ramp:.6g}n {second} "
+            f"{t2_ns:.6g}n {second} {t2_ns + ramp:.6g}n {first})")
+
+
+def rx_instance(cell, suffix, nodes):
+    """Instance line of a receiver: nodes maps signal ports to nets, supplies are placed here."""
+    names = []
+    for port in cell.ports:
+        if port.use == "power":
+            names.append(f"vdd{suffix}")
+        elif port.use == "ground":
+            names.append("0")
+        elif port.name in nodes:
+            names.append(nodes[port.name])
+        else:
+            raise CharacterisationError(f"{cell.name}: port {port.name} has no net in the receiver deck")
+    return f"x{suffix} {' '.join(names)} {cell.name}"
+
+
+def rx_arc_deck(cell, bias_cell, netlists, corner, models, slew, loads, pair, output, follows,
+                bias_pin, bias_load=None):
+    """One input slew and every load; with a bias_load, one more copy whose VBN is driven."""
+    vdd = corner.vdd
+    low, high = rx_levels(vdd)
+    ramp = ramp_ns(slew)
+    up, down, stop = rx_edges(slew)
+    true, complement = pair
+    lines = ngspice.preamble(f"rx_tran_{cell.name}_{corner.name}: input slew {slew} ns, {len(loads)} loads",
+                             models, corner.temp, netlists) + [""]
+    lines += [f"vbias vdd_bias 0 {vdd}", f"xbias vbn vdd_bias 0 {bias_cell}", ""]
+    for k, load in enumerate(loads):
+        nodes = {output: f"y{k}", true: f"p{k}", complement: f"n{k}", bias_pin: "vbn"}
+        lines += [
+            f"vdd{k} vdd{k} 0 {vdd}",
+            f"vp{k} p{k} 0 {level_pwl(up, down, ramp, low, high)}",
+            f"vn{k} n{k} 0 {level_pwl(up, down, ramp, low, high, invert=True)}",
+            f"ed{k} d{k} 0 p{k} n{k} 1",
+            rx_instance(cell, k, nodes),
+            f"cl{k} y{k} 0 {load}p",
+        ]
+    if bias_load is not None:
+        nodes = {output: "y_pin", true: "p_pin", complement: "n_pin", bias_pin: "b_pin"}
+        lines += [
+            f"vdd_pin vdd_pin 0 {vdd}",
+            f"vp_pin p_pin 0 {high}",
+            f"vn_pin n_pin 0 {low}",
+            f"vb_pin b_pin 0 {ngspice.up_and_down(up, down, ramp, vdd)}",
+            rx_instance(cell, "_pin", nodes),
+            f"cl_pin y_pin 0 {bias_load}p",
+        ]
+    lines += [".nodeset v(vbn)=0.5", ".option noopiter", RX_OPTIONS]
+
+    mid, lower, upper = DELAY_THRESHOLD * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    rise_at, fall_at = (up, down) if follows else (down, up)
+    rise_edge, fall_edge = ("rise", "fall") if follows else ("fall", "rise")
+    control = ["", ".control", f"tran 1p {round(stop, 2) + 0.05:.6g}n 0 {RX_MAX_STEP_PS:g}p"]
+    names = []
+    for k in range(len(loads)):
+        control += [
+            f"meas tran cell_rise_{k} trig v(d{k}) val=0 {rise_edge}=1 td={rise_at:.6g}n "
+            f"targ v(y{k}) val={mid} rise=1 td={rise_at:.6g}n",
+            f"meas tran rise_tr_{k} trig v(y{k}) val={lower} rise=1 td={rise_at:.6g}n "
+            f"targ v(y{k}) val={upper} rise=1 td={rise_at:.6g}n",
+            f"meas tran cell_fall_{k} trig v(d{k}) val=0 {fall_edge}=1 td={fall_at:.6g}n "
+            f"targ v(y{k}) val={mid} fall=1 td={fall_at:.6g}n",
+            f"meas tran fall_tr_{k} trig v(y{k}) val={upper} fall=1 td={fall_at:.6g}n "
+            f"targ v(y{k}) val={lower} fall=1 td={fall_at:.6g}n",
+        ]
+        for edge, start, end in (("up", up, down), ("down", down, stop)):
+            control += [
+                f"meas tran y_{edge}_{k} find v(y{k}) at={end:.6g}n",
+                f"meas tran q_{edge}_{k} integ i(vdd{k}) from={start:.6g}n to={end:.6g}n",
+                f"meas tran supply_{edge}_{k} find i(vdd{k}) at={end:.6g}n",
+                f"meas tran qp_{edge}_{k} integ i(vp{k}) from={start:.6g}n to={end:.6g}n",
+                f"meas tran qn_{edge}_{k} integ i(vn{k}) from={start:.6g}n to={end:.6g}n",
+                f"meas tran p_{edge}_{k} find v(p{k}) at={end:.6g}n",
+                f"meas tran n_{edge}_{k} find v(n{k}) at={end:.6g}n",
+            ]
+        names += [f"{quantity}_{k}" for quantity in RX_QUANTITIES]
+    control += [f"meas tran vbn_low min v(vbn) from={up:.6g}n to={stop:.6g}n",
+                f"meas tran vbn_high max v(vbn) from={up:.6g}n to={stop:.6g}n"]
+    names += list(RX_DECK)
+    if bias_load is not None:
+        control += [f"meas tran qb_rise integ i(vb_pin) from={up:.6g}n to={down:.6g}n",
+                    f"meas tran qb_fall integ i(vb_pin) from={down:.6g}n to={stop:.6g}n"]
+        names += list(RX_BIAS_PIN)
+    control += ngspice.result_lines(names)
+    control += [".endc", ".end", ""]
+    return "\n".join(lines + control), names
+
+
+def rx_jobs(cell, bias_cell, netlists, corner, folder, pair, output, follows, bias_pin, kit=KIT,
+            slews=SLEWS_NS, loads=(), point=CAPACITANCE_POINT):
+    """One deck per slew; the deck of the point's slew also drives VBN."""
+    slew_index, load_index = rx_point(cell.name, slews, loads, point)
+    models = corner.model_lines(kit_root(kit))
+    out = []
+    for i, slew in enumerate(slews):
+        deck, names = rx_arc_deck(cell, bias_cell, netlists, corner, models, slew, loads, pair, output,
+                                  follows, bias_pin, loads[load_index] if i == slew_index else None)
+        out.append((deck, Path(folder) / f"rx_slew{i}", names))
+    return out
+
+
+def rx_point(cell, slews, loads, point):
+    """The (slew, load) indices at which pin capacitance and static power are read."""
+    slew_index, load_index = point
+    if not (0 <= slew_index < len(slews) and 0 <= load_index < len(loads)):
+        raise CharacterisationError(f"{cell}: capacitance point {point} is outside the "
+                                    f"{len(slews)} by {len(loads)} table")
+    return slew_index, load_index
+
+
+def rx_level_check(cell, values, k, vdd):
+    """Each wire's levels in the deck against those stated; returns the two swings."""
+    low, high = rx_levels(vdd)
+    for name, stated in (("p_up", high), ("p_down", low), ("n_up", low), ("n_down", high)):
+        level = result(values, f"{name}_{k}")
+        if not abs(level - stated) <= RX_LEVEL_TOLERANCE:
+            raise CharacterisationError(f"{cell}: input {name} at load {k} is {level:.4f} V, not {stated:.4f} V")
+    return (result(values, f"p_up_{k}") - result(values, f"p_down_{k}"),
+            result(values, f"n_down_{k}") - result(values, f"n_up_{k}"))
+
+
+def reduce_rx_row(cell, vdd, slew, loads, follows, values):
+    """One row of every delay, slew and energy table from the deck of one slew."""
+    window = (ramp_ns(slew) + RX_SETTLE_NS) * 1e-9
+    drift = result(values, "vbn_high") - result(values, "vbn_low")
+    if not drift <= RX_VBN_DRIFT:
+        raise CharacterisationError(f"{cell}: the shared VBN moved {drift * 1000:.2f} mV at slew {slew} ns")
+    rise, fall = ("up", "down") if follows else ("down", "up")
+    row = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                 "rise_power", "fall_power")}
+    for k, load in enumerate(loads):
+        rx_level_check(cell, values, k, vdd)
+        high, low = result(values, f"y_{rise}_{k}"), result(values, f"y_{fall}_{k}")
+        if not (low <= SETTLED * vdd and high >= (1 - SETTLED) * vdd):
+            raise CharacterisationError(
+                f"{cell}: at slew {slew} ns, load {k} the output is not settled {RX_SETTLE_NS} ns after "
+                f"the input edge (low {low:.3f} V, high {high:.3f} V)")
+        for table, name in (("cell_rise", "cell_rise"), ("cell_fall", "cell_fall"),
+                            ("rise_transition", "rise_tr"), ("fall_transition", "fall_tr")):
+            value = positive(result(values, f"{name}_{k}"), f"{cell} {table} at slew {slew} ns, load {k}")
+            row[table].append(value * 1e9)
+
+        # supply charge less the settled current over the window; on the rise, less the load's
+        rise_charge = -result(values, f"q_{rise}_{k}") + result(values, f"supply_{rise}_{k}") * window
+        fall_charge = -result(values, f"q_{fall}_{k}") + result(values, f"supply_{fall}_{k}") * window
+        row["rise_power"].append((rise_charge - load * 1e-12 * (high - low)) * vdd * 1e12)
+        row["fall_power"].append(fall_charge * vdd * 1e12)
+    return row
+
+
+def reduce_rx(cell, corner, slews, loads, pair, output, follows, bias_pin, results,
+              point=CAPACITANCE_POINT):
+    """Static record of a receiver, with the arcs of its output, from the decks of every slew."""
+    if len(results) != len(slews):
+        raise CharacterisationError(f"{cell}: {len(results)} decks for {len(slews)} slews")
+    slew_index, k = rx_point(cell, slews, loads, point)
+    vdd = corner.vdd
+    arcs = Arcs(cell, corner.name, tuple(slews), tuple(loads))
+    for slew, values in zip(slews, results):
+        for name, entries in reduce_rx_row(cell, vdd, slew, loads, follows, values).items():
+            getattr(arcs, name).append(entries)
+
+    values = results[slew_index]
+    swing_true, swing_complement = rx_level_check(cell, values, k, vdd)
+    true, complement = pair
+    static = Static(cell, corner.name, outputs={output: arcs}, pairs={true: complement})
+    pins = ((true, -result(values, f"qp_up_{k}") / swing_true, result(values, f"qp_down_{k}") / swing_true),
+            (complement, -result(values, f"qn_down_{k}") / swing_complement,
+             result(values, f"qn_up_{k}") / swing_complement),
+            (bias_pin, -result(values, "qb_rise") / vdd, result(values, "qb_fall") / vdd))
+    for pin, rise, fall in pins:
+        static.pins[pin] = (positive(rise, f"{cell} {pin} rise capacitance") * 1e12,
+                            positive(fall, f"{cell} {pin} fall capacitance") * 1e12)
+    static.leakage = {
+        f"{true}&!{complement}": positive(-result(values, f"supply_up_{k}") * vdd,
+                                          f"{cell} static power, {true} high") * 1e12,
+        f"!{true}&{complement}": positive(-result(values, f"supply_down_{k}") * vdd,
+                                          f"{cell} static power, {true} low") * 1e12,
+    }
+    return static
