@@ -39,17 +39,39 @@ def extracted_netlist(extracted, name):
     return netlist
 
 
-def cml_pins(cell, bias):
-    """The logic input and the bias input of a CML cell, by the bias cell's output."""
+def cml_inputs(cell, bias):
+    """The logic inputs and the bias input of a CML cell, by the bias cell's output."""
     outputs = [port.name for port in bias.ports if port.use == "signal" and port.direction == "output"]
     inputs = [port.name for port in cell.ports if port.use == "signal" and port.direction == "input"]
     if len(outputs) != 1 or outputs[0] not in inputs:
         raise ValueError(f"{cell.name}: {bias.name} must have one output that is an input here, "
                          f"not {outputs}")
-    logic = [name for name in inputs if name != outputs[0]]
+    return [name for name in inputs if name != outputs[0]], outputs[0]
+
+
+def cml_pins(cell, bias):
+    """The logic input and the bias input of a CML cell with one CMOS input."""
+    logic, bias_pin = cml_inputs(cell, bias)
     if len(logic) != 1:
-        raise ValueError(f"{cell.name}: only CML cells with one logic input are characterised, not {logic}")
-    return logic[0], outputs[0]
+        raise ValueError(f"{cell.name}: only CML cells with one logic input or one CML pair are "
+                         f"characterised, not {logic}")
+    return logic[0], bias_pin
+
+
+def cml_pair(cell, bias):
+    """((true, complement), bias input) of a cell whose logic inputs are one CML pair, else None.
+
+    The pair is two inputs named as one signal with P and N appended, such as AP and AN.
+    """
+    logic, bias_pin = cml_inputs(cell, bias)
+    if len(logic) != 2:
+        return None
+    stems = {name[:-1] for name in logic}
+    ends = sorted(name[-1] for name in logic)
+    if len(stems) != 1 or ends != ["N", "P"]:
+        return None
+    stem = stems.pop()
+    return (f"{stem}P", f"{stem}N"), bias_pin
 
 
 def cml_outputs(cell, pin):
@@ -64,6 +86,23 @@ def cml_outputs(cell, pin):
     return outputs
 
 
+def plan_receiver(cell, bias, pair, bias_pin, corner, folder, netlist, extracted, kit):
+    """(reducer, runs) of a cell with a CML input pair and a CMOS output."""
+    outputs = cml_outputs(cell, pair[0])
+    if len(outputs) != 1:
+        raise ValueError(f"{cell.name}: a receiver has one output, not {sorted(outputs)}")
+    (output, follows), = outputs.items()
+    netlists = [netlist, extracted_netlist(extracted, bias.name)]
+    slews, loads = characterise.SLEWS_NS, characterise.loads_for(cell.drive)
+    runs = characterise.rx_jobs(cell, bias.name, netlists, corner, folder, pair, output, follows,
+                                bias_pin, kit, slews, loads)
+
+    def reduce_receiver(values):
+        return characterise.reduce_rx(cell.name, corner, slews, loads, pair, output, follows,
+                                      bias_pin, values)
+    return reduce_receiver, runs
+
+
 def plan_cell(cell, corner, extracted, work, kit, known=None):
     """(reducer, runs) of one cell at one corner, or None for a cell with no devices."""
     folder = Path(work) / corner.name / cell.name
@@ -71,6 +110,9 @@ def plan_cell(cell, corner, extracted, work, kit, known=None):
     if cell.biased_by:
         known = known or {}
         bias = known.get(cell.biased_by) or catalogue.describe(cell.biased_by)
+        received = cml_pair(cell, bias)
+        if received:
+            return plan_receiver(cell, bias, *received, corner, folder, netlist, extracted, kit)
         pin, bias_pin = cml_pins(cell, bias)
         netlists = [netlist, extracted_netlist(extracted, bias.name)]
         outputs = cml_outputs(cell, pin)
