@@ -212,6 +212,52 @@ def cml_cell(cell, static, delay_template, max_transition):
     return group
 
 
+def receiver_cell(cell, static, delay_template, energy_template, max_transition):
+    """A cell with a CML input pair and a full-swing output, timed from the pair's true wire.
+
+    The complement carries no arc. It switches with the true wire, which signoff learns
+    from the legal inputs of the cell's entry.
+    """
+    (output, function), = cell.function.items()
+    related = function.lstrip("!")
+    if related not in static.pairs:
+        raise ValueError(f"{cell.name}: {output} = {function} is not a function of a CML pair's true wire")
+    if output not in static.outputs:
+        raise ValueError(f"{cell.name}: output {output} has no arcs")
+    arcs = static.outputs[output]
+    group = Group("cell", cell.name)
+    group.set("area", cell.area)
+    leakage_states(group, static.leakage)
+
+    out = group.add(Group("pin", output))
+    out.set("direction", Bare("output"))
+    out.set("function", function)
+    out.set("max_capacitance", arcs.loads[-1])
+    timing = out.add(Group("timing"))
+    timing.set("related_pin", related)
+    timing.set("timing_sense", Bare("negative_unate" if function.startswith("!") else "positive_unate"))
+    timing.set("timing_type", Bare("combinational"))
+    delay_tables(timing, delay_template, arcs)
+    power = out.add(Group("internal_power"))
+    power.set("related_pin", related)
+    for kind in ("rise_power", "fall_power"):
+        power.add(table(kind, energy_template, arcs.slews, arcs.loads, getattr(arcs, kind)))
+
+    for port in cell.ports:
+        if port.use != "signal" or port.direction != "input":
+            continue
+        if port.name not in static.pins:
+            raise ValueError(f"{cell.name}: input {port.name} has no measured capacitance")
+        rise, fall = static.pins[port.name]
+        pin = group.add(Group("pin", port.name))
+        pin.set("direction", Bare("input"))
+        pin.set("capacitance", static.capacitance(port.name))
+        pin.set("rise_capacitance", rise)
+        pin.set("fall_capacitance", fall)
+        pin.set("max_transition", max_transition)
+    return group
+
+
 def physical_cell(cell, static=None):
     """A cell with no logic, kept out of synthesis: pins with a direction only."""
     group = Group("cell", cell.name)
@@ -245,7 +291,10 @@ def write(name, corner, cells, arcs_by_cell, max_transition):
         if cell.biased_by:
             if measured is None:
                 raise ValueError(f"{cell.name} is a CML cell but was not characterised")
-            library.add(cml_cell(cell, measured, delay_template, max_transition))
+            if measured.pairs:
+                library.add(receiver_cell(cell, measured, delay_template, energy_template, max_transition))
+            else:
+                library.add(cml_cell(cell, measured, delay_template, max_transition))
         elif cell.function:
             if measured is None:
                 raise ValueError(f"{cell.name} has the function {cell.function} but no arcs, "
