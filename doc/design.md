@@ -93,6 +93,23 @@ The supply energy of a single edge can be negative: when A rises, the PMOS gate-
 
 The Verilog models take their specify delays from the typical Liberty tables at 40 ps input slew and 10 fF per unit of drive.
 
+### Receiver
+
+The characteriser knows epb_cml2cmos_1 by its inputs. Besides VBN from its bias cell it has one pair, AP and AN, named as one signal with P and N appended, and the two wires always switch together as complements. Each wire is driven between 0.7 VDD and VDD, which is the transmitter's settled swing (RX_SWING in epb/characterise.py). The arcs check of signoff drives the inputs at the levels of the cell's entry in signoff/epb_cells.toml, so that entry must state the same levels, and tests/test_22_receiver.py compares the two.
+
+| item | value |
+|---|---|
+| input slew | 20 % to 80 % of the CML swing, the same seven values as above |
+| delay | from the crossing of AP and AN to Y at 50 % of VDD |
+| output slew | 20 % to 80 % of VDD |
+| window | the input ramp plus 2 ns after each edge, because Y reaches the heaviest load about 0.5 ns after the crossing at slow_1p08V_125C |
+| bias | one epb_bias_1 per deck, shared by the seven copies; VSST at 0 V |
+| pin capacitance | each wire's charge over its own swing while the other moves as its complement; VBN from one more copy whose VBN is ramped from 0 to VDD |
+| static power | VDD current at the end of each window, at 80 ps and 10 fF, in the states AP&!AN and !AP&AN |
+| energy | VDD charge of each window less the settled current over it, and on a rising Y less the charge that the load took |
+
+The shared bias cell moves VBN by about 20 uV over a deck, and a deck fails if it moves by more than 1 mV. A bias cell per copy gave the same delays within 0.1 ps. The receiver's decks do not cap the step tightly. They run with gear integration and trtol=0.15, as signoff does, so ngspice takes short steps on the edges and up to 50 ps in between. On the schematic netlist this matched a 1 ps step cap within 0.1 ps in a tenth of the run time.
+
 ## FO4 bench
 
 FO4 delay follows the field's definition: the cell under test drives four copies of itself, and its input edge looks like its own output edge. In epb/fo4.py an ideal 50 ps ramp drives two shaping copies in a row. Each shaping copy drives the next stage and three side copies, and every side copy is loaded by four more, so both shaping stages work at fanout 4 with loaded loads. The cell under test sits on a supply of its own behind a zero-volt source that reads its input charge, and it drives four copies with four more behind each. Rise and fall are named by the output edge, and delays are taken at half the supply.
@@ -123,6 +140,8 @@ tests/test_30_second_opinion.py checks the figures that signoff does not simulat
 | FO4 rise and fall of a skewed inverter (0.74 um NMOS, 0.4 um PMOS), typ_1p20V_25C only | its own characterised table, into 4 C_in | rise above 1.35 times fall in both, each 1.00 to 1.25 times the table, and rise against the table's fall (and the other way round) outside that band |
 
 The skewed inverter is drawn, extracted and characterised by the test itself, so that a swapped edge or sense cannot hide behind a balanced cell.
+
+tests/test_32_rx_opinion.py checks the receiver's delay on its schematic netlist at slow_1p08V_125C, 640 ps input slew and 5 fF. A plain transient of one receiver with a 1 ps step and ngspice's default integration writes its waveforms, and the test finds the AP and AN crossing and the 50 % point of Y itself. Rise and fall must each agree with the characteriser within 2 %. They differ by about 6 % at that point, so a swapped edge fails.
 
 ## Routed block
 
