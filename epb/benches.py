@@ -372,6 +372,15 @@ def write_decks(folder=Path("benches"), sizes=cml.DEFAULT):
     marks = folder / "tx_epb_cmos2cml_1.marks.json"
     marks.write_text(json.dumps(tx_marks(sizes), indent=1) + "\n")
     written.append(marks)
+
+    # the receiver's decks live with its runner, which imports this module
+    from . import rxbench
+    for name, writer in rxbench.DECKS.items():
+        (folder / name).write_text(writer())
+        written.append(folder / name)
+    marks = folder / rxbench.MARKS
+    marks.write_text(json.dumps(rxbench.rx_marks(), indent=1) + "\n")
+    written.append(marks)
     return written
 
 

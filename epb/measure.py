@@ -430,17 +430,13 @@ def transmitter(wave_path, marks_path, vdd):
 HEADROOM_V = 0.05
 QUIET_SHARE = 0.05
 STATE = "epb_state"
+QUANTITIES = ("vds", "vdss", "ids", "gm")
 
 
 def device_table(cells_path, cell):
-    """Drain, gate and source of each MOS card of one subcircuit, by lower-case name."""
-    try:
-        lines = Path(cells_path).read_text().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{cells_path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{cells_path}: cannot read: {error}") from None
-
+    """Drain, gate and source of each MOS card of one subcircuit, by lower-case name.
+    An extracted netlist may give drain and source either way round."""
+    lines = _read_text(cells_path).splitlines()
     devices, inside, found = {}, False, False
     for line in lines:
         fields = line.split()
@@ -463,16 +459,19 @@ def device_table(cells_path, cell):
     return devices
 
 
-def operating_points(log_path, instance):
-    """VDS, VDSAT and drain current of every device under one instance, for each state
-    that the log announces with an 'epb_state NAME' line."""
+def _read_text(path):
     try:
-        lines = Path(log_path).read_text().splitlines()
+        return Path(path).read_text()
     except FileNotFoundError:
-        raise MeasureError(f"{log_path}: no such file") from None
+        raise MeasureError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{log_path}: cannot read: {error}") from None
+        raise MeasureError(f"{path}: cannot read: {error}") from None
 
+
+def operating_points(log_path, instance):
+    """VDS, VDSAT, drain current (and gm where shown) of every device under one instance,
+    for each state that the log announces with an 'epb_state NAME' line."""
+    lines = _read_text(log_path).splitlines()
     prefix = f"n.{instance.lower()}."
     states, state, names, mos = {}, None, [], False
     for number, line in enumerate(lines, start=1):
@@ -491,12 +490,12 @@ def operating_points(log_path, instance):
         if fields[0] == "device":
             names = fields[1:] if mos else []
             continue
-        if fields[0] not in ("model", "vds", "vdss", "ids"):
+        if fields[0] != "model" and fields[0] not in QUANTITIES:
             # a block header names the model kind; resistors print no operating point
             mos = line.lstrip().startswith("PSP103")
             names = []
             continue
-        if fields[0] in ("vds", "vdss", "ids") and names:
+        if fields[0] in QUANTITIES and names:
             if len(fields) != len(names) + 1:
                 raise MeasureError(f"{log_path}: line {number} has {len(fields) - 1} values for {len(names)} devices")
             for name, text in zip(names, fields[1:]):
@@ -506,17 +505,44 @@ def operating_points(log_path, instance):
                     raise MeasureError(f"{log_path}: line {number}: '{text}' is not a number") from None
                 if not math.isfinite(value):
                     raise MeasureError(f"{log_path}: line {number}: {fields[0]} of {name} is not finite")
-                if name.startswith(prefix):
-                    # show cuts names to 20 characters, the instance survives
-                    key = name[len(prefix):].split(".")[0]
-                    states[state].setdefault(key, {})[fields[0]] = value
+                if not name.startswith(prefix):
+                    continue
+                # show cuts names to its column width; the device's own name must survive whole
+                key, dot, _ = name[len(prefix):].partition(".")
+                if not dot:
+                    raise MeasureError(f"{log_path}: line {number}: device name '{name}' is cut inside the "
+                                       "device's own name, so it cannot be told from others")
+                states[state].setdefault(key, {})[fields[0]] = value
     return states
+
+
+def log_figures(log_path, names):
+    """The named 'name = number' lines of a log; each must appear exactly once."""
+    found = {}
+    for number, line in enumerate(_read_text(log_path).splitlines(), start=1):
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        if not equals or name not in names:
+            continue
+        if name in found:
+            raise MeasureError(f"{log_path}: line {number}: {name} is printed twice")
+        try:
+            value = float(text.strip())
+        except ValueError:
+            raise MeasureError(f"{log_path}: line {number}: {name} is '{text.strip()}', not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{log_path}: line {number}: {name} is not finite")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{log_path}: no line for {', '.join(missing)}")
+    return found
 
 
 def headroom(states, devices, analogue_gates, output_nets):
     """Least VDS - VDSAT - 50 mV over the analogue devices in every state.
 
-    A device whose drain is a rail-to-rail output is excluded, and so is a pair device
+    A device with a diffusion on a rail-to-rail output is excluded, and so is a pair device
     (gate on an input) that carries under 5 % of the pair's current in that state."""
     if not states:
         raise MeasureError("no operating point state to judge")
@@ -529,14 +555,14 @@ def headroom(states, devices, analogue_gates, output_nets):
 
     worst, excluded = None, []
     for state, points in states.items():
-        missing = [name for name in judged if name not in points or len(points[name]) < 3]
+        missing = [name for name in judged if not {"vds", "vdss", "ids"} <= set(points.get(name, ()))]
         if missing:
             raise MeasureError(f"state {state}: no operating point of {', '.join(sorted(missing))}")
         pair = sum(abs(points[n]["ids"]) for n, d in judged.items() if d["gate"] in inputs)
         for name, device in sorted(judged.items()):
             point = points[name]
-            if device["drain"] in outputs:
-                excluded.append((state, name, "drain is the rail-to-rail output"))
+            if outputs & {device["drain"], device["source"]}:
+                excluded.append((state, name, "drain on a rail-to-rail output"))
                 continue
             if device["gate"] in inputs and abs(point["ids"]) < QUIET_SHARE * pair:
                 excluded.append((state, name, "pair device under 5 % of the pair current"))
@@ -592,9 +618,20 @@ def bit_errors(times, y, threshold, bits, starts, latency):
     return errors
 
 
+def rail_distance(levels, vdd):
+    """Furthest distance of Y from its rail in the switched states, in % of VDD: high must
+    sit near VDD and low near VSS, so an inverted output reads near 100 %."""
+    if not 0 < vdd < math.inf:
+        raise MeasureError(f"supply {vdd} V is not a positive voltage")
+    high = (vdd - levels["y_high_v"]) / vdd * 100
+    low = levels["y_low_v"] / vdd * 100
+    # a level a few nanovolts past its rail reads as on it, so the row's min of 0 holds
+    return max(high, low, 0.0)
+
+
 def receiver(wave_path, marks_path, vdd, log_path, cells_path, instance, cell,
              analogue_gates=("AP", "AN", "VBL", "VBP", "VB1", "MA", "MB", "VBN"),
-             output_nets=("OUT", "OUTB")):
+             output_nets=("OUT", "OUTB"), states=("balanced", "high", "low")):
     vdd = _number({"vdd": vdd}, "vdd", "the supply")
     marks = _marks(marks_path)
     wave = read_wave(wave_path, ["time", "v(ap)", "v(an)", "v(rx_y)"])
@@ -604,15 +641,25 @@ def receiver(wave_path, marks_path, vdd, log_path, cells_path, instance, cell,
     start, stop = marks["alternating"]
     unit = marks["period"] / 2
 
+    # the slowest edges follow the runs of 20; the PRBS pass is left to the error count,
+    # so a wrong bit there is counted instead of breaking the pairing of edges
     delay = paired_delays(times, difference, y, vdd / 2, start + 2 * unit, stop)
-    slowest = paired_delays(times, difference, y, vdd / 2, start + 2 * unit, marks["starts"][-1])
+    slowest = paired_delays(times, difference, y, vdd / 2, start + 2 * unit, marks["low_at"])
     latency = (delay["rise_ps"] + delay["fall_ps"]) / 2e12
     dcd = duty_cycle_error(times, y, half, start + 2 * unit + latency, stop + latency, marks["period"])
     errors = bit_errors(times, y, vdd / 2, marks["bits"], marks["starts"], latency)
 
-    margin = headroom(operating_points(log_path, instance), device_table(cells_path, cell),
-                      analogue_gates, output_nets)
+    levels = log_figures(log_path, [f"{kind}_{state}_{unit}" for state in states
+                                    for kind, unit in (("y", "v"), ("tail", "ua"))])
+    points = operating_points(log_path, instance)
+    if sorted(points) != sorted(states):
+        raise MeasureError(f"{log_path}: operating points of {', '.join(points) or 'no state'}, "
+                           f"not of {', '.join(states)}")
+    margin = headroom(points, device_table(cells_path, cell), analogue_gates, output_nets)
+    tails = {state: levels[f"tail_{state}_ua"] for state in states}
     return {
+        "tail_ua": max(tails.values()),
+        "tail_states_ua": tails,
         "rx_delay_ps": slowest["worst_ps"],
         "rx_rise_ps": delay["rise_ps"],
         "rx_fall_ps": delay["fall_ps"],
@@ -620,8 +667,57 @@ def receiver(wave_path, marks_path, vdd, log_path, cells_path, instance, cell,
         "errors": errors,
         "margin_mv": margin["margin_mv"],
         "margin_device": f"{margin['device']} {margin['state']}",
+        "y_high_v": levels["y_high_v"],
+        "y_low_v": levels["y_low_v"],
+        "y_balanced_v": levels["y_balanced_v"],
+        "rail_pct": rail_distance(levels, vdd),
         "excluded": margin["excluded"],
     }
+
+
+def excluded_lines(excluded):
+    """One line per device and reason, naming the states; no line holds '='."""
+    grouped = {}
+    for state, name, reason in excluded:
+        grouped.setdefault((name, reason), []).append(state)
+    return [f"excluded {name} in {' '.join(states)}: {reason}" for (name, reason), states in sorted(grouped.items())]
+
+
+def receiver_lines(figures):
+    """Post-step output: 'name = number' for every figure, each state's tail current under
+    tail_ua so every one is judged, then plain lines for the worst device and the exclusions."""
+    lines = [f"tail_ua = {value:.6g}" for value in figures["tail_states_ua"].values()]
+    for name in ("rx_delay_ps", "rx_rise_ps", "rx_fall_ps", "dcd_pct", "errors", "margin_mv",
+                 "y_high_v", "y_low_v", "y_balanced_v", "rail_pct"):
+        lines.append(f"{name} = {figures[name]:.6g}")
+    lines.append(f"worst margin at {figures['margin_device']}")
+    lines += excluded_lines(figures["excluded"])
+    for line in lines[len(figures["tail_states_ua"]) + 10:]:
+        if "=" in line:
+            raise MeasureError(f"a plain line holds '=' and would read as a figure: {line}")
+    return lines
+
+
+def _supply(given):
+    vdd = given if given is not None else os.environ.get("SIGNOFF_VDD")
+    if vdd is None:
+        raise MeasureError("no --vdd given and SIGNOFF_VDD is not set")
+    try:
+        return float(vdd)
+    except ValueError:
+        raise MeasureError(f"supply '{vdd}' is not a number") from None
+
+
+def _run_file(given, name):
+    if given is not None:
+        return given
+    if "SIGNOFF_DIR" not in os.environ:
+        raise MeasureError(f"no file given for {name} and SIGNOFF_DIR is not set")
+    return Path(os.environ["SIGNOFF_DIR"]) / name
+
+
+RX_CELL = "epb_cml2cmos_1"
+RX_INSTANCE = "xr"
 
 
 def main(argv=None):
@@ -632,27 +728,28 @@ def main(argv=None):
     tx.add_argument("--wave", type=Path, default=None)
     tx.add_argument("--marks", type=Path, default=Path("benches/tx_epb_cmos2cml_1.marks.json"))
     tx.add_argument("--vdd", default=None)
+    rx = commands.add_parser("rx", help="figures of an rx bench run; as a signoff post step the wave, "
+                                        "log, netlist and supply come from SIGNOFF_DIR and SIGNOFF_VDD")
+    rx.add_argument("--wave", type=Path, default=None)
+    rx.add_argument("--log", type=Path, default=None)
+    rx.add_argument("--cells", type=Path, default=None)
+    rx.add_argument("--marks", type=Path, default=Path(f"benches/rx_{RX_CELL}.marks.json"))
+    rx.add_argument("--vdd", default=None)
     args = parser.parse_args(argv)
 
     try:
-        wave = args.wave
-        if wave is None:
-            if "SIGNOFF_DIR" not in os.environ:
-                raise MeasureError("no --wave given and SIGNOFF_DIR is not set")
-            wave = Path(os.environ["SIGNOFF_DIR"]) / "tx_wave.txt"
-        vdd = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
-        if vdd is None:
-            raise MeasureError("no --vdd given and SIGNOFF_VDD is not set")
-        try:
-            vdd = float(vdd)
-        except ValueError:
-            raise MeasureError(f"supply '{vdd}' is not a number") from None
-        figures = transmitter(wave, args.marks, vdd)
+        if args.command == "tx":
+            figures = transmitter(_run_file(args.wave, "tx_wave.txt"), args.marks, _supply(args.vdd))
+            lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+        else:
+            figures = receiver(_run_file(args.wave, "rx_wave.txt"), args.marks, _supply(args.vdd),
+                               _run_file(args.log, "run.log"), _run_file(args.cells, "cells.spice"),
+                               RX_INSTANCE, RX_CELL)
+            lines = receiver_lines(figures)
     except MeasureError as error:
         print(f"epb.measure: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print("\n".join(lines))
     return 0
 
 

@@ -1,9 +1,4 @@
-"""rx bench: the receiver with its bias cell, driven by ideal CML sources.
-
-The deck prints operating points of three static states (balanced, AP high, AP low) with
-every device's VDS and VDSAT, then runs 1010, runs of 20 and one PRBS7 pass at 2 Gb/s and
-writes the waveforms. epb.measure reads both.
-"""
+"""rx bench decks, their schematic runner, the corner study and the Monte Carlo runner."""
 
 import argparse
 import json
@@ -11,33 +6,34 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import benches, measure, rx, views
+from . import benches, cml, measure, rx, views
 from .benches import BenchError, Point, corner_named, bridge_corners, deck_text, header_lines
 from .catalogue import describe
+from .corners import CornerError
 from .kit import KIT
 
 CELL = "epb_cml2cmos_1"
 SWINGS = (0.15, 0.5)
+DEFAULT_SWING = 0.5
 EDGE_PS = 50.0
 CHAIN = ("epb_inv_4", "epb_inv_16")
 CHAIN_WIRE_FF = (2.0, 5.0)
 LOAD_FF = 150.0
 STATES = ("balanced", "high", "low")
+INSTANCE = "xr"
 # the last edge needs more than a bit to reach RX_Y
 RX_TAIL_NS = 2.0
+OFFSET_SPAN_MV = 100.0
+OFFSET_STEP_MV = 0.5
 
 
-def cml_pwl(bits, starts_ns, invert=False, edge_ps=EDGE_PS):
-    return benches.pwl(bits, starts_ns, "{vdd}", invert=invert, edge_ps=edge_ps, low="{vdd-swing}")
-
-
-def rx_deck(chain=CHAIN):
+def circuit_lines(chain=CHAIN):
+    """Receiver, bias cell and chain, with the CML inputs about a fixed common mode."""
     pattern = benches.tx_pattern()
-    stop = pattern["stop_ns"]
-    lines = header_lines(f"rx bench: {CELL} with epb_bias_1 from ideal CML sources, 1010, runs of 20 "
-                         "and PRBS7 at 2 Gb/s")
-    lines += [
+    lines = [
+        "",
         "* .param swing is the single-ended swing; each wire sits between vdd and vdd - swing",
+        f".param swing={DEFAULT_SWING:g}",
         "",
         "* supplies; the tails return through vsst",
         "vrx vdd_rx 0 {vdd}",
@@ -45,9 +41,11 @@ def rx_deck(chain=CHAIN):
         "vbias vdd_bias 0 {vdd}",
         "vchain vdd_chain 0 {vdd}",
         "",
-        "* the operating points take the dc values, the transient the pwl",
-        f"vap ap 0 dc {{vdd-swing/2}} {cml_pwl(pattern['bits'], pattern['starts_ns'])}",
-        f"van an 0 dc {{vdd-swing/2}} {cml_pwl(pattern['bits'], pattern['starts_ns'], invert=True)}",
+        "* one source gives the difference AP - AN, at +swing for a 1 and -swing for a 0",
+        "vcm cm 0 {vdd-swing/2}",
+        f"vdiff diff 0 dc 0 {benches.pwl(pattern['bits'], pattern['starts_ns'], '{swing}', edge_ps=EDGE_PS, low='{-swing}')}",
+        "eap ap cm diff 0 0.5",
+        "ean an cm diff 0 -0.5",
         "",
         "XB vbn vdd_bias 0 epb_bias_1",
         f"XR y ap an vbn vdd_rx 0 vsst {CELL}",
@@ -61,79 +59,192 @@ def rx_deck(chain=CHAIN):
         lines += [f"cw{k} {node} 0 {wire:g}f", f"Xc{k} {out} {node} vdd_chain 0 {leaf}"]
         node = out
     lines += [f"cload rx_y 0 {LOAD_FF:g}f", ""]
+    return lines
 
-    lines += [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
+
+def static_lines():
+    """Operating points of the balanced and both switched states, each with the VDS, VDSAT
+    and current of every device under a line that names the state."""
+    lines = [
         "op",
-        "let tail_ua = 1e6 * i(vsst)",
-        "let y_balanced_v = v(y)",
-        'echo "tail_ua = $&tail_ua"',
-        'echo "y_balanced_v = $&y_balanced_v"',
-        "let high_level = v(vdd_rx)",
-        "set wire_high = $&high_level",
-        "let low_level = 2 * v(ap) - v(vdd_rx)",
-        "set wire_low = $&low_level",
-        "echo \"epb_state balanced\"",
-        "show n : vds vdss ids",
+        "let swing_v = 2 * (v(vdd_rx) - v(cm))",
+        "set swing_high = $&swing_v",
+        "let swing_low_v = -swing_v",
+        "set swing_low = $&swing_low_v",
     ]
-    for state, (ap, an) in (("high", ("$wire_high", "$wire_low")), ("low", ("$wire_low", "$wire_high"))):
+    for state, level in (("balanced", "0"), ("high", "$swing_high"), ("low", "$swing_low")):
+        if state != "balanced":
+            lines += [f"alter vdiff dc = {level}", "op"]
         lines += [
-            f"alter vap dc = {ap}",
-            f"alter van dc = {an}",
-            "op",
             f"let y_{state}_v = v(y)",
             f"let tail_{state}_ua = 1e6 * i(vsst)",
             f'echo "y_{state}_v = $&y_{state}_v"',
             f'echo "tail_{state}_ua = $&tail_{state}_ua"',
-            f'echo "epb_state {state}"',
+            f'echo "{measure.STATE} {state}"',
             "show n : vds vdss ids",
         ]
-    lines += [
+    return lines
+
+
+def transient_lines():
+    stop = benches.tx_pattern()["stop_ns"]
+    return [
         f"tran 2p {stop + RX_TAIL_NS:.3f}n 0 5p",
-        "let vdd_v = v(vdd_rx)",
-        "meas tran vdd_at find vdd_v at=1n",
-        'echo "vdd_v = $&vdd_at"',
         "wrdata rx_wave.txt v(ap) v(an) v(y) v(rx_y)",
-        ".endc"]
+    ]
+
+
+def offset_lines():
+    """Input difference at which Y crosses VDD/2, swept up and down; the offset is their
+    mean and the hysteresis their difference. Each dc opens a new plot, so the first
+    crossing is carried over in a variable."""
+    step = OFFSET_STEP_MV / 1000
+    span = OFFSET_SPAN_MV / 1000
+    return [
+        "op",
+        "let half_v = 0.5 * v(vdd_rx)",
+        "set half = $&half_v",
+        f"dc vdiff {-span:g} {span:g} {step:g}",
+        "meas dc vos_up find v(diff) when v(y)=$half",
+        "set vos_up = $&vos_up",
+        f"dc vdiff {span:g} {-span:g} {-step:g}",
+        "meas dc vos_down find v(diff) when v(y)=$half",
+        "let input_offset_mv = 500 * ($vos_up + vos_down)",
+        "let hysteresis_mv = 1000 * ($vos_up - vos_down)",
+        'echo "input_offset_mv = $&input_offset_mv"',
+        'echo "hysteresis_mv = $&hysteresis_mv"',
+    ]
+
+
+def rx_deck(chain=CHAIN):
+    lines = header_lines(f"rx bench: {CELL} with epb_bias_1 from ideal CML sources, static states, 1010, "
+                         "runs of 20 and PRBS7 at 2 Gb/s")
+    lines += circuit_lines(chain)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", *static_lines(), *transient_lines(), ".endc"]
     return deck_text(lines)
+
+
+def static_deck(chain=CHAIN):
+    lines = header_lines(f"rx static states: {CELL} with epb_bias_1, operating points only")
+    lines += circuit_lines(chain)
+    lines += [".control", *static_lines(), ".endc"]
+    return deck_text(lines)
+
+
+def mismatch_lines(sizes=cml.DEFAULT):
+    return [
+        "* mismatch sections; signoff and epb.benches put in those of the corner",
+        ".lib cornerMOSlv.lib mos_tt_mismatch",
+        ".lib cornerRES.lib res_typ_mismatch",
+        "",
+        *benches.sentinels(sizes),
+        "",
+    ]
+
+
+SENTINEL_LINES = [
+    "meas tran sn_dv find v(sn0) at=1n",
+    "meas tran sn_dv1 find v(sn1) at=1n",
+    "meas tran sr_dv find v(sr0) at=1n",
+    "meas tran sr_dv1 find v(sr1) at=1n",
+    "let sentinel_mv = 1e3 * (sn_dv - sn_dv1)",
+    "let sentinel_res_mv = 1e3 * (sr_dv - sr_dv1)",
+    'echo "sentinel_mv = $&sentinel_mv"',
+    'echo "sentinel_res_mv = $&sentinel_res_mv"',
+]
+
+
+def mc_rx_deck(chain=CHAIN):
+    lines = header_lines(f"rx bench under MOS and resistor mismatch: {CELL} with epb_bias_1, static states, "
+                         "PRBS7 at 2 Gb/s, mismatch sentinels and the input offset")
+    lines += circuit_lines(chain)
+    lines += mismatch_lines()
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", *static_lines(), *transient_lines(),
+              *SENTINEL_LINES, *offset_lines(), ".endc"]
+    return deck_text(lines)
+
+
+def offset_deck(chain=CHAIN):
+    lines = header_lines(f"rx input offset under mismatch: {CELL} with epb_bias_1, DC sweeps only")
+    lines += circuit_lines(chain)
+    lines += mismatch_lines()
+    lines += [".control", *offset_lines(), ".endc"]
+    return deck_text(lines)
+
+
+DECKS = {
+    f"rx_{CELL}.sp": rx_deck,
+    f"mc_rx_{CELL}.sp": mc_rx_deck,
+}
+MARKS = f"rx_{CELL}.marks.json"
 
 
 def rx_marks():
     return benches.tx_marks()
 
 
-def schematic_netlist(sizes=rx.DEFAULT, tx_sizes=None):
-    from . import cml
-    parts = [benches.schematic_netlist(tx_sizes or cml.DEFAULT),
+def schematic_netlist(sizes=rx.DEFAULT, tx_sizes=cml.DEFAULT):
+    parts = [benches.schematic_netlist(tx_sizes),
              cml.subckt(CELL, rx.PORTS, rx.receiver_devices(sizes), "CML-to-CMOS receiver", benches.GENERATOR)]
-    parts += [views.schematic(describe(leaf)) for leaf in set(CHAIN)]
+    parts += [views.schematic(describe(leaf)) for leaf in sorted(set(CHAIN))]
     return "\n".join(parts)
 
 
-def run_rx(point, swing, folder, sizes=rx.DEFAULT, kit=KIT, cells=None, extra=()):
+def extracted_cells(folder):
+    """Netlists that signoff extracted, in place of the schematic ones."""
+    names = (CELL, "epb_bias_1", *CHAIN)
+    missing = [name for name in names if not (Path(folder) / f"{name}.spice").is_file()]
+    if missing:
+        raise BenchError(f"{folder} holds no extracted {', '.join(missing)}; run signoff first")
+    return "\n".join((Path(folder) / f"{name}.spice").read_text() for name in names)
+
+
+def with_swing(deck, swing):
+    line = f".param swing={DEFAULT_SWING:g}"
+    if deck.count(line) != 1:
+        raise BenchError(f"the deck holds '{line}' {deck.count(line)} times, not once")
+    return deck.replace(line, f".param swing={swing:g}")
+
+
+def run_rx(point, swing, folder, sizes=rx.DEFAULT, kit=KIT, cells=None, deck=None):
+    """One rx run with the figures of the post step; the deck is rx_deck unless given."""
     folder = Path(folder)
-    deck = rx_deck()
-    deck = deck.replace("* .param swing", f".param swing={swing:g}\n* .param swing", 1)
-    netlist = cells or schematic_netlist(sizes)
-    values = benches.run_deck(deck, point, folder, netlist, ["tail_ua"], kit)
+    text = with_swing(deck or rx_deck(), swing)
+    wanted = ["sentinel_mv", "sentinel_res_mv", "input_offset_mv"] if point.seed is not None else []
+    values = benches.run_deck(text, point, folder, cells or schematic_netlist(sizes), wanted, kit)
     marks = folder / "marks.json"
     marks.write_text(json.dumps(rx_marks()))
-    cells_path = folder.parent / f"{folder.name}.cells.spice"
-    values.update(measure.receiver(folder / "rx_wave.txt", marks, point.corner.vdd,
-                                   folder / "run.log", cells_path, "xr", CELL))
+    values.update(measure.receiver(folder / "rx_wave.txt", marks, point.corner.vdd, folder / "run.log",
+                                   folder.parent / f"{folder.name}.cells.spice", INSTANCE, CELL))
     return values
 
 
-def study(folder, sizes=rx.DEFAULT, jobs=6, kit=KIT, cells=None, points=None, swings=SWINGS):
-    corners = bridge_corners()
+def run_static(point, swing, folder, sizes=rx.DEFAULT, kit=KIT, cells=None):
+    """Operating points of the three states, with the tail current read at VSST."""
+    folder = Path(folder)
+    values = benches.run_deck(with_swing(static_deck(), swing), point, folder, cells or schematic_netlist(sizes),
+                              [f"tail_{state}_ua" for state in STATES], kit)
+    values["states"] = measure.operating_points(folder / "run.log", INSTANCE)
+    values["devices"] = measure.device_table(folder.parent / f"{folder.name}.cells.spice", CELL)
+    return values
+
+
+def run_offset(point, folder, sizes=rx.DEFAULT, kit=KIT, cells=None, swing=0.15):
+    if point.seed is None:
+        raise BenchError(f"{point.label}: a mismatch sample needs a seed")
+    return benches.run_deck(with_swing(offset_deck(), swing), point, folder, cells or schematic_netlist(sizes),
+                            ["input_offset_mv", "hysteresis_mv"], kit)
+
+
+# corner study
+
+def study(folder, sizes=rx.DEFAULT, jobs=2, kit=KIT, cells=None, points=None, swings=SWINGS):
     if points is None:
-        points = [Point(c, r) for c in corners for r in benches.RESISTOR_CORNERS]
+        points = [Point(c, r) for c in bridge_corners() for r in benches.RESISTOR_CORNERS]
     work = [(p, s) for p in points for s in swings]
     results = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [(p, s, pool.submit(run_rx, p, s, Path(folder) / f"{p.label}_{int(s * 1000)}mv", sizes, kit, cells))
+        futures = [(p, s, pool.submit(run_rx, p, s, Path(folder) / f"{p.label}_{round(s * 1000)}mv", sizes, kit, cells))
                    for p, s in work]
         for p, s, future in futures:
             try:
@@ -144,13 +255,138 @@ def study(folder, sizes=rx.DEFAULT, jobs=6, kit=KIT, cells=None, points=None, sw
 
 
 def table(results):
-    rows = ["| point | swing mV | tail_ua | rx_delay_ps | dcd_pct | errors | margin_mv | worst device | y high | y low |",
-            "|---|---|---|---|---|---|---|---|---|---|"]
+    rows = ["| point | swing mV | tail_ua | rx_delay_ps | dcd_pct | errors | margin_mv | worst device | "
+            "y high V | y low V | rail_pct |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
     for (label, swing), values in results.items():
         if "error" in values:
             rows.append(f"| {label} | {swing * 1000:.0f} | error: {values['error']} |")
             continue
         rows.append(f"| {label} | {swing * 1000:.0f} | {values['tail_ua']:.0f} | {values['rx_delay_ps']:.0f} | "
                     f"{values['dcd_pct']:+.2f} | {values['errors']:.0f} | {values['margin_mv']:.1f} | "
-                    f"{values.get('margin_device', '')} | {values['y_high_v']:.3f} | {values['y_low_v']:.3f} |")
+                    f"{values['margin_device']} | {values['y_high_v']:.3f} | {values['y_low_v']:.3f} | "
+                    f"{values['rail_pct']:.1f} |")
     return "\n".join(rows)
+
+
+def misses(results):
+    """Failed runs and figures past the locked rx rows and our own rail row."""
+    found = []
+    for (label, swing), values in results.items():
+        where = f"{label} at {swing * 1000:.0f} mV"
+        if "error" in values:
+            found.append(f"{where}: {values['error']}")
+            continue
+        for name, low, high in LIMITS:
+            if not low <= values[name] <= high:
+                found.append(f"{where}: {name} {values[name]:.4g} outside {low:g} to {high:g}")
+    return found
+
+
+LIMITS = (("errors", 0, 0), ("dcd_pct", -5, 5), ("rx_delay_ps", 0, 600), ("margin_mv", 0, float("inf")),
+          ("tail_ua", 60, 400), ("rail_pct", 0, 10))
+
+
+# Monte Carlo
+
+MC_POINTS = (("typ_1p20V_25C", "typ"), ("slow_1p08V_m40C", "wcs"))
+MC_SEEDS = range(1, 31)
+MC_SWING = 0.15
+
+
+def monte_carlo(folder, sizes=rx.DEFAULT, jobs=2, seeds=MC_SEEDS, kit=KIT, cells=None, points=MC_POINTS):
+    corners = bridge_corners()
+    work = [Point(corner_named(name, corners), res, seed) for name, res in points for seed in seeds]
+    results = {}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [(point, pool.submit(run_rx, point, MC_SWING, Path(folder) / point.label, sizes, kit, cells,
+                                       mc_rx_deck()))
+                   for point in work]
+        for point, future in futures:
+            try:
+                results[point] = future.result()
+            except (BenchError, measure.MeasureError) as error:
+                results[point] = {"error": str(error)}
+    return results
+
+
+def spread(values):
+    """Mean and sample standard deviation."""
+    if len(values) < 2:
+        raise BenchError(f"{len(values)} samples, at least 2 are needed for a spread")
+    mean = sum(values) / len(values)
+    return mean, (sum((v - mean) ** 2 for v in values) / (len(values) - 1)) ** 0.5
+
+
+MC_DCD_LIMIT = 5.0
+
+
+def mc_table(results, points=MC_POINTS):
+    rows = ["| point | samples | errors in any | dcd_pct mean | dcd_pct sigma | dcd 3 sigma bound | "
+            "rx_delay_ps mean | rx_delay_ps sigma | offset mean mV | offset sigma mV | hysteresis mean mV | "
+            "NMOS sentinel sigma mV | rhigh sentinel sigma mV |",
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    found = []
+    for name, res in points:
+        samples = {p: v for p, v in results.items() if p.corner.name == name and p.res == res}
+        good = {p: v for p, v in samples.items() if "error" not in v}
+        for point, values in samples.items():
+            if "error" in values:
+                found.append(f"{point.label}: {values['error']}")
+            elif values["errors"] != 0:
+                found.append(f"{point.label}: {values['errors']:.0f} bit errors")
+        if len(good) < 2:
+            rows.append(f"| {name} {res} | {len(good)} of {len(samples)} ran | |")
+            continue
+        column = lambda key: [v[key] for v in good.values()]
+        dcd_mean, dcd_sigma = spread(column("dcd_pct"))
+        bound = max(abs(dcd_mean - 3 * dcd_sigma), abs(dcd_mean + 3 * dcd_sigma))
+        if bound > MC_DCD_LIMIT:
+            found.append(f"{name} {res}: dcd_pct 3 sigma reaches {bound:.2f} %")
+        delay_mean, delay_sigma = spread(column("rx_delay_ps"))
+        offset_mean, offset_sigma = spread(column("input_offset_mv"))
+        hysteresis_mean, _ = spread(column("hysteresis_mv"))
+        _, sentinel = spread(column("sentinel_mv"))
+        _, sentinel_res = spread(column("sentinel_res_mv"))
+        failing = sum(1 for v in good.values() if v["errors"] != 0)
+        rows.append(f"| {name} {res} | {len(good)} of {len(samples)} | {failing} | {dcd_mean:+.2f} | "
+                    f"{dcd_sigma:.2f} | {bound:.2f} | {delay_mean:.0f} | {delay_sigma:.1f} | {offset_mean:+.2f} | "
+                    f"{offset_sigma:.2f} | {hysteresis_mean:.2f} | {sentinel:.2f} | {sentinel_res:.2f} |")
+    return "\n".join(rows), found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m epb.rxbench")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("study", help="rx bench at six corners, three resistor corners and both swings")
+    run.add_argument("--out", default=Path("build/study/rx"), type=Path)
+    run.add_argument("--jobs", type=int, default=2)
+    run.add_argument("--extracted", type=Path, default=None,
+                     help="folder of netlists from signoff extract, in place of the schematic")
+    mc = commands.add_parser("mc", help="rx bench under mismatch at 150 mV, 30 fixed seeds at tt and at "
+                                        "ss -40 C with the worst-case resistor")
+    mc.add_argument("--out", default=Path("build/study/mc_rx"), type=Path)
+    mc.add_argument("--jobs", type=int, default=2)
+    mc.add_argument("--extracted", type=Path, default=None,
+                    help="folder of netlists from signoff extract, in place of the schematic")
+    args = parser.parse_args(argv)
+    try:
+        if args.jobs < 1:
+            raise BenchError(f"--jobs {args.jobs}: the number of ngspice runs at once must be 1 or more")
+        cells = extracted_cells(args.extracted) if args.extracted else None
+        if args.command == "mc":
+            text, found = mc_table(monte_carlo(args.out, jobs=args.jobs, cells=cells))
+        else:
+            results = study(args.out, jobs=args.jobs, cells=cells)
+            text, found = table(results), misses(results)
+        print(text)
+        for miss in found:
+            print(f"miss: {miss}")
+        return 1 if found else 0
+    except (BenchError, CornerError, measure.MeasureError) as error:
+        print(f"epb.rxbench: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

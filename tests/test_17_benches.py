@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from epb import benches, cml
+from epb import benches, cml, rxbench
 from epb.benches import BenchError, Point
 from epb.corners import Corner, CornerError
 
@@ -196,3 +196,95 @@ def test_extracted_cells_must_all_be_there(tmp_path):
     (tmp_path / "epb_cmos2cml_1.spice").write_text(".subckt epb_cmos2cml_1 YP YN A VBN VDD VSS\n.ends\n")
     with pytest.raises(BenchError, match="no extracted epb_bias_1, epb_inv_2"):
         benches.extracted_cells(tmp_path)
+
+
+# rx decks
+
+def test_rx_decks_are_written_with_their_marks(tmp_path):
+    names = {path.name for path in benches.write_decks(tmp_path)}
+    assert {"rx_epb_cml2cmos_1.sp", "mc_rx_epb_cml2cmos_1.sp", "rx_epb_cml2cmos_1.marks.json"} <= names
+    marks = json.loads((tmp_path / "rx_epb_cml2cmos_1.marks.json").read_text())
+    assert marks == json.loads(json.dumps(rxbench.rx_marks()))
+
+
+def test_rx_mismatch_deck_asks_for_both_sections_and_the_offset():
+    deck = rxbench.mc_rx_deck()
+    assert ".lib cornerMOSlv.lib mos_tt_mismatch" in deck
+    assert ".lib cornerRES.lib res_typ_mismatch" in deck
+    for name in ("sentinel_mv", "sentinel_res_mv", "input_offset_mv", "hysteresis_mv"):
+        assert f'echo "{name} = ' in deck
+    assert deck.count("show n : vds vdss ids") == 3
+
+
+def test_rx_deck_states_and_supplies():
+    deck = rxbench.rx_deck()
+    assert [line.split()[2] for line in deck.splitlines() if line.startswith('echo "epb_state')] == \
+        ['balanced"', 'high"', 'low"']
+    assert "vsst vsst 0 0" in deck and "XR y ap an vbn vdd_rx 0 vsst epb_cml2cmos_1" in deck
+    assert "wrdata rx_wave.txt v(ap) v(an) v(y) v(rx_y)" in deck
+
+
+def test_swing_replaces_the_default_once():
+    deck = rxbench.with_swing(rxbench.rx_deck(), 0.15)
+    assert ".param swing=0.15" in deck and ".param swing=0.5" not in deck
+    with pytest.raises(BenchError, match="0 times, not once"):
+        rxbench.with_swing(deck, 0.5)
+
+
+def test_rx_offset_run_needs_a_seed(tmp_path):
+    with pytest.raises(BenchError, match="needs a seed"):
+        rxbench.run_offset(Point(TT), tmp_path)
+
+
+def test_rx_extracted_cells_must_all_be_there(tmp_path):
+    (tmp_path / "epb_cml2cmos_1.spice").write_text(".subckt epb_cml2cmos_1 Y AP AN VBN VDD VSS VSST\n.ends\n")
+    with pytest.raises(BenchError, match="no extracted epb_bias_1, epb_inv_4, epb_inv_16"):
+        rxbench.extracted_cells(tmp_path)
+
+
+def test_rx_bad_jobs_are_refused(capsys):
+    assert rxbench.main(["study", "--jobs", "0", "--out", "/nonexistent"]) == 2
+    assert "--jobs 0" in capsys.readouterr().err
+
+
+# rx Monte Carlo summary
+
+def rx_sample(seed, dcd, errors=0, offset=0.0, name="typ_1p20V_25C"):
+    return Point(TT if name == "typ_1p20V_25C" else SS, "typ" if name == "typ_1p20V_25C" else "wcs", seed), {
+        "dcd_pct": dcd, "errors": errors, "rx_delay_ps": 350.0, "input_offset_mv": offset,
+        "hysteresis_mv": 0.0, "sentinel_mv": 1.0 * seed, "sentinel_res_mv": 0.5 * seed}
+
+
+def rx_summary(entries):
+    return rxbench.mc_table(dict(entries), points=(("typ_1p20V_25C", "typ"),))
+
+
+@pytest.mark.parametrize("dcds", [(1.0, 2.0), (2.0, 1.0)])
+def test_rx_spread_in_both_orders(dcds):
+    text, found = rx_summary([rx_sample(1, dcds[0], offset=-3.0), rx_sample(2, dcds[1], offset=5.0)])
+    row = text.splitlines()[-1].split(" | ")
+    assert float(row[3]) == pytest.approx(1.5)
+    assert float(row[4]) == pytest.approx(0.5 ** 0.5, abs=0.01)
+    assert float(row[8]) == pytest.approx(1.0) and float(row[9]) == pytest.approx(32 ** 0.5, abs=0.01)
+    assert found == []
+
+
+@pytest.mark.parametrize("spread,missed", [(1.17, False), (1.19, True)])
+def test_rx_dcd_three_sigma_just_past_the_limit(spread, missed):
+    # two samples at +-s have a sigma of s * sqrt(2), so 3 sigma reaches 5 % at s = 1.18
+    text, found = rx_summary([rx_sample(1, spread), rx_sample(2, -spread)])
+    assert bool(found) == missed
+
+
+def test_rx_sample_with_an_error_is_a_miss():
+    text, found = rx_summary([rx_sample(1, 0.1), rx_sample(2, 0.2, errors=1),
+                              (Point(TT, "typ", 3), {"error": "no crossing"})])
+    assert "2 of 3" in text
+    assert found == ["typ_1p20V_25C_res_typ_s2: 1 bit errors", "typ_1p20V_25C_res_typ_s3: no crossing"]
+
+
+def test_rx_spread_needs_two_samples():
+    text, _ = rx_summary([rx_sample(1, 0.1)])
+    assert "1 of 1 ran" in text
+    with pytest.raises(BenchError, match="1 samples"):
+        rxbench.spread([1.0])
