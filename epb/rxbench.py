@@ -369,13 +369,22 @@ def main(argv=None):
     mc.add_argument("--jobs", type=int, default=2)
     mc.add_argument("--extracted", type=Path, default=None,
                     help="folder of netlists from signoff extract, in place of the schematic")
+    mc.add_argument("--point", action="append", default=None, metavar="CORNER:RES",
+                    help="one of the two points alone, e.g. typ_1p20V_25C:typ (may be repeated)")
     args = parser.parse_args(argv)
     try:
         if args.jobs < 1:
             raise BenchError(f"--jobs {args.jobs}: the number of ngspice runs at once must be 1 or more")
         cells = extracted_cells(args.extracted) if args.extracted else None
         if args.command == "mc":
-            text, found = mc_table(monte_carlo(args.out, jobs=args.jobs, cells=cells))
+            points = MC_POINTS
+            if args.point:
+                points = tuple(tuple(point.split(":")) for point in args.point)
+                unknown = [":".join(point) for point in points if point not in MC_POINTS]
+                if unknown:
+                    raise BenchError(f"--point {', '.join(unknown)} is not one of "
+                                     f"{', '.join(':'.join(point) for point in MC_POINTS)}")
+            text, found = mc_table(monte_carlo(args.out, jobs=args.jobs, cells=cells, points=points), points)
         else:
             results = study(args.out, jobs=args.jobs, cells=cells)
             text, found = table(results), misses(results)

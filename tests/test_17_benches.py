@@ -288,3 +288,8 @@ def test_rx_spread_needs_two_samples():
     assert "1 of 1 ran" in text
     with pytest.raises(BenchError, match="1 samples"):
         rxbench.spread([1.0])
+
+
+def test_rx_monte_carlo_point_must_be_one_of_the_two(capsys):
+    assert rxbench.main(["mc", "--point", "nokit_corner:typ", "--out", "/nonexistent"]) == 2
+    assert "--point nokit_corner:typ is not one of" in capsys.readouterr().err
