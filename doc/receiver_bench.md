@@ -1,0 +1,117 @@
+# Receiver bench
+
+The rx bench drives epb_cml2cmos_1 from ideal CML sources and reads its figures at the ports. One source sets the input difference AP - AN, and two controlled sources place AP and AN about a fixed common mode of VDD - swing/2, so each wire moves between VDD and VDD - swing with 30 ps edges (20 to 80 %). The receiver has its own VDD source, epb_bias_1 and the chain have theirs, and the tails return through VSST, which sits on a 0 V source of its own. The current in that source is the tail current (DR19). Y drives a stand-in chain (epb_inv_4 and epb_inv_16) into 150 fF at RX_Y.
+
+The deck first solves three operating points (inputs balanced, AP high, AP low). For each one it prints the level of Y, the tail current and, under a line `epb_state NAME`, the VDS, VDSAT and current of every device. It then runs 1010, runs of 20 and one PRBS7 pass at 2 Gb/s and writes AP, AN, Y and RX_Y with wrdata. `python3 -m epb.benches decks` writes the deck and its marks file (bit times of the pattern) into benches/, and `python3 -m epb.measure rx` reads the run as signoff's post step.
+
+| deck | used by | what it adds |
+|---|---|---|
+| benches/rx_epb_cml2cmos_1.sp | bench rx, at both swings and every corner | |
+| benches/mc_rx_epb_cml2cmos_1.sp | bench mc_rx, 30 samples at 150 mV | the kit's MOS and resistor mismatch sections, the NMOS and rhigh sentinels, and the input offset |
+
+The swing is `.param swing`, 0.5 in the deck. signoff sets it from the rows' `at`, and our runner replaces it.
+
+## Figures
+
+| figure | definition |
+|---|---|
+| tail_ua | current into VSST in each of the three states, printed once per state so that the row judges every one |
+| rx_delay_ps | AP - AN crossing zero to RX_Y at VDD/2, the slowest single edge over 1010 and the runs of 20 (the edges after a run are the slowest) |
+| dcd_pct | time with RX_Y above VDD/2 over whole periods of 1010, over the period, less 50 % |
+| errors | bits of the PRBS7 pass where RX_Y, read half a bit after each bit start plus the mean delay, differs from the bit at AP |
+| margin_mv | least VDS - VDSAT - 50 mV over the devices of the analogue stage in the three states |
+| y_high_v, y_low_v, y_balanced_v | level of Y in the operating points |
+| rail_pct | the larger of (VDD - y_high_v) and y_low_v, in % of VDD; an output of the wrong sense reads near 100 % |
+| input_offset_mv | (mc_rx only) input difference at which Y crosses VDD/2, the mean of a rising and a falling DC sweep of ±100 mV in 0.5 mV steps |
+| hysteresis_mv | (mc_rx only) rising less falling crossing of the same sweeps |
+
+The headroom margin leaves out devices with a diffusion on OUT or OUTB (they swing rail to rail) and a pair device carrying under 5 % of the pair's current in that state. Either diffusion is checked because an extracted netlist may name drain and source the other way round. The post step prints every figure as `name = number` and then plain lines without an equals sign, for example:
+
+    worst margin at xmdb0 high
+    excluded xmcb0 in balanced high low: drain on a rail-to-rail output
+    excluded xmpa0 in low: pair device under 5 % of the pair current
+
+A PRBS bit read wrong is counted in errors and does not stop the run, because the slowest delay is read before the PRBS pass. A missing or unreadable wave, log, netlist or marks file, a state missing from the log, a device without an operating point, or a device name that `show` cut inside the device's own name fails the post step with a message and a non-zero exit. `show` prints 21 characters of a name (n.xr.xmcb1.nsg13_lv_p), which keeps the instance and the device at today's names.
+
+## Rows
+
+The locked rows rx_errors, rx_dcd, rx_delay, rx_headroom and rx_tail read the rx bench. We add rx_rail (rail_pct at most 10 % in both switched states, both swings, every corner) for DR17, and the Monte Carlo rows of the mc_rx bench at 150 mV:
+
+| row | figure | corners | bound |
+|---|---|---|---|
+| rx_mc_errors | errors | typ_1p20V_25C, slow_1p08V_m40C_res_wcs | 0 in every sample |
+| rx_mc_dcd | dcd_pct, 3 sigma about the mean | the same | within 5 % |
+| rx_mc_dcd_stretch | dcd_pct, 3 sigma about the mean | the same | within 2 % (stretch) |
+| rx_mc_offset_stretch | input_offset_mv, sigma | typ_1p20V_25C | at most 5 mV (stretch, the goal of DR15) |
+| rx_mc_sentinel, rx_mc_sentinel_res | sentinel_mv, sentinel_res_mv, sigma | typ_1p20V_25C | at least 0.5 mV |
+
+Until the receiver's layout lands, signoff/epb_bridge.toml does not list epb_cml2cmos_1, epb_inv_4 and epb_inv_16 as library cells, so both benches fail and the rows stay under the pending row rx_*. A scratch configuration that includes epb_bridge.toml and adds the three cells with `layout = ""` runs both benches with `signoff sim CONFIG rx --schematic`.
+
+## Our runner
+
+`python3 -m epb.rxbench study` runs the rx deck on the schematic (or with `--extracted FOLDER` on signoff's netlists) at the six bridge corners, each with the three resistor corners, at 150 mV and 500 mV, and prints a table and every figure past a row. `python3 -m epb.rxbench mc` runs the mc_rx deck with seeds 1 to 30 at 150 mV at tt and at ss, 1.08 V, -40 C with the worst-case resistor, and prints the spread of dcd_pct and rx_delay_ps, the mean and sigma of the input offset and the sentinels' sigma. Each run has its own folder and one thread, and `--jobs` sets how many run at once.
+
+## Schematic results
+
+The study below is `python3 -m epb.rxbench study` on the schematic, with the receiver's sizes of commit 65f773d and the bench of commit 2d6cfe3.
+
+| point | swing mV | tail_ua | rx_delay_ps | dcd_pct | errors | margin_mv | worst device | y high V | y low V | rail_pct |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C_res_typ | 150 | 190 | 374 | +0.37 | 0 | 103.6 | xmdb0 high | 1.200 | 0.000 | 0.0 |
+| typ_1p20V_25C_res_typ | 500 | 189 | 366 | +0.50 | 0 | 76.3 | xmdb0 high | 1.200 | 0.000 | 0.0 |
+| typ_1p20V_25C_res_bcs | 150 | 241 | 346 | +0.75 | 0 | 63.4 | xmdb0 high | 1.200 | 0.000 | 0.0 |
+| typ_1p20V_25C_res_bcs | 500 | 239 | 336 | +0.80 | 0 | 32.4 | xmdb0 high | 1.200 | 0.000 | 0.0 |
+| typ_1p20V_25C_res_wcs | 150 | 158 | 402 | +0.06 | 0 | 131.0 | xmdb0 high | 1.200 | 0.000 | 0.0 |
+| typ_1p20V_25C_res_wcs | 500 | 157 | 395 | +0.24 | 0 | 106.6 | xmdb0 high | 1.200 | 0.000 | 0.0 |
+| slow_1p08V_125C_res_typ | 150 | 201 | 525 | +2.20 | 0 | -52.6 | xmdb0 high | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_125C_res_typ | 500 | 199 | 495 | +2.02 | 0 | -83.1 | xmdb0 high | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_125C_res_bcs | 150 | 267 | 522 | +3.53 | 0 | -109.4 | xmdb0 high | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_125C_res_bcs | 500 | 264 | 476 | +2.76 | 0 | -142.9 | xmdb0 high | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_125C_res_wcs | 150 | 165 | 542 | +1.59 | 0 | -16.0 | xmdb0 high | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_125C_res_wcs | 500 | 163 | 517 | +1.60 | 0 | -43.9 | xmdb0 high | 1.080 | 0.000 | 0.0 |
+| fast_1p32V_m40C_res_typ | 150 | 201 | 302 | -0.61 | 0 | 110.5 | xmpa0 high | 1.320 | 0.000 | 0.0 |
+| fast_1p32V_m40C_res_typ | 500 | 200 | 292 | -0.36 | 0 | 91.0 | xmpa0 high | 1.320 | 0.000 | 0.0 |
+| fast_1p32V_m40C_res_bcs | 150 | 253 | 269 | -0.28 | 0 | 128.6 | xmpa0 high | 1.320 | 0.000 | 0.0 |
+| fast_1p32V_m40C_res_bcs | 500 | 251 | 261 | -0.10 | 0 | 107.0 | xmpa0 high | 1.320 | 0.000 | 0.0 |
+| fast_1p32V_m40C_res_wcs | 150 | 168 | 330 | -0.89 | 0 | 96.1 | xmpa0 high | 1.320 | 0.000 | 0.0 |
+| fast_1p32V_m40C_res_wcs | 500 | 167 | 321 | -0.59 | 0 | 78.1 | xmpa0 high | 1.320 | 0.000 | 0.0 |
+| slow_1p08V_m40C_res_typ | 150 | 131 | 587 | +1.68 | 0 | 68.2 | xmdb0 high | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_m40C_res_typ | 500 | 131 | 564 | +1.52 | 0 | 8.8 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_m40C_res_bcs | 150 | 168 | 562 | +2.23 | 0 | 34.4 | xmdb0 high | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_m40C_res_bcs | 500 | 167 | 528 | +1.85 | 0 | -16.4 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_m40C_res_wcs | 150 | 108 | 618 | +1.33 | 0 | 89.5 | xmrt0 balanced | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_m40C_res_wcs | 500 | 108 | 604 | +1.29 | 0 | 26.7 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
+| sf_1p20V_25C_res_typ | 150 | 189 | 369 | +0.09 | 0 | 63.1 | xmdb0 high | 1.200 | 0.000 | 0.0 |
+| sf_1p20V_25C_res_typ | 500 | 188 | 361 | +0.20 | 0 | 36.0 | xmdb0 high | 1.200 | 0.000 | 0.0 |
+| sf_1p20V_25C_res_bcs | 150 | 240 | 342 | +0.46 | 0 | 22.5 | xmdb0 high | 1.200 | 0.000 | 0.0 |
+| sf_1p20V_25C_res_bcs | 500 | 238 | 331 | +0.52 | 0 | -8.5 | xmdb0 high | 1.200 | 0.000 | 0.0 |
+| sf_1p20V_25C_res_wcs | 150 | 157 | 397 | -0.22 | 0 | 90.6 | xmdb0 high | 1.200 | 0.000 | 0.0 |
+| sf_1p20V_25C_res_wcs | 500 | 156 | 389 | -0.07 | 0 | 66.7 | xmdb0 high | 1.200 | 0.000 | 0.0 |
+| fs_1p20V_25C_res_typ | 150 | 191 | 378 | +0.59 | 0 | 139.6 | xmrt0 balanced | 1.200 | 0.000 | 0.0 |
+| fs_1p20V_25C_res_typ | 500 | 190 | 370 | +0.71 | 0 | 116.5 | xmdb0 high | 1.200 | 0.000 | 0.0 |
+| fs_1p20V_25C_res_bcs | 150 | 242 | 350 | +0.97 | 0 | 103.9 | xmdb0 high | 1.200 | 0.000 | 0.0 |
+| fs_1p20V_25C_res_bcs | 500 | 240 | 340 | +0.99 | 0 | 73.1 | xmdb0 high | 1.200 | 0.000 | 0.0 |
+| fs_1p20V_25C_res_wcs | 150 | 159 | 407 | +0.28 | 0 | 132.3 | xmpa0 high | 1.200 | 0.000 | 0.0 |
+| fs_1p20V_25C_res_wcs | 500 | 158 | 400 | +0.47 | 0 | 115.4 | xmpa0 high | 1.200 | 0.000 | 0.0 |
+
+Every point counts zero errors, holds dcd_pct within 3.6 % and keeps Y on its rails in both switched states. Two locked rows fail. The headroom is negative at ss, 125 C with every resistor corner (down to -143 mV at 500 mV with the best-case resistor), where the cascode xmdb0 into MB leaves the saturation it needs in the AP-high state, and just below zero at ss, -40 C with the best-case resistor and at sf with the best-case resistor, both at 500 mV. The slowest edge takes 618 ps at 150 mV and 604 ps at 500 mV at ss, -40 C with the worst-case resistor, against 600 ps. The tail current stays between 108 uA and 267 uA.
+
+Monte Carlo at 150 mV with seeds 1 to 30 at the same commits (`python3 -m epb.rxbench mc`):
+
+| point | samples | errors in any | dcd_pct mean | dcd_pct sigma | dcd 3 sigma bound | rx_delay_ps mean | rx_delay_ps sigma | offset mean mV | offset sigma mV | hysteresis mean mV | NMOS sentinel sigma mV | rhigh sentinel sigma mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C typ | 30 of 30 | 0 | +1.08 | 2.41 | 8.31 | 385 | 8.9 | -2.79 | 9.85 | -0.00 | 13.00 | 3.47 |
+
+Every sample at tt counts zero errors, but the duty-cycle error spreads with a sigma of 2.41 %, so its 3 sigma bound of 8.3 % fails rx_mc_dcd. The spread follows the input offset, with a correlation of -0.98 over the 30 samples and a slope of -0.24 % per mV. The offset's sigma is 9.85 mV, about twice the goal of DR15, so the offset has to come down before rx_mc_dcd can pass.
+
+## Second opinions
+
+tests/test_32_rx_opinion.py checks three figures once on the schematic.
+
+| figure | second opinion | agreement |
+|---|---|---|
+| dcd_pct | mean of RX_Y over whole periods of 1010, less the areas of a lone rising and a lone falling edge (read on the edges that start the runs of 20), at tt, 150 mV | within 0.05 % (0.371 % against 0.372 %); without the edge areas the mean reads 0.09 % |
+| tail_ua | sum of the drain currents of the tail and the replica's tail in the same operating point, at ff, -40 C and ss, 125 C with the best-case resistor, 150 mV, in each state | within 0.2 % |
+| input offset sigma | Pelgrom sum over the pair, the feeds, the four cascodes and the mirror on the side of OUT, from the kit's coefficients and the balanced operating point's gm | 9.85 mV simulated over seeds 1 to 30 against 8.69 mV by hand (pair 6.3, mirror 5.0, cascodes 2.5, feeds 2.1) |
+
+The hand sum leaves out the mirror on OUTB and the restoring inverters, which act only through the weak cross-coupled pair, and the threshold shift that a length error causes, so it is expected to read a little low.
