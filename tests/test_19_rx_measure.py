@@ -25,7 +25,6 @@ def edges(bits, delay_rise, delay_fall, invert=False, high=VDD, low=0.0, offset=
     for k in range(1, len(bits)):
         if bits[k] == bits[k - 1]:
             continue
-        rising = bool(bits[k]) != invert
         centre = k * UNIT + (delay_rise if bits[k] else delay_fall) + offset
         points += [(centre - RAMP / 2, level(bits[k - 1])), (centre + RAMP / 2, level(bits[k]))]
     return points
