@@ -103,7 +103,7 @@ Monte Carlo at 150 mV with seeds 1 to 30 at the same commits (`python3 -m epb.rx
 | typ_1p20V_25C typ | 30 of 30 | 0 | +1.08 | 2.41 | 8.31 | 385 | 8.9 | -2.79 | 9.85 | -0.00 | 13.00 | 3.47 |
 | slow_1p08V_m40C wcs | 30 of 30 | 0 | +2.40 | 4.04 | 14.52 | 637 | 25.4 | -5.11 | 9.14 | -0.00 | 13.17 | 5.02 |
 
-Every sample at both points counts zero errors, but the duty-cycle error spreads with a sigma of 2.41 % at tt and 4.04 % at ss, -40 C, so its 3 sigma bound (8.3 % and 14.5 %) fails rx_mc_dcd at both. At ss, -40 C the mean slowest edge (637 ps) is also past rx_delay. The spread follows the input offset, with a correlation of -0.98 over the 30 samples and a slope of -0.24 % per mV. The offset's sigma is 9.85 mV, about twice the goal of DR15, so the offset has to come down before rx_mc_dcd can pass.
+Every sample at both points counts zero errors, but the duty-cycle error spreads with a sigma of 2.41 % at tt and 4.04 % at ss, -40 C, so its 3 sigma bound (8.3 % and 14.5 %) fails rx_mc_dcd at both. At ss, -40 C the mean slowest edge (637 ps) is also past rx_delay. At tt the spread follows the input offset, with a correlation of -0.98 over the 30 samples and a slope of -0.24 % per mV. The offset's sigma is 9.85 mV, about twice the goal of DR15, so the offset has to come down before rx_mc_dcd can pass.
 
 ## Second opinions
 
