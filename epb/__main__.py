@@ -23,6 +23,8 @@ def main(argv=None):
     char.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: one per core)")
     char.add_argument("--kit", default=KIT)
     char.add_argument("--out", default="build", type=Path)
+    char.add_argument("--no-cache", action="store_true",
+                      help="run every deck, even where build/ngspice-cache holds its log")
     views = commands.add_parser("views", help="copy built LEF, netlists, models and Liberty into the committed folders")
     views.add_argument("--out", default="build", type=Path)
     args = parser.parse_args(argv)
@@ -32,7 +34,7 @@ def main(argv=None):
             for cell in build(args.cells, args.kit, args.out):
                 print(f"{cell.name}: {cell.drawing.sites} sites, {cell.area:g} um2")
         elif args.command == "char":
-            arcs = library.build(args.cells, args.out, args.jobs, args.kit)
+            arcs = library.build(args.cells, args.out, args.jobs, args.kit, cached=not args.no_cache)
             for corner, cells in arcs.items():
                 print(f"{corner}: {len(cells)} cells characterised")
         else:

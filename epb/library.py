@@ -11,6 +11,7 @@ from .kit import KIT, kit_root
 
 LIBRARY = "epb_cells"
 SPECIFY_POINT = (2, 3)     # 40 ps input slew, 10 fF per unit of drive
+CACHE = "ngspice-cache"
 
 
 def library_name(corner):
@@ -25,10 +26,10 @@ def workers(count=None):
     return count
 
 
-def run_all(runs, count):
+def run_all(runs, count, kit=KIT, cache=None):
     """Every (deck, folder, names) run in a pool of count workers; results in order."""
     with ThreadPoolExecutor(max_workers=count) as pool:
-        futures = [pool.submit(ngspice.run, deck, folder, names) for deck, folder, names in runs]
+        futures = [pool.submit(ngspice.run, deck, folder, names, kit, cache) for deck, folder, names in runs]
         return [future.result() for future in futures]
 
 
@@ -96,7 +97,7 @@ def plan_cell(cell, corner, extracted, work, kit, known=None):
     return None
 
 
-def characterise_all(cells, corner_list, extracted, work, count, kit=KIT):
+def characterise_all(cells, corner_list, extracted, work, count, kit=KIT, cache=None):
     """arcs[corner name][cell name]: Arcs of logic cells, Static of CML and bias cells."""
     kit_root(kit)
     known = {cell.name: cell for cell in cells}
@@ -108,7 +109,7 @@ def characterise_all(cells, corner_list, extracted, work, count, kit=KIT):
                 plan.append((corner, cell, *planned))
 
     flat = [run for *_, runs in plan for run in runs]
-    results = iter(run_all(flat, count))
+    results = iter(run_all(flat, count, kit, cache))
     arcs = {corner.name: {} for corner in corner_list}
     for corner, cell, reducer, runs in plan:
         values = [next(results) for _ in runs]
@@ -137,13 +138,14 @@ def verilog_delays(cell, timing):
     return None
 
 
-def build(names=None, out=Path("build"), count=None, kit=KIT, typical="typ_1p20V_25C"):
+def build(names=None, out=Path("build"), count=None, kit=KIT, typical="typ_1p20V_25C", cached=True):
     names = list(names) if names else catalogue.library_names()
     cells = [catalogue.describe(name) for name in names]
     corner_list = corners.load()
     count = workers(count)
     out = Path(out)
-    arcs = characterise_all(cells, corner_list, out / "extracted", out / "char", count, kit)
+    arcs = characterise_all(cells, corner_list, out / "extracted", out / "char", count, kit,
+                            out / CACHE if cached else None)
 
     staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=out))
     try:

@@ -7,6 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from . import cache as results
 from .kit import KIT, kit_root
 
 RESULT = "epb_result"
@@ -25,6 +26,7 @@ def spiceinit(folder, kit=KIT):
     # ngspice starts two OpenMP threads unless told, whatever OMP_NUM_THREADS says
     text += "\nset num_threads=1\nset numdgt=10\n"
     (Path(folder) / ".spiceinit").write_text(text)
+    return text
 
 
 def preamble(title, models, temp, netlists):
@@ -79,23 +81,44 @@ def errors(log):
     return [line.strip() for line in log.splitlines() if ERROR.search(line)]
 
 
-def run(deck, folder, names, kit=KIT):
-    """Run one deck in folder and return the named results; any error fails the run."""
-    if shutil.which("ngspice") is None:
+def run(deck, folder, names, kit=KIT, cache=None):
+    """Run one deck in folder and return the named results; any error fails the run.
+
+    With a cache folder, a deck whose key is held there takes the stored log instead of a run.
+    """
+    program = shutil.which("ngspice")
+    if program is None:
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    spiceinit(folder, kit)
+    init = spiceinit(folder, kit)
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, PDK=kit, PDK_ROOT=str(kit_root(kit).parent), OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+
+    key = log = None
+    if cache is not None:
+        try:
+            key = results.deck_key(deck, folder, init, env, program)
+            log = results.load(cache, key)
+        except results.CacheError as error:
+            raise SimulationError(f"{folder}: {error}") from None
+    held = log is not None
+    if held:
+        (folder / "cached").write_text(f"{results.entry_path(cache, key)}\n")
+        returncode = 0
+    else:
+        result = subprocess.run([program, "-b", "deck.sp"], cwd=folder, env=env,
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        returncode = result.returncode
     (folder / "run.log").write_text(log)
     found = errors(log)
-    if result.returncode != 0 or found:
-        detail = found[0] if found else f"exit {result.returncode}"
+    if returncode != 0 or found:
+        detail = found[0] if found else f"exit {returncode}"
         raise SimulationError(f"{folder}: ngspice failed: {detail}")
-    return parse(log, names)
+    values = parse(log, names)
+    if key is not None and not held:
+        results.store(cache, key, log)
+    return values
