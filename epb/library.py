@@ -20,7 +20,8 @@ def library_name(corner):
 
 def workers(count=None):
     if count is None:
-        return os.cpu_count() or 1
+        # the cores this process may run on, which taskset and CI runners narrow
+        return len(os.sched_getaffinity(0)) or 1
     if count < 1:
         raise ValueError(f"--jobs {count}: the number of ngspice runs at once must be 1 or more")
     return count
@@ -107,6 +108,8 @@ def characterise_all(cells, corner_list, extracted, work, count, kit=KIT, cache=
             planned = plan_cell(cell, corner, extracted, work, kit, known)
             if planned:
                 plan.append((corner, cell, *planned))
+    # CML decks first, because they are the longest runs and would otherwise end the pool alone
+    plan.sort(key=lambda entry: not entry[1].biased_by)
 
     flat = [run for *_, runs in plan for run in runs]
     results = iter(run_all(flat, count, kit, cache))

@@ -86,7 +86,32 @@ def test_workers_are_counted():
     assert library.workers() >= 1
 
 
+def test_workers_follow_the_cores_allowed(monkeypatch):
+    monkeypatch.setattr(library.os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(library.os, "cpu_count", lambda: 8)
+    assert library.workers() == 2
+
+
 @pytest.mark.parametrize("count", [0, -1])
 def test_no_workers_is_refused(count):
     with pytest.raises(ValueError, match=f"--jobs {count}: .* must be 1 or more"):
         library.workers(count)
+
+
+def test_cml_decks_run_first(tmp_path, monkeypatch):
+    cells = [catalogue.describe(name) for name in ("epb_inv_1", "epb_cmos2cml_1", "epb_bias_1")]
+    for cell in cells:
+        (tmp_path / f"{cell.name}.spice").write_text(f".subckt {cell.name}\n.ends\n")
+    submitted = []
+
+    def record(runs, count, kit, cache):
+        submitted.extend(folder for _, folder, _ in runs)
+        raise RuntimeError("recorded")
+
+    monkeypatch.setattr(library, "run_all", record)
+    with pytest.raises(RuntimeError, match="recorded"):
+        library.characterise_all(cells, [Corner("typ", "tt", 1.2, 25), Corner("slow", "ss", 1.08, 125)],
+                                 tmp_path, tmp_path / "char", 2)
+    cml = [index for index, folder in enumerate(submitted) if folder.parent.name == "epb_cmos2cml_1"]
+    assert cml == list(range(2 * 8))
+    assert len(submitted) == 2 * (8 + 7 + 1)
