@@ -1,5 +1,6 @@
 """Delay, slew, energy, pin capacitance and leakage of one-input cells from extracted netlists."""
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -324,10 +325,31 @@ def reduce_supply(cell, corner, values):
 
 
 # CML delay and slew: thresholds are shares of each output's own settled swing
-CML_ARC_QUANTITIES = ("cell_rise", "rise_tr", "cell_fall", "fall_tr", "high", "low")
+CML_ARC_QUANTITIES = ("cell_rise", "rise_tr", "cell_fall", "fall_tr", "high", "low", "rise_end", "fall_end")
 # The pair's gain makes an output edge of some 20 ps even on a slow input ramp, which
 # the inverters' 20 ps step cap would read 20 % long.
 CML_MAX_STEP_PS = 4.0
+CML_EDGE_NS = 0.7           # fine steps from each input edge until this long after its ramp
+CML_QUIET_STEP_PS = 20.0
+GUIDE_SPACING = 2.0         # guide corners apart, in fine steps
+
+
+def cml_edges(slew):
+    """Rising and falling input edge and the ramp of one slew's deck, in ns."""
+    t1 = START_NS + CML_SETTLE_NS
+    return t1, t1 + window_ns(slew), ramp_ns(slew)
+
+
+def fine_step_ps(slew):
+    return min(CML_MAX_STEP_PS, max_step_ps(slew))
+
+
+def guide_corners(slew):
+    """Times in ns at which the guide source bends: a fine grid over each input edge."""
+    t1, t2, ramp = cml_edges(slew)
+    spacing = GUIDE_SPACING * fine_step_ps(slew) / 1000
+    count = math.ceil((ramp + CML_EDGE_NS) / spacing - 1e-9)
+    return [edge + i * spacing for edge in (t1, t2) for i in range(count + 1)]
 
 
 def cml_arc_deck(cell, bias_cell, netlists, corner, models, slew, loads, outputs):
@@ -337,10 +359,8 @@ def cml_arc_deck(cell, bias_cell, netlists, corner, models, slew, loads, outputs
     inverted. The settled levels are read before each edge and set the thresholds.
     """
     vdd = corner.vdd
-    ramp = ramp_ns(slew)
-    t1 = START_NS + CML_SETTLE_NS
-    t2 = t1 + window_ns(slew)
-    stop = t2 + window_ns(slew)
+    t1, t2, ramp = cml_edges(slew)
+    stop = t2 + ramp + CML_EDGE_NS
     lines = ngspice.preamble(f"cml_tran_{cell}_{corner.name}: input slew {slew} ns, {len(loads)} loads",
                              models, corner.temp, netlists) + [""]
     names = list(outputs)
@@ -356,11 +376,17 @@ def cml_arc_deck(cell, bias_cell, netlists, corner, models, slew, loads, outputs
             f".nodeset v(vbn{k})=0.5",
         ]
 
+    # The step cap only binds over the settled stretches. Over each edge, ngspice lands
+    # on every corner of the guide source, cuts the next step to a tenth of the spacing and
+    # at most doubles it from there, so corners two fine steps apart hold every step near
+    # the fine step and most well under it.
+    corners = " ".join(f"{time:.6g}n 0" for time in guide_corners(slew))
+    lines += ["", f"vguide guide 0 pwl(0 0 {corners})"]
+
     mid = DELAY_THRESHOLD * vdd
     # A stop time 10 ps past the last reading once failed on a step of 5e-24 s just
     # short of it, so the run ends on a whole 10 ps, 50 ps to 60 ps later.
-    step = min(CML_MAX_STEP_PS, max_step_ps(slew))
-    control = ["", ".control", f"tran 1p {round(stop, 2) + 0.05:.6g}n 0 {step:.3g}p"]
+    control = ["", ".control", f"tran 1p {round(stop, 2) + 0.05:.6g}n 0 {CML_QUIET_STEP_PS:.3g}p"]
     results = []
     for k in range(len(loads)):
         for name, follows in outputs.items():
@@ -389,6 +415,8 @@ def cml_arc_deck(cell, bias_cell, netlists, corner, models, slew, loads, outputs
                 f"targ {node} val=$&mid_{key} fall=1 td={fall_at:.6g}n",
                 f"meas tran fall_tr_{key} trig {node} val=$&upper_{key} fall=1 td={fall_at:.6g}n "
                 f"targ {node} val=$&lower_{key} fall=1 td={fall_at:.6g}n",
+                f"meas tran rise_end_{key} when {node}=$&upper_{key} rise=1 td={rise_at:.6g}n",
+                f"meas tran fall_end_{key} when {node}=$&lower_{key} fall=1 td={fall_at:.6g}n",
             ]
             results += [f"{quantity}_{key}" for quantity in CML_ARC_QUANTITIES]
     control += ngspice.result_lines(results)
@@ -411,14 +439,22 @@ def reduce_cml_arcs(cell, corner, slews, loads, outputs, results):
     if len(results) != len(slews):
         raise CharacterisationError(f"{cell}: {len(results)} decks for {len(slews)} slews")
     arcs = {name: Arcs(cell, corner.name, tuple(slews), tuple(loads)) for name in outputs}
-    for values in results:
+    for slew, values in zip(slews, results):
+        t1, t2, ramp = cml_edges(slew)
         for name, table in arcs.items():
             row = {kind: [] for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+            rise_at, fall_at = (t1, t2) if outputs[name] else (t2, t1)
             for k in range(len(loads)):
                 key = f"{name.lower()}_{k}"
                 swing = result(values, f"high_{key}") - result(values, f"low_{key}")
                 if not swing >= CML_MIN_SWING * corner.vdd:
                     raise CharacterisationError(f"{cell}: {name} swings {swing:.3f} V at load {k}")
+                for edge, at in (("rise", rise_at), ("fall", fall_at)):
+                    end = result(values, f"{edge}_end_{key}") * 1e9
+                    if not end <= at + ramp + CML_EDGE_NS:
+                        raise CharacterisationError(
+                            f"{cell}: {name} {edge} at slew {slew} ns, load {k} ends {end - at - ramp:.3f} ns "
+                            f"after the input ramp, past the {CML_EDGE_NS} ns of fine steps")
                 for kind, quantity in (("cell_rise", "cell_rise"), ("rise_transition", "rise_tr"),
                                        ("cell_fall", "cell_fall"), ("fall_transition", "fall_tr")):
                     value = positive(result(values, f"{quantity}_{key}"), f"{name} {kind} at load {k}")

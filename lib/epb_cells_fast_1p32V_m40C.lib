@@ -615,52 +615,52 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0461465, 0.0495649, 0.0566096, 0.0683121, 0.0917222, 0.138578, 0.232113", \
-  "0.0485799, 0.0520304, 0.0590555, 0.0706896, 0.0940169, 0.14082, 0.234329", \
-  "0.0547029, 0.0575674, 0.0640297, 0.0751774, 0.0980761, 0.144603, 0.237963", \
-  "0.0502505, 0.0666269, 0.071739, 0.0817822, 0.103603, 0.149394, 0.242362", \
-  "0.0554883, 0.0592931, 0.0694796, 0.0898482, 0.110257, 0.154743, 0.246964", \
-  "0.0643088, 0.0678847, 0.0746433, 0.0878242, 0.117677, 0.160743, 0.251284", \
-  "0.072271, 0.0760118, 0.0829084, 0.0936993, 0.11769, 0.165893, 0.254541" \
+  "0.046156, 0.0495695, 0.0566102, 0.0683113, 0.0917214, 0.138578, 0.232112", \
+  "0.0485854, 0.0520253, 0.0590502, 0.0706779, 0.0940035, 0.140807, 0.234316", \
+  "0.0547828, 0.057629, 0.0640924, 0.07524, 0.0981588, 0.144685, 0.238044", \
+  "0.0503423, 0.0666069, 0.0717263, 0.081757, 0.10359, 0.149393, 0.242373", \
+  "0.0554403, 0.0591719, 0.0693637, 0.0898393, 0.110225, 0.154726, 0.246954", \
+  "0.0642982, 0.0678648, 0.0746324, 0.0877922, 0.117678, 0.160727, 0.251283", \
+  "0.0722494, 0.0760019, 0.082892, 0.0936477, 0.117669, 0.165886, 0.254533" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0376453, 0.0421282, 0.0536927, 0.0754915, 0.12124, 0.214184, 0.400699", \
-  "0.0392759, 0.0428815, 0.0540089, 0.0756465, 0.12131, 0.214208, 0.400711", \
-  "0.0467999, 0.0502026, 0.0563857, 0.0760503, 0.121414, 0.214255, 0.40077", \
-  "0.0531214, 0.0567369, 0.065823, 0.0845487, 0.12317, 0.214409, 0.40081", \
-  "0.0648666, 0.0668195, 0.0732488, 0.0897458, 0.130824, 0.216368, 0.400907", \
-  "0.0849504, 0.0856902, 0.0888193, 0.100156, 0.13584, 0.222354, 0.401662", \
-  "0.102715, 0.103891, 0.108463, 0.11873, 0.147624, 0.227087, 0.406857" \
+  "0.0376439, 0.0421294, 0.0537009, 0.0754982, 0.121246, 0.21419, 0.400707", \
+  "0.0392256, 0.0429035, 0.054027, 0.0756581, 0.12132, 0.214222, 0.400725", \
+  "0.0468027, 0.0501551, 0.0561715, 0.0761156, 0.121465, 0.214279, 0.400796", \
+  "0.053115, 0.0565304, 0.0658103, 0.0846243, 0.12311, 0.214441, 0.400848", \
+  "0.0646471, 0.066798, 0.0732003, 0.0896874, 0.130873, 0.216396, 0.400944", \
+  "0.084799, 0.0855947, 0.0886955, 0.100149, 0.135839, 0.222386, 0.401687", \
+  "0.102618, 0.103874, 0.108492, 0.118752, 0.147627, 0.227128, 0.406893" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0487985, 0.0516517, 0.0572715, 0.0675673, 0.0912461, 0.138691, 0.231059", \
-  "0.05241, 0.0552578, 0.0608255, 0.0710862, 0.0947597, 0.142222, 0.234594", \
-  "0.060361, 0.0631159, 0.0684753, 0.0785377, 0.102151, 0.149697, 0.24211", \
-  "0.0747712, 0.0772474, 0.0822785, 0.0914743, 0.114441, 0.162279, 0.254898", \
-  "0.0949446, 0.0972825, 0.101902, 0.110227, 0.131939, 0.179576, 0.27252", \
-  "0.122741, 0.125075, 0.129378, 0.136732, 0.155746, 0.203902, 0.297246", \
-  "0.162082, 0.164508, 0.168989, 0.176168, 0.192967, 0.239509, 0.333487" \
+  "0.0487907, 0.0516386, 0.0572647, 0.0675565, 0.0912317, 0.138677, 0.231046", \
+  "0.0523973, 0.0552312, 0.0608236, 0.0710876, 0.0947522, 0.142214, 0.23459", \
+  "0.0602068, 0.0629723, 0.0684265, 0.0785527, 0.102093, 0.14964, 0.242057", \
+  "0.0746502, 0.077113, 0.082117, 0.0915041, 0.114441, 0.162267, 0.254886", \
+  "0.0948349, 0.097187, 0.101799, 0.110129, 0.131929, 0.179561, 0.272507", \
+  "0.122691, 0.12495, 0.129243, 0.136607, 0.155763, 0.203872, 0.297212", \
+  "0.162022, 0.164458, 0.168957, 0.176167, 0.193, 0.239493, 0.333468" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0145986, 0.0207398, 0.037636, 0.0659475, 0.11643, 0.211811, 0.396637", \
-  "0.014501, 0.0205497, 0.0374333, 0.0658122, 0.116347, 0.211785, 0.396635", \
-  "0.0139875, 0.0197676, 0.0363376, 0.0651283, 0.115941, 0.211637, 0.396626", \
-  "0.0127646, 0.0172316, 0.0318227, 0.0617056, 0.11383, 0.210672, 0.396254", \
-  "0.0122343, 0.0159109, 0.027167, 0.0564223, 0.109876, 0.208348, 0.394947", \
-  "0.0130208, 0.0157806, 0.0236279, 0.0490958, 0.105836, 0.205428, 0.39428", \
-  "0.0161532, 0.0185585, 0.0247927, 0.0436917, 0.1003, 0.201972, 0.39302" \
+  "0.0145966, 0.0207449, 0.0376371, 0.0659467, 0.116432, 0.211814, 0.396642", \
+  "0.0145192, 0.02061, 0.0374487, 0.0658228, 0.116366, 0.211793, 0.396648", \
+  "0.0139259, 0.0197486, 0.0363504, 0.0651013, 0.115974, 0.211649, 0.396643", \
+  "0.0126257, 0.0173493, 0.032004, 0.0617894, 0.113909, 0.210686, 0.396279", \
+  "0.012188, 0.015741, 0.0273728, 0.0565289, 0.109956, 0.208345, 0.394971", \
+  "0.0128549, 0.0155609, 0.0236599, 0.0491656, 0.105912, 0.205428, 0.394289", \
+  "0.0160361, 0.0183997, 0.024666, 0.0437596, 0.100334, 0.202023, 0.393041" \
 );
         }
       }
@@ -676,52 +676,52 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.064313, 0.0675181, 0.0737819, 0.0845469, 0.106995, 0.153045, 0.246067", \
-  "0.0680026, 0.0711939, 0.0774399, 0.0881807, 0.11059, 0.156604, 0.249601", \
-  "0.0759193, 0.0790417, 0.0851926, 0.0958793, 0.118209, 0.164178, 0.257136", \
-  "0.0900028, 0.0928669, 0.0987751, 0.109122, 0.131208, 0.176962, 0.269806", \
-  "0.110163, 0.112651, 0.117991, 0.127754, 0.149143, 0.194475, 0.287033", \
-  "0.138301, 0.140431, 0.145026, 0.153979, 0.174577, 0.219197, 0.31123", \
-  "0.178188, 0.180333, 0.184795, 0.193099, 0.212552, 0.256196, 0.347584" \
+  "0.0643144, 0.0675215, 0.0737873, 0.0845511, 0.107002, 0.153051, 0.246073", \
+  "0.0679909, 0.07119, 0.0774359, 0.0881758, 0.110585, 0.1566, 0.249599", \
+  "0.0758257, 0.0789852, 0.0851311, 0.0957992, 0.118151, 0.164106, 0.257059", \
+  "0.0899194, 0.0928316, 0.0987207, 0.109089, 0.13118, 0.176955, 0.269794", \
+  "0.110026, 0.112639, 0.11793, 0.127727, 0.149103, 0.194449, 0.287021", \
+  "0.13823, 0.140347, 0.144953, 0.153938, 0.174538, 0.219182, 0.311199", \
+  "0.178302, 0.180306, 0.184721, 0.193074, 0.212533, 0.25618, 0.347565" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.026749, 0.0343421, 0.0491634, 0.0731853, 0.120458, 0.214259, 0.401298", \
-  "0.0267279, 0.0343263, 0.0491425, 0.0731715, 0.120451, 0.214277, 0.401288", \
-  "0.0266942, 0.0343115, 0.0491484, 0.0731647, 0.120422, 0.214271, 0.401287", \
-  "0.0271225, 0.0347428, 0.0494167, 0.0732674, 0.120432, 0.214268, 0.401281", \
-  "0.0463283, 0.0380688, 0.0519581, 0.0742051, 0.12053, 0.214179, 0.401299", \
-  "0.053167, 0.057714, 0.0673595, 0.0837243, 0.122101, 0.214292, 0.401289", \
-  "0.0608332, 0.0646492, 0.0736538, 0.091473, 0.130544, 0.215108, 0.401306" \
+  "0.0267593, 0.0343477, 0.04917, 0.0731919, 0.120466, 0.214267, 0.401305", \
+  "0.026744, 0.0343486, 0.0491666, 0.0731936, 0.120464, 0.214292, 0.401302", \
+  "0.0267527, 0.0343146, 0.0491714, 0.0732119, 0.120463, 0.214286, 0.401314", \
+  "0.0270671, 0.0347842, 0.0494847, 0.0733228, 0.120474, 0.214292, 0.401314", \
+  "0.0460141, 0.0377822, 0.0517935, 0.0742625, 0.120556, 0.21422, 0.401334", \
+  "0.0532397, 0.0577227, 0.0674927, 0.0838565, 0.122148, 0.214328, 0.401313", \
+  "0.0608215, 0.0645597, 0.0736867, 0.0915497, 0.130557, 0.215112, 0.401339" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0531968, 0.0566374, 0.0633667, 0.0748987, 0.098671, 0.145327, 0.236876", \
-  "0.0564452, 0.0597894, 0.066341, 0.0776717, 0.101333, 0.147956, 0.239461", \
-  "0.0619894, 0.0651079, 0.0713205, 0.0822579, 0.1057, 0.152298, 0.243741", \
-  "0.0696844, 0.0724984, 0.0781591, 0.0882, 0.111277, 0.157932, 0.249285", \
-  "0.0811179, 0.0836695, 0.0883786, 0.0968467, 0.117925, 0.1647, 0.256099", \
-  "0.0949707, 0.0974232, 0.101856, 0.109402, 0.127661, 0.172955, 0.263717", \
-  "0.108079, 0.110478, 0.114859, 0.122227, 0.139491, 0.18132, 0.271399" \
+  "0.0531835, 0.0566278, 0.0633563, 0.0748873, 0.0986563, 0.145311, 0.23686", \
+  "0.0564187, 0.0597553, 0.0663236, 0.0776543, 0.101307, 0.147929, 0.239435", \
+  "0.0620031, 0.0652265, 0.0713505, 0.082304, 0.10575, 0.152359, 0.243802", \
+  "0.0695989, 0.0724393, 0.0780432, 0.088208, 0.111249, 0.157907, 0.249274", \
+  "0.0810812, 0.0835123, 0.0884204, 0.0968547, 0.117903, 0.164654, 0.256069", \
+  "0.0948713, 0.0972696, 0.101721, 0.109295, 0.127664, 0.172921, 0.263692", \
+  "0.107981, 0.110366, 0.114711, 0.122161, 0.139452, 0.181291, 0.271374" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0180291, 0.0249032, 0.0406116, 0.0666182, 0.115282, 0.208716, 0.392157", \
-  "0.0172367, 0.0239305, 0.0395897, 0.0657928, 0.114696, 0.208341, 0.391775", \
-  "0.0155881, 0.0219071, 0.0372702, 0.0639522, 0.113405, 0.20753, 0.39108", \
-  "0.0127794, 0.0179411, 0.0325714, 0.0602353, 0.110841, 0.205878, 0.389599", \
-  "0.0104761, 0.0139726, 0.0247042, 0.0512888, 0.105015, 0.201902, 0.386804", \
-  "0.0100983, 0.0129919, 0.0207807, 0.0423253, 0.095988, 0.194349, 0.380773", \
-  "0.0109073, 0.0135614, 0.0207001, 0.038262, 0.0868183, 0.18516, 0.370123" \
+  "0.0180496, 0.0249148, 0.0406154, 0.066622, 0.115288, 0.208722, 0.392164", \
+  "0.0172848, 0.0239713, 0.0395917, 0.0657954, 0.114697, 0.208349, 0.391784", \
+  "0.0157357, 0.0219487, 0.0374318, 0.0640206, 0.113459, 0.207543, 0.391094", \
+  "0.0128183, 0.0181441, 0.0326956, 0.0603484, 0.110919, 0.2059, 0.389637", \
+  "0.010567, 0.0141243, 0.0249189, 0.0514487, 0.105021, 0.201956, 0.386834", \
+  "0.0101077, 0.0129665, 0.0208849, 0.0424823, 0.0960734, 0.194329, 0.380755", \
+  "0.0108429, 0.0135491, 0.0208015, 0.0383271, 0.0869071, 0.185184, 0.370136" \
 );
         }
       }

@@ -615,52 +615,52 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0605573, 0.0639802, 0.0712227, 0.081624, 0.0982441, 0.130362, 0.194412", \
-  "0.0631015, 0.0664556, 0.0735216, 0.0839162, 0.100571, 0.132701, 0.196762", \
-  "0.0703179, 0.073579, 0.0803674, 0.0906718, 0.107301, 0.139378, 0.203428", \
-  "0.0872398, 0.0902869, 0.0965492, 0.106827, 0.123301, 0.155036, 0.218934", \
-  "0.115621, 0.118351, 0.123692, 0.133136, 0.151412, 0.181961, 0.244893", \
-  "0.153888, 0.156591, 0.16173, 0.169754, 0.185685, 0.218599, 0.279413", \
-  "0.199889, 0.202658, 0.207954, 0.216077, 0.23048, 0.259064, 0.32104" \
+  "0.0605545, 0.0639801, 0.0712292, 0.0816317, 0.0982455, 0.130363, 0.194412", \
+  "0.0630853, 0.0664399, 0.073508, 0.0839152, 0.100568, 0.132702, 0.196759", \
+  "0.0702486, 0.0734578, 0.0802815, 0.0906439, 0.107266, 0.139358, 0.20341", \
+  "0.0871276, 0.0902229, 0.0965151, 0.10681, 0.123275, 0.155018, 0.218933", \
+  "0.115605, 0.118309, 0.123626, 0.133113, 0.151395, 0.181933, 0.244881", \
+  "0.153896, 0.15659, 0.161718, 0.16974, 0.185656, 0.218594, 0.2794", \
+  "0.199907, 0.202689, 0.207975, 0.216086, 0.230473, 0.259039, 0.321044" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0410208, 0.0425173, 0.0477028, 0.0595563, 0.0872447, 0.147494, 0.274246", \
-  "0.0409608, 0.0424369, 0.0476844, 0.0595909, 0.0873136, 0.147526, 0.274258", \
-  "0.0411777, 0.0426644, 0.0479155, 0.0598464, 0.0875534, 0.147638, 0.274263", \
-  "0.0433106, 0.0445516, 0.0495308, 0.0610334, 0.0884395, 0.14807, 0.274283", \
-  "0.0559823, 0.0564285, 0.0592284, 0.0679565, 0.0927944, 0.151289, 0.274598", \
-  "0.0730358, 0.0742388, 0.0776361, 0.0844527, 0.10364, 0.156852, 0.27848", \
-  "0.0933858, 0.0939188, 0.0966474, 0.104904, 0.126549, 0.170906, 0.283309" \
+  "0.0410295, 0.042532, 0.0477179, 0.059569, 0.0872565, 0.1475, 0.274255", \
+  "0.0409786, 0.0424616, 0.0477065, 0.0596173, 0.0873333, 0.147543, 0.274275", \
+  "0.04118, 0.0426585, 0.0479657, 0.0598837, 0.087593, 0.147669, 0.274304", \
+  "0.0432154, 0.0445085, 0.0495171, 0.0610513, 0.0884666, 0.14811, 0.274328", \
+  "0.0558962, 0.0563069, 0.0591128, 0.067935, 0.0927947, 0.151335, 0.274632", \
+  "0.0730295, 0.0742067, 0.0776417, 0.0844178, 0.103586, 0.156877, 0.278525", \
+  "0.0933115, 0.0938655, 0.0966278, 0.104864, 0.12656, 0.170932, 0.28331" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0933468, 0.0956734, 0.0999757, 0.106602, 0.119501, 0.148232, 0.21135", \
-  "0.0965671, 0.0988979, 0.103212, 0.109857, 0.122771, 0.151507, 0.214638", \
-  "0.104496, 0.10685, 0.111149, 0.117795, 0.130719, 0.159412, 0.222536", \
-  "0.122383, 0.124657, 0.128958, 0.135582, 0.1484, 0.177022, 0.240144", \
-  "0.158899, 0.161171, 0.165313, 0.171682, 0.184264, 0.212593, 0.275709", \
-  "0.219117, 0.221366, 0.225477, 0.231761, 0.243965, 0.271363, 0.333636", \
-  "0.30263, 0.304998, 0.309362, 0.315942, 0.328139, 0.35384, 0.414876" \
+  "0.0933429, 0.0956677, 0.0999705, 0.106596, 0.119491, 0.14821, 0.211312", \
+  "0.0965494, 0.098885, 0.103193, 0.109835, 0.122758, 0.151482, 0.214596", \
+  "0.104481, 0.10679, 0.111112, 0.117784, 0.130686, 0.15939, 0.222506", \
+  "0.122336, 0.124625, 0.128935, 0.135528, 0.148371, 0.177024, 0.240126", \
+  "0.158854, 0.161072, 0.165221, 0.171621, 0.184223, 0.212543, 0.27566", \
+  "0.219084, 0.221296, 0.225402, 0.231707, 0.243934, 0.271313, 0.333576", \
+  "0.302576, 0.304947, 0.309302, 0.315881, 0.328093, 0.353789, 0.4148" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.018502, 0.020795, 0.0261268, 0.0375185, 0.0693307, 0.13666, 0.26577", \
-  "0.0187341, 0.0210114, 0.0263415, 0.0377031, 0.069457, 0.136755, 0.265856", \
-  "0.0188583, 0.0211729, 0.0265117, 0.0377799, 0.069444, 0.136749, 0.265848", \
-  "0.0187008, 0.0209968, 0.0262802, 0.0375683, 0.0691592, 0.136529, 0.265692", \
-  "0.0182794, 0.0204625, 0.0255596, 0.0364957, 0.0677922, 0.135563, 0.265051", \
-  "0.0210149, 0.0229661, 0.0275307, 0.0372389, 0.0661437, 0.132837, 0.26255", \
-  "0.028057, 0.0298315, 0.03376, 0.0419036, 0.0659804, 0.13119, 0.259962" \
+  "0.018504, 0.0207946, 0.0261269, 0.037511, 0.0693, 0.136603, 0.265675", \
+  "0.0187228, 0.0210094, 0.0263424, 0.0376981, 0.0694347, 0.136715, 0.265784", \
+  "0.0188957, 0.021235, 0.0264604, 0.0377986, 0.0695001, 0.136755, 0.265836", \
+  "0.018767, 0.0210544, 0.0262785, 0.0375563, 0.0692115, 0.136567, 0.265701", \
+  "0.0182481, 0.0204409, 0.0255257, 0.0364911, 0.0678317, 0.135574, 0.26503", \
+  "0.0209072, 0.0229202, 0.027462, 0.0371681, 0.0661444, 0.132837, 0.262495", \
+  "0.0281237, 0.02975, 0.0336948, 0.0418524, 0.0659788, 0.131156, 0.259884" \
 );
         }
       }
@@ -676,52 +676,52 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0944483, 0.097541, 0.103882, 0.113695, 0.129516, 0.159256, 0.221352", \
-  "0.0979299, 0.101026, 0.107378, 0.117214, 0.133055, 0.162776, 0.224842", \
-  "0.106053, 0.109128, 0.115436, 0.125276, 0.141155, 0.170854, 0.23287", \
-  "0.12366, 0.126696, 0.132878, 0.142713, 0.15867, 0.188351, 0.250331", \
-  "0.158331, 0.161188, 0.167209, 0.177184, 0.193459, 0.223175, 0.285145", \
-  "0.210892, 0.213567, 0.219041, 0.228979, 0.247329, 0.277313, 0.338943", \
-  "0.283838, 0.286434, 0.291519, 0.299976, 0.318163, 0.351041, 0.41197" \
+  "0.0944458, 0.0975392, 0.103876, 0.113697, 0.129518, 0.159259, 0.221356", \
+  "0.0979146, 0.101022, 0.107378, 0.117222, 0.133058, 0.162784, 0.224848", \
+  "0.105967, 0.109096, 0.115433, 0.125281, 0.141155, 0.170862, 0.232876", \
+  "0.123572, 0.126597, 0.132869, 0.142716, 0.15865, 0.188362, 0.250336", \
+  "0.158254, 0.161074, 0.167204, 0.177182, 0.19344, 0.223177, 0.285142", \
+  "0.210879, 0.213472, 0.219059, 0.228929, 0.247305, 0.277282, 0.338926", \
+  "0.283835, 0.28642, 0.291495, 0.299942, 0.318152, 0.351028, 0.411963" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0468909, 0.0493962, 0.0549876, 0.0662087, 0.0929964, 0.151422, 0.274918", \
-  "0.046818, 0.0493463, 0.0549545, 0.0661938, 0.0929962, 0.151439, 0.274921", \
-  "0.0469461, 0.0495102, 0.0550804, 0.0662914, 0.093037, 0.151478, 0.274901", \
-  "0.047509, 0.0500309, 0.0555417, 0.0665659, 0.0932105, 0.151591, 0.274926", \
-  "0.0502864, 0.0524701, 0.0573898, 0.067774, 0.0938737, 0.152058, 0.275024", \
-  "0.0577539, 0.05938, 0.063385, 0.0722413, 0.0965348, 0.154265, 0.275856", \
-  "0.0680131, 0.0698967, 0.0737898, 0.0813143, 0.102343, 0.157529, 0.278793" \
+  "0.0469014, 0.049403, 0.0549934, 0.0662178, 0.0930064, 0.151434, 0.274929", \
+  "0.0468138, 0.049342, 0.0549588, 0.0662069, 0.0930142, 0.151455, 0.274911", \
+  "0.0469172, 0.0494678, 0.0550713, 0.0662821, 0.0930735, 0.151512, 0.274934", \
+  "0.0474423, 0.0499618, 0.0554781, 0.0666006, 0.0932211, 0.151624, 0.274964", \
+  "0.0501769, 0.0523507, 0.0573547, 0.0677729, 0.0938998, 0.152092, 0.27506", \
+  "0.0576482, 0.0593485, 0.0633982, 0.07222, 0.0965384, 0.154286, 0.275889", \
+  "0.0680051, 0.06988, 0.0737766, 0.0812582, 0.102327, 0.15755, 0.278837" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0883026, 0.0908638, 0.095538, 0.102588, 0.116226, 0.145688, 0.208105", \
-  "0.0924094, 0.0949646, 0.0996158, 0.106648, 0.120234, 0.149616, 0.212018", \
-  "0.10086, 0.103405, 0.108, 0.114977, 0.128486, 0.15775, 0.220078", \
-  "0.117819, 0.120297, 0.124875, 0.131836, 0.145244, 0.174403, 0.236653", \
-  "0.145617, 0.14809, 0.152633, 0.159416, 0.172655, 0.201567, 0.263824", \
-  "0.186379, 0.188802, 0.193216, 0.199861, 0.212579, 0.240093, 0.3018", \
-  "0.238952, 0.241357, 0.245835, 0.252629, 0.265611, 0.292599, 0.352224" \
+  "0.0882815, 0.0908483, 0.0955172, 0.102564, 0.116196, 0.145645, 0.208034", \
+  "0.0923887, 0.0949338, 0.099587, 0.106614, 0.120189, 0.149545, 0.211887", \
+  "0.100795, 0.103344, 0.107953, 0.114941, 0.128445, 0.157702, 0.219983", \
+  "0.117719, 0.120227, 0.124812, 0.131783, 0.145207, 0.174335, 0.23658", \
+  "0.145493, 0.147968, 0.152551, 0.159376, 0.172547, 0.201471, 0.263674", \
+  "0.18632, 0.188699, 0.193114, 0.199786, 0.212504, 0.24001, 0.301654", \
+  "0.238864, 0.241301, 0.245746, 0.252572, 0.265534, 0.292467, 0.351957" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0183891, 0.0206734, 0.0263653, 0.0385681, 0.069815, 0.135486, 0.263006", \
-  "0.0183039, 0.020585, 0.0262225, 0.0383375, 0.0695279, 0.135308, 0.263025", \
-  "0.0182236, 0.0204416, 0.0260674, 0.0380293, 0.0690712, 0.134883, 0.262627", \
-  "0.0181739, 0.0203953, 0.0258523, 0.0377183, 0.0686376, 0.134478, 0.262277", \
-  "0.0179093, 0.0200068, 0.0252562, 0.0367309, 0.0674558, 0.133563, 0.261604", \
-  "0.018227, 0.0201866, 0.024924, 0.0350659, 0.0631004, 0.129936, 0.258794", \
-  "0.0212917, 0.0232392, 0.0278022, 0.0373783, 0.0624112, 0.125295, 0.252337" \
+  "0.0183932, 0.0206793, 0.0263596, 0.038557, 0.0697668, 0.135387, 0.262837", \
+  "0.0183129, 0.02057, 0.0262063, 0.0383035, 0.0694237, 0.135106, 0.262662", \
+  "0.0182263, 0.0204772, 0.0260778, 0.0380649, 0.069054, 0.13479, 0.262444", \
+  "0.0181962, 0.0204406, 0.0259534, 0.0377532, 0.0686367, 0.134429, 0.26215", \
+  "0.0178894, 0.0201012, 0.0252987, 0.0367335, 0.0674, 0.133399, 0.261301", \
+  "0.0182187, 0.0202099, 0.0249496, 0.0350134, 0.0630611, 0.129797, 0.258539", \
+  "0.0212023, 0.0232002, 0.0277753, 0.0372716, 0.0622558, 0.124895, 0.2516" \
 );
         }
       }

@@ -615,52 +615,52 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0528331, 0.055924, 0.0621528, 0.0724014, 0.0926179, 0.133028, 0.213826", \
-  "0.0549689, 0.0582612, 0.064586, 0.0748813, 0.0950896, 0.135471, 0.216256", \
-  "0.0618253, 0.0652317, 0.071403, 0.0814918, 0.101509, 0.141757, 0.222487", \
-  "0.0693576, 0.0783655, 0.0850915, 0.0943019, 0.113388, 0.152996, 0.233387", \
-  "0.0835512, 0.087208, 0.0954645, 0.111808, 0.130485, 0.16871, 0.248194", \
-  "0.106059, 0.109457, 0.115923, 0.126837, 0.150787, 0.189047, 0.266584", \
-  "0.132172, 0.135657, 0.142209, 0.152037, 0.170399, 0.211091, 0.287607" \
+  "0.0528636, 0.0559462, 0.0621653, 0.0724099, 0.0926254, 0.133035, 0.213832", \
+  "0.0549822, 0.0582628, 0.0645914, 0.0748814, 0.0950862, 0.135468, 0.216255", \
+  "0.0617822, 0.0651949, 0.0713581, 0.0814562, 0.101473, 0.141721, 0.222449", \
+  "0.069288, 0.0786522, 0.0850596, 0.094258, 0.11337, 0.152999, 0.233388", \
+  "0.0834912, 0.0871708, 0.0953799, 0.1118, 0.130452, 0.168692, 0.248186", \
+  "0.106057, 0.109441, 0.115902, 0.126797, 0.150794, 0.189027, 0.266579", \
+  "0.132167, 0.135651, 0.142196, 0.152035, 0.170355, 0.211082, 0.287597" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.042071, 0.0446169, 0.0514838, 0.0669855, 0.105097, 0.185163, 0.346246", \
-  "0.0426908, 0.0452108, 0.0520962, 0.0673145, 0.105144, 0.185181, 0.346259", \
-  "0.0440617, 0.0466205, 0.0536613, 0.0684319, 0.105276, 0.185192, 0.346271", \
-  "0.0496624, 0.0519358, 0.0587858, 0.0738311, 0.107498, 0.185265, 0.346299", \
-  "0.0611801, 0.0625493, 0.067397, 0.0803199, 0.114133, 0.188504, 0.346457", \
-  "0.0804896, 0.081402, 0.0840403, 0.0926428, 0.121076, 0.19344, 0.348614", \
-  "0.0951102, 0.0961592, 0.100622, 0.11256, 0.136394, 0.200177, 0.352703" \
+  "0.0420765, 0.0446236, 0.0514885, 0.0669859, 0.105103, 0.18517, 0.346254", \
+  "0.0427094, 0.0452487, 0.0521091, 0.0673246, 0.105161, 0.185193, 0.346272", \
+  "0.0441041, 0.0466794, 0.0537614, 0.0684669, 0.105322, 0.185217, 0.346302", \
+  "0.0494542, 0.0518921, 0.0587395, 0.0738714, 0.107472, 0.185309, 0.346322", \
+  "0.0609812, 0.0624173, 0.067333, 0.0802881, 0.114174, 0.188535, 0.346491", \
+  "0.0803912, 0.0813126, 0.0839314, 0.0926179, 0.121063, 0.193447, 0.34864", \
+  "0.0949953, 0.0960519, 0.100614, 0.112591, 0.136403, 0.200188, 0.352749" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0654591, 0.0679532, 0.0725743, 0.0802306, 0.0979965, 0.138991, 0.219614", \
-  "0.0690223, 0.0715238, 0.0761329, 0.0837886, 0.101537, 0.142528, 0.223149", \
-  "0.077306, 0.0797958, 0.0843526, 0.0919173, 0.10957, 0.15053, 0.231145", \
-  "0.0944736, 0.0968022, 0.101276, 0.108597, 0.125927, 0.166859, 0.247559", \
-  "0.124099, 0.126404, 0.130607, 0.137496, 0.153429, 0.19354, 0.274563", \
-  "0.165268, 0.167467, 0.171511, 0.17796, 0.192174, 0.23079, 0.311919", \
-  "0.220964, 0.223308, 0.22755, 0.234039, 0.247154, 0.281844, 0.36337" \
+  "0.0654509, 0.0679455, 0.0725636, 0.0802197, 0.0979852, 0.138977, 0.219599", \
+  "0.0690238, 0.0715155, 0.0761353, 0.0837775, 0.101536, 0.142526, 0.223151", \
+  "0.0772686, 0.0797282, 0.0843423, 0.0919224, 0.109567, 0.150527, 0.231153", \
+  "0.0943531, 0.0967658, 0.101187, 0.108605, 0.125889, 0.166834, 0.247545", \
+  "0.124011, 0.126282, 0.130486, 0.137418, 0.153408, 0.193511, 0.274535", \
+  "0.165187, 0.167403, 0.171486, 0.177855, 0.192138, 0.230765, 0.311896", \
+  "0.220907, 0.223258, 0.227489, 0.233972, 0.247101, 0.281821, 0.363334" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0136546, 0.016945, 0.0260059, 0.0486575, 0.0951888, 0.180157, 0.342868", \
-  "0.0137296, 0.0170083, 0.0260185, 0.0486418, 0.0951677, 0.180123, 0.342826", \
-  "0.013601, 0.01694, 0.025773, 0.0482889, 0.094892, 0.179942, 0.342724", \
-  "0.0132495, 0.0163581, 0.0246633, 0.0467784, 0.0939618, 0.179373, 0.342491", \
-  "0.0132802, 0.0158659, 0.0229379, 0.0416032, 0.0897628, 0.176552, 0.341053", \
-  "0.0147043, 0.0168134, 0.0222963, 0.0368798, 0.084641, 0.172131, 0.338434", \
-  "0.0185926, 0.0205132, 0.0250507, 0.0358535, 0.0769959, 0.167078, 0.334787" \
+  "0.0136585, 0.016946, 0.0260022, 0.0486547, 0.0951864, 0.180153, 0.342862", \
+  "0.0137143, 0.0170128, 0.0260414, 0.048659, 0.0951842, 0.180149, 0.342858", \
+  "0.0136634, 0.0169266, 0.0257857, 0.0482964, 0.0949573, 0.179993, 0.342761", \
+  "0.0131629, 0.0162465, 0.0247538, 0.0468207, 0.094017, 0.179448, 0.342505", \
+  "0.0131603, 0.0158505, 0.0229336, 0.0416899, 0.0898237, 0.176614, 0.341066", \
+  "0.0145521, 0.0167786, 0.0222318, 0.0369323, 0.0846828, 0.172154, 0.338472", \
+  "0.0184864, 0.0204869, 0.0251126, 0.0357543, 0.0770491, 0.167127, 0.33481" \
 );
         }
       }
@@ -676,52 +676,52 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0801668, 0.082494, 0.0871433, 0.0954746, 0.113763, 0.152675, 0.232458", \
-  "0.083828, 0.0861563, 0.0908016, 0.0991259, 0.117393, 0.156272, 0.236026", \
-  "0.0920807, 0.0943691, 0.0989736, 0.107245, 0.125453, 0.164284, 0.243984", \
-  "0.109024, 0.111207, 0.115679, 0.123832, 0.141955, 0.180707, 0.260377", \
-  "0.137389, 0.13938, 0.143565, 0.151375, 0.169088, 0.20751, 0.286973", \
-  "0.173991, 0.176386, 0.18141, 0.189513, 0.206523, 0.244239, 0.323184", \
-  "0.213712, 0.217588, 0.226181, 0.239509, 0.258216, 0.294911, 0.37317" \
+  "0.0801713, 0.0824987, 0.0871495, 0.0954791, 0.11377, 0.152681, 0.232464", \
+  "0.0838362, 0.0861669, 0.0908151, 0.0991429, 0.117408, 0.156288, 0.236039", \
+  "0.0920387, 0.0943373, 0.0989587, 0.107221, 0.125454, 0.164295, 0.244004", \
+  "0.108937, 0.111134, 0.115637, 0.123784, 0.141918, 0.180703, 0.260375", \
+  "0.137347, 0.139313, 0.143496, 0.15135, 0.16905, 0.207498, 0.286959", \
+  "0.174133, 0.17644, 0.181472, 0.189477, 0.206488, 0.244226, 0.32316", \
+  "0.21365, 0.217563, 0.226129, 0.239498, 0.258185, 0.294901, 0.373157" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0397955, 0.044223, 0.0528305, 0.0686321, 0.10548, 0.185284, 0.346678", \
-  "0.0397415, 0.0441832, 0.0528599, 0.0686746, 0.105499, 0.185289, 0.346689", \
-  "0.0405443, 0.0449291, 0.0534621, 0.0690663, 0.105581, 0.185296, 0.346661", \
-  "0.043804, 0.0476237, 0.055618, 0.0703792, 0.105887, 0.185311, 0.346672", \
-  "0.0487958, 0.0523106, 0.0602437, 0.075293, 0.108283, 0.185484, 0.346685", \
-  "0.0560668, 0.058949, 0.0657687, 0.0802296, 0.113952, 0.186842, 0.346703", \
-  "0.0665656, 0.0684346, 0.0735186, 0.0858483, 0.118412, 0.191794, 0.346944" \
+  "0.039817, 0.0442393, 0.052854, 0.0686421, 0.10549, 0.185293, 0.346686", \
+  "0.0397895, 0.0442274, 0.0528725, 0.0686821, 0.105508, 0.185302, 0.346697", \
+  "0.0406917, 0.045011, 0.0534887, 0.0690501, 0.105609, 0.18532, 0.346687", \
+  "0.0437975, 0.0476263, 0.055651, 0.0703616, 0.105951, 0.185345, 0.346713", \
+  "0.0487719, 0.0523434, 0.0602518, 0.075323, 0.108286, 0.185518, 0.346718", \
+  "0.0560981, 0.0588225, 0.0657887, 0.0802656, 0.113996, 0.186872, 0.346738", \
+  "0.0664503, 0.0683475, 0.0734488, 0.0858254, 0.118428, 0.19183, 0.346971" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.064503, 0.0672596, 0.0724069, 0.0809217, 0.099669, 0.140109, 0.21986", \
-  "0.0681955, 0.0708838, 0.0759244, 0.0842672, 0.102764, 0.143116, 0.222859", \
-  "0.0759103, 0.0784887, 0.0834324, 0.0914846, 0.10967, 0.149894, 0.229616", \
-  "0.0889075, 0.0914755, 0.0961087, 0.103853, 0.121436, 0.161528, 0.241231", \
-  "0.108097, 0.110515, 0.114826, 0.121773, 0.137675, 0.177553, 0.257429", \
-  "0.133899, 0.136208, 0.140436, 0.147082, 0.161685, 0.198795, 0.278274", \
-  "0.163754, 0.166091, 0.170339, 0.177007, 0.191385, 0.22586, 0.30389" \
+  "0.0644861, 0.0672463, 0.0723895, 0.0809099, 0.099649, 0.140089, 0.219846", \
+  "0.0681497, 0.0708563, 0.0759076, 0.0842409, 0.102728, 0.143062, 0.22279", \
+  "0.0758132, 0.0784901, 0.0833597, 0.0914652, 0.109617, 0.14983, 0.22953", \
+  "0.0888249, 0.0914373, 0.0960338, 0.103809, 0.121441, 0.161505, 0.241214", \
+  "0.107976, 0.110346, 0.114663, 0.121715, 0.137633, 0.177522, 0.2574", \
+  "0.133756, 0.136091, 0.140327, 0.147067, 0.161604, 0.198728, 0.27819", \
+  "0.163674, 0.165997, 0.170244, 0.177002, 0.191342, 0.225804, 0.303846" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0144618, 0.0183487, 0.028418, 0.0501477, 0.0946341, 0.177965, 0.338631", \
-  "0.0140953, 0.0178568, 0.0276307, 0.0491898, 0.0939094, 0.177508, 0.338429", \
-  "0.0136474, 0.0172138, 0.0266127, 0.0478662, 0.0929055, 0.176839, 0.338018", \
-  "0.0128004, 0.0160004, 0.0246621, 0.0453918, 0.0910302, 0.175577, 0.337212", \
-  "0.0114357, 0.0140745, 0.0209489, 0.0392636, 0.0867091, 0.172621, 0.335705", \
-  "0.0117318, 0.0141022, 0.0199753, 0.0343404, 0.0787318, 0.16631, 0.330987", \
-  "0.0133209, 0.0155706, 0.0210901, 0.0340183, 0.0715291, 0.158534, 0.322065" \
+  "0.0144816, 0.0183629, 0.028433, 0.0501547, 0.0946454, 0.177988, 0.338671", \
+  "0.0140844, 0.0178501, 0.0276273, 0.049169, 0.0938707, 0.177439, 0.338307", \
+  "0.0136727, 0.0172236, 0.0266039, 0.0478985, 0.092899, 0.176794, 0.337952", \
+  "0.0128421, 0.0160831, 0.0248033, 0.0454957, 0.0911226, 0.175597, 0.337242", \
+  "0.0113356, 0.0140627, 0.0211142, 0.0393614, 0.0868158, 0.172718, 0.335741", \
+  "0.0117273, 0.014115, 0.0200089, 0.0343774, 0.0787657, 0.166273, 0.330877", \
+  "0.0132168, 0.0155016, 0.0211093, 0.0340423, 0.0715819, 0.158559, 0.322" \
 );
         }
       }

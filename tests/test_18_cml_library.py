@@ -30,21 +30,30 @@ def cml_values(**over):
     return values
 
 
-def arc_values(**over):
+def arc_values(slew=SLEWS[0], **over):
+    t1, t2, ramp = characterise.cml_edges(slew)
     values = {}
-    for name in ("yp", "yn"):
+    for name, follows in OUTPUTS.items():
+        rise_at, fall_at = (t1, t2) if follows else (t2, t1)
         for k in range(len(LOADS)):
-            values.update({f"cell_rise_{name}_{k}": 50e-12, f"rise_tr_{name}_{k}": 40e-12,
-                           f"cell_fall_{name}_{k}": 45e-12, f"fall_tr_{name}_{k}": 20e-12,
-                           f"high_{name}_{k}": 1.2, f"low_{name}_{k}": 0.84})
+            values.update({f"cell_rise_{name.lower()}_{k}": 50e-12, f"rise_tr_{name.lower()}_{k}": 40e-12,
+                           f"cell_fall_{name.lower()}_{k}": 45e-12, f"fall_tr_{name.lower()}_{k}": 20e-12,
+                           f"high_{name.lower()}_{k}": 1.2, f"low_{name.lower()}_{k}": 0.84,
+                           f"rise_end_{name.lower()}_{k}": (rise_at + ramp + 0.1) * 1e-9,
+                           f"fall_end_{name.lower()}_{k}": (fall_at + ramp + 0.1) * 1e-9})
     values.update(over)
     return values
+
+
+def arc_decks(**over):
+    """Values of every slew's deck, the first slew's with the changes given."""
+    return [arc_values(SLEWS[0], **over)] + [arc_values(slew) for slew in SLEWS[1:]]
 
 
 def static(**over):
     record = characterise.reduce_cml("epb_cmos2cml_1", "A", "VBN", TYP, cml_values(**over))
     record.outputs = characterise.reduce_cml_arcs("epb_cmos2cml_1", TYP, SLEWS, LOADS, OUTPUTS,
-                                                  [arc_values(), arc_values()])
+                                                  arc_decks())
     return record
 
 
@@ -93,7 +102,7 @@ def test_supply_that_delivers_nothing_fails():
 
 
 def test_arcs_of_each_output():
-    arcs = characterise.reduce_cml_arcs("x", TYP, SLEWS, LOADS, OUTPUTS, [arc_values(), arc_values()])
+    arcs = characterise.reduce_cml_arcs("x", TYP, SLEWS, LOADS, OUTPUTS, arc_decks())
     assert set(arcs) == {"YP", "YN"}
     assert arcs["YN"].cell_fall == [[pytest.approx(0.045)] * 2] * 2
     assert arcs["YP"].rise_transition[1][0] == pytest.approx(0.04)
@@ -105,22 +114,21 @@ def test_arcs_need_a_deck_per_slew():
 
 
 def test_arc_with_too_little_swing_fails():
-    values = arc_values(low_yn_1=1.1)
+    values = arc_values(SLEWS[1], low_yn_1=1.1)
     with pytest.raises(characterise.CharacterisationError, match="YN swings 0.100 V at load 1"):
         characterise.reduce_cml_arcs("x", TYP, SLEWS, LOADS, OUTPUTS, [arc_values(), values])
 
 
 def test_negative_arc_delay_fails():
-    values = arc_values(cell_fall_yp_0=-3e-9)
     with pytest.raises(characterise.CharacterisationError, match="YP cell_fall at load 0"):
-        characterise.reduce_cml_arcs("x", TYP, SLEWS, LOADS, OUTPUTS, [values, arc_values()])
+        characterise.reduce_cml_arcs("x", TYP, SLEWS, LOADS, OUTPUTS, arc_decks(cell_fall_yp_0=-3e-9))
 
 
 def test_missing_arc_result_fails():
     values = arc_values()
     del values["fall_tr_yn_1"]
     with pytest.raises(characterise.CharacterisationError, match="result fall_tr_yn_1 is missing"):
-        characterise.reduce_cml_arcs("x", TYP, SLEWS, LOADS, OUTPUTS, [values, arc_values()])
+        characterise.reduce_cml_arcs("x", TYP, SLEWS, LOADS, OUTPUTS, [values, arc_values(SLEWS[1])])
 
 
 def test_arc_deck_gives_each_copy_its_own_bias_cell():
@@ -128,10 +136,61 @@ def test_arc_deck_gives_each_copy_its_own_bias_cell():
                                             TYP, [], 0.64, LOADS, OUTPUTS)
     assert deck.count(" epb_bias_1\n") == len(LOADS)
     assert "x1 yp1 yn1 a1 vbn1 vdd1 0 epb_cmos2cml_1" in deck
-    assert "tran 1p " in deck and " 0 4p" in deck
     assert len(names) == len(LOADS) * len(OUTPUTS) * len(characterise.CML_ARC_QUANTITIES)
     # the inverted output rises on the falling input
     assert "meas tran cell_rise_yn_0 trig v(a0) val=0.6 fall=1" in deck
+
+
+@pytest.mark.parametrize("slew, spacing_ps", [(0.01, 2.0), (0.02, 2.0 * 5 / 3), (0.64, 8.0)])
+def test_fine_steps_only_over_the_edges(slew, spacing_ps):
+    deck, _ = characterise.cml_arc_deck("epb_cmos2cml_1", "epb_bias_1", ["/x/t.spice"], TYP, [],
+                                        slew, LOADS, OUTPUTS)
+    t1, t2, ramp = characterise.cml_edges(slew)
+    corners = characterise.guide_corners(slew)
+    assert f"vguide guide 0 pwl(0 0 {corners[0]:.6g}n 0 " in deck
+    first = [time for time in corners if time < (t1 + t2) / 2]
+    second = [time for time in corners if time > (t1 + t2) / 2]
+    for edge, times in ((t1, first), (t2, second)):
+        assert times[0] == pytest.approx(edge)
+        assert times[-1] >= edge + ramp + characterise.CML_EDGE_NS
+        assert times[-1] < edge + ramp + characterise.CML_EDGE_NS + spacing_ps / 1000
+        steps = [later - earlier for earlier, later in zip(times, times[1:])]
+        assert steps == pytest.approx([spacing_ps / 1000] * len(steps), abs=2e-6)
+    stop = t2 + ramp + characterise.CML_EDGE_NS
+    tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+    assert tran.endswith(" 0 20p")
+    assert 0.04 <= float(tran.split()[2][:-1]) - stop <= 0.06
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("output", ["yp", "yn"])
+def test_edge_that_ends_past_the_fine_steps_fails(edge, output):
+    t1, t2, ramp = characterise.cml_edges(SLEWS[0])
+    follows = OUTPUTS[output.upper()]
+    at = t1 if (edge == "rise") == follows else t2
+    limit = at + ramp + characterise.CML_EDGE_NS
+    inside = {f"{edge}_end_{output}_1": (limit - 1e-4) * 1e-9}
+    characterise.reduce_cml_arcs("x", TYP, SLEWS, LOADS, OUTPUTS, arc_decks(**inside))
+    past = {f"{edge}_end_{output}_1": (limit + 1e-4) * 1e-9}
+    with pytest.raises(characterise.CharacterisationError,
+                       match=f"{output.upper()} {edge} at slew 0.01 ns, load 1 ends 0.700 ns after"):
+        characterise.reduce_cml_arcs("x", TYP, SLEWS, LOADS, OUTPUTS, arc_decks(**past))
+
+
+def test_missing_edge_end_fails():
+    values = arc_values()
+    del values["rise_end_yn_0"]
+    with pytest.raises(characterise.CharacterisationError, match="result rise_end_yn_0 is missing"):
+        characterise.reduce_cml_arcs("x", TYP, SLEWS, LOADS, OUTPUTS, [values, arc_values(SLEWS[1])])
+
+
+def test_arc_deck_reads_where_each_edge_ends():
+    deck, _ = characterise.cml_arc_deck("epb_cmos2cml_1", "epb_bias_1", ["/x/t.spice"], TYP, [],
+                                        0.01, LOADS, OUTPUTS)
+    t1, t2, _ = characterise.cml_edges(0.01)
+    # the inverted output falls on the rising input
+    assert f"meas tran fall_end_yn_1 when v(yn1)=$&lower_yn_1 fall=1 td={t1:.6g}n" in deck
+    assert f"meas tran rise_end_yn_1 when v(yn1)=$&upper_yn_1 rise=1 td={t2:.6g}n" in deck
 
 
 def test_cml_deck_keeps_the_bias_cell_on_its_own_supply():
@@ -276,3 +335,4 @@ def test_bias_verilog_has_no_logic(bias):
 def test_verilog_delays_of_an_unknown_output(transmitter):
     with pytest.raises(CellError, match=r"delays for \['Y'\]"):
         views.verilog(transmitter, ({"Y": (0.05, 0.04)}, 0.04, 0.01))
+

@@ -12,8 +12,8 @@ module epb_cmos2cml_1 (YP, YN, A, VBN);
 
   // cell_rise and cell_fall of typ_1p20V_25C at 0.04 ns input slew and 0.01 pF
   specify
-    (A => YP) = (0.0814918, 0.0919173);
-    (A => YN) = (0.107245, 0.0914846);
+    (A => YP) = (0.0814562, 0.0919224);
+    (A => YN) = (0.107221, 0.0914652);
   endspecify
 endmodule
 `endcelldefine
