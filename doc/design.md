@@ -77,7 +77,7 @@ Both cells are placed by the placement layer (epb/place.py), which puts NMOS fin
 
 ## Characterisation
 
-The characteriser simulates the netlists that `signoff extract` writes, at the three kit corners of the specification. Every deck holds one input slew and all seven loads, with a rising and then a falling input edge, so a cell takes seven decks per corner. The decks run in a pool of workers whose size is a count (one per core by default), each in its own folder with one ngspice thread.
+The characteriser simulates the netlists that `signoff extract` writes, at the three kit corners of the specification. Every deck holds one input slew and all seven loads, with a rising and then a falling input edge, so a cell takes seven decks per corner. The decks run in a pool of workers whose size is a count (by default one per core that the process may run on), each in its own folder with one ngspice thread. The transmitter's decks are started first, because they are the longest runs.
 
 | item | value |
 |---|---|
@@ -92,6 +92,24 @@ The characteriser simulates the netlists that `signoff extract` writes, at the t
 The supply energy of a single edge can be negative: when A rises, the PMOS gate-to-source capacitance pushes charge back into VDD, and the falling edge draws it again. Only the sum of a rise and a fall is a switching energy, and that is what the arcs check compares.
 
 The Verilog models take their specify delays from the typical Liberty tables at 40 ps input slew and 10 fF per unit of drive.
+
+### Transmitter decks
+
+Each of the seven load copies of epb_cmos2cml_1 has a bias cell of its own, so a transmitter deck holds fourteen cells and is by far the slowest to run. Its delay and slew thresholds are shares of each output's own settled swing, read just before each input edge. The pair switches in some 20 ps even on a slow input ramp, so the edges need short time steps, while the settled stretches between them do not. We therefore cap the step at 20 ps and add a guide source, a PWL source at 0 V, whose corners lie two fine steps apart from the start of each input ramp to 0.7 ns after its end. ngspice lands on every corner and restarts its step at a tenth of the spacing, so over an edge no step is much longer than the fine step (the inverters' ramp-based step, but at most 4 ps) and most are well under it. The run ends 0.7 ns after the second ramp.
+
+| item | value |
+|---|---|
+| settling before the first edge | 1 ns |
+| first edge to second edge | input ramp plus 3 ns |
+| fine step | ramp / 20, within 1 ps to 4 ps |
+| fine stretch | input ramp plus 0.7 ns, at each edge |
+| step cap elsewhere | 20 ps |
+
+The characteriser reads where each output crosses its last threshold and fails if that lies past the fine stretch. At the kit corners the last crossing comes at most 0.5 ns after the ramp ends. We ran four of the decks (typ_1p20V_25C at 10 ps and 640 ps, fast_1p32V_m40C at 160 ps and 320 ps) at a uniform 0.25 ps step as well. Every delay and slew of the guided runs lies within 1.5 % of those, and nearer to them than the earlier runs with the fine step over the whole run. The largest errors are in the transitions at the smallest load, edges of 10 ps to 15 ps.
+
+### Run cache
+
+Every characterisation run leaves its ngspice log in build/ngspice-cache, under a key made from the deck, the contents of each netlist and model file that it includes (with the files that those include), the .spiceinit with the OSDI models it loads, and the ngspice binary. The included files enter the key by content and not by path, so a copy of the project at another path finds the same keys. A later `make char` takes the stored log of an unchanged deck instead of running it and reduces it again, so a change to the reduction in Python still shows in the tables. This is what keeps the swapped_delay_edges fault of signoff short, since signoff plants it in a copy that carries build/. A damaged entry fails the run, and `python3 -m epb char --no-cache` runs every deck.
 
 ## FO4 bench
 
