@@ -22,7 +22,7 @@ On a fresh machine with the tools below, two commands:
     make          # builds every view from source under build/
     make check    # runs the tests and `signoff run` on signoff/epb_cells.toml and signoff/epb_bridge.toml
 
-`make` draws the cells, extracts them, characterises them at three corners and routes the loopback block of flow/loopback (a few minutes on two cores). `make views` copies the built LEF, netlists, Verilog and Liberty into lef/, spice/, verilog/ and lib/, which are committed. `make clean` removes build/. The reports in doc/ are made by `python3 -m epb.beta` (P:N ratio sweep) and `python3 -m epb.compare` (comparison with the kit's inverters), and each names the run that made it. `make study` runs the transmitter's and bias cell's schematic benches over the six bridge corners and the kit's three resistor corners, and `python3 -m epb.benches mc` their Monte Carlo; both are design studies reported in doc/circuits.md, not CI steps.
+`make` draws the cells, extracts them, characterises them at three corners and routes the loopback block of flow/loopback (a few minutes on two cores). The characteriser keeps each ngspice log in build/ngspice-cache and takes it again for a deck whose inputs have not changed, so a second `make` only simulates what changed. `make views` copies the built LEF, netlists, Verilog and Liberty into lef/, spice/, verilog/ and lib/, which are committed. `make clean` removes build/ and the cache with it. The reports in doc/ are made by `python3 -m epb.beta` (P:N ratio sweep) and `python3 -m epb.compare` (comparison with the kit's inverters), and each names the run that made it. `make study` runs the transmitter's and bias cell's schematic benches over the six bridge corners and the kit's three resistor corners, and `python3 -m epb.benches mc` their Monte Carlo; both are design studies reported in doc/circuits.md, not CI steps.
 
 ## Tools
 
