@@ -7,8 +7,8 @@ import tempfile
 from pathlib import Path
 
 FORMAT = "epb-ngspice-cache 1"
-INCLUDE = re.compile(r"^(\s*\.(include|inc|lib)\s+)(\"[^\"]*\"|'[^']*'|\S+)([ \t]+\S+)?", re.I | re.M)
-OSDI = re.compile(r"^\s*osdi\s+(\"[^\"]*\"|'[^']*'|\S+)", re.I | re.M)
+INCLUDE = re.compile(r"^([ \t]*\.(include|inc|lib)[ \t]+)(\"[^\"]*\"|'[^']*'|\S+)([ \t]+\S+)?", re.I | re.M)
+OSDI = re.compile(r"^[ \t]*osdi[ \t]+(\"[^\"]*\"|'[^']*'|\S+)", re.I | re.M)
 
 
 class CacheError(Exception):
