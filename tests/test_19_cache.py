@@ -88,6 +88,17 @@ def test_section_line_is_not_a_file(project):
     assert key(project, text)
 
 
+def test_commented_include_is_not_read(project):
+    assert key(project, deck(project, "* .include nowhere.spice\n"))
+
+
+def test_quoted_include_is_read(project):
+    text = deck(project).replace(f".include {project / 'cell.spice'}", f'.INCLUDE "{project / "cell.spice"}"')
+    before = key(project, text)
+    (project / "cell.spice").write_text(".subckt cell a y\nr1 a y 3k\n.ends\n")
+    assert key(project, text) != before
+
+
 def test_missing_include_fails(project):
     (project / "models" / "mod.lib").unlink()
     with pytest.raises(cache.CacheError, match="mod.lib"):
