@@ -22,20 +22,20 @@ class Sizes:
     vbl_mirror_fingers: int = 4
     vbl_mirror_w: float = 1.0
     vbl_mirror_l: float = 0.5
-    vbl_diode_fingers: int = 2
+    vbl_diode_fingers: int = 1
 
     # pair, kept small because each input must stay within the transmitter's load budget
-    pair_fingers: int = 6
+    pair_fingers: int = 5
     pair_w: float = 1.0
     pair_l: float = 0.13
-    tail_fingers: int = 28
+    tail_fingers: int = 16
     tail_w: float = 1.0
-    tail_l: float = 0.5
+    tail_l: float = 0.13
 
     # feeds, units in parallel per side
     feed_units: int = 2
-    feed_w: float = 1.4
-    feed_l: float = 2.8
+    feed_w: float = 1.0
+    feed_l: float = 2.0
 
     # cascodes, fingers per half (four halves)
     cascode_fingers: int = 4
@@ -46,11 +46,11 @@ class Sizes:
     replica_units: int = 4
     replica_w: float = 0.5
     replica_l: float = 0.9
-    replica_diode_fingers: int = 2
-    replica_tail_fingers: int = 3
+    replica_diode_fingers: int = 4
+    replica_tail_fingers: int = 2
 
     # mirrors, fingers per device
-    mirror_fingers: int = 1
+    mirror_fingers: int = 2
     mirror_w: float = 1.0
     mirror_l: float = 0.3
 
@@ -59,7 +59,7 @@ class Sizes:
     restore_n: float = 0.74
     restore_p: float = 1.185
     feedback_w: float = 0.5
-    feedback_l: float = 8.0
+    feedback_l: float = 6.0
     cross_fingers: int = 2
     cross_on_leaf: bool = False
     cross_n: float = 0.3
