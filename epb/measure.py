@@ -542,8 +542,9 @@ def log_figures(log_path, names):
 def headroom(states, devices, analogue_gates, output_nets):
     """Least VDS - VDSAT - 50 mV over the analogue devices in every state.
 
-    A device with a diffusion on a rail-to-rail output is excluded, and so is a pair device
-    (gate on an input) that carries under 5 % of the pair's current in that state."""
+    A device with a diffusion on a rail-to-rail output is excluded, and so is each side of
+    the pair (its devices with their gates on one input) that carries under 5 % of the
+    pair's current in that state."""
     if not states:
         raise MeasureError("no operating point state to judge")
     gates = {net.lower() for net in analogue_gates}
@@ -558,14 +559,16 @@ def headroom(states, devices, analogue_gates, output_nets):
         missing = [name for name in judged if not {"vds", "vdss", "ids"} <= set(points.get(name, ()))]
         if missing:
             raise MeasureError(f"state {state}: no operating point of {', '.join(sorted(missing))}")
-        pair = sum(abs(points[n]["ids"]) for n, d in judged.items() if d["gate"] in inputs)
+        sides = {net: sum(abs(points[n]["ids"]) for n, d in judged.items() if d["gate"] == net)
+                 for net in inputs}
+        pair = sum(sides.values())
         for name, device in sorted(judged.items()):
             point = points[name]
             if outputs & {device["drain"], device["source"]}:
                 excluded.append((state, name, "drain on a rail-to-rail output"))
                 continue
-            if device["gate"] in inputs and abs(point["ids"]) < QUIET_SHARE * pair:
-                excluded.append((state, name, "pair device under 5 % of the pair current"))
+            if device["gate"] in inputs and sides[device["gate"]] < QUIET_SHARE * pair:
+                excluded.append((state, name, "pair side under 5 % of the pair current"))
                 continue
             margin = abs(point["vds"]) - abs(point["vdss"]) - HEADROOM_V
             if worst is None or margin < worst[0]:
@@ -575,9 +578,10 @@ def headroom(states, devices, analogue_gates, output_nets):
     return {"margin_mv": worst[0] * 1e3, "state": worst[1], "device": worst[2], "excluded": excluded}
 
 
-def paired_delays(times, x, y, threshold, start, stop):
+def paired_delays(times, x, y, threshold, start, stop, open_end=False):
     """Delay from each crossing of x through zero to the crossing of y through threshold
-    in the same sense, taken in order, so a delay may be longer than a bit."""
+    in the same sense, taken in order, so a delay may be longer than a bit. With open_end,
+    an input edge that no output crossing follows counts to the end of the record."""
     _check(times, x, y)
     start, stop = _window(times, start, stop)
     inputs = _crossings(times, x, times[0], times[-1])
@@ -590,8 +594,14 @@ def paired_delays(times, x, y, threshold, start, stop):
         while j < len(outputs) and (outputs[j][0] <= edge or outputs[j][1] != sense):
             j += 1
         if j == len(outputs):
-            edge_name = "rising" if sense > 0 else "falling"
-            raise MeasureError(f"the {edge_name} input edge at {edge * 1e12:.1f} ps has no output crossing after it")
+            if not open_end:
+                edge_name = "rising" if sense > 0 else "falling"
+                raise MeasureError(f"the {edge_name} input edge at {edge * 1e12:.1f} ps has no output "
+                                   "crossing after it")
+            # an edge the output never follows counts to the end of the record
+            if edge >= start:
+                delays[sense].append(times[-1] - edge)
+            continue
         if edge >= start:
             delays[sense].append(outputs[j][0] - edge)
         j += 1
@@ -631,7 +641,7 @@ def rail_distance(levels, vdd):
 
 def receiver(wave_path, marks_path, vdd, log_path, cells_path, instance, cell,
              analogue_gates=("AP", "AN", "VBL", "VBP", "VB1", "MA", "MB", "VBN"),
-             output_nets=("OUT", "OUTB"), states=("balanced", "high", "low")):
+             output_nets=(), states=("balanced", "high", "low")):
     vdd = _number({"vdd": vdd}, "vdd", "the supply")
     marks = _marks(marks_path)
     wave = read_wave(wave_path, ["time", "v(ap)", "v(an)", "v(rx_y)"])
@@ -641,10 +651,11 @@ def receiver(wave_path, marks_path, vdd, log_path, cells_path, instance, cell,
     start, stop = marks["alternating"]
     unit = marks["period"] / 2
 
-    # the slowest edges follow the runs of 20; the PRBS pass is left to the error count,
-    # so a wrong bit there is counted instead of breaking the pairing of edges
+    # The slowest edge is taken over the whole record. A wrong bit can pair later edges with
+    # later crossings, which then read long and fail the delay row as well as the count.
     delay = paired_delays(times, difference, y, vdd / 2, start + 2 * unit, stop)
-    slowest = paired_delays(times, difference, y, vdd / 2, start + 2 * unit, marks["low_at"])
+    slowest = paired_delays(times, difference, y, vdd / 2, start + 2 * unit, marks["starts"][-1],
+                            open_end=True)
     latency = (delay["rise_ps"] + delay["fall_ps"]) / 2e12
     dcd = duty_cycle_error(times, y, half, start + 2 * unit + latency, stop + latency, marks["period"])
     errors = bit_errors(times, y, vdd / 2, marks["bits"], marks["starts"], latency)

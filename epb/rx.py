@@ -88,8 +88,6 @@ PORTS = (
     Port("VSST", "inout", "ground"),
 )
 
-# devices whose drain is a rail-to-rail node, which the headroom margin leaves out
-OUTPUT_NETS = ("OUT", "OUTB")
 # nets of the analogue stage, whose devices must stay saturated
 ANALOGUE_GATES = ("AP", "AN", "VBL", "VBP", "VB1", "MA", "MB", "VBN")
 

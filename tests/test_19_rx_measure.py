@@ -221,8 +221,43 @@ def test_output_device_is_excluded_whichever_diffusion_is_named_drain(tmp_path):
                               ("AP", "AN", "VBL", "VBP", "MA"), ("OUT",))
     reasons = {(name, reason) for _, name, reason in result["excluded"]}
     assert ("xmcb0", "drain on a rail-to-rail output") in reasons
-    assert ("xmpb0", "pair device under 5 % of the pair current") in reasons
-    assert ("xmpa0", "pair device under 5 % of the pair current") in reasons
+    assert ("xmpb0", "pair side under 5 % of the pair current") in reasons
+    assert ("xmpa0", "pair side under 5 % of the pair current") in reasons
+
+
+def test_a_pair_side_is_judged_by_its_whole_current(tmp_path):
+    # twelve fingers a side: each carries under 5 % of the pair, the side carries half of it
+    fingers = tuple((f"XMPA{k}", "FA", "AP", "TAIL") for k in range(12))
+    fingers += tuple((f"XMPB{k}", "FB", "AN", "TAIL") for k in range(12))
+    devices = fingers + DEVICES[2:]
+    write_cells(tmp_path / "cells.spice", devices)
+    names = [name.lower() for name, *_ in devices]
+    lines = ["epb_state balanced"]
+    vds = [0.3 if name == "xmpa3" else 0.6 for name in names]
+    ids = [1e-6 if name.startswith("xmp") else 12e-6 for name in names]
+    lines += show_block(names, vds, [0.2] * len(names), ids)
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    result = measure.headroom(measure.operating_points(tmp_path / "run.log", "xr"),
+                              measure.device_table(tmp_path / "cells.spice", "epb_cml2cmos_1"),
+                              ("AP", "AN", "VBL", "VBP", "MA"), ())
+    assert result["excluded"] == []
+    assert (result["device"], result["margin_mv"]) == ("xmpa3", pytest.approx(50))
+
+
+def test_a_pair_side_just_under_5_percent_is_excluded(tmp_path):
+    devices = DEVICES
+    write_cells(tmp_path / "cells.spice", devices)
+    names = [name.lower() for name, *_ in devices]
+    for share, excluded in ((0.049, True), (0.051, False)):
+        ids = {"xmpa0": share * 100e-6, "xmpb0": (1 - share) * 100e-6}
+        lines = ["epb_state high"] + show_block(names, [0.3 if n == "xmpa0" else 0.6 for n in names],
+                                                [0.2] * len(names), [ids.get(n, 50e-6) for n in names])
+        (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+        result = measure.headroom(measure.operating_points(tmp_path / "run.log", "xr"),
+                                  measure.device_table(tmp_path / "cells.spice", "epb_cml2cmos_1"),
+                                  ("AP", "AN", "VBL", "VBP", "MA"), ())
+        assert (("high", "xmpa0", "pair side under 5 % of the pair current") in result["excluded"]) == excluded
+        assert (result["device"] == "xmpa0") != excluded
 
 
 # static levels
@@ -371,7 +406,9 @@ def test_post_step(run, root):
         assert len(figures[name]) == 1, name
     assert figures["margin_mv"] == [pytest.approx(50)]
     assert plain[0] == "worst margin at xmt0 high"
-    assert "excluded xmcb0 in balanced high low: drain on a rail-to-rail output" in plain
+    # OUT and OUTB are held near the restoring inverters' threshold, so no output device
+    # is left out by default
+    assert not any("rail-to-rail" in line for line in plain)
     # plain lines can be read neither as a figure nor as an error
     assert all("=" not in line and not line.lower().startswith(("error", "fatal")) for line in plain)
 
@@ -403,3 +440,35 @@ def test_post_step_without_signoff_settings(run, capsys, monkeypatch):
     assert measure.main(["rx", "--wave", str(run / "rx_wave.txt"), "--log", str(run / "run.log"),
                          "--cells", str(run / "cells.spice"), "--marks", str(run / "marks.json")]) == 1
     assert "SIGNOFF_VDD is not set" in capsys.readouterr().err
+
+
+# slowest edge over the whole record
+
+def square(times, edges, low=-1.0, high=1.0):
+    """A wave that starts low and toggles at each edge time."""
+    values = []
+    for t in times:
+        level = sum(1 for edge in edges if edge <= t) % 2
+        values.append(high if level else low)
+    return values
+
+
+def test_slowest_edge_anywhere_in_the_record():
+    times = [k * 1e-12 for k in range(0, 8001)]
+    inputs = [1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9]
+    outputs = [edge + 0.3e-9 for edge in inputs]
+    outputs[4] = inputs[4] + 0.61e-9
+    found = measure.paired_delays(times, square(times, inputs), square(times, outputs, 0.0, VDD),
+                                  VDD / 2, 0.5e-9, 7e-9, open_end=True)
+    assert found["worst_ps"] == pytest.approx(610, abs=2)
+
+
+def test_an_edge_the_output_never_follows_counts_to_the_end():
+    times = [k * 1e-12 for k in range(0, 8001)]
+    inputs = [1e-9, 2e-9, 3e-9, 4e-9]
+    outputs = [edge + 0.3e-9 for edge in inputs[:3]]
+    x, y = square(times, inputs), square(times, outputs, 0.0, VDD)
+    with pytest.raises(MeasureError, match="no output crossing"):
+        measure.paired_delays(times, x, y, VDD / 2, 0.5e-9, 7e-9)
+    found = measure.paired_delays(times, x, y, VDD / 2, 0.5e-9, 7e-9, open_end=True)
+    assert found["worst_ps"] == pytest.approx(4000, abs=2)

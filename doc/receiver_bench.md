@@ -16,7 +16,7 @@ The swing is `.param swing`, 0.5 in the deck. signoff sets it from the rows' `at
 | figure | definition |
 |---|---|
 | tail_ua | current into VSST in each of the three states, printed once per state so that the row judges every one |
-| rx_delay_ps | AP - AN crossing zero to RX_Y at VDD/2, the slowest single edge over 1010 and the runs of 20 (the edges after a run are the slowest) |
+| rx_delay_ps | AP - AN crossing zero to RX_Y at VDD/2, the slowest single edge over the whole record (1010, the runs of 20 and the PRBS7 pass) |
 | dcd_pct | time with RX_Y above VDD/2 over whole periods of 1010, over the period, less 50 % |
 | errors | bits of the PRBS7 pass where RX_Y, read half a bit after each bit start plus the mean delay, differs from the bit at AP |
 | margin_mv | least VDS - VDSAT - 50 mV over the devices of the analogue stage in the three states |
@@ -25,13 +25,12 @@ The swing is `.param swing`, 0.5 in the deck. signoff sets it from the rows' `at
 | input_offset_mv | (mc_rx only) input difference at which Y crosses VDD/2, the mean of a rising and a falling DC sweep of ±100 mV in 0.5 mV steps |
 | hysteresis_mv | (mc_rx only) rising less falling crossing of the same sweeps |
 
-The headroom margin leaves out devices with a diffusion on OUT or OUTB (they swing rail to rail) and a pair device carrying under 5 % of the pair's current in that state. Either diffusion is checked because an extracted netlist may name drain and source the other way round. The post step prints every figure as `name = number` and then plain lines without an equals sign, for example:
+The headroom margin leaves out a side of the pair (its devices with their gates on one input) that carries under 5 % of the pair's current in that state. The measuring function can also leave out devices with a diffusion on a rail-to-rail output, but the receiver has none among its analogue devices: OUT and OUTB are held near the restoring inverters' threshold by the feedback resistors and swing only part of the supply, so the output-side cascodes and mirrors are judged like every other device. Either diffusion is checked because an extracted netlist may name drain and source the other way round. The post step prints every figure as `name = number` and then plain lines without an equals sign, for example:
 
-    worst margin at xmdb0 high
-    excluded xmcb0 in balanced high low: drain on a rail-to-rail output
-    excluded xmpa0 in low: pair device under 5 % of the pair current
+    worst margin at xmt0 balanced
+    excluded xmpa0 in low: pair side under 5 % of the pair current
 
-A PRBS bit read wrong is counted in errors and does not stop the run, because the slowest delay is read before the PRBS pass. A missing or unreadable wave, log, netlist or marks file, a state missing from the log, a device without an operating point, or a device name that `show` cut inside the device's own name fails the post step with a message and a non-zero exit. `show` prints 21 characters of a name (n.xr.xmcb1.nsg13_lv_p), which keeps the instance and the device at today's names.
+A PRBS bit read wrong is counted in errors and does not stop the run. An input edge that RX_Y never follows counts as a delay to the end of the record, so it fails rx_delay as well. A missing or unreadable wave, log, netlist or marks file, a state missing from the log, a device without an operating point, or a device name that `show` cut inside the device's own name fails the post step with a message and a non-zero exit. `show` prints 21 characters of a name (n.xr.xmcb1.nsg13_lv_p), which keeps the instance and the device at today's names.
 
 ## Rows
 
