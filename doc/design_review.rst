@@ -262,3 +262,43 @@ After the transmitter and bias cell were sized and drawn (doc/circuits.md), one 
      - A row of our own holds tx.vbn_v to 0.35 V to 0.65 V at every corner of epb_bridge, the paired resistor corners too.
      - row tx_vbn in epb_bridge
      - fixed
+
+Review of the receiver as sized (sixth round)
+---------------------------------------------
+
+After the receiver was sized on the schematic (doc/circuits.md, Receiver), one fresh reviewer got the plan's requirements and the changed design and reported only faults it showed with a run. The runs were schematic rx benches at the sizes of commit cf06e3d, over the 36 points of six corners, three resistor corners and two swings, and four Monte Carlo seeds at ss, -40 C with the worst-case resistor. The reviewer also checked the receiver's input on the extracted transmitter, which gave 240.4 ps of slowest edge at ss, -40 C with the worst-case resistor (246.0 ps with the bench's ideal 10 fF), a VBN shared with the transmitter's bias cell, a start-up from VDD = 0 at ss 125 C and ss -40 C, the output's sense, the tail current at VSST and the inputs' common mode. None of those failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - status
+   * - DR24
+     - The headroom margin left out every device with a diffusion on OUT or OUTB as a rail-to-rail output. The feedback resistors hold those nodes near the restoring inverters' threshold (0.538 V and 0.555 V at ss, 125 C, best-case resistor, 150 mV, switched), so they are not rail-to-rail, and the devices left out miss the row at 500 mV: -10.5 mV at tt, -109.3 mV at ff, -40 C with the worst-case resistor, while the bench reported +77 mV to +137 mV there.
+     - blocks release
+     - The output-side cascodes and mirrors are judged like every other analogue device.
+     - rx bench row rx_headroom; test ``test_post_step`` checks that no output device is left out by default
+     - fixed in the bench (commit 29a7903); the margins it now reports are a listed miss (``epb_bridge:spec:rx_headroom``)
+   * - DR25
+     - Under the kit's MOS and resistor mismatch the duty-cycle error spreads far past mc_dcd. Four seeds at ss, -40 C with the worst-case resistor at 150 mV gave -3.9 %, -9.2 %, -1.2 % and -1.4 % (3 sigma about 15 %), with an input offset sigma of about 10 mV, twice the goal.
+     - blocks release
+     - Lower the input offset (pair and mirrors) and the conversion of offset into duty-cycle error by the slow restoring stage (about 0.4 % per mV here).
+     - mc_rx bench rows rx_mc_dcd and rx_mc_errors, 30 seeds at tt and at ss, -40 C with the worst-case resistor
+     - open: the pair is held to the transmitter's load budget (DR20), listed miss (``epb:case:mc_rx_min_swing``)
+   * - DR26
+     - rx_delay read the slowest edge only up to the end of the run of 20 zeros, so the rising edge after it and every PRBS7 edge went unmeasured. An RX_Y edge delayed to 602 ps at 35 ns still read 365.7 ps.
+     - test gap
+     - rx_delay is the slowest edge over the whole record, and an edge that RX_Y never follows counts to the end of the record.
+     - tests ``test_slowest_edge_anywhere_in_the_record`` and ``test_an_edge_the_output_never_follows_counts_to_the_end``
+     - fixed (commit 29a7903)
+   * - DR27
+     - The exclusion of a quiet pair device compared each finger with 5 % of the pair's current. With more than ten fingers a side every finger of the balanced pair falls under 5 %, so the pair would never be judged in the balanced state.
+     - test gap
+     - A side of the pair (its devices with their gates on one input) is left out only when its whole current is under 5 % of the pair's.
+     - tests ``test_a_pair_side_is_judged_by_its_whole_current`` and ``test_a_pair_side_just_under_5_percent_is_excluded``
+     - fixed (commit 29a7903)
