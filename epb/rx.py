@@ -59,7 +59,7 @@ class Sizes:
     restore_n: float = 0.74
     restore_p: float = 1.185
     feedback_w: float = 0.5
-    feedback_l: float = 6.0
+    feedback_l: float = 5.0
     cross_fingers: int = 2
     cross_on_leaf: bool = False
     cross_n: float = 0.3
