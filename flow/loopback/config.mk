@@ -35,12 +35,14 @@ export ADDITIONAL_FAST_LIBS = $(EPB_BUILD)/lib/epb_cells_fast_1p32V_m40C.lib
 export DONT_USE_CELLS += $(EPB_CELLS)
 
 # floorplan
-# The core is twice as wide as it is high, because epb_bias_1 is 90 um wide.
+# The core is over three times as wide as it is high, so that a row holds the
+# receiver between its end caps.
 export CORE_UTILIZATION  = 25
-export CORE_ASPECT_RATIO = 0.5
+export CORE_ASPECT_RATIO = 0.3
 export CORE_MARGIN       = 12
 export PLACE_DENSITY     = 0.60
 
 # The platform's grid does not fit so small a core, and its tap script places no cell.
+# Our tap script also fixes the CML cells.
 export PDN_TCL     = $(LOOPBACK_DIR)/pdn.tcl
 export TAPCELL_TCL = $(LOOPBACK_DIR)/tapcell.tcl
