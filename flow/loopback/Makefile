@@ -11,7 +11,7 @@ SIM_DIR := $(WORK_HOME)/sim
 
 FLOW = $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(HERE)/config.mk
 KIT_MODELS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-EPB_CELLS = epb_inv_1 epb_inv_2 epb_inv_4 epb_inv_8 epb_inv_16 epb_tap_1 epb_cmos2cml_1 epb_bias_1
+EPB_CELLS = epb_inv_1 epb_inv_2 epb_inv_4 epb_inv_8 epb_inv_16 epb_tap_1 epb_cmos2cml_1 epb_bias_1 epb_cml2cmos_1
 EPB_VIEWS = $(foreach cell,$(EPB_CELLS),$(REPO_ROOT)/build/lef/$(cell).lef $(REPO_ROOT)/build/gds/$(cell).gds)
 EPB_MODELS = $(foreach cell,$(EPB_CELLS),$(REPO_ROOT)/build/verilog/$(cell).v)
 

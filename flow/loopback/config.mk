@@ -21,7 +21,7 @@ export OR_SEED   = 1
 
 # our cells
 EPB_INVERTERS = epb_inv_1 epb_inv_2 epb_inv_4 epb_inv_8 epb_inv_16
-EPB_CELLS     = $(EPB_INVERTERS) epb_tap_1 epb_cmos2cml_1 epb_bias_1
+EPB_CELLS     = $(EPB_INVERTERS) epb_tap_1 epb_cmos2cml_1 epb_bias_1 epb_cml2cmos_1
 
 # Leave out build/lef/epb_site.lef, because the kit's stdcell LEF already defines CoreSite.
 export ADDITIONAL_LEFS      = $(foreach cell,$(EPB_CELLS),$(EPB_BUILD)/lef/$(cell).lef)
@@ -43,6 +43,8 @@ export CORE_MARGIN       = 12
 export PLACE_DENSITY     = 0.60
 
 # The platform's grid does not fit so small a core, and its tap script places no cell.
-# Our tap script also fixes the CML cells.
-export PDN_TCL     = $(LOOPBACK_DIR)/pdn.tcl
-export TAPCELL_TCL = $(LOOPBACK_DIR)/tapcell.tcl
+# Our tap script also fixes the CML cells, and the step after the grid ties the
+# receiver's VSST to VSS.
+export PDN_TCL      = $(LOOPBACK_DIR)/pdn.tcl
+export TAPCELL_TCL  = $(LOOPBACK_DIR)/tapcell.tcl
+export POST_PDN_TCL = $(LOOPBACK_DIR)/tie_vsst.tcl

@@ -1,8 +1,10 @@
 // PRBS7 loopback through every row cell of the bridge. A generator
-// (x^7 + x^6 + 1) drives the chain epb_inv_1 to epb_inv_16 and the CML
-// transmitter, and a self-synchronising checker predicts each received bit
-// from the seven before it. The chain has five stages, so the checker takes
-// its inverse. Any mismatch after the checker has filled sets error until reset.
+// (x^7 + x^6 + 1) drives the CML transmitter, whose pair drives the receiver,
+// and the receiver's output runs through the chain epb_inv_1 to epb_inv_16.
+// Transmitter and receiver keep the sense of the data and the chain has five
+// stages, so the checker takes the inverse of the chain's output. It predicts
+// each received bit from the seven before it, and any mismatch after it has
+// filled sets error until reset.
 
 module loopback (
   input  wire clk,
@@ -20,22 +22,22 @@ module loopback (
     else
       sent <= {sent[5:0], next_bit};
 
-  // inverter chain, kept as placed cells
+  // CML link, both converters on the bias cell's VBN
+  wire vbn;
+  wire line_p;
+  wire line_n;
   wire [5:0] stage;
-  assign stage[0] = sent[0];
 
+  (* keep, dont_touch = 1 *) epb_bias_1     bias        (.VBN(vbn));
+  (* keep, dont_touch = 1 *) epb_cmos2cml_1 transmitter (.A(sent[0]), .VBN(vbn), .YP(line_p), .YN(line_n));
+  (* keep, dont_touch = 1 *) epb_cml2cmos_1 receiver    (.AP(line_p), .AN(line_n), .VBN(vbn), .Y(stage[0]));
+
+  // inverter chain, kept as placed cells
   (* keep, dont_touch = 1 *) epb_inv_1  chain_1  (.A(stage[0]), .Y(stage[1]));
   (* keep, dont_touch = 1 *) epb_inv_2  chain_2  (.A(stage[1]), .Y(stage[2]));
   (* keep, dont_touch = 1 *) epb_inv_4  chain_4  (.A(stage[2]), .Y(stage[3]));
   (* keep, dont_touch = 1 *) epb_inv_8  chain_8  (.A(stage[3]), .Y(stage[4]));
   (* keep, dont_touch = 1 *) epb_inv_16 chain_16 (.A(stage[4]), .Y(stage[5]));
-
-  // CML transmitter on the sent bits, biased by its own cell. Its outputs stay
-  // open, because a CMOS port buffer on a CML wire would always read 1.
-  wire vbn;
-
-  (* keep, dont_touch = 1 *) epb_bias_1     bias        (.VBN(vbn));
-  (* keep, dont_touch = 1 *) epb_cmos2cml_1 transmitter (.A(sent[0]), .VBN(vbn), .YP(), .YN());
 
   // checker
   wire       received = ~stage[5];

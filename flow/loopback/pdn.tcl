@@ -13,6 +13,7 @@ foreach inst [[ord::get_db_block] getInsts] {
 
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+add_global_connection -net {VSS} -pin_pattern {^VSST$} -ground
 global_connect
 
 foreach inst $kept {

@@ -31,9 +31,16 @@ module tb_loopback;
       // Two PRBS7 periods hold exactly 128 ones, which an all-zero stream would
       // not, although the checker would accept it.
       if (cycle < 254)
-        ones = ones + dut.chain_1.A;
+        ones = ones + dut.transmitter.A;
       if (cycle == 254 && ones != 128) begin
         $display("FAIL: %0d ones in 254 sent bits, 128 expected", ones);
+        $fatal(1);
+      end
+
+      // The receiver's model reads AP alone, so the pair is checked here.
+      if (dut.receiver.AN !== ~dut.receiver.AP) begin
+        $display("FAIL: receiver inputs AP %b and AN %b at cycle %0d are not complementary",
+                 dut.receiver.AP, dut.receiver.AN, cycle);
         $fatal(1);
       end
 
