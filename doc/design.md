@@ -163,16 +163,20 @@ tests/test_32_rx_opinion.py checks the receiver's delay on its schematic netlist
 
 ## Routed block
 
-flow/loopback is a small block that takes our row cells through the flow scripts' ihp-sg13g2 platform. A PRBS7 generator (x^7 + x^6 + 1) built from the kit's cells drives a chain of epb_inv_1, _2, _4, _8 and _16, and a self-synchronising checker on the chain's inverse sets a sticky error. The generator also drives epb_cmos2cml_1, whose VBN comes from an epb_bias_1. Its YP and YN stay open until the receiver exists, because a CMOS port buffer on a CML wire would always read 1. Our cells enter through ADDITIONAL_LEFS, ADDITIONAL_GDS and the per-corner Liberty variables, stay out of synthesis through DONT_USE_CELLS, and are kept with `(* keep, dont_touch = 1 *)`. The block's own tap script places epb_tap_1 as the end cap of every row, and its own power grid fits the small core.
+flow/loopback is a small block that takes our row cells through the flow scripts' ihp-sg13g2 platform. A PRBS7 generator (x^7 + x^6 + 1) built from the kit's cells drives epb_cmos2cml_1, whose YP and YN drive AP and AN of epb_cml2cmos_1, and the receiver's Y runs through a chain of epb_inv_1, _2, _4, _8 and _16 into a self-synchronising checker that sets a sticky error. Both converters keep the sense of the data and the chain has five stages, so the checker takes the chain's inverse. One epb_bias_1 gives VBN to both converters. Our cells enter through ADDITIONAL_LEFS, ADDITIONAL_GDS and the per-corner Liberty variables, stay out of synthesis through DONT_USE_CELLS, and are kept with `(* keep, dont_touch = 1 *)`. The block's own tap script places epb_tap_1 as the end cap of every row, and its own power grid fits the small core.
+
+The three CML cells are fixed by the tap script before the grid is drawn, each in the first gap between taps that holds it, in rows taken from the middle of the core outwards. The receiver's tails return through VSST, a Metal1 pin inside the cell. A global connection puts VSST on VSS, and a step after the grid (tie_vsst.tcl) draws a Metal1 strip from every VSST piece down to the cell's own VSS rail where the drop clears the cell's other Metal1, so the block's LVS sees the tails on VSS. A ground net is never routed, so without the strips VSST would stay open in the layout.
+
+Our LEFs carry no cut layers. Where a pin joins its own Metal1 to its own Metal2, a router via dropped on the Metal1 merged with the cell's Via1 (V1.a, M2.c1), so the tap script also blocks Via1 over every such overlap of a fixed cell, grown by the cut spacing (pin_cuts.tcl). The router then reaches those pins on their Metal2.
 
 | item | value |
 |---|---|
 | clock | 5 ns |
-| core | about 5,350 um2 at 25 % utilisation and aspect ratio 0.5, so that the 187-site bias cell fits |
-| instances | about 400 in the routed DEF, of which 33 are epb_tap_1, placed 120 um apart in a row |
+| core | about 7,400 um2 at 25 % utilisation and aspect ratio 0.3, so that a row holds the receiver |
+| instances | about 530 in the routed DEF, of which 38 are epb_tap_1, placed 160 um apart in a row |
 | run | one thread, results under build/flow/loopback, nothing committed |
 
-An Icarus testbench runs 300 clean cycles, then forces one wrong bit after the chain and expects the error flag. It runs on the RTL and on the routed netlist. The receiver joins the block when it exists.
+An Icarus testbench runs 300 clean cycles, then forces one wrong bit after the chain and expects the error flag. It also checks on every cycle that AN is the complement of AP, because the receiver's model reads AP alone. It runs on the RTL and on the routed netlist.
 
 ## Views and build
 
