@@ -176,6 +176,7 @@ The same study on the netlists that signoff extracted from the drawn cells (buil
 
 On the drawn cells the duty-cycle error stays within -0.28 % to +0.64 % and VBN within 0.405 V to 0.587 V. One step run (ff, -40 C, worst-case resistor) shows a second overshoot and settles in 4.4 ns.
 
+
 ## How the figures are read
 
 | figure | definition |
@@ -191,3 +192,101 @@ A bit ends at the outputs where the wires turn toward the next bit. The bench fi
 ## Second opinions
 
 tests/test_31_cml_opinion.py checks the swing and the tail current at tt with the typical resistor, ss, 125 C with the best-case one, and ss, -40 C with the worst-case one, against an operating point of the schematic. The settled swing equals the tail current times one load unit's resistance within 2 %, where the resistance comes from a unit alone at 20 uA. The tail current equals four times the replica branch within 5 %, where the branch is the drop over the replica's four units divided by four unit resistances. At these three points the ratios were 1.000 and 1.004 to 1.024. The duty-cycle error from the crossings is compared with the time YP spends above YN, integrated over whole periods, within 0.2 %.
+
+# Receiver
+
+The receiver (epb_cml2cmos_1) turns a CML pair that swings down from VDD into a CMOS output, Y = AP. It is the plan's folded stage with split outputs, with the three faults of its last review (DR17 to DR19) fixed and its input pair cut down to the transmitter's load budget. Its devices are described once in epb/rx.py (class Sizes).
+
+An NMOS pair takes AP and AN directly. Its drains FA and FB hang from rhigh feeds, so they sit a few hundred millivolts below VDD in every state. PMOS cascodes with their gates at VBP take what the pair leaves of each feed's current and fold it down. OUT gets the FB half directly and the FA half through an NMOS mirror, and OUTB the opposite. OUT and OUTB each drive a restoring inverter with an rhigh resistor from its output back to its input, which holds the balanced input at the inverter's own switching point. Two cross-coupled inverters between the restoring inverters' outputs (O1 and O2) pull the slower edge along. A leaf inverter on O1 drives Y, and an equal leaf on O2 keeps the two sides loaded alike. The pair's inputs are arranged so that Y = AP after the leaf.
+
+| part | devices (W by L per finger) | role |
+|---|---|---|
+| VBL | one NMOS finger of 1 um by 0.5 um on VBN, a PMOS mirror of 4 fingers of 1 um by 0.5 um a side, a diode of one tail finger | the tails' gate, at VBN's density |
+| pair | 5 fingers of 1 um by 0.13 um a side | input, about 9 fF a wire |
+| tail | 16 fingers of 1 um by 0.13 um on VBL, returning through VSST | 105 uA to 267 uA over the 18 combinations |
+| feeds | 2 rhigh units of 1 um by 2 um in parallel a side, over the NWell | about 1.6 kOhm a side at typical |
+| cascodes | four halves of 4 PMOS fingers of 1 um by 0.13 um, gate at VBP | fold the current down to OUT and OUTB |
+| VBP | 4 rhigh units of 0.5 um by 0.9 um in series, a PMOS diode of 4 fingers of 1 um by 0.13 um, 2 tail fingers on VBL | replica of a feed |
+| mirrors | four devices of 2 NMOS fingers of 1 um by 0.3 um | the folded halves into OUT and OUTB |
+| restoring inverters | 2 fingers of 0.74 um NMOS and 1.185 um PMOS each | O1 from OUT, O2 from OUTB |
+| feedback | rhigh 0.5 um by 5 um (about 16.5 kOhm at typical) across each restoring inverter | balance at the inverter's threshold |
+| cross-coupled | 2 fingers of 0.3 um NMOS and 0.48 um PMOS each way | between O1 and O2 |
+| leaves | 2 fingers of 0.74 um NMOS and 1.185 um PMOS on O1 (to Y) and on O2 | Y is loaded by no resistor |
+
+## Why these sizes
+
+The input pair is set by the transmitter. The transmitter's slowest edge reaches tx_delay (250 ps) with 12 fF of receiver input a wire at ss, -40 C with the worst-case resistor (Transmitter, above), so the pair must stay near 10 fF. We measured the input as the charge that one wire's source delivers over an edge, divided by the swing, on the schematic at ss, -40 C with the worst-case resistor: 11.1 fF with 6 fingers, 14.8 fF with 8 and 18.4 fF with 10 (sizing runs). Five fingers give about 9.3 fF, and the drawn cell adds about 1 fF of wiring on each input. The plan's 28 fingers of 1 um by 0.2 um would load each wire with about 55 fF.
+
+A small pair has a large gate-source voltage, and that sets the receiver's headroom. In the balanced state at 500 mV both gates sit at VDD - 0.25 V, and the tail's drain is that common mode less the pair's VGS. The tail therefore runs at VBN's density (one diode finger in VBL) and at L = 0.13 um, which lowers its VDSAT, and it has 16 fingers. With half the density (two diode fingers) and 20 tail fingers the tail current at ss, -40 C with the worst-case resistor fell to 59 uA to 69 uA, under rx_tail, and the delay rose to about 700 ps (sizing runs). With 20 fingers at full density the delay at that point improved by 10 ps to 20 ps, and the tail margin at ss, 125 C with the best-case resistor fell by another 20 mV (sizing runs).
+
+The feeds were 1.4 um by 2.8 um units in the plan, three a side. Two units a side of 1 um by 2 um double each feed's resistance, so a larger share of the pair's current change reaches the cascodes and less flows in the feeds. The 1 um units also fit the upper half of the row, which a 1.4 um unit does not. The VBP replica's diode has four fingers, because with two the replica tail's margin at ss, 125 C with the best-case resistor was -35 mV (sizing runs).
+
+The restoring stage sets most of the delay. At ss, -40 C and 1.08 V both devices of an inverter at its switching point sit close to their threshold, so an inverter held there by its resistor is slow to leave it. Through the stages of an earlier sizing at that point, OUT crossed its midpoint about 100 ps after the input, O1 about 195 ps later, Y about 110 ps after O1, and the stand-in chain took another 200 ps (sizing runs). We tried the cross-coupled pair on the leaves instead of O1 and O2 (about 100 ps slower), no cross-coupled pair (about 175 ps slower), no feedback resistor (about 100 ps slower, because the folded current is then too small to slew OUT quickly), feedback resistors of 16 um and 32 um (50 ps to 150 ps slower) and of 2 um (the latch no longer flipped), and Y taken from O1 without a leaf (no faster, and O1 carries the resistor's current). Doubling the tail current gained only about 50 ps. None of these brings rx_delay under 600 ps at ss, -40 C, which is a listed miss (below).
+
+The feedback resistor also sets how far OUT and OUTB move. They are held near the restoring inverters' threshold, so they are not rail-to-rail nodes, and the output-side cascodes and mirrors must keep their headroom like the rest. With 6 um resistors those devices lost 10 mV at tt and 109 mV at ff, -40 C with the worst-case resistor at 500 mV (DR24). With 5 um the tt margin is +54 mV and the ff one -47 mV, while the delay at ss, 125 C with the best-case resistor rises from 542 ps to 587 ps. A 4 um resistor clears ff but gives 692 ps there (sizing runs).
+
+## Schematic study
+
+All 18 combinations of the six bridge corners and the kit's three resistor corners at both swings, from `python3 -m epb.rxbench study` at commit ce72b94. The rx bench drives AP and AN from ideal CML sources with 1010, runs of 20 ones and 20 zeros and one PRBS7 pass at 2 Gb/s, and loads Y with the stand-in chain (epb_inv_4, then epb_inv_16 into 150 fF). epb_bias_1 makes VBN. The bench is described in doc/receiver_bench.md.
+
+| point | swing mV | tail_ua | rx_delay_ps | dcd_pct | errors | margin_mv | worst device | y high V | y low V | rail_pct |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C_res_typ | 150 | 196 | 351 | -0.48 | 0 | 146.2 | xmda0 high | 1.200 | 0.000 | 0.0 |
+| typ_1p20V_25C_res_typ | 500 | 193 | 345 | -0.12 | 0 | 53.6 | xmcb0 high | 1.200 | 0.000 | 0.0 |
+| typ_1p20V_25C_res_bcs | 150 | 248 | 331 | -0.26 | 0 | 112.0 | xmda0 high | 1.200 | 0.000 | 0.0 |
+| typ_1p20V_25C_res_bcs | 500 | 245 | 320 | +0.11 | 0 | 70.0 | xmcb0 high | 1.200 | 0.000 | 0.0 |
+| typ_1p20V_25C_res_wcs | 150 | 163 | 375 | -0.70 | 0 | 155.7 | xmcb0 balanced | 1.200 | 0.000 | 0.0 |
+| typ_1p20V_25C_res_wcs | 500 | 161 | 370 | -0.34 | 0 | 36.9 | xmcb0 high | 1.200 | 0.000 | 0.0 |
+| slow_1p08V_125C_res_typ | 150 | 201 | 547 | -0.34 | 0 | 53.6 | xmda0 high | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_125C_res_typ | 500 | 197 | 495 | +0.22 | 0 | -21.8 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_125C_res_bcs | 150 | 266 | 587 | +0.34 | 0 | 16.5 | xmrt0 balanced | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_125C_res_bcs | 500 | 259 | 493 | +0.56 | 0 | -59.9 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_125C_res_wcs | 150 | 164 | 544 | -0.59 | 0 | 58.4 | xmda0 high | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_125C_res_wcs | 500 | 161 | 507 | +0.00 | 0 | 2.7 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
+| fast_1p32V_m40C_res_typ | 150 | 212 | 274 | -0.97 | 0 | 102.4 | xmpa0 high | 1.320 | 0.000 | 0.0 |
+| fast_1p32V_m40C_res_typ | 500 | 210 | 276 | -0.66 | 0 | -27.0 | xmcb0 high | 1.320 | 0.000 | 0.0 |
+| fast_1p32V_m40C_res_bcs | 150 | 267 | 247 | -0.69 | 0 | 121.2 | xmpa0 high | 1.320 | 0.000 | 0.0 |
+| fast_1p32V_m40C_res_bcs | 500 | 264 | 246 | -0.40 | 0 | -2.0 | xmcb0 high | 1.320 | 0.000 | 0.0 |
+| fast_1p32V_m40C_res_wcs | 150 | 177 | 301 | -1.22 | 0 | 87.1 | xmpa0 high | 1.320 | 0.000 | 0.0 |
+| fast_1p32V_m40C_res_wcs | 500 | 175 | 304 | -0.88 | 0 | -46.8 | xmcb0 high | 1.320 | 0.000 | 0.0 |
+| slow_1p08V_m40C_res_typ | 150 | 129 | 618 | +0.08 | 0 | 75.1 | xmrt0 balanced | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_m40C_res_typ | 500 | 128 | 572 | +0.17 | 0 | -4.7 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_m40C_res_bcs | 150 | 166 | 674 | +0.56 | 0 | 49.7 | xmrt0 balanced | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_m40C_res_bcs | 500 | 164 | 560 | +0.39 | 0 | -31.1 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_m40C_res_wcs | 150 | 105 | 630 | -0.16 | 0 | 92.3 | xmrt0 balanced | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_m40C_res_wcs | 500 | 105 | 599 | -0.02 | 0 | 14.2 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
+| sf_1p20V_25C_res_typ | 150 | 193 | 349 | -0.77 | 0 | 110.2 | xmcb0 balanced | 1.200 | 0.000 | 0.0 |
+| sf_1p20V_25C_res_typ | 500 | 191 | 342 | -0.41 | 0 | 31.4 | xmcb0 high | 1.200 | 0.000 | 0.0 |
+| sf_1p20V_25C_res_bcs | 150 | 246 | 329 | -0.54 | 0 | 83.8 | xmda0 high | 1.200 | 0.000 | 0.0 |
+| sf_1p20V_25C_res_bcs | 500 | 242 | 317 | -0.17 | 0 | 44.1 | xmcb0 high | 1.200 | 0.000 | 0.0 |
+| sf_1p20V_25C_res_wcs | 150 | 160 | 372 | -1.01 | 0 | 117.0 | xmcb0 balanced | 1.200 | 0.000 | 0.0 |
+| sf_1p20V_25C_res_wcs | 500 | 159 | 367 | -0.64 | 0 | 17.3 | xmcb0 high | 1.200 | 0.000 | 0.0 |
+| fs_1p20V_25C_res_typ | 150 | 200 | 354 | -0.24 | 0 | 138.3 | xmrt0 balanced | 1.200 | 0.000 | 0.0 |
+| fs_1p20V_25C_res_typ | 500 | 197 | 348 | +0.09 | 0 | 72.6 | xmcb0 high | 1.200 | 0.000 | 0.0 |
+| fs_1p20V_25C_res_bcs | 150 | 252 | 334 | -0.05 | 0 | 113.9 | xmrt0 balanced | 1.200 | 0.000 | 0.0 |
+| fs_1p20V_25C_res_bcs | 500 | 248 | 325 | +0.30 | 0 | 92.5 | xmcb0 high | 1.200 | 0.000 | 0.0 |
+| fs_1p20V_25C_res_wcs | 150 | 166 | 378 | -0.44 | 0 | 133.6 | xmpa0 high | 1.200 | 0.000 | 0.0 |
+| fs_1p20V_25C_res_wcs | 500 | 164 | 374 | -0.11 | 0 | 53.7 | xmcb0 high | 1.200 | 0.000 | 0.0 |
+
+Every run counts zero errors, and the duty-cycle error stays within -1.22 % to +0.56 %. Y sits on its rails in both switched states at every point (rail_pct 0.0), which covers DR17. The tail current at VSST runs from 105 uA to 267 uA.
+
+Three things miss their rows, and all three are listed in signoff/pending:
+
+| row | worst | where | cause |
+|---|---|---|---|
+| rx_headroom | -59.9 mV | ss, 125 C, best-case resistor, 500 mV, balanced (tail) | the tail's drain is the inputs' common mode (VDD - 0.25 V) less the small pair's VGS |
+| rx_headroom | -46.8 mV | ff, -40 C, worst-case resistor, 500 mV, AP high (output-side cascode) | OUT moves furthest at 500 mV |
+| rx_delay | 674 ps | ss, -40 C, best-case resistor, 150 mV | the restoring stage at 1.08 V and -40 C, and the stand-in chain |
+
+The delay is 599 ps to 674 ps at ss, -40 C, and 587 ps at most elsewhere. The stand-in chain is not yet sized by the effort study, which takes the restoring stage into account (DR18).
+
+## Mismatch
+
+The rx bench under the kit's MOS and resistor mismatch sections at 150 mV, seeds 1 to 30, from `python3 -m epb.rxbench mc` at commit cf06e3d (feedback resistors of 6 um, otherwise the sizes above). The deck carries the NMOS and rhigh sentinels and reads the input offset from a DC sweep of AP - AN.
+
+| point | samples run | errors in any | dcd_pct mean | dcd_pct sigma | dcd 3 sigma bound | rx_delay_ps mean | rx_delay_ps sigma | offset mean mV | offset sigma mV | NMOS sentinel sigma mV | rhigh sentinel sigma mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C typ | 26 of 30 | 0 | -0.89 | 3.05 | 10.04 | 380 | 11.5 | +5.83 | 14.33 | 13.46 | 3.16 |
+| slow_1p08V_m40C wcs | 30 of 30 | 0 | -0.95 | 5.19 | 16.52 | 676 | 47.2 | +2.31 | 13.63 | 14.43 | 4.86 |
+
+Every sample that ran counts zero errors, but the duty-cycle error spreads to a 3 sigma bound of 10 % at tt and 16.5 % at ss, -40 C, against mc_dcd's 5 %. It follows the input offset, whose sigma of about 14 mV is almost three times our goal of 5 mV. The five-finger pair alone gives about 4.8 mV (3.9 mV um over the square root of 0.65 um2 for the difference of the two sides), and the two-finger mirrors and the cascodes give more. Their areas are what the headroom and the delay allowed. Seeds 5, 6, 17 and 30 at tt did not run: the operating point found a singular matrix at a node of the bias cell's replica resistors. They stay in the run as misses. Both are listed in signoff/pending (DR25).
