@@ -289,4 +289,4 @@ The rx bench under the kit's MOS and resistor mismatch sections at 150 mV, seeds
 | typ_1p20V_25C typ | 26 of 30 | 0 | -0.89 | 3.05 | 10.04 | 380 | 11.5 | +5.83 | 14.33 | 13.46 | 3.16 |
 | slow_1p08V_m40C wcs | 30 of 30 | 0 | -0.95 | 5.19 | 16.52 | 676 | 47.2 | +2.31 | 13.63 | 14.43 | 4.86 |
 
-Every sample that ran counts zero errors, but the duty-cycle error spreads to a 3 sigma bound of 10 % at tt and 16.5 % at ss, -40 C, against mc_dcd's 5 %. It follows the input offset, whose sigma of about 14 mV is almost three times our goal of 5 mV. The five-finger pair alone gives about 4.8 mV (3.9 mV um over the square root of 0.65 um2 for the difference of the two sides), and the two-finger mirrors and the cascodes give more. Their areas are what the headroom and the delay allowed. Seeds 5, 6, 17 and 30 at tt did not run: the operating point found a singular matrix at a node of the bias cell's replica resistors. They stay in the run as misses. Both are listed in signoff/pending (DR25).
+Every sample that ran counts zero errors, but the duty-cycle error spreads to a 3 sigma bound of 10 % at tt and 16.5 % at ss, -40 C, against mc_dcd's 5 %. It follows the input offset, whose sigma of about 14 mV is almost three times our goal of 5 mV. The five-finger pair alone gives about 6.8 mV (3.9 mV um over the square root of 0.65 um2 is 4.8 mV per side, by the coefficient the transmitter section uses), and the two-finger mirrors and the cascodes add to it. Their areas are what the headroom and the delay allowed. Seeds 5, 6, 17 and 30 at tt did not run: the operating point found a singular matrix at a node of the bias cell's replica resistors. They stay in the run as misses. Both are listed in signoff/pending (DR25).
