@@ -59,7 +59,7 @@ echo "y_low_v = $&y_low_v"
 echo "tail_low_ua = $&tail_low_ua"
 echo "epb_state low"
 show n : vds vdss ids
-tran 2p 98.000n 0 5p
+tran 2p 98.000n 0 15p
 wrdata rx_wave.txt v(ap) v(an) v(y) v(rx_y)
 .endc
 

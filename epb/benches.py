@@ -95,23 +95,26 @@ def prbs7(seed=0x7F):
     return bits
 
 
-def tx_pattern():
-    """Bits at A with their start times in ns, and the marks the measurements need."""
+def tx_pattern(run_bits=RUN_BITS):
+    """Bits at A with their start times in ns, and the marks the measurements need.
+
+    Without the runs (run_bits 0), high_at and low_at fall at the ends of the last one
+    and the last zero of 1010."""
     lead = [0] * LEAD_BITS
     alternating = [1, 0] * (ALTERNATING_BITS // 2)
-    runs = [1] * RUN_BITS + [0] * RUN_BITS
+    runs = [1] * run_bits + [0] * run_bits
     sequence = prbs7()
     bits = lead + alternating + runs + sequence + [0]
     starts = [i * UNIT_NS for i in range(len(bits) + 1)]
     first = LEAD_BITS
     runs_at = first + ALTERNATING_BITS
-    prbs_at = runs_at + 2 * RUN_BITS
+    prbs_at = runs_at + 2 * run_bits
     return {
         "bits": bits,
         "starts_ns": starts,
         "measured": (first, prbs_at + len(sequence)),
         "alternating": (first, runs_at),
-        "high_at_ns": starts[runs_at + RUN_BITS],
+        "high_at_ns": starts[runs_at + run_bits if run_bits else runs_at - 1],
         "low_at_ns": starts[prbs_at],
         "stop_ns": starts[-1],
     }
@@ -181,8 +184,8 @@ def tx_deck(sizes=cml.DEFAULT, receiver_ff=RECEIVER_FF):
     return deck_text(lines)
 
 
-def tx_marks(sizes=cml.DEFAULT):
-    pattern = tx_pattern()
+def tx_marks(sizes=cml.DEFAULT, run_bits=RUN_BITS):
+    pattern = tx_pattern(run_bits)
     first, last = pattern["measured"]
     ns = 1e-9
     return {
@@ -378,9 +381,9 @@ def write_decks(folder=Path("benches"), sizes=cml.DEFAULT):
     for name, writer in rxbench.DECKS.items():
         (folder / name).write_text(writer())
         written.append(folder / name)
-    marks = folder / rxbench.MARKS
-    marks.write_text(json.dumps(rxbench.rx_marks(), indent=1) + "\n")
-    written.append(marks)
+    for name, writer in rxbench.MARKS.items():
+        (folder / name).write_text(json.dumps(writer(), indent=1) + "\n")
+        written.append(folder / name)
     return written
 
 

@@ -23,13 +23,27 @@ STATES = ("balanced", "high", "low")
 INSTANCE = "xr"
 # the last edge needs more than a bit to reach RX_Y
 RX_TAIL_NS = 2.0
+
+# ngspice's own step control finds the edges; the cap only binds between them. The
+# Monte Carlo deck reads no delay, and its dcd_pct moves by under 0.05 % at 20 ps.
+MAX_STEP_PS = 15.0
+MC_MAX_STEP_PS = 20.0
+
+# a coarse sweep finds the crossing, and a fine one about it reads it
 OFFSET_SPAN_MV = 100.0
-OFFSET_STEP_MV = 0.5
+OFFSET_COARSE_MV = 4.0
+OFFSET_FINE_MV = 0.25
 
 
-def circuit_lines(chain=CHAIN):
+def pattern(runs=True):
+    """The rx deck's bits; the Monte Carlo deck leaves out the runs of 20, which only the
+    slowest delay reads."""
+    return benches.tx_pattern(benches.RUN_BITS if runs else 0)
+
+
+def circuit_lines(chain=CHAIN, runs=True):
     """Receiver, bias cell and chain, with the CML inputs about a fixed common mode."""
-    pattern = benches.tx_pattern()
+    bits = pattern(runs)
     lines = [
         "",
         "* .param swing is the single-ended swing; each wire sits between vdd and vdd - swing",
@@ -43,7 +57,7 @@ def circuit_lines(chain=CHAIN):
         "",
         "* one source gives the difference AP - AN, at +swing for a 1 and -swing for a 0",
         "vcm cm 0 {vdd-swing/2}",
-        f"vdiff diff 0 dc 0 {benches.pwl(pattern['bits'], pattern['starts_ns'], '{swing}', edge_ps=EDGE_PS, low='{-swing}')}",
+        f"vdiff diff 0 dc 0 {benches.pwl(bits['bits'], bits['starts_ns'], '{swing}', edge_ps=EDGE_PS, low='{-swing}')}",
         "eap ap cm diff 0 0.5",
         "ean an cm diff 0 -0.5",
         "",
@@ -86,31 +100,46 @@ def static_lines():
     return lines
 
 
-def transient_lines():
-    stop = benches.tx_pattern()["stop_ns"]
+def transient_lines(runs=True):
+    stop = pattern(runs)["stop_ns"]
+    cap = MAX_STEP_PS if runs else MC_MAX_STEP_PS
     return [
-        f"tran 2p {stop + RX_TAIL_NS:.3f}n 0 5p",
+        f"tran 2p {stop + RX_TAIL_NS:.3f}n 0 {cap:g}p",
         "wrdata rx_wave.txt v(ap) v(an) v(y) v(rx_y)",
+    ]
+
+
+def crossing_lines(name, sense):
+    """A coarse sweep over the whole span, then a fine one over a coarse step each side
+    of its crossing. Each dc opens a new plot, so every reading is carried in a variable."""
+    span = sense * OFFSET_SPAN_MV / 1000
+    coarse = sense * OFFSET_COARSE_MV / 1000
+    fine = sense * OFFSET_FINE_MV / 1000
+    back, ahead = ("-", "+") if sense > 0 else ("+", "-")
+    return [
+        f"dc vdiff {-span:g} {span:g} {coarse:g}",
+        f"meas dc {name}_coarse find v(diff) when v(y)=$half",
+        f"let {name}_from = {name}_coarse {back} {abs(coarse):g}",
+        f"let {name}_to = {name}_coarse {ahead} {abs(coarse):g}",
+        f"set {name}_from = $&{name}_from",
+        f"set {name}_to = $&{name}_to",
+        f"dc vdiff ${name}_from ${name}_to {fine:g}",
+        f"meas dc {name} find v(diff) when v(y)=$half",
+        f"set {name} = $&{name}",
     ]
 
 
 def offset_lines():
     """Input difference at which Y crosses VDD/2, swept up and down; the offset is their
-    mean and the hysteresis their difference. Each dc opens a new plot, so the first
-    crossing is carried over in a variable."""
-    step = OFFSET_STEP_MV / 1000
-    span = OFFSET_SPAN_MV / 1000
+    mean and the hysteresis their difference."""
     return [
         "op",
         "let half_v = 0.5 * v(vdd_rx)",
         "set half = $&half_v",
-        f"dc vdiff {-span:g} {span:g} {step:g}",
-        "meas dc vos_up find v(diff) when v(y)=$half",
-        "set vos_up = $&vos_up",
-        f"dc vdiff {span:g} {-span:g} {-step:g}",
-        "meas dc vos_down find v(diff) when v(y)=$half",
-        "let input_offset_mv = 500 * ($vos_up + vos_down)",
-        "let hysteresis_mv = 1000 * ($vos_up - vos_down)",
+        *crossing_lines("vos_up", 1),
+        *crossing_lines("vos_down", -1),
+        "let input_offset_mv = 500 * ($vos_up + $vos_down)",
+        "let hysteresis_mv = 1000 * ($vos_up - $vos_down)",
         'echo "input_offset_mv = $&input_offset_mv"',
         'echo "hysteresis_mv = $&hysteresis_mv"',
     ]
@@ -156,10 +185,10 @@ SENTINEL_LINES = [
 
 def mc_rx_deck(chain=CHAIN):
     lines = header_lines(f"rx bench under MOS and resistor mismatch: {CELL} with epb_bias_1, static states, "
-                         "PRBS7 at 2 Gb/s, mismatch sentinels and the input offset")
-    lines += circuit_lines(chain)
+                         "1010 and PRBS7 at 2 Gb/s, mismatch sentinels and the input offset")
+    lines += circuit_lines(chain, runs=False)
     lines += mismatch_lines()
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", *static_lines(), *transient_lines(),
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", *static_lines(), *transient_lines(runs=False),
               *SENTINEL_LINES, *offset_lines(), ".endc"]
     return deck_text(lines)
 
@@ -176,11 +205,20 @@ DECKS = {
     f"rx_{CELL}.sp": rx_deck,
     f"mc_rx_{CELL}.sp": mc_rx_deck,
 }
-MARKS = f"rx_{CELL}.marks.json"
 
 
 def rx_marks():
-    return benches.tx_marks()
+    return benches.tx_marks(run_bits=benches.RUN_BITS)
+
+
+def mc_rx_marks():
+    return benches.tx_marks(run_bits=0)
+
+
+MARKS = {
+    f"rx_{CELL}.marks.json": rx_marks,
+    f"mc_rx_{CELL}.marks.json": mc_rx_marks,
+}
 
 
 def schematic_netlist(sizes=rx.DEFAULT, tx_sizes=cml.DEFAULT):
@@ -206,14 +244,16 @@ def with_swing(deck, swing):
     return deck.replace(line, f".param swing={swing:g}")
 
 
-def run_rx(point, swing, folder, sizes=rx.DEFAULT, kit=KIT, cells=None, deck=None):
-    """One rx run with the figures of the post step; the deck is rx_deck unless given."""
+def run_rx(point, swing, folder, sizes=rx.DEFAULT, kit=KIT, cells=None, deck=None, marks=None):
+    """One rx run with the figures of the post step; the deck and its marks are rx_deck's
+    unless given."""
     folder = Path(folder)
     text = with_swing(deck or rx_deck(), swing)
     wanted = ["sentinel_mv", "sentinel_res_mv", "input_offset_mv"] if point.seed is not None else []
     values = benches.run_deck(text, point, folder, cells or schematic_netlist(sizes), wanted, kit)
+    record = marks or rx_marks()
     marks = folder / "marks.json"
-    marks.write_text(json.dumps(rx_marks()))
+    marks.write_text(json.dumps(record))
     values.update(measure.receiver(folder / "rx_wave.txt", marks, point.corner.vdd, folder / "run.log",
                                    folder.parent / f"{folder.name}.cells.spice", INSTANCE, CELL))
     return values
@@ -300,7 +340,7 @@ def monte_carlo(folder, sizes=rx.DEFAULT, jobs=2, seeds=MC_SEEDS, kit=KIT, cells
     results = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [(point, pool.submit(run_rx, point, MC_SWING, Path(folder) / point.label, sizes, kit, cells,
-                                       mc_rx_deck()))
+                                       mc_rx_deck(), mc_rx_marks()))
                    for point in work]
         for point, future in futures:
             try:
