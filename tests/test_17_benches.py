@@ -1,4 +1,5 @@
 import json
+import re
 
 import pytest
 
@@ -34,6 +35,16 @@ def test_pattern_marks():
     low = starts.index(pattern["low_at_ns"])
     assert bits[high - benches.RUN_BITS:high] == [1] * benches.RUN_BITS
     assert bits[low - benches.RUN_BITS:low] == [0] * benches.RUN_BITS
+
+
+def test_pattern_without_runs_goes_from_1010_into_prbs7():
+    pattern = benches.tx_pattern(run_bits=0)
+    bits, starts = pattern["bits"], pattern["starts_ns"]
+    first, end = pattern["alternating"]
+    assert bits[end:end + 127] == benches.prbs7()
+    assert pattern["low_at_ns"] == starts[end] and bits[end - 1] == 0
+    assert pattern["high_at_ns"] == starts[end - 1] and bits[end - 2] == 1
+    assert pattern["stop_ns"] == benches.tx_pattern()["stop_ns"] - 2 * benches.RUN_BITS * benches.UNIT_NS
 
 
 def test_source_crosses_half_at_each_boundary():
@@ -202,9 +213,50 @@ def test_extracted_cells_must_all_be_there(tmp_path):
 
 def test_rx_decks_are_written_with_their_marks(tmp_path):
     names = {path.name for path in benches.write_decks(tmp_path)}
-    assert {"rx_epb_cml2cmos_1.sp", "mc_rx_epb_cml2cmos_1.sp", "rx_epb_cml2cmos_1.marks.json"} <= names
+    assert {"rx_epb_cml2cmos_1.sp", "mc_rx_epb_cml2cmos_1.sp", "rx_epb_cml2cmos_1.marks.json",
+            "mc_rx_epb_cml2cmos_1.marks.json"} <= names
     marks = json.loads((tmp_path / "rx_epb_cml2cmos_1.marks.json").read_text())
     assert marks == json.loads(json.dumps(rxbench.rx_marks()))
+    marks = json.loads((tmp_path / "mc_rx_epb_cml2cmos_1.marks.json").read_text())
+    assert marks == json.loads(json.dumps(rxbench.mc_rx_marks()))
+    assert len(marks["bits"]) == benches.ALTERNATING_BITS + 127
+
+
+def transient(deck):
+    [line] = [line for line in deck.splitlines() if line.startswith("tran ")]
+    return line.split()
+
+
+@pytest.mark.parametrize("writer,cap,stop", [(rxbench.rx_deck, "15p", "98.000n"),
+                                             (rxbench.mc_rx_deck, "20p", "78.000n")])
+def test_rx_decks_step_cap_and_length(writer, cap, stop):
+    fields = transient(writer())
+    assert fields[2] == stop and fields[4] == cap
+
+
+def test_rx_mismatch_deck_has_no_runs_of_20():
+    source = [line for line in rxbench.mc_rx_deck().splitlines() if line.startswith("vdiff ")][0]
+    times = [float(time) for time in re.findall(r"([0-9.]+)n \{", source)]
+    # 20 bits without an edge would leave a gap of 10 ns between two corners
+    assert max(later - earlier for earlier, later in zip(times, times[1:])) < 4.0
+
+
+def offset_sweeps(deck):
+    return [line.split()[2:] for line in deck.splitlines() if line.startswith("dc vdiff")]
+
+
+def test_offset_sweeps_coarse_then_fine_in_both_senses():
+    sweeps = offset_sweeps(rxbench.offset_deck())
+    assert sweeps == [["-0.1", "0.1", "0.004"], ["$vos_up_from", "$vos_up_to", "0.00025"],
+                      ["0.1", "-0.1", "-0.004"], ["$vos_down_from", "$vos_down_to", "-0.00025"]]
+
+
+def test_fine_offset_sweep_brackets_the_coarse_crossing_by_one_step():
+    lines = rxbench.offset_deck().splitlines()
+    assert "let vos_up_from = vos_up_coarse - 0.004" in lines
+    assert "let vos_up_to = vos_up_coarse + 0.004" in lines
+    assert "let vos_down_from = vos_down_coarse + 0.004" in lines
+    assert "let vos_down_to = vos_down_coarse - 0.004" in lines
 
 
 def test_rx_mismatch_deck_asks_for_both_sections_and_the_offset():
