@@ -2,12 +2,14 @@
 
 The rx bench drives epb_cml2cmos_1 from ideal CML sources and reads its figures at the ports. One source sets the input difference AP - AN, and two controlled sources place AP and AN about a fixed common mode of VDD - swing/2, so each wire moves between VDD and VDD - swing with 30 ps edges (20 to 80 %). The receiver has its own VDD source, epb_bias_1 and the chain have theirs, and the tails return through VSST, which sits on a 0 V source of its own. The current in that source is the tail current (DR19). Y drives a stand-in chain (epb_inv_4 and epb_inv_16) into 150 fF at RX_Y.
 
-The deck first solves three operating points (inputs balanced, AP high, AP low). For each one it prints the level of Y, the tail current and, under a line `epb_state NAME`, the VDS, VDSAT and current of every device. It then runs 1010, runs of 20 and one PRBS7 pass at 2 Gb/s and writes AP, AN, Y and RX_Y with wrdata. `python3 -m epb.benches decks` writes the deck and its marks file (bit times of the pattern) into benches/, and `python3 -m epb.measure rx` reads the run as signoff's post step.
+The deck first solves three operating points (inputs balanced, AP high, AP low). For each one it prints the level of Y, the tail current and, under a line `epb_state NAME`, the VDS, VDSAT and current of every device. It then runs 1010, runs of 20 and one PRBS7 pass at 2 Gb/s and writes AP, AN, Y and RX_Y with wrdata. `python3 -m epb.benches decks` writes the decks and their marks files (bit times of the pattern) into benches/, and `python3 -m epb.measure rx` reads the run as signoff's post step.
 
-| deck | used by | what it adds |
-|---|---|---|
-| benches/rx_epb_cml2cmos_1.sp | bench rx, at both swings and every corner | |
-| benches/mc_rx_epb_cml2cmos_1.sp | bench mc_rx, 30 samples at 150 mV | the kit's MOS and resistor mismatch sections, the NMOS and rhigh sentinels, and the input offset |
+| deck | marks | used by | what it adds |
+|---|---|---|---|
+| benches/rx_epb_cml2cmos_1.sp | benches/rx_epb_cml2cmos_1.marks.json | bench rx, at both swings and every corner | |
+| benches/mc_rx_epb_cml2cmos_1.sp | benches/mc_rx_epb_cml2cmos_1.marks.json | bench mc_rx, 30 samples at 150 mV | the kit's MOS and resistor mismatch sections, the NMOS and rhigh sentinels, and the input offset; 1010 runs straight into the PRBS7 pass |
+
+The Monte Carlo deck leaves out the runs of 20 because no Monte Carlo row reads the slowest delay. Its post step is given the deck's own marks with `--marks`, and there the delay figures cover 1010 alone.
 
 The swing is `.param swing`, 0.5 in the deck. signoff sets it from the rows' `at`, and our runner replaces it.
 
@@ -22,7 +24,7 @@ The swing is `.param swing`, 0.5 in the deck. signoff sets it from the rows' `at
 | margin_mv | least VDS - VDSAT - 50 mV over the devices of the analogue stage in the three states |
 | y_high_v, y_low_v, y_balanced_v | level of Y in the operating points |
 | rail_pct | the larger of (VDD - y_high_v) and y_low_v, in % of VDD; an output of the wrong sense reads near 100 % |
-| input_offset_mv | (mc_rx only) input difference at which Y crosses VDD/2, the mean of a rising and a falling DC sweep of ±100 mV in 0.5 mV steps |
+| input_offset_mv | (mc_rx only) input difference at which Y crosses VDD/2, the mean of a rising and a falling DC sweep; each sweep first crosses ±100 mV in 4 mV steps, then reads the crossing in 0.25 mV steps over one coarse step each side of it |
 | hysteresis_mv | (mc_rx only) rising less falling crossing of the same sweeps |
 
 The headroom margin leaves out devices with a diffusion on OUT or OUTB (they swing rail to rail) and a pair device carrying under 5 % of the pair's current in that state. Either diffusion is checked because an extracted netlist may name drain and source the other way round. The post step prints every figure as `name = number` and then plain lines without an equals sign, for example:
@@ -45,7 +47,39 @@ The locked rows rx_errors, rx_dcd, rx_delay, rx_headroom and rx_tail read the rx
 | rx_mc_offset_stretch | input_offset_mv, sigma | typ_1p20V_25C | at most 5 mV (stretch, the goal of DR15) |
 | rx_mc_sentinel, rx_mc_sentinel_res | sentinel_mv, sentinel_res_mv, sigma | typ_1p20V_25C | at least 0.5 mV |
 
-Until the receiver's layout lands, signoff/epb_bridge.toml does not list epb_cml2cmos_1, epb_inv_4 and epb_inv_16 as library cells, so both benches fail and the rows stay under the pending row rx_*. A scratch configuration that includes epb_bridge.toml and adds the three cells with `layout = ""` runs both benches with `signoff sim CONFIG rx --schematic`.
+signoff/epb_bridge.toml lists epb_cml2cmos_1, epb_inv_4 and epb_inv_16 as library cells, so signoff draws, extracts and checks them with the transmitter and runs both benches on the extracted netlists. `signoff sim signoff/epb_bridge.toml rx --schematic` runs the rx bench on the schematics.
+
+## Time step
+
+Every run has one thread, and the epb_bridge step must fit in 30 minutes on two cores with the transmitter's benches beside 36 rx runs and 60 Monte Carlo samples. The rx bench runs at both swings at every corner and once more at the deck's own 500 mV for rx_tail, which has no `at`. Almost every step of these decks takes the step cap, so the cost of a run follows the cap. The rx deck caps the step at 15 ps and the mc_rx deck at 20 ps, where the first decks used 5 ps. The mc_rx deck is also 20 ns shorter without the runs of 20, and its offset sweeps take 168 points in place of 802, which saves about 2.5 s a sample.
+
+Guide corners as on the characteriser's CML decks (doc/design.md, section Transmitter decks) do not pay here. The PRBS pass has an edge every 0.5 ns to 3.5 ns and RX_Y follows its input by up to 0.7 ns, so fine stretches over the edges cover most of the run. With a 50 ps cap and 10 ps steps for 1 ns after each edge, a run at tt took 35 s of wall time against 16 s for a plain 20 ps cap, and it read the same delay within 0.1 ps.
+
+The runs below compare the decks of commit cf06e3d (5 ps everywhere, full pattern in mc_rx, 0.5 mV offset sweeps) with those of commit 1d24e88. Each is one run of `rxbench.run_rx` on the schematic, or on the extracted netlists of the receiver at the sizes of commit 06409ea where marked. The margins, tail currents and error counts are the same in every pair.
+
+| point | deck | rx_delay_ps 5 ps | rx_delay_ps new | dcd_pct 5 ps | dcd_pct new | input_offset_mv 5 ps | input_offset_mv new |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C_res_typ, 150 mV | rx | 365.70 | 366.66 | -0.534 | -0.562 | | |
+| fast_1p32V_m40C_res_bcs, 500 mV | rx | 258.62 | 260.10 | -0.488 | -0.529 | | |
+| slow_1p08V_m40C_res_wcs, 150 mV | rx | 633.35 | 633.78 | -0.086 | -0.099 | | |
+| slow_1p08V_125C_res_bcs, 500 mV | rx | 481.53 | 481.97 | +0.640 | +0.636 | | |
+| typ_1p20V_25C_res_typ, 150 mV, extracted | rx | 401.82 | 402.55 | +0.313 | +0.283 | | |
+| typ_1p20V_25C_res_typ, seed 1 | mc_rx | | | -2.458 | -2.493 | +12.018 | +12.018 |
+| slow_1p08V_m40C_res_wcs, seed 1 | mc_rx | | | -3.926 | -3.956 | +9.272 | +9.273 |
+| typ_1p20V_25C_res_typ, seed 1, extracted | mc_rx | | | +2.544 | +2.493 | -7.525 | -7.525 |
+
+The new decks read the slowest delay up to 1.5 ps longer, at the fast corner where the edges are sharpest, and dcd_pct within 0.05 %. At 1 ps the same two points read 365.58 ps and -0.531 % at tt, and 258.41 ps and -0.482 % at ff, so the 5 ps deck was itself within 0.3 ps and 0.01 % of a finer step.
+
+CPU time of one run, at tt, 150 mV and seed 1, on a shared machine:
+
+| deck | netlist | 5 ps deck (s) | new deck (s) |
+|---|---|---|---|
+| rx | schematic | 36.2 | 13.8 |
+| rx | extracted | 44.3 | 16.5 |
+| mc_rx | schematic | 37.6 | 10.9 |
+| mc_rx | extracted | 51.8 | 12.9 |
+
+On the extracted netlists the 36 rx runs and 60 samples take about 23 CPU minutes against 78 before, or about 11 minutes on two cores against 39. The whole epb_bridge step of the extracted results below took 25.2 minutes on two cores that other jobs shared.
 
 ## Our runner
 
@@ -104,6 +138,48 @@ Monte Carlo at 150 mV with seeds 1 to 30 at the same commits (`python3 -m epb.rx
 | slow_1p08V_m40C wcs | 30 of 30 | 0 | +2.40 | 4.04 | 14.52 | 637 | 25.4 | -5.11 | 9.14 | -0.00 | 13.17 | 5.02 |
 
 Every sample at both points counts zero errors, but the duty-cycle error spreads with a sigma of 2.41 % at tt and 4.04 % at ss, -40 C, so its 3 sigma bound (8.3 % and 14.5 %) fails rx_mc_dcd at both. At ss, -40 C the mean slowest edge (637 ps) is also past rx_delay. At tt the spread follows the input offset, with a correlation of -0.98 over the 30 samples and a slope of -0.24 % per mV. The offset's sigma is 9.85 mV, about twice the goal of DR15, so the offset has to come down before rx_mc_dcd can pass.
+
+## Extracted results
+
+The figures below come from `signoff run signoff/epb_bridge.toml` with the decks of commit 1d24e88, on the extracted netlists. The receiver in that run has the sizes of commit 06409ea, because the floorplan does not close at the sizes of commit cf06e3d (`python3 -m epb build` stops with "no free Metal2 row joins net FA"), so these results stand until its layout at those sizes lands. Devices are named as in the schematic, with the extracted name in parentheses.
+
+| corner | swing mV | tail_ua | rx_delay_ps | dcd_pct | errors | margin_mv | worst device | rail_pct |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 150 | 189 to 190 | 403 | +0.28 | 0 | 99.3 | xmdb0 (X53) high | 0.000 |
+| typ_1p20V_25C | 500 | 176 to 189 | 398 | +0.49 | 0 | 71.2 | xmdb0 (X53) high | 0.000 |
+| typ_1p20V_25C_res_wcs | 150 | 157 to 158 | 441 | +0.00 | 0 | 127.2 | xmdb0 (X53) high | 0.000 |
+| typ_1p20V_25C_res_wcs | 500 | 146 to 157 | 439 | +0.26 | 0 | 102.2 | xmdb0 (X53) high | 0.000 |
+| slow_1p08V_125C | 150 | 200 to 202 | 545 | +2.07 | 0 | -57.6 | xmdb0 (X53) high | 0.000 |
+| slow_1p08V_125C | 500 | 185 to 200 | 514 | +1.97 | 0 | -88.4 | xmdb0 (X53) high | 0.000 |
+| slow_1p08V_125C_res_bcs | 150 | 267 to 269 | 522 | +3.23 | 0 | -115.8 | xmdb0 (X53) high | 0.002 |
+| slow_1p08V_125C_res_bcs | 500 | 244 to 265 | 481 | +2.65 | 0 | -149.6 | xmdb0 (X53) high | 0.000 |
+| fast_1p32V_m40C | 150 | 201 to 203 | 335 | -0.60 | 0 | 109.0 | xmpa0 (X12) high | 0.000 |
+| fast_1p32V_m40C | 500 | 189 to 201 | 325 | -0.30 | 0 | 89.2 | xmpa0 (X12) high | 0.000 |
+| fast_1p32V_m40C_res_bcs | 150 | 254 to 255 | 291 | -0.31 | 0 | 127.3 | xmpa0 (X12) high | 0.000 |
+| fast_1p32V_m40C_res_bcs | 500 | 239 to 253 | 285 | -0.07 | 0 | 105.5 | xmpa0 (X12) high | 0.000 |
+| slow_1p08V_m40C | 150 | 128 to 130 | 648 | +1.65 | 0 | 67.2 | xmdb0 (X53) high | 0.000 |
+| slow_1p08V_m40C | 500 | 115 to 129 | 617 | +1.56 | 0 | 6.4 | xmt0 (X1) balanced | 0.000 |
+| slow_1p08V_m40C_res_wcs | 150 | 105 to 107 | 694 | +1.30 | 0 | 91.0 | xmdb0 (X53) high | 0.000 |
+| slow_1p08V_m40C_res_wcs | 500 | 94 to 106 | 671 | +1.29 | 0 | 24.4 | xmt0 (X1) balanced | 0.000 |
+| sf_1p20V_25C | 150 | 187 to 188 | 397 | +0.02 | 0 | 60.4 | xmdb0 (X53) high | 0.000 |
+| sf_1p20V_25C | 500 | 174 to 187 | 393 | +0.17 | 0 | 32.7 | xmdb0 (X53) high | 0.000 |
+| sf_1p20V_25C_res_wcs | 150 | 155 to 156 | 436 | -0.28 | 0 | 88.7 | xmdb0 (X53) high | 0.000 |
+| sf_1p20V_25C_res_wcs | 500 | 144 to 155 | 433 | -0.08 | 0 | 64.3 | xmdb0 (X53) high | 0.000 |
+| fs_1p20V_25C | 150 | 191 to 193 | 407 | +0.51 | 0 | 135.4 | xmrt0 (X100) balanced | 0.000 |
+| fs_1p20V_25C | 500 | 179 to 191 | 403 | +0.75 | 0 | 109.5 | xmdb0 (X53) high | 0.000 |
+| fs_1p20V_25C_res_wcs | 150 | 159 to 160 | 446 | +0.23 | 0 | 132.3 | xmpa0 (X12) high | 0.000 |
+| fs_1p20V_25C_res_wcs | 500 | 148 to 159 | 443 | +0.51 | 0 | 115.2 | xmpa0 (X12) high | 0.000 |
+
+Every point counts zero errors, holds dcd_pct within 3.3 % and keeps Y on its rails. rx_tail holds at every corner (94 uA to 269 uA over the three states). rx_headroom fails at ss, 125 C at both swings, with the typical resistor (-57.6 mV and -88.4 mV) and the best-case one (-115.8 mV and -149.6 mV), where the cascode xmdb0 into MB leaves saturation with AP high. rx_delay fails at ss, -40 C at both swings, with the typical resistor (648 ps and 617 ps) and the worst-case one (694 ps and 671 ps). The schematic results above have the same sizes, and against them the extracted slowest edge is 24 ps (ff) to 76 ps (ss, -40 C) longer.
+
+Monte Carlo in the same run, 30 samples at 150 mV:
+
+| point | errors in any sample | dcd_pct mean | dcd_pct sigma | dcd 3 sigma bound | rx_delay_ps mean | rx_delay_ps sigma | offset mean mV | offset sigma mV | NMOS sentinel sigma mV | rhigh sentinel sigma mV |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 0 | +1.13 | 2.62 | 8.99 | 417 | 8.3 | -2.28 | 9.49 | 10.88 | 2.46 |
+| slow_1p08V_m40C_res_wcs | 0 | +2.62 | 3.95 | 14.47 | 722 | 27.5 | -5.00 | 8.95 | 11.02 | 3.56 |
+
+rx_mc_errors and both sentinel rows hold. rx_mc_dcd fails at both points, and the stretch rows for dcd and offset miss, as on the schematic. Here the delay covers 1010 alone, so it reads no row.
 
 ## Second opinions
 
