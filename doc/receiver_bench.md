@@ -170,7 +170,7 @@ The figures below come from `signoff run signoff/epb_bridge.toml` with the decks
 | fs_1p20V_25C_res_wcs | 150 | 159 to 160 | 446 | +0.23 | 0 | 132.3 | xmpa0 (X12) high | 0.000 |
 | fs_1p20V_25C_res_wcs | 500 | 148 to 159 | 443 | +0.51 | 0 | 115.2 | xmpa0 (X12) high | 0.000 |
 
-Every point counts zero errors, holds dcd_pct within 3.3 % and keeps Y on its rails. rx_tail holds at every corner (94 uA to 269 uA over the three states). rx_headroom fails at ss, 125 C at both swings, with the typical resistor (-57.6 mV and -88.4 mV) and the best-case one (-115.8 mV and -149.6 mV), where the cascode xmdb0 into MB leaves saturation with AP high. rx_delay fails at ss, -40 C at both swings, with the typical resistor (648 ps and 617 ps) and the worst-case one (694 ps and 671 ps). The schematic results above have the same sizes, and against them the extracted slowest edge is 24 ps (ff) to 76 ps (ss, -40 C) longer.
+Every point counts zero errors, holds dcd_pct within 3.3 % and keeps Y on its rails. rx_tail holds at every corner (94 uA to 265 uA over the three states in the runs that it reads). rx_headroom fails at ss, 125 C at both swings, with the typical resistor (-57.6 mV and -88.4 mV) and the best-case one (-115.8 mV and -149.6 mV), where the cascode xmdb0 into MB leaves saturation with AP high. rx_delay fails at ss, -40 C at both swings, with the typical resistor (648 ps and 617 ps) and the worst-case one (694 ps and 671 ps). The schematic results above have the same sizes, and against them the extracted slowest edge is 24 ps (ff) to 76 ps (ss, -40 C) longer.
 
 Monte Carlo in the same run, 30 samples at 150 mV:
 
