@@ -11,7 +11,9 @@ from . import cache as results
 from .kit import KIT, kit_root
 
 RESULT = "epb_result"
-ERROR = re.compile(r"\berror\b|\bunknown\b.*\bmodel\b|\bsingular\b|timestep too small|RHS invalid", re.I)
+# A singular matrix that ngspice reports as a warning is recovered by gmin stepping; when
+# it is not, ngspice prints an error or the analysis leaves its results unwritten.
+ERROR = re.compile(r"\berror\b|\bunknown\b.*\bmodel\b|timestep too small|RHS invalid|iteration limit|simulations? aborted", re.I)
 
 
 class SimulationError(Exception):

@@ -34,6 +34,13 @@ def test_errors_are_found():
     assert ngspice.errors("Note: No compatibility mode selected!\n") == []
 
 
+def test_a_recovered_singular_matrix_is_no_error():
+    recovered = "Warning: singular matrix:  check node xb.r3\nNote: Starting dynamic gmin stepping\n"
+    assert ngspice.errors(recovered) == []
+    failed = recovered + "doAnalyses: iteration limit reached\nrun simulation(s) aborted\n"
+    assert ngspice.errors(failed) == ["doAnalyses: iteration limit reached", "run simulation(s) aborted"]
+
+
 DIVIDER = """* op_divider
 v1 top 0 1.2
 r1 top mid 1k
