@@ -13,7 +13,7 @@ from .kit import KIT, kit_root
 RESULT = "epb_result"
 # A singular matrix that ngspice reports as a warning is recovered by gmin stepping; when
 # it is not, ngspice prints an error or the analysis leaves its results unwritten.
-ERROR = re.compile(r"\berror\b|\bunknown\b.*\bmodel\b|timestep too small|RHS invalid|iteration limit|simulations? aborted", re.I)
+ERROR = re.compile(r"\berror\b|\bunknown\b.*\bmodel\b|timestep too small|RHS invalid|iteration limit|simulations?(\(s\))? aborted", re.I)
 
 
 class SimulationError(Exception):
