@@ -98,7 +98,8 @@ class Stack:
     "ABBA" draws a common-centroid pair and "ABAB" an interleaved one. Blocks whose nets
     do not meet become islands of their own.
 
-    turned draws resistors with their second terminal on the left.
+    turned draws resistors with their second terminal on the left, and alone keeps the
+    other half clear along them, which leaves the Metal2 rows there to their own wires.
     """
 
     devices: tuple
@@ -107,6 +108,7 @@ class Stack:
     optional: bool = False
     pattern: str = None
     turned: bool = False
+    alone: bool = False
 
 
 @dataclass
@@ -195,12 +197,13 @@ def parallel(devices):
     return [run for _, run in runs]
 
 
-def fold(devices):
+def fold(devices, multiple=1):
     """Draw a run of parallel devices as the fewest equal fingers that fit the half.
 
     The fingers carry the run's total width, which is what LVS compares once it has merged
     parallel devices. A 1.0 um NMOS, for example, does not fit the lower half and is drawn
-    as two fingers of 0.5 um.
+    as two fingers of 0.5 um. The count is rounded up to a multiple, so that each block of
+    a patterned stack gets the same number of fingers.
     """
     first = devices[0]
     total = sum(device.w for device in devices)
@@ -209,6 +212,7 @@ def fold(devices):
     count = max(len(devices), math.ceil(total / room - 1e-9))
     while count > len(devices) and math.ceil(total / (count - 1) / GRID - 1e-9) * GRID <= room:
         count -= 1
+    count = math.ceil(count / multiple) * multiple
     w = snap(total / count)
     names = ", ".join(device.name for device in devices)
     if w < 0.15 - 1e-9:
@@ -288,7 +292,7 @@ class Layout:
         self.channel = {"lower": [], "upper": []}
         for stack, half, devices in self.stacks:
             if isinstance(devices[0], Resistor):
-                deep = half == "upper" and any(
+                deep = stack.alone or half == "upper" and any(
                     device.w > RESISTOR_TOP - RESISTOR_BOTTOM + 1e-9 for device in devices)
                 x = max(self.cursor.values()) if deep else self.cursor[half]
                 if stack.align:
@@ -297,7 +301,8 @@ class Layout:
                 if stack.turned:
                     self.turned.update(device.name for device in devices)
                 if deep:
-                    self.cursor["lower"] = self.cursor[half]
+                    for other in self.cursor:
+                        self.cursor[other] = self.cursor[half]
             else:
                 self.place_transistors(stack, half, devices)
         return max(self.cursor.values()) - ISLAND_GAP + EDGE_MARGIN
@@ -309,8 +314,8 @@ class Layout:
         blocks = {}
         for letter, pattern in zip("ABCDEFGH", stack.devices):
             group = [d for d in devices if fnmatch.fnmatchcase(d.name, pattern)]
-            fingers = [f for run in parallel(group) for f in fold(run)]
             count = stack.pattern.count(letter)
+            fingers = [f for run in parallel(group) for f in fold(run, count)]
             size, extra = divmod(len(fingers), count)
             sizes = [size + (1 if i < extra else 0) for i in range(count)]
             starts = [sum(sizes[:i]) for i in range(count)]
@@ -323,7 +328,7 @@ class Layout:
     def place_transistors(self, stack, half, devices):
         islands = []
         for finger in self.fingers(stack, devices):
-            if not (islands and self.join(islands[-1], finger)):
+            if not (islands and self.join(islands[-1], finger, bool(stack.pattern))):
                 finger.left, finger.right = finger.device.source, finger.device.drain
                 islands.append(Island(half, [finger]))
         quiet = self.quiet_nets(half)
@@ -341,8 +346,12 @@ class Layout:
             self.islands.append(island)
 
     @staticmethod
-    def join(island, finger):
-        """Add a finger to the island's diffusion, turning the island if that lets it share."""
+    def join(island, finger, in_order=False):
+        """Add a finger to the island's diffusion, turning the island if that lets it share.
+
+        A patterned island is never reversed, because that would undo its pattern. Its
+        fingers can only swap their columns in place.
+        """
         nets = (finger.device.source, finger.device.drain)
         if island.fingers[-1].w != finger.w:
             return False
@@ -350,7 +359,8 @@ class Layout:
         columns = [island.fingers[0].left] + [f.right for f in island.fingers]
         if len(set(columns)) == 2:
             ways.append([(f, f.right, f.left) for f in island.fingers])
-        ways.append([(f, f.right, f.left) for f in reversed(island.fingers)])
+        if not in_order:
+            ways.append([(f, f.right, f.left) for f in reversed(island.fingers)])
         for way in ways:
             if way[-1][2] in nets:
                 island.fingers = [f for f, _, _ in way]

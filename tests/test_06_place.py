@@ -94,6 +94,25 @@ def test_pattern_shares_one_island():
     assert len(cell.drawing.boxes("ndiff")) == 1
 
 
+def test_pattern_blocks_get_equal_fingers():
+    # 2 um folds into three fingers, which ABBA cannot split evenly, so each device gets four
+    devices = [Device("MA", "sg13_lv_nmos", "A", "A", "VSS", "VSS", 2.0, 0.3),
+               Device("MB", "sg13_lv_nmos", "Y", "A", "VSS", "VSS", 2.0, 0.3)]
+    stack = Stack(("MA", "MB"), pattern="ABBA")
+    layout = place.Layout("epb_test_mirror", devices, PORTS, [stack])
+    fingers = layout.fingers(stack, devices)
+    assert [f.device.name for f in fingers] == ["MA", "MA", "MB", "MB", "MB", "MB", "MA", "MA"]
+    assert {f.w for f in fingers} == {0.5}
+
+
+def test_receiver_mirror_stays_one_common_centroid_island():
+    devices = [d for d in rx.receiver_devices() if d.name.startswith(("MMA", "MMO"))]
+    layout = place.Layout("epb_test_mirror", devices, PORTS, [Stack(("MMA*", "MMO*"), pattern="ABBA")])
+    layout.place()
+    island, = layout.islands
+    assert [f.device.name[:3] for f in island.fingers] == ["MMA"] * 2 + ["MMO"] * 4 + ["MMA"] * 2
+
+
 def test_pattern_needs_a_letter_per_group():
     with pytest.raises(CellError, match="pattern ABCA must use exactly the letters AB"):
         place.draw("epb_test_mirror", mirror_devices(), PORTS,
@@ -111,6 +130,21 @@ def test_wide_feed_keeps_the_lower_half_clear():
     (_, poly), = layout.resistors
     assert poly.y1 == pytest.approx(1.83)
     assert layout.islands[-1].x > poly.x2 + 0.5
+
+
+def test_lone_resistor_keeps_the_lower_half_clear():
+    devices = inverter_devices() + [Resistor("RL", "rhigh", "VDD", "Y", "VDD", 1.0, 2.0),
+                                    Device("MN2", "sg13_lv_nmos", "Y", "A", "VSS", "VSS", 0.74, 0.13)]
+    ends = {}
+    for alone in (False, True):
+        layout = place.Layout("epb_test_inv", devices, PORTS,
+                              [Stack(("MN",)), Stack(("MP",), align="MN"), Stack(("RL",), alone=alone),
+                               Stack(("MN2",))])
+        layout.place()
+        (_, poly), = layout.resistors
+        ends[alone] = (poly.x2, layout.islands[-1].x)
+    assert ends[False][1] < ends[False][0]
+    assert ends[True][1] > ends[True][0] + 0.5
 
 
 def test_turned_resistor_swaps_its_heads():
