@@ -50,31 +50,30 @@ def bias(name="epb_bias_1", sizes=cml.DEFAULT):
 
 
 def receiver(name="epb_cml2cmos_1", sizes=rx.DEFAULT):
-    # The routing rows, not the devices, set this order. OUT, OUTB, O1 and O2 meet in the
-    # inverters, so each feedback resistor lies beside its own inverter with the head it
-    # shares turned inwards, and the gates on O1 stay apart from those on O2.
-    stacks = [
-        # VBL and VBP generators, the tails and the pair
+    # The Metal2 rows, not the devices, set this order. TAIL, VSST, FA, FB and AP all need
+    # rows over the tail and the pair, so the feeds stand alone beside the pair, and the
+    # tail's gate contact goes to its end to free the channel above it for TAIL. OUT, OUTB,
+    # O1 and O2 meet in the inverters, so each feedback resistor lies beside its own
+    # inverter with the head it shares turned inwards. MRD stands over RB1 and the replica
+    # over RB2, where the upper half would be empty. Without a leaf both go to the end.
+    analogue = [
+        # VBL generator, replica tail, tails and pair
         Stack(("MVN*",)),
         Stack(("MVM*", "MVO*"), pattern="ABBA"),
         Stack(("MVD*",)),
         Stack(("MRT*",)),
-        Stack(("RV*",)),
-        Stack(("MRD*",)),
-        Stack(("MT*",)),
+        Stack(("MT*",), ends=True),
         Stack(("MPA*", "MPB*"), pattern="ABBA"),
-
-        # feeds reach below the upper half, so nothing stands under them
-        Stack(("RFA*", "RFB*")),
+        Stack(("RFA*", "RFB*"), alone=True),
 
         # cascodes and NMOS mirrors
         Stack(("MCA*", "MDA*"), ends=True),
         Stack(("MCB*", "MDB*"), ends=True),
         Stack(("MMA*", "MMO*"), pattern="ABBA"),
         Stack(("MMB*", "MMP*"), pattern="ABBA"),
-
+    ]
+    inverters = [
         # restoring inverters, output leaf and cross-coupled pair
-        Stack(("RB1",), optional=True),
         Stack(("MIN1*",)),
         Stack(("MIP1*",), align="MIN1*"),
         Stack(("MYN*",), optional=True),
@@ -87,10 +86,15 @@ def receiver(name="epb_cml2cmos_1", sizes=rx.DEFAULT):
         Stack(("MZP*",), align="MZN*"),
         Stack(("MIN2*",)),
         Stack(("MIP2*",), align="MIN2*"),
-        Stack(("RB2",), optional=True, turned=True),
     ]
-    cell = place.draw(name, rx.receiver_devices(sizes), rx.PORTS, stacks,
-                      "CML to CMOS receiver, folded NMOS pair on rhigh feeds with restoring inverters")
+    first, second = Stack(("RB1",), optional=True), Stack(("RB2",), optional=True, turned=True)
+    diode, replica = Stack(("MRD*",)), Stack(("RV*",))
+    floorplans = [
+        analogue + [first, diode] + inverters + [second, replica],
+        analogue + [first] + inverters + [second, diode, replica],
+    ]
+    cell = place.draw_first(name, rx.receiver_devices(sizes), rx.PORTS, floorplans,
+                            "CML to CMOS receiver, folded NMOS pair on rhigh feeds with restoring inverters")
     return replace(cell, function={"Y": "AP"}, biased_by="epb_bias_1")
 
 
