@@ -750,4 +750,128 @@ library (epb_cells_slow_1p08V_125C) {
       direction : output;
     }
   }
+  cell (epb_cml2cmos_1) {
+    area : 348.365;
+    cell_leakage_power : 4.4131e+08;
+    leakage_power () {
+      value : 4.40523e+08;
+      when : "AP&!AN";
+    }
+    leakage_power () {
+      value : 4.42096e+08;
+      when : "!AP&AN";
+    }
+    pin (Y) {
+      direction : output;
+      function : "AP";
+      max_capacitance : 0.08;
+      timing () {
+        related_pin : "AP";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.326213, 0.335332, 0.349954, 0.36916, 0.398957, 0.448749, 0.544267", \
+  "0.325663, 0.334766, 0.349384, 0.368577, 0.398364, 0.448141, 0.54364", \
+  "0.325279, 0.334374, 0.34898, 0.368161, 0.397924, 0.447691, 0.543184", \
+  "0.325747, 0.33483, 0.349427, 0.3686, 0.398338, 0.448087, 0.543539", \
+  "0.329399, 0.338535, 0.353219, 0.372475, 0.402269, 0.45203, 0.547502", \
+  "0.340853, 0.350518, 0.366078, 0.386332, 0.417043, 0.467351, 0.563098", \
+  "0.345499, 0.357666, 0.37749, 0.40321, 0.440257, 0.495428, 0.594414" \
+);
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0455592, 0.0508692, 0.0600567, 0.0731506, 0.0988472, 0.156913, 0.287872", \
+  "0.0455114, 0.0508236, 0.0600102, 0.0730641, 0.0987892, 0.156837, 0.287763", \
+  "0.045465, 0.0507882, 0.0599729, 0.0730419, 0.0987511, 0.156829, 0.287769", \
+  "0.0454267, 0.0507765, 0.0599674, 0.0730117, 0.0986986, 0.156743, 0.287485", \
+  "0.0457997, 0.0510946, 0.0602979, 0.0733062, 0.0988432, 0.156954, 0.287845", \
+  "0.0494996, 0.0550415, 0.0644156, 0.0772176, 0.102008, 0.158827, 0.288868", \
+  "0.0657428, 0.0729321, 0.0844078, 0.0983737, 0.121409, 0.172942, 0.298888" \
+);
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.317147, 0.325338, 0.338578, 0.35614, 0.384279, 0.431486, 0.520437", \
+  "0.316493, 0.324692, 0.337918, 0.355473, 0.383604, 0.430804, 0.519749", \
+  "0.316076, 0.324248, 0.337481, 0.355029, 0.383154, 0.430348, 0.519284", \
+  "0.316595, 0.324785, 0.338012, 0.355557, 0.383681, 0.430868, 0.51979", \
+  "0.320741, 0.328994, 0.342298, 0.359926, 0.388136, 0.435371, 0.524296", \
+  "0.333015, 0.341783, 0.355864, 0.374346, 0.403456, 0.451271, 0.54044", \
+  "0.339276, 0.350298, 0.36818, 0.391467, 0.426416, 0.478966, 0.5711" \
+);
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0409284, 0.0455873, 0.0537633, 0.0659282, 0.0895598, 0.14093, 0.254767", \
+  "0.0410025, 0.0455715, 0.0537353, 0.0659129, 0.0895399, 0.140914, 0.254735", \
+  "0.0409929, 0.0455648, 0.0537254, 0.0658607, 0.0895115, 0.140888, 0.254711", \
+  "0.0410229, 0.0455873, 0.0537341, 0.0658932, 0.0895157, 0.140877, 0.25466", \
+  "0.0414343, 0.0460092, 0.0541563, 0.066306, 0.0898426, 0.141068, 0.254662", \
+  "0.0450429, 0.0497612, 0.0580221, 0.0699999, 0.0929194, 0.143034, 0.255719", \
+  "0.0608058, 0.0669001, 0.0769793, 0.0900358, 0.111596, 0.157286, 0.265612" \
+);
+        }
+      }
+      internal_power () {
+        related_pin : "AP";
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0117859, 0.0117978, 0.0118389, 0.0119016, 0.0119904, 0.0120846, 0.0121899", \
+  "0.0116317, 0.0116436, 0.0116826, 0.0117475, 0.0118342, 0.0119308, 0.0120236", \
+  "0.0112703, 0.0112823, 0.0113225, 0.0113854, 0.0114745, 0.0115693, 0.0116695", \
+  "0.0104872, 0.0104993, 0.0105374, 0.0106061, 0.0107106, 0.0108417, 0.0110733", \
+  "0.00896047, 0.00897185, 0.00900916, 0.00906943, 0.0091519, 0.00924014, 0.00932245", \
+  "0.00590443, 0.00589637, 0.00592345, 0.00597487, 0.00603984, 0.00611851, 0.00618139", \
+  "-0.000132335, -0.000161419, -0.000168899, -0.000119061, -4.09872e-05, 1.13365e-05, 9.7692e-05" \
+);
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0289024, 0.0289143, 0.0289542, 0.0290233, 0.0291258, 0.0292325, 0.0292764", \
+  "0.0288188, 0.0288295, 0.0288694, 0.0289384, 0.0290419, 0.0291485, 0.029192", \
+  "0.0285576, 0.0285705, 0.0286104, 0.0286793, 0.0287803, 0.0288899, 0.0289337", \
+  "0.0280174, 0.0280279, 0.0280699, 0.0281375, 0.0282382, 0.028347, 0.0283962", \
+  "0.026945, 0.0269531, 0.0269927, 0.0270577, 0.0271567, 0.0272624, 0.0273134", \
+  "0.024677, 0.0246743, 0.0247012, 0.0247497, 0.024836, 0.0249356, 0.0249918", \
+  "0.0196695, 0.019623, 0.0196089, 0.0196488, 0.0197112, 0.0198134, 0.0198958" \
+);
+        }
+      }
+    }
+    pin (AP) {
+      direction : input;
+      capacitance : 0.00928779;
+      rise_capacitance : 0.00929685;
+      fall_capacitance : 0.00927873;
+      max_transition : 0.64;
+    }
+    pin (AN) {
+      direction : input;
+      capacitance : 0.00766298;
+      rise_capacitance : 0.00766769;
+      fall_capacitance : 0.00765827;
+      max_transition : 0.64;
+    }
+    pin (VBN) {
+      direction : input;
+      capacitance : 0.00485944;
+      rise_capacitance : 0.00492248;
+      fall_capacitance : 0.0047964;
+      max_transition : 0.64;
+    }
+  }
 }

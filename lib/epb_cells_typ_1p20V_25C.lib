@@ -750,4 +750,128 @@ library (epb_cells_typ_1p20V_25C) {
       direction : output;
     }
   }
+  cell (epb_cml2cmos_1) {
+    area : 348.365;
+    cell_leakage_power : 4.85995e+08;
+    leakage_power () {
+      value : 4.84432e+08;
+      when : "AP&!AN";
+    }
+    leakage_power () {
+      value : 4.87559e+08;
+      when : "!AP&AN";
+    }
+    pin (Y) {
+      direction : output;
+      function : "AP";
+      max_capacitance : 0.08;
+      timing () {
+        related_pin : "AP";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.303416, 0.30834, 0.316251, 0.326572, 0.342822, 0.371251, 0.426668", \
+  "0.30248, 0.307401, 0.315308, 0.325621, 0.341866, 0.370295, 0.425707", \
+  "0.30167, 0.306585, 0.314484, 0.324785, 0.341019, 0.369443, 0.424852", \
+  "0.301556, 0.306463, 0.314349, 0.324632, 0.340844, 0.369262, 0.424672", \
+  "0.303892, 0.308792, 0.316675, 0.32694, 0.343123, 0.371533, 0.42694", \
+  "0.313212, 0.318226, 0.326296, 0.336724, 0.353026, 0.381509, 0.436984", \
+  "0.319804, 0.325441, 0.334543, 0.346113, 0.363548, 0.392792, 0.448987" \
+);
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0247884, 0.0277141, 0.0326287, 0.039924, 0.0553655, 0.0910006, 0.168768", \
+  "0.0247766, 0.0276747, 0.0326003, 0.0399066, 0.055377, 0.0909601, 0.16872", \
+  "0.0247415, 0.027637, 0.0325547, 0.0398645, 0.0553457, 0.0909307, 0.16869", \
+  "0.0246811, 0.0275819, 0.0324796, 0.0397898, 0.0552935, 0.0908458, 0.168532", \
+  "0.0246428, 0.0275623, 0.0324252, 0.0397188, 0.0552294, 0.0908314, 0.168594", \
+  "0.0253782, 0.028353, 0.0331786, 0.0403852, 0.0557273, 0.091182, 0.168865", \
+  "0.0294197, 0.0327227, 0.0378303, 0.0449513, 0.0594471, 0.0938826, 0.171339" \
+);
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.289081, 0.293586, 0.300771, 0.310158, 0.325253, 0.350878, 0.398789", \
+  "0.287887, 0.292392, 0.299583, 0.308968, 0.324057, 0.349679, 0.397589", \
+  "0.286788, 0.291301, 0.298481, 0.307859, 0.322942, 0.34856, 0.396468", \
+  "0.286371, 0.29086, 0.29804, 0.307411, 0.322481, 0.348095, 0.395999", \
+  "0.28891, 0.293411, 0.300581, 0.309947, 0.325007, 0.350621, 0.398517", \
+  "0.299507, 0.304111, 0.311431, 0.320948, 0.336154, 0.361862, 0.409769", \
+  "0.30744, 0.312566, 0.320772, 0.331309, 0.347663, 0.374203, 0.422423" \
+);
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0224763, 0.0248367, 0.028971, 0.0353568, 0.0482542, 0.076238, 0.137246", \
+  "0.0224576, 0.02485, 0.0289551, 0.0353767, 0.0482401, 0.0762224, 0.137241", \
+  "0.0224226, 0.0248114, 0.0289108, 0.0353383, 0.0482203, 0.076215, 0.137231", \
+  "0.0224177, 0.0247968, 0.0289069, 0.0353087, 0.0481891, 0.0761918, 0.137221", \
+  "0.0224183, 0.0247716, 0.0288948, 0.035275, 0.0481817, 0.076186, 0.137194", \
+  "0.0231233, 0.0255214, 0.0296317, 0.0359809, 0.0487474, 0.0765253, 0.137316", \
+  "0.0270534, 0.0296876, 0.0340467, 0.0404144, 0.0526125, 0.0791734, 0.138816" \
+);
+        }
+      }
+      internal_power () {
+        related_pin : "AP";
+        rise_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0276631, 0.0276559, 0.0276716, 0.0277148, 0.0277857, 0.0278927, 0.0279891", \
+  "0.0275159, 0.0275075, 0.0275232, 0.0275654, 0.0276376, 0.0277448, 0.0278404", \
+  "0.0271274, 0.0271215, 0.0271374, 0.0271796, 0.027252, 0.0273571, 0.0274535", \
+  "0.0262516, 0.0262422, 0.0262594, 0.0263055, 0.0264023, 0.0265728, 0.0268291", \
+  "0.0247267, 0.0247202, 0.024734, 0.024777, 0.0248466, 0.02495, 0.0250431", \
+  "0.0230411, 0.0230352, 0.0230413, 0.0230714, 0.0231315, 0.0232248, 0.0233034", \
+  "0.0220515, 0.0220275, 0.0220349, 0.0220662, 0.0221096, 0.022224, 0.0222405" \
+);
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
+          values ( \
+  "0.0507474, 0.0507401, 0.0507593, 0.0508168, 0.0509308, 0.051083, 0.0512219", \
+  "0.0506831, 0.0506759, 0.050695, 0.0507549, 0.0508663, 0.0510184, 0.0511569", \
+  "0.0504562, 0.050449, 0.050468, 0.0505278, 0.050639, 0.0507944, 0.0509335", \
+  "0.0499422, 0.0499348, 0.0499562, 0.0500134, 0.0501267, 0.0502814, 0.050423", \
+  "0.0491778, 0.049173, 0.0491915, 0.0492497, 0.0493624, 0.0495134, 0.0496581", \
+  "0.0490592, 0.0490472, 0.0490562, 0.0491101, 0.0492059, 0.0493557, 0.0494992", \
+  "0.0500682, 0.0500285, 0.0500128, 0.0500331, 0.0501181, 0.0502354, 0.0503822" \
+);
+        }
+      }
+    }
+    pin (AP) {
+      direction : input;
+      capacitance : 0.00943757;
+      rise_capacitance : 0.00945161;
+      fall_capacitance : 0.00942353;
+      max_transition : 0.64;
+    }
+    pin (AN) {
+      direction : input;
+      capacitance : 0.00782614;
+      rise_capacitance : 0.00783228;
+      fall_capacitance : 0.00782;
+      max_transition : 0.64;
+    }
+    pin (VBN) {
+      direction : input;
+      capacitance : 0.00522619;
+      rise_capacitance : 0.00528533;
+      fall_capacitance : 0.00516706;
+      max_transition : 0.64;
+    }
+  }
 }

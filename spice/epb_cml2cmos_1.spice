@@ -10,52 +10,37 @@ XMVO0 VBL VB1 VDD VDD sg13_lv_pmos w=1u l=0.5u
 XMVO1 VBL VB1 VDD VDD sg13_lv_pmos w=1u l=0.5u
 XMVO2 VBL VB1 VDD VDD sg13_lv_pmos w=1u l=0.5u
 XMVO3 VBL VB1 VDD VDD sg13_lv_pmos w=1u l=0.5u
-XMVD0 VBL VBL VSS VSS sg13_lv_nmos w=1u l=0.5u
-XMVD1 VBL VBL VSS VSS sg13_lv_nmos w=1u l=0.5u
+XMVD0 VBL VBL VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMPA0 FA AP TAIL VSS sg13_lv_nmos w=1u l=0.13u
 XMPA1 FA AP TAIL VSS sg13_lv_nmos w=1u l=0.13u
 XMPA2 FA AP TAIL VSS sg13_lv_nmos w=1u l=0.13u
 XMPA3 FA AP TAIL VSS sg13_lv_nmos w=1u l=0.13u
 XMPA4 FA AP TAIL VSS sg13_lv_nmos w=1u l=0.13u
-XMPA5 FA AP TAIL VSS sg13_lv_nmos w=1u l=0.13u
 XMPB0 FB AN TAIL VSS sg13_lv_nmos w=1u l=0.13u
 XMPB1 FB AN TAIL VSS sg13_lv_nmos w=1u l=0.13u
 XMPB2 FB AN TAIL VSS sg13_lv_nmos w=1u l=0.13u
 XMPB3 FB AN TAIL VSS sg13_lv_nmos w=1u l=0.13u
 XMPB4 FB AN TAIL VSS sg13_lv_nmos w=1u l=0.13u
-XMPB5 FB AN TAIL VSS sg13_lv_nmos w=1u l=0.13u
-XMT0 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT1 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT2 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT3 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT4 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT5 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT6 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT7 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT8 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT9 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT10 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT11 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT12 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT13 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT14 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT15 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT16 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT17 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT18 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT19 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT20 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT21 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT22 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT23 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT24 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT25 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT26 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMT27 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XRFA0 VDD FA VDD rhigh w=1.4u l=2.8u
-XRFA1 VDD FA VDD rhigh w=1.4u l=2.8u
-XRFB0 VDD FB VDD rhigh w=1.4u l=2.8u
-XRFB1 VDD FB VDD rhigh w=1.4u l=2.8u
+XMT0 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.13u
+XMT1 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.13u
+XMT2 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.13u
+XMT3 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.13u
+XMT4 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.13u
+XMT5 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.13u
+XMT6 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.13u
+XMT7 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.13u
+XMT8 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.13u
+XMT9 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.13u
+XMT10 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.13u
+XMT11 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.13u
+XMT12 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.13u
+XMT13 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.13u
+XMT14 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.13u
+XMT15 TAIL VBL VSST VSS sg13_lv_nmos w=1u l=0.13u
+XRFA0 VDD FA VDD rhigh w=1u l=2u
+XRFA1 VDD FA VDD rhigh w=1u l=2u
+XRFB0 VDD FB VDD rhigh w=1u l=2u
+XRFB1 VDD FB VDD rhigh w=1u l=2u
 XMCB0 OUT VBP FB VDD sg13_lv_pmos w=1u l=0.13u
 XMCB1 OUT VBP FB VDD sg13_lv_pmos w=1u l=0.13u
 XMCB2 OUT VBP FB VDD sg13_lv_pmos w=1u l=0.13u
@@ -73,28 +58,33 @@ XMDB1 MB VBP FB VDD sg13_lv_pmos w=1u l=0.13u
 XMDB2 MB VBP FB VDD sg13_lv_pmos w=1u l=0.13u
 XMDB3 MB VBP FB VDD sg13_lv_pmos w=1u l=0.13u
 XMMA0 MA MA VSS VSS sg13_lv_nmos w=1u l=0.3u
+XMMA1 MA MA VSS VSS sg13_lv_nmos w=1u l=0.3u
 XMMO0 OUT MA VSS VSS sg13_lv_nmos w=1u l=0.3u
+XMMO1 OUT MA VSS VSS sg13_lv_nmos w=1u l=0.3u
 XMMB0 MB MB VSS VSS sg13_lv_nmos w=1u l=0.3u
+XMMB1 MB MB VSS VSS sg13_lv_nmos w=1u l=0.3u
 XMMP0 OUTB MB VSS VSS sg13_lv_nmos w=1u l=0.3u
+XMMP1 OUTB MB VSS VSS sg13_lv_nmos w=1u l=0.3u
 XRV0 VDD V1 VDD rhigh w=0.5u l=0.9u
 XRV1 V1 V2 VDD rhigh w=0.5u l=0.9u
 XRV2 V2 V3 VDD rhigh w=0.5u l=0.9u
 XRV3 V3 VR VDD rhigh w=0.5u l=0.9u
 XMRD0 VBP VBP VR VDD sg13_lv_pmos w=1u l=0.13u
 XMRD1 VBP VBP VR VDD sg13_lv_pmos w=1u l=0.13u
-XMRT0 VBP VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMRT1 VBP VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
-XMRT2 VBP VBL VSST VSS sg13_lv_nmos w=1u l=0.5u
+XMRD2 VBP VBP VR VDD sg13_lv_pmos w=1u l=0.13u
+XMRD3 VBP VBP VR VDD sg13_lv_pmos w=1u l=0.13u
+XMRT0 VBP VBL VSST VSS sg13_lv_nmos w=1u l=0.13u
+XMRT1 VBP VBL VSST VSS sg13_lv_nmos w=1u l=0.13u
 XMIN10 O1 OUT VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XMIN11 O1 OUT VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XMIP10 O1 OUT VDD VDD sg13_lv_pmos w=1.185u l=0.13u
 XMIP11 O1 OUT VDD VDD sg13_lv_pmos w=1.185u l=0.13u
-XRB1 OUT O1 VSS rhigh w=0.5u l=8u
+XRB1 OUT O1 VSS rhigh w=0.5u l=6u
 XMIN20 O2 OUTB VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XMIN21 O2 OUTB VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XMIP20 O2 OUTB VDD VDD sg13_lv_pmos w=1.185u l=0.13u
 XMIP21 O2 OUTB VDD VDD sg13_lv_pmos w=1.185u l=0.13u
-XRB2 OUTB O2 VSS rhigh w=0.5u l=8u
+XRB2 OUTB O2 VSS rhigh w=0.5u l=6u
 XMXNA0 O2 O1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMXNA1 O2 O1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMXPA0 O2 O1 VDD VDD sg13_lv_pmos w=0.48u l=0.13u
