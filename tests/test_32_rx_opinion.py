@@ -10,8 +10,8 @@ from epb.kit import kit_root
 
 from test_22_receiver import receiver_cell
 
-CORNER = "slow_1p08V_125C"
-SLEW = 0.64
+CORNER = "fast_1p32V_m40C"
+SLEW = 0.16
 LOAD = 0.005
 BAND = 0.02
 

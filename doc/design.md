@@ -163,7 +163,7 @@ tests/test_30_second_opinion.py checks the figures that signoff does not simulat
 
 The skewed inverter is drawn, extracted and characterised by the test itself, so that a swapped edge or sense cannot hide behind a balanced cell.
 
-tests/test_32_rx_opinion.py checks the receiver's delay on its schematic netlist at slow_1p08V_125C, 640 ps input slew and 5 fF. A plain transient of one receiver with a 1 ps step and ngspice's default integration writes its waveforms, and the test finds the AP and AN crossing and the 50 % point of Y itself. Rise and fall must each agree with the characteriser within 2 %. They differ by about 6 % at that point, so a swapped edge fails.
+tests/test_32_rx_opinion.py checks the receiver's delay on its schematic netlist at fast_1p32V_m40C, 160 ps input slew and 5 fF. A plain transient of one receiver with a 1 ps step and ngspice's default integration writes its waveforms, and the test finds the AP and AN crossing and the 50 % point of Y itself. Rise and fall must each agree with the characteriser within 2 %. They differ by about 6 % at that point, so a swapped edge fails.
 
 ## Routed block
 
