@@ -751,14 +751,14 @@ library (epb_cells_fast_1p32V_m40C) {
     }
   }
   cell (epb_cml2cmos_1) {
-    area : 348.365;
-    cell_leakage_power : 5.82578e+08;
+    area : 344.736;
+    cell_leakage_power : 5.99302e+08;
     leakage_power () {
-      value : 5.80323e+08;
+      value : 5.97787e+08;
       when : "AP&!AN";
     }
     leakage_power () {
-      value : 5.84833e+08;
+      value : 6.00818e+08;
       when : "!AP&AN";
     }
     pin (Y) {
@@ -773,52 +773,52 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.284877, 0.287933, 0.292932, 0.299437, 0.309724, 0.327684, 0.362429", \
-  "0.283752, 0.286811, 0.291806, 0.298306, 0.308592, 0.326548, 0.361282", \
-  "0.282839, 0.285895, 0.290885, 0.297379, 0.307656, 0.32561, 0.36035", \
-  "0.282812, 0.285865, 0.290847, 0.297326, 0.307589, 0.325538, 0.360277", \
-  "0.285277, 0.288331, 0.293303, 0.299761, 0.310012, 0.327969, 0.362712", \
-  "0.294881, 0.297978, 0.302991, 0.309479, 0.319778, 0.337803, 0.372644", \
-  "0.307666, 0.310962, 0.316279, 0.323117, 0.333835, 0.352282, 0.387675" \
+  "0.253237, 0.256322, 0.261359, 0.267906, 0.278251, 0.296347, 0.331418", \
+  "0.252145, 0.255233, 0.260267, 0.266809, 0.277151, 0.295243, 0.330316", \
+  "0.251236, 0.254319, 0.259348, 0.265883, 0.276219, 0.29431, 0.329373", \
+  "0.251089, 0.254173, 0.259196, 0.265718, 0.276044, 0.29413, 0.329195", \
+  "0.253178, 0.256269, 0.261294, 0.267803, 0.278122, 0.296221, 0.331311", \
+  "0.260322, 0.263492, 0.268623, 0.275242, 0.285692, 0.303931, 0.339185", \
+  "0.264124, 0.26757, 0.273128, 0.280241, 0.291282, 0.310125, 0.346249" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0157807, 0.0177133, 0.0209206, 0.0256426, 0.0354772, 0.05788, 0.106696", \
-  "0.0157526, 0.0176975, 0.0209086, 0.0256523, 0.0354472, 0.0579122, 0.106753", \
-  "0.0157485, 0.0176711, 0.0208795, 0.0255982, 0.0354407, 0.0578655, 0.10665", \
-  "0.0157092, 0.0176177, 0.0208302, 0.025548, 0.035392, 0.0578551, 0.106623", \
-  "0.0156808, 0.0175964, 0.0207703, 0.0255029, 0.0353374, 0.0578641, 0.106727", \
-  "0.0159247, 0.0178267, 0.0210055, 0.0256891, 0.0355284, 0.0580728, 0.106906", \
-  "0.0174125, 0.0193719, 0.0226011, 0.0272776, 0.0370095, 0.0594355, 0.108523" \
+  "0.0156145, 0.0175809, 0.0208241, 0.0256025, 0.035531, 0.0581912, 0.107584", \
+  "0.015606, 0.0175533, 0.0208114, 0.0255869, 0.0355166, 0.0581617, 0.107531", \
+  "0.0155682, 0.0175422, 0.0207794, 0.0255646, 0.0354883, 0.0581803, 0.10756", \
+  "0.0155424, 0.0175125, 0.0207406, 0.0255299, 0.03543, 0.0581733, 0.107451", \
+  "0.0155516, 0.0174966, 0.0207342, 0.0254954, 0.0354382, 0.0581646, 0.107493", \
+  "0.0160775, 0.0180378, 0.0212762, 0.0260091, 0.0359137, 0.0585912, 0.108022", \
+  "0.0181131, 0.0201695, 0.023505, 0.0282671, 0.0379884, 0.0606629, 0.110735" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.26776, 0.2707, 0.275444, 0.281606, 0.291314, 0.307892, 0.338676", \
-  "0.266224, 0.269161, 0.273909, 0.28007, 0.289776, 0.306352, 0.337135", \
-  "0.264745, 0.267682, 0.272428, 0.278585, 0.288287, 0.30486, 0.335643", \
-  "0.263932, 0.26687, 0.271613, 0.27777, 0.287468, 0.304037, 0.334818", \
-  "0.265969, 0.268911, 0.273663, 0.279824, 0.289519, 0.306082, 0.336862", \
-  "0.276847, 0.279822, 0.284622, 0.290841, 0.300587, 0.317174, 0.347956", \
-  "0.290818, 0.293972, 0.299069, 0.305647, 0.315794, 0.332652, 0.363518" \
+  "0.238034, 0.240952, 0.245646, 0.25175, 0.26145, 0.278078, 0.30906", \
+  "0.236575, 0.239492, 0.244185, 0.250287, 0.259985, 0.276611, 0.307592", \
+  "0.235148, 0.238065, 0.242756, 0.248855, 0.258548, 0.275171, 0.306152", \
+  "0.234422, 0.237341, 0.242031, 0.248128, 0.257814, 0.274433, 0.305412", \
+  "0.236641, 0.23956, 0.244251, 0.250352, 0.260033, 0.27665, 0.307625", \
+  "0.245532, 0.248512, 0.253309, 0.259528, 0.269322, 0.286009, 0.316994", \
+  "0.249955, 0.253178, 0.258379, 0.265091, 0.275456, 0.292575, 0.323766" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.015773, 0.0173719, 0.0200251, 0.0239794, 0.0322176, 0.0503959, 0.0903648", \
-  "0.0158232, 0.0173831, 0.0200036, 0.0239656, 0.0322128, 0.0503938, 0.0903658", \
-  "0.0158051, 0.0173864, 0.0200086, 0.0239675, 0.0321997, 0.0503865, 0.0903614", \
-  "0.0158156, 0.0173663, 0.0200116, 0.023958, 0.0321924, 0.0503747, 0.0903522", \
-  "0.0158551, 0.0174308, 0.0200459, 0.0239788, 0.032195, 0.0503727, 0.0903251", \
-  "0.0161169, 0.0177063, 0.0203491, 0.0242747, 0.0324234, 0.0505155, 0.0903911", \
-  "0.0177983, 0.0194219, 0.0221639, 0.026055, 0.0339428, 0.0515215, 0.0909145" \
+  "0.0151817, 0.0167748, 0.0194724, 0.0235442, 0.0319674, 0.0504286, 0.0908145", \
+  "0.0151798, 0.016774, 0.0194666, 0.0235391, 0.0319595, 0.050423, 0.0908102", \
+  "0.0151804, 0.0167599, 0.0194562, 0.0235242, 0.031945, 0.0504202, 0.0908094", \
+  "0.0151862, 0.0167658, 0.0194573, 0.0235219, 0.0319307, 0.0504099, 0.0908024", \
+  "0.0152707, 0.0168335, 0.019495, 0.0235412, 0.0319406, 0.0504108, 0.090773", \
+  "0.0158571, 0.017439, 0.0201139, 0.0241285, 0.0324215, 0.0507013, 0.0909048", \
+  "0.017939, 0.0196107, 0.0224289, 0.0264836, 0.034515, 0.052198, 0.0918679" \
 );
         }
       }
@@ -828,49 +828,49 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0562619, 0.056188, 0.0561273, 0.0561062, 0.0561221, 0.0561909, 0.056248", \
-  "0.0561167, 0.0560415, 0.0559822, 0.0559612, 0.0559772, 0.0560462, 0.0561035", \
-  "0.055752, 0.0556769, 0.0556177, 0.0555981, 0.0556142, 0.0556834, 0.0557348", \
-  "0.0549579, 0.0548842, 0.0548265, 0.054807, 0.0548194, 0.0549448, 0.0552454", \
-  "0.0537539, 0.0536777, 0.0536279, 0.0536075, 0.0536195, 0.0536902, 0.0537393", \
-  "0.05435, 0.0542742, 0.0542115, 0.0541786, 0.0541853, 0.054245, 0.0542916", \
-  "0.0627243, 0.0626359, 0.0625476, 0.062512, 0.0625069, 0.0625495, 0.0626439" \
+  "0.0526669, 0.0525996, 0.0525495, 0.0525402, 0.0525667, 0.0526314, 0.0526712", \
+  "0.0524873, 0.05242, 0.0523712, 0.052362, 0.0523858, 0.0524586, 0.0524852", \
+  "0.052068, 0.0519981, 0.0519493, 0.0519415, 0.0519681, 0.0520395, 0.0520796", \
+  "0.05122, 0.0511569, 0.0511041, 0.0510965, 0.0511257, 0.0512398, 0.0515282", \
+  "0.0503163, 0.0502503, 0.0502005, 0.0501903, 0.0502227, 0.0502946, 0.050333", \
+  "0.0523193, 0.0522435, 0.0521775, 0.0521544, 0.052171, 0.0522305, 0.0522571", \
+  "0.0660593, 0.0659669, 0.0658918, 0.0658522, 0.065843, 0.0658775, 0.0659648" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0862225, 0.0860918, 0.0859757, 0.0859109, 0.0859148, 0.0860005, 0.086148", \
-  "0.0861104, 0.0859824, 0.0858622, 0.0858001, 0.0858013, 0.0858894, 0.086038", \
-  "0.0858159, 0.0856879, 0.0855664, 0.0855056, 0.0855052, 0.0855943, 0.0857437", \
-  "0.0852488, 0.085114, 0.0849952, 0.0849367, 0.0849415, 0.0850274, 0.0851784", \
-  "0.0847503, 0.0846183, 0.0844965, 0.0844276, 0.0844318, 0.0845164, 0.0846551", \
-  "0.0874511, 0.0873059, 0.0871739, 0.0870913, 0.0870681, 0.0871438, 0.0872819", \
-  "0.0993893, 0.0992045, 0.0990289, 0.098906, 0.0988492, 0.0988594, 0.098963" \
+  "0.0765924, 0.0764881, 0.0764076, 0.0763838, 0.076426, 0.0765553, 0.0767493", \
+  "0.0764134, 0.0763078, 0.0762273, 0.0762035, 0.0762483, 0.0763749, 0.0765688", \
+  "0.0760112, 0.0759042, 0.0758224, 0.0757985, 0.075842, 0.0759699, 0.0761636", \
+  "0.0753502, 0.0752446, 0.0751626, 0.0751362, 0.0751701, 0.0752965, 0.0754964", \
+  "0.0751286, 0.0750098, 0.0749276, 0.0749012, 0.0749216, 0.0750476, 0.0752367", \
+  "0.0790879, 0.0789559, 0.0788503, 0.0787941, 0.0788172, 0.0789063, 0.0790678", \
+  "0.0950928, 0.0949344, 0.0947852, 0.0947192, 0.0947019, 0.0947507, 0.0948878" \
 );
         }
       }
     }
     pin (AP) {
       direction : input;
-      capacitance : 0.00968953;
-      rise_capacitance : 0.0097072;
-      fall_capacitance : 0.00967187;
+      capacitance : 0.00967394;
+      rise_capacitance : 0.00968667;
+      fall_capacitance : 0.00966121;
       max_transition : 0.64;
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00809181;
-      rise_capacitance : 0.00810015;
-      fall_capacitance : 0.00808346;
+      capacitance : 0.00805771;
+      rise_capacitance : 0.00806581;
+      fall_capacitance : 0.00804962;
       max_transition : 0.64;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.00563882;
-      rise_capacitance : 0.00568859;
-      fall_capacitance : 0.00558905;
+      capacitance : 0.00564027;
+      rise_capacitance : 0.00568864;
+      fall_capacitance : 0.0055919;
       max_transition : 0.64;
     }
   }

@@ -751,14 +751,14 @@ library (epb_cells_slow_1p08V_125C) {
     }
   }
   cell (epb_cml2cmos_1) {
-    area : 348.365;
-    cell_leakage_power : 4.4131e+08;
+    area : 344.736;
+    cell_leakage_power : 4.50903e+08;
     leakage_power () {
-      value : 4.40523e+08;
+      value : 4.50404e+08;
       when : "AP&!AN";
     }
     leakage_power () {
-      value : 4.42096e+08;
+      value : 4.51402e+08;
       when : "!AP&AN";
     }
     pin (Y) {
@@ -773,52 +773,52 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.326213, 0.335332, 0.349954, 0.36916, 0.398957, 0.448749, 0.544267", \
-  "0.325663, 0.334766, 0.349384, 0.368577, 0.398364, 0.448141, 0.54364", \
-  "0.325279, 0.334374, 0.34898, 0.368161, 0.397924, 0.447691, 0.543184", \
-  "0.325747, 0.33483, 0.349427, 0.3686, 0.398338, 0.448087, 0.543539", \
-  "0.329399, 0.338535, 0.353219, 0.372475, 0.402269, 0.45203, 0.547502", \
-  "0.340853, 0.350518, 0.366078, 0.386332, 0.417043, 0.467351, 0.563098", \
-  "0.345499, 0.357666, 0.37749, 0.40321, 0.440257, 0.495428, 0.594414" \
+  "0.297989, 0.307914, 0.323977, 0.34517, 0.377704, 0.43086, 0.532214", \
+  "0.297491, 0.307393, 0.323442, 0.344628, 0.377141, 0.430284, 0.531611", \
+  "0.297153, 0.307071, 0.32311, 0.344287, 0.376778, 0.429901, 0.531203", \
+  "0.297748, 0.307677, 0.323744, 0.344932, 0.37743, 0.430544, 0.531794", \
+  "0.30175, 0.311813, 0.328119, 0.349589, 0.382345, 0.435614, 0.536932", \
+  "0.311481, 0.322618, 0.340674, 0.364217, 0.399128, 0.453871, 0.556032", \
+  "0.311163, 0.326006, 0.350606, 0.38305, 0.429233, 0.493989, 0.60336" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0455592, 0.0508692, 0.0600567, 0.0731506, 0.0988472, 0.156913, 0.287872", \
-  "0.0455114, 0.0508236, 0.0600102, 0.0730641, 0.0987892, 0.156837, 0.287763", \
-  "0.045465, 0.0507882, 0.0599729, 0.0730419, 0.0987511, 0.156829, 0.287769", \
-  "0.0454267, 0.0507765, 0.0599674, 0.0730117, 0.0986986, 0.156743, 0.287485", \
-  "0.0457997, 0.0510946, 0.0602979, 0.0733062, 0.0988432, 0.156954, 0.287845", \
-  "0.0494996, 0.0550415, 0.0644156, 0.0772176, 0.102008, 0.158827, 0.288868", \
-  "0.0657428, 0.0729321, 0.0844078, 0.0983737, 0.121409, 0.172942, 0.298888" \
+  "0.0488433, 0.0549165, 0.0654197, 0.0798005, 0.106712, 0.167079, 0.306993", \
+  "0.0487982, 0.0549067, 0.0654103, 0.0797363, 0.106704, 0.166983, 0.306779", \
+  "0.0487601, 0.0548961, 0.0653723, 0.0797252, 0.10664, 0.166936, 0.306691", \
+  "0.0488889, 0.0549468, 0.0654307, 0.0797774, 0.106681, 0.166831, 0.306493", \
+  "0.0498643, 0.0560368, 0.0665781, 0.0808225, 0.107575, 0.167415, 0.30696", \
+  "0.0571137, 0.0637186, 0.0747404, 0.0889198, 0.114429, 0.171955, 0.309459", \
+  "0.0823313, 0.091771, 0.106895, 0.124227, 0.14908, 0.19984, 0.329839" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.317147, 0.325338, 0.338578, 0.35614, 0.384279, 0.431486, 0.520437", \
-  "0.316493, 0.324692, 0.337918, 0.355473, 0.383604, 0.430804, 0.519749", \
-  "0.316076, 0.324248, 0.337481, 0.355029, 0.383154, 0.430348, 0.519284", \
-  "0.316595, 0.324785, 0.338012, 0.355557, 0.383681, 0.430868, 0.51979", \
-  "0.320741, 0.328994, 0.342298, 0.359926, 0.388136, 0.435371, 0.524296", \
-  "0.333015, 0.341783, 0.355864, 0.374346, 0.403456, 0.451271, 0.54044", \
-  "0.339276, 0.350298, 0.36818, 0.391467, 0.426416, 0.478966, 0.5711" \
+  "0.2903, 0.299188, 0.313613, 0.332776, 0.363193, 0.413437, 0.507745", \
+  "0.289657, 0.298543, 0.31296, 0.332117, 0.362524, 0.412759, 0.507056", \
+  "0.289322, 0.298205, 0.312613, 0.331763, 0.362162, 0.412387, 0.506667", \
+  "0.290014, 0.298911, 0.313345, 0.332517, 0.362938, 0.413171, 0.507436", \
+  "0.294591, 0.303628, 0.318274, 0.337687, 0.368376, 0.418788, 0.513131", \
+  "0.305375, 0.315416, 0.331601, 0.352837, 0.385546, 0.437404, 0.532534", \
+  "0.305804, 0.319308, 0.341489, 0.370793, 0.414146, 0.475721, 0.577857" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0409284, 0.0455873, 0.0537633, 0.0659282, 0.0895598, 0.14093, 0.254767", \
-  "0.0410025, 0.0455715, 0.0537353, 0.0659129, 0.0895399, 0.140914, 0.254735", \
-  "0.0409929, 0.0455648, 0.0537254, 0.0658607, 0.0895115, 0.140888, 0.254711", \
-  "0.0410229, 0.0455873, 0.0537341, 0.0658932, 0.0895157, 0.140877, 0.25466", \
-  "0.0414343, 0.0460092, 0.0541563, 0.066306, 0.0898426, 0.141068, 0.254662", \
-  "0.0450429, 0.0497612, 0.0580221, 0.0699999, 0.0929194, 0.143034, 0.255719", \
-  "0.0608058, 0.0669001, 0.0769793, 0.0900358, 0.111596, 0.157286, 0.265612" \
+  "0.0439883, 0.0491715, 0.0583316, 0.0716029, 0.096533, 0.150317, 0.272541", \
+  "0.0439743, 0.0491599, 0.0583125, 0.0715782, 0.0965021, 0.150293, 0.272498", \
+  "0.04394, 0.0491723, 0.0583408, 0.0715591, 0.0964767, 0.150262, 0.272433", \
+  "0.0440802, 0.0492685, 0.0584459, 0.0716785, 0.0965663, 0.150293, 0.272372", \
+  "0.0451202, 0.0503965, 0.0595947, 0.0727604, 0.0974907, 0.150895, 0.272598", \
+  "0.0520302, 0.0576651, 0.0672508, 0.080458, 0.104115, 0.155463, 0.275417", \
+  "0.0765773, 0.0847444, 0.098107, 0.114321, 0.137861, 0.18349, 0.296024" \
 );
         }
       }
@@ -828,49 +828,49 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0117859, 0.0117978, 0.0118389, 0.0119016, 0.0119904, 0.0120846, 0.0121899", \
-  "0.0116317, 0.0116436, 0.0116826, 0.0117475, 0.0118342, 0.0119308, 0.0120236", \
-  "0.0112703, 0.0112823, 0.0113225, 0.0113854, 0.0114745, 0.0115693, 0.0116695", \
-  "0.0104872, 0.0104993, 0.0105374, 0.0106061, 0.0107106, 0.0108417, 0.0110733", \
-  "0.00896047, 0.00897185, 0.00900916, 0.00906943, 0.0091519, 0.00924014, 0.00932245", \
-  "0.00590443, 0.00589637, 0.00592345, 0.00597487, 0.00603984, 0.00611851, 0.00618139", \
-  "-0.000132335, -0.000161419, -0.000168899, -0.000119061, -4.09872e-05, 1.13365e-05, 9.7692e-05" \
+  "0.00835918, 0.00836135, 0.00839705, 0.00845434, 0.00853113, 0.00858314, 0.00858892", \
+  "0.00820519, 0.00820956, 0.00824309, 0.0083026, 0.00837725, 0.00842935, 0.00843742", \
+  "0.00784275, 0.00784384, 0.00787741, 0.00793806, 0.00801062, 0.00806395, 0.0080723", \
+  "0.00701676, 0.00702016, 0.0070538, 0.00711784, 0.00721322, 0.00729909, 0.00742898", \
+  "0.00522756, 0.00522541, 0.00525625, 0.00531056, 0.00537924, 0.00542126, 0.00541946", \
+  "0.00113933, 0.00112048, 0.00113403, 0.00116919, 0.00121792, 0.00124785, 0.00124289", \
+  "-0.00695477, -0.00704116, -0.00710263, -0.0070918, -0.00702031, -0.00698117, -0.00693199" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0289024, 0.0289143, 0.0289542, 0.0290233, 0.0291258, 0.0292325, 0.0292764", \
-  "0.0288188, 0.0288295, 0.0288694, 0.0289384, 0.0290419, 0.0291485, 0.029192", \
-  "0.0285576, 0.0285705, 0.0286104, 0.0286793, 0.0287803, 0.0288899, 0.0289337", \
-  "0.0280174, 0.0280279, 0.0280699, 0.0281375, 0.0282382, 0.028347, 0.0283962", \
-  "0.026945, 0.0269531, 0.0269927, 0.0270577, 0.0271567, 0.0272624, 0.0273134", \
-  "0.024677, 0.0246743, 0.0247012, 0.0247497, 0.024836, 0.0249356, 0.0249918", \
-  "0.0196695, 0.019623, 0.0196089, 0.0196488, 0.0197112, 0.0198134, 0.0198958" \
+  "0.0221391, 0.022152, 0.0221974, 0.0222751, 0.0223863, 0.0224953, 0.0225438", \
+  "0.0220452, 0.0220549, 0.0221002, 0.0221779, 0.0222891, 0.0223981, 0.0224497", \
+  "0.0217611, 0.0217741, 0.0218183, 0.021896, 0.0220071, 0.0221149, 0.0221663", \
+  "0.0211362, 0.0211447, 0.0211912, 0.0212677, 0.0213765, 0.0214841, 0.0215361", \
+  "0.0197098, 0.0197163, 0.0197538, 0.0198248, 0.0199292, 0.020031, 0.0200857", \
+  "0.0162053, 0.0161945, 0.0162026, 0.0162539, 0.0163375, 0.0164265, 0.0164884", \
+  "0.00877018, 0.00868046, 0.00861566, 0.00862315, 0.00869544, 0.00881842, 0.00892397" \
 );
         }
       }
     }
     pin (AP) {
       direction : input;
-      capacitance : 0.00928779;
-      rise_capacitance : 0.00929685;
-      fall_capacitance : 0.00927873;
+      capacitance : 0.00927887;
+      rise_capacitance : 0.00928762;
+      fall_capacitance : 0.00927012;
       max_transition : 0.64;
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00766298;
-      rise_capacitance : 0.00766769;
-      fall_capacitance : 0.00765827;
+      capacitance : 0.00764701;
+      rise_capacitance : 0.00765022;
+      fall_capacitance : 0.0076438;
       max_transition : 0.64;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.00485944;
-      rise_capacitance : 0.00492248;
-      fall_capacitance : 0.0047964;
+      capacitance : 0.00485709;
+      rise_capacitance : 0.00492066;
+      fall_capacitance : 0.00479352;
       max_transition : 0.64;
     }
   }

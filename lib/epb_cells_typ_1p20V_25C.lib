@@ -751,14 +751,14 @@ library (epb_cells_typ_1p20V_25C) {
     }
   }
   cell (epb_cml2cmos_1) {
-    area : 348.365;
-    cell_leakage_power : 4.85995e+08;
+    area : 344.736;
+    cell_leakage_power : 4.98168e+08;
     leakage_power () {
-      value : 4.84432e+08;
+      value : 4.97267e+08;
       when : "AP&!AN";
     }
     leakage_power () {
-      value : 4.87559e+08;
+      value : 4.99069e+08;
       when : "!AP&AN";
     }
     pin (Y) {
@@ -773,52 +773,52 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.303416, 0.30834, 0.316251, 0.326572, 0.342822, 0.371251, 0.426668", \
-  "0.30248, 0.307401, 0.315308, 0.325621, 0.341866, 0.370295, 0.425707", \
-  "0.30167, 0.306585, 0.314484, 0.324785, 0.341019, 0.369443, 0.424852", \
-  "0.301556, 0.306463, 0.314349, 0.324632, 0.340844, 0.369262, 0.424672", \
-  "0.303892, 0.308792, 0.316675, 0.32694, 0.343123, 0.371533, 0.42694", \
-  "0.313212, 0.318226, 0.326296, 0.336724, 0.353026, 0.381509, 0.436984", \
-  "0.319804, 0.325441, 0.334543, 0.346113, 0.363548, 0.392792, 0.448987" \
+  "0.265629, 0.270699, 0.278841, 0.289437, 0.306021, 0.334907, 0.391235", \
+  "0.264743, 0.269813, 0.277948, 0.288536, 0.305115, 0.333995, 0.390315", \
+  "0.264039, 0.269103, 0.27723, 0.287807, 0.304371, 0.333247, 0.389554", \
+  "0.264104, 0.269163, 0.277282, 0.287843, 0.304386, 0.333253, 0.38955", \
+  "0.266688, 0.27176, 0.279907, 0.290478, 0.307019, 0.335897, 0.392215", \
+  "0.273695, 0.279029, 0.28761, 0.298608, 0.315523, 0.344624, 0.401134", \
+  "0.270523, 0.276711, 0.286757, 0.299463, 0.318188, 0.348708, 0.406829" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0247884, 0.0277141, 0.0326287, 0.039924, 0.0553655, 0.0910006, 0.168768", \
-  "0.0247766, 0.0276747, 0.0326003, 0.0399066, 0.055377, 0.0909601, 0.16872", \
-  "0.0247415, 0.027637, 0.0325547, 0.0398645, 0.0553457, 0.0909307, 0.16869", \
-  "0.0246811, 0.0275819, 0.0324796, 0.0397898, 0.0552935, 0.0908458, 0.168532", \
-  "0.0246428, 0.0275623, 0.0324252, 0.0397188, 0.0552294, 0.0908314, 0.168594", \
-  "0.0253782, 0.028353, 0.0331786, 0.0403852, 0.0557273, 0.091182, 0.168865", \
-  "0.0294197, 0.0327227, 0.0378303, 0.0449513, 0.0594471, 0.0938826, 0.171339" \
+  "0.0250204, 0.0280699, 0.0331667, 0.0406037, 0.056211, 0.0922476, 0.171313", \
+  "0.0250255, 0.0280492, 0.0331232, 0.0405743, 0.0561861, 0.0922278, 0.171313", \
+  "0.024986, 0.0280092, 0.0330895, 0.0405399, 0.0561632, 0.0921949, 0.171281", \
+  "0.0249403, 0.0279581, 0.0330314, 0.0404758, 0.0560984, 0.0920763, 0.171003", \
+  "0.024999, 0.0280784, 0.0330982, 0.0404879, 0.056158, 0.0921553, 0.171123", \
+  "0.0266711, 0.0298464, 0.0349209, 0.0422329, 0.057474, 0.0929827, 0.171806", \
+  "0.0324044, 0.0360547, 0.0416514, 0.0490338, 0.0634124, 0.0978041, 0.177341" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.289081, 0.293586, 0.300771, 0.310158, 0.325253, 0.350878, 0.398789", \
-  "0.287887, 0.292392, 0.299583, 0.308968, 0.324057, 0.349679, 0.397589", \
-  "0.286788, 0.291301, 0.298481, 0.307859, 0.322942, 0.34856, 0.396468", \
-  "0.286371, 0.29086, 0.29804, 0.307411, 0.322481, 0.348095, 0.395999", \
-  "0.28891, 0.293411, 0.300581, 0.309947, 0.325007, 0.350621, 0.398517", \
-  "0.299507, 0.304111, 0.311431, 0.320948, 0.336154, 0.361862, 0.409769", \
-  "0.30744, 0.312566, 0.320772, 0.331309, 0.347663, 0.374203, 0.422423" \
+  "0.253339, 0.25793, 0.265256, 0.274819, 0.290195, 0.316192, 0.364914", \
+  "0.252204, 0.256785, 0.26411, 0.27367, 0.28904, 0.315034, 0.363753", \
+  "0.251227, 0.255809, 0.263127, 0.272678, 0.288039, 0.314028, 0.362745", \
+  "0.251044, 0.255629, 0.262939, 0.272481, 0.287832, 0.313817, 0.362528", \
+  "0.254055, 0.258656, 0.265978, 0.275534, 0.290895, 0.31689, 0.365592", \
+  "0.262408, 0.267242, 0.274901, 0.284827, 0.300567, 0.326812, 0.375579", \
+  "0.259487, 0.265068, 0.274011, 0.285484, 0.303082, 0.330813, 0.380437" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0224763, 0.0248367, 0.028971, 0.0353568, 0.0482542, 0.076238, 0.137246", \
-  "0.0224576, 0.02485, 0.0289551, 0.0353767, 0.0482401, 0.0762224, 0.137241", \
-  "0.0224226, 0.0248114, 0.0289108, 0.0353383, 0.0482203, 0.076215, 0.137231", \
-  "0.0224177, 0.0247968, 0.0289069, 0.0353087, 0.0481891, 0.0761918, 0.137221", \
-  "0.0224183, 0.0247716, 0.0288948, 0.035275, 0.0481817, 0.076186, 0.137194", \
-  "0.0231233, 0.0255214, 0.0296317, 0.0359809, 0.0487474, 0.0765253, 0.137316", \
-  "0.0270534, 0.0296876, 0.0340467, 0.0404144, 0.0526125, 0.0791734, 0.138816" \
+  "0.0224693, 0.0249164, 0.0291933, 0.0357706, 0.0488795, 0.0773419, 0.13947", \
+  "0.0224337, 0.0248986, 0.029178, 0.0357762, 0.0488625, 0.0773347, 0.139459", \
+  "0.0224112, 0.0248729, 0.0291297, 0.0357487, 0.0488344, 0.0773158, 0.139452", \
+  "0.0223843, 0.0248252, 0.0290957, 0.0357149, 0.0488069, 0.0772889, 0.139431", \
+  "0.0224983, 0.0249358, 0.0292011, 0.0357915, 0.048874, 0.0773266, 0.139413", \
+  "0.0240901, 0.0266, 0.0309238, 0.0374399, 0.0502291, 0.0781869, 0.13979", \
+  "0.0295285, 0.0324662, 0.0372659, 0.0440584, 0.0563406, 0.0827679, 0.143168" \
 );
         }
       }
@@ -828,49 +828,49 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0276631, 0.0276559, 0.0276716, 0.0277148, 0.0277857, 0.0278927, 0.0279891", \
-  "0.0275159, 0.0275075, 0.0275232, 0.0275654, 0.0276376, 0.0277448, 0.0278404", \
-  "0.0271274, 0.0271215, 0.0271374, 0.0271796, 0.027252, 0.0273571, 0.0274535", \
-  "0.0262516, 0.0262422, 0.0262594, 0.0263055, 0.0264023, 0.0265728, 0.0268291", \
-  "0.0247267, 0.0247202, 0.024734, 0.024777, 0.0248466, 0.02495, 0.0250431", \
-  "0.0230411, 0.0230352, 0.0230413, 0.0230714, 0.0231315, 0.0232248, 0.0233034", \
-  "0.0220515, 0.0220275, 0.0220349, 0.0220662, 0.0221096, 0.022224, 0.0222405" \
+  "0.0250599, 0.0250587, 0.0250815, 0.0251307, 0.0252028, 0.0252916, 0.0253409", \
+  "0.0248935, 0.0248923, 0.0249164, 0.0249644, 0.0250365, 0.0251254, 0.0251724", \
+  "0.024505, 0.0245039, 0.0245268, 0.0245773, 0.0246494, 0.0247385, 0.024787", \
+  "0.0236865, 0.0236854, 0.0237096, 0.0237614, 0.0238589, 0.0240236, 0.0242178", \
+  "0.0225099, 0.0225078, 0.0225298, 0.0225781, 0.0226468, 0.0227402, 0.0227778", \
+  "0.0214864, 0.0214774, 0.0214805, 0.0215195, 0.0215826, 0.0216486, 0.0216878", \
+  "0.023776, 0.0237677, 0.0237797, 0.0238314, 0.023895, 0.0239984, 0.0240574" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0507474, 0.0507401, 0.0507593, 0.0508168, 0.0509308, 0.051083, 0.0512219", \
-  "0.0506831, 0.0506759, 0.050695, 0.0507549, 0.0508663, 0.0510184, 0.0511569", \
-  "0.0504562, 0.050449, 0.050468, 0.0505278, 0.050639, 0.0507944, 0.0509335", \
-  "0.0499422, 0.0499348, 0.0499562, 0.0500134, 0.0501267, 0.0502814, 0.050423", \
-  "0.0491778, 0.049173, 0.0491915, 0.0492497, 0.0493624, 0.0495134, 0.0496581", \
-  "0.0490592, 0.0490472, 0.0490562, 0.0491101, 0.0492059, 0.0493557, 0.0494992", \
-  "0.0500682, 0.0500285, 0.0500128, 0.0500331, 0.0501181, 0.0502354, 0.0503822" \
+  "0.0430403, 0.0430439, 0.0430823, 0.0431626, 0.0432994, 0.043477, 0.0436605", \
+  "0.0429333, 0.0429368, 0.0429776, 0.0430556, 0.0431911, 0.0433698, 0.043552", \
+  "0.042654, 0.0426588, 0.0426983, 0.0427774, 0.0429117, 0.0430915, 0.0432748", \
+  "0.0421094, 0.0421116, 0.0421524, 0.0422314, 0.0423643, 0.042544, 0.0427258", \
+  "0.0415661, 0.0415697, 0.0416054, 0.0416806, 0.0418123, 0.0419869, 0.0421656", \
+  "0.0416525, 0.0416525, 0.0416734, 0.0417334, 0.0418384, 0.0420003, 0.0421682", \
+  "0.0446702, 0.0446342, 0.0446582, 0.0447266, 0.0448429, 0.0450072, 0.0452002" \
 );
         }
       }
     }
     pin (AP) {
       direction : input;
-      capacitance : 0.00943757;
-      rise_capacitance : 0.00945161;
-      fall_capacitance : 0.00942353;
+      capacitance : 0.00942278;
+      rise_capacitance : 0.00943611;
+      fall_capacitance : 0.00940944;
       max_transition : 0.64;
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00782614;
-      rise_capacitance : 0.00783228;
-      fall_capacitance : 0.00782;
+      capacitance : 0.00779882;
+      rise_capacitance : 0.00780261;
+      fall_capacitance : 0.00779503;
       max_transition : 0.64;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.00522619;
-      rise_capacitance : 0.00528533;
-      fall_capacitance : 0.00516706;
+      capacitance : 0.00522568;
+      rise_capacitance : 0.00528624;
+      fall_capacitance : 0.00516512;
       max_transition : 0.64;
     }
   }

@@ -79,12 +79,12 @@ XMIN10 O1 OUT VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XMIN11 O1 OUT VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XMIP10 O1 OUT VDD VDD sg13_lv_pmos w=1.185u l=0.13u
 XMIP11 O1 OUT VDD VDD sg13_lv_pmos w=1.185u l=0.13u
-XRB1 OUT O1 VSS rhigh w=0.5u l=6u
+XRB1 OUT O1 VSS rhigh w=0.5u l=5u
 XMIN20 O2 OUTB VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XMIN21 O2 OUTB VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 XMIP20 O2 OUTB VDD VDD sg13_lv_pmos w=1.185u l=0.13u
 XMIP21 O2 OUTB VDD VDD sg13_lv_pmos w=1.185u l=0.13u
-XRB2 OUTB O2 VSS rhigh w=0.5u l=6u
+XRB2 OUTB O2 VSS rhigh w=0.5u l=5u
 XMXNA0 O2 O1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMXNA1 O2 O1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMXPA0 O2 O1 VDD VDD sg13_lv_pmos w=0.48u l=0.13u
