@@ -28,8 +28,8 @@ Rows of the plan's review
      - The receiver's mirror-side pair drain misses its headroom at ss, because the preamplifier's common mode is higher than planned.
      - blocks release
      - Shared PMOS shifts the preamplifier's common mode down, the mirror is 8 um or wider, and every headroom condition is a margin that the rx bench prints. Extended by C1.
-     - rx bench row rx_headroom at six corners, schematic first, then extracted
-     - not built: receiver issue (``epb_bridge:spec:rx_*``, ``epb:case:rx_headroom_switched``)
+     - rx bench row rx_headroom at six corners and six paired resistor corners, schematic first (doc/circuits.md), then extracted
+     - the plan's preamplifier is replaced by the folded stage (doc/circuits.md, Receiver); the rx bench prints every margin, on the schematic at 18 combinations and both swings (``python3 -m epb.rxbench study``, commit ce72b94) and extracted at twelve corners (``signoff run signoff/epb_bridge.toml``); it misses at 500 mV at the ss corners on the tail and at ff, -40 C on an output-side cascode (``epb_bridge:spec:rx_headroom``)
    * - DR3
      - The logical-effort path started at the first leaf, which gave a 14 % worse chain that also inverted RX_Y.
      - blocks release
@@ -52,14 +52,14 @@ Rows of the plan's review
      - The lane bench read tail currents from devices inside the extracted macro, which would crash under the crossed-input fault.
      - blocks release
      - Tail currents come from the tx and rx benches on their own supplies. The lane and macro benches read ports only.
-     - crossed-input fault must fail lvs and the lane bench's errors row
-     - not built: receiver and lane issue (``epb:fault:crossed_inputs``)
+     - crossed-input fault must fail lvs and logic in epb_cells, lvs and the rx bench's errors row in epb_bridge, and the lane bench's errors row
+     - the crossed-input fault is built (``tests/faults/crossed_inputs.patch``) and caught by lvs and logic in epb_cells and by lvs and rx_errors in epb_bridge; the rx bench reads only ports and labelled nets and counts errors in a fixed sense; the lane bench's errors row waits for the lane (``epb:fault:crossed_inputs``)
    * - DR7
      - The receiver was only driven by our own transmitter, so its range from 150 mV was never tested.
      - test gap
      - An rx bench drives the receiver from ideal CML sources at 150 mV and 500 mV.
      - rx bench rows rx_errors and rx_dcd at both swings, six corners
-     - not built: receiver issue (``epb_bridge:spec:rx_*``)
+     - covered: rows rx_errors and rx_dcd at 150 mV and 500 mV pass at every corner of epb_bridge on the extracted cell, and at all 18 combinations on the schematic (zero errors, -1.22 % to +0.56 %, doc/circuits.md)
    * - DR8
      - With ties only at the lane ends, the receiver's pair would sit 21 to 35 um from a substrate tie (LU.b allows 20 um).
      - blocks release
@@ -111,13 +111,13 @@ Cases C1 and C4 were run as schematic decks of the plan's devices (``benches/rev
      - blocks release
      - Every receiver headroom condition is written for the settled, switched state as well as the balanced one. The plan has since replaced the preamplifier and amplifier by a folded stage whose pair drains hang from rhigh feeds near VDD, and the rx bench prints every margin in the balanced and both switched states before layout.
      - rx bench row rx_headroom, switched and balanced, at 150 mV and 500 mV, six corners
-     - case holds; not built: receiver issue (``epb:case:rx_headroom_switched``)
+     - built: the rx bench prints the margin of every analogue device in the balanced and both switched states; the listed misses are at 500 mV (``epb_bridge:spec:rx_headroom``, ``epb:case:rx_headroom_switched``)
    * - C2
      - Monte Carlo never runs the receiver at its minimum swing, and no Monte Carlo row counts errors, so a sample with bit errors or a late weak side passes.
      - blocks release
      - Mismatch samples also run the rx bench at 150 mV, at typical and at ss, 1.08 V, -40 C, with zero PRBS7 errors in every sample and dcd_pct held to the mc_dcd limits.
      - rx bench Monte Carlo rows at 150 mV; lane Monte Carlo errors row
-     - case holds by reading the plan; not built: Monte Carlo issue (``epb:case:mc_rx_min_swing``)
+     - built: rows rx_mc_errors (zero errors in every sample, passes) and rx_mc_dcd (misses, 3 sigma of 9 % to 16.5 %) at tt and at ss, -40 C with the worst-case resistor; lane Monte Carlo waits for the lane (``epb_bridge:spec:rx_mc_dcd``, ``epb:case:mc_rx_min_swing``)
    * - C3
      - No bench runs a receiver beside a transmitter that carries unrelated data, so crosstalk from TX_A and neighbouring RX_Y edges onto a weak receiver crossing is never simulated.
      - blocks release
@@ -197,7 +197,7 @@ The changed circuits had two more rounds of review: DR13 to DR16 on the rhigh tr
      - test gap
      - Every Monte Carlo sample loads the MOS and the resistor mismatch sections, an rhigh sentinel stands beside the NMOS one, and the feeds and the cascode-gate replica are sized for matching.
      - rx Monte Carlo at 150 mV with both sections; sentinel rows for both device kinds
-     - held for the receiver: the tx Monte Carlo already loads both sections and carries both sentinels (rows mc_tx_sentinel and mc_tx_sentinel_res pass); rx Monte Carlo not built: receiver issue (``epb:case:mc_rx_min_swing``, ``epb_bridge:spec:rx_*``)
+     - built: the mc_rx bench loads both mismatch sections and carries both sentinels (rows rx_mc_sentinel and rx_mc_sentinel_res pass); the feeds are two 1 um by 2 um units a side and the replica four 0.5 um by 0.9 um units; the offset sigma is about 14 mV against the goal of 5 mV (DR25)
    * - DR16
      - The budget for epb_bridge does not hold on 2 cores if all 18 combinations of MOS and resistor corners run as corners, and extracted netlists are slower than the schematic decks it was measured on.
      - blocks release
@@ -209,19 +209,19 @@ The changed circuits had two more rounds of review: DR13 to DR16 on the rhigh tr
      - blocks release
      - The cell's output port is a node that no feedback resistor loads, for example a first chain leaf inside the cell.
      - static operating points at ss 125 C and ss -40 C, three resistor corners, 150 mV and 500 mV, both states, with the port within 10 % of a rail; signoff logic on epb_cml2cmos_1
-     - not built: receiver issue (``epb:cell:epb_cml2cmos_1``)
+     - covered: Y is the output of a leaf inverter that no resistor loads; row rx_rail holds Y within 10 % of a rail in both static states at every corner and both swings (0.0 % at all 36 schematic points), and signoff logic passes on epb_cml2cmos_1
    * - DR18
      - Through the expected chain into 150 fF the delay is 588 ps to 596 ps at ss, -40 C with the worst-case resistor against 600 ps, because the resistor-loaded stage 1 gives the first leaf a slow edge. A little more wiring breaks the row.
      - blocks release
      - Stage 1 and the chain are sized for the corner where rx_delay binds, with stage 1 counted as the slow stage it is.
      - rx bench with the chosen chain on the extracted cell at ss -40 C with the worst-case resistor, both swings (receiver issue); the effort study reports rx_delay there (effort-study issue)
-     - not built: receiver and effort-study issues (``epb:cell:epb_cml2cmos_1``, ``epb:study:effort``)
+     - open: through the stand-in chain the receiver takes 600 ps to 690 ps at ss, -40 C (``epb_bridge:spec:rx_delay``); the effort study sizes the chain in its own issue (``epb:study:effort``)
    * - DR19
      - The rx bench reads only ports, and the receiver's supply current is well above its tail current, so rx_tail either fails its 400 uA row or cannot be read at all.
      - blocks release
      - The tails return through a port of their own, tied to VSS in the lane, and the rx bench reads rx_tail there.
      - rx bench tail_ua, checked once against the device currents in a schematic operating point at ff -40 C and ss 125 C with the best-case resistor
-     - not built: receiver issue (``epb:cell:epb_cml2cmos_1``, ``epb_bridge:spec:rx_*``)
+     - covered: the tails return through VSST and the rx bench reads tail_ua there (row rx_tail passes, 105 uA to 267 uA on the schematic); ``tests/test_33_rx_bench_opinion.py`` checks it against the tail devices' currents in an operating point at ff -40 C and ss 125 C with the best-case resistor, within 0.2 %
 
 Review of the transmitter and bias cell as built (fifth round)
 --------------------------------------------------------------
@@ -243,7 +243,7 @@ After the transmitter and bias cell were sized and drawn (doc/circuits.md), one 
      - blocks release
      - The receiver's input is held to a stated budget per wire, and the receiver issue sizes its pair for it, or the transmitter is sized again for the receiver's real input. The tx bench replaces its 10 fF by the extracted receiver once it exists.
      - tx bench with the extracted receiver's input on each wire (receiver issue); lane bench rows lane_swing and lane_delay
-     - open: receiver issue (``epb:case:swing_at_rate``)
+     - held: the receiver's pair is five fingers of 1 um by 0.13 um, and its Liberty gives 9.3 fF to 9.7 fF on AP and 7.7 fF to 8.1 fF on AN; with the real receiver on the extracted transmitter the slowest edge took 240.4 ps at ss, -40 C with the worst-case resistor (sixth review round); the lane bench waits for the lane (``epb:case:swing_at_rate``)
    * - DR21
      - The stated budget of about 20 fF a wire came from the swing alone. At 20 fF the extracted transmitter's delay was 249.3 ps and at 21 fF 250.7 ps, so a receiver drawn to the budget fails tx_delay.
      - blocks release
