@@ -137,27 +137,36 @@ def logic_cell(cell, arcs, delay_template, energy_template, max_transition):
     group.set("area", cell.area)
     leakage_states(group, arcs.leakage)
 
+    output_pin(group, output, function, pin_in, arcs, delay_template, energy_template)
+    input_pin(group, pin_in, (arcs.rise_capacitance, arcs.fall_capacitance), max_transition)
+    return group
+
+
+def output_pin(group, output, function, related, arcs, delay_template, energy_template):
     out = group.add(Group("pin", output))
     out.set("direction", Bare("output"))
     out.set("function", function)
     out.set("max_capacitance", arcs.loads[-1])
     timing = out.add(Group("timing"))
-    timing.set("related_pin", pin_in)
+    timing.set("related_pin", related)
     timing.set("timing_sense", Bare("negative_unate" if function.startswith("!") else "positive_unate"))
     timing.set("timing_type", Bare("combinational"))
     delay_tables(timing, delay_template, arcs)
     power = out.add(Group("internal_power"))
-    power.set("related_pin", pin_in)
+    power.set("related_pin", related)
     for kind in ("rise_power", "fall_power"):
         power.add(table(kind, energy_template, arcs.slews, arcs.loads, getattr(arcs, kind)))
 
-    pin = group.add(Group("pin", pin_in))
+
+def input_pin(group, name, capacitances, max_transition):
+    """An input pin with its rise and fall capacitance and their mean."""
+    rise, fall = capacitances
+    pin = group.add(Group("pin", name))
     pin.set("direction", Bare("input"))
-    pin.set("capacitance", arcs.capacitance)
-    pin.set("rise_capacitance", arcs.rise_capacitance)
-    pin.set("fall_capacitance", arcs.fall_capacitance)
+    pin.set("capacitance", (rise + fall) / 2)
+    pin.set("rise_capacitance", rise)
+    pin.set("fall_capacitance", fall)
     pin.set("max_transition", max_transition)
-    return group
 
 
 def leakage_states(group, leakage):
@@ -202,13 +211,7 @@ def cml_cell(cell, static, delay_template, max_transition):
             continue
         if port.name not in static.pins:
             raise ValueError(f"{cell.name}: input {port.name} has no measured capacitance")
-        rise, fall = static.pins[port.name]
-        pin = group.add(Group("pin", port.name))
-        pin.set("direction", Bare("input"))
-        pin.set("capacitance", static.capacitance(port.name))
-        pin.set("rise_capacitance", rise)
-        pin.set("fall_capacitance", fall)
-        pin.set("max_transition", max_transition)
+        input_pin(group, port.name, static.pins[port.name], max_transition)
     return group
 
 
@@ -229,32 +232,14 @@ def receiver_cell(cell, static, delay_template, energy_template, max_transition)
     group.set("area", cell.area)
     leakage_states(group, static.leakage)
 
-    out = group.add(Group("pin", output))
-    out.set("direction", Bare("output"))
-    out.set("function", function)
-    out.set("max_capacitance", arcs.loads[-1])
-    timing = out.add(Group("timing"))
-    timing.set("related_pin", related)
-    timing.set("timing_sense", Bare("negative_unate" if function.startswith("!") else "positive_unate"))
-    timing.set("timing_type", Bare("combinational"))
-    delay_tables(timing, delay_template, arcs)
-    power = out.add(Group("internal_power"))
-    power.set("related_pin", related)
-    for kind in ("rise_power", "fall_power"):
-        power.add(table(kind, energy_template, arcs.slews, arcs.loads, getattr(arcs, kind)))
+    output_pin(group, output, function, related, arcs, delay_template, energy_template)
 
     for port in cell.ports:
         if port.use != "signal" or port.direction != "input":
             continue
         if port.name not in static.pins:
             raise ValueError(f"{cell.name}: input {port.name} has no measured capacitance")
-        rise, fall = static.pins[port.name]
-        pin = group.add(Group("pin", port.name))
-        pin.set("direction", Bare("input"))
-        pin.set("capacitance", static.capacitance(port.name))
-        pin.set("rise_capacitance", rise)
-        pin.set("fall_capacitance", fall)
-        pin.set("max_transition", max_transition)
+        input_pin(group, port.name, static.pins[port.name], max_transition)
     return group
 
 
