@@ -75,7 +75,7 @@ Both cells are placed by the placement layer (epb/place.py), which puts NMOS fin
 | A | input | CMOS |
 | VBN | input (transmitter), output (bias cell) | about 0.4 V to 0.6 V |
 
-epb_cml2cmos_1 is placed by the same layer, 192 sites wide. Its order is set by the six Metal2 rows rather than by the devices. Over the tail and the pair, TAIL, VSST, FA, FB and AP each need a row, so the four feed units stand alone beside the pair with nothing beneath them (Stack alone), and the tail's gate contact sits at its end, which leaves the channel above the tail to TAIL. The cascodes and the NMOS mirrors follow, then RB1, the inverters and RB2, each feedback resistor beside its own inverter. The upper half over RB1 holds the VBP diode, and the replica's four units lie over RB2. Without an output leaf that order does not route, and a second floorplan with the diode and the replica at the end is taken.
+epb_cml2cmos_1 is placed by the same layer, 190 sites wide (91.2 um). Its order is set by the six Metal2 rows rather than by the devices. Over the tail and the pair, TAIL, VSST, FA, FB and AP each need a row, so the four feed units stand alone beside the pair with nothing beneath them (Stack alone), and the tail's gate contact sits at its end, which leaves the channel above the tail to TAIL. The cascodes and the NMOS mirrors follow, then RB1, the inverters and RB2, each feedback resistor beside its own inverter. The upper half over RB1 holds the VBP diode, and the replica's four units lie over RB2. Without an output leaf that order does not route, and a second floorplan with the diode and the replica at the end is taken.
 
 The pair, the VBL mirror and both NMOS mirrors are common-centroid (ABBA) in one orientation. Each block of a patterned stack gets the same number of fingers, so a mirror of two 1 um fingers per device is drawn as four fingers of 0.5 um per device (AABBBBAA), and a patterned island is never reversed to share a column. No dummies are drawn, because a dummy would be a device of the schematic as well. The pair's gate wiring is short but not symmetric. AP has a contact at each end of the pair and a strap between them, AN one contact in the middle. Liberty gives AP 9.3 fF to 9.7 fF and AN 7.7 fF to 8.1 fF over the three corners, within the transmitter's 10 fF per wire.
 
