@@ -290,3 +290,8 @@ The rx bench under the kit's MOS and resistor mismatch sections at 150 mV, seeds
 | slow_1p08V_m40C wcs | 30 of 30 | 0 | -0.95 | 5.19 | 16.52 | 676 | 47.2 | +2.31 | 13.63 | 14.43 | 4.86 |
 
 Every sample that ran counts zero errors, but the duty-cycle error spreads to a 3 sigma bound of 10 % at tt and 16.5 % at ss, -40 C, against mc_dcd's 5 %. It follows the input offset, whose sigma of about 14 mV is almost three times our goal of 5 mV. The five-finger pair alone gives about 6.8 mV (3.9 mV um over the square root of 0.65 um2 is 4.8 mV per side, by the coefficient the transmitter section uses), and the two-finger mirrors and the cascodes add to it. Their areas are what the headroom and the delay allowed. Seeds 5, 6, 17 and 30 at tt did not run: the operating point found a singular matrix at a node of the bias cell's replica resistors. They stay in the run as misses. Both are listed in signoff/pending (DR25).
+
+## Extracted cell
+
+The rx bench on the netlists that signoff extracts from the drawn cell (190 sites, 91.2 um) is reported in doc/receiver_bench.md, from the CI run of commit a391283. The drawn cell keeps every point free of errors, its duty-cycle error within -1.4 % to +0.1 % and Y on its rails, but it is slower than the schematic, by up to 210 ps at ss, -40 C (838 ps with the worst-case resistor at 150 mV). The headroom misses at 500 mV at 8 of 12 corners, by 78.8 mV at most, on the tail and on the output-side cascode into OUT. Under mismatch at ss, -40 C with the worst-case resistor some samples count errors. These are the listed misses rx_delay, rx_headroom, rx_mc_errors and rx_mc_dcd in signoff/pending.
+

@@ -140,45 +140,45 @@ Every sample at both points counts zero errors, but the duty-cycle error spreads
 
 ## Extracted results
 
-The figures below come from `signoff run signoff/epb_bridge.toml` with the decks of commit 1d24e88, on the extracted netlists. The receiver in that run has the sizes of commit 06409ea, because the floorplan does not close at the sizes of commit cf06e3d (`python3 -m epb build` stops with "no free Metal2 row joins net FA"), so these results stand until its layout at those sizes lands. Devices are named as in the schematic, with the extracted name in parentheses.
+The figures below come from `signoff run signoff/epb_bridge.toml` in a CI run of commit a391283 (a clean clone, `.ci/run` on two cores), on the netlists that signoff extracted from the drawn receiver of 190 sites. Its cells are those of the commits after it, which changed only documents, tests, the Liberty writer's code (the files are unchanged) and the crossed-input patch. The worst device is named as in the extracted netlist, with its drain, gate and source.
 
 | corner | swing mV | tail_ua | rx_delay_ps | dcd_pct | errors | margin_mv | worst device | rail_pct |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 150 | 189 to 190 | 403 | +0.28 | 0 | 99.3 | xmdb0 (X53) high | 0.000 |
-| typ_1p20V_25C | 500 | 176 to 189 | 398 | +0.49 | 0 | 71.2 | xmdb0 (X53) high | 0.000 |
-| typ_1p20V_25C_res_wcs | 150 | 157 to 158 | 441 | +0.00 | 0 | 127.2 | xmdb0 (X53) high | 0.000 |
-| typ_1p20V_25C_res_wcs | 500 | 146 to 157 | 439 | +0.26 | 0 | 102.2 | xmdb0 (X53) high | 0.000 |
-| slow_1p08V_125C | 150 | 200 to 202 | 545 | +2.07 | 0 | -57.6 | xmdb0 (X53) high | 0.000 |
-| slow_1p08V_125C | 500 | 185 to 200 | 514 | +1.97 | 0 | -88.4 | xmdb0 (X53) high | 0.000 |
-| slow_1p08V_125C_res_bcs | 150 | 267 to 269 | 522 | +3.23 | 0 | -115.8 | xmdb0 (X53) high | 0.002 |
-| slow_1p08V_125C_res_bcs | 500 | 244 to 265 | 481 | +2.65 | 0 | -149.6 | xmdb0 (X53) high | 0.000 |
-| fast_1p32V_m40C | 150 | 201 to 203 | 335 | -0.60 | 0 | 109.0 | xmpa0 (X12) high | 0.000 |
-| fast_1p32V_m40C | 500 | 189 to 201 | 325 | -0.30 | 0 | 89.2 | xmpa0 (X12) high | 0.000 |
-| fast_1p32V_m40C_res_bcs | 150 | 254 to 255 | 291 | -0.31 | 0 | 127.3 | xmpa0 (X12) high | 0.000 |
-| fast_1p32V_m40C_res_bcs | 500 | 239 to 253 | 285 | -0.07 | 0 | 105.5 | xmpa0 (X12) high | 0.000 |
-| slow_1p08V_m40C | 150 | 128 to 130 | 648 | +1.65 | 0 | 67.2 | xmdb0 (X53) high | 0.000 |
-| slow_1p08V_m40C | 500 | 115 to 129 | 617 | +1.56 | 0 | 6.4 | xmt0 (X1) balanced | 0.000 |
-| slow_1p08V_m40C_res_wcs | 150 | 105 to 107 | 694 | +1.30 | 0 | 91.0 | xmdb0 (X53) high | 0.000 |
-| slow_1p08V_m40C_res_wcs | 500 | 94 to 106 | 671 | +1.29 | 0 | 24.4 | xmt0 (X1) balanced | 0.000 |
-| sf_1p20V_25C | 150 | 187 to 188 | 397 | +0.02 | 0 | 60.4 | xmdb0 (X53) high | 0.000 |
-| sf_1p20V_25C | 500 | 174 to 187 | 393 | +0.17 | 0 | 32.7 | xmdb0 (X53) high | 0.000 |
-| sf_1p20V_25C_res_wcs | 150 | 155 to 156 | 436 | -0.28 | 0 | 88.7 | xmdb0 (X53) high | 0.000 |
-| sf_1p20V_25C_res_wcs | 500 | 144 to 155 | 433 | -0.08 | 0 | 64.3 | xmdb0 (X53) high | 0.000 |
-| fs_1p20V_25C | 150 | 191 to 193 | 407 | +0.51 | 0 | 135.4 | xmrt0 (X100) balanced | 0.000 |
-| fs_1p20V_25C | 500 | 179 to 191 | 403 | +0.75 | 0 | 109.5 | xmdb0 (X53) high | 0.000 |
-| fs_1p20V_25C_res_wcs | 150 | 159 to 160 | 446 | +0.23 | 0 | 132.3 | xmpa0 (X12) high | 0.000 |
-| fs_1p20V_25C_res_wcs | 500 | 148 to 159 | 443 | +0.51 | 0 | 115.2 | xmpa0 (X12) high | 0.000 |
+| typ_1p20V_25C | 150 | 210 to 212 | 406 | -0.79 | 0 | 139.5 | x59 (outb, vbp, fa) balanced | 0.000 |
+| typ_1p20V_25C | 500 | 189 to 209 | 403 | -0.84 | 0 | 13.0 | x61 (fb, vbp, out) high | 0.000 |
+| typ_1p20V_25C_res_wcs | 150 | 175 to 177 | 449 | -1.07 | 0 | 132.8 | x61 (fb, vbp, out) high | 0.000 |
+| typ_1p20V_25C_res_wcs | 500 | 157 to 175 | 443 | -1.19 | 0 | -7.0 | x61 (fb, vbp, out) high | 0.000 |
+| slow_1p08V_125C | 150 | 218 to 220 | 583 | -0.52 | 0 | 45.1 | x59 (outb, vbp, fa) high | 0.004 |
+| slow_1p08V_125C | 500 | 191 to 215 | 540 | -0.41 | 0 | -40.1 | x102 (tail, vbl, VSST) balanced | 0.001 |
+| slow_1p08V_125C_res_bcs | 150 | 288 to 290 | 583 | -0.01 | 0 | 1.6 | x27 (vbp, vbl, VSST) balanced | 0.028 |
+| slow_1p08V_125C_res_bcs | 500 | 250 to 282 | 512 | +0.06 | 0 | -78.8 | x102 (tail, vbl, VSST) balanced | 0.002 |
+| fast_1p32V_m40C | 150 | 225 to 226 | 327 | -1.22 | 0 | 91.5 | x29 (tail, AP, fa) high | 0.000 |
+| fast_1p32V_m40C | 500 | 206 to 224 | 340 | -1.18 | 0 | -64.8 | x61 (fb, vbp, out) high | 0.000 |
+| fast_1p32V_m40C_res_bcs | 150 | 282 to 284 | 284 | -0.91 | 0 | 112.0 | x29 (tail, AP, fa) high | 0.000 |
+| fast_1p32V_m40C_res_bcs | 500 | 259 to 280 | 293 | -0.85 | 0 | -37.8 | x61 (fb, vbp, out) high | 0.000 |
+| slow_1p08V_m40C | 150 | 137 to 139 | 742 | -0.58 | 0 | 71.1 | x27 (vbp, vbl, VSST) balanced | 0.000 |
+| slow_1p08V_m40C | 500 | 119 to 138 | 681 | -0.97 | 0 | -17.8 | x102 (tail, vbl, VSST) balanced | 0.000 |
+| slow_1p08V_m40C_res_wcs | 150 | 113 to 115 | 838 | -1.10 | 0 | 88.0 | x27 (vbp, vbl, VSST) balanced | 0.000 |
+| slow_1p08V_m40C_res_wcs | 500 | 98 to 114 | 744 | -1.36 | 0 | 1.3 | x102 (tail, vbl, VSST) balanced | 0.000 |
+| sf_1p20V_25C | 150 | 208 to 210 | 402 | -0.98 | 0 | 101.4 | x59 (outb, vbp, fa) balanced | 0.000 |
+| sf_1p20V_25C | 500 | 186 to 207 | 399 | -0.96 | 0 | -6.9 | x61 (fb, vbp, out) high | 0.000 |
+| sf_1p20V_25C_res_wcs | 150 | 173 to 175 | 444 | -1.27 | 0 | 103.6 | x61 (fb, vbp, out) high | 0.000 |
+| sf_1p20V_25C_res_wcs | 500 | 154 to 173 | 437 | -1.27 | 0 | -24.2 | x61 (fb, vbp, out) high | 0.000 |
+| fs_1p20V_25C | 150 | 214 to 216 | 411 | -0.70 | 0 | 122.7 | x27 (vbp, vbl, VSST) balanced | 0.000 |
+| fs_1p20V_25C | 500 | 192 to 213 | 408 | -0.80 | 0 | 29.4 | x61 (fb, vbp, out) high | 0.000 |
+| fs_1p20V_25C_res_wcs | 150 | 179 to 180 | 454 | -0.96 | 0 | 122.6 | x29 (tail, AP, fa) high | 0.000 |
+| fs_1p20V_25C_res_wcs | 500 | 160 to 178 | 448 | -1.20 | 0 | 7.1 | x61 (fb, vbp, out) high | 0.000 |
 
-Every point counts zero errors, holds dcd_pct within 3.3 % and keeps Y on its rails. rx_tail holds at every corner (94 uA to 265 uA over the three states in the runs that it reads). rx_headroom fails at ss, 125 C at both swings, with the typical resistor (-57.6 mV and -88.4 mV) and the best-case one (-115.8 mV and -149.6 mV), where the cascode xmdb0 into MB leaves saturation with AP high. rx_delay fails at ss, -40 C at both swings, with the typical resistor (648 ps and 617 ps) and the worst-case one (694 ps and 671 ps). The schematic results above have the same sizes, and against them the extracted slowest edge is 24 ps (ff) to 76 ps (ss, -40 C) longer.
+Every point counts zero errors, holds dcd_pct within -1.4 % to +0.1 % and keeps Y on its rails. rx_tail holds at every corner (98 uA to 290 uA over the three states). rx_headroom misses at 500 mV at 8 of the 12 corners: on the tail in the balanced state at ss, 125 C (-40.1 mV with the typical resistor, -78.8 mV with the best-case one) and ss, -40 C (-17.8 mV), and on the output-side cascode from FB into OUT with AP high at ff, -40 C (-64.8 mV, -37.8 mV), sf (-6.9 mV, -24.2 mV) and tt with the worst-case resistor (-7.0 mV). rx_delay misses at ss, -40 C at both swings: 742 ps and 681 ps with the typical resistor, 838 ps and 744 ps with the worst-case one. Against the schematic the extracted slowest edge is 40 ps to 210 ps longer, most at ss, -40 C, because the restoring stage's nodes run the length of a 91 um cell.
 
 Monte Carlo in the same run, 30 samples at 150 mV:
 
-| point | errors in any sample | dcd_pct mean | dcd_pct sigma | dcd 3 sigma bound | rx_delay_ps mean | rx_delay_ps sigma | offset mean mV | offset sigma mV | NMOS sentinel sigma mV | rhigh sentinel sigma mV |
-|---|---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0 | +1.13 | 2.62 | 8.99 | 417 | 8.3 | -2.28 | 9.49 | 10.88 | 2.46 |
-| slow_1p08V_m40C_res_wcs | 0 | +2.62 | 3.95 | 14.47 | 722 | 27.5 | -5.00 | 8.95 | 11.02 | 3.56 |
+| point | samples with a value | errors, most in a sample | dcd_pct mean | dcd_pct sigma | dcd 3 sigma bound | offset mean mV | offset sigma mV | NMOS sentinel sigma mV | rhigh sentinel sigma mV |
+|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 30 of 30 | 0 | -0.43 | 2.71 | 8.55 | +3.09 | 11.48 | 15.32 | 3.01 |
+| slow_1p08V_m40C_res_wcs | 23 of 30 | 70 | +0.84 | 6.24 | 19.56 | -0.62 | 11.42 | 15.49 | 4.35 |
 
-rx_mc_errors and both sentinel rows hold. rx_mc_dcd fails at both points, and the stretch rows for dcd and offset miss, as on the schematic. Here the delay covers 1010 alone, so it reads no row.
+At tt every sample counts zero errors, but dcd_pct spreads past rx_mc_dcd. At ss, -40 C with the worst-case resistor some samples count PRBS7 errors, and in seven (seeds 1, 2, 5, 14, 22, 24 and 29) RX_Y misses whole cycles of 1010, so the post step refuses the duty cycle and the sample gives no value. rx_mc_errors and rx_mc_dcd both fail there and are listed in signoff/pending. Both sentinel rows hold.
 
 ## Second opinions
 
