@@ -117,7 +117,7 @@ Cases C1 and C4 were run as schematic decks of the plan's devices (``benches/rev
      - blocks release
      - Mismatch samples also run the rx bench at 150 mV, at typical and at ss, 1.08 V, -40 C, with zero PRBS7 errors in every sample and dcd_pct held to the mc_dcd limits.
      - rx bench Monte Carlo rows at 150 mV; lane Monte Carlo errors row
-     - built: rows rx_mc_errors (zero errors in every sample, passes) and rx_mc_dcd (misses, 3 sigma of 9 % to 16.5 %) at tt and at ss, -40 C with the worst-case resistor; lane Monte Carlo waits for the lane (``epb_bridge:spec:rx_mc_dcd``, ``epb:case:mc_rx_min_swing``)
+     - built: rows rx_mc_errors and rx_mc_dcd at tt and at ss, -40 C with the worst-case resistor; on the extracted cell every sample at tt counts zero errors, while at ss, -40 C some samples count errors and seven give no value, and the duty-cycle error's 3 sigma bound is 8.6 % and 19.6 % (``epb_bridge:spec:rx_mc_errors``, ``epb_bridge:spec:rx_mc_dcd``, ``epb:case:mc_rx_min_swing``); lane Monte Carlo waits for the lane
    * - C3
      - No bench runs a receiver beside a transmitter that carries unrelated data, so crosstalk from TX_A and neighbouring RX_Y edges onto a weak receiver crossing is never simulated.
      - blocks release
@@ -289,7 +289,7 @@ After the receiver was sized on the schematic (doc/circuits.md, Receiver), one f
      - blocks release
      - Lower the input offset (pair and mirrors) and the conversion of offset into duty-cycle error by the slow restoring stage (about 0.4 % per mV here).
      - mc_rx bench rows rx_mc_dcd and rx_mc_errors, 30 seeds at tt and at ss, -40 C with the worst-case resistor
-     - open: the pair is held to the transmitter's load budget (DR20), listed miss (``epb:case:mc_rx_min_swing``)
+     - open: the pair is held to the transmitter's load budget (DR20); on the extracted cell the offset sigma is about 11.5 mV and samples at ss, -40 C count errors, listed misses (``epb_bridge:spec:rx_mc_errors``, ``epb_bridge:spec:rx_mc_dcd``, ``epb:case:mc_rx_min_swing``)
    * - DR26
      - rx_delay read the slowest edge only up to the end of the run of 20 zeros, so the rising edge after it and every PRBS7 edge went unmeasured. An RX_Y edge delayed to 602 ps at 35 ns still read 365.7 ps.
      - test gap
