@@ -219,27 +219,37 @@ def sentinels(sizes=cml.DEFAULT):
     ]
 
 
-def mc_tx_deck(sizes=cml.DEFAULT):
-    lines = tx_deck(sizes).splitlines()
-    lines[0] = "* tx bench under MOS and resistor mismatch, with the mismatch sentinels"
-    body = lines.index(".control")
-    lines[body:body] = [
+def mismatch_lines(sizes=cml.DEFAULT):
+    """The mismatch sections and both sentinels, for a deck's netlist part."""
+    return [
         "* mismatch sections; signoff and epb.benches put in those of the corner",
         ".lib cornerMOSlv.lib mos_tt_mismatch",
         ".lib cornerRES.lib res_typ_mismatch",
         "",
         *sentinels(sizes),
         ""]
+
+
+# control lines that print both sentinels' differences
+SENTINEL_LINES = [
+    "meas tran sn_dv find v(sn0) at=1n",
+    "meas tran sn_dv1 find v(sn1) at=1n",
+    "meas tran sr_dv find v(sr0) at=1n",
+    "meas tran sr_dv1 find v(sr1) at=1n",
+    "let sentinel_mv = 1e3 * (sn_dv - sn_dv1)",
+    "let sentinel_res_mv = 1e3 * (sr_dv - sr_dv1)",
+    'echo "sentinel_mv = $&sentinel_mv"',
+    'echo "sentinel_res_mv = $&sentinel_res_mv"',
+]
+
+
+def mc_tx_deck(sizes=cml.DEFAULT):
+    lines = tx_deck(sizes).splitlines()
+    lines[0] = "* tx bench under MOS and resistor mismatch, with the mismatch sentinels"
+    body = lines.index(".control")
+    lines[body:body] = mismatch_lines(sizes)
     end = lines.index(".endc")
-    lines[end:end] = [
-        f"meas tran sn_dv find v(sn0) at=1n",
-        f"meas tran sn_dv1 find v(sn1) at=1n",
-        f"meas tran sr_dv find v(sr0) at=1n",
-        f"meas tran sr_dv1 find v(sr1) at=1n",
-        "let sentinel_mv = 1e3 * (sn_dv - sn_dv1)",
-        "let sentinel_res_mv = 1e3 * (sr_dv - sr_dv1)",
-        'echo "sentinel_mv = $&sentinel_mv"',
-        'echo "sentinel_res_mv = $&sentinel_res_mv"']
+    lines[end:end] = SENTINEL_LINES
     return "\n".join(lines)
 
 
@@ -504,9 +514,8 @@ LOOP_POINTS = (("slow_1p08V_125C", "bcs"), ("slow_1p08V_125C", "wcs"),
                ("fast_1p32V_m40C", "bcs"), ("fast_1p32V_m40C", "wcs"))
 
 
-def extracted_cells(folder):
+def extracted_cells(folder, names=("epb_cmos2cml_1", "epb_bias_1", DRIVER)):
     """Netlists that signoff extracted, in place of the schematic ones."""
-    names = ("epb_cmos2cml_1", "epb_bias_1", DRIVER)
     missing = [name for name in names if not (Path(folder) / f"{name}.spice").is_file()]
     if missing:
         raise BenchError(f"{folder} holds no extracted {', '.join(missing)}; run signoff first")

@@ -160,43 +160,20 @@ def static_deck(chain=CHAIN):
     return deck_text(lines)
 
 
-def mismatch_lines(sizes=cml.DEFAULT):
-    return [
-        "* mismatch sections; signoff and epb.benches put in those of the corner",
-        ".lib cornerMOSlv.lib mos_tt_mismatch",
-        ".lib cornerRES.lib res_typ_mismatch",
-        "",
-        *benches.sentinels(sizes),
-        "",
-    ]
-
-
-SENTINEL_LINES = [
-    "meas tran sn_dv find v(sn0) at=1n",
-    "meas tran sn_dv1 find v(sn1) at=1n",
-    "meas tran sr_dv find v(sr0) at=1n",
-    "meas tran sr_dv1 find v(sr1) at=1n",
-    "let sentinel_mv = 1e3 * (sn_dv - sn_dv1)",
-    "let sentinel_res_mv = 1e3 * (sr_dv - sr_dv1)",
-    'echo "sentinel_mv = $&sentinel_mv"',
-    'echo "sentinel_res_mv = $&sentinel_res_mv"',
-]
-
-
 def mc_rx_deck(chain=CHAIN):
     lines = header_lines(f"rx bench under MOS and resistor mismatch: {CELL} with epb_bias_1, static states, "
                          "1010 and PRBS7 at 2 Gb/s, mismatch sentinels and the input offset")
     lines += circuit_lines(chain, runs=False)
-    lines += mismatch_lines()
+    lines += benches.mismatch_lines()
     lines += [".control", "set wr_singlescale", "set wr_vecnames", *static_lines(), *transient_lines(runs=False),
-              *SENTINEL_LINES, *offset_lines(), ".endc"]
+              *benches.SENTINEL_LINES, *offset_lines(), ".endc"]
     return deck_text(lines)
 
 
 def offset_deck(chain=CHAIN):
     lines = header_lines(f"rx input offset under mismatch: {CELL} with epb_bias_1, DC sweeps only")
     lines += circuit_lines(chain)
-    lines += mismatch_lines()
+    lines += benches.mismatch_lines()
     lines += [".control", *offset_lines(), ".endc"]
     return deck_text(lines)
 
@@ -230,11 +207,7 @@ def schematic_netlist(sizes=rx.DEFAULT, tx_sizes=cml.DEFAULT):
 
 def extracted_cells(folder):
     """Netlists that signoff extracted, in place of the schematic ones."""
-    names = (CELL, "epb_bias_1", *CHAIN)
-    missing = [name for name in names if not (Path(folder) / f"{name}.spice").is_file()]
-    if missing:
-        raise BenchError(f"{folder} holds no extracted {', '.join(missing)}; run signoff first")
-    return "\n".join((Path(folder) / f"{name}.spice").read_text() for name in names)
+    return benches.extracted_cells(folder, (CELL, "epb_bias_1", *CHAIN))
 
 
 def with_swing(deck, swing):
@@ -354,8 +327,7 @@ def spread(values):
     """Mean and sample standard deviation."""
     if len(values) < 2:
         raise BenchError(f"{len(values)} samples, at least 2 are needed for a spread")
-    mean = sum(values) / len(values)
-    return mean, (sum((v - mean) ** 2 for v in values) / (len(values) - 1)) ** 0.5
+    return sum(values) / len(values), benches.sigma(values)
 
 
 MC_DCD_LIMIT = 5.0

@@ -301,10 +301,10 @@ def test_tail_current_of_every_state_is_printed(tmp_path, tails, greatest):
         "tail_ua = 190", f"tail_ua = {tails[0]:g}", f"tail_ua = {tails[1]:g}"]
 
 
-# the show blocks of a real run (tests/cases/rx/show.log, an excerpt of a tt run at 150 mV)
+# the show blocks of a real run (tests/cases/rx/show.txt, an excerpt of a tt run at 150 mV)
 
 def test_operating_points_of_a_real_log(root):
-    states = measure.operating_points(root / "tests" / "cases" / "rx" / "show.log", "xr")
+    states = measure.operating_points(root / "tests" / "cases" / "rx" / "show.txt", "xr")
     assert list(states) == ["balanced", "high"]
     balanced = states["balanced"]
     assert set(balanced) == {"xmcb1", "xmcb0", "xmt27", "xmpa2", "xmpa1", "xmpa0"}
