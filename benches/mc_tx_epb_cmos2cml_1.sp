@@ -41,11 +41,13 @@ set wr_singlescale
 set wr_vecnames
 tran 2p 96.000n 0 5p
 meas tran itx_high avg i(vtx) from=21.000n to=22.000n
+let tail_high_ua = -1e6 * itx_high
+echo "tail_ua = $&tail_high_ua"
 meas tran itx_low avg i(vtx) from=31.000n to=32.000n
+let tail_low_ua = -1e6 * itx_low
+echo "tail_ua = $&tail_low_ua"
 meas tran vbn_end find v(vbn) at=32.000n
-let tail_ua = -1e6 * max(itx_high, itx_low)
 let vbn_v = vbn_end
-echo "tail_ua = $&tail_ua"
 echo "vbn_v = $&vbn_v"
 wrdata tx_wave.txt v(a) v(yp) v(yn)
 meas tran sn_dv find v(sn0) at=1n

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, in three parts (ordinary operation, limits and mode changes, budgets), and once more after the CI budget and the layout steps changed (DR1 to DR12). A second review of the plan by reading added cases C1 to C4, and we ran the shortest schematic simulation that shows each case where one exists. After those cases the plan's circuits changed to rhigh loads with a replica-feedback bias and a folded receiver, and two more rounds of review of the changed circuits added DR13 to DR19. Every row names the test or run that covers it. Where that test or run is not built yet, the row names the issue that adds it and the row of ``signoff/pending`` that holds it open.
+The plan was reviewed once before any design work, in three parts (ordinary operation, limits and mode changes, budgets), and once more after the CI budget and the layout steps changed (DR1 to DR12). A second review of the plan by reading added cases C1 to C4, and we ran the shortest schematic simulation that shows each case where one exists. After those cases the plan's circuits changed to rhigh loads with a replica-feedback bias and a folded receiver, and two more rounds of review of the changed circuits added DR13 to DR19. The plan's later rounds on the drawn cells and the change to rppd added DR28 to DR37. Every row names the test or run that covers it. Where that test or run is not built yet, the row names the issue that adds it and the row of ``signoff/pending`` that holds it open.
 
 Severity is either *blocks release* (the macro would fail its specification) or *test gap* (a fault would go unseen).
 
@@ -40,8 +40,8 @@ Rows of the plan's review
      - Magic's IHP tech has no boundary layer, so the LEF took the paint's box (4.22 um high) and the GDS had no prBoundary. The platform's tap script places no end cap.
      - blocks release
      - FIXED_BBOX at the abutment box before GDS and LEF are written. The routed block brings its own TAPCELL_TCL.
-     - signoff lef, which judges each LEF's size and site against its layout (passes for all six cells); signoff routed on flow/loopback, whose tap script places epb_tap_1 as the end cap of every row (passes); test ``test_width_off_the_site_grid`` checks that the generator refuses a width that is no whole number of sites
-     - built for the leaf cells; the converters and bias cell join the block when they exist (``epb:block:loopback``)
+     - signoff lef, which judges each LEF's size and site against its layout (passes for all nine cells of epb_cells); signoff routed on flow/loopback, whose tap script places epb_tap_1 as the end cap of every row (passes); test ``test_width_off_the_site_grid`` checks that the generator refuses a width that is no whole number of sites
+     - built: the routed block holds every row cell, the converters and the bias cell among them, and signoff lef and routed pass on epb_cells
    * - DR5
      - Magic wrote the committed views in place, so the rebuilt check compared fresh files with themselves.
      - test gap
@@ -203,7 +203,7 @@ The changed circuits had two more rounds of review: DR13 to DR16 on the rhigh tr
      - blocks release
      - Each locked corner is paired with its worst resistor corner by the ``res`` key, with the reason, and the 18 combinations run in a schematic study outside CI. The extracted lane and one macro are timed on 2 cores before more benches are added.
      - CI step times on 2 cores (taskset -c 0,1) in each issue's closing note, and the budget table in doc/
-     - pairing built as six added corners, because signoff refuses ``res`` on a locked corner (``epb:tool:res_on_locked_corners``); the 18 combinations run in ``make study``; the epb_bridge step with the transmitter's rows is timed in the transmitter issue's closing note; the lane and macro timing waits for the lane
+     - pairing built as six added corners under names of their own, because no included file's corner can be overridden, as signoff documents; the 18 combinations run in ``make study``; the epb_bridge step with the transmitter's rows is timed in the transmitter issue's closing note; the lane and macro timing waits for the lane
    * - DR17
      - With static inputs the restoring inverter's output, loaded by its feedback resistor, stays 0.13 V to 0.19 V from a rail at ss, 125 C, outside 10 % of the supply, so the logic check on the cell would fail.
      - blocks release
@@ -215,7 +215,7 @@ The changed circuits had two more rounds of review: DR13 to DR16 on the rhigh tr
      - blocks release
      - Stage 1 and the chain are sized for the corner where rx_delay binds, with stage 1 counted as the slow stage it is.
      - rx bench with the chosen chain on the extracted cell at ss -40 C with the worst-case resistor, both swings (receiver issue); the effort study reports rx_delay there (effort-study issue)
-     - open: through the stand-in chain the receiver takes 600 ps to 690 ps at ss, -40 C (``epb_bridge:spec:rx_delay``); the effort study sizes the chain in its own issue (``epb:study:effort``)
+     - open: through the stand-in chain the receiver takes 599 ps to 674 ps at ss, -40 C on the schematic (``python3 -m epb.rxbench study`` at commit ce72b94) and 681 ps to 838 ps on the extracted cell (``signoff run signoff/epb_bridge.toml`` in the CI run of a391283) (``epb_bridge:spec:rx_delay``); the effort study sizes the chain in its own issue (``epb:study:effort``)
    * - DR19
      - The rx bench reads only ports, and the receiver's supply current is well above its tail current, so rx_tail either fails its 400 uA row or cannot be read at all.
      - blocks release
@@ -302,3 +302,79 @@ After the receiver was sized on the schematic (doc/circuits.md, Receiver), one f
      - A side of the pair (its devices with their gates on one input) is left out only when its whole current is under 5 % of the pair's.
      - tests ``test_a_pair_side_is_judged_by_its_whole_current`` and ``test_a_pair_side_just_under_5_percent_is_excluded``
      - fixed (commit 29a7903)
+
+Rows of the drawn cells and the rppd change
+-------------------------------------------
+
+The plan's fifth and sixth review rounds looked at the transmitter and receiver as drawn with rhigh and at the change of every swing, drop and bias resistor to rppd (DR28 to DR37). The rows below carry the plan's failing cases in short. Most of them are closed by the rppd issue, which re-sizes the transmitter, the bias cell and the receiver together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - status
+   * - DR28
+     - With rhigh the transmitter's tail spreads from 78 uA to 180 uA and it meets tx_delay with only 9 fF of receiver input a wire. The 5-finger pair this forces misses rx_headroom, rx_delay and the Monte Carlo rows.
+     - blocks release
+     - rppd for every resistor that sets a swing, a drop or a bias.
+     - tx bench with the receiver's own input at every corner on the extracted cells; rx rows and rx Monte Carlo on the extracted receiver
+     - open: rppd issue (``epb_bridge:spec:rx_headroom``, ``epb_bridge:spec:rx_delay``, ``epb_bridge:spec:rx_mc_dcd``, ``epb_bridge:spec:rx_mc_errors``)
+   * - DR29
+     - CI took 78 min 41 s on 2 cores against 60 minutes, before the lane, the macros, the lane Monte Carlo and the effort study exist.
+     - blocks release
+     - A budget per step on 2 cores, step caps of 15 ps to 20 ps where a comparison shows the same figures, and no ngspice run in a test that a bench already makes.
+     - step times of each CI run on 2 cores in every closing note
+     - open: rppd issue
+   * - DR30
+     - The tx decks printed tail_ua as -1e6 * max(itx_high, itx_low). A supplying source's current is negative, so the smaller state was judged, and states of 205 uA and 195 uA printed 195.
+     - test gap
+     - One tail_ua line per state.
+     - tests ``test_tail_of_each_state_is_printed`` (a small ngspice deck with the two currents in both orders) and ``test_tx_decks_print_the_tail_of_both_states``
+     - fixed in the tx and mc_tx decks
+   * - DR31
+     - With rppd and a 24-finger pair the receiver's delay at ss, 1.08 V, -40 C through the stand-in chain is still 616 ps to 656 ps.
+     - blocks release
+     - The effort study sizes the chain from the receiver's real output stage, and the output stage may change.
+     - rx_delay through the chosen chain on the extracted cells at ss, -40 C with every resistor corner
+     - open: effort-study and rppd issues (``epb_bridge:spec:rx_delay``)
+   * - DR32
+     - An rppd load pair as the resistor sentinel gives 0.44 mV of sigma at 20 uA, under the rows' 0.5 mV floor.
+     - test gap
+     - The sentinel is an rppd pair sized for its sigma (0.5 um by 10 um at 20 uA).
+     - sentinel rows of the Monte Carlo benches
+     - open: rppd issue
+   * - DR33
+     - The receiver's and the transmitter's rppd studies used different bias cells. With the smaller bias the larger receiver loses 70.9 mV of headroom at ff, -40 C with the worst-case resistor.
+     - blocks release
+     - One bias cell for both converters, and the receiver study run again on it.
+     - rx_headroom at every corner on the extracted cells with the drawn bias cell
+     - open: rppd issue
+   * - DR34
+     - The transmitter's input budget was found with a linear capacitor. With the receiver cell and chain as its load, tx_delay is 239.7 ps before extraction at ss, -40 C with the worst-case resistor.
+     - blocks release
+     - The tx bench takes the receiver cell as its load, and the budget is closed jointly at that corner with at least 10 ps kept for extraction.
+     - tx_delay at every corner with the receiver as load, extracted
+     - open: rppd issue (``epb:case:tx_delay_margin``)
+   * - DR35
+     - The benches still to come add about 3,470 core-seconds, so epb_bridge would take about 71 minutes on 2 cores.
+     - blocks release
+     - The budget is kept as run counts times measured seconds, with coarser step caps, a cheaper macro run and paired resistor corners only where a row depends on the resistor.
+     - CI on 2 cores in every closing note, with the run counts and seconds per bench
+     - open: rppd and lane issues
+   * - DR36
+     - The resistor pairing was chosen for rhigh. With rppd, rx_delay at ss, 125 C binds at the worst-case resistor, and at ff, -40 C headroom and the tail currents bind at opposite resistor corners.
+     - test gap
+     - The pairing is chosen again from the rppd study, ss, 125 C with the worst-case resistor and ff, -40 C with both.
+     - the paired corners of signoff/epb_bridge.toml, with their reasons
+     - open: rppd issue
+   * - DR37
+     - The recommended receiver misses the ss, -40 C Monte Carlo guard, a dcd 3 sigma bound of 6.88 % at an offset sigma of 5.43 mV.
+     - blocks release
+     - The offset sigma is brought toward 4 mV, mainly through the mirrors.
+     - rx_mc_dcd at ss, -40 C with the worst-case resistor
+     - open: rppd issue (``epb_bridge:spec:rx_mc_dcd``)

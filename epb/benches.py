@@ -7,15 +7,16 @@ resistor corner of the kit, with the model lines that signoff would give them.
 
 import argparse
 import json
+import math
 import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import cml, measure, ngspice, views
 from .catalogue import describe
+from . import corners as kit_corners
 from .corners import Corner, CornerError
 from .kit import KIT, kit_root
 
@@ -69,11 +70,7 @@ class Point:
 
 
 def bridge_corners(path=BRIDGE_LIMITS):
-    if not Path(path).is_file():
-        raise CornerError(f"no corner file {path}")
-    data = tomllib.loads(Path(path).read_text())
-    return [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
-            for c in data.get("corner", [])]
+    return kit_corners.load(path)
 
 
 def corner_named(name, corners):
@@ -172,16 +169,24 @@ def tx_deck(sizes=cml.DEFAULT, receiver_ff=RECEIVER_FF):
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 2p {stop:.3f}n 0 5p",
-        f"meas tran itx_high avg i(vtx) from={pattern['high_at_ns'] - 1:.3f}n to={pattern['high_at_ns']:.3f}n",
-        f"meas tran itx_low avg i(vtx) from={pattern['low_at_ns'] - 1:.3f}n to={pattern['low_at_ns']:.3f}n",
+        *tail_lines("vtx", pattern["high_at_ns"], pattern["low_at_ns"]),
         f"meas tran vbn_end find v(vbn) at={pattern['low_at_ns']:.3f}n",
-        "let tail_ua = -1e6 * max(itx_high, itx_low)",
         "let vbn_v = vbn_end",
-        'echo "tail_ua = $&tail_ua"',
         'echo "vbn_v = $&vbn_v"',
         "wrdata tx_wave.txt v(a) v(yp) v(yn)",
         ".endc"]
     return deck_text(lines)
+
+
+def tail_lines(source, high_at_ns, low_at_ns):
+    """The supply current of each settled state, one tail_ua line each, so that every
+    state is judged (a supplying source's current is negative)."""
+    lines = []
+    for state, at in (("high", high_at_ns), ("low", low_at_ns)):
+        lines += [f"meas tran itx_{state} avg i({source}) from={at - 1:.3f}n to={at:.3f}n",
+                  f"let tail_{state}_ua = -1e6 * itx_{state}",
+                  f'echo "tail_ua = $&tail_{state}_ua"']
+    return lines
 
 
 def tx_marks(sizes=cml.DEFAULT, run_bits=RUN_BITS):
@@ -427,24 +432,32 @@ def assemble(deck_text, point, netlist_path, kit=KIT):
     return "\n".join([lines[0], *model_lines(point, kit), f".include {netlist_path}", *body, ""])
 
 
-def figures(log):
-    """Every 'name = number' line of a log; a garbled or non-finite number fails."""
+def figures(log, per_state=()):
+    """Every 'name = number' line of a log. A garbled or non-finite number fails, and so
+    does a name printed twice, but for the per-state figures, which come back as a tuple
+    in the order printed."""
     found = {}
-    for line in log.splitlines():
+    for number, line in enumerate(log.splitlines(), start=1):
         match = FIGURE.match(line)
         if not match:
             continue
+        name, text = match.groups()
         try:
-            value = float(match.group(2))
+            value = float(text)
         except ValueError:
-            continue
-        if value != value or value in (float("inf"), float("-inf")):
-            raise BenchError(f"figure {match.group(1)} is not a finite number: {line.strip()}")
-        found[match.group(1)] = value
+            raise BenchError(f"line {number}: {name} is '{text}', not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"figure {name} is not a finite number: {line.strip()}")
+        if name in per_state:
+            found[name] = found.get(name, ()) + (value,)
+        elif name in found:
+            raise BenchError(f"line {number}: {name} is printed twice")
+        else:
+            found[name] = value
     return found
 
 
-def run_deck(deck_text, point, folder, netlist_text, wanted, kit=KIT):
+def run_deck(deck_text, point, folder, netlist_text, wanted, kit=KIT, per_state=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder.parent / f"{folder.name}.cells.spice"
@@ -454,16 +467,20 @@ def run_deck(deck_text, point, folder, netlist_text, wanted, kit=KIT):
         ngspice.run(text, folder, [], kit)
     except ngspice.SimulationError as error:
         raise BenchError(f"{point.label}: {error}") from None
-    values = figures((folder / "run.log").read_text())
+    values = figures((folder / "run.log").read_text(), per_state)
     missing = [name for name in wanted if name not in values]
     if missing:
         raise BenchError(f"{point.label}: {folder / 'run.log'} prints no {', '.join(missing)}")
     return values
 
 
+# the tx decks print the tail current of each settled state
+TX_PER_STATE = ("tail_ua",)
+
+
 def run_tx(point, folder, sizes=cml.DEFAULT, kit=KIT, cells=None, receiver_ff=RECEIVER_FF):
     values = run_deck(tx_deck(sizes, receiver_ff), point, folder, cells or schematic_netlist(sizes),
-                      ["tail_ua", "vbn_v"], kit)
+                      ["tail_ua", "vbn_v"], kit, TX_PER_STATE)
     marks = Path(folder) / "marks.json"
     marks.write_text(json.dumps(tx_marks(sizes)))
     values.update(measure.transmitter(Path(folder) / "tx_wave.txt", marks, point.corner.vdd))
@@ -474,7 +491,7 @@ def run_mc_tx(point, folder, sizes=cml.DEFAULT, kit=KIT, cells=None):
     if point.seed is None:
         raise BenchError(f"{point.label}: a mismatch sample needs a seed")
     values = run_deck(mc_tx_deck(sizes), point, folder, cells or schematic_netlist(sizes),
-                      ["tail_ua", "sentinel_mv", "sentinel_res_mv"], kit)
+                      ["tail_ua", "sentinel_mv", "sentinel_res_mv"], kit, TX_PER_STATE)
     marks = Path(folder) / "marks.json"
     marks.write_text(json.dumps(tx_marks(sizes)))
     values.update(measure.transmitter(Path(folder) / "tx_wave.txt", marks, point.corner.vdd))
@@ -567,7 +584,6 @@ def receiver_budget(folder, sizes=cml.DEFAULT, jobs=2, cells=None, loads=BUDGET_
 
 MC_POINTS = (("slow_1p08V_m40C", "wcs"), ("fast_1p32V_m40C", "bcs"))
 MC_SEEDS = range(1, 31)
-SWING_LIMITS = (200.0, 500.0)
 
 
 def monte_carlo(folder, sizes=cml.DEFAULT, jobs=2, seeds=MC_SEEDS, kit=KIT):
@@ -591,37 +607,30 @@ def sigma(values):
 
 
 def mc_table(results):
+    """Spread of the swings and both sentinels at each point, and the runs that failed;
+    signoff judges the figures against the rows."""
     rows = ["| point | samples | swing_mv least | swing_mv greatest | settled least | settled greatest | "
-            "outside 200 to 500 mV | NMOS sentinel sigma mV | rhigh sentinel sigma mV |",
-            "|---|---|---|---|---|---|---|---|---|"]
-    misses = []
+            "NMOS sentinel sigma mV | resistor sentinel sigma mV |",
+            "|---|---|---|---|---|---|---|---|"]
+    failed = []
     for name, res in MC_POINTS:
         samples = {p: v for p, v in results.items() if p.corner.name == name and p.res == res}
         good = [v for v in samples.values() if "error" not in v]
-        for point, values in samples.items():
-            if "error" in values:
-                misses.append(f"{point.label}: {values['error']}")
-            else:
-                outside = [f for f in ("swing_mv", "swing_settled_mv")
-                           if not SWING_LIMITS[0] <= values[f] <= SWING_LIMITS[1]]
-                if outside:
-                    misses.append(f"{point.label}: {', '.join(f'{f} {values[f]:.0f}' for f in outside)}")
+        failed += [f"{point.label}: {values['error']}" for point, values in samples.items() if "error" in values]
         if len(good) < 2:
             rows.append(f"| {name} {res} | {len(good)} of {len(samples)} ran | |")
             continue
         swing = [v["swing_mv"] for v in good]
         settled = [v["swing_settled_mv"] for v in good]
-        out = sum(1 for v in good if not (SWING_LIMITS[0] <= min(v["swing_mv"], v["swing_settled_mv"])
-                                          and max(v["swing_mv"], v["swing_settled_mv"]) <= SWING_LIMITS[1]))
         rows.append(f"| {name} {res} | {len(good)} of {len(samples)} | {min(swing):.0f} | {max(swing):.0f} | "
-                    f"{min(settled):.0f} | {max(settled):.0f} | {out} | "
+                    f"{min(settled):.0f} | {max(settled):.0f} | "
                     f"{sigma([v['sentinel_mv'] for v in good]):.2f} | "
                     f"{sigma([v['sentinel_res_mv'] for v in good]):.2f} |")
-    return "\n".join(rows), misses
+    return "\n".join(rows), failed
 
 
 def table(points, results):
-    rows = ["| corner | res | swing_mv | settled_mv | tail_ua | delay_ps | dcd_pct | vbn_v | branch_ua | bias_ua |",
+    rows = ["| corner | res | swing_mv | settled_mv | tail_ua high, low | delay_ps | dcd_pct | vbn_v | branch_ua | bias_ua |",
             "|---|---|---|---|---|---|---|---|---|---|"]
     for point in points:
         tx = results.get(("tx", point.label), {})
@@ -630,7 +639,7 @@ def table(points, results):
             rows.append(f"| {point.corner.name} | {point.res} | error: {tx.get('error') or bias.get('error')} |")
             continue
         rows.append(f"| {point.corner.name} | {point.res} | {tx['swing_mv']:.0f} | {tx['swing_settled_mv']:.0f} | "
-                    f"{tx['tail_ua']:.1f} | {tx['tx_delay_ps']:.0f} | {tx['tx_dcd_pct']:+.2f} | "
+                    f"{', '.join(f'{value:.1f}' for value in tx['tail_ua'])} | {tx['tx_delay_ps']:.0f} | {tx['tx_dcd_pct']:+.2f} | "
                     f"{bias['vbn_v']:.3f} | {bias['branch_ua']:.1f} | {bias['total_ua']:.1f} |")
     loop_rows = ["| run | point | VBN | VBN excursions or overshoots | VBN settling ns | swing | "
                  "swing excursions or overshoots | swing settling ns |",
@@ -683,11 +692,11 @@ def main(argv=None):
             print(receiver_budget(args.out, jobs=args.jobs, cells=cells))
             return 0
         if args.command == "mc":
-            text, misses = mc_table(monte_carlo(args.out, jobs=args.jobs))
+            text, failed = mc_table(monte_carlo(args.out, jobs=args.jobs))
             print(text)
-            for miss in misses:
-                print(f"miss: {miss}")
-            return 1 if misses else 0
+            for run in failed:
+                print(f"failed: {run}", file=sys.stderr)
+            return 1 if failed else 0
         cells = extracted_cells(args.extracted) if args.extracted else None
         points, results = study(args.out, jobs=args.jobs, loops=not args.no_loops, cells=cells)
         figures_table, loop_table = table(points, results)

@@ -628,15 +628,23 @@ def bit_errors(times, y, threshold, bits, starts, latency):
     return errors
 
 
+# an operating point can put a node a little past a rail; more than this is a wrong level
+PAST_RAIL_V = 1e-3
+
+
 def rail_distance(levels, vdd):
     """Furthest distance of Y from its rail in the switched states, in % of VDD: high must
     sit near VDD and low near VSS, so an inverted output reads near 100 %."""
     if not 0 < vdd < math.inf:
         raise MeasureError(f"supply {vdd} V is not a positive voltage")
-    high = (vdd - levels["y_high_v"]) / vdd * 100
-    low = levels["y_low_v"] / vdd * 100
-    # a level a few nanovolts past its rail reads as on it, so the row's min of 0 holds
-    return max(high, low, 0.0)
+    past = {"high": levels["y_high_v"] - vdd, "low": -levels["y_low_v"]}
+    for state, volts in past.items():
+        if volts > PAST_RAIL_V:
+            raise MeasureError(f"Y {state} is {volts * 1e3:.3g} mV past its rail, more than "
+                               f"{PAST_RAIL_V * 1e3:g} mV of solver error")
+    high = max(vdd - levels["y_high_v"], 0.0) / vdd * 100
+    low = max(levels["y_low_v"], 0.0) / vdd * 100
+    return max(high, low)
 
 
 def receiver(wave_path, marks_path, vdd, log_path, cells_path, instance, cell,

@@ -905,4 +905,4 @@ def draw_first(name, devices, ports, floorplans, about=""):
             return draw(name, devices, ports, stacks, about)
         except Unrouted as error:
             first_error = first_error or error
-    raise CellError(f"{first_error} (in every one of {len(floorplans)} floorplans)")
+    raise Unrouted(first_error.net, f"{first_error} (in every one of {len(floorplans)} floorplans)")

@@ -282,24 +282,6 @@ def table(results):
     return "\n".join(rows)
 
 
-def misses(results):
-    """Failed runs and figures past the locked rx rows and our own rail row."""
-    found = []
-    for (label, swing), values in results.items():
-        where = f"{label} at {swing * 1000:.0f} mV"
-        if "error" in values:
-            found.append(f"{where}: {values['error']}")
-            continue
-        for name, low, high in LIMITS:
-            if not low <= values[name] <= high:
-                found.append(f"{where}: {name} {values[name]:.4g} outside {low:g} to {high:g}")
-    return found
-
-
-LIMITS = (("errors", 0, 0), ("dcd_pct", -5, 5), ("rx_delay_ps", 0, 600), ("margin_mv", 0, float("inf")),
-          ("tail_ua", 60, 400), ("rail_pct", 0, 10))
-
-
 # Monte Carlo
 
 MC_POINTS = (("typ_1p20V_25C", "typ"), ("slow_1p08V_m40C", "wcs"))
@@ -330,41 +312,34 @@ def spread(values):
     return sum(values) / len(values), benches.sigma(values)
 
 
-MC_DCD_LIMIT = 5.0
-
-
 def mc_table(results, points=MC_POINTS):
-    rows = ["| point | samples | errors in any | dcd_pct mean | dcd_pct sigma | dcd 3 sigma bound | "
+    """Spread of the figures at each point, and the runs that failed; signoff judges the
+    figures against the rows."""
+    rows = ["| point | samples | samples with errors | dcd_pct mean | dcd_pct sigma | dcd 3 sigma bound | "
             "rx_delay_ps mean | rx_delay_ps sigma | offset mean mV | offset sigma mV | hysteresis mean mV | "
-            "NMOS sentinel sigma mV | rhigh sentinel sigma mV |",
+            "NMOS sentinel sigma mV | resistor sentinel sigma mV |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    found = []
+    failed = []
     for name, res in points:
         samples = {p: v for p, v in results.items() if p.corner.name == name and p.res == res}
         good = {p: v for p, v in samples.items() if "error" not in v}
-        for point, values in samples.items():
-            if "error" in values:
-                found.append(f"{point.label}: {values['error']}")
-            elif values["errors"] != 0:
-                found.append(f"{point.label}: {values['errors']:.0f} bit errors")
+        failed += [f"{point.label}: {values['error']}" for point, values in samples.items() if "error" in values]
         if len(good) < 2:
             rows.append(f"| {name} {res} | {len(good)} of {len(samples)} ran | |")
             continue
         column = lambda key: [v[key] for v in good.values()]
         dcd_mean, dcd_sigma = spread(column("dcd_pct"))
         bound = max(abs(dcd_mean - 3 * dcd_sigma), abs(dcd_mean + 3 * dcd_sigma))
-        if bound > MC_DCD_LIMIT:
-            found.append(f"{name} {res}: dcd_pct 3 sigma reaches {bound:.2f} %")
         delay_mean, delay_sigma = spread(column("rx_delay_ps"))
         offset_mean, offset_sigma = spread(column("input_offset_mv"))
         hysteresis_mean, _ = spread(column("hysteresis_mv"))
         _, sentinel = spread(column("sentinel_mv"))
         _, sentinel_res = spread(column("sentinel_res_mv"))
-        failing = sum(1 for v in good.values() if v["errors"] != 0)
-        rows.append(f"| {name} {res} | {len(good)} of {len(samples)} | {failing} | {dcd_mean:+.2f} | "
+        with_errors = sum(1 for v in good.values() if v["errors"] != 0)
+        rows.append(f"| {name} {res} | {len(good)} of {len(samples)} | {with_errors} | {dcd_mean:+.2f} | "
                     f"{dcd_sigma:.2f} | {bound:.2f} | {delay_mean:.0f} | {delay_sigma:.1f} | {offset_mean:+.2f} | "
                     f"{offset_sigma:.2f} | {hysteresis_mean:.2f} | {sentinel:.2f} | {sentinel_res:.2f} |")
-    return "\n".join(rows), found
+    return "\n".join(rows), failed
 
 
 def main(argv=None):
@@ -396,14 +371,16 @@ def main(argv=None):
                 if unknown:
                     raise BenchError(f"--point {', '.join(unknown)} is not one of "
                                      f"{', '.join(':'.join(point) for point in MC_POINTS)}")
-            text, found = mc_table(monte_carlo(args.out, jobs=args.jobs, cells=cells, points=points), points)
+            text, failed = mc_table(monte_carlo(args.out, jobs=args.jobs, cells=cells, points=points), points)
         else:
             results = study(args.out, jobs=args.jobs, cells=cells)
-            text, found = table(results), misses(results)
+            text = table(results)
+            failed = [f"{label} at {swing * 1000:.0f} mV: {values['error']}"
+                      for (label, swing), values in results.items() if "error" in values]
         print(text)
-        for miss in found:
-            print(f"miss: {miss}")
-        return 1 if found else 0
+        for run in failed:
+            print(f"failed: {run}", file=sys.stderr)
+        return 1 if failed else 0
     except (BenchError, CornerError, measure.MeasureError) as error:
         print(f"epb.rxbench: {error}", file=sys.stderr)
         return 2

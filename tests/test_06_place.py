@@ -247,7 +247,8 @@ def test_receiver_resistors_for_magic(receiver):
 @pytest.mark.parametrize("change", [
     {"leaf_fingers": 0},
     pytest.param({"cross_fingers": 0}, marks=pytest.mark.xfail(
-        reason="no free Metal2 row joins TAIL (epb:case:rx_floorplan_counts)", strict=False)),
+        reason="no free Metal2 row joins TAIL (epb:case:rx_floorplan_counts)", raises=place.Unrouted,
+        strict=True)),
     {"pair_fingers": 4}], ids=["no leaf", "no cross-coupled pair", "pair of 4"])
 def test_receiver_floorplan_follows_the_counts(change):
     sizes = rx.DEFAULT.changed(**change)

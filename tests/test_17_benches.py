@@ -89,8 +89,50 @@ def test_assemble_needs_a_title():
 
 
 def test_figures_of_a_log():
-    log = "Circuit: * tx\nvbn_v = 0.46\ntail_ua = 1.13e+02\nnote = text\n  swing_mv=340\n"
+    log = "Circuit: * tx\nvbn_v = 0.46\ntail_ua = 1.13e+02\nnote: text\n  swing_mv=340\n"
     assert benches.figures(log) == {"vbn_v": 0.46, "tail_ua": 113.0, "swing_mv": 340.0}
+
+
+@pytest.mark.parametrize("log", ["vbn_v = 0.4\ntail_ua = 1.2.3\n",
+                                 "tail_ua = 180\ntail_ua = garbled\n",
+                                 "tail_ua = garbled\ntail_ua = 180\n"])
+def test_garbled_figure_fails(log):
+    with pytest.raises(BenchError, match="tail_ua is '.*', not a number"):
+        benches.figures(log)
+
+
+def test_figure_printed_twice_fails():
+    with pytest.raises(BenchError, match="swing_mv is printed twice"):
+        benches.figures("swing_mv = 300\nswing_mv = 310\n")
+
+
+def test_per_state_figure_keeps_every_value_in_order():
+    log = "tail_ua = 205\nvbn_v = 0.5\ntail_ua = 195\n"
+    assert benches.figures(log, ("tail_ua",)) == {"tail_ua": (205.0, 195.0), "vbn_v": 0.5}
+
+
+@pytest.mark.parametrize("currents", [(205e-6, 195e-6), (195e-6, 205e-6)])
+def test_tail_of_each_state_is_printed(currents, tmp_path):
+    # the supply carries one current before 10 ns and the other after it
+    high, low = currents
+    deck = "\n".join([
+        "* two settled states of a supply current",
+        "vtx vdd_tx 0 1.2",
+        f"itx vdd_tx 0 pwl(0 {high} 10n {high} 10.1n {low})",
+        ".control",
+        "tran 0.1n 20n",
+        *benches.tail_lines("vtx", 9.0, 19.0),
+        ".endc", ".end", ""])
+    values = benches.run_deck(deck, Point(TT), tmp_path / "run", "* no cells\n", ["tail_ua"],
+                              per_state=("tail_ua",))
+    assert values["tail_ua"] == pytest.approx((high * 1e6, low * 1e6), abs=0.01)
+    assert max(values["tail_ua"]) == pytest.approx(205, abs=0.01)
+
+
+def test_tx_decks_print_the_tail_of_both_states():
+    for deck in (benches.tx_deck(), benches.mc_tx_deck()):
+        assert deck.count('echo "tail_ua = ') == 2
+        assert "max(" not in deck
 
 
 @pytest.mark.parametrize("text", ["nan", "inf", "-inf"])
@@ -158,33 +200,34 @@ def summary(entries, monkeypatch):
 
 @pytest.mark.parametrize("swings", [(230, 300), (300, 230)])
 def test_least_and_greatest_swing_in_both_orders(swings, monkeypatch):
-    text, misses = summary([sample(1, swings[0], 320, 1.0), sample(2, swings[1], 330, 3.0)], monkeypatch)
+    text, failed = summary([sample(1, swings[0], 320, 1.0), sample(2, swings[1], 330, 3.0)], monkeypatch)
     row = text.splitlines()[-1].split(" | ")
-    assert row[2:7] == ["230", "300", "320", "330", "0"]
-    assert misses == []
+    assert row[2:6] == ["230", "300", "320", "330"]
+    assert failed == []
 
 
-@pytest.mark.parametrize("swing,settled,missed", [(199.9, 300, True), (200.1, 300, False),
-                                                   (300, 500.1, True), (300, 499.9, False)])
-def test_sample_just_past_the_limits(swing, settled, missed, monkeypatch):
-    text, misses = summary([sample(1, swing, settled), sample(2, 300, 320)], monkeypatch)
-    assert bool(misses) == missed
-    assert text.splitlines()[-1].split(" | ")[6] == ("1" if missed else "0")
+@pytest.mark.parametrize("swing,settled", [(199.9, 300), (200.1, 300), (300, 500.1), (300, 499.9)])
+def test_sample_near_the_limits_is_tabled_as_measured(swing, settled, monkeypatch):
+    # signoff judges the rows; the table only carries the figures
+    text, failed = summary([sample(1, swing, settled), sample(2, 300, 320)], monkeypatch)
+    row = text.splitlines()[-1].split(" | ")
+    assert (row[2], row[5]) == (f"{min(swing, 300):.0f}", f"{max(settled, 320):.0f}")
+    assert failed == []
 
 
-def test_failed_sample_is_a_miss(monkeypatch):
+def test_failed_sample_is_listed(monkeypatch):
     point, _ = sample(3, 0, 0)
-    text, misses = summary([sample(1, 300, 320), sample(2, 310, 330), (point, {"error": "no crossing"})],
+    text, failed = summary([sample(1, 300, 320), sample(2, 310, 330), (point, {"error": "no crossing"})],
                            monkeypatch)
     assert "2 of 3" in text
-    assert misses == [f"{point.label}: no crossing"]
+    assert failed == [f"{point.label}: no crossing"]
 
 
 def test_sentinel_sigma(monkeypatch):
     text, _ = summary([sample(1, 300, 320, 1.0, 2.0), sample(2, 300, 320, 3.0, 2.0)], monkeypatch)
     row = text.splitlines()[-1].split(" | ")
-    assert float(row[7]) == pytest.approx(2 ** 0.5, abs=0.01)
-    assert float(row[8].rstrip(" |")) == 0.0
+    assert float(row[6]) == pytest.approx(2 ** 0.5, abs=0.01)
+    assert float(row[7].rstrip(" |")) == 0.0
 
 
 def test_bridge_corners_read_from_the_limits(root, monkeypatch):
@@ -195,6 +238,23 @@ def test_bridge_corners_read_from_the_limits(root, monkeypatch):
         benches.corner_named("nokit_corner", benches.bridge_corners())
     with pytest.raises(CornerError, match="no corner file"):
         benches.bridge_corners(root / "signoff" / "missing.toml")
+
+
+def test_limits_without_a_corner_are_refused(tmp_path):
+    limits = tmp_path / "nocorner.limits.toml"
+    limits.write_text('kind = "analog"\nkit = "ihp-sg13g2"\n')
+    with pytest.raises(CornerError, match="defines no"):
+        benches.bridge_corners(limits)
+
+
+@pytest.mark.parametrize("key", ["process", "vdd", "temp"])
+def test_corner_without_a_field_is_refused(key, tmp_path):
+    fields = {"name": '"typ_1p20V_25C"', "process": '"tt"', "vdd": "1.2", "temp": "25"}
+    del fields[key]
+    limits = tmp_path / "short.limits.toml"
+    limits.write_text("[[corner]]\n" + "".join(f"{k} = {v}\n" for k, v in fields.items()))
+    with pytest.raises(CornerError, match="lacks or garbles"):
+        benches.bridge_corners(limits)
 
 
 def test_marks_match_the_pattern(root):
@@ -313,26 +373,29 @@ def rx_summary(entries):
 
 @pytest.mark.parametrize("dcds", [(1.0, 2.0), (2.0, 1.0)])
 def test_rx_spread_in_both_orders(dcds):
-    text, found = rx_summary([rx_sample(1, dcds[0], offset=-3.0), rx_sample(2, dcds[1], offset=5.0)])
+    text, failed = rx_summary([rx_sample(1, dcds[0], offset=-3.0), rx_sample(2, dcds[1], offset=5.0)])
     row = text.splitlines()[-1].split(" | ")
     assert float(row[3]) == pytest.approx(1.5)
     assert float(row[4]) == pytest.approx(0.5 ** 0.5, abs=0.01)
     assert float(row[8]) == pytest.approx(1.0) and float(row[9]) == pytest.approx(32 ** 0.5, abs=0.01)
-    assert found == []
+    assert failed == []
 
 
-@pytest.mark.parametrize("spread,missed", [(1.17, False), (1.19, True)])
-def test_rx_dcd_three_sigma_just_past_the_limit(spread, missed):
+@pytest.mark.parametrize("spread", [1.17, 1.19])
+def test_rx_dcd_three_sigma_either_side_of_the_row(spread):
     # two samples at +-s have a sigma of s * sqrt(2), so 3 sigma reaches 5 % at s = 1.18
-    text, found = rx_summary([rx_sample(1, spread), rx_sample(2, -spread)])
-    assert bool(found) == missed
+    text, failed = rx_summary([rx_sample(1, spread), rx_sample(2, -spread)])
+    row = text.splitlines()[-1].split(" | ")
+    assert float(row[5]) == pytest.approx(3 * spread * 2 ** 0.5, abs=0.01)
+    assert failed == []
 
 
-def test_rx_sample_with_an_error_is_a_miss():
-    text, found = rx_summary([rx_sample(1, 0.1), rx_sample(2, 0.2, errors=1),
-                              (Point(TT, "typ", 3), {"error": "no crossing"})])
+def test_rx_samples_with_errors_are_counted_and_failed_runs_listed():
+    text, failed = rx_summary([rx_sample(1, 0.1), rx_sample(2, 0.2, errors=1),
+                               (Point(TT, "typ", 3), {"error": "no crossing"})])
     assert "2 of 3" in text
-    assert found == ["typ_1p20V_25C_res_typ_s2: 1 bit errors", "typ_1p20V_25C_res_typ_s3: no crossing"]
+    assert text.splitlines()[-1].split(" | ")[2] == "1"
+    assert failed == ["typ_1p20V_25C_res_typ_s3: no crossing"]
 
 
 def test_rx_spread_needs_two_samples():

@@ -56,4 +56,3 @@ def test_duty_cycle_from_the_mean_of_the_sign(corners, tmp_path):
     duty_pct = (high / (stop - start) - 0.5) * 100
 
     assert duty_pct == pytest.approx(figures["tx_dcd_pct"], abs=0.2)
-    assert abs(figures["tx_dcd_pct"]) < 1

@@ -174,7 +174,8 @@ def pelgrom_offset_mv(here, folder):
 # A listed miss (epb:case:rx_offset_opinion): the simulated sigma is about 1.6 times this
 # sum, which leaves out the restoring inverters, the cross-coupled pair and the VBP replica.
 @pytest.mark.xfail(reason="simulated offset sigma is about 1.6 times the Pelgrom sum over pair, feeds, "
-                          "cascodes and mirrors (epb:case:rx_offset_opinion)", strict=False)
+                          "cascodes and mirrors (epb:case:rx_offset_opinion)", raises=AssertionError,
+                   strict=True)
 def test_offset_against_a_pelgrom_sum(corners, tmp_path):
     here = point(corners, "typ_1p20V_25C")
     hand, terms = pelgrom_offset_mv(here, tmp_path / "op")

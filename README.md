@@ -10,7 +10,7 @@ The leaf cells are ordinary row cells on the kit's CoreSite. They abut the kit's
 | epb_tap_1 | end cap | 2 | drawn and checked |
 | epb_cmos2cml_1 | CMOS to CML, YP = A, YN = !A | 56 | drawn and checked, tx bench rows pass at six corners (doc/circuits.md) |
 | epb_bias_1 | VBN for the lane's tails | 187 | drawn and checked, bias bench in the corner study |
-| epb_cml2cmos_1 | CML to CMOS, Y = AP | 192 | drawn, checked and characterised |
+| epb_cml2cmos_1 | CML to CMOS, Y = AP | 190 | drawn, checked and characterised |
 | logical-effort chain, lane, macros | receiver chain into 150 fF, 4 and 8 lanes | | planned, not built yet |
 
 What is not built or not met yet is listed in `signoff/pending`, which CI prints on every run.

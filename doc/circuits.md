@@ -58,7 +58,7 @@ The compensation is the gate of four PMOS fingers of 16 um2 in all, whose capaci
 
 ## Schematic study
 
-All 18 combinations of the six bridge corners and the kit's three resistor corners, from `make study` at commit ed91f8e. The tx bench drives A through epb_inv_2 with 1010, runs of 20 ones and 20 zeros, and one PRBS7 pass at 2 Gb/s. The bias bench is an operating point of epb_bias_1 with one transmitter on VBN, and it reads the replica branch through a copy of the replica's switch and tail at VBN.
+All 18 combinations of the six bridge corners and the kit's three resistor corners, from `make study` at commit ed91f8e. The tx bench drives A through epb_inv_2 with 1010, runs of 20 ones and 20 zeros, and one PRBS7 pass at 2 Gb/s. The bias bench is an operating point of epb_bias_1 with one transmitter on VBN, and it reads the replica branch through a copy of the replica's switch and tail at VBN. The deck of that commit printed the smaller of the two states' tail currents (DR30), so the tail_ua columns here and in the extracted table below give that one, and the larger is not recorded.
 
 | corner | res | swing_mv | settled_mv | tail_ua | delay_ps | dcd_pct | vbn_v | branch_ua | bias_ua |
 |---|---|---|---|---|---|---|---|---|---|
@@ -132,7 +132,7 @@ The NMOS sentinel's sigma agrees with the kit's coefficient: 3.9 mV um over the 
 | mc_tx_sentinel (mV, sigma) | 11.1 | | at least 0.5 |
 | mc_tx_sentinel_res (mV, sigma) | 3.9 | | at least 0.5 |
 
-The locked corners name no resistor corner, and signoff refuses a `res` key on a corner of a locked file, so the six paired corners are added under names of their own. This is listed as a tool row in signoff/pending.
+The locked corners name no resistor corner, and signoff lets no included file's corner be overridden, so the six paired corners are added under names of their own. Together with the six locked corners at the typical resistor they serve the design, and no pending row is needed for them.
 
 ### Extracted cells at all 18 combinations
 
@@ -185,7 +185,7 @@ On the drawn cells the duty-cycle error stays within -0.28 % to +0.64 % and VBN 
 | swing_settled_mv | per wire, the level at the end of 20 ones less the level at the end of 20 zeros, the worse wire |
 | tx_delay_ps | A at 50 % to the YP and YN crossing, the slowest single edge over 1010, the runs of 20 and the PRBS7 pass (edges after a run start from the full swing and are the slowest) |
 | tx_dcd_pct | time with YP above YN over whole periods of 1010, over the period, less 50 % |
-| tail_ua | the transmitter's own supply current at the end of each run of 20 equal bits, the larger |
+| tail_ua | the transmitter's own supply current at the end of each run of 20 equal bits, printed once for each state so that the row judges both |
 
 A bit ends at the outputs where the wires turn toward the next bit. The bench finds that turnaround as the extreme of YP - YN before each crossing of 1010 and samples every bit at its boundary plus the earliest turnaround, so a sample never catches a wire already on its way to the next bit. The figures are computed by epb/measure.py from the waveform that the deck writes, both in our study and as signoff's post step.
 

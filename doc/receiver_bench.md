@@ -140,7 +140,7 @@ Every sample at both points counts zero errors, but the duty-cycle error spreads
 
 ## Extracted results
 
-The figures below come from `signoff run signoff/epb_bridge.toml` in a CI run of commit a391283 (a clean clone, `.ci/run` on two cores), on the netlists that signoff extracted from the drawn receiver of 190 sites. Its cells are those of the commits after it, which changed only documents, tests, the Liberty writer's code (the files are unchanged) and the crossed-input patch. The worst device is named as in the extracted netlist, with its drain, gate and source.
+The figures below come from `signoff run signoff/epb_bridge.toml` in a CI run of commit a391283 (a clean clone, `.ci/run` on two cores), on the netlists that signoff extracted from the drawn receiver of 190 sites. The commits after it up to d6e5d04 draw the same cells. Besides documents, tests and the crossed-input patch they changed the Liberty writer's code (the Liberty files come out the same) and our runners in epb/benches.py and epb/rxbench.py (the decks in benches/ come out the same). The worst device is named as in the extracted netlist, with its drain, gate and source.
 
 | corner | swing mV | tail_ua | rx_delay_ps | dcd_pct | errors | margin_mv | worst device | rail_pct |
 |---|---|---|---|---|---|---|---|---|
