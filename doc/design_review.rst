@@ -53,7 +53,7 @@ Rows of the plan's review
      - blocks release
      - Tail currents come from the tx and rx benches on their own supplies. The lane and macro benches read ports only.
      - crossed-input fault must fail lvs and logic in epb_cells, lvs and the rx bench's errors row in epb_bridge, and the lane bench's errors row
-     - the crossed-input fault is built (``tests/faults/crossed_inputs.patch``) and caught by lvs and logic in epb_cells and by lvs and rx_errors in epb_bridge; the rx bench reads only ports and labelled nets and counts errors in a fixed sense; the lane bench's errors row waits for the lane (``epb:fault:crossed_inputs``)
+     - the crossed-input fault is built (``tests/faults/crossed_inputs.patch``) and caught by lvs and logic in epb_cells and by lvs and rx_errors in epb_bridge, in the clean-clone CI run of 62887be on 2 cores (``.ci/run``, whose ``signoff run`` caught 7 of 7 faults in epb_cells and 2 of 2 in epb_bridge); the rx bench reads only ports and labelled nets and counts errors in a fixed sense; the lane bench's errors row waits for the lane (``epb:fault:crossed_inputs``)
    * - DR7
      - The receiver was only driven by our own transmitter, so its range from 150 mV was never tested.
      - test gap
