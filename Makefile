@@ -7,9 +7,9 @@ export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 VENV = build/venv
 
-.PHONY: all cells extract char block views decks study test signoff check clean
+.PHONY: all cells extract char effort block views decks study test signoff check clean
 
-all: char block
+all: char effort block
 
 cells:
 	$(PYTHON) -m epb build
@@ -20,11 +20,16 @@ extract: cells
 char: extract
 	$(PYTHON) -m epb char $(if $(JOBS),--jobs $(JOBS))
 
+# fits, the receiver's chain and the effort bench's deck under build/effort
+effort: extract
+	$(PYTHON) -m epb.effort build $(if $(JOBS),--jobs $(JOBS))
+
 block: char
 	$(MAKE) -C flow/loopback block
 
-views: char
+views: char effort
 	$(PYTHON) -m epb views
+	$(PYTHON) -m epb.effort deck
 
 # bench decks in benches/ from the cell sizes; the design study is not a CI step
 decks:

@@ -22,11 +22,12 @@ XR y ap an vbn vdd_rx 0 vsst epb_cml2cmos_1
 .nodeset v(vbn)=0.5
 .option noopiter
 
-* stand-in chain into the load
+* the effort study's chain into the load
 cw0 y 0 2f
-Xc0 c1 y vdd_chain 0 epb_inv_4
+Xc0_0 c1 y vdd_chain 0 epb_inv_8
 cw1 c1 0 5f
-Xc1 rx_y c1 vdd_chain 0 epb_inv_16
+Xc1_0 rx_y c1 vdd_chain 0 epb_inv_16
+Xc1_1 rx_y c1 vdd_chain 0 epb_inv_4
 cload rx_y 0 150f
 
 * mismatch sections; signoff and epb.benches put in those of the corner

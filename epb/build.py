@@ -50,6 +50,8 @@ def build(names=None, kit=KIT, out=Path("build")):
 
 
 COMMITTED = {"lef": "lef", "spice": "spice", "verilog": "verilog", "lib": "lib"}
+# single generated files that are committed beside the code that reads them
+COMMITTED_FILES = {"effort/rx_chain.json": "epb/rx_chain.json"}
 
 
 def copy_views(out=Path("build"), root=Path(".")):
@@ -65,4 +67,10 @@ def copy_views(out=Path("build"), root=Path(".")):
         for path in files:
             shutil.copyfile(path, target / path.name)
             copied.append(target / path.name)
+    for built, committed in COMMITTED_FILES.items():
+        source = Path(out) / built
+        if not source.is_file():
+            raise FileNotFoundError(f"{source} is not built; run the build first")
+        shutil.copyfile(source, Path(root) / committed)
+        copied.append(Path(root) / committed)
     return copied

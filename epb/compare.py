@@ -9,7 +9,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import catalogue, corners, fo4, study
+from . import catalogue, corners, effort, fo4, parallel, study
 from .corners import CornerError
 from .geometry import CellError
 from .kit import KIT, KitError, kit_root
@@ -123,9 +123,10 @@ COLUMNS = (("area", "area (um2)", "{:.3f}"),
            ("energy", "energy (fJ)", "{:.2f}"))
 
 
-def table(pairs, results, areas):
-    """Markdown rows of one corner: our cell, then the kit's, for every drive."""
-    head = ["drive", "cell", *[title for _, title, _ in COLUMNS], "mean ours/kit"]
+def table(pairs, results, areas, efforts):
+    """Markdown rows of one corner: our cell, then the kit's, for every drive. efforts maps
+    a cell to its logical effort g and parasitic delay p."""
+    head = ["drive", "cell", *[title for _, title, _ in COLUMNS], "g", "p", "mean ours/kit"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for strength, ours, theirs in pairs:
         for name in (ours, theirs):
@@ -133,10 +134,14 @@ def table(pairs, results, areas):
                 raise CompareError(f"no FO4 result for {name}")
             if name not in areas:
                 raise CompareError(f"no area for {name}")
+            if name not in efforts:
+                raise CompareError(f"no g and p for {name}")
         mean = ratio(results[ours].mean_ps, results[theirs].mean_ps, f"mean delay of inv_{strength}")
         for name, last in ((ours, f"{mean:.3f}"), (theirs, "")):
             values = figures(results[name], areas[name])
-            row = [str(strength), name, *[form.format(values[key]) for key, _, form in COLUMNS], last]
+            g, p = efforts[name]
+            row = [str(strength), name, *[form.format(values[key]) for key, _, form in COLUMNS],
+                   f"{g:.3f}", f"{p:.3f}", last]
             lines.append("| " + " | ".join(row) + " |")
     return lines
 
@@ -192,8 +197,9 @@ def findings(pairs, results, areas, typical):
 
 # report
 
-def report(pairs, corner_list, results, areas, made):
-    """Text of doc/compare.md; results[corner][cell] are Fo4, made has command, date and commit."""
+def report(pairs, corner_list, results, areas, made, efforts):
+    """Text of doc/compare.md; results[corner][cell] are Fo4, efforts[corner][cell] are (g, p),
+    made has command, date and commit."""
     names = ", ".join(ours for _, ours, _ in pairs)
     kits = ", ".join(theirs for _, _, theirs in pairs)
     lines = [
@@ -221,17 +227,19 @@ def report(pairs, corner_list, results, areas, made):
         "| leakage | supply leakage power, mean of input high and input low |",
         "| energy | supply energy of the cell under test per output transition, "
         "mean of rise and fall, load included, leakage excluded |",
+        "| g, p | logical effort and parasitic delay from the effort study's fits of delay against "
+        "fanout (epb/effort.py), in units of tau, the slope of epb_inv_1's line at that corner |",
         "",
         "Figures from other nodes (such as the lecture's 90 nm FO4) are not compared, "
         "because only cells on the same kit, models and bench are on equal terms.",
         "",
     ]
     for corner in corner_list:
-        if corner.name not in results:
+        if corner.name not in results or corner.name not in efforts:
             raise CompareError(f"no results at {corner.name}")
         lines += [f"## {corner.name}", "",
                   f"Process {corner.process}, VDD {corner.vdd:g} V, {corner.temp:g} C.", "",
-                  *table(pairs, results[corner.name], areas), ""]
+                  *table(pairs, results[corner.name], areas, efforts[corner.name]), ""]
     typical = [corner.name for corner in corner_list if corner.process == "tt"]
     if not typical:
         raise CompareError("no typical (tt) corner to sum up at")
@@ -277,6 +285,24 @@ def simulate(pairs, corner_list, netlists, work, jobs=JOBS, kit=KIT):
     return results
 
 
+def efforts(pairs, corner_list, netlists, work, jobs=JOBS, kit=KIT):
+    """(g, p) of every cell at every corner from the effort study's fits, tau from our unit
+    leaf, on the netlists with their parallel fingers merged."""
+    try:
+        merged = parallel.merge_files(netlists.values(), Path(work) / "merged")
+        fits = effort.run_fits(corner_list, dict(zip(netlists, merged)), None, Path(work) / "fits", jobs, kit)
+    except (parallel.NetlistError, effort.EffortError) as error:
+        raise CompareError(str(error)) from None
+    found = {}
+    for corner in corner_list:
+        unit = fits.get((f"{OURS}1", corner.name))
+        if unit is None:
+            raise CompareError(f"no fit of {OURS}1 at {corner.name} to take tau from")
+        found[corner.name] = {cell: (fit.g(unit.slope), fit.p(unit.slope))
+                              for (cell, name), fit in fits.items() if name == corner.name}
+    return found
+
+
 def provenance():
     def ask(command):
         done = subprocess.run(command, capture_output=True, text=True)
@@ -306,7 +332,8 @@ def main(argv=None):
 
         netlists = extract(pairs, WORK)
         results = simulate(pairs, corner_list, netlists, WORK)
-        args.report.write_text(report(pairs, corner_list, results, areas, made))
+        found = efforts(pairs, corner_list, netlists, WORK)
+        args.report.write_text(report(pairs, corner_list, results, areas, made, found))
     except (CompareError, fo4.BenchError, SimulationError, KitError, CornerError, CellError,
             OSError) as error:
         print(f"epb.compare: {error}", file=sys.stderr)

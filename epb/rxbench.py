@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import benches, cml, measure, rx, views
+from . import benches, cml, effort, measure, rx, views
 from .benches import BenchError, Point, corner_named, bridge_corners, deck_text, header_lines
 from .catalogue import describe
 from .corners import CornerError
@@ -16,7 +16,7 @@ CELL = "epb_cml2cmos_1"
 SWINGS = (0.15, 0.5)
 DEFAULT_SWING = 0.5
 EDGE_PS = 50.0
-CHAIN = ("epb_inv_4", "epb_inv_16")
+# wiring at Y and at each later stage's input, until the lane gives the drawn figures
 CHAIN_WIRE_FF = (2.0, 5.0)
 LOAD_FF = 150.0
 STATES = ("balanced", "high", "low")
@@ -41,7 +41,16 @@ def pattern(runs=True):
     return benches.tx_pattern(benches.RUN_BITS if runs else 0)
 
 
-def circuit_lines(chain=CHAIN, runs=True):
+def chain_stages(chain=None):
+    """Leaf cells of each stage of the effort study's chain, or of the chain given."""
+    return effort.chain_cells(effort.read_chain() if chain is None else effort.check_polarity(tuple(chain)))
+
+
+def chain_leaves(chain=None):
+    return sorted({leaf for stage in chain_stages(chain) for leaf in stage})
+
+
+def circuit_lines(chain=None, runs=True):
     """Receiver, bias cell and chain, with the CML inputs about a fixed common mode."""
     bits = pattern(runs)
     lines = [
@@ -65,13 +74,18 @@ def circuit_lines(chain=CHAIN, runs=True):
         f"XR y ap an vbn vdd_rx 0 vsst {CELL}",
         benches.NODESET,
         "",
-        "* stand-in chain into the load",
+        "* the effort study's chain into the load",
     ]
+    stages = chain_stages(chain)
     node = "y"
-    for k, (leaf, wire) in enumerate(zip(chain, CHAIN_WIRE_FF)):
-        out = "rx_y" if k == len(chain) - 1 else f"c{k + 1}"
-        lines += [f"cw{k} {node} 0 {wire:g}f", f"Xc{k} {out} {node} vdd_chain 0 {leaf}"]
+    for k, leaves in enumerate(stages):
+        out = "rx_y" if k == len(stages) - 1 else f"c{k + 1}"
+        wire = CHAIN_WIRE_FF[min(k, len(CHAIN_WIRE_FF) - 1)]
+        lines.append(f"cw{k} {node} 0 {wire:g}f")
+        lines += [f"Xc{k}_{j} {out} {node} vdd_chain 0 {leaf}" for j, leaf in enumerate(leaves)]
         node = out
+    if node == "y":
+        lines.append("vchain_short rx_y y 0")
     lines += [f"cload rx_y 0 {LOAD_FF:g}f", ""]
     return lines
 
@@ -145,7 +159,7 @@ def offset_lines():
     ]
 
 
-def rx_deck(chain=CHAIN):
+def rx_deck(chain=None):
     lines = header_lines(f"rx bench: {CELL} with epb_bias_1 from ideal CML sources, static states, 1010, "
                          "runs of 20 and PRBS7 at 2 Gb/s")
     lines += circuit_lines(chain)
@@ -153,14 +167,14 @@ def rx_deck(chain=CHAIN):
     return deck_text(lines)
 
 
-def static_deck(chain=CHAIN):
+def static_deck(chain=None):
     lines = header_lines(f"rx static states: {CELL} with epb_bias_1, operating points only")
     lines += circuit_lines(chain)
     lines += [".control", *static_lines(), ".endc"]
     return deck_text(lines)
 
 
-def mc_rx_deck(chain=CHAIN):
+def mc_rx_deck(chain=None):
     lines = header_lines(f"rx bench under MOS and resistor mismatch: {CELL} with epb_bias_1, static states, "
                          "1010 and PRBS7 at 2 Gb/s, mismatch sentinels and the input offset")
     lines += circuit_lines(chain, runs=False)
@@ -170,7 +184,7 @@ def mc_rx_deck(chain=CHAIN):
     return deck_text(lines)
 
 
-def offset_deck(chain=CHAIN):
+def offset_deck(chain=None):
     lines = header_lines(f"rx input offset under mismatch: {CELL} with epb_bias_1, DC sweeps only")
     lines += circuit_lines(chain)
     lines += benches.mismatch_lines()
@@ -201,13 +215,13 @@ MARKS = {
 def schematic_netlist(sizes=rx.DEFAULT, tx_sizes=cml.DEFAULT):
     parts = [benches.schematic_netlist(tx_sizes),
              cml.subckt(CELL, rx.PORTS, rx.receiver_devices(sizes), "CML-to-CMOS receiver", benches.GENERATOR)]
-    parts += [views.schematic(describe(leaf)) for leaf in sorted(set(CHAIN))]
+    parts += [views.schematic(describe(leaf)) for leaf in chain_leaves()]
     return "\n".join(parts)
 
 
 def extracted_cells(folder):
     """Netlists that signoff extracted, in place of the schematic ones."""
-    return benches.extracted_cells(folder, (CELL, "epb_bias_1", *CHAIN))
+    return benches.extracted_cells(folder, (CELL, "epb_bias_1", *chain_leaves()))
 
 
 def with_swing(deck, swing):

@@ -350,7 +350,7 @@ def test_rx_offset_run_needs_a_seed(tmp_path):
 
 def test_rx_extracted_cells_must_all_be_there(tmp_path):
     (tmp_path / "epb_cml2cmos_1.spice").write_text(".subckt epb_cml2cmos_1 Y AP AN VBN VDD VSS VSST\n.ends\n")
-    with pytest.raises(BenchError, match="no extracted epb_bias_1, epb_inv_4, epb_inv_16"):
+    with pytest.raises(BenchError, match="no extracted epb_bias_1, epb_inv_16, epb_inv_4, epb_inv_8"):
         rxbench.extracted_cells(tmp_path)
 
 

@@ -278,7 +278,7 @@ Three things miss their rows, and all three are listed in signoff/pending:
 | rx_headroom | -46.8 mV | ff, -40 C, worst-case resistor, 500 mV, AP high (output-side cascode) | OUT moves furthest at 500 mV |
 | rx_delay | 674 ps | ss, -40 C, best-case resistor, 150 mV | the restoring stage at 1.08 V and -40 C, and the stand-in chain |
 
-The delay is 599 ps to 674 ps at ss, -40 C, and 587 ps at most elsewhere. The stand-in chain is not yet sized by the effort study, which takes the restoring stage into account (DR18).
+The delay is 599 ps to 674 ps at ss, -40 C, and 587 ps at most elsewhere. These runs used a stand-in chain of epb_inv_4 and epb_inv_16. The rx bench now drives the chain that the effort study chose (doc/effort.md), which moves the extracted delay at ss, -40 C by a few picoseconds only, because the restoring stage sets it (DR18).
 
 ## Mismatch
 

@@ -165,6 +165,20 @@ The skewed inverter is drawn, extracted and characterised by the test itself, so
 
 tests/test_32_rx_opinion.py checks the receiver's delay on its schematic netlist at fast_1p32V_m40C, 160 ps input slew and 5 fF. A plain transient of one receiver with a 1 ps step and ngspice's default integration writes its waveforms, and the test finds the AP and AN crossing and the 50 % point of Y itself. Rise and fall must each agree with the characteriser within 2 %. They differ by about 6 % at that point, so a swapped edge fails.
 
+## Receiver chain
+
+The receiver's output stage drives a chain of leaf inverters into the 150 fF on RX_Y. `make` runs `python3 -m epb.effort build`, which fits delay against fanout for every leaf and for the receiver at the three kit corners, chooses the chain at the typical corner by logical effort, and writes it to build/effort/rx_chain.json. The committed copy, epb/rx_chain.json, is what the rx bench and the lane read, and the rebuilt check holds it to the fresh choice. The chain has an even number of leaves, because Y already follows AP. The same step writes the effort bench's deck, a brute-force sweep of 1068 ladder chains and the chosen one, which signoff runs at the three kit corners for effort_gap. doc/effort.md reports the fits, the choice and the sweep, and is written by `python3 -m epb.effort_report`.
+
+The leaves run in epb_bridge from their extracted netlists with equal parallel fingers written once with m (epb/parallel.py). Magic gives every finger a device of its own, and each device of the kit carries its own copy of the model cards, so a sweep of thirty thousand devices took about four times as long before the merge. The merged netlists give the same delays (a thousand chains read to 0.0 ps in a comparison run), and signoff holds them to the schematic as it holds its own extraction.
+
+| figure | second opinion | band |
+|---|---|---|
+| tau | FO4 delay of epb_inv_1 on the FO4 bench, which should be 4 g + p times tau, near 5 | FO4 / tau within 10 % of 4 + p and between 4.5 and 5.5 |
+| p of epb_inv_1 | its own drain junctions, twice its gate-drain overlaps and the wiring on Y from the merged netlist and the kit's model cards, over the measured input capacitance | fitted over estimated within 0.6 to 1.4 |
+| the chosen chain's delay | the delay the fits predict for it behind epb_inv_2 | within 10 % |
+
+These run in tests/test_35_effort_opinion.py.
+
 ## Routed block
 
 flow/loopback is a small block that takes our row cells through the flow scripts' ihp-sg13g2 platform. A PRBS7 generator (x^7 + x^6 + 1) built from the kit's cells drives epb_cmos2cml_1, whose YP and YN drive AP and AN of epb_cml2cmos_1, and the receiver's Y runs through a chain of epb_inv_1, _2, _4, _8 and _16 into a self-synchronising checker that sets a sticky error. Both converters keep the sense of the data and the chain has five stages, so the checker takes the chain's inverse. One epb_bias_1 gives VBN to both converters. Our cells enter through ADDITIONAL_LEFS, ADDITIONAL_GDS and the per-corner Liberty variables, stay out of synthesis through DONT_USE_CELLS, and are kept with `(* keep, dont_touch = 1 *)`. The block's own tap script places epb_tap_1 as the end cap of every row, and its own power grid fits the small core.
@@ -221,6 +235,3 @@ Monte Carlo also runs the rx bench at 150 mV input, with 30 fixed seeds, at the 
 
 A lane and a macro bench drive every RX pair from sources with a realistic output impedance (the transmitter's own load resistance and 30 fF), with data independent of TX_A (cases C3, R2 and R3). The drive level is set per corner so that the swing at the RX pins, by the swing_mv definition above, is 150 mV to 160 mV, and the bench prints that swing with a row holding it there. Each lane gets a different pattern. On epb_lane the phase between the two directions is swept over one bit in eight steps. On epb_bridge_x8, lane i gets a phase offset of i/8 of a bit, so one pass covers all eight phases, and epb_bridge_x4 takes two passes with offsets. Each transmitter is checked by its own output sense in the same pass. Every run must count zero errors on RX_Y.
 
-### Inverter chain
-
-The receiver's restoring inverter is stage 1 of a chain of leaf inverters into 150 fF on RX_Y. The chain is sized by logical effort from fits of delay against fanout on extracted cells, with an even number of leaves after stage 1 so that RX_Y follows RX_P, and the choice is checked against a brute-force sweep of monotone chains (DR3, DR12).

@@ -1,6 +1,6 @@
 # Receiver bench
 
-The rx bench drives epb_cml2cmos_1 from ideal CML sources and reads its figures at the ports. One source sets the input difference AP - AN, and two controlled sources place AP and AN about a fixed common mode of VDD - swing/2, so each wire moves between VDD and VDD - swing with 30 ps edges (20 to 80 %). The receiver has its own VDD source, epb_bias_1 and the chain have theirs, and the tails return through VSST, which sits on a 0 V source of its own. The current in that source is the tail current (DR19). Y drives a stand-in chain (epb_inv_4 and epb_inv_16) into 150 fF at RX_Y.
+The rx bench drives epb_cml2cmos_1 from ideal CML sources and reads its figures at the ports. One source sets the input difference AP - AN, and two controlled sources place AP and AN about a fixed common mode of VDD - swing/2, so each wire moves between VDD and VDD - swing with 30 ps edges (20 to 80 %). The receiver has its own VDD source, epb_bias_1 and the chain have theirs, and the tails return through VSST, which sits on a 0 V source of its own. The current in that source is the tail current (DR19). Y drives the effort study's chain (epb/rx_chain.json) into 150 fF at RX_Y, with 2 fF of wiring at Y and 5 fF at each later stage. The runs reported below used the earlier stand-in chain of epb_inv_4 and epb_inv_16.
 
 The deck first solves three operating points (inputs balanced, AP high, AP low). For each one it prints the level of Y, the tail current and, under a line `epb_state NAME`, the VDS, VDSAT and current of every device. It then runs 1010, runs of 20 and one PRBS7 pass at 2 Gb/s and writes AP, AN, Y and RX_Y with wrdata. `python3 -m epb.benches decks` writes the decks and their marks files (bit times of the pattern) into benches/, and `python3 -m epb.measure rx` reads the run as signoff's post step.
 
