@@ -64,7 +64,6 @@ SETTLED = 0.01
 # solver takes a minute, and the looser tolerance saves iterations; a comparison run read every
 # chain's delay the same (doc/effort.md)
 SWEEP_OPTIONS = "klu reltol=3e-3"
-CHAIN_LINE = "epb_chain"
 
 
 class EffortError(Exception):
@@ -386,26 +385,48 @@ def sweep_chains(chosen):
     return [("ladder", tuple(chain)) for chain in ladder_chains()] + [("chosen", tuple(chosen))]
 
 
+STAGE = "epb_effort_stage_{}"
+SWEEP_LINE = "epb_sweep"
+
+
+def stage_cells(candidates):
+    """A subcircuit for each stage size in use, its leaves side by side. The deck then
+    holds one line a stage, which keeps a thousand chains quick to read."""
+    sizes = sorted({units for _, chain in candidates for units in chain})
+    lines = []
+    for units in sizes:
+        lines += [f".subckt {STAGE.format(units)} out in vdd",
+                  *[f"x{part} out in vdd 0 {LEAF.format(leaf)}" for part, leaf in enumerate(leaves_for(units))],
+                  ".ends", ""]
+    return lines
+
+
 def chain_lines(index, chain, load_ff):
-    """The leaves of one chain after its stage 1, whose output is n<index>_0, and the load."""
+    """The stages of one chain after its stage 1, whose output is n<index>_0, into the load
+    at e<index>."""
     lines, node = [], f"n{index}_0"
     for stage, units in enumerate(chain, start=1):
-        out = f"n{index}_{stage}"
-        lines += [f"xc{index}_{stage}_{part} {out} {node} vdd 0 {LEAF.format(leaf)}"
-                  for part, leaf in enumerate(leaves_for(units))]
+        out = f"e{index}" if stage == len(chain) else f"n{index}_{stage}"
+        lines.append(f"xc{index}_{stage} {out} {node} vdd {STAGE.format(units)}")
         node = out
-    return lines + [f"cl{index} {node} 0 {load_ff:g}f"]
+    if not chain:
+        lines.append(f"vc{index} e{index} {node} 0")
+    return lines + [f"cl{index} e{index} 0 {load_ff:g}f"]
 
 
-def measure_lines(index, kind, chain, trigger, senses, high_at, stop):
-    """Both delays of one chain from its trigger, whose senses give a rising and then a
-    falling end, the levels that tell whether it settled, and its label."""
-    end = f"n{index}_{len(chain)}"
-    return [f"meas tran rise_{index} trig {trigger} {senses[0]}=1 targ v({end}) val=$half rise=1",
-            f"meas tran fall_{index} trig {trigger} {senses[1]}=1 targ v({end}) val=$half fall=1",
-            f"meas tran high_{index} find v({end}) at={high_at:g}n",
-            f"meas tran low_{index} find v({end}) at={stop - 0.005:g}n",
-            f'echo "{CHAIN_LINE} {index} {kind} {label(chain)}"']
+def measure_loop(count, trigger, senses, high_at, stop):
+    """Both delays of every chain from its trigger, whose senses give a rising and then a
+    falling end, and the levels that tell whether it settled, in one loop."""
+    return ["let k = 0",
+            f"while k < {count}",
+            '  set i = "$&k"',
+            f"  meas tran rise_$i trig {trigger} {senses[0]}=1 targ v(e$i) val=$half rise=1",
+            f"  meas tran fall_$i trig {trigger} {senses[1]}=1 targ v(e$i) val=$half fall=1",
+            f"  meas tran high_$i find v(e$i) at={high_at:g}n",
+            f"  meas tran low_$i find v(e$i) at={stop - 0.005:g}n",
+            "  let k = k + 1",
+            "end",
+            f'echo "{SWEEP_LINE} {count}"']
 
 
 def sweep_deck(chosen, load_ff=LOAD_FF, candidates=None):
@@ -423,25 +444,24 @@ def sweep_deck(chosen, load_ff=LOAD_FF, candidates=None):
              "* signoff supplies the models, .temp, .param vdd and the cells",
              "",
              f".option {SWEEP_OPTIONS}",
+             *stage_cells(candidates),
              "vdd vdd 0 {vdd}",
              f"va a 0 pwl(0 0 {t1:g}n 0 {t1 + ramp:g}n {{vdd}} {t2:g}n {{vdd}} {t2 + ramp:g}n 0)",
              ""]
     for index, (kind, chain) in enumerate(candidates):
-        lines += [f"* chain {index}: {kind} {label(chain)}",
-                  f"xa{index} s{index} a vdd 0 {SWEEP_STAGE1}",
+        lines += [f"xa{index} s{index} a vdd 0 {SWEEP_STAGE1}",
                   f"xb{index} n{index}_0 s{index} vdd 0 {SWEEP_STAGE1}",
                   *chain_lines(index, chain, load_ff)]
+
     # only the nets that are measured are kept, which saves most of the memory and time
-    saved = ["v(vdd)"] + [f"v(s{i})" for i in range(len(candidates))]
-    saved += [f"v(n{i}_{len(chain)})" for i, (_, chain) in enumerate(candidates)]
+    saved = ["v(vdd)"] + [f"v(s{i})" for i in range(len(candidates))] + [f"v(e{i})" for i in range(len(candidates))]
     lines += ["", ".control"]
     lines += ["save " + " ".join(saved[k:k + 16]) for k in range(0, len(saved), 16)]
     lines += [f"tran {SWEEP_STEP_PS:g}p {stop:g}n",
-              "meas tran vdd_v find v(vdd) at=0", "let half_v = 0.5 * vdd_v", "set half = $&half_v"]
-    for index, (kind, chain) in enumerate(candidates):
-        # stage 1 and an even number of leaves invert once, so a falling s gives a rising end
-        lines += measure_lines(index, kind, chain, f"v(s{index}) val=$half", ("fall", "rise"), t2, stop)
-    lines += [".endc", "", ".end", ""]
+              "meas tran vdd_v find v(vdd) at=0", "let half_v = 0.5 * vdd_v", "set half = $&half_v",
+              # stage 1 and an even number of leaves invert once, so a falling s gives a rising end
+              *measure_loop(len(candidates), "v(s$i) val=$half", ("fall", "rise"), t2, stop),
+              ".endc", "", ".end", ""]
     return "\n".join(lines)
 
 
@@ -467,22 +487,18 @@ def _number(text, number, line):
         raise EffortError(f"line {number}: garbled value: {line.strip()}") from None
 
 
-def read_sweep(log):
-    """Candidates with the mean of their rising and falling delay from an effort bench log,
-    each marked settled when its output reached the rail by the end of both windows."""
-    found, values, vdd = {}, {}, None
+def read_sweep(log, candidates):
+    """The candidates, in the order the deck was written, with the mean of their rising and
+    falling delay from an effort bench log, each marked settled when its output reached the
+    rail by the end of both windows."""
+    values, vdd, count = {}, None, None
     for number, line in enumerate(log.splitlines(), start=1):
         words = line.split()
-        if words[:1] == [CHAIN_LINE]:
+        if words[:1] == [SWEEP_LINE]:
             try:
-                index = int(words[1])
-                kind = words[2]
-                chain = () if words[3:] == ["none"] else tuple(int(word) for word in words[3:])
+                count = int(words[1])
             except (IndexError, ValueError):
-                raise EffortError(f"line {number}: garbled chain line: {line.strip()}") from None
-            if index in found:
-                raise EffortError(f"line {number}: chain {index} appears twice")
-            found[index] = (kind, chain)
+                raise EffortError(f"line {number}: garbled sweep line: {line.strip()}") from None
             continue
         name, equals, rest = line.partition("=")
         name = name.strip()
@@ -499,23 +515,27 @@ def read_sweep(log):
             raise EffortError(f"line {number}: {name} is not finite")
         if quantity in ("rise", "fall") and value <= 0:
             raise EffortError(f"line {number}: {name} is {value}, not a positive delay")
+        if quantity in values.get(int(index), {}):
+            raise EffortError(f"line {number}: {name} is printed twice")
         values.setdefault(int(index), {})[quantity] = value
-    if not found:
-        raise EffortError("the log names no chain")
+    if count is None:
+        raise EffortError("the log has no sweep line, so the run did not finish its measures")
+    if count != len(candidates):
+        raise EffortError(f"the log swept {count} chains, not the {len(candidates)} candidates")
     if vdd is None or not vdd > 0:
         raise EffortError("the log gives no supply (vdd_v)")
-    candidates = []
-    for index, (kind, chain) in sorted(found.items()):
+    found = []
+    for index, (kind, chain) in enumerate(candidates):
         got = values.get(index, {})
         missing = [q for q in ("rise", "fall", "high", "low") if q not in got]
         if missing:
             raise EffortError(f"chain {index} ({kind} {label(chain)}) has no {', '.join(missing)}")
         settled = got["high"] >= (1 - SETTLED) * vdd and got["low"] <= SETTLED * vdd
-        candidates.append(Candidate(index, kind, chain, (got["rise"] + got["fall"]) / 2 * 1e12, settled))
-    stray = sorted(set(values) - set(found))
+        found.append(Candidate(index, kind, tuple(chain), (got["rise"] + got["fall"]) / 2 * 1e12, settled))
+    stray = sorted(set(values) - set(range(len(candidates))))
     if stray:
-        raise EffortError(f"figures of chains {stray} that no chain line names")
-    return candidates
+        raise EffortError(f"figures of chains {stray} that are no candidates")
+    return found
 
 
 def best(candidates):
@@ -570,14 +590,13 @@ def receiver_deck(candidates, vdd, swing=RX_SWING, load_ff=LOAD_FF):
              f"vdiff diff 0 pwl(0 {-swing:g} {t1 - edge / 2:g}n {-swing:g} {t1 + edge / 2:g}n {swing:g} "
              f"{t2 - edge / 2:g}n {swing:g} {t2 + edge / 2:g}n {-swing:g})",
              "eap ap cm diff 0 0.5", "ean an cm diff 0 -0.5", f"XB vbn vdd_bias 0 {BIAS}", ".nodeset v(vbn)=0.5", ""]
+    lines += stage_cells(candidates)
     for index, (kind, chain) in enumerate(candidates):
         check_polarity(chain)
         lines += [f"xr{index} n{index}_0 ap an vbn vdd 0 vsst {RECEIVER}", *chain_lines(index, chain, load_ff)]
     lines += ["", ".control", f"tran {SWEEP_STEP_PS:g}p {stop:g}n", "meas tran vdd_v find v(vdd) at=0",
-              "let half_v = 0.5 * vdd_v", "set half = $&half_v"]
-    for index, (kind, chain) in enumerate(candidates):
-        lines += measure_lines(index, kind, chain, "v(diff) val=0", ("rise", "fall"), t2, stop)
-    lines += [".endc", ".end", ""]
+              "let half_v = 0.5 * vdd_v", "set half = $&half_v",
+              *measure_loop(len(candidates), "v(diff) val=0", ("rise", "fall"), t2, stop), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -604,8 +623,8 @@ def receiver_check(corner, folder, extracted=EXTRACTED, merged=MERGED, jobs=None
     except ngspice.SimulationError as error:
         raise EffortError(str(error)) from None
     found = []
-    for k in range(count):
-        found += read_sweep((Path(folder) / f"part_{k}" / "run.log").read_text())
+    for k, part in enumerate(parts):
+        found += read_sweep((Path(folder) / f"part_{k}" / "run.log").read_text(), part)
     found = [Candidate(i, c.kind, c.chain, c.delay_ps, c.settled) for i, c in enumerate(found)]
     pct, chosen_one, fastest = gap(found)
     ranked = sorted((c for c in found if c.settled), key=lambda c: c.delay_ps)
@@ -624,7 +643,7 @@ def run_sweep(candidates, point, folder, netlists, kit=KIT):
         benches.run_deck(deck, point, folder, cells, ["vdd_v"], kit)
     except benches.BenchError as error:
         raise EffortError(str(error)) from None
-    return read_sweep((Path(folder) / "run.log").read_text())
+    return read_sweep((Path(folder) / "run.log").read_text(), candidates)
 
 
 # chain file
@@ -790,7 +809,7 @@ def main(argv=None):
             log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
         if not Path(log).is_file():
             raise EffortError(f"no log {log}")
-        print("\n".join(gap_lines(read_sweep(Path(log).read_text()))))
+        print("\n".join(gap_lines(read_sweep(Path(log).read_text(), sweep_chains(read_chain())))))
         return 0
     except (EffortError, CornerError, KitError, ValueError) as error:
         print(f"epb.effort: {error}", file=sys.stderr)

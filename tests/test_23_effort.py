@@ -113,30 +113,41 @@ def test_the_ladder_refuses_an_odd_leaf_count():
 
 def test_sweep_deck_holds_every_ladder_chain_and_the_chosen_one():
     deck = effort.sweep_deck((8, 20))
-    lines = [line for line in deck.splitlines() if line.startswith(f'echo "{effort.CHAIN_LINE}')]
-    assert len(lines) == 1069
-    assert lines[-1] == f'echo "{effort.CHAIN_LINE} 1068 chosen 8 20"'
-    assert "xc1068_2_0 n1068_2 n1068_1 vdd 0 epb_inv_16" in deck
-    assert "xc1068_2_1 n1068_2 n1068_1 vdd 0 epb_inv_4" in deck
+    assert "xc1068_1 n1068_1 n1068_0 vdd epb_effort_stage_8" in deck
+    assert "xc1068_2 e1068 n1068_1 vdd epb_effort_stage_20" in deck
+    stage = deck[deck.index(".subckt epb_effort_stage_20 "):]
+    assert stage.splitlines()[1:4] == ["x0 out in vdd 0 epb_inv_16", "x1 out in vdd 0 epb_inv_4", ".ends"]
+    assert "while k < 1069" in deck and 'echo "epb_sweep 1069"' in deck
+    assert "vc0 e0 n0_0 0" in deck
     assert " m=" not in deck
     assert deck.splitlines()[0].startswith("* ") and "{vdd}" in deck
 
 
+def test_every_stage_size_has_its_subcircuit_once():
+    deck = effort.sweep_deck((8, 20))
+    for units in sorted(set(effort.LADDER) | {20}):
+        assert deck.count(f".subckt epb_effort_stage_{units} ") == 1
+
+
 # the sweep's post step
 
-def sweep_log(entries, vdd=1.2, settled=True):
+def sweep_log(entries, vdd=1.2, settled=True, count=None):
     lines = ["Circuit: * effort bench", f"vdd_v               =  {vdd:e}"]
     for index, (kind, chain, rise, fall) in enumerate(entries):
         high, low = (vdd, 0.0) if settled is True or index not in settled else (0.8 * vdd, 0.0)
         lines += [f"rise_{index}              =  {rise * 1e-12:e} targ=  1e-10 trig=  1e-11",
                   f"fall_{index}              =  {fall * 1e-12:e} targ=  1e-9 trig=  1e-9",
-                  f"high_{index}              =  {high:e}", f"low_{index}               =  {low:e}",
-                  f"{effort.CHAIN_LINE} {index} {kind} {effort.label(chain)}"]
+                  f"high_{index}              =  {high:e}", f"low_{index}               =  {low:e}"]
+    lines.append(f"epb_sweep {len(entries) if count is None else count}")
     return "\n".join(lines) + "\n"
 
 
+def read(entries, **options):
+    return effort.read_sweep(sweep_log(entries, **options), [(kind, chain) for kind, chain, _, _ in entries])
+
+
 def test_sweep_log_is_read_with_the_mean_of_both_edges():
-    candidates = effort.read_sweep(sweep_log([("ladder", (), 300, 320), ("chosen", (8, 20), 120, 130)]))
+    candidates = read([("ladder", (), 300, 320), ("chosen", (8, 20), 120, 130)])
     assert [(c.kind, c.chain) for c in candidates] == [("ladder", ()), ("chosen", (8, 20))]
     assert candidates[1].delay_ps == pytest.approx(125)
 
@@ -145,26 +156,25 @@ def test_sweep_log_is_read_with_the_mean_of_both_edges():
 def test_best_of_unequal_delays_in_both_orders(order):
     entries = [("ladder", (6, 16), 126, 126), ("ladder", (4, 11), 128, 128)]
     entries = [entries[k] for k in order] + [("chosen", (8, 20), 129, 130)]
-    pct, chosen, fastest = effort.gap(effort.read_sweep(sweep_log(entries)))
+    pct, chosen, fastest = effort.gap(read(entries))
     assert fastest.chain == (6, 16)
     assert pct == pytest.approx(100 * (129.5 - 126) / 126)
 
 
 def test_a_tie_goes_to_the_chain_of_fewer_unit_leaves():
     entries = [("ladder", (8, 16), 126, 126), ("ladder", (6, 16), 126, 126), ("chosen", (6, 16), 126, 126)]
-    pct, _, fastest = effort.gap(effort.read_sweep(sweep_log(entries)))
+    pct, _, fastest = effort.gap(read(entries))
     assert fastest.chain == (6, 16) and fastest.kind == "ladder" and pct == 0
 
 
 def test_the_chosen_chain_as_best_gives_no_gap():
     entries = [("ladder", (6, 16), 130, 130), ("chosen", (7, 17), 125, 125)]
-    pct, chosen, fastest = effort.gap(effort.read_sweep(sweep_log(entries)))
+    pct, chosen, fastest = effort.gap(read(entries))
     assert pct == 0 and fastest is chosen
 
 
 def test_gap_lines_name_the_best_chain():
-    lines = effort.gap_lines(effort.read_sweep(sweep_log([("ladder", (6, 16), 126, 126),
-                                                          ("chosen", (8, 20), 129, 129)])))
+    lines = effort.gap_lines(read([("ladder", (6, 16), 126, 126), ("chosen", (8, 20), 129, 129)]))
     assert lines[:6] == ["gap_pct = 2.38095", "chosen_ps = 129", "best_ps = 126", "best_leaves = 2",
                          "best_leaf_1 = 6", "best_leaf_2 = 16"]
     assert all("=" not in line for line in lines[6:])
@@ -172,7 +182,7 @@ def test_gap_lines_name_the_best_chain():
 
 def test_an_unsettled_chain_slower_than_the_best_is_left_out():
     entries = [("ladder", (1, 1), 700, 600), ("ladder", (6, 16), 126, 126), ("chosen", (8, 20), 129, 129)]
-    candidates = effort.read_sweep(sweep_log(entries, settled={0}))
+    candidates = read(entries, settled={0})
     assert not candidates[0].settled
     assert effort.best(candidates).chain == (6, 16)
 
@@ -180,48 +190,70 @@ def test_an_unsettled_chain_slower_than_the_best_is_left_out():
 def test_an_unsettled_chain_that_reads_fast_fails():
     entries = [("ladder", (1, 1), 120, 100), ("ladder", (6, 16), 126, 126), ("chosen", (8, 20), 129, 129)]
     with pytest.raises(EffortError, match="did not settle"):
-        effort.gap(effort.read_sweep(sweep_log(entries, settled={0})))
+        effort.gap(read(entries, settled={0}))
 
 
 def test_an_unsettled_chosen_chain_fails():
     entries = [("ladder", (6, 16), 126, 126), ("chosen", (8, 20), 129, 129)]
     with pytest.raises(EffortError, match="chosen chain 8 20 did not settle"):
-        effort.gap(effort.read_sweep(sweep_log(entries, settled={1})))
+        effort.gap(read(entries, settled={1}))
+
+
+TWO = [("ladder", (6, 16), 126, 126), ("chosen", (8, 20), 129, 129)]
+CANDIDATES = [(kind, chain) for kind, chain, _, _ in TWO]
 
 
 def test_a_chain_without_a_delay_fails():
-    log = sweep_log([("ladder", (6, 16), 126, 126), ("chosen", (8, 20), 129, 129)])
-    log = "\n".join(line for line in log.splitlines() if not line.startswith("fall_1"))
+    log = "\n".join(line for line in sweep_log(TWO).splitlines() if not line.startswith("fall_1"))
     with pytest.raises(EffortError, match="chain 1 .* has no fall"):
-        effort.read_sweep(log)
+        effort.read_sweep(log, CANDIDATES)
 
 
-@pytest.mark.parametrize("line", ["rise_0              =  garbled", "epb_chain 7 ladder four",
-                                  "rise_0              =  -1e-10 targ=  0"])
-def test_a_garbled_sweep_log_fails(line):
-    log = sweep_log([("ladder", (6, 16), 126, 126), ("chosen", (8, 20), 129, 129)]) + line + "\n"
-    with pytest.raises(EffortError):
-        effort.read_sweep(log)
+@pytest.mark.parametrize("line,message", [("rise_0              =  garbled", "garbled value"),
+                                          ("rise_0              =  -1e-10 targ=  0", "not a positive delay"),
+                                          ("low_7               =  0.0", "no candidates")])
+def test_a_garbled_sweep_log_fails(line, message):
+    log = sweep_log(TWO).replace("epb_sweep", f"{line}\nepb_sweep")
+    with pytest.raises(EffortError, match=message):
+        effort.read_sweep(log, CANDIDATES)
 
 
-def test_a_log_without_chains_or_supply_fails():
-    with pytest.raises(EffortError, match="names no chain"):
-        effort.read_sweep("vdd_v = 1.2\n")
-    log = sweep_log([("chosen", (8, 20), 129, 129)]).replace("vdd_v", "vdd_x")
+def test_a_measure_printed_twice_fails():
+    log = sweep_log(TWO).replace("epb_sweep", "rise_1              =  1e-10\nepb_sweep")
+    with pytest.raises(EffortError, match="rise_1 is printed twice"):
+        effort.read_sweep(log, CANDIDATES)
+
+
+@pytest.mark.parametrize("count,message", [(3, "swept 3 chains, not the 2"), ("two", "garbled sweep line")])
+def test_a_sweep_of_another_length_fails(count, message):
+    with pytest.raises(EffortError, match=message):
+        effort.read_sweep(sweep_log(TWO, count=count), CANDIDATES)
+
+
+def test_a_log_without_its_sweep_line_or_supply_fails():
+    with pytest.raises(EffortError, match="no sweep line"):
+        effort.read_sweep("vdd_v = 1.2\n", CANDIDATES)
     with pytest.raises(EffortError, match="no supply"):
-        effort.read_sweep(log)
+        effort.read_sweep(sweep_log(TWO).replace("vdd_v", "vdd_x"), CANDIDATES)
 
 
 def test_a_sweep_without_the_chosen_chain_fails():
     with pytest.raises(EffortError, match="0 chosen chains"):
-        effort.gap(effort.read_sweep(sweep_log([("ladder", (6, 16), 126, 126)])))
+        effort.gap(read([("ladder", (6, 16), 126, 126)]))
 
 
-def test_post_step_reads_the_log_and_a_missing_log_fails(tmp_path, capsys):
+def test_post_step_reads_the_log_against_the_committed_chain(tmp_path, capsys):
+    candidates = effort.sweep_chains(effort.read_chain())
+    entries = [(kind, chain, 300, 300) for kind, chain in candidates]
+    entries[5] = (*entries[5][:2], 200, 200)
+    entries[-1] = (*entries[-1][:2], 210, 210)
     log = tmp_path / "run.log"
-    log.write_text(sweep_log([("ladder", (6, 16), 126, 126), ("chosen", (8, 20), 129, 129)]))
+    log.write_text(sweep_log(entries))
     assert effort.main(["gap", "--log", str(log)]) == 0
-    assert "gap_pct = 2.38095" in capsys.readouterr().out
+    assert "gap_pct = 5" in capsys.readouterr().out
+    log.write_text(sweep_log(entries[:-1]))
+    assert effort.main(["gap", "--log", str(log)]) == 2
+    assert "not the 1069 candidates" in capsys.readouterr().err
     assert effort.main(["gap", "--log", str(tmp_path / "none.log")]) == 2
     assert "no log" in capsys.readouterr().err
 

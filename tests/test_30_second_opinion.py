@@ -15,7 +15,9 @@ CHAIN_BAND = 0.03
 
 
 def netlist(root, cell):
-    path = root / "build" / "extracted" / f"{cell}.spice"
+    # the extracted netlist with equal parallel fingers merged, which reads the same delays
+    # in a quarter of the time (doc/design.md, Receiver chain)
+    path = root / "build" / "merged" / f"{cell}.spice"
     assert path.is_file(), f"{path} is missing: run make first"
     return path
 
@@ -53,7 +55,7 @@ def runs(request, root, tmp_path_factory):
     groups = {cell: liberty_cell(root, corner, cell) for cell in CELLS}
     folder = tmp_path_factory.mktemp(f"fo4_{corner.name}")
     futures = {}
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0)) or 1) as pool:
         for cell in CELLS:
             chain = fo4.Chain(cell, cell, netlist(root, cell))
             load = 4 * groups[cell].get_group("pin", "A")["capacitance"] * 1000

@@ -147,7 +147,7 @@ The same bench serves the P:N ratio sweep and the comparison with the kit's inve
 
 ## Second opinions
 
-tests/test_30_second_opinion.py checks the figures that signoff does not simulate again. It reads the extracted netlists in build/extracted and the committed Liberty files, and it runs epb_inv_1 and epb_inv_16 at typ_1p20V_25C and slow_1p08V_125C, except where the table says otherwise.
+tests/test_30_second_opinion.py checks the figures that signoff does not simulate again. It reads the extracted netlists with their parallel fingers merged (build/merged, see Receiver chain) and the committed Liberty files, and it runs epb_inv_1 and epb_inv_16 at typ_1p20V_25C and slow_1p08V_125C, except where the table says otherwise.
 
 | figure | compared with | band |
 |---|---|---|
@@ -167,7 +167,7 @@ tests/test_32_rx_opinion.py checks the receiver's delay on its schematic netlist
 
 ## Receiver chain
 
-The receiver's output stage drives a chain of leaf inverters into the 150 fF on RX_Y. `make` runs `python3 -m epb.effort build`, which fits delay against fanout for every leaf and for the receiver at the three kit corners, chooses the chain at the typical corner by logical effort, and writes it to build/effort/rx_chain.json. The committed copy, epb/rx_chain.json, is what the rx bench and the lane read, and the rebuilt check holds it to the fresh choice. The chain has an even number of leaves, because Y already follows AP. The same step writes the effort bench's deck, a brute-force sweep of 1068 ladder chains and the chosen one, which signoff runs at the three kit corners for effort_gap. doc/effort.md reports the fits, the choice and the sweep, and is written by `python3 -m epb.effort_report`.
+The receiver's output stage drives a chain of leaf inverters into the 150 fF on RX_Y. `make` runs `python3 -m epb.effort build`, which fits delay against fanout for every leaf and for the receiver at the three kit corners, chooses the chain at the typical corner by logical effort, and writes it to build/effort/rx_chain.json. The committed copy, epb/rx_chain.json, is what the rx bench and the lane read, and the rebuilt check holds it to the fresh choice. The chain has an even number of leaves, because Y already follows AP. The same step writes the effort bench's deck, a brute-force sweep of 1068 ladder chains and the chosen one, which signoff runs at the three kit corners for effort_gap. Each stage size is a small subcircuit of leaf instances, and one loop in the control block measures every chain, because signoff reads a deck in a time that grows with the square of its lines (185 s for the first form of 16,000 lines, 15 s for this one of 7,600). doc/effort.md reports the fits, the choice and the sweep, and is written by `python3 -m epb.effort_report`.
 
 The leaves run in epb_bridge from their extracted netlists with equal parallel fingers written once with m (epb/parallel.py). Magic gives every finger a device of its own, and each device of the kit carries its own copy of the model cards, so a sweep of thirty thousand devices took about four times as long before the merge. The merged netlists give the same delays (a thousand chains read to 0.0 ps in a comparison run), and signoff holds them to the schematic as it holds its own extraction.
 
