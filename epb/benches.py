@@ -218,8 +218,8 @@ def sentinels(sizes=cml.DEFAULT):
         "Xsn1 sn1 sn1 0 0 sg13_lv_nmos w=1u l=0.13u",
         f"isr0 vdd_sen sr0 {SENTINEL_RES_UA}u",
         f"isr1 vdd_sen sr1 {SENTINEL_RES_UA}u",
-        f"Xsr0 sr0 0 0 rhigh w={sizes.load_w:g}u l={sizes.load_l:g}u",
-        f"Xsr1 sr1 0 0 rhigh w={sizes.load_w:g}u l={sizes.load_l:g}u",
+        f"Xsr0 sr0 0 0 {sizes.load_model} w={sizes.load_w:g}u l={sizes.load_l:g}u",
+        f"Xsr1 sr1 0 0 {sizes.load_model} w={sizes.load_w:g}u l={sizes.load_l:g}u",
         ".nodeset v(sn0)=0.5 v(sn1)=0.5",
     ]
 
@@ -308,7 +308,7 @@ def opinion_deck(sizes=cml.DEFAULT):
         "* one load unit alone, at a known current and over the same well",
         "vr vdd_r 0 {vdd}",
         f"ir runit 0 {SENTINEL_RES_UA}u",
-        f"Xr vdd_r runit vdd_r rhigh w={sizes.load_w:g}u l={sizes.load_l:g}u",
+        f"Xr vdd_r runit vdd_r {sizes.load_model} w={sizes.load_w:g}u l={sizes.load_l:g}u",
         "",
         ".control",
         "op",

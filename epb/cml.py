@@ -14,6 +14,8 @@ from .geometry import CellError
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 RHIGH = "rhigh"
+RPPD = "rppd"
+RESISTORS = (RHIGH, RPPD)
 
 
 @dataclass(frozen=True)
@@ -40,6 +42,7 @@ class Sizes:
     tail_l: float = 0.5
     load_w: float = 1.0
     load_l: float = 1.85
+    load_model: str = RHIGH
 
     # replica: its tail is replica_fingers of the transmitter's, so its units in series
     # times replica_fingers must equal tail_fingers for the drop to equal the swing
@@ -50,6 +53,7 @@ class Sizes:
     divider_taps: int = 7
     divider_w: float = 0.5
     divider_l: float = 2.0
+    divider_model: str = RHIGH
 
     # amplifier
     ota_pair_w: float = 0.3
@@ -78,6 +82,7 @@ class Sizes:
     comp_l: float = 4.0
     zero_w: float = 0.5
     zero_l: float = 2.0
+    zero_model: str = RHIGH
 
     @property
     def replica_units(self):
@@ -146,8 +151,8 @@ def transmitter_devices(sizes=DEFAULT):
     devices += fingers("MPN", s.pair_fingers, NMOS, "YN", "AT", "TAIL", "VSS", s.pair_w, s.pair_l)
     devices += fingers("MT", s.tail_fingers, NMOS, "TAIL", "VBN", "VSS", "VSS", s.tail_w, s.tail_l)
     devices += [
-        Resistor("RLP", RHIGH, "VDD", "YP", "VDD", s.load_w, s.load_l),
-        Resistor("RLN", RHIGH, "VDD", "YN", "VDD", s.load_w, s.load_l),
+        Resistor("RLP", s.load_model, "VDD", "YP", "VDD", s.load_w, s.load_l),
+        Resistor("RLN", s.load_model, "VDD", "YN", "VDD", s.load_w, s.load_l),
     ]
     return devices
 
@@ -163,14 +168,14 @@ def bias_devices(sizes=DEFAULT):
     nodes = ["VDD"] + [f"D{i}" for i in range(1, s.divider_units)] + ["VSS"]
     nodes[above] = "VREF"
     for i in range(s.divider_units):
-        devices.append(Resistor(f"RD{i}", RHIGH, nodes[i], nodes[i + 1], "VSS",
+        devices.append(Resistor(f"RD{i}", s.divider_model, nodes[i], nodes[i + 1], "VSS",
                                 s.divider_w, s.divider_l))
 
     # replica half-transmitter: loads in series, switch held on, tail fingers on VBN
     units = s.replica_units
     chain = ["VDD"] + [f"R{i}" for i in range(1, units)] + ["VREP"]
     for i in range(units):
-        devices.append(Resistor(f"RR{i}", RHIGH, chain[i], chain[i + 1], "VDD", s.load_w, s.load_l))
+        devices.append(Resistor(f"RR{i}", s.load_model, chain[i], chain[i + 1], "VDD", s.load_w, s.load_l))
     devices.append(Device("MRS", NMOS, "VREP", "VDD", "RTAIL", "VSS", replica_switch_width(s), s.pair_l))
     devices += fingers("MRT", s.replica_fingers, NMOS, "RTAIL", "VBN", "VSS", "VSS", s.tail_w, s.tail_l)
 
@@ -197,7 +202,7 @@ def bias_devices(sizes=DEFAULT):
     if s.zero_w > 0:
         # lead zero in series with the compensation
         plate = "VC"
-        devices.append(Resistor("RZ", RHIGH, "VG", "VC", "VDD", s.zero_w, s.zero_l))
+        devices.append(Resistor("RZ", s.zero_model, "VG", "VC", "VDD", s.zero_w, s.zero_l))
     devices += fingers("MC", s.comp_fingers, PMOS, "VDD", plate, "VDD", "VDD", s.comp_w, s.comp_l)
     return devices
 

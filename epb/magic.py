@@ -62,11 +62,11 @@ def tcl(cell):
     if drawing.resistors:
         # The generator draws a unit upright and at the box, so we keep only its cell and
         # place that turned by 90 degrees. Both commands leave another cell current.
-        lines += ["", "proc rhigh_units {} {"]
+        lines += ["", "proc resistor_units {} {"]
         for device, poly in drawing.resistors:
             lines += [
                 "    box 0 0 0 0",
-                f"    magic::gencell sg13g2::rhigh {device.name} w {um(device.w)} l {um(device.l)} "
+                f"    magic::gencell sg13g2::{device.model} {device.name} w {um(device.w)} l {um(device.l)} "
                 "guard 0 bar 0 vias 0 doports 0",
                 f"    set unit [instance list celldef {device.name}]",
                 f"    select cell {device.name}",
@@ -76,23 +76,24 @@ def tcl(cell):
                 f"    load {cell.name}",
             ]
         lines.append("}")
-        steps.append("rhigh_units")
-    if drawing.nsd:
-        # read back as it is, so that Magic writes the nSD drawing it cannot make itself
-        lines += ["", "proc nsd {} {",
+        steps.append("resistor_units")
+    layers = drawing.nsd or drawing.extblock
+    if layers:
+        # read back as it is, so that Magic writes the nSD and EXTBlock it cannot make itself
+        lines += ["", "proc resistor_layers {} {",
                   "    box 0 0 0 0",
-                  f"    getcell {nsd_name(cell)} child 0 0 parent 0 0",
+                  f"    getcell {layers_name(cell)} child 0 0 parent 0 0",
                   f"    load {cell.name}",
                   "}"]
-        steps.append("nsd")
+        steps.append("resistor_layers")
     steps += ["pins", "properties"]
 
-    # save does not write the generated resistor cells, and after reading the nSD cell
+    # save does not write the generated resistor cells, and after reading the layer cell
     # the writers need the top cell selected again
     store = "writeall force" if drawing.resistors else f"save {cell.name}"
     read = []
-    if drawing.nsd:
-        read = ["    gds readonly true", f"    gds read {nsd_name(cell)}.gds"]
+    if layers:
+        read = ["    gds readonly true", f"    gds read {layers_name(cell)}.gds"]
     lines += [
         "",
         "proc build {} {",
@@ -101,7 +102,7 @@ def tcl(cell):
         "    snap internal",
         f"    {' ; '.join(steps)}",
         f"    {store}",
-        *(["    select top cell"] if drawing.nsd else []),
+        *(["    select top cell"] if layers else []),
         f"    gds write {cell.name}.gds",
         f"    lef write {cell.name}.lef",
         "}",
@@ -116,13 +117,13 @@ def batch_tail():
             "quit -noprompt", ""]
 
 
-def nsd_name(cell):
-    return f"{cell.name}_nsd"
+def layers_name(cell):
+    return f"{cell.name}_reslayers"
 
 
-def nsd_tcl(cell):
-    name = nsd_name(cell)
-    lines = [f"# {name}: nSD and EXTBlock of the rhigh units of {cell.name}, written by epb.magic "
+def layers_tcl(cell):
+    name = layers_name(cell)
+    lines = [f"# {name}: nSD of the rhigh units and EXTBlock of every resistor of {cell.name}, written by epb.magic "
              f"({GENERATOR})",
              "",
              "proc build {} {",
@@ -154,13 +155,13 @@ def run(cell, folder, kit):
         raise CellError("magic is not on PATH")
     rc = magicrc(kit)
 
-    # the nSD drawing comes from the kit's GDS tech, one Magic session before the cell's
-    if cell.drawing.nsd:
-        (folder / f"{nsd_name(cell)}.tcl").write_text(nsd_tcl(cell))
+    # nSD and EXTBlock come from the kit's GDS tech, one Magic session before the cell's
+    if cell.drawing.nsd or cell.drawing.extblock:
+        (folder / f"{layers_name(cell)}.tcl").write_text(layers_tcl(cell))
         gds_tech = rc.parent / f"{kit}-GDS.tech"
         if not gds_tech.is_file():
             raise CellError(f"{cell.name}: the kit's GDS tech is missing: {gds_tech}")
-        batch(nsd_name(cell), ["-rcfile", "/dev/null", "-T", str(gds_tech)], folder)
+        batch(layers_name(cell), ["-rcfile", "/dev/null", "-T", str(gds_tech)], folder)
 
     (folder / f"{cell.name}.tcl").write_text(tcl(cell))
     batch(cell.name, ["-rcfile", str(rc)], folder)

@@ -53,6 +53,7 @@ METAL2_SPACE = 0.21
 # their SalBlock (0.20 um past the poly) stays 0.20 um from the NWell tie and the channel
 # poly. Neighbouring units share EXTBlock and implants with 0.30 um of poly between them,
 # and transistors stay 0.70 um away, which keeps the implants clear of their gates.
+RESISTOR_MODELS = ("rhigh", "rppd")
 RESISTOR_HEAD = 0.43
 RESISTOR_CONTACT = (0.07, 0.23)
 RESISTOR_GAP = 0.30
@@ -168,10 +169,13 @@ def pitch(length, w=NARROW):
 
 def half_of(device):
     if isinstance(device, Resistor):
+        if device.model not in RESISTOR_MODELS:
+            raise CellError(f"{device.name}: resistor model {device.model} is not one of "
+                            f"{', '.join(RESISTOR_MODELS)}")
         # the bulk tells the half: VSS for the substrate, VDD for the NWell
         halves = {"VSS": "lower", "VDD": "upper"}
         if device.bulk not in halves:
-            raise CellError(f"{device.name}: an rhigh unit's bulk is VSS or VDD, not {device.bulk}")
+            raise CellError(f"{device.name}: a resistor's bulk is VSS or VDD, not {device.bulk}")
         return halves[device.bulk]
     if device.model in NMOS_MODELS:
         return "lower"
@@ -425,7 +429,7 @@ class Layout:
                 lowest, bottom, highest = (DEEP_RESISTOR_BOTTOM, snap(RESISTOR_TOP - device.w),
                                            RESISTOR_TOP)
             if device.w > highest - lowest + 1e-9:
-                raise CellError(f"{device.name}: an rhigh of {device.w:g} um is wider than the "
+                raise CellError(f"{device.name}: a resistor of {device.w:g} um is wider than the "
                                 f"{highest - lowest:.2f} um that the {half} half holds")
             length = snap(device.l + 2 * RESISTOR_HEAD)
             self.resistors.append((device, Box(x, bottom, x + length, bottom + device.w)))
@@ -560,9 +564,10 @@ class Layout:
                 self.terminals.append(Terminal(net, box, "head"))
             grown = Box(poly.x1 - RESISTOR_IMPLANT, poly.y1 - RESISTOR_IMPLANT,
                         poly.x2 + RESISTOR_IMPLANT, poly.y2 + RESISTOR_IMPLANT)
-            # EXTBlock as a mask hint keeps only the first box in some cells, so it comes
-            # with the nSD from the first Magic run
-            self.drawing.nsd.append(grown)
+            # Magic writes neither EXTBlock nor the nSD that makes poly rhigh, so both come
+            # from the first Magic run (an EXTBlock mask hint keeps only its first box)
+            if device.model == "rhigh":
+                self.drawing.nsd.append(grown)
             self.drawing.extblock.append(grown)
             if grown.y2 < PSD_BAND[0]:
                 self.hint("MASKHINTS_PSD", Box(grown.x1, 0, grown.x2, grown.y2))

@@ -36,6 +36,7 @@ class Sizes:
     feed_units: int = 2
     feed_w: float = 1.0
     feed_l: float = 2.0
+    feed_model: str = RHIGH
 
     # cascodes, fingers per half (four halves)
     cascode_fingers: int = 4
@@ -46,6 +47,7 @@ class Sizes:
     replica_units: int = 4
     replica_w: float = 0.5
     replica_l: float = 0.9
+    replica_model: str = RHIGH
     replica_diode_fingers: int = 4
     replica_tail_fingers: int = 2
 
@@ -60,6 +62,7 @@ class Sizes:
     restore_p: float = 1.185
     feedback_w: float = 0.5
     feedback_l: float = 5.0
+    feedback_model: str = RHIGH
     cross_fingers: int = 2
     cross_on_leaf: bool = False
     cross_n: float = 0.3
@@ -112,7 +115,7 @@ def receiver_devices(sizes=DEFAULT):
     # feeds
     for side in ("A", "B"):
         for i in range(s.feed_units):
-            devices.append(Resistor(f"RF{side}{i}", RHIGH, "VDD", f"F{side}", "VDD", s.feed_w, s.feed_l))
+            devices.append(Resistor(f"RF{side}{i}", s.feed_model, "VDD", f"F{side}", "VDD", s.feed_w, s.feed_l))
 
     # cascodes: OUT takes FB directly and FA through the mirror, OUTB the opposite
     devices += fingers("MCB", s.cascode_fingers, PMOS, "OUT", "VBP", "FB", "VDD", s.cascode_w, s.cascode_l)
@@ -129,7 +132,7 @@ def receiver_devices(sizes=DEFAULT):
     # VBP from a replica of a feed
     nodes = ["VDD"] + [f"V{i}" for i in range(1, s.replica_units)] + ["VR"]
     for i in range(s.replica_units):
-        devices.append(Resistor(f"RV{i}", RHIGH, nodes[i], nodes[i + 1], "VDD", s.replica_w, s.replica_l))
+        devices.append(Resistor(f"RV{i}", s.replica_model, nodes[i], nodes[i + 1], "VDD", s.replica_w, s.replica_l))
     devices += fingers("MRD", s.replica_diode_fingers, PMOS, "VBP", "VBP", "VR", "VDD", s.cascode_w, s.cascode_l)
     devices += fingers("MRT", s.replica_tail_fingers, NMOS, "VBP", "VBL", "VSST", "VSS", s.tail_w, s.tail_l)
 
@@ -139,7 +142,7 @@ def receiver_devices(sizes=DEFAULT):
         devices += fingers(f"MIN{tag}", s.restore_fingers, NMOS, node, out, "VSS", "VSS", s.restore_n, 0.13)
         devices += fingers(f"MIP{tag}", s.restore_fingers, PMOS, node, out, "VDD", "VDD", s.restore_p, 0.13)
         if s.feedback_l > 0:
-            devices.append(Resistor(f"RB{tag}", RHIGH, out, node, "VSS", s.feedback_w, s.feedback_l))
+            devices.append(Resistor(f"RB{tag}", s.feedback_model, out, node, "VSS", s.feedback_w, s.feedback_l))
     one, two = ("Y", "Z") if s.cross_on_leaf else ("O1", "O2")
     devices += fingers("MXNA", s.cross_fingers, NMOS, two, one, "VSS", "VSS", s.cross_n, 0.13)
     devices += fingers("MXPA", s.cross_fingers, PMOS, two, one, "VDD", "VDD", s.cross_p, 0.13)

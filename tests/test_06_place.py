@@ -49,7 +49,7 @@ def test_finger_narrower_than_a_contact():
 
 def test_resistor_wider_than_the_half():
     devices = inverter_devices() + [Resistor("RL", "rhigh", "VDD", "Y", "VDD", 1.5, 2.0)]
-    with pytest.raises(CellError, match="RL: an rhigh of 1.5 um is wider"):
+    with pytest.raises(CellError, match="RL: a resistor of 1.5 um is wider"):
         place.draw("epb_test_inv", devices, PORTS,
                    [Stack(("MN",)), Stack(("MP",)), Stack(("RL",))])
 
@@ -57,7 +57,7 @@ def test_resistor_wider_than_the_half():
 def test_resistor_over_the_substrate_is_narrow():
     # bulk VSS puts the unit in the lower half, which holds 0.58 um
     devices = inverter_devices() + [Resistor("RL", "rhigh", "VDD", "Y", "VSS", 1.0, 2.0)]
-    with pytest.raises(CellError, match="RL: an rhigh of 1 um is wider than the 0.58 um"):
+    with pytest.raises(CellError, match="RL: a resistor of 1 um is wider than the 0.58 um"):
         place.draw("epb_test_inv", devices, PORTS,
                    [Stack(("MN",)), Stack(("MP",)), Stack(("RL",))])
 
@@ -67,6 +67,34 @@ def test_resistor_bulk_is_a_rail():
     with pytest.raises(CellError, match="bulk is VSS or VDD, not A"):
         place.draw("epb_test_inv", devices, PORTS,
                    [Stack(("MN",)), Stack(("MP",)), Stack(("RL",))])
+
+
+def resistor_cell(model):
+    devices = inverter_devices() + [Resistor("RL", model, "VDD", "Y", "VDD", 1.0, 2.0)]
+    return place.draw("epb_test_inv", devices, PORTS, [Stack(("MN",)), Stack(("MP",)), Stack(("RL",))])
+
+
+def test_rppd_unit_gets_extblock_and_no_nsd():
+    cell = resistor_cell("rppd")
+    assert cell.drawing.extblock and not cell.drawing.nsd
+    script = magic.tcl(cell)
+    assert "magic::gencell sg13g2::rppd RL w 1 l 2 " in script
+    assert "sg13g2::rhigh" not in script
+    layers = magic.layers_tcl(cell)
+    assert "paint EXTBLOCK" in layers and "paint NSD" not in layers
+
+
+def test_rhigh_unit_gets_nsd_and_extblock():
+    cell = resistor_cell("rhigh")
+    assert cell.drawing.nsd == cell.drawing.extblock
+    assert "magic::gencell sg13g2::rhigh RL w 1 l 2 " in magic.tcl(cell)
+    layers = magic.layers_tcl(cell)
+    assert "paint EXTBLOCK" in layers and "paint NSD" in layers
+
+
+def test_resistor_of_another_model_is_refused():
+    with pytest.raises(CellError, match="RL: resistor model rsil is not one of rhigh, rppd"):
+        resistor_cell("rsil")
 
 
 def test_wide_fingers_are_split():
@@ -190,7 +218,7 @@ def test_transmitter_resistors_for_magic(transmitter):
     assert "writeall force" in script
     assert len(transmitter.drawing.nsd) == 2
     assert transmitter.drawing.extblock == transmitter.drawing.nsd
-    implants = magic.nsd_tcl(transmitter)
+    implants = magic.layers_tcl(transmitter)
     assert implants.count("paint NSD") == 2 and implants.count("paint EXTBLOCK") == 2
 
 
