@@ -42,8 +42,8 @@ Xsn0 sn0 sn0 0 0 sg13_lv_nmos w=1u l=0.13u
 Xsn1 sn1 sn1 0 0 sg13_lv_nmos w=1u l=0.13u
 isr0 vdd_sen sr0 20u
 isr1 vdd_sen sr1 20u
-Xsr0 sr0 0 0 rhigh w=1u l=1.85u
-Xsr1 sr1 0 0 rhigh w=1u l=1.85u
+Xsr0 sr0 0 0 rppd w=0.5u l=10u
+Xsr1 sr1 0 0 rppd w=0.5u l=10u
 .nodeset v(sn0)=0.5 v(sn1)=0.5
 
 .control

@@ -16,9 +16,11 @@ XT yp yn a vbn vdd_tx 0 epb_cmos2cml_1
 .nodeset v(vbn)=0.5
 .option noopiter
 
-* wire and receiver input on each output
-cwp yp 0 40f
-cwn yn 0 40f
+* wire on each output, and a receiver on the same VBN across both
+cwp yp 0 30f
+cwn yn 0 30f
+vrx vdd_rx 0 {vdd}
+XR ry yp yn vbn vdd_rx 0 0 epb_cml2cmos_1
 
 * mismatch sections; signoff and epb.benches put in those of the corner
 .lib cornerMOSlv.lib mos_tt_mismatch
@@ -32,8 +34,8 @@ Xsn0 sn0 sn0 0 0 sg13_lv_nmos w=1u l=0.13u
 Xsn1 sn1 sn1 0 0 sg13_lv_nmos w=1u l=0.13u
 isr0 vdd_sen sr0 20u
 isr1 vdd_sen sr1 20u
-Xsr0 sr0 0 0 rhigh w=1u l=1.85u
-Xsr1 sr1 0 0 rhigh w=1u l=1.85u
+Xsr0 sr0 0 0 rppd w=0.5u l=10u
+Xsr1 sr1 0 0 rppd w=0.5u l=10u
 .nodeset v(sn0)=0.5 v(sn1)=0.5
 
 .control

@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cml, measure, ngspice, views
+from . import cml, measure, ngspice, rx, views
 from .catalogue import describe
 from . import corners as kit_corners
 from .corners import Corner, CornerError
@@ -33,9 +33,8 @@ ALTERNATING_BITS = 16
 RUN_BITS = 20
 WIRE_FF = 30.0
 
-# receiver input on each wire until the receiver is drawn; the receiver must not load a
-# wire with more (doc/circuits.md)
-RECEIVER_FF = 10.0
+# the receiver whose input loads the wires, beside the wire capacitance
+RECEIVER = "epb_cml2cmos_1"
 
 # step and start-up runs
 STEP_MV = 30.0
@@ -142,7 +141,8 @@ def header_lines(title):
             "* signoff or epb.benches supply the models, .temp, .param vdd and the cells"]
 
 
-def tx_deck(sizes=cml.DEFAULT, receiver_ff=RECEIVER_FF):
+def tx_deck(sizes=cml.DEFAULT, receiver_ff=None):
+    """The tx bench; receiver_ff puts a capacitor per wire in place of the receiver."""
     pattern = tx_pattern()
     stop = pattern["stop_ns"]
     lines = header_lines("tx bench: epb_cmos2cml_1 with epb_bias_1, 1010, runs of 20 and PRBS7 at 2 Gb/s")
@@ -161,9 +161,7 @@ def tx_deck(sizes=cml.DEFAULT, receiver_ff=RECEIVER_FF):
         "XT yp yn a vbn vdd_tx 0 epb_cmos2cml_1",
         NODESET,
         "",
-        "* wire and receiver input on each output",
-        f"cwp yp 0 {WIRE_FF + receiver_ff:g}f",
-        f"cwn yn 0 {WIRE_FF + receiver_ff:g}f",
+        *load_lines(receiver_ff),
         "",
         ".control",
         "set wr_singlescale",
@@ -176,6 +174,18 @@ def tx_deck(sizes=cml.DEFAULT, receiver_ff=RECEIVER_FF):
         "wrdata tx_wave.txt v(a) v(yp) v(yn)",
         ".endc"]
     return deck_text(lines)
+
+
+def load_lines(receiver_ff=None):
+    if receiver_ff is not None:
+        return ["* wire and a stand-in for the receiver's input on each output",
+                f"cwp yp 0 {WIRE_FF + receiver_ff:g}f",
+                f"cwn yn 0 {WIRE_FF + receiver_ff:g}f"]
+    return ["* wire on each output, and a receiver on the same VBN across both",
+            f"cwp yp 0 {WIRE_FF:g}f",
+            f"cwn yn 0 {WIRE_FF:g}f",
+            "vrx vdd_rx 0 {vdd}",
+            f"XR ry yp yn vbn vdd_rx 0 0 {RECEIVER}"]
 
 
 def tail_lines(source, high_at_ns, low_at_ns):
@@ -205,10 +215,13 @@ def tx_marks(sizes=cml.DEFAULT, run_bits=RUN_BITS):
 
 SENTINEL_NMOS_UA = 10
 SENTINEL_RES_UA = 20
+# an rppd pair small enough that its spread stays well clear of the 0.5 mV floor
+SENTINEL_RESISTOR = ("rppd", 0.5, 10.0)
 
 
-def sentinels(sizes=cml.DEFAULT):
-    """Two equal NMOS diodes and two equal load units at equal currents."""
+def sentinels():
+    """Two equal NMOS diodes and two equal rppd units at equal currents."""
+    model, w, l = SENTINEL_RESISTOR
     return [
         "* mismatch sentinels",
         "vsen vdd_sen 0 {vdd}",
@@ -218,20 +231,20 @@ def sentinels(sizes=cml.DEFAULT):
         "Xsn1 sn1 sn1 0 0 sg13_lv_nmos w=1u l=0.13u",
         f"isr0 vdd_sen sr0 {SENTINEL_RES_UA}u",
         f"isr1 vdd_sen sr1 {SENTINEL_RES_UA}u",
-        f"Xsr0 sr0 0 0 {sizes.load_model} w={sizes.load_w:g}u l={sizes.load_l:g}u",
-        f"Xsr1 sr1 0 0 {sizes.load_model} w={sizes.load_w:g}u l={sizes.load_l:g}u",
+        f"Xsr0 sr0 0 0 {model} w={w:g}u l={l:g}u",
+        f"Xsr1 sr1 0 0 {model} w={w:g}u l={l:g}u",
         ".nodeset v(sn0)=0.5 v(sn1)=0.5",
     ]
 
 
-def mismatch_lines(sizes=cml.DEFAULT):
+def mismatch_lines():
     """The mismatch sections and both sentinels, for a deck's netlist part."""
     return [
         "* mismatch sections; signoff and epb.benches put in those of the corner",
         ".lib cornerMOSlv.lib mos_tt_mismatch",
         ".lib cornerRES.lib res_typ_mismatch",
         "",
-        *sentinels(sizes),
+        *sentinels(),
         ""]
 
 
@@ -252,7 +265,7 @@ def mc_tx_deck(sizes=cml.DEFAULT):
     lines = tx_deck(sizes).splitlines()
     lines[0] = "* tx bench under MOS and resistor mismatch, with the mismatch sentinels"
     body = lines.index(".control")
-    lines[body:body] = mismatch_lines(sizes)
+    lines[body:body] = mismatch_lines()
     end = lines.index(".endc")
     lines[end:end] = SENTINEL_LINES
     return "\n".join(lines)
@@ -404,12 +417,15 @@ def write_decks(folder=Path("benches"), sizes=cml.DEFAULT):
 
 # schematic runs
 
-def schematic_netlist(sizes=cml.DEFAULT):
+def schematic_netlist(sizes=cml.DEFAULT, receiver_sizes=rx.DEFAULT):
     parts = [cml.subckt("epb_cmos2cml_1", cml.TRANSMITTER_PORTS, cml.transmitter_devices(sizes),
                         "CMOS-to-CML transmitter", GENERATOR),
              cml.subckt("epb_bias_1", cml.BIAS_PORTS, cml.bias_devices(sizes),
                         "replica-feedback bias", GENERATOR),
              views.schematic(describe(DRIVER))]
+    if receiver_sizes is not None:
+        parts.append(cml.subckt(RECEIVER, rx.PORTS, rx.receiver_devices(receiver_sizes),
+                                "CML-to-CMOS receiver", GENERATOR))
     return "\n".join(parts)
 
 
@@ -478,7 +494,7 @@ def run_deck(deck_text, point, folder, netlist_text, wanted, kit=KIT, per_state=
 TX_PER_STATE = ("tail_ua",)
 
 
-def run_tx(point, folder, sizes=cml.DEFAULT, kit=KIT, cells=None, receiver_ff=RECEIVER_FF):
+def run_tx(point, folder, sizes=cml.DEFAULT, kit=KIT, cells=None, receiver_ff=None):
     values = run_deck(tx_deck(sizes, receiver_ff), point, folder, cells or schematic_netlist(sizes),
                       ["tail_ua", "vbn_v"], kit, TX_PER_STATE)
     marks = Path(folder) / "marks.json"
@@ -531,7 +547,7 @@ LOOP_POINTS = (("slow_1p08V_125C", "bcs"), ("slow_1p08V_125C", "wcs"),
                ("fast_1p32V_m40C", "bcs"), ("fast_1p32V_m40C", "wcs"))
 
 
-def extracted_cells(folder, names=("epb_cmos2cml_1", "epb_bias_1", DRIVER)):
+def extracted_cells(folder, names=("epb_cmos2cml_1", "epb_bias_1", DRIVER, RECEIVER)):
     """Netlists that signoff extracted, in place of the schematic ones."""
     missing = [name for name in names if not (Path(folder) / f"{name}.spice").is_file()]
     if missing:

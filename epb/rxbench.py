@@ -213,8 +213,7 @@ MARKS = {
 
 
 def schematic_netlist(sizes=rx.DEFAULT, tx_sizes=cml.DEFAULT):
-    parts = [benches.schematic_netlist(tx_sizes),
-             cml.subckt(CELL, rx.PORTS, rx.receiver_devices(sizes), "CML-to-CMOS receiver", benches.GENERATOR)]
+    parts = [benches.schematic_netlist(tx_sizes, sizes)]
     parts += [views.schematic(describe(leaf)) for leaf in chain_leaves()]
     return "\n".join(parts)
 

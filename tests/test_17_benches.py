@@ -170,6 +170,23 @@ def test_mismatch_deck_asks_for_both_sections():
     assert 'echo "sentinel_mv = ' in deck and 'echo "sentinel_res_mv = ' in deck
 
 
+def test_resistor_sentinel_is_an_rppd_pair():
+    cards = [line for line in benches.mc_tx_deck().splitlines() if line.startswith("Xsr")]
+    assert cards == ["Xsr0 sr0 0 0 rppd w=0.5u l=10u", "Xsr1 sr1 0 0 rppd w=0.5u l=10u"]
+
+
+def test_tx_deck_loads_the_wires_with_a_receiver():
+    deck = benches.tx_deck()
+    assert "XR ry yp yn vbn vdd_rx 0 0 epb_cml2cmos_1" in deck
+    assert "cwp yp 0 30f" in deck and "cwn yn 0 30f" in deck
+    assert "epb_cml2cmos_1" in benches.schematic_netlist()
+
+
+def test_tx_deck_with_a_stand_in_capacitor():
+    deck = benches.tx_deck(receiver_ff=12)
+    assert "cwp yp 0 42f" in deck and "epb_cml2cmos_1" not in deck
+
+
 def test_replica_must_divide_the_tail():
     with pytest.raises(Exception, match="cannot copy a tail of 12"):
         cml.DEFAULT.changed(replica_fingers=5).replica_units

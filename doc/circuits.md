@@ -23,7 +23,7 @@ The split's PMOS was then set on the extracted cell. The drawn cell's wiring put
 
 The loads were chosen for matching and for speed. The plan gives a sigma of 7.3 % for one 0.5 um by 0.9 um unit. For our 1 um by 1.85 um unit the rhigh sentinel below gives about 3.7 % (4.45 mV sigma on the difference of two units at about 84 mV). The tail current is bounded by tx_tail at ss, 125 C with the best-case resistor, and the swing at rate and the delay are bounded at ss, -40 C with the worst-case resistor. The resistor moves 2.4 times between those two points, so the load value sets how the margin is shared. At 1.85 um the tail reaches 178 uA (11 % below the row), and the slowest edge takes 246 ps, only 4 ps inside tx_delay. An 11-unit divider (swing 3/11 VDD) with 1.6 um loads brought the slowest edge to 228 ps with the tail at 177 uA on the extracted cells, but with those sizes the routed block failed DRC (a router via merged with one of ours on the transmitter's A pin, M2.c1 and V1.a) and the planted fault's bias layout found no free Metal2 row, so we kept the sizes that route. The thin delay margin is a listed miss (epb:case:tx_delay_margin).
 
-The bench loads each wire with 30 fF of wire and 10 fF for the receiver input, as the plan's study did. The plan's receiver pair (28 fingers of 1 um by 0.2 um a side) would load each wire with about 55 fF. We found that number by sweeping an ideal capacitor until the swing at rate at ss, -40 C with the worst-case resistor matched the one with that pair as load, 132 mV (sizing runs, on an earlier split). A review with the plan's whole receiver input stage on each wire gave 152.5 mV and 279 ps there (DR20). The sweep below, on the extracted cells, sets the budget from the slowest edge, which binds before the swing does.
+The bench loads each wire with 30 fF of wire and the receiver itself (epb_cml2cmos_1 on the same VBN, its extracted netlist under signoff), so the budget follows the drawn pair. The tables in this section come from the earlier bench, which stood in for the receiver with 10 fF a wire, as the plan's study did. On the schematic at ss, -40 C with the worst-case resistor today's receiver gives 231 ps against 237 ps with the 10 fF capacitor (a run of `epb.benches.run_tx` at both loads at commit 90f40d9). The plan's receiver pair (28 fingers of 1 um by 0.2 um a side) would load each wire with about 55 fF. We found that number by sweeping an ideal capacitor until the swing at rate at ss, -40 C with the worst-case resistor matched the one with that pair as load, 132 mV (sizing runs, on an earlier split). A review with the plan's whole receiver input stage on each wire gave 152.5 mV and 279 ps there (DR20). The sweep below, on the extracted cells, sets the budget from the slowest edge, which binds before the swing does.
 
 | receiver input per wire (fF) | swing_mv | tx_delay_ps |
 |---|---|---|

@@ -223,9 +223,15 @@ The receiver's inputs sit within 75 mV to 250 mV of VDD, so every pair device th
 | Stage 1 and the chain are sized at the corner where rx_delay binds (ss, -40 C, worst-case resistor), counting the resistor-loaded stage 1 as the slow stage it is. | DR18 |
 | The tails return through a port of their own, tied to VSS in the lane, and the rx bench reads rx_tail there. | DR19 |
 | Each input loads its wire with at most about 20 fF, because the transmitter's swing at rate at ss, -40 C with the worst-case resistor was 245 mV with 20 fF and 132 mV with the plan's 28-finger pair (doc/circuits.md). | transmitter study |
-| Monte Carlo loads the MOS and the resistor mismatch sections, and the feeds and the cascode-gate replica are sized for matching. Beside the NMOS sentinel stands an rhigh sentinel. | DR15 |
+| Monte Carlo loads the MOS and the resistor mismatch sections, and the feeds and the cascode-gate replica are sized for matching. Beside the NMOS sentinel stands a resistor sentinel, a pair of rppd units of 0.5 um by 10 um at 20 uA. | DR15 |
 
 A schematic run of the first plan's preamplifier and amplifier at ss, 1.08 V and 125 C with a settled 500 mV input (benches/review/op_case1_preamp_ss125.sp and op_case1_amp_ss125.sp) gave margins of -269 mV on the conducting preamplifier device and -154 mV on the amplifier's mirror-side device, which is why that structure was dropped.
+
+### rppd resistors
+
+Every resistor that sets a swing, a drop or a bias is to become the kit's rppd. We drew a throw-away analog cell of four rppd units (two of 1 um by 9.2 um, two of 0.5 um by 10 um) through epb/magic.py with the generator taken from each device's model (`magic::gencell sg13g2::rppd NAME w W l L guard 0 bar 0 vias 0 doports 0`) and ran `signoff run --only drc,lvs,pex` on it at commit d2919c2. The cell and its scripts were not kept. Magic writes pSD (0.18 um round the poly) and SalBlock by itself, and no nSD, which is right for rppd. It writes no EXTBlock, and lvs then finds no rppd at all ("the resistor ... has no EXTBlock (111/0), so it is no device"), while drc still passes. With EXTBlock painted as the poly grown by 0.18 um in the first Magic run, exactly as for rhigh but without the nSD rectangles, drc, lvs and pex pass, with "c" and with "rc" parasitics. The generator's heads are 0.43 um long, as for rhigh, so the placement layer's head and contact values hold.
+
+The kit's model gives R = 2 x 35 Ohm um / w + rsh l / (w + 0.012 um) at 27 C, with rsh = 260, 234 and 286 Ohm per square at res_typ, res_bcs and res_wcs, +170 ppm/K on the body and -950 ppm/K on the heads. The extracted units read 2433.6 Ohm (1 um by 9.2 um) and 5218.1 Ohm (0.5 um by 10 um) at res_typ, equal to the formula within 0.001 %, and Magic's own label is 0.4 % to 1.7 % low because it leaves out the heads. Two 0.5 um by 10 um units at 20 uA each differ with a sigma of 1.35 mV over 30 seeds under res_typ_mismatch, against 1.32 mV from the model's coefficients (1.5 %um on rsh, 0.01 um on w and l). Note that the kit draws each mismatch term as 1 plus a unit normal, so a single unit in a mismatch run reads about 0.3 % high (5232.7 Ohm against 5216.7 Ohm over the 30 seeds). Differences between units are not affected.
 
 ### Mismatch at the minimum swing
 

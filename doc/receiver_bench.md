@@ -7,7 +7,7 @@ The deck first solves three operating points (inputs balanced, AP high, AP low).
 | deck | marks | used by | what it adds |
 |---|---|---|---|
 | benches/rx_epb_cml2cmos_1.sp | benches/rx_epb_cml2cmos_1.marks.json | bench rx, at both swings and every corner | |
-| benches/mc_rx_epb_cml2cmos_1.sp | benches/mc_rx_epb_cml2cmos_1.marks.json | bench mc_rx, 30 samples at 150 mV | the kit's MOS and resistor mismatch sections, the NMOS and rhigh sentinels, and the input offset; 1010 runs straight into the PRBS7 pass |
+| benches/mc_rx_epb_cml2cmos_1.sp | benches/mc_rx_epb_cml2cmos_1.marks.json | bench mc_rx, 30 samples at 150 mV | the kit's MOS and resistor mismatch sections, the NMOS and rppd sentinels, and the input offset; 1010 runs straight into the PRBS7 pass |
 
 The Monte Carlo deck leaves out the runs of 20 because no Monte Carlo row reads the slowest delay. Its post step is given the deck's own marks with `--marks`, and there the delay figures cover 1010 alone.
 
