@@ -35,7 +35,7 @@ Rows of the plan's review
      - blocks release
      - The restoring inverter is stage 1 and fixes H. Only chains with an even number of leaves are chosen or swept.
      - effort bench row effort_gap at three corners; lane bench errors row
-     - covered for the chain: stage 1 is the receiver's output stage, whose gate width sets H (22.3 at tt), and only chains of 0, 2 or 4 leaves are chosen or swept (``test_a_chain_of_the_wrong_polarity_never_enters_the_sweep``); the chosen chain (8, then 16 + 4) is 2.46 % to 2.52 % from the best ladder chain (6 16) at the three kit corners, so effort_gap passes in the clean-clone CI run of d2919c2 (``.ci/run``, ``signoff run signoff/epb_bridge.toml``) (doc/effort.md); the lane's errors row waits for the lane (``epb:lane:epb_lane``)
+     - covered for the chain: stage 1 is the receiver's output stage, whose gate width sets H (22.3 at tt), and only chains of 0, 2 or 4 leaves are chosen or swept (``test_a_chain_of_the_wrong_polarity_never_enters_the_sweep``); the chosen chain (8, then 16 + 4) is 2.46 % to 2.52 % from the best ladder chain (6 16) at the three kit corners, so effort_gap passes in the clean-clone CI run of 4f7dd34 (``.ci/run``, ``signoff run signoff/epb_bridge.toml``) (doc/effort.md); the lane's errors row waits for the lane (``epb:lane:epb_lane``)
    * - DR4
      - Magic's IHP tech has no boundary layer, so the LEF took the paint's box (4.22 um high) and the GDS had no prBoundary. The platform's tap script places no end cap.
      - blocks release
@@ -89,7 +89,7 @@ Rows of the plan's review
      - blocks release
      - Ladder 1, 2, 3, 4, 6, 8, 11, 16, 23, 32, 45, and the chosen chain is one more candidate.
      - the effort study's own tests, and a run that prints the best ladder chain beside the chosen one
-     - covered: the ladder is fixed in epb/effort.py, every stage is built from repeated leaf instances (``test_stage_sizes_are_built_from_leaves``), the chosen chain is the 1069th candidate, and the effort bench prints the best ladder chain beside it (``best_leaf_1``, ``best_leaf_2``) in the clean-clone CI run of d2919c2 (``.ci/run``, ``signoff run signoff/epb_bridge.toml``); the stretch row misses (``epb:case:effort_gap_stretch``)
+     - covered: the ladder is fixed in epb/effort.py, every stage is built from repeated leaf instances (``test_stage_sizes_are_built_from_leaves``), the chosen chain is the 1069th candidate, and the effort bench prints the best ladder chain beside it (``best_leaf_1``, ``best_leaf_2``) in the clean-clone CI run of 4f7dd34 (``.ci/run``, ``signoff run signoff/epb_bridge.toml``); the stretch row misses (``epb:case:effort_gap_stretch``)
 
 Cases of the second review
 --------------------------
@@ -215,7 +215,7 @@ The changed circuits had two more rounds of review: DR13 to DR16 on the rhigh tr
      - blocks release
      - Stage 1 and the chain are sized for the corner where rx_delay binds, with stage 1 counted as the slow stage it is.
      - rx bench with the chosen chain on the extracted cell at ss -40 C with the worst-case resistor, both swings (receiver issue); the effort study reports rx_delay there (effort-study issue)
-     - open: through the stand-in chain the receiver took 599 ps to 674 ps at ss, -40 C on the schematic (``python3 -m epb.rxbench study`` at commit ce72b94) and 681 ps to 838 ps on the extracted cell (``signoff run signoff/epb_bridge.toml`` in the CI run of a391283); through the chain the effort study chose it takes 842 ps at 150 mV and 753 ps at 500 mV there with the worst-case resistor in the clean-clone CI run of d2919c2 (``.ci/run``, ``signoff run signoff/epb_bridge.toml``), which doc/effort.md prints beside the gap, so the receiver's own stage must get faster (``epb_bridge:spec:rx_delay``)
+     - covered by the runs named here, and the row misses: through the stand-in chain the receiver took 599 ps to 674 ps at ss, -40 C on the schematic (``python3 -m epb.rxbench study`` at commit ce72b94) and 681 ps to 838 ps on the extracted cell (``signoff run signoff/epb_bridge.toml`` in the CI run of a391283); through the chain the effort study chose it takes 842 ps at 150 mV and 753 ps at 500 mV there with the worst-case resistor in the clean-clone CI run of 4f7dd34 (``.ci/run``, ``signoff run signoff/epb_bridge.toml``), which doc/effort.md prints beside the gap, so the receiver's own stage must get faster (``epb_bridge:spec:rx_delay``)
    * - DR19
      - The rx bench reads only ports, and the receiver's supply current is well above its tail current, so rx_tail either fails its 400 uA row or cannot be read at all.
      - blocks release

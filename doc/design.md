@@ -229,7 +229,7 @@ A schematic run of the first plan's preamplifier and amplifier at ss, 1.08 V and
 
 ### rppd resistors
 
-Every resistor that sets a swing, a drop or a bias is to become the kit's rppd. We drew a throw-away analog cell of four rppd units (two of 1 um by 9.2 um, two of 0.5 um by 10 um) through epb/magic.py with the generator taken from each device's model (`magic::gencell sg13g2::rppd NAME w W l L guard 0 bar 0 vias 0 doports 0`) and ran `signoff run --only drc,lvs,pex` on it at commit d2919c2. The cell and its scripts were not kept. Magic writes pSD (0.18 um round the poly) and SalBlock by itself, and no nSD, which is right for rppd. It writes no EXTBlock, and lvs then finds no rppd at all ("the resistor ... has no EXTBlock (111/0), so it is no device"), while drc still passes. With EXTBlock painted as the poly grown by 0.18 um in the first Magic run, exactly as for rhigh but without the nSD rectangles, drc, lvs and pex pass, with "c" and with "rc" parasitics. The generator's heads are 0.43 um long, as for rhigh, so the placement layer's head and contact values hold.
+Every resistor that sets a swing, a drop or a bias is to become the kit's rppd. We drew a throw-away analog cell of four rppd units (two of 1 um by 9.2 um, two of 0.5 um by 10 um) through epb/magic.py with the generator taken from each device's model (`magic::gencell sg13g2::rppd NAME w W l L guard 0 bar 0 vias 0 doports 0`) and ran `signoff run --only drc,lvs,pex` on it at commit d2919c2. The cell and its scripts were not kept. Magic writes pSD (0.18 um round the poly) and SalBlock by itself, and no nSD, which is right for rppd. It writes no EXTBlock, and lvs then finds no rppd at all ("the resistor ... has no EXTBlock (111/0), so it is no device"), while drc still passes. With EXTBlock painted as the poly grown by 0.18 um in the first Magic run, exactly as for rhigh but without the nSD rectangles, drc, lvs and pex pass, with "c" and with "rc" parasitics. The generator's heads are 0.43 um long, as for rhigh, so the placement layer's head and contact values hold. The generators now draw every rppd unit this way: epb/magic.py calls the generator named by the device's model, and the first Magic run paints EXTBlock for every resistor and nSD for the rhigh units only.
 
 The kit's model gives R = 2 x 35 Ohm um / w + rsh l / (w + 0.012 um) at 27 C, with rsh = 260, 234 and 286 Ohm per square at res_typ, res_bcs and res_wcs, +170 ppm/K on the body and -950 ppm/K on the heads. The extracted units read 2433.6 Ohm (1 um by 9.2 um) and 5218.1 Ohm (0.5 um by 10 um) at res_typ, equal to the formula within 0.001 %, and Magic's own label is 0.4 % to 1.7 % low because it leaves out the heads. Two 0.5 um by 10 um units at 20 uA each differ with a sigma of 1.35 mV over 30 seeds under res_typ_mismatch, against 1.32 mV from the model's coefficients (1.5 %um on rsh, 0.01 um on w and l). Note that the kit draws each mismatch term as 1 plus a unit normal, so a single unit in a mismatch run reads about 0.3 % high (5232.7 Ohm against 5216.7 Ohm over the 30 seeds). Differences between units are not affected.
 
