@@ -11,7 +11,7 @@ XT yp yn vdd_tx vbn vdd_tx 0 epb_cmos2cml_1
 
 * replica branch read through a copy of the replica's switch and tail on VBN
 vsense sense 0 {vdd*0.7}
-Xsense_switch sense vdd_tx sense_tail 0 sg13_lv_nmos w=0.5u l=0.13u
+Xsense_switch sense vdd_tx sense_tail 0 sg13_lv_nmos w=0.2u l=0.13u
 Xsense0 sense_tail vbn 0 0 sg13_lv_nmos w=1u l=0.5u
 Xsense1 sense_tail vbn 0 0 sg13_lv_nmos w=1u l=0.5u
 Xsense2 sense_tail vbn 0 0 sg13_lv_nmos w=1u l=0.5u

@@ -16,11 +16,9 @@ XT yp yn a vbn vdd_tx 0 epb_cmos2cml_1
 .nodeset v(vbn)=0.5
 .option noopiter
 
-* wire on each output, and a receiver on the same VBN across both
-cwp yp 0 30f
-cwn yn 0 30f
-vrx vdd_rx 0 {vdd}
-XR ry yp yn vbn vdd_rx 0 0 epb_cml2cmos_1
+* wire and a stand-in for the receiver's input on each output
+cwp yp 0 40f
+cwn yn 0 40f
 
 * mismatch sections; signoff and epb.benches put in those of the corner
 .lib cornerMOSlv.lib mos_tt_mismatch

@@ -306,7 +306,7 @@ After the receiver was sized on the schematic (doc/circuits.md, Receiver), one f
 Rows of the drawn cells and the rppd change
 -------------------------------------------
 
-The plan's fifth and sixth review rounds looked at the transmitter and receiver as drawn with rhigh and at the change of every swing, drop and bias resistor to rppd (DR28 to DR37). The rows below carry the plan's failing cases in short. Most of them are closed by the rppd issue, which re-sizes the transmitter, the bias cell and the receiver together.
+The plan's fifth and sixth review rounds looked at the transmitter and receiver as drawn with rhigh and at the change of every swing, drop and bias resistor to rppd (DR28 to DR37). The rows below carry the plan's failing cases in short. Most of them are closed by the rppd issue, which re-sizes the transmitter, the bias cell and the receiver together. A fresh review of the rppd transmitter and bias cell, given only the specification, the plan and the changed sizes, added DR38 to DR40, each with the run that showed it.
 
 .. list-table::
    :header-rows: 1
@@ -323,7 +323,7 @@ The plan's fifth and sixth review rounds looked at the transmitter and receiver 
      - blocks release
      - rppd for every resistor that sets a swing, a drop or a bias.
      - tx bench with the receiver's own input at every corner on the extracted cells; rx rows and rx Monte Carlo on the extracted receiver
-     - open: rppd issue (``epb_bridge:spec:rx_headroom``, ``epb_bridge:spec:rx_delay``, ``epb_bridge:spec:rx_mc_dcd``, ``epb_bridge:spec:rx_mc_errors``)
+     - open for the receiver: the transmitter and the bias cell are rppd, and their tx rows pass at the twelve sign-off corners on the extracted cells with the receiver as load (tx_delay at most 177 ps, tail at most 185 uA, doc/circuits.md); the receiver still has rhigh feeds and its 5-finger pair (``epb_bridge:spec:rx_headroom``, ``epb_bridge:spec:rx_delay``, ``epb_bridge:spec:rx_mc_dcd``, ``epb_bridge:spec:rx_mc_errors``)
    * - DR29
      - CI took 78 min 41 s on 2 cores against 60 minutes, before the lane, the macros, the lane Monte Carlo and the effort study exist.
      - blocks release
@@ -347,7 +347,7 @@ The plan's fifth and sixth review rounds looked at the transmitter and receiver 
      - test gap
      - The sentinel is an rppd pair sized for its sigma (0.5 um by 10 um at 20 uA).
      - sentinel rows of the Monte Carlo benches
-     - open: rppd issue
+     - fixed: both Monte Carlo decks carry a pair of rppd units of 0.5 um by 10 um at 20 uA, whose sigma on the extracted run of the rppd transmitter change was 1.35 mV in mc_tx and 1.68 mV in mc_rx (``signoff run signoff/epb_bridge.toml``), against 1.32 mV from the kit's coefficients (doc/design.md)
    * - DR33
      - The receiver's and the transmitter's rppd studies used different bias cells. With the smaller bias the larger receiver loses 70.9 mV of headroom at ff, -40 C with the worst-case resistor.
      - blocks release
@@ -359,7 +359,7 @@ The plan's fifth and sixth review rounds looked at the transmitter and receiver 
      - blocks release
      - The tx bench takes the receiver cell as its load, and the budget is closed jointly at that corner with at least 10 ps kept for extraction.
      - tx_delay at every corner with the receiver as load, extracted
-     - open: rppd issue (``epb:case:tx_delay_margin``)
+     - open for the joint budget: the tx bench takes the receiver cell as its load, and with the rppd transmitter tx_delay is at most 177 ps on the extracted cells; with capacitors standing in, the schematic transmitter keeps 225 ps at 45 fF a wire at ss, -40 C with the worst-case resistor, so the budget waits for the re-sized receiver
    * - DR35
      - The benches still to come add about 3,470 core-seconds, so epb_bridge would take about 71 minutes on 2 cores.
      - blocks release
@@ -378,3 +378,21 @@ The plan's fifth and sixth review rounds looked at the transmitter and receiver 
      - The offset sigma is brought toward 4 mV, mainly through the mirrors.
      - rx_mc_dcd at ss, -40 C with the worst-case resistor
      - open: rppd issue (``epb_bridge:spec:rx_mc_dcd``)
+   * - DR38
+     - The rppd transmitter with one pair finger and one drive finger a side, with the split PMOS of 0.55 um that was set for two drive fingers, gives tx_dcd of -1.24 % at ss, 1.08 V, -40 C (res_typ), -1.31 % (res_bcs) and -1.15 % (res_wcs) on the extracted cells, against 1 %. The schematic reads -0.10 % to +0.07 % there, so only the extracted cell shows it.
+     - blocks release
+     - The split PMOS is set again on the extracted cell, 0.47 um, which brings the extracted error at the six points swept to about -0.7 % to +0.7 %.
+     - tx_dcd at the twelve sign-off corners on the extracted cells (``signoff run signoff/epb_bridge.toml``)
+     - fixed in the rppd transmitter change; figures in doc/circuits.md
+   * - DR39
+     - The committed bias deck (benches/dc_epb_bias_1.sp) still sensed the replica branch through a 0.5 um switch after the replica switch became 0.2 um, so the branch read 4 % to 46 % high on the extracted cells, and ``test_committed_decks_are_current`` fails.
+     - test gap
+     - The decks are written again from the sizes in the same change (``python3 -m epb.benches decks``). The reviewer's copy of the change lacked the regenerated deck, and the change as committed carries it.
+     - ``test_committed_decks_are_current``
+     - fixed in the rppd transmitter change
+   * - DR40
+     - After a 30 mV VDD step the rppd bias loop shows two overshoots (three excursions of VBN and of the swing) at ff, 1.32 V, -40 C with the worst-case resistor on the extracted cells, and three VBN excursions at ff, -40 C with the best-case resistor on the schematic. The plan allows one.
+     - test gap
+     - None yet. The listed miss names the points where it shows.
+     - step runs of the schematic and extracted studies (``python3 -m epb.benches study``, with ``--extracted``)
+     - open (``epb:case:bias_step_overshoot``)

@@ -36,6 +36,11 @@ WIRE_FF = 30.0
 # the receiver whose input loads the wires, beside the wire capacitance
 RECEIVER = "epb_cml2cmos_1"
 
+# The Monte Carlo deck stands in for the receiver with a capacitor a wire no smaller than
+# the receiver's Liberty input on either pin, because the extracted receiver makes each of
+# its 60 samples about three times slower. The nominal tx bench carries the receiver itself.
+MC_RECEIVER_FF = 10.0
+
 # step and start-up runs
 STEP_MV = 30.0
 STEP_AT_NS = 100.0
@@ -261,8 +266,8 @@ SENTINEL_LINES = [
 ]
 
 
-def mc_tx_deck(sizes=cml.DEFAULT):
-    lines = tx_deck(sizes).splitlines()
+def mc_tx_deck(sizes=cml.DEFAULT, receiver_ff=MC_RECEIVER_FF):
+    lines = tx_deck(sizes, receiver_ff).splitlines()
     lines[0] = "* tx bench under MOS and resistor mismatch, with the mismatch sentinels"
     body = lines.index(".control")
     lines[body:body] = mismatch_lines()
@@ -503,10 +508,10 @@ def run_tx(point, folder, sizes=cml.DEFAULT, kit=KIT, cells=None, receiver_ff=No
     return values
 
 
-def run_mc_tx(point, folder, sizes=cml.DEFAULT, kit=KIT, cells=None):
+def run_mc_tx(point, folder, sizes=cml.DEFAULT, kit=KIT, cells=None, receiver_ff=MC_RECEIVER_FF):
     if point.seed is None:
         raise BenchError(f"{point.label}: a mismatch sample needs a seed")
-    values = run_deck(mc_tx_deck(sizes), point, folder, cells or schematic_netlist(sizes),
+    values = run_deck(mc_tx_deck(sizes, receiver_ff), point, folder, cells or schematic_netlist(sizes),
                       ["tail_ua", "sentinel_mv", "sentinel_res_mv"], kit, TX_PER_STATE)
     marks = Path(folder) / "marks.json"
     marks.write_text(json.dumps(tx_marks(sizes)))
@@ -555,12 +560,13 @@ def extracted_cells(folder, names=("epb_cmos2cml_1", "epb_bias_1", DRIVER, RECEI
     return "\n".join((Path(folder) / f"{name}.spice").read_text() for name in names)
 
 
-def study(folder, sizes=cml.DEFAULT, jobs=2, loops=True, kit=KIT, cells=None):
+def study(folder, sizes=cml.DEFAULT, jobs=2, loops=True, kit=KIT, cells=None, receiver_ff=None):
     corners = bridge_corners()
     points = [Point(c, r) for c in corners for r in RESISTOR_CORNERS]
     work = []
     for point in points:
-        work.append(("tx", point, lambda p=point: run_tx(p, Path(folder) / "tx" / p.label, sizes, kit, cells)))
+        work.append(("tx", point, lambda p=point: run_tx(p, Path(folder) / "tx" / p.label, sizes, kit, cells,
+                                                          receiver_ff)))
         work.append(("bias", point, lambda p=point: run_bias(p, Path(folder) / "bias" / p.label, sizes, kit, cells)))
     if loops:
         for name, res in LOOP_POINTS:
@@ -580,7 +586,7 @@ def study(folder, sizes=cml.DEFAULT, jobs=2, loops=True, kit=KIT, cells=None):
 
 
 BUDGET_POINT = ("slow_1p08V_m40C", "wcs")
-BUDGET_FF = (10, 12, 14, 16, 18, 20)
+BUDGET_FF = (20, 25, 30, 35, 40, 45, 50)
 
 
 def receiver_budget(folder, sizes=cml.DEFAULT, jobs=2, cells=None, loads=BUDGET_FF, kit=KIT):
@@ -602,12 +608,12 @@ MC_POINTS = (("slow_1p08V_m40C", "wcs"), ("fast_1p32V_m40C", "bcs"))
 MC_SEEDS = range(1, 31)
 
 
-def monte_carlo(folder, sizes=cml.DEFAULT, jobs=2, seeds=MC_SEEDS, kit=KIT):
+def monte_carlo(folder, sizes=cml.DEFAULT, jobs=2, seeds=MC_SEEDS, kit=KIT, receiver_ff=MC_RECEIVER_FF):
     corners = bridge_corners()
     work = [Point(corner_named(name, corners), res, seed) for name, res in MC_POINTS for seed in seeds]
     results = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [(point, pool.submit(run_mc_tx, point, Path(folder) / point.label, sizes, kit))
+        futures = [(point, pool.submit(run_mc_tx, point, Path(folder) / point.label, sizes, kit, None, receiver_ff))
                    for point in work]
         for point, future in futures:
             try:
@@ -623,11 +629,12 @@ def sigma(values):
 
 
 def mc_table(results):
-    """Spread of the swings and both sentinels at each point, and the runs that failed;
-    signoff judges the figures against the rows."""
+    """Spread of the swings, both sentinels, the slowest edge and the duty-cycle error at each
+    point, and the runs that failed; signoff judges the swings against the rows."""
     rows = ["| point | samples | swing_mv least | swing_mv greatest | settled least | settled greatest | "
-            "NMOS sentinel sigma mV | resistor sentinel sigma mV |",
-            "|---|---|---|---|---|---|---|---|"]
+            "NMOS sentinel sigma mV | resistor sentinel sigma mV | tx_delay_ps greatest | "
+            "tx_dcd_pct least | tx_dcd_pct greatest |",
+            "|---|---|---|---|---|---|---|---|---|---|---|"]
     failed = []
     for name, res in MC_POINTS:
         samples = {p: v for p, v in results.items() if p.corner.name == name and p.res == res}
@@ -641,7 +648,9 @@ def mc_table(results):
         rows.append(f"| {name} {res} | {len(good)} of {len(samples)} | {min(swing):.0f} | {max(swing):.0f} | "
                     f"{min(settled):.0f} | {max(settled):.0f} | "
                     f"{sigma([v['sentinel_mv'] for v in good]):.2f} | "
-                    f"{sigma([v['sentinel_res_mv'] for v in good]):.2f} |")
+                    f"{sigma([v['sentinel_res_mv'] for v in good]):.2f} | "
+                    f"{max(v['tx_delay_ps'] for v in good):.1f} | "
+                    f"{min(v['tx_dcd_pct'] for v in good):+.2f} | {max(v['tx_dcd_pct'] for v in good):+.2f} |")
     return "\n".join(rows), failed
 
 

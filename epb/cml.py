@@ -25,24 +25,24 @@ class Sizes:
     # set on the extracted cell, whose wiring loads AT about 2 fF more than AB.
     split_fingers: int = 2
     split_n: float = 0.74
-    split_p: float = 0.55
+    split_p: float = 0.47
     gate_fingers: int = 2
     gate_n: float = 0.5
     gate_p: float = 0.75
-    drive_fingers: int = 2
+    drive_fingers: int = 1
     drive_n: float = 0.75
     drive_p: float = 1.0
 
     # pair, tail and loads
-    pair_fingers: int = 2
+    pair_fingers: int = 1
     pair_w: float = 1.0
     pair_l: float = 0.13
-    tail_fingers: int = 12
+    tail_fingers: int = 15
     tail_w: float = 1.0
     tail_l: float = 0.5
     load_w: float = 1.0
-    load_l: float = 1.85
-    load_model: str = RHIGH
+    load_l: float = 8.8
+    load_model: str = RPPD
 
     # replica: its tail is replica_fingers of the transmitter's, so its units in series
     # times replica_fingers must equal tail_fingers for the drop to equal the swing

@@ -24,7 +24,7 @@ def transmitter(name="epb_cmos2cml_1", sizes=cml.DEFAULT):
         Stack(("RLP*", "RLN*"), align="MT*"),
     ]
     cell = place.draw(name, cml.transmitter_devices(sizes), cml.TRANSMITTER_PORTS, stacks,
-                      "CMOS to CML transmitter, rhigh loads on an NMOS pair and tail")
+                      "CMOS to CML transmitter, rppd loads on an NMOS pair and tail")
     return replace(cell, function={"YP": "A", "YN": "!A"}, biased_by="epb_bias_1")
 
 

@@ -594,14 +594,14 @@ library (epb_cells_fast_1p32V_m40C) {
     dont_use : true;
   }
   cell (epb_cmos2cml_1) {
-    area : 101.606;
-    cell_leakage_power : 1.55292e+08;
+    area : 123.379;
+    cell_leakage_power : 2.21359e+08;
     leakage_power () {
-      value : 1.5514e+08;
+      value : 2.21088e+08;
       when : "!A";
     }
     leakage_power () {
-      value : 1.55445e+08;
+      value : 2.21629e+08;
       when : "A";
     }
     pin (YP) {
@@ -615,52 +615,52 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.046156, 0.0495695, 0.0566102, 0.0683113, 0.0917214, 0.138578, 0.232112", \
-  "0.0485854, 0.0520253, 0.0590502, 0.0706779, 0.0940035, 0.140807, 0.234316", \
-  "0.0547828, 0.057629, 0.0640924, 0.07524, 0.0981588, 0.144685, 0.238044", \
-  "0.0503423, 0.0666069, 0.0717263, 0.081757, 0.10359, 0.149393, 0.242373", \
-  "0.0554403, 0.0591719, 0.0693637, 0.0898393, 0.110225, 0.154726, 0.246954", \
-  "0.0642982, 0.0678648, 0.0746324, 0.0877922, 0.117678, 0.160727, 0.251283", \
-  "0.0722494, 0.0760019, 0.082892, 0.0936477, 0.117669, 0.165886, 0.254533" \
+  "0.0269639, 0.0299061, 0.0348757, 0.0423541, 0.0578087, 0.0899793, 0.154464", \
+  "0.0298049, 0.0327104, 0.0377208, 0.0451308, 0.0604734, 0.092627, 0.157141", \
+  "0.0345363, 0.0372386, 0.042602, 0.0501419, 0.065096, 0.0969762, 0.161417", \
+  "0.0409973, 0.0433105, 0.0477649, 0.0557953, 0.0709795, 0.102297, 0.166424", \
+  "0.0488447, 0.0511937, 0.0555879, 0.062577, 0.0777665, 0.108495, 0.171954", \
+  "0.05689, 0.0594004, 0.0640695, 0.0711032, 0.0843605, 0.11514, 0.177197", \
+  "0.0626116, 0.0653632, 0.0704287, 0.0777691, 0.0903796, 0.117904, 0.179778" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0376439, 0.0421294, 0.0537009, 0.0754982, 0.121246, 0.21419, 0.400707", \
-  "0.0392256, 0.0429035, 0.054027, 0.0756581, 0.12132, 0.214222, 0.400725", \
-  "0.0468027, 0.0501551, 0.0561715, 0.0761156, 0.121465, 0.214279, 0.400796", \
-  "0.053115, 0.0565304, 0.0658103, 0.0846243, 0.12311, 0.214441, 0.400848", \
-  "0.0646471, 0.066798, 0.0732003, 0.0896874, 0.130873, 0.216396, 0.400944", \
-  "0.084799, 0.0855947, 0.0886955, 0.100149, 0.135839, 0.222386, 0.401687", \
-  "0.102618, 0.103874, 0.108492, 0.118752, 0.147627, 0.227128, 0.406893" \
+  "0.0152799, 0.0185768, 0.0263685, 0.041396, 0.0736693, 0.139008, 0.268277", \
+  "0.0157404, 0.0189325, 0.0265282, 0.0414391, 0.0735561, 0.138902, 0.268257", \
+  "0.0186392, 0.0214972, 0.0283409, 0.0426396, 0.074119, 0.138787, 0.268233", \
+  "0.0213958, 0.0256005, 0.0322429, 0.0451526, 0.0758165, 0.139511, 0.268214", \
+  "0.0288503, 0.0311642, 0.0385346, 0.0506525, 0.0782035, 0.140826, 0.268405", \
+  "0.0425204, 0.0439105, 0.0478458, 0.0594849, 0.0850019, 0.142849, 0.26972", \
+  "0.060647, 0.0612794, 0.0636904, 0.0711602, 0.0956907, 0.148858, 0.270743" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0487907, 0.0516386, 0.0572647, 0.0675565, 0.0912317, 0.138677, 0.231046", \
-  "0.0523973, 0.0552312, 0.0608236, 0.0710876, 0.0947522, 0.142214, 0.23459", \
-  "0.0602068, 0.0629723, 0.0684265, 0.0785527, 0.102093, 0.14964, 0.242057", \
-  "0.0746502, 0.077113, 0.082117, 0.0915041, 0.114441, 0.162267, 0.254886", \
-  "0.0948349, 0.097187, 0.101799, 0.110129, 0.131929, 0.179561, 0.272507", \
-  "0.122691, 0.12495, 0.129243, 0.136607, 0.155763, 0.203872, 0.297212", \
-  "0.162022, 0.164458, 0.168957, 0.176167, 0.193, 0.239493, 0.333468" \
+  "0.0415583, 0.0435069, 0.047084, 0.0529684, 0.0660676, 0.0969128, 0.160743", \
+  "0.0453412, 0.0472775, 0.050862, 0.0567594, 0.0698952, 0.100769, 0.164595", \
+  "0.0535596, 0.0554809, 0.0590478, 0.0649434, 0.0779958, 0.108817, 0.172662", \
+  "0.0684904, 0.0703786, 0.0739225, 0.0795493, 0.0920955, 0.122355, 0.186245", \
+  "0.0887705, 0.0906582, 0.0941946, 0.0997953, 0.111935, 0.141492, 0.204741", \
+  "0.116207, 0.118182, 0.121797, 0.127371, 0.138932, 0.166834, 0.2308", \
+  "0.155254, 0.157388, 0.16129, 0.167153, 0.178596, 0.205476, 0.268666" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0145966, 0.0207449, 0.0376371, 0.0659467, 0.116432, 0.211814, 0.396642", \
-  "0.0145192, 0.02061, 0.0374487, 0.0658228, 0.116366, 0.211793, 0.396648", \
-  "0.0139259, 0.0197486, 0.0363504, 0.0651013, 0.115974, 0.211649, 0.396643", \
-  "0.0126257, 0.0173493, 0.032004, 0.0617894, 0.113909, 0.210686, 0.396279", \
-  "0.012188, 0.015741, 0.0273728, 0.0565289, 0.109956, 0.208345, 0.394971", \
-  "0.0128549, 0.0155609, 0.0236599, 0.0491656, 0.105912, 0.205428, 0.394289", \
-  "0.0160361, 0.0183997, 0.024666, 0.0437596, 0.100334, 0.202023, 0.393041" \
+  "0.0113141, 0.0139432, 0.0207688, 0.0366518, 0.0735579, 0.141799, 0.271879", \
+  "0.0114125, 0.014062, 0.0208824, 0.0368174, 0.0736851, 0.141877, 0.271905", \
+  "0.0115055, 0.014214, 0.0209234, 0.0366784, 0.0735621, 0.141783, 0.271896", \
+  "0.0125514, 0.0148311, 0.0206837, 0.0349161, 0.0715323, 0.140356, 0.271125", \
+  "0.0143111, 0.016303, 0.021559, 0.0342834, 0.068829, 0.137913, 0.269341", \
+  "0.0169717, 0.0187013, 0.0230776, 0.0334807, 0.0663255, 0.136787, 0.268005", \
+  "0.0220688, 0.0235356, 0.0272235, 0.0361641, 0.0655693, 0.13477, 0.267657" \
 );
         }
       }
@@ -676,74 +676,74 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0643144, 0.0675215, 0.0737873, 0.0845511, 0.107002, 0.153051, 0.246073", \
-  "0.0679909, 0.07119, 0.0774359, 0.0881758, 0.110585, 0.1566, 0.249599", \
-  "0.0758257, 0.0789852, 0.0851311, 0.0957992, 0.118151, 0.164106, 0.257059", \
-  "0.0899194, 0.0928316, 0.0987207, 0.109089, 0.13118, 0.176955, 0.269794", \
-  "0.110026, 0.112639, 0.11793, 0.127727, 0.149103, 0.194449, 0.287021", \
-  "0.13823, 0.140347, 0.144953, 0.153938, 0.174538, 0.219182, 0.311199", \
-  "0.178302, 0.180306, 0.184721, 0.193074, 0.212533, 0.25618, 0.347565" \
+  "0.0461437, 0.0483399, 0.0525175, 0.0594004, 0.0740302, 0.105412, 0.169409", \
+  "0.0499973, 0.0522154, 0.0564165, 0.0633117, 0.0779491, 0.109308, 0.173275", \
+  "0.0579121, 0.0601861, 0.0644983, 0.0714247, 0.0860887, 0.117454, 0.181392", \
+  "0.0712067, 0.0735537, 0.0778875, 0.0848381, 0.0993777, 0.13068, 0.19466", \
+  "0.0892039, 0.0916793, 0.0962291, 0.103181, 0.1174, 0.148305, 0.212196", \
+  "0.114263, 0.116858, 0.121743, 0.129038, 0.142878, 0.173309, 0.237218", \
+  "0.152029, 0.154518, 0.159476, 0.167403, 0.181951, 0.211606, 0.275105" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0267593, 0.0343477, 0.04917, 0.0731919, 0.120466, 0.214267, 0.401305", \
-  "0.026744, 0.0343486, 0.0491666, 0.0731936, 0.120464, 0.214292, 0.401302", \
-  "0.0267527, 0.0343146, 0.0491714, 0.0732119, 0.120463, 0.214286, 0.401314", \
-  "0.0270671, 0.0347842, 0.0494847, 0.0733228, 0.120474, 0.214292, 0.401314", \
-  "0.0460141, 0.0377822, 0.0517935, 0.0742625, 0.120556, 0.21422, 0.401334", \
-  "0.0532397, 0.0577227, 0.0674927, 0.0838565, 0.122148, 0.214328, 0.401313", \
-  "0.0608215, 0.0645597, 0.0736867, 0.0915497, 0.130557, 0.215112, 0.401339" \
+  "0.0273063, 0.0311928, 0.0396334, 0.0548813, 0.086507, 0.150918, 0.280202", \
+  "0.0273059, 0.031169, 0.0396178, 0.0548886, 0.0865308, 0.150941, 0.280219", \
+  "0.0274581, 0.031255, 0.0395456, 0.05478, 0.0864814, 0.150938, 0.280227", \
+  "0.0276772, 0.0311901, 0.0389297, 0.0539714, 0.0857756, 0.150501, 0.280103", \
+  "0.0293918, 0.0323033, 0.0394141, 0.0536332, 0.0848408, 0.149574, 0.279577", \
+  "0.0321635, 0.0345903, 0.0407569, 0.0539136, 0.0849913, 0.149126, 0.279074", \
+  "0.036507, 0.0390836, 0.0446301, 0.0564373, 0.0860919, 0.14973, 0.278694" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0531835, 0.0566278, 0.0633563, 0.0748873, 0.0986563, 0.145311, 0.23686", \
-  "0.0564187, 0.0597553, 0.0663236, 0.0776543, 0.101307, 0.147929, 0.239435", \
-  "0.0620031, 0.0652265, 0.0713505, 0.082304, 0.10575, 0.152359, 0.243802", \
-  "0.0695989, 0.0724393, 0.0780432, 0.088208, 0.111249, 0.157907, 0.249274", \
-  "0.0810812, 0.0835123, 0.0884204, 0.0968547, 0.117903, 0.164654, 0.256069", \
-  "0.0948713, 0.0972696, 0.101721, 0.109295, 0.127664, 0.172921, 0.263692", \
-  "0.107981, 0.110366, 0.114711, 0.122161, 0.139452, 0.181291, 0.271374" \
+  "0.0458644, 0.0476734, 0.0511674, 0.0569466, 0.0693472, 0.0982029, 0.160311", \
+  "0.0493656, 0.0511371, 0.0545654, 0.060249, 0.0724963, 0.101196, 0.163274", \
+  "0.0548997, 0.0566282, 0.0599532, 0.0655309, 0.0775091, 0.105925, 0.167947", \
+  "0.0623185, 0.0639395, 0.0670259, 0.0721817, 0.0836845, 0.111761, 0.173694", \
+  "0.0720622, 0.073667, 0.0767039, 0.0817217, 0.0924225, 0.118847, 0.180538", \
+  "0.0820756, 0.0836899, 0.0867667, 0.0917997, 0.102378, 0.127924, 0.188174", \
+  "0.0886966, 0.0903951, 0.0936258, 0.098813, 0.109654, 0.135036, 0.193685" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0180496, 0.0249148, 0.0406154, 0.066622, 0.115288, 0.208722, 0.392164", \
-  "0.0172848, 0.0239713, 0.0395917, 0.0657954, 0.114697, 0.208349, 0.391784", \
-  "0.0157357, 0.0219487, 0.0374318, 0.0640206, 0.113459, 0.207543, 0.391094", \
-  "0.0128183, 0.0181441, 0.0326956, 0.0603484, 0.110919, 0.2059, 0.389637", \
-  "0.010567, 0.0141243, 0.0249189, 0.0514487, 0.105021, 0.201956, 0.386834", \
-  "0.0101077, 0.0129665, 0.0208849, 0.0424823, 0.0960734, 0.194329, 0.380755", \
-  "0.0108429, 0.0135491, 0.0208015, 0.0383271, 0.0869071, 0.185184, 0.370136" \
+  "0.0151392, 0.0174914, 0.0229523, 0.0346617, 0.0654997, 0.131082, 0.259136", \
+  "0.0150154, 0.017335, 0.0227059, 0.0342439, 0.0649695, 0.130676, 0.258903", \
+  "0.01481, 0.0171211, 0.0223091, 0.0335439, 0.0641306, 0.130016, 0.258482", \
+  "0.0135847, 0.0157201, 0.0206414, 0.0317248, 0.0623154, 0.128806, 0.257709", \
+  "0.0134298, 0.015415, 0.0200185, 0.0296081, 0.0578528, 0.125672, 0.255384", \
+  "0.0139417, 0.0158968, 0.0202444, 0.0295145, 0.0562723, 0.121636, 0.251356", \
+  "0.0154131, 0.0171896, 0.0216701, 0.0310292, 0.0564792, 0.119322, 0.246906" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0179609;
-      rise_capacitance : 0.017933;
-      fall_capacitance : 0.0179889;
+      capacitance : 0.0146917;
+      rise_capacitance : 0.0146878;
+      fall_capacitance : 0.0146955;
       max_transition : 0.64;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.0686255;
-      rise_capacitance : 0.0690511;
-      fall_capacitance : 0.0681999;
+      capacitance : 0.0856152;
+      rise_capacitance : 0.0862409;
+      fall_capacitance : 0.0849894;
       max_transition : 0.64;
     }
   }
   cell (epb_bias_1) {
-    area : 339.293;
-    cell_leakage_power : 8.65973e+07;
+    area : 439.085;
+    cell_leakage_power : 9.64784e+07;
     dont_touch : true;
     dont_use : true;
     pin (VBN) {
@@ -752,13 +752,13 @@ library (epb_cells_fast_1p32V_m40C) {
   }
   cell (epb_cml2cmos_1) {
     area : 344.736;
-    cell_leakage_power : 5.99302e+08;
+    cell_leakage_power : 6.74203e+08;
     leakage_power () {
-      value : 5.97787e+08;
+      value : 6.72702e+08;
       when : "AP&!AN";
     }
     leakage_power () {
-      value : 6.00818e+08;
+      value : 6.75704e+08;
       when : "!AP&AN";
     }
     pin (Y) {
@@ -773,52 +773,52 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.253237, 0.256322, 0.261359, 0.267906, 0.278251, 0.296347, 0.331418", \
-  "0.252145, 0.255233, 0.260267, 0.266809, 0.277151, 0.295243, 0.330316", \
-  "0.251236, 0.254319, 0.259348, 0.265883, 0.276219, 0.29431, 0.329373", \
-  "0.251089, 0.254173, 0.259196, 0.265718, 0.276044, 0.29413, 0.329195", \
-  "0.253178, 0.256269, 0.261294, 0.267803, 0.278122, 0.296221, 0.331311", \
-  "0.260322, 0.263492, 0.268623, 0.275242, 0.285692, 0.303931, 0.339185", \
-  "0.264124, 0.26757, 0.273128, 0.280241, 0.291282, 0.310125, 0.346249" \
+  "0.248408, 0.2514, 0.256276, 0.262633, 0.272779, 0.290697, 0.325533", \
+  "0.247605, 0.250596, 0.255469, 0.261825, 0.271966, 0.28989, 0.324718", \
+  "0.247149, 0.25014, 0.255011, 0.26136, 0.271498, 0.289415, 0.324248", \
+  "0.247563, 0.250551, 0.255418, 0.261757, 0.271886, 0.289807, 0.324638", \
+  "0.250685, 0.253683, 0.258549, 0.26488, 0.275007, 0.292932, 0.32778", \
+  "0.260159, 0.263227, 0.26819, 0.274615, 0.284849, 0.302878, 0.337839", \
+  "0.268839, 0.272176, 0.277551, 0.284446, 0.295222, 0.313784, 0.34946" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0156145, 0.0175809, 0.0208241, 0.0256025, 0.035531, 0.0581912, 0.107584", \
-  "0.015606, 0.0175533, 0.0208114, 0.0255869, 0.0355166, 0.0581617, 0.107531", \
-  "0.0155682, 0.0175422, 0.0207794, 0.0255646, 0.0354883, 0.0581803, 0.10756", \
-  "0.0155424, 0.0175125, 0.0207406, 0.0255299, 0.03543, 0.0581733, 0.107451", \
-  "0.0155516, 0.0174966, 0.0207342, 0.0254954, 0.0354382, 0.0581646, 0.107493", \
-  "0.0160775, 0.0180378, 0.0212762, 0.0260091, 0.0359137, 0.0585912, 0.108022", \
-  "0.0181131, 0.0201695, 0.023505, 0.0282671, 0.0379884, 0.0606629, 0.110735" \
+  "0.0149617, 0.0168755, 0.020065, 0.0248417, 0.0348315, 0.0576027, 0.106708", \
+  "0.0149465, 0.0168582, 0.0200523, 0.0248081, 0.0348392, 0.0575771, 0.106765", \
+  "0.0149372, 0.0168416, 0.0200373, 0.0248098, 0.0348098, 0.0575821, 0.106672", \
+  "0.0148999, 0.0168208, 0.0200022, 0.0247659, 0.0347933, 0.0575334, 0.106727", \
+  "0.0149143, 0.0168191, 0.0199926, 0.0247575, 0.0347677, 0.05759, 0.106704", \
+  "0.0153677, 0.0172859, 0.0204644, 0.0252048, 0.0351436, 0.0579347, 0.107058", \
+  "0.0172811, 0.0192876, 0.0225607, 0.0272907, 0.0370726, 0.0596853, 0.109284" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.238034, 0.240952, 0.245646, 0.25175, 0.26145, 0.278078, 0.30906", \
-  "0.236575, 0.239492, 0.244185, 0.250287, 0.259985, 0.276611, 0.307592", \
-  "0.235148, 0.238065, 0.242756, 0.248855, 0.258548, 0.275171, 0.306152", \
-  "0.234422, 0.237341, 0.242031, 0.248128, 0.257814, 0.274433, 0.305412", \
-  "0.236641, 0.23956, 0.244251, 0.250352, 0.260033, 0.27665, 0.307625", \
-  "0.245532, 0.248512, 0.253309, 0.259528, 0.269322, 0.286009, 0.316994", \
-  "0.249955, 0.253178, 0.258379, 0.265091, 0.275456, 0.292575, 0.323766" \
+  "0.23256, 0.235412, 0.239993, 0.245965, 0.25551, 0.272042, 0.303007", \
+  "0.231382, 0.234231, 0.238808, 0.244777, 0.254321, 0.270851, 0.301817", \
+  "0.230459, 0.23331, 0.237891, 0.243859, 0.253398, 0.269926, 0.300891", \
+  "0.230483, 0.233334, 0.237911, 0.243877, 0.253411, 0.269936, 0.300901", \
+  "0.233973, 0.236823, 0.241409, 0.247378, 0.25691, 0.273434, 0.304396", \
+  "0.245402, 0.248314, 0.252992, 0.259068, 0.268701, 0.28528, 0.316245", \
+  "0.254684, 0.257827, 0.262884, 0.269414, 0.279552, 0.296483, 0.327562" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0151817, 0.0167748, 0.0194724, 0.0235442, 0.0319674, 0.0504286, 0.0908145", \
-  "0.0151798, 0.016774, 0.0194666, 0.0235391, 0.0319595, 0.050423, 0.0908102", \
-  "0.0151804, 0.0167599, 0.0194562, 0.0235242, 0.031945, 0.0504202, 0.0908094", \
-  "0.0151862, 0.0167658, 0.0194573, 0.0235219, 0.0319307, 0.0504099, 0.0908024", \
-  "0.0152707, 0.0168335, 0.019495, 0.0235412, 0.0319406, 0.0504108, 0.090773", \
-  "0.0158571, 0.017439, 0.0201139, 0.0241285, 0.0324215, 0.0507013, 0.0909048", \
-  "0.017939, 0.0196107, 0.0224289, 0.0264836, 0.034515, 0.052198, 0.0918679" \
+  "0.0146937, 0.0162332, 0.018873, 0.0229337, 0.0314303, 0.0500809, 0.0906399", \
+  "0.0146859, 0.0162238, 0.0188607, 0.022921, 0.0314215, 0.0500791, 0.0906559", \
+  "0.0146753, 0.0162136, 0.018858, 0.0229155, 0.0314154, 0.050072, 0.0906426", \
+  "0.0146847, 0.0162226, 0.0188577, 0.0229083, 0.0314044, 0.0500617, 0.0906378", \
+  "0.0147286, 0.0162685, 0.0188932, 0.022934, 0.0314153, 0.0500591, 0.090617", \
+  "0.015258, 0.0168242, 0.0194618, 0.0234685, 0.0318431, 0.050314, 0.0907311", \
+  "0.0172615, 0.0188978, 0.0216362, 0.0256414, 0.0337157, 0.0515732, 0.0914294" \
 );
         }
       }
@@ -828,49 +828,49 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0526669, 0.0525996, 0.0525495, 0.0525402, 0.0525667, 0.0526314, 0.0526712", \
-  "0.0524873, 0.05242, 0.0523712, 0.052362, 0.0523858, 0.0524586, 0.0524852", \
-  "0.052068, 0.0519981, 0.0519493, 0.0519415, 0.0519681, 0.0520395, 0.0520796", \
-  "0.05122, 0.0511569, 0.0511041, 0.0510965, 0.0511257, 0.0512398, 0.0515282", \
-  "0.0503163, 0.0502503, 0.0502005, 0.0501903, 0.0502227, 0.0502946, 0.050333", \
-  "0.0523193, 0.0522435, 0.0521775, 0.0521544, 0.052171, 0.0522305, 0.0522571", \
-  "0.0660593, 0.0659669, 0.0658918, 0.0658522, 0.065843, 0.0658775, 0.0659648" \
+  "0.049392, 0.0493286, 0.0492653, 0.0492547, 0.0492865, 0.0493578, 0.0494107", \
+  "0.0492823, 0.0492163, 0.0491662, 0.0491557, 0.0491875, 0.0492588, 0.0492987", \
+  "0.0489582, 0.0488949, 0.0488448, 0.0488344, 0.0488635, 0.0489377, 0.0489882", \
+  "0.0481404, 0.0480744, 0.0480244, 0.048014, 0.0480461, 0.0481573, 0.0484618", \
+  "0.0468876, 0.0468246, 0.0467748, 0.0467646, 0.046794, 0.0468792, 0.0469176", \
+  "0.0473092, 0.0472333, 0.0471805, 0.0471574, 0.0471872, 0.0472599, 0.0472997", \
+  "0.0551943, 0.055106, 0.0550136, 0.054978, 0.0549821, 0.0550125, 0.0551262" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0765924, 0.0764881, 0.0764076, 0.0763838, 0.076426, 0.0765553, 0.0767493", \
-  "0.0764134, 0.0763078, 0.0762273, 0.0762035, 0.0762483, 0.0763749, 0.0765688", \
-  "0.0760112, 0.0759042, 0.0758224, 0.0757985, 0.075842, 0.0759699, 0.0761636", \
-  "0.0753502, 0.0752446, 0.0751626, 0.0751362, 0.0751701, 0.0752965, 0.0754964", \
-  "0.0751286, 0.0750098, 0.0749276, 0.0749012, 0.0749216, 0.0750476, 0.0752367", \
-  "0.0790879, 0.0789559, 0.0788503, 0.0787941, 0.0788172, 0.0789063, 0.0790678", \
-  "0.0950928, 0.0949344, 0.0947852, 0.0947192, 0.0947019, 0.0947507, 0.0948878" \
+  "0.07574, 0.0756476, 0.0755684, 0.0755393, 0.0755762, 0.0757161, 0.0759035", \
+  "0.0756405, 0.0755481, 0.0754689, 0.0754398, 0.0754768, 0.0756166, 0.0758171", \
+  "0.0753304, 0.0752248, 0.0751456, 0.0751296, 0.0751665, 0.0753063, 0.0754934", \
+  "0.0747349, 0.0746397, 0.0745473, 0.0745312, 0.074568, 0.0747076, 0.0748972", \
+  "0.0743475, 0.0742419, 0.0741495, 0.0741201, 0.0741699, 0.0742827, 0.0744718", \
+  "0.077145, 0.0770262, 0.0769173, 0.0768777, 0.0768875, 0.0769864, 0.0771514", \
+  "0.0880025, 0.0878441, 0.0876857, 0.0876065, 0.087576, 0.0876248, 0.0877619" \
 );
         }
       }
     }
     pin (AP) {
       direction : input;
-      capacitance : 0.00967394;
-      rise_capacitance : 0.00968667;
-      fall_capacitance : 0.00966121;
+      capacitance : 0.0099736;
+      rise_capacitance : 0.00998442;
+      fall_capacitance : 0.00996278;
       max_transition : 0.64;
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00805771;
-      rise_capacitance : 0.00806581;
-      fall_capacitance : 0.00804962;
+      capacitance : 0.0083729;
+      rise_capacitance : 0.00837982;
+      fall_capacitance : 0.00836598;
       max_transition : 0.64;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.00564027;
-      rise_capacitance : 0.00568864;
-      fall_capacitance : 0.0055919;
+      capacitance : 0.00563918;
+      rise_capacitance : 0.0056883;
+      fall_capacitance : 0.00559006;
       max_transition : 0.64;
     }
   }

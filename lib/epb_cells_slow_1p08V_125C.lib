@@ -594,14 +594,14 @@ library (epb_cells_slow_1p08V_125C) {
     dont_use : true;
   }
   cell (epb_cmos2cml_1) {
-    area : 101.606;
-    cell_leakage_power : 1.51338e+08;
+    area : 123.379;
+    cell_leakage_power : 1.37057e+08;
     leakage_power () {
-      value : 1.51262e+08;
+      value : 1.37008e+08;
       when : "!A";
     }
     leakage_power () {
-      value : 1.51414e+08;
+      value : 1.37107e+08;
       when : "A";
     }
     pin (YP) {
@@ -615,52 +615,52 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0605545, 0.0639801, 0.0712292, 0.0816317, 0.0982455, 0.130363, 0.194412", \
-  "0.0630853, 0.0664399, 0.073508, 0.0839152, 0.100568, 0.132702, 0.196759", \
-  "0.0702486, 0.0734578, 0.0802815, 0.0906439, 0.107266, 0.139358, 0.20341", \
-  "0.0871276, 0.0902229, 0.0965151, 0.10681, 0.123275, 0.155018, 0.218933", \
-  "0.115605, 0.118309, 0.123626, 0.133113, 0.151395, 0.181933, 0.244881", \
-  "0.153896, 0.15659, 0.161718, 0.16974, 0.185656, 0.218594, 0.2794", \
-  "0.199907, 0.202689, 0.207975, 0.216086, 0.230473, 0.259039, 0.321044" \
+  "0.0540289, 0.0569413, 0.0625971, 0.0718158, 0.0885194, 0.121089, 0.187428", \
+  "0.0568698, 0.0597426, 0.0653381, 0.0744971, 0.0911719, 0.123683, 0.190063", \
+  "0.0645097, 0.0672617, 0.0727078, 0.0817059, 0.0983823, 0.130872, 0.197371", \
+  "0.0814526, 0.0840682, 0.0890973, 0.0976684, 0.114157, 0.146491, 0.21303", \
+  "0.108435, 0.111021, 0.115873, 0.123524, 0.13948, 0.17133, 0.237077", \
+  "0.142324, 0.145066, 0.150192, 0.157936, 0.172247, 0.202986, 0.266753", \
+  "0.179456, 0.182328, 0.187783, 0.196065, 0.210715, 0.238139, 0.299443" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0410295, 0.042532, 0.0477179, 0.059569, 0.0872565, 0.1475, 0.274255", \
-  "0.0409786, 0.0424616, 0.0477065, 0.0596173, 0.0873333, 0.147543, 0.274275", \
-  "0.04118, 0.0426585, 0.0479657, 0.0598837, 0.087593, 0.147669, 0.274304", \
-  "0.0432154, 0.0445085, 0.0495171, 0.0610513, 0.0884666, 0.14811, 0.274328", \
-  "0.0558962, 0.0563069, 0.0591128, 0.067935, 0.0927947, 0.151335, 0.274632", \
-  "0.0730295, 0.0742067, 0.0776417, 0.0844178, 0.103586, 0.156877, 0.278525", \
-  "0.0933115, 0.0938655, 0.0966278, 0.104864, 0.12656, 0.170932, 0.28331" \
+  "0.0201863, 0.0240027, 0.0314967, 0.0446868, 0.0758016, 0.14166, 0.274176", \
+  "0.0203427, 0.024093, 0.0315283, 0.044574, 0.0755651, 0.141487, 0.274085", \
+  "0.0207732, 0.0244948, 0.0318859, 0.0447462, 0.0755071, 0.141429, 0.274033", \
+  "0.0229375, 0.0264691, 0.0335449, 0.0459555, 0.0761645, 0.141727, 0.274058", \
+  "0.0330142, 0.0354403, 0.0417623, 0.0532411, 0.0802397, 0.143701, 0.274494", \
+  "0.0539401, 0.0552845, 0.0589217, 0.068507, 0.0926345, 0.149055, 0.276624", \
+  "0.0911305, 0.0919261, 0.094074, 0.0994, 0.117598, 0.166244, 0.281877" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0933429, 0.0956677, 0.0999705, 0.106596, 0.119491, 0.14821, 0.211312", \
-  "0.0965494, 0.098885, 0.103193, 0.109835, 0.122758, 0.151482, 0.214596", \
-  "0.104481, 0.10679, 0.111112, 0.117784, 0.130686, 0.15939, 0.222506", \
-  "0.122336, 0.124625, 0.128935, 0.135528, 0.148371, 0.177024, 0.240126", \
-  "0.158854, 0.161072, 0.165221, 0.171621, 0.184223, 0.212543, 0.27566", \
-  "0.219084, 0.221296, 0.225402, 0.231707, 0.243934, 0.271313, 0.333576", \
-  "0.302576, 0.304947, 0.309302, 0.315881, 0.328093, 0.353789, 0.4148" \
+  "0.0882908, 0.091027, 0.0960557, 0.103657, 0.117973, 0.147823, 0.210216", \
+  "0.0914836, 0.0942169, 0.0992458, 0.106847, 0.121167, 0.151017, 0.213416", \
+  "0.0996581, 0.102383, 0.107402, 0.114999, 0.129325, 0.159173, 0.221566", \
+  "0.117939, 0.120656, 0.125638, 0.133197, 0.147505, 0.177347, 0.239738", \
+  "0.155265, 0.157896, 0.162749, 0.170191, 0.184402, 0.214183, 0.276549", \
+  "0.216122, 0.218835, 0.223843, 0.231538, 0.246185, 0.276346, 0.338053", \
+  "0.299658, 0.302517, 0.307888, 0.316135, 0.331467, 0.361341, 0.422961" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.018504, 0.0207946, 0.0261269, 0.037511, 0.0693, 0.136603, 0.265675", \
-  "0.0187228, 0.0210094, 0.0263424, 0.0376981, 0.0694347, 0.136715, 0.265784", \
-  "0.0188957, 0.021235, 0.0264604, 0.0377986, 0.0695001, 0.136755, 0.265836", \
-  "0.018767, 0.0210544, 0.0262785, 0.0375563, 0.0692115, 0.136567, 0.265701", \
-  "0.0182481, 0.0204409, 0.0255257, 0.0364911, 0.0678317, 0.135574, 0.26503", \
-  "0.0209072, 0.0229202, 0.027462, 0.0371681, 0.0661444, 0.132837, 0.262495", \
-  "0.0281237, 0.02975, 0.0336948, 0.0418524, 0.0659788, 0.131156, 0.259884" \
+  "0.0249808, 0.0273212, 0.0329899, 0.045077, 0.0747765, 0.138085, 0.264489", \
+  "0.0250517, 0.0273793, 0.0330515, 0.0451121, 0.0748045, 0.138102, 0.264502", \
+  "0.0250894, 0.0274975, 0.0330869, 0.0451701, 0.0748631, 0.138132, 0.264519", \
+  "0.0250796, 0.0274332, 0.0331113, 0.0452123, 0.0748386, 0.138119, 0.264504", \
+  "0.0252343, 0.0276364, 0.0332853, 0.0453558, 0.0747753, 0.137994, 0.26438", \
+  "0.0323938, 0.0346717, 0.0401336, 0.0517499, 0.0794147, 0.139784, 0.264579", \
+  "0.0455931, 0.0476524, 0.0525801, 0.0625076, 0.0870738, 0.145703, 0.268503" \
 );
         }
       }
@@ -676,74 +676,74 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0944458, 0.0975392, 0.103876, 0.113697, 0.129518, 0.159259, 0.221356", \
-  "0.0979146, 0.101022, 0.107378, 0.117222, 0.133058, 0.162784, 0.224848", \
-  "0.105967, 0.109096, 0.115433, 0.125281, 0.141155, 0.170862, 0.232876", \
-  "0.123572, 0.126597, 0.132869, 0.142716, 0.15865, 0.188362, 0.250336", \
-  "0.158254, 0.161074, 0.167204, 0.177182, 0.19344, 0.223177, 0.285142", \
-  "0.210879, 0.213472, 0.219059, 0.228929, 0.247305, 0.277282, 0.338926", \
-  "0.283835, 0.28642, 0.291495, 0.299942, 0.318152, 0.351028, 0.411963" \
+  "0.0887973, 0.0912656, 0.096009, 0.10381, 0.11937, 0.150094, 0.214042", \
+  "0.0922218, 0.0947052, 0.0994758, 0.107312, 0.122882, 0.153574, 0.21746", \
+  "0.10046, 0.102972, 0.107792, 0.115701, 0.131309, 0.16197, 0.225757", \
+  "0.118145, 0.120661, 0.125532, 0.133562, 0.149347, 0.180095, 0.243803", \
+  "0.152543, 0.155047, 0.160018, 0.16818, 0.184318, 0.215432, 0.279311", \
+  "0.204951, 0.207535, 0.212521, 0.220611, 0.236773, 0.268116, 0.332086", \
+  "0.275738, 0.278413, 0.283521, 0.291606, 0.307485, 0.338881, 0.402534" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0469014, 0.049403, 0.0549934, 0.0662178, 0.0930064, 0.151434, 0.274929", \
-  "0.0468138, 0.049342, 0.0549588, 0.0662069, 0.0930142, 0.151455, 0.274911", \
-  "0.0469172, 0.0494678, 0.0550713, 0.0662821, 0.0930735, 0.151512, 0.274934", \
-  "0.0474423, 0.0499618, 0.0554781, 0.0666006, 0.0932211, 0.151624, 0.274964", \
-  "0.0501769, 0.0523507, 0.0573547, 0.0677729, 0.0938998, 0.152092, 0.27506", \
-  "0.0576482, 0.0593485, 0.0633982, 0.07222, 0.0965384, 0.154286, 0.275889", \
-  "0.0680051, 0.06988, 0.0737766, 0.0812582, 0.102327, 0.15755, 0.278837" \
+  "0.0356865, 0.040015, 0.0484162, 0.0624887, 0.0928258, 0.156923, 0.287135", \
+  "0.0356531, 0.0399893, 0.0483732, 0.0624572, 0.0928297, 0.156947, 0.287153", \
+  "0.0356753, 0.0399758, 0.0483695, 0.0624003, 0.0928168, 0.156954, 0.287169", \
+  "0.0360161, 0.0402101, 0.0484168, 0.0622891, 0.0926843, 0.156881, 0.287142", \
+  "0.0369001, 0.0408278, 0.0487281, 0.0622676, 0.0923211, 0.156587, 0.287031", \
+  "0.0403022, 0.0436933, 0.050941, 0.0635026, 0.0920624, 0.15588, 0.286555", \
+  "0.0476786, 0.0505939, 0.0569505, 0.0683529, 0.0941459, 0.155982, 0.286097" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0882815, 0.0908483, 0.0955172, 0.102564, 0.116196, 0.145645, 0.208034", \
-  "0.0923887, 0.0949338, 0.099587, 0.106614, 0.120189, 0.149545, 0.211887", \
-  "0.100795, 0.103344, 0.107953, 0.114941, 0.128445, 0.157702, 0.219983", \
-  "0.117719, 0.120227, 0.124812, 0.131783, 0.145207, 0.174335, 0.23658", \
-  "0.145493, 0.147968, 0.152551, 0.159376, 0.172547, 0.201471, 0.263674", \
-  "0.18632, 0.188699, 0.193114, 0.199786, 0.212504, 0.24001, 0.301654", \
-  "0.238864, 0.241301, 0.245746, 0.252572, 0.265534, 0.292467, 0.351957" \
+  "0.0964305, 0.0991447, 0.104319, 0.112435, 0.127791, 0.157925, 0.219232", \
+  "0.100954, 0.103656, 0.108819, 0.116917, 0.132257, 0.16237, 0.22365", \
+  "0.109511, 0.112199, 0.117338, 0.125414, 0.140724, 0.170815, 0.232077", \
+  "0.125275, 0.127973, 0.133101, 0.141161, 0.156454, 0.186517, 0.247756", \
+  "0.148511, 0.151258, 0.15642, 0.164479, 0.179715, 0.209739, 0.271013", \
+  "0.182593, 0.185276, 0.190333, 0.198222, 0.213103, 0.242178, 0.302217", \
+  "0.224422, 0.227103, 0.232217, 0.240211, 0.255245, 0.2846, 0.344381" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0183932, 0.0206793, 0.0263596, 0.038557, 0.0697668, 0.135387, 0.262837", \
-  "0.0183129, 0.02057, 0.0262063, 0.0383035, 0.0694237, 0.135106, 0.262662", \
-  "0.0182263, 0.0204772, 0.0260778, 0.0380649, 0.069054, 0.13479, 0.262444", \
-  "0.0181962, 0.0204406, 0.0259534, 0.0377532, 0.0686367, 0.134429, 0.26215", \
-  "0.0178894, 0.0201012, 0.0252987, 0.0367335, 0.0674, 0.133399, 0.261301", \
-  "0.0182187, 0.0202099, 0.0249496, 0.0350134, 0.0630611, 0.129797, 0.258539", \
-  "0.0212023, 0.0232002, 0.0277753, 0.0372716, 0.0622558, 0.124895, 0.2516" \
+  "0.0371474, 0.0399806, 0.0462176, 0.0578923, 0.084463, 0.143298, 0.266073", \
+  "0.0371316, 0.0399905, 0.0462343, 0.0579159, 0.0844753, 0.143285, 0.26603", \
+  "0.0371318, 0.0399684, 0.0462943, 0.0579228, 0.0844866, 0.143281, 0.266006", \
+  "0.0371033, 0.0399033, 0.0461836, 0.0578523, 0.0844355, 0.143258, 0.266001", \
+  "0.0359216, 0.0388686, 0.0452975, 0.0571405, 0.0839797, 0.143011, 0.265934", \
+  "0.0348876, 0.0376661, 0.0438184, 0.054931, 0.0800353, 0.139281, 0.263599", \
+  "0.0370333, 0.0398782, 0.0459401, 0.0571946, 0.0824886, 0.138995, 0.258548" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.017119;
-      rise_capacitance : 0.0171262;
-      fall_capacitance : 0.0171118;
+      capacitance : 0.0141114;
+      rise_capacitance : 0.0141241;
+      fall_capacitance : 0.0140987;
       max_transition : 0.64;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.0574348;
-      rise_capacitance : 0.0577285;
-      fall_capacitance : 0.0571411;
+      capacitance : 0.0728093;
+      rise_capacitance : 0.0732278;
+      fall_capacitance : 0.0723907;
       max_transition : 0.64;
     }
   }
   cell (epb_bias_1) {
-    area : 339.293;
-    cell_leakage_power : 7.72029e+07;
+    area : 439.085;
+    cell_leakage_power : 6.93363e+07;
     dont_touch : true;
     dont_use : true;
     pin (VBN) {
@@ -752,13 +752,13 @@ library (epb_cells_slow_1p08V_125C) {
   }
   cell (epb_cml2cmos_1) {
     area : 344.736;
-    cell_leakage_power : 4.50903e+08;
+    cell_leakage_power : 4.59258e+08;
     leakage_power () {
-      value : 4.50404e+08;
+      value : 4.58766e+08;
       when : "AP&!AN";
     }
     leakage_power () {
-      value : 4.51402e+08;
+      value : 4.59751e+08;
       when : "!AP&AN";
     }
     pin (Y) {
@@ -773,52 +773,52 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.297989, 0.307914, 0.323977, 0.34517, 0.377704, 0.43086, 0.532214", \
-  "0.297491, 0.307393, 0.323442, 0.344628, 0.377141, 0.430284, 0.531611", \
-  "0.297153, 0.307071, 0.32311, 0.344287, 0.376778, 0.429901, 0.531203", \
-  "0.297748, 0.307677, 0.323744, 0.344932, 0.37743, 0.430544, 0.531794", \
-  "0.30175, 0.311813, 0.328119, 0.349589, 0.382345, 0.435614, 0.536932", \
-  "0.311481, 0.322618, 0.340674, 0.364217, 0.399128, 0.453871, 0.556032", \
-  "0.311163, 0.326006, 0.350606, 0.38305, 0.429233, 0.493989, 0.60336" \
+  "0.297638, 0.307443, 0.32331, 0.34425, 0.376461, 0.429319, 0.530241", \
+  "0.29713, 0.306938, 0.322799, 0.343722, 0.375918, 0.428759, 0.529675", \
+  "0.296843, 0.306638, 0.322489, 0.343403, 0.375579, 0.428404, 0.529292", \
+  "0.297446, 0.307273, 0.323139, 0.344072, 0.376253, 0.429062, 0.529907", \
+  "0.301514, 0.311477, 0.327577, 0.348765, 0.381179, 0.434136, 0.535053", \
+  "0.311577, 0.322575, 0.340358, 0.363537, 0.398008, 0.452339, 0.553986", \
+  "0.311769, 0.326373, 0.350549, 0.3824, 0.427789, 0.491699, 0.600179" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0488433, 0.0549165, 0.0654197, 0.0798005, 0.106712, 0.167079, 0.306993", \
-  "0.0487982, 0.0549067, 0.0654103, 0.0797363, 0.106704, 0.166983, 0.306779", \
-  "0.0487601, 0.0548961, 0.0653723, 0.0797252, 0.10664, 0.166936, 0.306691", \
-  "0.0488889, 0.0549468, 0.0654307, 0.0797774, 0.106681, 0.166831, 0.306493", \
-  "0.0498643, 0.0560368, 0.0665781, 0.0808225, 0.107575, 0.167415, 0.30696", \
-  "0.0571137, 0.0637186, 0.0747404, 0.0889198, 0.114429, 0.171955, 0.309459", \
-  "0.0823313, 0.091771, 0.106895, 0.124227, 0.14908, 0.19984, 0.329839" \
+  "0.0482053, 0.054205, 0.0645654, 0.0788243, 0.105775, 0.166065, 0.305127", \
+  "0.0481755, 0.0541485, 0.0645195, 0.0787889, 0.105691, 0.166072, 0.305204", \
+  "0.0481473, 0.0541366, 0.0645074, 0.0787392, 0.105656, 0.166006, 0.30506", \
+  "0.0482089, 0.0542515, 0.0645424, 0.0787746, 0.1057, 0.16585, 0.304799", \
+  "0.0491674, 0.0552189, 0.0655982, 0.079822, 0.10651, 0.166497, 0.305149", \
+  "0.0561027, 0.0627031, 0.0735178, 0.0875211, 0.113065, 0.170626, 0.307661", \
+  "0.0805627, 0.089872, 0.104705, 0.121738, 0.146533, 0.197455, 0.326992" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.2903, 0.299188, 0.313613, 0.332776, 0.363193, 0.413437, 0.507745", \
-  "0.289657, 0.298543, 0.31296, 0.332117, 0.362524, 0.412759, 0.507056", \
-  "0.289322, 0.298205, 0.312613, 0.331763, 0.362162, 0.412387, 0.506667", \
-  "0.290014, 0.298911, 0.313345, 0.332517, 0.362938, 0.413171, 0.507436", \
-  "0.294591, 0.303628, 0.318274, 0.337687, 0.368376, 0.418788, 0.513131", \
-  "0.305375, 0.315416, 0.331601, 0.352837, 0.385546, 0.437404, 0.532534", \
-  "0.305804, 0.319308, 0.341489, 0.370793, 0.414146, 0.475721, 0.577857" \
+  "0.290016, 0.298808, 0.313065, 0.332024, 0.362182, 0.412189, 0.506219", \
+  "0.289404, 0.298194, 0.312442, 0.331392, 0.361541, 0.41154, 0.50556", \
+  "0.289097, 0.297879, 0.312124, 0.331066, 0.361208, 0.411198, 0.505202", \
+  "0.289849, 0.298634, 0.312902, 0.331864, 0.362025, 0.412021, 0.506011", \
+  "0.294506, 0.303434, 0.317902, 0.337089, 0.367499, 0.417658, 0.511716", \
+  "0.30571, 0.315624, 0.33158, 0.352519, 0.384854, 0.43637, 0.531153", \
+  "0.30683, 0.320127, 0.341937, 0.370716, 0.413298, 0.474076, 0.575497" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0439883, 0.0491715, 0.0583316, 0.0716029, 0.096533, 0.150317, 0.272541", \
-  "0.0439743, 0.0491599, 0.0583125, 0.0715782, 0.0965021, 0.150293, 0.272498", \
-  "0.04394, 0.0491723, 0.0583408, 0.0715591, 0.0964767, 0.150262, 0.272433", \
-  "0.0440802, 0.0492685, 0.0584459, 0.0716785, 0.0965663, 0.150293, 0.272372", \
-  "0.0451202, 0.0503965, 0.0595947, 0.0727604, 0.0974907, 0.150895, 0.272598", \
-  "0.0520302, 0.0576651, 0.0672508, 0.080458, 0.104115, 0.155463, 0.275417", \
-  "0.0765773, 0.0847444, 0.098107, 0.114321, 0.137861, 0.18349, 0.296024" \
+  "0.0433734, 0.0485012, 0.0575683, 0.0707691, 0.0956974, 0.14954, 0.271318", \
+  "0.0433265, 0.0484904, 0.0575721, 0.070742, 0.0956641, 0.149516, 0.271277", \
+  "0.0433241, 0.048483, 0.05756, 0.0707182, 0.0956452, 0.149487, 0.271218", \
+  "0.0433941, 0.0485889, 0.057672, 0.0708157, 0.095726, 0.149515, 0.271161", \
+  "0.0444351, 0.0496381, 0.0587391, 0.0718411, 0.0965865, 0.150067, 0.271366", \
+  "0.0511478, 0.0566529, 0.0661153, 0.0792273, 0.102911, 0.154376, 0.274", \
+  "0.0750095, 0.082988, 0.0960762, 0.112018, 0.135406, 0.181193, 0.293656" \
 );
         }
       }
@@ -828,49 +828,49 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.00835918, 0.00836135, 0.00839705, 0.00845434, 0.00853113, 0.00858314, 0.00858892", \
-  "0.00820519, 0.00820956, 0.00824309, 0.0083026, 0.00837725, 0.00842935, 0.00843742", \
-  "0.00784275, 0.00784384, 0.00787741, 0.00793806, 0.00801062, 0.00806395, 0.0080723", \
-  "0.00701676, 0.00702016, 0.0070538, 0.00711784, 0.00721322, 0.00729909, 0.00742898", \
-  "0.00522756, 0.00522541, 0.00525625, 0.00531056, 0.00537924, 0.00542126, 0.00541946", \
-  "0.00113933, 0.00112048, 0.00113403, 0.00116919, 0.00121792, 0.00124785, 0.00124289", \
-  "-0.00695477, -0.00704116, -0.00710263, -0.0070918, -0.00702031, -0.00698117, -0.00693199" \
+  "0.00890667, 0.0089121, 0.00894453, 0.009004, 0.00907861, 0.00913387, 0.0091526", \
+  "0.00875481, 0.00875917, 0.0087927, 0.0088522, 0.00892685, 0.00898434, 0.00899456", \
+  "0.00838577, 0.00839017, 0.00842374, 0.00848331, 0.00855803, 0.00861459, 0.00862401", \
+  "0.00755446, 0.00755893, 0.00759257, 0.00765538, 0.00775415, 0.00784109, 0.00797853", \
+  "0.00576108, 0.00576354, 0.00579192, 0.00584761, 0.00591628, 0.00597017, 0.00596591", \
+  "0.00169243, 0.00167358, 0.00167633, 0.00171149, 0.00177102, 0.0017982, 0.00179596", \
+  "-0.00639144, -0.00648863, -0.00654261, -0.00652847, -0.00644619, -0.00641786, -0.00635789" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0221391, 0.022152, 0.0221974, 0.0222751, 0.0223863, 0.0224953, 0.0225438", \
-  "0.0220452, 0.0220549, 0.0221002, 0.0221779, 0.0222891, 0.0223981, 0.0224497", \
-  "0.0217611, 0.0217741, 0.0218183, 0.021896, 0.0220071, 0.0221149, 0.0221663", \
-  "0.0211362, 0.0211447, 0.0211912, 0.0212677, 0.0213765, 0.0214841, 0.0215361", \
-  "0.0197098, 0.0197163, 0.0197538, 0.0198248, 0.0199292, 0.020031, 0.0200857", \
-  "0.0162053, 0.0161945, 0.0162026, 0.0162539, 0.0163375, 0.0164265, 0.0164884", \
-  "0.00877018, 0.00868046, 0.00861566, 0.00862315, 0.00869544, 0.00881842, 0.00892397" \
+  "0.0228855, 0.0228963, 0.0229449, 0.0230215, 0.023136, 0.0232483, 0.0233043", \
+  "0.0227842, 0.0227983, 0.0228436, 0.0229224, 0.0230346, 0.0231468, 0.023206", \
+  "0.0225006, 0.0225124, 0.0225577, 0.0226364, 0.0227475, 0.0228607, 0.0229197", \
+  "0.0218701, 0.0218807, 0.0219249, 0.0220025, 0.0221147, 0.0222255, 0.0222862", \
+  "0.0204447, 0.0204533, 0.0204919, 0.0205629, 0.020666, 0.0207745, 0.0208344", \
+  "0.0169641, 0.0169397, 0.0169613, 0.0170126, 0.0170935, 0.0171852, 0.0172472", \
+  "0.00953611, 0.00943891, 0.00938491, 0.0093924, 0.00947549, 0.00958766, 0.00970402" \
 );
         }
       }
     }
     pin (AP) {
       direction : input;
-      capacitance : 0.00927887;
-      rise_capacitance : 0.00928762;
-      fall_capacitance : 0.00927012;
+      capacitance : 0.00931443;
+      rise_capacitance : 0.00932204;
+      fall_capacitance : 0.00930682;
       max_transition : 0.64;
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00764701;
-      rise_capacitance : 0.00765022;
-      fall_capacitance : 0.0076438;
+      capacitance : 0.00768329;
+      rise_capacitance : 0.00768698;
+      fall_capacitance : 0.0076796;
       max_transition : 0.64;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.00485709;
-      rise_capacitance : 0.00492066;
-      fall_capacitance : 0.00479352;
+      capacitance : 0.00485854;
+      rise_capacitance : 0.00492159;
+      fall_capacitance : 0.00479549;
       max_transition : 0.64;
     }
   }

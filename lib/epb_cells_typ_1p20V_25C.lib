@@ -594,14 +594,14 @@ library (epb_cells_typ_1p20V_25C) {
     dont_use : true;
   }
   cell (epb_cmos2cml_1) {
-    area : 101.606;
-    cell_leakage_power : 1.49288e+08;
+    area : 123.379;
+    cell_leakage_power : 1.82752e+08;
     leakage_power () {
-      value : 1.49197e+08;
+      value : 1.82539e+08;
       when : "!A";
     }
     leakage_power () {
-      value : 1.4938e+08;
+      value : 1.82965e+08;
       when : "A";
     }
     pin (YP) {
@@ -615,52 +615,52 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0528636, 0.0559462, 0.0621653, 0.0724099, 0.0926254, 0.133035, 0.213832", \
-  "0.0549822, 0.0582628, 0.0645914, 0.0748814, 0.0950862, 0.135468, 0.216255", \
-  "0.0617822, 0.0651949, 0.0713581, 0.0814562, 0.101473, 0.141721, 0.222449", \
-  "0.069288, 0.0786522, 0.0850596, 0.094258, 0.11337, 0.152999, 0.233388", \
-  "0.0834912, 0.0871708, 0.0953799, 0.1118, 0.130452, 0.168692, 0.248186", \
-  "0.106057, 0.109441, 0.115902, 0.126797, 0.150794, 0.189027, 0.266579", \
-  "0.132167, 0.135651, 0.142196, 0.152035, 0.170355, 0.211082, 0.287597" \
+  "0.0363582, 0.0393068, 0.0450348, 0.0532688, 0.0686888, 0.100711, 0.165743", \
+  "0.0394834, 0.0423401, 0.0479811, 0.0562157, 0.0715672, 0.10355, 0.168624", \
+  "0.0469849, 0.0496201, 0.0550016, 0.0632134, 0.0784172, 0.110257, 0.175334", \
+  "0.0597413, 0.0621619, 0.0669001, 0.0752731, 0.0904525, 0.121723, 0.186509", \
+  "0.0766514, 0.0791776, 0.0838292, 0.0910673, 0.106381, 0.13703, 0.201039", \
+  "0.0963874, 0.0990671, 0.104024, 0.111358, 0.124978, 0.15544, 0.217694", \
+  "0.116039, 0.11883, 0.124005, 0.13166, 0.145051, 0.172137, 0.23377" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0420765, 0.0446236, 0.0514885, 0.0669859, 0.105103, 0.18517, 0.346254", \
-  "0.0427094, 0.0452487, 0.0521091, 0.0673246, 0.105161, 0.185193, 0.346272", \
-  "0.0441041, 0.0466794, 0.0537614, 0.0684669, 0.105322, 0.185217, 0.346302", \
-  "0.0494542, 0.0518921, 0.0587395, 0.0738714, 0.107472, 0.185309, 0.346322", \
-  "0.0609812, 0.0624173, 0.067333, 0.0802881, 0.114174, 0.188535, 0.346491", \
-  "0.0803912, 0.0813126, 0.0839314, 0.0926179, 0.121063, 0.193447, 0.34864", \
-  "0.0949953, 0.0960519, 0.100614, 0.112591, 0.136403, 0.200188, 0.352749" \
+  "0.0179424, 0.0212332, 0.0282892, 0.0423406, 0.0738849, 0.139245, 0.269816", \
+  "0.0181099, 0.0213955, 0.0283288, 0.0422476, 0.0737447, 0.139111, 0.269765", \
+  "0.0191796, 0.0223829, 0.0290594, 0.042625, 0.0739356, 0.139052, 0.269723", \
+  "0.023743, 0.0272156, 0.0331037, 0.0453176, 0.0755972, 0.139658, 0.269723", \
+  "0.0315931, 0.034057, 0.0409015, 0.0521939, 0.0792498, 0.14162, 0.270061", \
+  "0.0474615, 0.0488314, 0.0528238, 0.063474, 0.0879767, 0.144827, 0.271659", \
+  "0.0703797, 0.0711224, 0.0735375, 0.0800084, 0.102019, 0.153612, 0.273475" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0654509, 0.0679455, 0.0725636, 0.0802197, 0.0979852, 0.138977, 0.219599", \
-  "0.0690238, 0.0715155, 0.0761353, 0.0837775, 0.101536, 0.142526, 0.223151", \
-  "0.0772686, 0.0797282, 0.0843423, 0.0919224, 0.109567, 0.150527, 0.231153", \
-  "0.0943531, 0.0967658, 0.101187, 0.108605, 0.125889, 0.166834, 0.247545", \
-  "0.124011, 0.126282, 0.130486, 0.137418, 0.153408, 0.193511, 0.274535", \
-  "0.165187, 0.167403, 0.171486, 0.177855, 0.192138, 0.230765, 0.311896", \
-  "0.220907, 0.223258, 0.227489, 0.233972, 0.247101, 0.281821, 0.363334" \
+  "0.0590395, 0.0613038, 0.0653912, 0.0716623, 0.0845397, 0.114151, 0.17813", \
+  "0.0627283, 0.0649856, 0.0690801, 0.0753552, 0.0882567, 0.117891, 0.181869", \
+  "0.0712761, 0.0735129, 0.0776053, 0.0838662, 0.096716, 0.126339, 0.19032", \
+  "0.0889346, 0.0911604, 0.0950767, 0.10122, 0.113982, 0.143409, 0.207397", \
+  "0.119063, 0.121212, 0.125126, 0.131207, 0.143604, 0.171718, 0.235302", \
+  "0.159897, 0.162106, 0.166133, 0.172299, 0.184292, 0.211294, 0.274489", \
+  "0.214761, 0.217134, 0.22148, 0.228005, 0.24019, 0.265751, 0.326947" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0136585, 0.016946, 0.0260022, 0.0486547, 0.0951864, 0.180153, 0.342862", \
-  "0.0137143, 0.0170128, 0.0260414, 0.048659, 0.0951842, 0.180149, 0.342858", \
-  "0.0136634, 0.0169266, 0.0257857, 0.0482964, 0.0949573, 0.179993, 0.342761", \
-  "0.0131629, 0.0162465, 0.0247538, 0.0468207, 0.094017, 0.179448, 0.342505", \
-  "0.0131603, 0.0158505, 0.0229336, 0.0416899, 0.0898237, 0.176614, 0.341066", \
-  "0.0145521, 0.0167786, 0.0222318, 0.0369323, 0.0846828, 0.172154, 0.338472", \
-  "0.0184864, 0.0204869, 0.0251126, 0.0357543, 0.0770491, 0.167127, 0.33481" \
+  "0.0156048, 0.0179, 0.0236738, 0.0367875, 0.0710312, 0.139867, 0.271243", \
+  "0.0156978, 0.0179756, 0.0237732, 0.0369139, 0.0711566, 0.139939, 0.271265", \
+  "0.0157437, 0.0181176, 0.0238355, 0.0369279, 0.0711392, 0.139914, 0.271247", \
+  "0.0157167, 0.0179341, 0.0235827, 0.0363899, 0.0704795, 0.139472, 0.270997", \
+  "0.0177426, 0.0197673, 0.0248142, 0.0359138, 0.0672946, 0.136684, 0.268809", \
+  "0.0216454, 0.0233148, 0.0276799, 0.0370651, 0.0656622, 0.133914, 0.265936", \
+  "0.0284456, 0.0300126, 0.0337122, 0.0416606, 0.0651984, 0.131472, 0.264253" \
 );
         }
       }
@@ -676,74 +676,74 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0801713, 0.0824987, 0.0871495, 0.0954791, 0.11377, 0.152681, 0.232464", \
-  "0.0838362, 0.0861669, 0.0908151, 0.0991429, 0.117408, 0.156288, 0.236039", \
-  "0.0920387, 0.0943373, 0.0989587, 0.107221, 0.125454, 0.164295, 0.244004", \
-  "0.108937, 0.111134, 0.115637, 0.123784, 0.141918, 0.180703, 0.260375", \
-  "0.137347, 0.139313, 0.143496, 0.15135, 0.16905, 0.207498, 0.286959", \
-  "0.174133, 0.17644, 0.181472, 0.189477, 0.206488, 0.244226, 0.32316", \
-  "0.21365, 0.217563, 0.226129, 0.239498, 0.258185, 0.294901, 0.373157" \
+  "0.0618962, 0.0643776, 0.0691666, 0.0766991, 0.0912098, 0.121957, 0.18602", \
+  "0.0656291, 0.068125, 0.0729473, 0.0804971, 0.0950136, 0.12575, 0.189775", \
+  "0.0738959, 0.0764372, 0.0813171, 0.0889391, 0.103509, 0.134232, 0.198232", \
+  "0.0904933, 0.0930121, 0.0980149, 0.105763, 0.120448, 0.15126, 0.215267", \
+  "0.117147, 0.119703, 0.124723, 0.132582, 0.147132, 0.177635, 0.241687", \
+  "0.153281, 0.155848, 0.160801, 0.168762, 0.183457, 0.213224, 0.277076", \
+  "0.203412, 0.205956, 0.210849, 0.218776, 0.234056, 0.263057, 0.326158" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.039817, 0.0442393, 0.052854, 0.0686421, 0.10549, 0.185293, 0.346686", \
-  "0.0397895, 0.0442274, 0.0528725, 0.0686821, 0.105508, 0.185302, 0.346697", \
-  "0.0406917, 0.045011, 0.0534887, 0.0690501, 0.105609, 0.18532, 0.346687", \
-  "0.0437975, 0.0476263, 0.055651, 0.0703616, 0.105951, 0.185345, 0.346713", \
-  "0.0487719, 0.0523434, 0.0602518, 0.075323, 0.108286, 0.185518, 0.346718", \
-  "0.0560981, 0.0588225, 0.0657887, 0.0802656, 0.113996, 0.186872, 0.346738", \
-  "0.0664503, 0.0683475, 0.0734488, 0.0858254, 0.118428, 0.19183, 0.346971" \
+  "0.030682, 0.0343649, 0.0422018, 0.0567143, 0.0881149, 0.152159, 0.281854", \
+  "0.030689, 0.0343545, 0.0421888, 0.0567214, 0.0881279, 0.152179, 0.281875", \
+  "0.0309036, 0.0344962, 0.0422122, 0.0566829, 0.0880775, 0.152151, 0.281861", \
+  "0.0313582, 0.0347808, 0.0421993, 0.0564416, 0.0878154, 0.151997, 0.281809", \
+  "0.0328037, 0.0357512, 0.0422806, 0.0555879, 0.0865851, 0.151065, 0.281275", \
+  "0.0363426, 0.0390218, 0.0446797, 0.0563254, 0.085913, 0.14995, 0.280234", \
+  "0.0413371, 0.0440468, 0.0495012, 0.0594843, 0.0861819, 0.149799, 0.279396" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0644861, 0.0672463, 0.0723895, 0.0809099, 0.099649, 0.140089, 0.219846", \
-  "0.0681497, 0.0708563, 0.0759076, 0.0842409, 0.102728, 0.143062, 0.22279", \
-  "0.0758132, 0.0784901, 0.0833597, 0.0914652, 0.109617, 0.14983, 0.22953", \
-  "0.0888249, 0.0914373, 0.0960338, 0.103809, 0.121441, 0.161505, 0.241214", \
-  "0.107976, 0.110346, 0.114663, 0.121715, 0.137633, 0.177522, 0.2574", \
-  "0.133756, 0.136091, 0.140327, 0.147067, 0.161604, 0.198728, 0.27819", \
-  "0.163674, 0.165997, 0.170244, 0.177002, 0.191342, 0.225804, 0.303846" \
+  "0.0632519, 0.0652992, 0.0691954, 0.075408, 0.087898, 0.115598, 0.177294", \
+  "0.0672625, 0.0692859, 0.0731386, 0.0793036, 0.0917003, 0.11927, 0.1809", \
+  "0.0749403, 0.0769421, 0.0807492, 0.0868403, 0.099157, 0.126572, 0.188146", \
+  "0.0865975, 0.0885941, 0.0923981, 0.098439, 0.1106, 0.137931, 0.199444", \
+  "0.103372, 0.10533, 0.108993, 0.114801, 0.126426, 0.152941, 0.21461", \
+  "0.12433, 0.126303, 0.130061, 0.135945, 0.147668, 0.1735, 0.233393", \
+  "0.146382, 0.148426, 0.152298, 0.158358, 0.170293, 0.196167, 0.254727" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0144816, 0.0183629, 0.028433, 0.0501547, 0.0946454, 0.177988, 0.338671", \
-  "0.0140844, 0.0178501, 0.0276273, 0.049169, 0.0938707, 0.177439, 0.338307", \
-  "0.0136727, 0.0172236, 0.0266039, 0.0478985, 0.092899, 0.176794, 0.337952", \
-  "0.0128421, 0.0160831, 0.0248033, 0.0454957, 0.0911226, 0.175597, 0.337242", \
-  "0.0113356, 0.0140627, 0.0211142, 0.0393614, 0.0868158, 0.172718, 0.335741", \
-  "0.0117273, 0.014115, 0.0200089, 0.0343774, 0.0787657, 0.166273, 0.330877", \
-  "0.0132168, 0.0155016, 0.0211093, 0.0340423, 0.0715819, 0.158559, 0.322" \
+  "0.0207387, 0.0229432, 0.0279412, 0.0381958, 0.0656561, 0.130289, 0.259347", \
+  "0.0206675, 0.0228752, 0.0278445, 0.0380122, 0.0653336, 0.129974, 0.259124", \
+  "0.0206935, 0.0228372, 0.027735, 0.0378369, 0.065043, 0.129703, 0.258946", \
+  "0.0202813, 0.0224425, 0.0274617, 0.0375082, 0.0647562, 0.129472, 0.258789", \
+  "0.0191904, 0.0212574, 0.0258998, 0.035255, 0.0623775, 0.128034, 0.257935", \
+  "0.019604, 0.0218601, 0.0265948, 0.0359647, 0.0610069, 0.124094, 0.254836", \
+  "0.0212578, 0.0234771, 0.0282697, 0.0377103, 0.0619209, 0.122701, 0.250018" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.017473;
-      rise_capacitance : 0.0174793;
-      fall_capacitance : 0.0174668;
+      capacitance : 0.0143262;
+      rise_capacitance : 0.0143149;
+      fall_capacitance : 0.0143376;
       max_transition : 0.64;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.0625157;
-      rise_capacitance : 0.0629664;
-      fall_capacitance : 0.062065;
+      capacitance : 0.0784345;
+      rise_capacitance : 0.0789637;
+      fall_capacitance : 0.0779053;
       max_transition : 0.64;
     }
   }
   cell (epb_bias_1) {
-    area : 339.293;
-    cell_leakage_power : 7.81003e+07;
+    area : 439.085;
+    cell_leakage_power : 7.89436e+07;
     dont_touch : true;
     dont_use : true;
     pin (VBN) {
@@ -752,13 +752,13 @@ library (epb_cells_typ_1p20V_25C) {
   }
   cell (epb_cml2cmos_1) {
     area : 344.736;
-    cell_leakage_power : 4.98168e+08;
+    cell_leakage_power : 5.15149e+08;
     leakage_power () {
-      value : 4.97267e+08;
+      value : 5.14186e+08;
       when : "AP&!AN";
     }
     leakage_power () {
-      value : 4.99069e+08;
+      value : 5.16113e+08;
       when : "!AP&AN";
     }
     pin (Y) {
@@ -773,52 +773,52 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.265629, 0.270699, 0.278841, 0.289437, 0.306021, 0.334907, 0.391235", \
-  "0.264743, 0.269813, 0.277948, 0.288536, 0.305115, 0.333995, 0.390315", \
-  "0.264039, 0.269103, 0.27723, 0.287807, 0.304371, 0.333247, 0.389554", \
-  "0.264104, 0.269163, 0.277282, 0.287843, 0.304386, 0.333253, 0.38955", \
-  "0.266688, 0.27176, 0.279907, 0.290478, 0.307019, 0.335897, 0.392215", \
-  "0.273695, 0.279029, 0.28761, 0.298608, 0.315523, 0.344624, 0.401134", \
-  "0.270523, 0.276711, 0.286757, 0.299463, 0.318188, 0.348708, 0.406829" \
+  "0.266827, 0.271828, 0.279851, 0.290311, 0.306763, 0.33556, 0.391769", \
+  "0.265993, 0.270995, 0.279011, 0.289463, 0.30591, 0.334705, 0.390895", \
+  "0.265339, 0.270331, 0.278343, 0.288786, 0.305218, 0.334002, 0.390203", \
+  "0.265455, 0.270441, 0.278443, 0.28887, 0.305286, 0.33407, 0.390251", \
+  "0.268118, 0.273117, 0.281141, 0.291576, 0.307984, 0.336772, 0.392969", \
+  "0.275693, 0.280938, 0.289366, 0.300192, 0.316934, 0.345906, 0.402252", \
+  "0.274004, 0.280076, 0.289917, 0.302386, 0.320843, 0.35112, 0.40891" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0250204, 0.0280699, 0.0331667, 0.0406037, 0.056211, 0.0922476, 0.171313", \
-  "0.0250255, 0.0280492, 0.0331232, 0.0405743, 0.0561861, 0.0922278, 0.171313", \
-  "0.024986, 0.0280092, 0.0330895, 0.0405399, 0.0561632, 0.0921949, 0.171281", \
-  "0.0249403, 0.0279581, 0.0330314, 0.0404758, 0.0560984, 0.0920763, 0.171003", \
-  "0.024999, 0.0280784, 0.0330982, 0.0404879, 0.056158, 0.0921553, 0.171123", \
-  "0.0266711, 0.0298464, 0.0349209, 0.0422329, 0.057474, 0.0929827, 0.171806", \
-  "0.0324044, 0.0360547, 0.0416514, 0.0490338, 0.0634124, 0.0978041, 0.177341" \
+  "0.0246017, 0.0276027, 0.0326569, 0.0400869, 0.0557936, 0.0919049, 0.170815", \
+  "0.0246066, 0.0275776, 0.0326045, 0.0400704, 0.0557903, 0.0918639, 0.170819", \
+  "0.0245498, 0.0275455, 0.0325906, 0.0400309, 0.0557151, 0.0918776, 0.170809", \
+  "0.0245162, 0.0275124, 0.0325228, 0.0399524, 0.0557148, 0.0918171, 0.170577", \
+  "0.024584, 0.0275886, 0.0325739, 0.039975, 0.0557275, 0.0918031, 0.170626", \
+  "0.0261079, 0.0292062, 0.0342713, 0.0415755, 0.0568826, 0.0925968, 0.17136", \
+  "0.0316094, 0.0352093, 0.0407484, 0.0480975, 0.0625393, 0.096974, 0.17614" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.253339, 0.25793, 0.265256, 0.274819, 0.290195, 0.316192, 0.364914", \
-  "0.252204, 0.256785, 0.26411, 0.27367, 0.28904, 0.315034, 0.363753", \
-  "0.251227, 0.255809, 0.263127, 0.272678, 0.288039, 0.314028, 0.362745", \
-  "0.251044, 0.255629, 0.262939, 0.272481, 0.287832, 0.313817, 0.362528", \
-  "0.254055, 0.258656, 0.265978, 0.275534, 0.290895, 0.31689, 0.365592", \
-  "0.262408, 0.267242, 0.274901, 0.284827, 0.300567, 0.326812, 0.375579", \
-  "0.259487, 0.265068, 0.274011, 0.285484, 0.303082, 0.330813, 0.380437" \
+  "0.25454, 0.259065, 0.266299, 0.275754, 0.29101, 0.316925, 0.365612", \
+  "0.253456, 0.257994, 0.265215, 0.274666, 0.289917, 0.31583, 0.364516", \
+  "0.252537, 0.257068, 0.264286, 0.27373, 0.288973, 0.314883, 0.363566", \
+  "0.252442, 0.256957, 0.264176, 0.273611, 0.288844, 0.31475, 0.363427", \
+  "0.255572, 0.260099, 0.267332, 0.276778, 0.292018, 0.317931, 0.366601", \
+  "0.264604, 0.269341, 0.276885, 0.286673, 0.30226, 0.328397, 0.377119", \
+  "0.263261, 0.268751, 0.277532, 0.288795, 0.306126, 0.333623, 0.383073" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0224693, 0.0249164, 0.0291933, 0.0357706, 0.0488795, 0.0773419, 0.13947", \
-  "0.0224337, 0.0248986, 0.029178, 0.0357762, 0.0488625, 0.0773347, 0.139459", \
-  "0.0224112, 0.0248729, 0.0291297, 0.0357487, 0.0488344, 0.0773158, 0.139452", \
-  "0.0223843, 0.0248252, 0.0290957, 0.0357149, 0.0488069, 0.0772889, 0.139431", \
-  "0.0224983, 0.0249358, 0.0292011, 0.0357915, 0.048874, 0.0773266, 0.139413", \
-  "0.0240901, 0.0266, 0.0309238, 0.0374399, 0.0502291, 0.0781869, 0.13979", \
-  "0.0295285, 0.0324662, 0.0372659, 0.0440584, 0.0563406, 0.0827679, 0.143168" \
+  "0.0220437, 0.0244862, 0.0287374, 0.0353368, 0.0484819, 0.0770668, 0.139274", \
+  "0.0220513, 0.024463, 0.0287097, 0.0353033, 0.0484634, 0.0770554, 0.139275", \
+  "0.0220283, 0.024435, 0.0286839, 0.0352888, 0.048441, 0.0770394, 0.139262", \
+  "0.0220201, 0.0244353, 0.0286745, 0.0352392, 0.0484216, 0.0770236, 0.139238", \
+  "0.0220961, 0.0245205, 0.0287537, 0.0353091, 0.0484756, 0.0770568, 0.13921", \
+  "0.0235899, 0.0260894, 0.0303623, 0.0368173, 0.0497183, 0.0778286, 0.139548", \
+  "0.0288514, 0.0317168, 0.0364298, 0.0431527, 0.0554639, 0.0820575, 0.142526" \
 );
         }
       }
@@ -828,49 +828,49 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0250599, 0.0250587, 0.0250815, 0.0251307, 0.0252028, 0.0252916, 0.0253409", \
-  "0.0248935, 0.0248923, 0.0249164, 0.0249644, 0.0250365, 0.0251254, 0.0251724", \
-  "0.024505, 0.0245039, 0.0245268, 0.0245773, 0.0246494, 0.0247385, 0.024787", \
-  "0.0236865, 0.0236854, 0.0237096, 0.0237614, 0.0238589, 0.0240236, 0.0242178", \
-  "0.0225099, 0.0225078, 0.0225298, 0.0225781, 0.0226468, 0.0227402, 0.0227778", \
-  "0.0214864, 0.0214774, 0.0214805, 0.0215195, 0.0215826, 0.0216486, 0.0216878", \
-  "0.023776, 0.0237677, 0.0237797, 0.0238314, 0.023895, 0.0239984, 0.0240574" \
+  "0.0255557, 0.0255509, 0.0255701, 0.025617, 0.0256866, 0.0257767, 0.0258284", \
+  "0.0254039, 0.0254003, 0.0254184, 0.025464, 0.0255337, 0.0256226, 0.0256757", \
+  "0.0250156, 0.0250121, 0.0250314, 0.0250758, 0.0251456, 0.0252334, 0.0252831", \
+  "0.024175, 0.0241678, 0.0241898, 0.0242367, 0.0243306, 0.0244991, 0.0246909", \
+  "0.022871, 0.0228638, 0.0228821, 0.0229208, 0.0229982, 0.0230784, 0.023128", \
+  "0.0214826, 0.0214616, 0.0214766, 0.0215157, 0.0215667, 0.0216358, 0.021672", \
+  "0.0222866, 0.0222662, 0.0222662, 0.0223179, 0.0223816, 0.022473, 0.022544" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0430403, 0.0430439, 0.0430823, 0.0431626, 0.0432994, 0.043477, 0.0436605", \
-  "0.0429333, 0.0429368, 0.0429776, 0.0430556, 0.0431911, 0.0433698, 0.043552", \
-  "0.042654, 0.0426588, 0.0426983, 0.0427774, 0.0429117, 0.0430915, 0.0432748", \
-  "0.0421094, 0.0421116, 0.0421524, 0.0422314, 0.0423643, 0.042544, 0.0427258", \
-  "0.0415661, 0.0415697, 0.0416054, 0.0416806, 0.0418123, 0.0419869, 0.0421656", \
-  "0.0416525, 0.0416525, 0.0416734, 0.0417334, 0.0418384, 0.0420003, 0.0421682", \
-  "0.0446702, 0.0446342, 0.0446582, 0.0447266, 0.0448429, 0.0450072, 0.0452002" \
+  "0.0443798, 0.0443846, 0.0444218, 0.0445009, 0.0446341, 0.0448128, 0.0449976", \
+  "0.0442886, 0.0442934, 0.0443306, 0.0444086, 0.0445429, 0.044724, 0.0449062", \
+  "0.0440172, 0.044022, 0.0440591, 0.044137, 0.0442701, 0.0444511, 0.0446331", \
+  "0.0434765, 0.0434775, 0.0435171, 0.043595, 0.0437266, 0.0439075, 0.0440891", \
+  "0.0428541, 0.0428514, 0.0428874, 0.0429566, 0.0430832, 0.0432698, 0.0434389", \
+  "0.0427018, 0.0426867, 0.0427107, 0.0427677, 0.0428726, 0.0430346, 0.0432024", \
+  "0.0444082, 0.0443722, 0.0443842, 0.0444405, 0.0445568, 0.0447091, 0.0448901" \
 );
         }
       }
     }
     pin (AP) {
       direction : input;
-      capacitance : 0.00942278;
-      rise_capacitance : 0.00943611;
-      fall_capacitance : 0.00940944;
+      capacitance : 0.00949429;
+      rise_capacitance : 0.00950717;
+      fall_capacitance : 0.00948142;
       max_transition : 0.64;
     }
     pin (AN) {
       direction : input;
-      capacitance : 0.00779882;
-      rise_capacitance : 0.00780261;
-      fall_capacitance : 0.00779503;
+      capacitance : 0.00787415;
+      rise_capacitance : 0.007878;
+      fall_capacitance : 0.00787031;
       max_transition : 0.64;
     }
     pin (VBN) {
       direction : input;
-      capacitance : 0.00522568;
-      rise_capacitance : 0.00528624;
-      fall_capacitance : 0.00516512;
+      capacitance : 0.00522586;
+      rise_capacitance : 0.00528634;
+      fall_capacitance : 0.00516538;
       max_transition : 0.64;
     }
   }

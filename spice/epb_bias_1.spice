@@ -11,11 +11,12 @@ XRD6 D6 D7 VSS rhigh w=0.5u l=2u
 XRD7 D7 D8 VSS rhigh w=0.5u l=2u
 XRD8 D8 D9 VSS rhigh w=0.5u l=2u
 XRD9 D9 VSS VSS rhigh w=0.5u l=2u
-XRR0 VDD R1 VDD rhigh w=1u l=1.85u
-XRR1 R1 R2 VDD rhigh w=1u l=1.85u
-XRR2 R2 R3 VDD rhigh w=1u l=1.85u
-XRR3 R3 VREP VDD rhigh w=1u l=1.85u
-XMRS VREP VDD RTAIL VSS sg13_lv_nmos w=0.5u l=0.13u
+XRR0 VDD R1 VDD rppd w=1u l=8.8u
+XRR1 R1 R2 VDD rppd w=1u l=8.8u
+XRR2 R2 R3 VDD rppd w=1u l=8.8u
+XRR3 R3 R4 VDD rppd w=1u l=8.8u
+XRR4 R4 VREP VDD rppd w=1u l=8.8u
+XMRS VREP VDD RTAIL VSS sg13_lv_nmos w=0.2u l=0.13u
 XMRT0 RTAIL VBN VSS VSS sg13_lv_nmos w=1u l=0.5u
 XMRT1 RTAIL VBN VSS VSS sg13_lv_nmos w=1u l=0.5u
 XMRT2 RTAIL VBN VSS VSS sg13_lv_nmos w=1u l=0.5u

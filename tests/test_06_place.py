@@ -213,13 +213,12 @@ def test_transmitter_schematic_lists_every_device(transmitter):
 def test_transmitter_resistors_for_magic(transmitter):
     script = magic.tcl(transmitter)
     for name in ("RLP", "RLN"):
-        assert f"magic::gencell sg13g2::rhigh {name} " in script
+        assert f"magic::gencell sg13g2::rppd {name} " in script
     assert "MASKHINTS_EXTBLOCK" not in script
     assert "writeall force" in script
-    assert len(transmitter.drawing.nsd) == 2
-    assert transmitter.drawing.extblock == transmitter.drawing.nsd
-    implants = magic.layers_tcl(transmitter)
-    assert implants.count("paint NSD") == 2 and implants.count("paint EXTBLOCK") == 2
+    assert not transmitter.drawing.nsd and len(transmitter.drawing.extblock) == 2
+    layers = magic.layers_tcl(transmitter)
+    assert "paint NSD" not in layers and layers.count("paint EXTBLOCK") == 2
 
 
 def test_bias_pins_and_schematic():

@@ -182,14 +182,32 @@ def test_tx_deck_loads_the_wires_with_a_receiver():
     assert "epb_cml2cmos_1" in benches.schematic_netlist()
 
 
+def test_mismatch_deck_stands_in_for_the_receiver():
+    deck = benches.mc_tx_deck()
+    assert f"cwp yp 0 {benches.WIRE_FF + benches.MC_RECEIVER_FF:g}f" in deck
+    assert "epb_cml2cmos_1" not in deck
+
+
+def test_stand_in_covers_the_receivers_liberty_input(root):
+    found = []
+    for path in sorted((root / "lib").glob("epb_cells_*.lib")):
+        text = path.read_text()
+        cell = text[text.index("cell (epb_cml2cmos_1)"):]
+        for pin in ("AP", "AN"):
+            block = cell[cell.index(f"pin ({pin})"):]
+            found.append(1e3 * float(re.search(r"capacitance : ([0-9.eE+-]+)", block).group(1)))
+    assert len(found) == 6
+    assert max(found) <= benches.MC_RECEIVER_FF
+
+
 def test_tx_deck_with_a_stand_in_capacitor():
     deck = benches.tx_deck(receiver_ff=12)
     assert "cwp yp 0 42f" in deck and "epb_cml2cmos_1" not in deck
 
 
 def test_replica_must_divide_the_tail():
-    with pytest.raises(Exception, match="cannot copy a tail of 12"):
-        cml.DEFAULT.changed(replica_fingers=5).replica_units
+    with pytest.raises(Exception, match="cannot copy a tail of 15"):
+        cml.DEFAULT.changed(replica_fingers=4).replica_units
 
 
 def test_mismatch_run_needs_a_seed(tmp_path):
@@ -204,10 +222,12 @@ def test_bad_jobs_are_refused(capsys):
 
 # Monte Carlo summary
 
-def sample(seed, swing, settled, sentinel=1.0, res=0.5, name="slow_1p08V_m40C", corner_res="wcs"):
+def sample(seed, swing, settled, sentinel=1.0, res=0.5, name="slow_1p08V_m40C", corner_res="wcs",
+           delay=200.0, dcd=0.0):
     corner = TT if name == "typ_1p20V_25C" else Corner(name, "ss", 1.08, -40.0)
     return Point(corner, corner_res, seed), {"swing_mv": swing, "swing_settled_mv": settled,
-                                             "sentinel_mv": sentinel, "sentinel_res_mv": res}
+                                             "sentinel_mv": sentinel, "sentinel_res_mv": res,
+                                             "tx_delay_ps": delay, "tx_dcd_pct": dcd}
 
 
 def summary(entries, monkeypatch):
@@ -240,11 +260,19 @@ def test_failed_sample_is_listed(monkeypatch):
     assert failed == [f"{point.label}: no crossing"]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_edge_and_dcd_range_in_both_orders(order, monkeypatch):
+    entries = [sample(1, 300, 320, delay=251.0, dcd=-1.2), sample(2, 300, 320, delay=249.0, dcd=1.1)]
+    text, _ = summary(entries[::order], monkeypatch)
+    row = text.splitlines()[-1].rstrip(" |").split(" | ")
+    assert row[8:11] == ["251.0", "-1.20", "+1.10"]
+
+
 def test_sentinel_sigma(monkeypatch):
     text, _ = summary([sample(1, 300, 320, 1.0, 2.0), sample(2, 300, 320, 3.0, 2.0)], monkeypatch)
     row = text.splitlines()[-1].split(" | ")
     assert float(row[6]) == pytest.approx(2 ** 0.5, abs=0.01)
-    assert float(row[7].rstrip(" |")) == 0.0
+    assert float(row[7]) == 0.0
 
 
 def test_bridge_corners_read_from_the_limits(root, monkeypatch):

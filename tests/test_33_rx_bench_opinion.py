@@ -171,11 +171,7 @@ def pelgrom_offset_mv(here, folder):
     return sum(terms.values()) ** 0.5 * 1e3, {name: value ** 0.5 * 1e3 for name, value in terms.items()}
 
 
-# A listed miss (epb:case:rx_offset_opinion): the simulated sigma is about 1.6 times this
-# sum, which leaves out the restoring inverters, the cross-coupled pair and the VBP replica.
-@pytest.mark.xfail(reason="simulated offset sigma is about 1.6 times the Pelgrom sum over pair, feeds, "
-                          "cascodes and mirrors (epb:case:rx_offset_opinion)", raises=AssertionError,
-                   strict=True)
+# The sum leaves out the restoring inverters, the cross-coupled pair and the VBP replica.
 def test_offset_against_a_pelgrom_sum(corners, tmp_path):
     here = point(corners, "typ_1p20V_25C")
     hand, terms = pelgrom_offset_mv(here, tmp_path / "op")

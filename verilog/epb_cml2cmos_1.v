@@ -11,7 +11,7 @@ module epb_cml2cmos_1 (Y, AP, AN, VBN);
 
   // cell_rise and cell_fall of typ_1p20V_25C at 0.04 ns input slew and 0.01 pF
   specify
-    (AP => Y) = (0.287807, 0.272678);
+    (AP => Y) = (0.288786, 0.27373);
   endspecify
 endmodule
 `endcelldefine

@@ -8,8 +8,8 @@ The leaf cells are ordinary row cells on the kit's CoreSite. They abut the kit's
 |---|---|---|---|
 | epb_inv_1, _2, _4, _8, _16 | Y = !A | 3, 4, 6, 10, 19 | drawn, checked and characterised |
 | epb_tap_1 | end cap | 2 | drawn and checked |
-| epb_cmos2cml_1 | CMOS to CML, YP = A, YN = !A | 56 | drawn and checked, tx bench rows pass at six corners (doc/circuits.md) |
-| epb_bias_1 | VBN for the lane's tails | 187 | drawn and checked, bias bench in the corner study |
+| epb_cmos2cml_1 | CMOS to CML, YP = A, YN = !A, rppd loads | 68 | drawn and checked, tx bench rows pass at twelve corners (doc/circuits.md) |
+| epb_bias_1 | VBN for the lane's tails, rppd replica | 242 | drawn and checked, bias bench in epb_cells and the corner study |
 | epb_cml2cmos_1 | CML to CMOS, Y = AP | 190 | drawn, checked and characterised |
 | receiver chain | leaves of 8 and 16 + 4 unit inverters into 150 fF, chosen by logical effort (doc/effort.md) | | fitted, chosen and swept at three corners |
 | lane, macros | 4 and 8 lanes | | planned, not built yet |

@@ -1,6 +1,6 @@
 # Transmitter and bias cell
 
-The transmitter (epb_cmos2cml_1) turns a CMOS input into a CML pair that swings down from VDD. An NMOS pair steers a tail current between two rhigh loads. The bias cell (epb_bias_1) makes VBN, the gate voltage of that tail, with a loop that holds the swing of a replica at 0.3 VDD. The settled swing of every transmitter on the same VBN then follows VDD and not the resistor's process or temperature, which only moves the tail current and the load time constant.
+The transmitter (epb_cmos2cml_1) turns a CMOS input into a CML pair that swings down from VDD. An NMOS pair steers a tail current between two rppd loads. The bias cell (epb_bias_1) makes VBN, the gate voltage of that tail, with a loop that holds the swing of a replica at 0.3 VDD. The settled swing of every transmitter on the same VBN then follows VDD and not the resistor's process or temperature, which only moves the tail current and the load time constant.
 
 Both cells are described once in epb/cml.py (class Sizes), and the schematic netlists, the layouts and the benches read the same record. The tables below come from the runs named with each. The schematic study is made by `make study` (`python3 -m epb.benches study`) at commit ed91f8e and the Monte Carlo by `python3 -m epb.benches mc` at commit 4ea5267, whose cells and benches are the same (only the delay's definition changed since, and the Monte Carlo table holds no delay). The extracted runs come from `signoff run signoff/epb_bridge.toml` at commit ed91f8e. The reasons for the sizes quote figures from exploratory runs of the same schematic bench at single points while sizing. Those runs changed one size at a time, their scripts were not kept, and they are marked (sizing run) where they appear.
 
@@ -10,47 +10,52 @@ Both cells are described once in epb/cml.py (class Sizes), and the schematic net
 |---|---|---|
 | split inverter | 2 NMOS fingers of 0.74 um, 2 PMOS fingers of 0.55 um, L = 0.13 um | N1 = !A |
 | transmission gate | 2 NMOS fingers of 0.5 um (gate at VDD), 2 PMOS fingers of 0.75 um (gate at VSS) | N2 = A, delayed as the inverter is |
-| drive inverters | two equal inverters of 2 NMOS fingers of 0.75 um and 2 PMOS fingers of 1.0 um | AT = A from N1, AB = !A from N2 |
-| pair | 2 fingers of 1 um by 0.13 um a side | AB on the YP side, AT on the YN side |
-| tail | 12 fingers of 1 um by 0.5 um on VBN | 70 uA to 180 uA over corners |
-| loads | one rhigh unit of 1 um by 1.85 um a side, over the NWell | 3.05 kOhm at typical by the kit's model |
+| drive inverters | two equal inverters of one NMOS finger of 0.75 um and one PMOS finger of 1.0 um | AT = A from N1, AB = !A from N2 |
+| pair | one finger of 1 um by 0.13 um a side | AB on the YP side, AT on the YN side |
+| tail | 15 fingers of 1 um by 0.5 um on VBN | 120 uA to 190 uA over corners |
+| loads | one rppd unit of 1 um by 8.8 um a side, over the NWell | 2.33 kOhm at typical by the kit's model |
 
-The cell is 56 sites wide (26.9 um).
+The cell is 68 sites wide (32.6 um).
 
 The plan split A with an inverter on one side and a transmission gate on the other, straight into the pair. On the schematic that split left a duty-cycle error spread of 3 % to 4 % across corners, and no sizing of the inverter, the gate or a pair of cross-coupled keepers brought the spread under 2.7 % (sizing runs). The pair turns on when its rising gate passes the tail node plus a threshold, which is late in the edge. On one side that edge comes from the inverter and on the other from the transmission gate, and the two move differently over corners. With an equal inverter between each branch and the pair, both gates are driven by the same kind of stage, and the spread fell to about 1 %. The extra stage costs about 50 ps at ss, -40 C (sizing runs).
 
-The split's PMOS was then set on the extracted cell. The drawn cell's wiring puts 4.3 fF on AT and 2.0 fF on AB (3.0 fF on N2 and 1.8 fF on N1), which slows the rising edge of AT and gave the extracted cell up to -1.8 % of duty-cycle error with a 0.75 um split PMOS (a signoff run of the uncommitted cell). A 0.55 um PMOS moves the inverter's threshold down and brings the extracted error to -0.28 % to +0.63 % (table below). On the schematic, which has no wiring, the same size reads +0.24 % to +1.07 %. A floorplan with equal wires on both branches would be the better cure, and the placement layer could not route the ones we tried.
+The split's PMOS is set on the extracted cell, because the drawn wiring loads AT more than AB and slows its rising edge. With the rhigh loads, two pair fingers and two drive fingers a side, 0.55 um brought the extracted error to -0.28 % to +0.63 %. The rppd cell drives one pair finger from one drive finger a side, and with 0.55 um its extracted error reached -1.24 % at ss, -40 C (DR38). 0.47 um centres it, and the extracted table below gives the result. A floorplan with equal wires on both branches would be the better cure, and the placement layer could not route the ones we tried with rhigh.
 
-The loads were chosen for matching and for speed. The plan gives a sigma of 7.3 % for one 0.5 um by 0.9 um unit. For our 1 um by 1.85 um unit the rhigh sentinel below gives about 3.7 % (4.45 mV sigma on the difference of two units at about 84 mV). The tail current is bounded by tx_tail at ss, 125 C with the best-case resistor, and the swing at rate and the delay are bounded at ss, -40 C with the worst-case resistor. The resistor moves 2.4 times between those two points, so the load value sets how the margin is shared. At 1.85 um the tail reaches 178 uA (11 % below the row), and the slowest edge takes 246 ps, only 4 ps inside tx_delay. An 11-unit divider (swing 3/11 VDD) with 1.6 um loads brought the slowest edge to 228 ps with the tail at 177 uA on the extracted cells, but with those sizes the routed block failed DRC (a router via merged with one of ours on the transmitter's A pin, M2.c1 and V1.a) and the planted fault's bias layout found no free Metal2 row, so we kept the sizes that route. The thin delay margin is a listed miss (epb:case:tx_delay_margin).
+### rhigh and rppd
 
-The bench loads each wire with 30 fF of wire and the receiver itself (epb_cml2cmos_1 on the same VBN, its extracted netlist under signoff), so the budget follows the drawn pair. The tables in this section come from the earlier bench, which stood in for the receiver with 10 fF a wire, as the plan's study did. On the schematic at ss, -40 C with the worst-case resistor today's receiver gives 231 ps against 237 ps with the 10 fF capacitor (a run of `epb.benches.run_tx` at both loads at commit 90f40d9). The plan's receiver pair (28 fingers of 1 um by 0.2 um a side) would load each wire with about 55 fF. We found that number by sweeping an ideal capacitor until the swing at rate at ss, -40 C with the worst-case resistor matched the one with that pair as load, 132 mV (sizing runs, on an earlier split). A review with the plan's whole receiver input stage on each wire gave 152.5 mV and 279 ps there (DR20). The sweep below, on the extracted cells, sets the budget from the slowest edge, which binds before the swing does.
+The loads and the replica's units are rppd. With rhigh, the sheet resistance spreads by 25 % each way over the resistor corners and falls by 2300 ppm/K, so with the swing held at 0.3 VDD the tail spread from 78 uA to 180 uA. The tail binds tx_tail where the resistor is lowest (ff, -40 C and ss, 125 C with the best-case resistor), and the slowest edge binds where it is highest (ss, -40 C with the worst-case resistor), so the rhigh cell met tx_delay with about 10 fF of receiver input a wire and 4 ps to spare. rppd spreads by 10 % and moves by +170 ppm/K, so the same swing takes 120 uA to 190 uA and the load can be lower where the delay binds.
 
-| receiver input per wire (fF) | swing_mv | tx_delay_ps |
+A load of 1 um by 8.8 um is 2.33 kOhm at typical. One pair finger and one drive finger a side are about 22 ps faster at ss, -40 C than two and two on the schematic, because the drive inverter then sees a smaller gate and the pair's gate edge is steeper. Fifteen tail fingers with a replica of three keep the replica branch under bias_branch at ff, -40 C with the best-case resistor (38 uA, against 47 uA with twelve fingers and four units) and keep VBN at ss, 125 C away from the top of bias_vbn. The divider stays rhigh. Its ratio sigma under mismatch is 7.5 per mille over 30 seeds at tt, about 8 mV to 10 mV of swing sigma, which leaves the worst Monte Carlo swing well inside the rows, and an rppd divider of 0.5 um by 13 um units (1.1 per mille) did not place in the bias cell's floorplan (sizing runs).
+
+| figure | rhigh cell (commit ed91f8e) | rppd cell |
 |---|---|---|
-| 10 | 275 | 246.0 |
-| 12 | 269 | 251.8 |
-| 14 | 263 | 257.5 |
-| 16 | 257 | 263.3 |
-| 18 | 251 | 269.0 |
-| 20 | 245 | 274.8 |
+| loads | 1 um by 1.85 um, 3.05 kOhm typical | 1 um by 8.8 um, 2.33 kOhm typical |
+| resistor body area, transmitter and bias cell | 11.1 um2 (6 units of 1.85 um2) | 61.6 um2 (7 units of 8.8 um2) |
+| transmitter width | 56 sites (26.9 um) | 68 sites (32.6 um) |
+| bias cell width | 187 sites (89.8 um) | 242 sites (116.2 um) |
+| tail current over the 18 combinations, schematic | 78 uA to 180 uA | see the study below |
+| receiver input a wire at tx_delay 240 ps, ss, -40 C, worst-case resistor, schematic | about 9 fF | about 57 fF (45 fF gives 225 ps) |
+| slowest edge on the extracted cells with the receiver as load | 246 ps (10 fF stand-in) | see the extracted table |
 
-The receiver's input must therefore stay at or under 10 fF a wire, or the transmitter must be sized again. This is a new requirement on the receiver, and the receiver issue takes it up.
+### Receiver input budget
+
+The bench loads each wire with 30 fF of wire and the receiver itself (epb_cml2cmos_1 on the same VBN, its extracted netlist under signoff), so the budget follows the drawn pair. With capacitors standing in for the receiver at ss, -40 C with the worst-case resistor, the schematic rppd cell gave 199 ps at 30 fF, 217 ps at 40 fF and 225 ps at 45 fF a wire, with the swing at rate at 290, 274 and 265 mV and the tail at ff, -40 C at 187 uA (sizing runs of `epb.benches.run_tx` with `receiver_ff`). The sweep below is the same on the extracted cells, from `python3 -m epb.benches budget --extracted FOLDER`. The plan's receiver pair (28 fingers of 1 um by 0.2 um a side) would load each wire with about 55 fF, and a 16-finger pair of 1 um by 0.13 um about 43 fF at 150 mV and 30 fF to 34 fF at the transmitter's own swing (sizing runs of the receiver study).
 
 ## Bias cell
 
 | part | devices (W by L per finger) | role |
 |---|---|---|
 | divider | 10 equal rhigh units of 0.5 um by 2 um, 3 above VREF and 7 below | VREF = 0.7 VDD, 68 kOhm in all |
-| replica | 4 load units in series (as the transmitter's), a 0.5 um switch with its gate at VDD, 3 tail fingers on VBN | a quarter of a transmitter half, ending at VREP |
+| replica | 5 rppd load units in series (as the transmitter's), a 0.2 um switch with its gate at VDD, 3 tail fingers on VBN | a fifth of a transmitter half, ending at VREP |
 | amplifier pair | 4 fingers of 0.3 um by 2 um a side | VREF on the mirror's diode side, VREP on the output side |
 | amplifier mirror | 4 PMOS fingers of 1 um by 2 um a side | |
 | amplifier bias | NMOS 0.15 um by 0.5 um on VBN, with NMOS 0.15 um by 4 um whose gate is at VDD | keeps the loop out of the zero-current state |
 | output | 4 PMOS fingers of 1 um by 0.5 um from VG into one NMOS diode finger of 1 um by 0.5 um | VBN |
 | compensation | rhigh 0.5 um by 2 um (6.8 kOhm) from VG to 4 PMOS gates of 1 um by 4 um with source, drain and well at VDD | the dominant pole at VG, with a zero |
 
-The cell is 187 sites wide (89.8 um). The divider and the amplifier pair fill the lower half of the row, so the plan's 40 to 80 sites are not reached.
+The cell is 242 sites wide (116.2 um). The five replica units take 48 um of the upper half, and the divider and the amplifier pair fill the lower half, so the plan's 40 to 80 sites are not reached.
 
-The replica has 3 of the 12 tail fingers and 4 load units in series, so its drop equals the swing when the amplifier forces VREP to VREF. Each tail then carries four times the replica branch, and the branch stays inside bias_branch (7.5 uA to 50 uA) at every corner. The plan's replica carried an eighth of a tail with 8 units, which gives the same drop, but a replica tail of one finger matches the transmitter's twelve far worse.
+The replica has 3 of the 15 tail fingers and 5 load units in series, so its drop equals the swing when the amplifier forces VREP to VREF. Each tail then carries five times the replica branch, and the branch stays inside bias_branch (7.5 uA to 50 uA) at every corner. The plan's replica carried an eighth of a tail with 8 units, which gives the same drop, but a replica tail of one finger matches the transmitter's twelve far worse.
 
 The amplifier's input common mode is VREF, 0.756 V at ss, 1.08 V. With a mirror of one 1 um by 2 um finger, its VSG at 125 C left the diode-side input device with about 110 mV across it, on the edge of saturation in weak inversion, and the swing rose 53 mV above 0.3 VDD at ss, 125 C with the best-case resistor (sizing runs). Four mirror fingers lower VSG, and the settled swing there is now 318 mV against 324 mV for 0.3 VDD (study table). The amplifier itself still shows about +29 mV of systematic offset there (VREP above VREF, sizing run on an operating point of the bias bench), and an error of the opposite sign between the replica's tail and the transmitter's hides most of it. On the extracted cells the settled swing there is 309 mV. This is a listed weakness (epb:case:bias_offset_hot), because a change that moves either error alone shows it. Four input fingers lowered the swing's sigma under mismatch at ss, -40 C from 18.7 mV to 15.1 mV (sizing runs, 30 seeds each).
 
@@ -191,7 +196,7 @@ A bit ends at the outputs where the wires turn toward the next bit. The bench fi
 
 ## Second opinions
 
-tests/test_31_cml_opinion.py checks the swing and the tail current at tt with the typical resistor, ss, 125 C with the best-case one, and ss, -40 C with the worst-case one, against an operating point of the schematic. The settled swing equals the tail current times one load unit's resistance within 2 %, where the resistance comes from a unit alone at 20 uA. The tail current equals four times the replica branch within 5 %, where the branch is the drop over the replica's four units divided by four unit resistances. At these three points the ratios were 1.000 and 1.004 to 1.024. The duty-cycle error from the crossings is compared with the time YP spends above YN, integrated over whole periods, within 0.2 %.
+tests/test_31_cml_opinion.py checks the swing and the tail current at tt with the typical resistor, ss, 125 C with the best-case one, and ss, -40 C with the worst-case one, against an operating point of the schematic. The settled swing equals the tail current times one load unit's resistance within 2 %, where the resistance comes from a unit alone at 20 uA. The tail current equals five times the replica branch within 5 %, where the branch is the drop over the replica's five units divided by five unit resistances. At these three points the rppd cells give ratios of 1.000 and 0.983 to 0.992 (`epb.benches.second_opinion` on the schematic). The duty-cycle error from the crossings is compared with the time YP spends above YN, integrated over whole periods, within 0.2 %.
 
 # Receiver
 

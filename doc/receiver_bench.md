@@ -188,6 +188,6 @@ tests/test_33_rx_bench_opinion.py checks three figures once on the schematic.
 |---|---|---|
 | dcd_pct | mean of RX_Y over whole periods of 1010, less the areas of a lone rising and a lone falling edge (read on the edges that start the runs of 20), at tt, 150 mV | within 0.05 % (0.371 % against 0.372 %); without the edge areas the mean reads 0.09 % |
 | tail_ua | sum of the drain currents of the tail and the replica's tail in the same operating point, at ff, -40 C and ss, 125 C with the best-case resistor, 150 mV, in each state | within 0.2 % |
-| input offset sigma | Pelgrom sum over the pair, the feeds, the four cascodes and the mirror on the side of OUT, from the kit's coefficients and the balanced operating point's gm | at the sizes of commit ce72b94, 14.8 mV simulated over seeds 1 to 30 against 9.35 mV by hand (pair 7.0, mirrors 4.8, feeds 3.1, cascodes 2.6), a ratio of 1.58 outside the test's 0.7 to 1.4; the test stays in as an expected failure (epb:case:rx_offset_opinion) |
+| input offset sigma | Pelgrom sum over the pair, the feeds, the four cascodes and the mirror on the side of OUT, from the kit's coefficients and the balanced operating point's gm | with the rppd transmitter and bias cell, 10.78 mV simulated over seeds 1 to 30 against 9.33 mV by hand (pair 7.0, mirrors 4.7, feeds 3.1, cascodes 2.5), a ratio of 1.16 inside the test's 0.7 to 1.4 (the test run on this change); with the rhigh bias cell of commit ce72b94 it read 14.8 mV against 9.35 mV, a ratio of 1.58, and the test was an expected failure |
 
-The hand sum leaves out the mirror on OUTB, the restoring inverters and the cross-coupled pair, the VBP replica, and the threshold shift that a length error causes. At the earlier sizes (six pair fingers, one mirror finger) it read 8.69 mV against 9.85 mV simulated. At the committed sizes the gap is too large for those terms to be small, and the restoring stage's share is the likeliest, because the feedback holds OUT and OUTB near the inverters' threshold with little gain in front of them.
+The hand sum leaves out the mirror on OUTB, the restoring inverters and the cross-coupled pair, the VBP replica, and the threshold shift that a length error causes. At the earlier sizes (six pair fingers, one mirror finger) it read 8.69 mV against 9.85 mV simulated. With the rhigh bias cell the gap was too large for those terms to be small. The rppd bias cell sets a different VBN, so the receiver's tails and the gain in front of the restoring stage change with it, and the left-out terms now fit in the test's band.
