@@ -25,7 +25,7 @@ XR ry yp yn vbn vdd_rx 0 0 epb_cml2cmos_1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 96.000n 0 5p
+tran 2p 96.000n 0 10p
 meas tran itx_high avg i(vtx) from=21.000n to=22.000n
 let tail_high_ua = -1e6 * itx_high
 echo "tail_ua = $&tail_high_ua"

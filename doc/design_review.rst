@@ -53,7 +53,7 @@ Rows of the plan's review
      - blocks release
      - Tail currents come from the tx and rx benches on their own supplies. The lane and macro benches read ports only.
      - crossed-input fault must fail lvs and logic in epb_cells, lvs and the rx bench's errors row in epb_bridge, and the lane bench's errors row
-     - the crossed-input fault is built (``tests/faults/crossed_inputs.patch``) and caught by lvs and logic in epb_cells and by lvs and rx_errors in epb_bridge, in the clean-clone CI run of 62887be on 2 cores (``.ci/run``, whose ``signoff run`` caught 7 of 7 faults in epb_cells and 2 of 2 in epb_bridge); the rx bench reads only ports and labelled nets and counts errors in a fixed sense; the lane bench's errors row waits for the lane (``epb:fault:crossed_inputs``)
+     - the crossed-input fault is built (``tests/faults/crossed_inputs.patch``) and caught by lvs and logic in epb_cells and by lvs and rx_errors in epb_bridge, in the clean-clone CI run of 482e504 on 2 cores (``.ci/run`` with an empty HOME, whose ``signoff run`` caught 7 of 7 faults in epb_cells and 3 of 3 in epb_bridge, crossed_inputs_lvs and crossed_inputs_rx_errors among them); the rx bench reads only ports and labelled nets and counts errors in a fixed sense; the lane bench's errors row waits for the lane (``epb:fault:crossed_inputs``)
    * - DR7
      - The receiver was only driven by our own transmitter, so its range from 150 mV was never tested.
      - test gap
@@ -328,8 +328,8 @@ The plan's fifth and sixth review rounds looked at the transmitter and receiver 
      - CI took 78 min 41 s on 2 cores against 60 minutes, before the lane, the macros, the lane Monte Carlo and the effort study exist.
      - blocks release
      - A budget per step on 2 cores, step caps of 15 ps to 20 ps where a comparison shows the same figures, and no ngspice run in a test that a bench already makes.
-     - step times of each CI run on 2 cores in every closing note
-     - open: rppd issue
+     - step times of each CI run on 2 cores in every closing note; the budget by step and by bench in doc/design.md (CI budget)
+     - open: the clean-clone CI run of 482e504 took 3093 s on 2 cores (make 576 s, tests 241 s, epb_cells 202 s, epb_bridge 2072 s), inside 60 minutes but over the make and epb_bridge budgets; the tx and mc_tx decks now cap the step at 10 ps (doc/receiver_bench.md, Time step)
    * - DR30
      - The tx decks printed tail_ua as -1e6 * max(itx_high, itx_low). A supplying source's current is negative, so the smaller state was judged, and states of 205 uA and 195 uA printed 195.
      - test gap
@@ -365,7 +365,7 @@ The plan's fifth and sixth review rounds looked at the transmitter and receiver 
      - blocks release
      - The budget is kept as run counts times measured seconds, with coarser step caps, a cheaper macro run and paired resistor corners only where a row depends on the resistor.
      - CI on 2 cores in every closing note, with the run counts and seconds per bench
-     - open: rppd and lane issues
+     - open: run counts and seconds per bench of the CI run of 482e504 are in doc/design.md (CI budget), and the benches still to come do not fit the 30-minute step at today's cost per run (lane issue)
    * - DR36
      - The resistor pairing was chosen for rhigh. With rppd, rx_delay at ss, 125 C binds at the worst-case resistor, and at ff, -40 C headroom and the tail currents bind at opposite resistor corners.
      - test gap

@@ -33,6 +33,10 @@ ALTERNATING_BITS = 16
 RUN_BITS = 20
 WIRE_FF = 30.0
 
+# Step cap of the tx and mc_tx decks. Against 5 ps on the extracted cells at the twelve
+# corners it moved tx_delay by 0.16 ps and tx_dcd by 0.02 % at most, and took half the time.
+TX_MAX_STEP_PS = 10.0
+
 # the receiver whose input loads the wires, beside the wire capacitance
 RECEIVER = "epb_cml2cmos_1"
 
@@ -171,7 +175,7 @@ def tx_deck(sizes=cml.DEFAULT, receiver_ff=None):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 2p {stop:.3f}n 0 5p",
+        f"tran 2p {stop:.3f}n 0 {TX_MAX_STEP_PS:g}p",
         *tail_lines("vtx", pattern["high_at_ns"], pattern["low_at_ns"]),
         f"meas tran vbn_end find v(vbn) at={pattern['low_at_ns']:.3f}n",
         "let vbn_v = vbn_end",

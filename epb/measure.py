@@ -405,7 +405,10 @@ def transmitter(wave_path, marks_path, vdd):
     lag = turnaround(times, vp, vn, boundaries)
 
     worse, per_wire = swing(times, vp, vn, marks["bits"], marks["starts"], lag)
-    settled, _ = settled_swing(times, vp, vn, marks["high_at"] + lag, marks["low_at"] + lag)
+
+    # A settled level is flat up to its boundary and may leave it sooner than a 1010 bit
+    # turns, so it is read at the boundary itself.
+    settled, _ = settled_swing(times, vp, vn, marks["high_at"], marks["low_at"])
     delay = crossing_delay(times, a, vp, vn, vdd / 2, start + 2 * unit, stop)
 
     # an edge after a run of equal bits starts from the full swing and is the slowest

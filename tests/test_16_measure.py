@@ -505,6 +505,20 @@ def test_command_line(tmp_path, capsys):
     assert found["turnaround_ps"] == pytest.approx(30 - RAMP / 2, abs=0.01)
 
 
+def test_settled_swing_is_read_before_an_early_departure(tmp_path, capsys):
+    # the edges after the runs leave the settled levels 20 ps sooner than a 1010 edge turns
+    times, signals, starts = transmitter(TX_BITS, rise=30, fall=34, shift={20: -20, 40: -20})
+    write_wave(tmp_path / "tx.txt", ["v(a)", "v(yp)", "v(yn)"], times,
+               [signals["a"], signals["yp"], signals["yn"]])
+    marks = {"bits": TX_BITS, "starts": starts, "high_at": starts[20], "low_at": starts[40],
+             "alternating": [starts[40], starts[52]], "period": 2 * UNIT * PS}
+    (tmp_path / "marks.json").write_text(json.dumps(marks))
+    assert measure.main(command(tmp_path)) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["turnaround_ps"] == pytest.approx(30 - RAMP / 2, abs=0.01)
+    assert found["swing_settled_mv"] == pytest.approx(300, abs=0.1)
+
+
 def test_command_line_as_a_signoff_post_step(tmp_path, root):
     tx_files(tmp_path)
     (tmp_path / "tx_wave.txt").write_text((tmp_path / "tx.txt").read_text())
@@ -563,6 +577,29 @@ def test_turnaround_is_the_earliest_edge(rise, fall):
     times, signals, starts = transmitter([1, 0] * 6, rise=rise, fall=fall)
     lag = measure.turnaround(times, signals["yp"], signals["yn"], starts[2:10])
     assert lag == pytest.approx((min(rise, fall) - RAMP / 2) * PS, abs=1e-15)
+
+
+@pytest.mark.xfail(raises=AssertionError, strict=True,
+                   reason="listed miss epb:case:tx_turnaround_flat: a flat stretch's extreme is taken "
+                          "wherever the smallest ripple puts it")
+def test_turnaround_of_a_flat_stretch_with_ripple():
+    # the wires leave their levels 25 ps after each boundary; YP carries 1 uV more at 5 ps
+    times, signals, starts = transmitter([1, 0] * 6, rise=30, fall=30)
+    boundaries = starts[2:10]
+    bumps = [boundary + 5 * PS for boundary in boundaries]
+    grid = sorted(set(times) | set(bumps))
+
+    def at(values, when):
+        k = max(i for i, t in enumerate(times) if t <= when)
+        if times[k] == when:
+            return values[k]
+        share = (when - times[k]) / (times[k + 1] - times[k])
+        return values[k] + share * (values[k + 1] - values[k])
+
+    yp = [at(signals["yp"], when) + (1e-6 if when in bumps else 0.0) for when in grid]
+    yn = [at(signals["yn"], when) for when in grid]
+    lag = measure.turnaround(grid, yp, yn, boundaries)
+    assert lag == pytest.approx((30 - RAMP / 2) * PS, abs=1e-15)
 
 
 def test_turnaround_needs_a_crossing():

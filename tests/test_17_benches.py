@@ -333,8 +333,10 @@ def transient(deck):
 
 
 @pytest.mark.parametrize("writer,cap,stop", [(rxbench.rx_deck, "15p", "98.000n"),
-                                             (rxbench.mc_rx_deck, "20p", "78.000n")])
-def test_rx_decks_step_cap_and_length(writer, cap, stop):
+                                             (rxbench.mc_rx_deck, "20p", "78.000n"),
+                                             (benches.tx_deck, "10p", "96.000n"),
+                                             (benches.mc_tx_deck, "10p", "96.000n")])
+def test_bench_decks_step_cap_and_length(writer, cap, stop):
     fields = transient(writer())
     assert fields[2] == stop and fields[4] == cap
 

@@ -39,7 +39,19 @@ A load of 1 um by 8.8 um is 2.33 kOhm at typical. One pair finger and one drive 
 
 ### Receiver input budget
 
-The bench loads each wire with 30 fF of wire and the receiver itself (epb_cml2cmos_1 on the same VBN, its extracted netlist under signoff), so the budget follows the drawn pair. With capacitors standing in for the receiver at ss, -40 C with the worst-case resistor, the schematic rppd cell gave 199 ps at 30 fF, 217 ps at 40 fF and 225 ps at 45 fF a wire, with the swing at rate at 290, 274 and 265 mV and the tail at ff, -40 C at 187 uA (sizing runs of `epb.benches.run_tx` with `receiver_ff`). The sweep below is the same on the extracted cells, from `python3 -m epb.benches budget --extracted FOLDER`. The plan's receiver pair (28 fingers of 1 um by 0.2 um a side) would load each wire with about 55 fF, and a 16-finger pair of 1 um by 0.13 um about 43 fF at 150 mV and 30 fF to 34 fF at the transmitter's own swing (sizing runs of the receiver study).
+The bench loads each wire with 30 fF of wire and the receiver itself (epb_cml2cmos_1 on the same VBN, its extracted netlist under signoff), so the budget follows the drawn pair. With capacitors standing in for the receiver at ss, -40 C with the worst-case resistor, the schematic rppd cell gave 199 ps at 30 fF, 217 ps at 40 fF and 225 ps at 45 fF a wire, with the swing at rate at 290, 274 and 265 mV and the tail at ff, -40 C at 187 uA (sizing runs of `epb.benches.run_tx` with `receiver_ff`). The sweep below is the same on the netlists that signoff extracted from the cells of commit 482e504, from `python3 -m epb.benches budget --extracted FOLDER`, at ss, -40 C with the worst-case resistor. The plan's receiver pair (28 fingers of 1 um by 0.2 um a side) would load each wire with about 55 fF, and a 16-finger pair of 1 um by 0.13 um about 43 fF at 150 mV and 30 fF to 34 fF at the transmitter's own swing (sizing runs of the receiver study).
+
+| receiver input per wire (fF) | swing_mv | tx_delay_ps |
+|---|---|---|
+| 20 | 283 | 196.2 |
+| 25 | 276 | 204.7 |
+| 30 | 269 | 213.3 |
+| 35 | 263 | 221.9 |
+| 40 | 255 | 230.5 |
+| 45 | 246 | 239.0 |
+| 50 | 238 | 247.6 |
+
+On the drawn transmitter the slowest edge stays at or under 240 ps, 10 ps inside tx_delay, with up to 45 fF a wire, and every swing stays above 230 mV. The re-sized receiver may therefore load each wire with up to about 45 fF.
 
 ## Bias cell
 
@@ -63,30 +75,30 @@ The compensation is the gate of four PMOS fingers of 16 um2 in all, whose capaci
 
 ## Schematic study
 
-All 18 combinations of the six bridge corners and the kit's three resistor corners, from `make study` at commit ed91f8e. The tx bench drives A through epb_inv_2 with 1010, runs of 20 ones and 20 zeros, and one PRBS7 pass at 2 Gb/s. The bias bench is an operating point of epb_bias_1 with one transmitter on VBN, and it reads the replica branch through a copy of the replica's switch and tail at VBN. The deck of that commit printed the smaller of the two states' tail currents (DR30), so the tail_ua columns here and in the extracted table below give that one, and the larger is not recorded.
+All 18 combinations of the six bridge corners and the kit's three resistor corners, from `make study` (`python3 -m epb.benches study`) at commit 482e504. The tx bench drives A through epb_inv_2 with 1010, runs of 20 ones and 20 zeros, and one PRBS7 pass at 2 Gb/s, and each wire carries 30 fF and the receiver (epb_cml2cmos_1 on the same VBN). The bias bench is an operating point of epb_bias_1 with one transmitter on VBN, and it reads the replica branch through a copy of the replica's switch and tail at VBN.
 
-| corner | res | swing_mv | settled_mv | tail_ua | delay_ps | dcd_pct | vbn_v | branch_ua | bias_ua |
+| corner | res | swing_mv | settled_mv | tail_ua, both states | delay_ps | dcd_pct | vbn_v | branch_ua | bias_ua |
 |---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | typ | 347 | 369 | 124.2 | 153 | +0.58 | 0.470 | 30.9 | 65.1 |
-| typ_1p20V_25C | bcs | 355 | 366 | 162.3 | 132 | +0.56 | 0.501 | 40.4 | 84.2 |
-| typ_1p20V_25C | wcs | 330 | 365 | 100.6 | 175 | +0.59 | 0.447 | 25.0 | 53.3 |
-| slow_1p08V_125C | typ | 316 | 327 | 140.0 | 173 | +0.86 | 0.530 | 34.5 | 71.7 |
-| slow_1p08V_125C | bcs | 314 | 318 | 179.7 | 158 | +0.66 | 0.583 | 43.6 | 93.3 |
-| slow_1p08V_125C | wcs | 310 | 330 | 113.6 | 189 | +1.04 | 0.497 | 28.2 | 58.2 |
-| fast_1p32V_m40C | typ | 367 | 397 | 118.3 | 147 | +0.55 | 0.423 | 29.5 | 65.3 |
-| fast_1p32V_m40C | bcs | 382 | 399 | 154.7 | 121 | +0.55 | 0.448 | 38.6 | 83.4 |
-| fast_1p32V_m40C | wcs | 350 | 400 | 95.8 | 172 | +0.56 | 0.405 | 23.9 | 54.1 |
-| slow_1p08V_m40C | typ | 302 | 340 | 96.6 | 211 | +0.73 | 0.529 | 24.0 | 51.0 |
-| slow_1p08V_m40C | bcs | 316 | 336 | 126.3 | 186 | +0.67 | 0.554 | 31.3 | 66.0 |
-| slow_1p08V_m40C | wcs | 282 | 340 | 78.2 | 237 | +0.75 | 0.511 | 19.4 | 41.8 |
-| sf_1p20V_25C | typ | 347 | 369 | 124.2 | 151 | +1.05 | 0.499 | 30.9 | 64.7 |
-| sf_1p20V_25C | bcs | 355 | 364 | 162.3 | 130 | +1.02 | 0.531 | 40.3 | 83.8 |
-| sf_1p20V_25C | wcs | 327 | 367 | 100.6 | 173 | +1.07 | 0.477 | 25.0 | 52.9 |
-| fs_1p20V_25C | typ | 345 | 368 | 124.3 | 155 | +0.25 | 0.441 | 31.0 | 65.6 |
-| fs_1p20V_25C | bcs | 355 | 363 | 162.3 | 133 | +0.24 | 0.472 | 40.4 | 84.6 |
-| fs_1p20V_25C | wcs | 332 | 364 | 100.7 | 177 | +0.25 | 0.419 | 25.1 | 53.8 |
+| typ_1p20V_25C | typ | 351 | 358 | 152.7, 152.9 | 122 | +0.67 | 0.476 | 30.8 | 65.8 |
+| typ_1p20V_25C | bcs | 352 | 357 | 168.7, 168.9 | 115 | +0.61 | 0.488 | 34.1 | 76.2 |
+| typ_1p20V_25C | wcs | 349 | 361 | 139.4, 139.6 | 128 | +0.72 | 0.465 | 28.1 | 58.4 |
+| slow_1p08V_125C | typ | 308 | 316 | 131.9, 132.1 | 157 | +0.67 | 0.534 | 26.7 | 64.4 |
+| slow_1p08V_125C | bcs | 301 | 308 | 142.3, 142.5 | 150 | +0.59 | 0.572 | 28.9 | 77.2 |
+| slow_1p08V_125C | wcs | 309 | 320 | 121.8, 122.0 | 163 | +0.77 | 0.507 | 24.6 | 55.5 |
+| fast_1p32V_m40C | typ | 386 | 394 | 169.1, 169.3 | 103 | +0.66 | 0.441 | 34.3 | 72.8 |
+| fast_1p32V_m40C | bcs | 387 | 393 | 187.0, 187.2 | 96 | +0.66 | 0.451 | 38.0 | 83.3 |
+| fast_1p32V_m40C | wcs | 383 | 394 | 154.3, 154.5 | 110 | +0.68 | 0.432 | 31.3 | 65.2 |
+| slow_1p08V_m40C | typ | 314 | 324 | 137.1, 137.3 | 159 | +0.46 | 0.560 | 27.8 | 59.2 |
+| slow_1p08V_m40C | bcs | 313 | 321 | 150.6, 150.8 | 153 | +0.35 | 0.584 | 30.7 | 70.3 |
+| slow_1p08V_m40C | wcs | 313 | 326 | 125.8, 126.0 | 165 | +0.58 | 0.545 | 25.4 | 52.0 |
+| sf_1p20V_25C | typ | 352 | 358 | 152.9, 153.1 | 120 | +1.08 | 0.507 | 30.8 | 65.5 |
+| sf_1p20V_25C | bcs | 352 | 356 | 168.9, 169.1 | 113 | +1.01 | 0.520 | 34.1 | 76.0 |
+| sf_1p20V_25C | wcs | 349 | 358 | 139.7, 139.9 | 126 | +1.14 | 0.496 | 28.1 | 58.1 |
+| fs_1p20V_25C | typ | 351 | 358 | 152.6, 152.8 | 123 | +0.36 | 0.446 | 30.9 | 66.2 |
+| fs_1p20V_25C | bcs | 352 | 358 | 168.7, 168.9 | 117 | +0.30 | 0.458 | 34.2 | 76.5 |
+| fs_1p20V_25C | wcs | 349 | 359 | 139.3, 139.5 | 130 | +0.40 | 0.436 | 28.2 | 58.8 |
 
-VBN stays 55 mV inside the low end of bias_vbn (0.405 V at ff, -40 C, worst-case resistor) and 67 mV inside the high end (0.583 V at ss, 125 C, best-case resistor). The duty-cycle error passes 1 % at four combinations on the schematic, by up to 0.07 %, because the split is sized for the drawn cell's wiring (above).
+VBN stays 82 mV inside the low end of bias_vbn (0.432 V at ff, -40 C, worst-case resistor) and 66 mV inside the high end (0.584 V at ss, -40 C, best-case resistor). The tail reaches 187 uA at ff, -40 C with the best-case resistor, 13 uA under tx_tail. On the schematic the duty-cycle error passes 1 % at the three sf combinations, by up to 0.14 %, because the split is set for the drawn cell's wiring (above), where it reads +0.70 % at most.
 
 ### Step and start-up
 
@@ -94,92 +106,96 @@ A 30 mV step on VDD, and a start-up with VDD ramped from 0 in 10 us and every no
 
 | run | point | VBN | VBN excursions or overshoots | VBN settling ns | swing | swing excursions or overshoots | swing settling ns |
 |---|---|---|---|---|---|---|---|
-| start | fast_1p32V_m40C_res_bcs | overshoot 0.0 % | 0 | -1571.3 | overshoot 0.0 % | 0 | -199.8 |
-| start | fast_1p32V_m40C_res_wcs | overshoot 0.1 % | 0 | -1894.8 | overshoot 0.0 % | 0 | -200.5 |
-| start | slow_1p08V_125C_res_bcs | overshoot 0.0 % | 0 | -1334.5 | overshoot 0.0 % | 0 | -137.8 |
-| start | slow_1p08V_125C_res_wcs | overshoot 0.0 % | 0 | -2640.5 | overshoot 0.0 % | 0 | -197.6 |
-| start | slow_1p08V_m40C_res_bcs | overshoot 7.6 % | 1 | -1472.8 | overshoot 0.0 % | 0 | -207.6 |
-| start | slow_1p08V_m40C_res_wcs | overshoot 8.4 % | 1 | -2337.5 | overshoot 0.0 % | 0 | -200.9 |
-| step | fast_1p32V_m40C_res_bcs | peak 2.2 mV | 3 | 4.3 | peak 8.9 mV | 3 | 4.3 |
-| step | fast_1p32V_m40C_res_wcs | peak 2.6 mV | 2 | 1.4 | peak 10.7 mV | 2 | 1.6 |
-| step | slow_1p08V_125C_res_bcs | peak 4.7 mV | 1 | 17.9 | peak 11.7 mV | 2 | 14.9 |
-| step | slow_1p08V_125C_res_wcs | peak 2.2 mV | 3 | 18.7 | peak 9.1 mV | 3 | 16.5 |
-| step | slow_1p08V_m40C_res_bcs | peak 2.7 mV | 2 | 8.2 | peak 8.8 mV | 2 | 8.4 |
-| step | slow_1p08V_m40C_res_wcs | peak 2.9 mV | 2 | 6.3 | peak 10.2 mV | 2 | 7.0 |
+| start | fast_1p32V_m40C_res_bcs | overshoot 7.0 % | 1 | -1670.0 | overshoot 0.0 % | 0 | -194.7 |
+| start | fast_1p32V_m40C_res_wcs | overshoot 6.8 % | 1 | -1771.8 | overshoot 0.0 % | 0 | -195.5 |
+| start | slow_1p08V_125C_res_bcs | overshoot 2.9 % | 1 | -329.8 | overshoot 0.1 % | 0 | -111.5 |
+| start | slow_1p08V_125C_res_wcs | overshoot 8.3 % | 1 | -338.8 | overshoot 0.1 % | 0 | -171.5 |
+| start | slow_1p08V_m40C_res_bcs | overshoot 13.3 % | 1 | -165.5 | overshoot 0.1 % | 0 | -173.8 |
+| start | slow_1p08V_m40C_res_wcs | overshoot 16.8 % | 1 | -459.9 | overshoot 0.0 % | 0 | -179.2 |
+| step | fast_1p32V_m40C_res_bcs | peak 1.9 mV | 3 | 4.3 | peak 8.9 mV | 2 | 1.6 |
+| step | fast_1p32V_m40C_res_wcs | peak 2.1 mV | 2 | 2.3 | peak 8.9 mV | 2 | 2.4 |
+| step | slow_1p08V_125C_res_bcs | peak 14.8 mV | 1 | 24.5 | peak 14.0 mV | 2 | 21.9 |
+| step | slow_1p08V_125C_res_wcs | peak 8.8 mV | 1 | 15.6 | peak 10.5 mV | 2 | 16.0 |
+| step | slow_1p08V_m40C_res_bcs | peak 14.3 mV | 1 | 9.1 | peak 17.2 mV | 2 | 9.5 |
+| step | slow_1p08V_m40C_res_wcs | peak 5.4 mV | 1 | 5.7 | peak 13.6 mV | 2 | 5.9 |
 
-Two of the six step runs show a second overshoot (three excursions), at ff, -40 C with the best-case resistor and at ss, 125 C with the worst-case one. The plan asked for at most one, so this is a listed miss (epb:case:bias_step_overshoot). Both settle within 19 ns, and the peak swing error is under 12 mV. The extracted cells below show the same kind of miss at one other point.
+One of the six step runs shows a second overshoot of VBN (three excursions) at ff, -40 C with the best-case resistor, with a peak of 1.9 mV, while the swing there overshoots once. The plan asked for at most one, so this stays a listed miss (epb:case:bias_step_overshoot). Every step settles within 25 ns, and the peak swing error is under 18 mV.
 
 ### Mismatch
 
-The tx bench with the kit's MOS and resistor mismatch sections, 30 fixed seeds (1 to 30), from `python3 -m epb.benches mc` at commit 4ea5267. The bench carries two sentinels: two equal NMOS diodes of 1 um by 0.13 um at 10 uA, and two equal load units at 20 uA.
+The tx bench with the kit's MOS and resistor mismatch sections, 30 fixed seeds (1 to 30), from `python3 -m epb.benches mc` at commit 482e504, with two samples at ff, -40 C (seeds 16 and 17) run again alone after their first runs were stopped. The Monte Carlo deck stands in for the receiver with 10 fF a wire, no less than its Liberty input. The bench carries two sentinels: two equal NMOS diodes of 1 um by 0.13 um at 10 uA, and two equal rppd units of 0.5 um by 10 um at 20 uA.
 
-| point | samples | swing_mv least | swing_mv greatest | settled least | settled greatest | outside 200 to 500 mV | NMOS sentinel sigma mV | rhigh sentinel sigma mV |
-|---|---|---|---|---|---|---|---|---|
-| slow_1p08V_m40C wcs | 30 of 30 | 233 | 296 | 289 | 357 | 0 | 15.08 | 4.45 |
-| fast_1p32V_m40C bcs | 30 of 30 | 336 | 399 | 347 | 418 | 0 | 14.97 | 2.67 |
+| point | samples | swing_mv least | swing_mv greatest | settled least | settled greatest | NMOS sentinel sigma mV | rppd sentinel sigma mV | tx_delay_ps greatest | tx_dcd_pct least | tx_dcd_pct greatest | tail_ua greatest |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_1p08V_m40C wcs | 30 of 30 | 278 | 341 | 292 | 358 | 16.53 | 1.40 | 172.6 | -0.28 | +1.28 | 144.8 |
+| fast_1p32V_m40C bcs | 30 of 30 | 347 | 415 | 355 | 423 | 16.37 | 1.15 | 99.7 | +0.19 | +0.97 | 200.8 |
 
-The NMOS sentinel's sigma agrees with the kit's coefficient: 3.9 mV um over the square root of 0.13 um2 is 10.8 mV per device, or 15.3 mV for the difference of two.
+Every swing holds its rows. Two figures pass the nominal rows' limits in single samples: the duty-cycle error at ss, -40 C reaches +1.28 % against tx_dcd's 1 %, and the tail at ff, -40 C reaches 200.8 uA (seed 10) against tx_tail's 200 uA. Neither row is judged under mismatch by the specification, and both are listed misses (epb:case:mc_tx_nominal_rows). The extracted figures of the same bench come from the sign-off run below.
+
+The NMOS sentinel's sigma agrees with the kit's coefficient: 3.9 mV um over the square root of 0.13 um2 is 10.8 mV per device, or 15.3 mV for the difference of two. The rppd sentinel's agrees with the model's coefficients (1.5 %um on the sheet resistance), 1.32 mV for the difference of two units (doc/design.md).
 
 ## Extracted cells
 
-`signoff run signoff/epb_bridge.toml` at commit ed91f8e runs the tx bench on the netlists that signoff extracts, at the six locked corners (typical resistor) and at six more that pair each with its worst resistor corner (the configuration gives the reason). The Monte Carlo rows run 30 samples at ss, -40 C with the worst-case resistor and at ff, -40 C with the best-case one.
+The clean-clone CI run of commit 482e504 (`.ci/run` on cores 0 and 1, with an empty HOME) runs `signoff run signoff/epb_bridge.toml`, whose tx bench takes the netlists that signoff extracts at the six locked corners with the typical resistor and at six more that pair each with its binding resistor corner (the configuration gives the reason). Its Monte Carlo rows run 30 samples at ss, -40 C with the worst-case resistor and at ff, -40 C with the best-case one, with 10 fF a wire for the receiver.
 
 | row | least | greatest | limit |
 |---|---|---|---|
-| tx_swing (mV) | 275 (ss, -40 C, wcs) | 370 | 200 to 500 |
-| tx_swing_settled (mV) | 309 (ss, 125 C, bcs) | 389 | 200 to 500 |
-| tx_tail (uA) | 79 | 178 (ss, 125 C, bcs) | 30 to 200 |
-| tx_delay (ps) | 126 | 246 (ss, -40 C, wcs) | 0 to 250 |
-| tx_vbn (V) | 0.419 | 0.587 (ss, 125 C, bcs) | 0.35 to 0.65 |
-| tx_dcd (%) | -0.28 | +0.63 (sf, 25 C) | -1 to 1 |
-| mc_tx_swing (mV) | 242 | 415 | 200 to 500, every sample |
-| mc_tx_swing_settled (mV) | 297 | 430 | 200 to 500, every sample |
-| mc_tx_sentinel (mV, sigma) | 11.1 | | at least 0.5 |
-| mc_tx_sentinel_res (mV, sigma) | 3.9 | | at least 0.5 |
+| tx_swing (mV) | 280.8 (ss, 125 C) | 379.9 | 200 to 500 |
+| tx_swing_settled (mV) | 287.7 (ss, 125 C) | 387.2 | 200 to 500 |
+| tx_tail (uA), both states | 122.8 | 185.2 (ff, -40 C, bcs) | 30 to 200 |
+| tx_delay (ps) | 99.5 | 176.9 (ss, -40 C, wcs) | 0 to 250 |
+| tx_vbn (V) | 0.436 | 0.576 (ss, 125 C, bcs) | 0.35 to 0.65 |
+| tx_dcd (%) | -0.70 (ss, -40 C) | +0.70 (sf, 25 C, wcs) | -1 to 1 |
+| mc_tx_swing (mV) | 275.5 | 401.1 | 200 to 500, every sample |
+| mc_tx_swing_settled (mV) | 285.9 | 409.6 | 200 to 500, every sample |
+| mc_tx_sentinel (mV, sigma) | 14.93 | | at least 0.5 |
+| mc_tx_sentinel_res (mV, sigma) | 1.56 | | at least 0.5 |
 
-The locked corners name no resistor corner, and signoff lets no included file's corner be overridden, so the six paired corners are added under names of their own. Together with the six locked corners at the typical resistor they serve the design, and no pending row is needed for them.
+The Monte Carlo samples of the same run also print the nominal rows' figures, which the specification does not judge under mismatch. The slowest edge is 186.6 ps at most and the tail 196.9 uA at most, both inside their rows, but the duty-cycle error passes 1 % in 7 of 60 samples: six at ss, -40 C with the worst-case resistor (down to -1.78 %, sample 5) and one at ff, -40 C with the best-case one (+1.10 %, sample 20). These are a listed miss (epb:case:mc_tx_nominal_rows).
+
+The settled swings of that run were read at the end of each run of 20 plus the turnaround of 1010, and a settled level can leave sooner than a 1010 bit turns. From the next commit on they are read at the boundary itself, which reads the same waveforms of that run 0.1 mV to 13.0 mV higher (287.7 mV becomes 300.7 mV at ss, 125 C), and the same within 0.02 mV at a 5 ps and a 10 ps step cap (doc/receiver_bench.md, Time step).
 
 ### Extracted cells at all 18 combinations
 
-The same study on the netlists that signoff extracted from the drawn cells (build/signoff/epb_bridge/netlists after `signoff run signoff/epb_bridge.toml`), from `python3 -m epb.benches study --extracted FOLDER` at commit ed91f8e, with the cells drawn at commit 4ea5267 (they are unchanged since). The receiver budget in the transmitter's section comes from `python3 -m epb.benches budget --extracted FOLDER` on the same netlists, at ss, -40 C with the worst-case resistor.
+The same study on the netlists that signoff extracted from the drawn cells of commit 482e504 (build/signoff/epb_bridge/netlists after `signoff run signoff/epb_bridge.toml`), from `python3 -m epb.benches study --extracted FOLDER`.
 
-| corner | res | swing_mv | settled_mv | tail_ua | delay_ps | dcd_pct | vbn_v | branch_ua | bias_ua |
+| corner | res | swing_mv | settled_mv | tail_ua, both states | delay_ps | dcd_pct | vbn_v | branch_ua | bias_ua |
 |---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | typ | 339 | 358 | 124.0 | 159 | +0.13 | 0.471 | 31.3 | 65.1 |
-| typ_1p20V_25C | bcs | 349 | 357 | 162.0 | 136 | +0.16 | 0.502 | 40.9 | 84.2 |
-| typ_1p20V_25C | wcs | 313 | 354 | 100.5 | 183 | +0.08 | 0.449 | 25.4 | 53.3 |
-| slow_1p08V_125C | typ | 313 | 320 | 139.6 | 180 | +0.23 | 0.533 | 35.1 | 71.5 |
-| slow_1p08V_125C | bcs | 306 | 309 | 177.7 | 164 | +0.06 | 0.587 | 44.2 | 93.2 |
-| slow_1p08V_125C | wcs | 306 | 323 | 113.6 | 196 | +0.37 | 0.500 | 28.7 | 58.0 |
-| fast_1p32V_m40C | typ | 349 | 388 | 117.3 | 154 | +0.19 | 0.423 | 29.4 | 65.6 |
-| fast_1p32V_m40C | bcs | 370 | 389 | 153.5 | 126 | +0.26 | 0.448 | 38.5 | 83.7 |
-| fast_1p32V_m40C | wcs | 328 | 391 | 94.9 | 181 | +0.13 | 0.405 | 23.8 | 54.4 |
-| slow_1p08V_m40C | typ | 299 | 331 | 97.8 | 219 | -0.11 | 0.533 | 25.1 | 50.5 |
-| slow_1p08V_m40C | bcs | 317 | 331 | 127.6 | 193 | -0.11 | 0.558 | 32.6 | 65.3 |
-| slow_1p08V_m40C | wcs | 275 | 330 | 79.3 | 246 | -0.23 | 0.515 | 20.4 | 41.3 |
-| sf_1p20V_25C | typ | 342 | 362 | 124.5 | 157 | +0.63 | 0.502 | 31.6 | 64.5 |
-| sf_1p20V_25C | bcs | 353 | 360 | 162.7 | 134 | +0.64 | 0.533 | 41.2 | 83.5 |
-| sf_1p20V_25C | wcs | 310 | 357 | 100.9 | 181 | +0.60 | 0.479 | 25.6 | 52.7 |
-| fs_1p20V_25C | typ | 336 | 355 | 123.5 | 161 | -0.21 | 0.441 | 31.0 | 65.7 |
-| fs_1p20V_25C | bcs | 348 | 355 | 161.3 | 139 | -0.17 | 0.472 | 40.5 | 84.8 |
-| fs_1p20V_25C | wcs | 316 | 354 | 100.0 | 185 | -0.28 | 0.419 | 25.1 | 53.9 |
+| typ_1p20V_25C | typ | 339 | 344 | 151.7, 151.9 | 128 | +0.15 | 0.477 | 31.2 | 65.8 |
+| typ_1p20V_25C | bcs | 345 | 352 | 167.2, 167.5 | 121 | +0.03 | 0.489 | 34.5 | 76.2 |
+| typ_1p20V_25C | wcs | 336 | 345 | 138.6, 138.8 | 134 | +0.24 | 0.467 | 28.5 | 58.4 |
+| slow_1p08V_125C | typ | 281 | 288 | 126.6, 126.8 | 170 | -0.31 | 0.538 | 27.0 | 64.2 |
+| slow_1p08V_125C | bcs | 281 | 291 | 136.0, 136.1 | 164 | -0.38 | 0.577 | 29.1 | 77.1 |
+| slow_1p08V_125C | wcs | 284 | 294 | 117.6, 117.7 | 176 | -0.21 | 0.510 | 24.8 | 55.3 |
+| fast_1p32V_m40C | typ | 376 | 387 | 167.2, 167.4 | 106 | +0.48 | 0.441 | 34.2 | 73.1 |
+| fast_1p32V_m40C | bcs | 380 | 387 | 185.0, 185.2 | 100 | +0.44 | 0.451 | 37.9 | 83.6 |
+| fast_1p32V_m40C | wcs | 368 | 378 | 152.5, 152.7 | 113 | +0.51 | 0.432 | 31.2 | 65.5 |
+| slow_1p08V_m40C | typ | 293 | 298 | 132.3, 132.5 | 171 | -0.70 | 0.564 | 28.5 | 58.5 |
+| slow_1p08V_m40C | bcs | 288 | 292 | 143.6, 143.8 | 166 | -0.79 | 0.589 | 31.2 | 69.5 |
+| slow_1p08V_m40C | wcs | 296 | 305 | 122.8, 123.1 | 177 | -0.58 | 0.550 | 26.2 | 51.4 |
+| sf_1p20V_25C | typ | 341 | 346 | 152.2, 152.5 | 126 | +0.59 | 0.509 | 31.4 | 65.3 |
+| sf_1p20V_25C | bcs | 345 | 353 | 167.2, 167.5 | 120 | +0.47 | 0.522 | 34.7 | 75.7 |
+| sf_1p20V_25C | wcs | 340 | 348 | 139.3, 139.6 | 132 | +0.70 | 0.498 | 28.7 | 57.9 |
+| fs_1p20V_25C | typ | 336 | 342 | 151.0, 151.3 | 130 | -0.17 | 0.447 | 30.9 | 66.3 |
+| fs_1p20V_25C | bcs | 344 | 351 | 166.8, 167.1 | 123 | -0.28 | 0.458 | 34.2 | 76.7 |
+| fs_1p20V_25C | wcs | 333 | 343 | 137.9, 138.1 | 136 | -0.09 | 0.436 | 28.2 | 59.0 |
 
 | run | point | VBN | VBN excursions or overshoots | VBN settling ns | swing | swing excursions or overshoots | swing settling ns |
 |---|---|---|---|---|---|---|---|
-| start | fast_1p32V_m40C_res_bcs | overshoot 0.0 % | 0 | -1542.5 | overshoot 0.0 % | 0 | -198.4 |
-| start | fast_1p32V_m40C_res_wcs | overshoot 0.0 % | 0 | -1844.4 | overshoot 0.0 % | 0 | -198.7 |
-| start | slow_1p08V_125C_res_bcs | overshoot 0.1 % | 0 | -1419.1 | overshoot 0.1 % | 0 | -131.3 |
-| start | slow_1p08V_125C_res_wcs | overshoot 0.0 % | 0 | -2761.6 | overshoot 0.0 % | 0 | -192.2 |
-| start | slow_1p08V_m40C_res_bcs | overshoot 12.0 % | 1 | -1456.3 | overshoot 0.0 % | 0 | -200.1 |
-| start | slow_1p08V_m40C_res_wcs | overshoot 13.6 % | 1 | -2327.0 | overshoot 0.0 % | 0 | -199.8 |
-| step | fast_1p32V_m40C_res_bcs | peak 3.2 mV | 2 | 1.4 | peak 11.8 mV | 2 | 1.5 |
-| step | fast_1p32V_m40C_res_wcs | peak 3.6 mV | 3 | 4.2 | peak 16.2 mV | 3 | 4.4 |
-| step | slow_1p08V_125C_res_bcs | peak 5.9 mV | 1 | 17.6 | peak 12.3 mV | 2 | 15.0 |
-| step | slow_1p08V_125C_res_wcs | peak 3.3 mV | 2 | 16.4 | peak 9.3 mV | 2 | 15.2 |
-| step | slow_1p08V_m40C_res_bcs | peak 3.7 mV | 2 | 5.8 | peak 11.4 mV | 2 | 6.3 |
-| step | slow_1p08V_m40C_res_wcs | peak 3.9 mV | 2 | 2.6 | peak 15.1 mV | 2 | 2.9 |
+| start | fast_1p32V_m40C_res_bcs | overshoot 10.1 % | 1 | -1636.2 | overshoot 0.0 % | 0 | -192.8 |
+| start | fast_1p32V_m40C_res_wcs | overshoot 9.9 % | 1 | -1731.5 | overshoot 0.0 % | 0 | -193.6 |
+| start | slow_1p08V_125C_res_bcs | overshoot 4.3 % | 1 | -297.9 | overshoot 0.1 % | 0 | -105.6 |
+| start | slow_1p08V_125C_res_wcs | overshoot 12.6 % | 1 | -328.4 | overshoot 0.1 % | 0 | -146.6 |
+| start | slow_1p08V_m40C_res_bcs | overshoot 19.8 % | 1 | -161.7 | overshoot 0.1 % | 0 | -134.3 |
+| start | slow_1p08V_m40C_res_wcs | overshoot 25.3 % | 1 | -452.3 | overshoot 0.0 % | 0 | -126.2 |
+| step | fast_1p32V_m40C_res_bcs | peak 2.9 mV | 2 | 1.8 | peak 10.8 mV | 2 | 1.9 |
+| step | fast_1p32V_m40C_res_wcs | peak 3.2 mV | 3 | 4.5 | peak 12.5 mV | 3 | 4.6 |
+| step | slow_1p08V_125C_res_bcs | peak 16.4 mV | 1 | 25.5 | peak 14.4 mV | 2 | 22.4 |
+| step | slow_1p08V_125C_res_wcs | peak 9.9 mV | 1 | 16.0 | peak 11.7 mV | 2 | 16.0 |
+| step | slow_1p08V_m40C_res_bcs | peak 15.5 mV | 1 | 9.4 | peak 15.0 mV | 2 | 9.8 |
+| step | slow_1p08V_m40C_res_wcs | peak 6.4 mV | 1 | 5.4 | peak 13.6 mV | 2 | 5.6 |
 
-On the drawn cells the duty-cycle error stays within -0.28 % to +0.64 % and VBN within 0.405 V to 0.587 V. One step run (ff, -40 C, worst-case resistor) shows a second overshoot and settles in 4.4 ns.
+On the drawn cells the duty-cycle error stays within -0.79 % and +0.70 %, the slowest edge takes 177 ps, and VBN stays within 0.432 V to 0.589 V. The settled swing read 10 mV to 30 mV under the schematic's at the same tail current. Both tables read it at the end of each run plus the turnaround of 1010, which reads a level that leaves early up to 13 mV low (above), so up to 13 mV of that gap is the read, and the rest has not been traced to a part of the drawn cell. One step run (ff, -40 C, worst-case resistor) shows a second overshoot of VBN and of the swing, with peaks of 3.2 mV and 12.5 mV, and settles in 4.6 ns.
 
 
 ## How the figures are read
@@ -192,7 +208,7 @@ On the drawn cells the duty-cycle error stays within -0.28 % to +0.64 % and VBN 
 | tx_dcd_pct | time with YP above YN over whole periods of 1010, over the period, less 50 % |
 | tail_ua | the transmitter's own supply current at the end of each run of 20 equal bits, printed once for each state so that the row judges both |
 
-A bit ends at the outputs where the wires turn toward the next bit. The bench finds that turnaround as the extreme of YP - YN before each crossing of 1010 and samples every bit at its boundary plus the earliest turnaround, so a sample never catches a wire already on its way to the next bit. The figures are computed by epb/measure.py from the waveform that the deck writes, both in our study and as signoff's post step.
+A bit ends at the outputs where the wires turn toward the next bit. The bench finds that turnaround as the extreme of YP - YN before each crossing of 1010 and samples every bit at its boundary plus the earliest turnaround, so a sample never catches a wire already on its way to the next bit. A settled level is flat up to the boundary that ends its run and can leave it sooner than a 1010 bit turns, so the settled swing is read at the boundary itself. The figures are computed by epb/measure.py from the waveform that the deck writes, both in our study and as signoff's post step.
 
 ## Second opinions
 
@@ -232,71 +248,113 @@ The feedback resistor also sets how far OUT and OUTB move. They are held near th
 
 ## Schematic study
 
-All 18 combinations of the six bridge corners and the kit's three resistor corners at both swings, from `python3 -m epb.rxbench study` at commit ce72b94. The rx bench drives AP and AN from ideal CML sources with 1010, runs of 20 ones and 20 zeros and one PRBS7 pass at 2 Gb/s, and loads Y with the stand-in chain (epb_inv_4, then epb_inv_16 into 150 fF). epb_bias_1 makes VBN. The bench is described in doc/receiver_bench.md.
+All 18 combinations of the six bridge corners and the kit's three resistor corners at both swings, from `python3 -m epb.rxbench study` at commit 482e504, where the bias cell is the rppd one. The rx bench drives AP and AN from ideal CML sources with 1010, runs of 20 ones and 20 zeros and one PRBS7 pass at 2 Gb/s, and loads Y with the effort study's chain (epb_inv_8, then epb_inv_16 and epb_inv_4 into 150 fF). epb_bias_1 makes VBN. The bench is described in doc/receiver_bench.md.
 
 | point | swing mV | tail_ua | rx_delay_ps | dcd_pct | errors | margin_mv | worst device | y high V | y low V | rail_pct |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C_res_typ | 150 | 196 | 351 | -0.48 | 0 | 146.2 | xmda0 high | 1.200 | 0.000 | 0.0 |
-| typ_1p20V_25C_res_typ | 500 | 193 | 345 | -0.12 | 0 | 53.6 | xmcb0 high | 1.200 | 0.000 | 0.0 |
-| typ_1p20V_25C_res_bcs | 150 | 248 | 331 | -0.26 | 0 | 112.0 | xmda0 high | 1.200 | 0.000 | 0.0 |
-| typ_1p20V_25C_res_bcs | 500 | 245 | 320 | +0.11 | 0 | 70.0 | xmcb0 high | 1.200 | 0.000 | 0.0 |
-| typ_1p20V_25C_res_wcs | 150 | 163 | 375 | -0.70 | 0 | 155.7 | xmcb0 balanced | 1.200 | 0.000 | 0.0 |
-| typ_1p20V_25C_res_wcs | 500 | 161 | 370 | -0.34 | 0 | 36.9 | xmcb0 high | 1.200 | 0.000 | 0.0 |
-| slow_1p08V_125C_res_typ | 150 | 201 | 547 | -0.34 | 0 | 53.6 | xmda0 high | 1.080 | 0.000 | 0.0 |
-| slow_1p08V_125C_res_typ | 500 | 197 | 495 | +0.22 | 0 | -21.8 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
-| slow_1p08V_125C_res_bcs | 150 | 266 | 587 | +0.34 | 0 | 16.5 | xmrt0 balanced | 1.080 | 0.000 | 0.0 |
-| slow_1p08V_125C_res_bcs | 500 | 259 | 493 | +0.56 | 0 | -59.9 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
-| slow_1p08V_125C_res_wcs | 150 | 164 | 544 | -0.59 | 0 | 58.4 | xmda0 high | 1.080 | 0.000 | 0.0 |
-| slow_1p08V_125C_res_wcs | 500 | 161 | 507 | +0.00 | 0 | 2.7 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
-| fast_1p32V_m40C_res_typ | 150 | 212 | 274 | -0.97 | 0 | 102.4 | xmpa0 high | 1.320 | 0.000 | 0.0 |
-| fast_1p32V_m40C_res_typ | 500 | 210 | 276 | -0.66 | 0 | -27.0 | xmcb0 high | 1.320 | 0.000 | 0.0 |
-| fast_1p32V_m40C_res_bcs | 150 | 267 | 247 | -0.69 | 0 | 121.2 | xmpa0 high | 1.320 | 0.000 | 0.0 |
-| fast_1p32V_m40C_res_bcs | 500 | 264 | 246 | -0.40 | 0 | -2.0 | xmcb0 high | 1.320 | 0.000 | 0.0 |
-| fast_1p32V_m40C_res_wcs | 150 | 177 | 301 | -1.22 | 0 | 87.1 | xmpa0 high | 1.320 | 0.000 | 0.0 |
-| fast_1p32V_m40C_res_wcs | 500 | 175 | 304 | -0.88 | 0 | -46.8 | xmcb0 high | 1.320 | 0.000 | 0.0 |
-| slow_1p08V_m40C_res_typ | 150 | 129 | 618 | +0.08 | 0 | 75.1 | xmrt0 balanced | 1.080 | 0.000 | 0.0 |
-| slow_1p08V_m40C_res_typ | 500 | 128 | 572 | +0.17 | 0 | -4.7 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
-| slow_1p08V_m40C_res_bcs | 150 | 166 | 674 | +0.56 | 0 | 49.7 | xmrt0 balanced | 1.080 | 0.000 | 0.0 |
-| slow_1p08V_m40C_res_bcs | 500 | 164 | 560 | +0.39 | 0 | -31.1 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
-| slow_1p08V_m40C_res_wcs | 150 | 105 | 630 | -0.16 | 0 | 92.3 | xmrt0 balanced | 1.080 | 0.000 | 0.0 |
-| slow_1p08V_m40C_res_wcs | 500 | 105 | 599 | -0.02 | 0 | 14.2 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
-| sf_1p20V_25C_res_typ | 150 | 193 | 349 | -0.77 | 0 | 110.2 | xmcb0 balanced | 1.200 | 0.000 | 0.0 |
-| sf_1p20V_25C_res_typ | 500 | 191 | 342 | -0.41 | 0 | 31.4 | xmcb0 high | 1.200 | 0.000 | 0.0 |
-| sf_1p20V_25C_res_bcs | 150 | 246 | 329 | -0.54 | 0 | 83.8 | xmda0 high | 1.200 | 0.000 | 0.0 |
-| sf_1p20V_25C_res_bcs | 500 | 242 | 317 | -0.17 | 0 | 44.1 | xmcb0 high | 1.200 | 0.000 | 0.0 |
-| sf_1p20V_25C_res_wcs | 150 | 160 | 372 | -1.01 | 0 | 117.0 | xmcb0 balanced | 1.200 | 0.000 | 0.0 |
-| sf_1p20V_25C_res_wcs | 500 | 159 | 367 | -0.64 | 0 | 17.3 | xmcb0 high | 1.200 | 0.000 | 0.0 |
-| fs_1p20V_25C_res_typ | 150 | 200 | 354 | -0.24 | 0 | 138.3 | xmrt0 balanced | 1.200 | 0.000 | 0.0 |
-| fs_1p20V_25C_res_typ | 500 | 197 | 348 | +0.09 | 0 | 72.6 | xmcb0 high | 1.200 | 0.000 | 0.0 |
-| fs_1p20V_25C_res_bcs | 150 | 252 | 334 | -0.05 | 0 | 113.9 | xmrt0 balanced | 1.200 | 0.000 | 0.0 |
-| fs_1p20V_25C_res_bcs | 500 | 248 | 325 | +0.30 | 0 | 92.5 | xmcb0 high | 1.200 | 0.000 | 0.0 |
-| fs_1p20V_25C_res_wcs | 150 | 166 | 378 | -0.44 | 0 | 133.6 | xmpa0 high | 1.200 | 0.000 | 0.0 |
-| fs_1p20V_25C_res_wcs | 500 | 164 | 374 | -0.11 | 0 | 53.7 | xmcb0 high | 1.200 | 0.000 | 0.0 |
+| typ_1p20V_25C_res_typ | 150 | 206 | 359 | -1.60 | 0 | 137.3 | xmcb0 balanced | 1.200 | 0.000 | 0.0 |
+| typ_1p20V_25C_res_typ | 500 | 203 | 351 | -1.22 | 0 | 19.7 | xmcb0 high | 1.200 | 0.000 | 0.0 |
+| typ_1p20V_25C_res_bcs | 150 | 227 | 346 | -1.50 | 0 | 120.9 | xmda0 high | 1.200 | 0.000 | 0.0 |
+| typ_1p20V_25C_res_bcs | 500 | 224 | 330 | -1.05 | 0 | 99.1 | xmt0 balanced | 1.200 | 0.000 | 0.0 |
+| typ_1p20V_25C_res_wcs | 150 | 189 | 380 | -1.79 | 0 | 83.7 | xmcb0 high | 1.200 | 0.000 | 0.0 |
+| typ_1p20V_25C_res_wcs | 500 | 186 | 374 | -1.42 | 0 | -63.8 | xmcb0 high | 1.200 | 0.000 | 0.0 |
+| slow_1p08V_125C_res_typ | 150 | 205 | 572 | -1.95 | 0 | 49.7 | xmda0 high | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_125C_res_typ | 500 | 201 | 507 | -1.12 | 0 | -25.1 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_125C_res_bcs | 150 | 252 | 664 | -3.85 | 0 | 34.3 | xmrt0 balanced | 1.079 | 0.001 | 0.0 |
+| slow_1p08V_125C_res_bcs | 500 | 246 | 522 | -0.85 | 0 | -51.8 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_125C_res_wcs | 150 | 174 | 557 | -2.02 | 0 | 52.2 | xmda0 high | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_125C_res_wcs | 500 | 171 | 515 | -1.31 | 0 | -5.0 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
+| fast_1p32V_m40C_res_typ | 150 | 249 | 279 | -1.59 | 0 | 36.9 | xmcb0 high | 1.320 | 0.000 | 0.0 |
+| fast_1p32V_m40C_res_typ | 500 | 246 | 276 | -1.26 | 0 | -127.6 | xmcb0 high | 1.320 | 0.000 | 0.0 |
+| fast_1p32V_m40C_res_bcs | 150 | 274 | 252 | -1.33 | 0 | 115.0 | xmpa0 high | 1.320 | 0.000 | 0.0 |
+| fast_1p32V_m40C_res_bcs | 500 | 271 | 251 | -1.01 | 0 | -20.8 | xmcb0 high | 1.320 | 0.000 | 0.0 |
+| fast_1p32V_m40C_res_wcs | 150 | 229 | 305 | -1.85 | 0 | -48.9 | xmcb0 high | 1.320 | 0.000 | 0.0 |
+| fast_1p32V_m40C_res_wcs | 500 | 226 | 296 | -1.48 | 0 | -172.9 | xmcb0 high | 1.320 | 0.000 | 0.0 |
+| slow_1p08V_m40C_res_typ | 150 | 174 | 585 | -2.02 | 0 | -14.7 | xmrt0 balanced | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_m40C_res_typ | 500 | 172 | 545 | -2.07 | 0 | -48.7 | xmcb0 high | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_m40C_res_bcs | 150 | 215 | 606 | -1.43 | 0 | -28.8 | xmrt0 balanced | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_m40C_res_bcs | 500 | 212 | 531 | -1.78 | 0 | -62.7 | xmt0 balanced | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_m40C_res_wcs | 150 | 151 | 597 | -2.43 | 0 | -12.8 | xmrt0 balanced | 1.080 | 0.000 | 0.0 |
+| slow_1p08V_m40C_res_wcs | 500 | 149 | 568 | -2.39 | 0 | -82.5 | xmcb0 high | 1.080 | 0.000 | 0.0 |
+| sf_1p20V_25C_res_typ | 150 | 205 | 354 | -1.32 | 0 | 96.0 | xmcb0 balanced | 1.200 | 0.000 | 0.0 |
+| sf_1p20V_25C_res_typ | 500 | 202 | 345 | -0.87 | 0 | -7.5 | xmcb0 high | 1.200 | 0.000 | 0.0 |
+| sf_1p20V_25C_res_bcs | 150 | 227 | 340 | -1.21 | 0 | 90.7 | xmda0 high | 1.200 | 0.000 | 0.0 |
+| sf_1p20V_25C_res_bcs | 500 | 224 | 325 | -0.72 | 0 | 77.2 | xmt0 balanced | 1.200 | 0.000 | 0.0 |
+| sf_1p20V_25C_res_wcs | 150 | 187 | 374 | -1.50 | 0 | 49.2 | xmcb0 high | 1.200 | 0.000 | 0.0 |
+| sf_1p20V_25C_res_wcs | 500 | 185 | 368 | -1.13 | 0 | -84.4 | xmcb0 high | 1.200 | 0.000 | 0.0 |
+| fs_1p20V_25C_res_typ | 150 | 208 | 364 | -1.79 | 0 | 123.4 | xmrt0 balanced | 1.200 | 0.000 | 0.0 |
+| fs_1p20V_25C_res_typ | 500 | 205 | 356 | -1.48 | 0 | 41.6 | xmcb0 high | 1.200 | 0.000 | 0.0 |
+| fs_1p20V_25C_res_bcs | 150 | 229 | 351 | -1.69 | 0 | 147.0 | xmrt0 balanced | 1.200 | 0.000 | 0.0 |
+| fs_1p20V_25C_res_bcs | 500 | 226 | 335 | -1.32 | 0 | 122.9 | xmt0 balanced | 1.200 | 0.000 | 0.0 |
+| fs_1p20V_25C_res_wcs | 150 | 191 | 384 | -1.96 | 0 | 104.1 | xmpa0 high | 1.200 | 0.000 | 0.0 |
+| fs_1p20V_25C_res_wcs | 500 | 189 | 379 | -1.64 | 0 | -46.9 | xmcb0 high | 1.200 | 0.000 | 0.0 |
 
-Every run counts zero errors, and the duty-cycle error stays within -1.22 % to +0.56 %. Y sits on its rails in both switched states at every point (rail_pct 0.0), which covers DR17. The tail current at VSST runs from 105 uA to 267 uA.
+Every run counts zero errors, and the duty-cycle error stays within -3.85 % to -0.72 %. Y sits on its rails in both switched states at every point (rail_pct 0.0), which covers DR17. The tail current at VSST runs from 149 uA to 274 uA.
 
-Three things miss their rows, and all three are listed in signoff/pending:
+The rppd bias cell holds the transmitter's tail between 122 uA and 187 uA, and the receiver's tails follow VBN's density, so at ss, -40 C they carry more than with the rhigh bias cell (149 uA against 105 uA with the worst-case resistor). That makes the receiver faster where it was slowest and costs it headroom everywhere. Two rows miss, and both are listed in signoff/pending:
 
 | row | worst | where | cause |
 |---|---|---|---|
-| rx_headroom | -59.9 mV | ss, 125 C, best-case resistor, 500 mV, balanced (tail) | the tail's drain is the inputs' common mode (VDD - 0.25 V) less the small pair's VGS |
-| rx_headroom | -46.8 mV | ff, -40 C, worst-case resistor, 500 mV, AP high (output-side cascode) | OUT moves furthest at 500 mV |
-| rx_delay | 674 ps | ss, -40 C, best-case resistor, 150 mV | the restoring stage at 1.08 V and -40 C, and the stand-in chain |
+| rx_headroom | -172.9 mV | ff, -40 C, worst-case resistor, 500 mV, AP high (output-side cascode into OUT) | OUT moves furthest at 500 mV |
+| rx_headroom | -28.8 mV | ss, -40 C, best-case resistor, 150 mV, balanced (the VBP replica's tail) | the replica's tail runs at the tails' density, and its drain is set by VBP; not yet studied further |
+| rx_delay | 664 ps | ss, 125 C, best-case resistor, 150 mV | not yet explained; the duty-cycle error is largest there too (-3.85 %), and the extracted cell reads 617 ps |
+| rx_delay | 606 ps | ss, -40 C, best-case resistor, 150 mV | the restoring stage at 1.08 V and -40 C |
 
-The delay is 599 ps to 674 ps at ss, -40 C, and 587 ps at most elsewhere. These runs used a stand-in chain of epb_inv_4 and epb_inv_16. The rx bench now drives the chain that the effort study chose (doc/effort.md), which moves the extracted delay at ss, -40 C by a few picoseconds only, because the restoring stage sets it (DR18).
+With the rhigh bias cell (commit ce72b94, stand-in chain) the headroom missed only at 500 mV, by 59.9 mV at most, and the delay at ss, -40 C was 599 ps to 674 ps.
 
 ## Mismatch
 
-The rx bench under the kit's MOS and resistor mismatch sections at 150 mV, seeds 1 to 30, from `python3 -m epb.rxbench mc` at commit cf06e3d (feedback resistors of 6 um, otherwise the sizes above). The deck carries the NMOS and rhigh sentinels and reads the input offset from a DC sweep of AP - AN.
+The mc_rx bench of the clean-clone CI run of commit 482e504, on the extracted cells at 150 mV with the kit's MOS and resistor mismatch sections and 30 samples a point. The deck carries the NMOS and rppd sentinels and reads the input offset from a DC sweep of AP - AN.
 
-| point | samples run | errors in any | dcd_pct mean | dcd_pct sigma | dcd 3 sigma bound | rx_delay_ps mean | rx_delay_ps sigma | offset mean mV | offset sigma mV | NMOS sentinel sigma mV | rhigh sentinel sigma mV |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C typ | 26 of 30 | 0 | -0.89 | 3.05 | 10.04 | 380 | 11.5 | +5.83 | 14.33 | 13.46 | 3.16 |
-| slow_1p08V_m40C wcs | 30 of 30 | 0 | -0.95 | 5.19 | 16.52 | 676 | 47.2 | +2.31 | 13.63 | 14.43 | 4.86 |
+| point | samples with a value | errors in any | dcd_pct mean | dcd_pct sigma | dcd 3 sigma bound | rx_delay_ps mean | rx_delay_ps greatest | offset mean mV | offset sigma mV |
+|---|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C typ | 30 of 30 | 0 | -0.42 | 1.98 | 6.38 | 417 | 439 | -0.67 | 7.98 |
+| slow_1p08V_m40C wcs | 29 of 30 | 0 | -1.62 | 3.27 | 11.44 | 740 | 856 | -4.83 | 7.14 |
 
-Every sample that ran counts zero errors, but the duty-cycle error spreads to a 3 sigma bound of 10 % at tt and 16.5 % at ss, -40 C, against mc_dcd's 5 %. It follows the input offset, whose sigma of about 14 mV is almost three times our goal of 5 mV. The five-finger pair alone gives about 6.8 mV (3.9 mV um over the square root of 0.65 um2 is 4.8 mV per side, by the coefficient the transmitter section uses), and the two-finger mirrors and the cascodes add to it. Their areas are what the headroom and the delay allowed. Seeds 5, 6, 17 and 30 at tt did not run: the operating point found a singular matrix at a node of the bias cell's replica resistors. They stay in the run as misses. Both are listed in signoff/pending (DR25).
+Every sample with a value counts zero errors, but the duty-cycle error spreads to a 3 sigma bound of 6.4 % at tt and 11.4 % at ss, -40 C, against rx_mc_dcd's 5 %, and sample 29 at ss, -40 C misses whole cycles of 1010, so it gives no value. The spread follows the input offset, whose sigma of 8.0 mV at tt is over our goal of 5 mV. The five-finger pair alone gives about 6.8 mV (3.9 mV um over the square root of 0.65 um2 is 4.8 mV a side, by the coefficient the transmitter section uses), and the two-finger mirrors and the cascodes add to it. Their areas are what the headroom and the delay allowed. These are the listed misses rx_mc_errors and rx_mc_dcd in signoff/pending (DR25, DR37). The NMOS sentinel reads 14.08 mV and the rppd sentinel 1.68 mV at tt.
 
 ## Extracted cell
 
-The rx bench on the netlists that signoff extracts from the drawn cell (190 sites, 91.2 um) is reported in doc/receiver_bench.md, from the CI run of commit a391283. The drawn cell keeps every point free of errors, its duty-cycle error within -1.4 % to +0.1 % and Y on its rails, but it is slower than the schematic, by up to 210 ps at ss, -40 C (838 ps with the worst-case resistor at 150 mV). The headroom misses at 500 mV at 8 of 12 corners, by 78.8 mV at most, on the tail and on the output-side cascode into OUT. Under mismatch at ss, -40 C with the worst-case resistor some samples count errors. These are the listed misses rx_delay, rx_headroom, rx_mc_errors and rx_mc_dcd in signoff/pending.
+The rx bench of the same run on the extracted cell (190 sites) with the rppd bias cell keeps every point free of errors, its duty-cycle error within -3.73 % and -0.92 %, its tail within 139 uA to 287 uA and Y within 0.04 % of its rails. It is slower than the schematic at ss, -40 C, where rx_delay reads up to 724 ps (worst-case resistor, 150 mV), and 5 of 24 points miss that row. The headroom misses at 14 of 24 points, at 500 mV at every corner (down to -150 mV at ff, -40 C) and at 150 mV at ss, -40 C. These are the listed misses rx_delay and rx_headroom in signoff/pending.
 
+
+## rppd receiver study
+
+The receiver still has rhigh feeds and its 5-finger pair. A schematic study of an rppd receiver (sizing runs, with the transmitter and bias cell of 1 um by 9.2 um loads, close to the committed 8.8 um) looked for sizes that meet every rx row at the 18 combinations and both swings, with the delay at ss, -40 C well under 600 ps so that extraction has room. Its best candidate:
+
+| part | candidate | committed rhigh cell |
+|---|---|---|
+| pair | 16 fingers of 1 um by 0.13 um a side | 5 fingers |
+| feeds | 2 rppd units of 1 um by 8 um a side, about 1.06 kOhm a side at typical | 2 rhigh units of 1 um by 2 um, about 1.6 kOhm |
+| VBP replica | 2 rppd units of 0.5 um by 5.1 um, 3 tail fingers | 4 rhigh units of 0.5 um by 0.9 um, 2 tail fingers |
+| mirrors | 2 fingers of 1 um by 0.5 um | 2 fingers of 1 um by 0.3 um |
+| restoring inverters, leaves, cross-coupled | 3 fingers each, restoring NMOS 1 um | 2 fingers each, NMOS 0.74 um |
+| feedback | rppd 0.5 um by 30 um (15.4 kOhm), with an always-on transmission gate of 0.15 um by 2 um across it | rhigh 0.5 um by 5 um (16.5 kOhm) |
+| rppd body | 102 um of length, 67 um2 | none |
+
+| figure | candidate, schematic | committed cell, extracted |
+|---|---|---|
+| rx_delay at ss, -40 C, 150 mV (typical, best-case, worst-case resistor) | 590, 585, 598 ps | 685 ps (typical), 724 ps (worst-case) |
+| worst headroom over 36 points | +18.2 mV (tail, balanced, ss, -40 C, best-case resistor, 500 mV) | -150 mV |
+| tail current | 179 uA to 341 uA | 139 uA to 287 uA |
+| input a wire at 150 mV, and at 360 mV | 43 fF, and 30 fF to 34 fF | about 10 fF |
+| input offset sigma at tt, 30 seeds | 6.5 mV (pair 4.1, mirrors 3.4, cascodes 2.3, output stage 1.4, feeds 0.7 mV) | 8.0 mV |
+| dcd 3 sigma bound at tt, and at ss, -40 C, worst-case resistor | 4.2 %, and 10.8 % (mean delay there 620 ps) | 6.4 %, and 11.4 % |
+
+The transmission gate conducts far more at ff and at 125 C than at ss, -40 C, so OUT moves less where the tails are largest, and it took the headroom at ff, -40 C from -110 mV to about -20 mV for about 10 ps at ss, -40 C. The candidate meets every nominal row on the schematic, but only 2 ps under rx_delay at ss, -40 C, which leaves nothing for extraction, and it misses the Monte Carlo dcd bound there. No size of this structure came under about 588 ps at that point. An lv inverter at its switching point carries about 1 uA a finger there, so it works in weak inversion, and OUT can move only from about 0.28 V to 0.78 V before the cascode or the mirror loses its headroom, so the restoring NMOS never sees more than about 0.78 V. Biasing OUT and OUTB from a self-biased replica inverter, so that the restoring inverters run open, was slower (776 ps at best), and splitting OUT into a cascode node and a mirror node kept Y on a rail at balance. The receiver therefore needs another conversion stage, which is a change to the plan's structure and gets its own review.
+
+### A preamplifier ahead of the folded stage
+
+A second conversion stage ahead of the folded one was tried next, with every resistor on rppd. Its pair has 8 fingers of 1 um by 0.13 um a side on 6 tail fingers from VBL, returning through VSST, with one rppd unit of 1 um by 8.8 um as the load on each side, and its outputs drive the folded stage in place of AP and AN. The folded stage keeps its sizes, with feeds of one rppd unit of 1 um by 6.1 um a side, a VBP replica of four units of 0.5 um by 6.3 um and feedback resistors of 0.5 um by 32 um. These were schematic runs of `python3 -m epb.rxbench study` and `mc` on an option of epb/rx.py written on top of commit 482e504, which was not landed.
+
+| figure | preamplifier option, schematic |
+|---|---|
+| rx_delay at ss, -40 C (typical, best-case, worst-case resistor), 150 mV | 705, 672, 720 ps |
+| rx_delay at ss, 125 C | 586 ps to 639 ps |
+| worst headroom over 36 points | -50.1 mV (the VBP replica's tail, balanced, ss, 125 C, best-case resistor) |
+| tail current | 207 uA to 370 uA |
+| input a wire, 150 mV | 15.5 fF to 18.2 fF |
+| input offset sigma at tt, 30 seeds | 8.0 mV |
+| dcd 3 sigma bound at tt, and at ss, -40 C, worst-case resistor | 8.4 %, and 26.2 % over 24 samples, six of which miss cycles of 1010 |
+
+The preamplifier switches fully at 150 mV, so its outputs move about 0.15 V at either swing and it adds about 50 ps at ss, -40 C without easing the restoring stage. Three other second stages were tried at ss, -40 C with the worst-case resistor only: a folded stage whose outputs swing from rail to rail without feedback (764 ps to 883 ps, because only about 45 uA of folded current reaches OUT), an NMOS pair into PMOS diodes mirrored to push-pull outputs (653 ps to 930 ps, and -53 mV to -159 mV of headroom on the second pair), and a stage without a tail on crossed PMOS mirrors (no clean 1010). At that corner both device kinds need about 0.62 V to 0.75 V of gate drive at a useful current, so a PMOS diode, an NMOS pair and a tail in series fit in 1.08 V only with the pair's common mode within about 50 mV of 0.85 V, which no level set by a resistor holds over the corners. The time must therefore come from the restoring stage or the chain, whose study is still open (epb_bridge:spec:rx_delay).

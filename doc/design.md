@@ -208,6 +208,34 @@ An Icarus testbench runs 300 clean cycles, then forces one wrong bit after the c
 
 `make` draws every cell into a fresh staging folder and moves the views into build/ only when every cell succeeded, so a failed build leaves build/ as it was. It then extracts the cells with `signoff extract` and characterises them. `make views` copies the LEF, netlists, models and Liberty into the committed folders, and the rebuilt check of signoff compares each committed file with its build/ copy.
 
+## CI budget
+
+CI must end within 60 minutes on 2 cores. The plan gives each step a budget, and we keep each step as run counts times measured seconds per run, so a new bench is costed before it is added. The figures below are from the clean-clone CI run of commit 482e504 (`.ci/run` under `taskset -c 0,1` with an empty HOME), which passed in 3093 s. Other simulations shared the machine on its remaining cores during that run.
+
+| step | measured | budget |
+|---|---|---|
+| `make`: draw 10 s, extract 2 s, characterise 327 s, effort fits 116 s, routed block 121 s | 576 s | 6 min, with the effort fits under the effort study's 6 min |
+| tests: venv 17 s, pytest 219 s (708 tests), block simulations 5 s | 241 s | 4 min |
+| `signoff run signoff/epb_cells.toml` (faults 103 s, arcs 98 s) | 202 s | 8 min |
+| `signoff run signoff/epb_bridge.toml`: drawn checks 49 s, spec 1715 s, faults 358 s | 2072 s | 30 min |
+
+The make step is 100 s over its budget without the effort fits. Characterisation runs 153 decks worth 655 core-seconds, of which the transmitter's 24 decks take 262 s (each copy has a bias cell of its own and a 1 ps step over the fastest input edge), the receiver's 21 decks 201 s and epb_inv_16's 21 decks 96 s.
+
+The spec check of epb_bridge is the largest item. Seconds per run are the time from the deck to its last file in build/signoff/epb_bridge/spec, one ngspice thread each, and two runs go at once.
+
+| bench | runs | seconds a run at 482e504 | core-seconds | after this change |
+|---|---|---|---|---|
+| tx, 12 corners | 12 | 42.8 | 513 | about 22 s a run at a 10 ps cap, 264 |
+| rx, 12 corners, 2 swings, and rx_tail at the deck's swing | 36 | 13.9 | 501 | unchanged |
+| effort, 1068 chains and the chosen one a deck, three kit corners | 3 | 243 | 730 | unchanged |
+| mc_tx, 30 samples at two points | 60 | 15.2 | 912 | about 8 s a run at a 10 ps cap, 480 |
+| mc_rx, 30 samples at two points | 60 | 11.2 | 672 | unchanged |
+| total | 171 | | 3328 | about 2650 |
+
+Each effort deck spends about 34 s reading its netlist, 55 s expanding the subcircuits of 6300 instances and 29 s on its operating point before 149 s of transient (ngspice's own figures on a copy of the typical deck). A .nodeset for every chain node made the operating point slower, so it was not kept. The bridge's faults take 358 s, most of it the rx_errors run of the crossed-input fault, which runs the rx bench at 24 points on one core.
+
+The benches still to come were costed at about 3,470 core-seconds on schematic decks at a 20 ps cap (DR35: the lane at six corners 156, the rate list 505, the x4 and x8 macros 1,872, the lane Monte Carlo 780 and the crossed-input fault's lane run 156). On extracted netlists the runs so far took 1.2 to 1.4 times their schematic time (doc/receiver_bench.md, Time step), so these benches would add about 35 to 40 minutes on 2 cores to an epb_bridge step that already takes about 29 minutes with the 10 ps cap. That does not fit, so before they are added the cost per run must fall: the macro bench needs a settled operating point and one PRBS7 pass, and the effort deck and the characterisation decks are the next places to cut (their parse and expansion time, and fine steps only over the edges).
+
 ## Parts not built yet
 
 These parts are planned, and each has a row in `signoff/pending` until its bench passes. The sizes in the plan come from schematic studies and are a starting point. The rules below come from the design review table (cases C1 to C4 and rows DR15 to DR19) and from the transmitter's study, and every figure they name is a limit or a run of ours.

@@ -80,6 +80,31 @@ CPU time of one run, at tt, 150 mV and seed 1, on a shared machine:
 
 On the extracted netlists the 36 rx runs and 60 samples take about 23 CPU minutes against 78 before, or about 11 minutes on two cores against 39. The whole epb_bridge step of the extracted results below took 25.2 minutes on two cores that other jobs shared.
 
+### Transmitter decks
+
+The tx and mc_tx decks capped the step at 5 ps. The runs below take the decks and extracted netlists of the clean-clone CI run of commit 482e504 (build/signoff/epb_bridge/spec) and run each again with a 10 ps cap, one thread a run, two runs at once on two cores of their own, and the same post step. The 5 ps columns are the CI run's own figures.
+
+| point | swing_mv 5 ps | swing_mv 10 ps | tx_delay_ps 5 ps | tx_delay_ps 10 ps | tx_dcd_pct 5 ps | tx_dcd_pct 10 ps | turnaround_ps 5 ps | turnaround_ps 10 ps |
+|---|---|---|---|---|---|---|---|---|
+| fast_1p32V_m40C | 376.4 | 376.3 | 106.30 | 106.19 | +0.48 | +0.48 | 2.5 | 0.0 |
+| fast_1p32V_m40C_res_bcs | 379.9 | 379.9 | 99.51 | 99.39 | +0.44 | +0.43 | 2.5 | 0.0 |
+| fs_1p20V_25C | 336.4 | 340.6 | 129.52 | 129.41 | -0.17 | -0.18 | 57.5 | 10.0 |
+| fs_1p20V_25C_res_wcs | 333.4 | 333.9 | 136.06 | 135.90 | -0.09 | -0.08 | 57.5 | 60.0 |
+| sf_1p20V_25C | 341.1 | 339.7 | 125.94 | 125.96 | +0.59 | +0.58 | 57.5 | 50.0 |
+| sf_1p20V_25C_res_wcs | 339.6 | 338.0 | 132.34 | 132.25 | +0.70 | +0.70 | 57.5 | 50.0 |
+| slow_1p08V_125C | 280.8 | 280.3 | 169.57 | 169.59 | -0.31 | -0.31 | 92.5 | 90.0 |
+| slow_1p08V_125C_res_bcs | 280.8 | 281.2 | 163.51 | 163.46 | -0.38 | -0.39 | 12.5 | 15.0 |
+| slow_1p08V_m40C | 292.7 | 289.7 | 171.13 | 171.07 | -0.70 | -0.71 | 107.5 | 100.0 |
+| slow_1p08V_m40C_res_wcs | 295.9 | 293.1 | 176.94 | 176.84 | -0.58 | -0.60 | 107.5 | 100.0 |
+| typ_1p20V_25C | 338.8 | 337.4 | 127.60 | 127.51 | +0.15 | +0.16 | 57.5 | 50.0 |
+| typ_1p20V_25C_res_wcs | 336.4 | 336.9 | 134.09 | 133.93 | +0.24 | +0.25 | 57.5 | 60.0 |
+| mc_tx, slow_1p08V_m40C_res_wcs, sample 1 | 300.2 | 297.5 | 181.91 | 181.88 | +0.04 | +0.02 | 107.5 | 100.0 |
+| mc_tx, sample 2 | 304.2 | 301.3 | 179.14 | 179.07 | -0.37 | -0.39 | 107.5 | 100.0 |
+| mc_tx, sample 3 | 305.4 | 305.3 | 181.34 | 181.30 | -0.49 | -0.49 | 112.5 | 110.0 |
+| mc_tx, sample 4 | 298.1 | 298.4 | 184.24 | 184.10 | +0.12 | +0.11 | 107.5 | 110.0 |
+
+At 10 ps tx_delay moves by 0.16 ps and tx_dcd by 0.02 % at most, and a run takes 20 s to 25 s against 42 s to 48 s (tx) and 7.9 s to 8.1 s against 14.6 s to 14.8 s (mc_tx). The swing moves by up to 4.2 mV, because the turnaround that places its samples is the extreme of a flat stretch of YP - YN and lands elsewhere on it with a different step (57.5 ps against 10 ps at fs, 25 C). That read stays a listed miss (epb:case:tx_turnaround_flat). The settled swing read at the run's own boundary agrees within 0.02 mV at both caps on all twelve corners. Both decks now cap the step at 10 ps.
+
 ## Our runner
 
 `python3 -m epb.rxbench study` runs the rx deck on the schematic (or with `--extracted FOLDER` on signoff's netlists) at the six bridge corners, each with the three resistor corners, at 150 mV and 500 mV, and prints a table and every figure past a row. `python3 -m epb.rxbench mc` runs the mc_rx deck with seeds 1 to 30 at 150 mV at tt and at ss, 1.08 V, -40 C with the worst-case resistor, and prints the spread of dcd_pct and rx_delay_ps, the mean and sigma of the input offset and the sentinels' sigma. Each run has its own folder and one thread, and `--jobs` sets how many run at once.
