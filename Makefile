@@ -7,9 +7,12 @@ export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 VENV = build/venv
 
-.PHONY: all cells extract char effort block views decks study test signoff check clean
+.PHONY: all cells extract char effort effort-run block block-run views decks study test signoff check clean
 
-all: char effort block
+# After characterisation the effort fits and the routed block run side by side, because
+# the flow keeps to one thread. The flow's own Makefile breaks under -j, so it gets -j1.
+all: char
+	$(MAKE) -j2 effort-run block-run
 
 cells:
 	$(PYTHON) -m epb build
@@ -22,10 +25,16 @@ char: extract
 
 # fits, the receiver's chain and the effort bench's deck under build/effort
 effort: extract
+	$(MAKE) effort-run
+
+effort-run:
 	$(PYTHON) -m epb.effort build $(if $(JOBS),--jobs $(JOBS))
 
 block: char
-	$(MAKE) -C flow/loopback block
+	$(MAKE) block-run
+
+block-run:
+	$(MAKE) -j1 -C flow/loopback block
 
 views: char effort
 	$(PYTHON) -m epb views

@@ -358,3 +358,26 @@ A second conversion stage ahead of the folded one was tried next, with every res
 | dcd 3 sigma bound at tt, and at ss, -40 C, worst-case resistor | 8.4 %, and 26.2 % over 24 samples, six of which miss cycles of 1010 |
 
 The preamplifier switches fully at 150 mV, so its outputs move about 0.15 V at either swing and it adds about 50 ps at ss, -40 C without easing the restoring stage. Three other second stages were tried at ss, -40 C with the worst-case resistor only: a folded stage whose outputs swing from rail to rail without feedback (764 ps to 883 ps, because only about 45 uA of folded current reaches OUT), an NMOS pair into PMOS diodes mirrored to push-pull outputs (653 ps to 930 ps, and -53 mV to -159 mV of headroom on the second pair), and a stage without a tail on crossed PMOS mirrors (no clean 1010). At that corner both device kinds need about 0.62 V to 0.75 V of gate drive at a useful current, so a PMOS diode, an NMOS pair and a tail in series fit in 1.08 V only with the pair's common mode within about 50 mV of 0.85 V, which no level set by a resistor holds over the corners. The time must therefore come from the restoring stage or the chain, whose study is still open (epb_bridge:spec:rx_delay).
+
+### More drive in the restoring stage
+
+A second study kept the folded stage's netlist and looked for time in its sizes, with the feeds and the VBP replica on rppd (one unit of 1 um by 6.1 um a side, four units of 0.5 um by 6.3 um) and the feedback still on rhigh, because an rppd feedback resistor of the same value was 25 ps to 85 ps slower at ss, -40 C. These were schematic runs of `python3 -m epb.rxbench study` and `mc` on a size option written on top of commit 482e504, which was not landed.
+
+| part | committed cell | option |
+|---|---|---|
+| pair | 5 fingers a side | 12 fingers a side |
+| tail | 16 fingers | 20 fingers |
+| restoring inverters and leaves | 2 fingers | 3 fingers |
+| feedback | rhigh 0.5 um by 5 um | rhigh 0.5 um by 4 um |
+| cross-coupled pair | 2 fingers at L = 0.13 um | 2 fingers at L = 0.3 um |
+
+| figure | option, schematic | committed cell, schematic, same runs |
+|---|---|---|
+| rx_delay at ss, -40 C, 150 mV (typical, best-case, worst-case resistor) | 555, 557, 569 ps | 585, 606, 597 ps |
+| rx_delay, worst of 36 points | 569 ps | 664 ps |
+| headroom misses over 36 points | 17, worst -133.4 mV (cascode into OUT, AP high, ff, -40 C, worst-case resistor, 500 mV) | 17, worst -172.9 mV |
+| input a wire, 150 mV | 25.6 fF to 28.4 fF | 10.2 fF |
+| input offset sigma at tt, 30 seeds | 6.1 mV | |
+| dcd 3 sigma bound at tt, and at ss, -40 C, worst-case resistor | 5.00 %, and 8.68 % | |
+
+The slowest edge at ss, -40 C with the worst-case resistor splits into 80 ps from the input to OUT, 178 ps from OUT to O1, 133 ps from O1 to Y and 178 ps through the chain, against 71, 189, 146 and 191 ps for the committed cell. The option meets rx_delay on the schematic with 31 ps kept for extraction, but not the headroom. OUT rests at the restoring inverter's threshold, and at ss, -40 C the inverter needs OUT about 0.2 V past it before O1 moves, which leaves the cascode into OUT no room at 1.08 V. A feedback resistor that gives that excursion at ss, -40 C gives too much at ff, -40 C, where the folded current is about 1.5 times larger, and a shorter resistor cut the worst miss to about -95 mV only by taking the slowest point to 598 ps. Restoring stages biased by a current of their own (an NMOS diode on OUT copied into O1, a self-biased inverter copied into O1, the mirror diodes' currents steering O1, a clamp inverter) were slower or lost bits of 1010 at 150 mV. The headroom at ff, -40 C therefore needs OUT's excursion to follow the corner, and that is where the next study starts (epb_bridge:spec:rx_headroom, epb_bridge:spec:rx_delay).

@@ -219,7 +219,7 @@ CI must end within 60 minutes on 2 cores. The plan gives each step a budget, and
 | `signoff run signoff/epb_cells.toml` (faults 103 s, arcs 98 s) | 202 s | 8 min |
 | `signoff run signoff/epb_bridge.toml`: drawn checks 49 s, spec 1715 s, faults 358 s | 2072 s | 30 min |
 
-The make step is 100 s over its budget without the effort fits. Characterisation runs 153 decks worth 655 core-seconds, of which the transmitter's 24 decks take 262 s (each copy has a bias cell of its own and a 1 ps step over the fastest input edge), the receiver's 21 decks 201 s and epb_inv_16's 21 decks 96 s.
+The make step is 100 s over its budget without the effort fits. Characterisation runs 153 decks worth 655 core-seconds, of which the transmitter's 24 decks take 262 s (each copy has a bias cell of its own and a 1 ps step over the fastest input edge), the receiver's 21 decks 201 s and epb_inv_16's 21 decks 96 s. Since then `make` runs the effort fits and the routed block side by side after characterisation, because the flow keeps to one thread, and the two took 194 s together against 237 s one after the other (a clean `make` of this Makefile on commit b60d70b, on two cores that other jobs shared). Fine steps over the edges only, as on the CML decks, made the leaf decks 23 % cheaper (147 core-seconds against 191), but moved some Liberty values by up to 2.5 ps (8 %), more than the rebuilt check allows, so they were not kept.
 
 The spec check of epb_bridge is the largest item. Seconds per run are the time from the deck to its last file in build/signoff/epb_bridge/spec, one ngspice thread each, and two runs go at once.
 
@@ -231,6 +231,8 @@ The spec check of epb_bridge is the largest item. Seconds per run are the time f
 | mc_tx, 30 samples at two points | 60 | 15.2 | 912 | about 8 s a run at a 10 ps cap, 480 |
 | mc_rx, 30 samples at two points | 60 | 11.2 | 672 | unchanged |
 | total | 171 | | 3328 | about 2650 |
+
+The clean-clone CI run of commit b60d70b, the first with the 10 ps cap, passed in 2783 s on two cores that other jobs shared: `make` 586 s, tests 217 s, epb_cells 201 s and epb_bridge 1778 s (drawn checks about 45 s, spec 1451 s, faults 327 s). Its tx runs took 24.3 s and its mc_tx runs 9.0 s on average, so the spec check's runs came to 2829 core-seconds (effort 797, rx 557, mc_rx 643).
 
 Each effort deck spends about 34 s reading its netlist, 55 s expanding the subcircuits of 6300 instances and 29 s on its operating point before 149 s of transient (ngspice's own figures on a copy of the typical deck). A .nodeset for every chain node made the operating point slower, so it was not kept. The bridge's faults take 358 s, most of it the rx_errors run of the crossed-input fault, which runs the rx bench at 24 points on one core.
 
