@@ -329,7 +329,7 @@ The plan's fifth and sixth review rounds looked at the transmitter and receiver 
      - blocks release
      - A budget per step on 2 cores, step caps of 15 ps to 20 ps where a comparison shows the same figures, and no ngspice run in a test that a bench already makes.
      - step times of each CI run on 2 cores in every closing note; the budget by step and by bench in doc/design.md (CI budget)
-     - open: the clean-clone CI run of 482e504 took 3093 s on 2 cores (make 576 s, tests 241 s, epb_cells 202 s, epb_bridge 2072 s), inside 60 minutes but over the make and epb_bridge budgets; the tx and mc_tx decks now cap the step at 10 ps (doc/receiver_bench.md, Time step), and the clean-clone CI run of b60d70b took 2783 s (make 586 s, tests 217 s, epb_cells 201 s, epb_bridge 1778 s), so only make is still over its budget
+     - open: the clean-clone CI run of 482e504 took 3093 s on 2 cores (make 576 s, tests 241 s, epb_cells 202 s, epb_bridge 2072 s), inside 60 minutes but over the make and epb_bridge budgets; the tx and mc_tx decks now cap the step at 10 ps (doc/receiver_bench.md, Time step), the clean-clone CI run of b60d70b took 2783 s (make 586 s, tests 217 s, epb_cells 201 s, epb_bridge 1778 s) and that of f868509 2918 s (make 528 s, tests 249 s, epb_cells 224 s, epb_bridge 1917 s), so make is over its budget and epb_bridge at or just over it
    * - DR30
      - The tx decks printed tail_ua as -1e6 * max(itx_high, itx_low). A supplying source's current is negative, so the smaller state was judged, and states of 205 uA and 195 uA printed 195.
      - test gap

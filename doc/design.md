@@ -234,6 +234,8 @@ The spec check of epb_bridge is the largest item. Seconds per run are the time f
 
 The clean-clone CI run of commit b60d70b, the first with the 10 ps cap, passed in 2783 s on two cores that other jobs shared: `make` 586 s, tests 217 s, epb_cells 201 s and epb_bridge 1778 s (drawn checks about 45 s, spec 1451 s, faults 327 s). Its tx runs took 24.3 s and its mc_tx runs 9.0 s on average, so the spec check's runs came to 2829 core-seconds (effort 797, rx 557, mc_rx 643).
 
+The clean-clone CI run of commit f868509, with the effort fits and the routed block side by side and nothing else on the machine, passed in 2918 s: `make` 528 s (characterisation 332 s, effort fits and routed block together 184 s), tests 249 s, epb_cells 224 s and epb_bridge 1917 s (spec 1536 s, faults 380 s). Its runs were about 10 % slower than those of b60d70b (rx 17.6 s against 15.5 s a run), so epb_bridge is at its 30-minute budget in one run and 117 s over it in the other, and `make` is still 168 s over its 6 minutes.
+
 Each effort deck spends about 34 s reading its netlist, 55 s expanding the subcircuits of 6300 instances and 29 s on its operating point before 149 s of transient (ngspice's own figures on a copy of the typical deck). A .nodeset for every chain node made the operating point slower, so it was not kept. The bridge's faults take 358 s, most of it the rx_errors run of the crossed-input fault, which runs the rx bench at 24 points on one core.
 
 The benches still to come were costed at about 3,470 core-seconds on schematic decks at a 20 ps cap (DR35: the lane at six corners 156, the rate list 505, the x4 and x8 macros 1,872, the lane Monte Carlo 780 and the crossed-input fault's lane run 156). On extracted netlists the runs so far took 1.2 to 1.4 times their schematic time (doc/receiver_bench.md, Time step), so these benches would add about 35 to 40 minutes on 2 cores to an epb_bridge step that already takes about 29 minutes with the 10 ps cap. That does not fit, so before they are added the cost per run must fall: the macro bench needs a settled operating point and one PRBS7 pass, and the effort deck and the characterisation decks are the next places to cut (their parse and expansion time, and fine steps only over the edges).
