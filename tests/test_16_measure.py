@@ -471,8 +471,8 @@ def test_step_with_bad_arguments(at, band, message):
 TX_BITS = [1] * 20 + [0] * 20 + [1, 0] * 6
 
 
-def tx_files(folder, rise=30, fall=34):
-    times, signals, starts = transmitter(TX_BITS, rise=rise, fall=fall)
+def tx_files(folder, rise=30, fall=34, shift=None):
+    times, signals, starts = transmitter(TX_BITS, rise=rise, fall=fall, shift=shift)
     path = write_wave(folder / "tx.txt", ["v(a)", "v(yp)", "v(yn)"], times,
                       [signals["a"], signals["yp"], signals["yn"]])
     marks = {"bits": TX_BITS, "starts": starts, "high_at": starts[20], "low_at": starts[40],
@@ -507,12 +507,7 @@ def test_command_line(tmp_path, capsys):
 
 def test_settled_swing_is_read_before_an_early_departure(tmp_path, capsys):
     # the edges after the runs leave the settled levels 20 ps sooner than a 1010 edge turns
-    times, signals, starts = transmitter(TX_BITS, rise=30, fall=34, shift={20: -20, 40: -20})
-    write_wave(tmp_path / "tx.txt", ["v(a)", "v(yp)", "v(yn)"], times,
-               [signals["a"], signals["yp"], signals["yn"]])
-    marks = {"bits": TX_BITS, "starts": starts, "high_at": starts[20], "low_at": starts[40],
-             "alternating": [starts[40], starts[52]], "period": 2 * UNIT * PS}
-    (tmp_path / "marks.json").write_text(json.dumps(marks))
+    tx_files(tmp_path, shift={20: -20, 40: -20})
     assert measure.main(command(tmp_path)) == 0
     found = figures(capsys.readouterr().out)
     assert found["turnaround_ps"] == pytest.approx(30 - RAMP / 2, abs=0.01)
@@ -588,16 +583,8 @@ def test_turnaround_of_a_flat_stretch_with_ripple():
     boundaries = starts[2:10]
     bumps = [boundary + 5 * PS for boundary in boundaries]
     grid = sorted(set(times) | set(bumps))
-
-    def at(values, when):
-        k = max(i for i, t in enumerate(times) if t <= when)
-        if times[k] == when:
-            return values[k]
-        share = (when - times[k]) / (times[k + 1] - times[k])
-        return values[k] + share * (values[k + 1] - values[k])
-
-    yp = [at(signals["yp"], when) + (1e-6 if when in bumps else 0.0) for when in grid]
-    yn = [at(signals["yn"], when) for when in grid]
+    yp = [sample(list(zip(times, signals["yp"])), when) + (1e-6 if when in bumps else 0.0) for when in grid]
+    yn = [sample(list(zip(times, signals["yn"])), when) for when in grid]
     lag = measure.turnaround(grid, yp, yn, boundaries)
     assert lag == pytest.approx((30 - RAMP / 2) * PS, abs=1e-15)
 

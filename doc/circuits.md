@@ -341,7 +341,7 @@ The receiver still has rhigh feeds and its 5-finger pair. A schematic study of a
 | input offset sigma at tt, 30 seeds | 6.5 mV (pair 4.1, mirrors 3.4, cascodes 2.3, output stage 1.4, feeds 0.7 mV) | 8.0 mV |
 | dcd 3 sigma bound at tt, and at ss, -40 C, worst-case resistor | 4.2 %, and 10.8 % (mean delay there 620 ps) | 6.4 %, and 11.4 % |
 
-The transmission gate conducts far more at ff and at 125 C than at ss, -40 C, so OUT moves less where the tails are largest, and it took the headroom at ff, -40 C from -110 mV to about -20 mV for about 10 ps at ss, -40 C. The candidate meets every nominal row on the schematic, but only 2 ps under rx_delay at ss, -40 C, which leaves nothing for extraction, and it misses the Monte Carlo dcd bound there. No size of this structure came under about 588 ps at that point. An lv inverter at its switching point carries about 1 uA a finger there, so it works in weak inversion, and OUT can move only from about 0.28 V to 0.78 V before the cascode or the mirror loses its headroom, so the restoring NMOS never sees more than about 0.78 V. Biasing OUT and OUTB from a self-biased replica inverter, so that the restoring inverters run open, was slower (776 ps at best), and splitting OUT into a cascode node and a mirror node kept Y on a rail at balance. The receiver therefore needs another conversion stage, which is a change to the plan's structure and gets its own review.
+The transmission gate conducts far more at ff and at 125 C than at ss, -40 C, so OUT moves less where the tails are largest, and it took the headroom at ff, -40 C from -110 mV to about -20 mV for about 10 ps at ss, -40 C. The candidate meets every nominal row on the schematic, but only 2 ps under rx_delay at ss, -40 C, which leaves nothing for extraction, and it misses the Monte Carlo dcd bound there. With every resistor on rppd, no size of this structure came under about 588 ps at that point. An lv inverter at its switching point carries about 1 uA a finger there, so it works in weak inversion, and OUT can move only from about 0.28 V to 0.78 V before the cascode or the mirror loses its headroom, so the restoring NMOS never sees more than about 0.78 V. Biasing OUT and OUTB from a self-biased replica inverter, so that the restoring inverters run open, was slower (776 ps at best), and splitting OUT into a cascode node and a mirror node kept Y on a rail at balance. The receiver therefore needs another conversion stage, which is a change to the plan's structure and gets its own review.
 
 ### A preamplifier ahead of the folded stage
 
