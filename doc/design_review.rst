@@ -396,3 +396,9 @@ The plan's fifth and sixth review rounds looked at the transmitter and receiver 
      - None yet. The listed miss names the points where it shows.
      - step runs of the schematic and extracted studies (``python3 -m epb.benches study``, with ``--extracted``)
      - open (``epb:case:bias_step_overshoot``)
+   * - DR41
+     - Leaf transition tables at slow input slews read up to 12.5 % (4.5 ps) long.
+     - blocks release
+     - Leaf decks step by error control.
+     - ``tests/test_36_leaf_steps.py``; 0.5 ps comparison (doc/design.md, Characterisation)
+     - fixed

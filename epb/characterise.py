@@ -60,8 +60,15 @@ def window_ns(slew_ns):
 
 
 def max_step_ps(slew_ns):
-    # the step cap, not the error control, sets the run time over the quiet parts
+    """A twentieth of the input ramp, within 1 ps and 20 ps, from which the CML decks' steps start."""
     return min(20.0, max(1.0, ramp_ns(slew_ns) * 1000 / 20))
+
+
+# Truncation error sets the step of the leaf and receiver decks: with signoff's own trtol of
+# 0.15 and gear integration, ngspice takes short steps wherever an output moves, at any input
+# slew and load, and long ones in between, up to the cap.
+ERROR_CONTROL = ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+LEAF_MAX_STEP_PS = 20.0
 
 
 def tran_deck(cell, netlist, corner, models, slew, loads, leakage=False):
@@ -81,8 +88,10 @@ def tran_deck(cell, netlist, corner, models, slew, loads, leakage=False):
             f"cl{k} y{k} 0 {load}p",
         ]
 
+    lines.append(ERROR_CONTROL)
+
     mid, low, high = DELAY_THRESHOLD * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
-    control = ["", ".control", f"tran 1p {stop + 0.01:.6g}n 0 {max_step_ps(slew):.3g}p"]
+    control = ["", ".control", f"tran 1p {stop + 0.01:.6g}n 0 {LEAF_MAX_STEP_PS:.3g}p"]
     names = []
     for k in range(len(loads)):
         control += [
@@ -474,10 +483,9 @@ def reduce_cml_arcs(cell, corner, slews, loads, outputs, results):
 # signoff/epb_cells.toml, which must therefore read ["0.7 * vdd", "vdd"] for AP and AN.
 RX_SWING = 0.3
 RX_SETTLE_NS = 2.0
-# Truncation error sets the step here, not a step cap: with signoff's own trtol of 0.15
-# ngspice takes short steps on the edges only, and matched a 1 ps cap within 0.1 ps at a
-# tenth of its run time.
-RX_OPTIONS = ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+# On the schematic receiver, error control matched a 1 ps step cap within 0.1 ps at a tenth
+# of its run time.
+RX_OPTIONS = ERROR_CONTROL
 RX_MAX_STEP_PS = 50.0
 RX_LEVEL_TOLERANCE = 0.001      # V between a wire's level in the deck and the one stated
 RX_VBN_DRIFT = 0.001            # V that the shared VBN may move over a deck

@@ -60,52 +60,52 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.010642, 0.0137011, 0.01964, 0.0292897, 0.0483203, 0.0861559, 0.161676", \
-  "0.0141817, 0.0176339, 0.0235073, 0.0331639, 0.0522461, 0.0901391, 0.1657", \
-  "0.0185333, 0.0236983, 0.0313826, 0.0411591, 0.0602331, 0.0981556, 0.173768", \
-  "0.0239314, 0.0313274, 0.0425228, 0.0562527, 0.076465, 0.114371, 0.189969", \
-  "0.0303074, 0.0405865, 0.0565865, 0.0765715, 0.105652, 0.147155, 0.222645", \
-  "0.0380314, 0.0521305, 0.0741292, 0.102513, 0.144542, 0.204531, 0.288466", \
-  "0.0470566, 0.0660782, 0.0962288, 0.1348, 0.193685, 0.280147, 0.402059" \
+  "0.0106378, 0.0137026, 0.0196384, 0.0292898, 0.0483272, 0.0861717, 0.161697", \
+  "0.014182, 0.0176316, 0.0235008, 0.033162, 0.0522556, 0.0901603, 0.165729", \
+  "0.0185427, 0.0237223, 0.0313831, 0.0411546, 0.0602404, 0.0981864, 0.173796", \
+  "0.0239588, 0.0313796, 0.0425636, 0.0562665, 0.0764786, 0.114387, 0.190044", \
+  "0.0306218, 0.0409273, 0.0567864, 0.0766988, 0.105756, 0.147139, 0.222712", \
+  "0.0385925, 0.0526374, 0.0745404, 0.102593, 0.144608, 0.204572, 0.288457", \
+  "0.0474146, 0.0663945, 0.0962268, 0.134858, 0.193752, 0.280208, 0.40213" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.00654504, 0.0105136, 0.0188124, 0.0326342, 0.060288, 0.115595, 0.226222", \
-  "0.00895848, 0.0118658, 0.0190462, 0.0326467, 0.0602944, 0.115603, 0.22622", \
-  "0.0137228, 0.0171412, 0.022744, 0.0340588, 0.0602935, 0.115605, 0.226233", \
-  "0.0211837, 0.0256155, 0.033204, 0.0425185, 0.0642612, 0.115759, 0.226264", \
-  "0.0322855, 0.038319, 0.0499814, 0.0631299, 0.0822794, 0.124854, 0.226579", \
-  "0.0492029, 0.0584835, 0.0739023, 0.0923595, 0.120895, 0.161286, 0.245469", \
-  "0.0741639, 0.0871668, 0.108663, 0.135538, 0.176673, 0.235803, 0.31865" \
+  "0.00652751, 0.0105221, 0.018815, 0.0326806, 0.0603364, 0.115698, 0.226562", \
+  "0.00890215, 0.0118129, 0.0190364, 0.032672, 0.0603513, 0.115719, 0.22647", \
+  "0.0135873, 0.017038, 0.0225798, 0.0339799, 0.0603251, 0.115672, 0.226534", \
+  "0.0201951, 0.0252389, 0.0327684, 0.0422554, 0.0641062, 0.115842, 0.2265", \
+  "0.0302401, 0.0374181, 0.0483502, 0.061823, 0.0817539, 0.124482, 0.226886", \
+  "0.0460156, 0.0561332, 0.0715657, 0.0910686, 0.119721, 0.160745, 0.245166", \
+  "0.0721736, 0.0860051, 0.107496, 0.135, 0.176147, 0.235401, 0.318822" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.00974463, 0.0121431, 0.0167339, 0.0241869, 0.0389027, 0.0681941, 0.126686", \
-  "0.0131786, 0.0162359, 0.0208654, 0.0283503, 0.0431094, 0.0724364, 0.130953", \
-  "0.0175651, 0.0221223, 0.0287621, 0.0368293, 0.0515879, 0.0809523, 0.139499", \
-  "0.0233129, 0.0299266, 0.0396762, 0.0516524, 0.0687447, 0.0980969, 0.156633", \
-  "0.0302641, 0.0396377, 0.0539971, 0.0718347, 0.0971679, 0.132582, 0.191097", \
-  "0.0393644, 0.0524312, 0.0727558, 0.0983056, 0.135609, 0.188183, 0.260188", \
-  "0.0509534, 0.0690442, 0.0975134, 0.133211, 0.186659, 0.263584, 0.370291" \
+  "0.00974225, 0.0121374, 0.0167319, 0.0241835, 0.0389006, 0.0681929, 0.126686", \
+  "0.0131792, 0.0162277, 0.0208584, 0.0283383, 0.0431005, 0.0724303, 0.130949", \
+  "0.0176041, 0.0221329, 0.0287632, 0.0368137, 0.0515881, 0.0809528, 0.139502", \
+  "0.0233449, 0.029953, 0.0397808, 0.0516962, 0.0687474, 0.0980978, 0.156658", \
+  "0.0306696, 0.0401167, 0.0543595, 0.0719511, 0.0972986, 0.132615, 0.191129", \
+  "0.0399333, 0.0531358, 0.0733253, 0.0986751, 0.135932, 0.188343, 0.26026", \
+  "0.0513184, 0.0694363, 0.097557, 0.133365, 0.186854, 0.263704, 0.370362" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.00502023, 0.00779015, 0.0138775, 0.0240395, 0.0443754, 0.0850534, 0.166409", \
-  "0.0074007, 0.00934365, 0.0143408, 0.0240589, 0.0443789, 0.0850568, 0.166411", \
-  "0.0117841, 0.0143388, 0.0183436, 0.026057, 0.0445523, 0.0850579, 0.166421", \
-  "0.0187962, 0.0224684, 0.0281759, 0.0351588, 0.0496751, 0.0858517, 0.166446", \
-  "0.0300469, 0.0350034, 0.0432776, 0.0540488, 0.0686026, 0.0968814, 0.168321", \
-  "0.0469852, 0.0544505, 0.0669029, 0.0825448, 0.103999, 0.135782, 0.191281", \
-  "0.0727636, 0.0843353, 0.101992, 0.124728, 0.156799, 0.203292, 0.267623" \
+  "0.00499185, 0.00777062, 0.0138713, 0.024043, 0.0443886, 0.085075, 0.16644", \
+  "0.00739537, 0.00929454, 0.0143063, 0.0240434, 0.0443884, 0.0850702, 0.16645", \
+  "0.0114644, 0.0141321, 0.0181798, 0.0259177, 0.0445108, 0.0850735, 0.166444", \
+  "0.017805, 0.0217458, 0.0275873, 0.0348343, 0.0493961, 0.0856618, 0.166463", \
+  "0.0278029, 0.0335498, 0.0422112, 0.0526635, 0.0680563, 0.0965141, 0.168043", \
+  "0.0437898, 0.052368, 0.0649303, 0.0803418, 0.102663, 0.134408, 0.190807", \
+  "0.0703861, 0.0827087, 0.101125, 0.123618, 0.156345, 0.202542, 0.267079" \
 );
         }
       }
@@ -115,35 +115,35 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.00459167, 0.00471333, 0.00485438, 0.0049617, 0.00504248, 0.00509304, 0.00512142", \
-  "0.0045356, 0.00460563, 0.00472317, 0.00484342, 0.00495615, 0.00503799, 0.00508842", \
-  "0.00463264, 0.00464397, 0.00466324, 0.0047468, 0.00485913, 0.00496566, 0.00504222", \
-  "0.00497185, 0.00486657, 0.00486084, 0.00477979, 0.00481372, 0.00489437, 0.00497886", \
-  "0.00566082, 0.00558063, 0.00539464, 0.00529393, 0.00505223, 0.00496327, 0.00497225", \
-  "0.00761064, 0.00714216, 0.00690853, 0.00643281, 0.00607522, 0.00565018, 0.00532731", \
-  "0.0112657, 0.0108211, 0.0101969, 0.00951352, 0.00864549, 0.00771595, 0.00680568" \
+  "0.00458704, 0.00470255, 0.00483009, 0.00491748, 0.00495681, 0.00493517, 0.00495906", \
+  "0.00453912, 0.00460382, 0.00470667, 0.00480673, 0.00487775, 0.00488778, 0.00493266", \
+  "0.0046231, 0.00462702, 0.00465255, 0.00471235, 0.00478218, 0.00481689, 0.00489174", \
+  "0.00493314, 0.004868, 0.00481108, 0.00476118, 0.00475168, 0.00475696, 0.00483762", \
+  "0.00571937, 0.00555878, 0.00536811, 0.00520892, 0.00500947, 0.00486031, 0.00485741", \
+  "0.00748701, 0.00720469, 0.00682564, 0.00643901, 0.00602176, 0.00553112, 0.00522303", \
+  "0.0112521, 0.0108239, 0.0101971, 0.00948633, 0.00860233, 0.00764942, 0.00676608" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "-0.000808824, -0.000676292, -0.000541987, -0.000450956, -0.000387269, -0.000349102, -0.000328096", \
-  "-0.000890585, -0.000797282, -0.000664328, -0.000548125, -0.000451348, -0.000386622, -0.00034879", \
-  "-0.000856092, -0.000817831, -0.000749911, -0.00064773, -0.000534189, -0.000441485, -0.000380622", \
-  "-0.000576516, -0.000638016, -0.000659755, -0.000646587, -0.000580437, -0.00049211, -0.000417003", \
-  "0.00013443, -1.71436e-05, -0.000178232, -0.000317814, -0.000406322, -0.000427386, -0.000400772", \
-  "0.00185269, 0.00155796, 0.00117662, 0.000781869, 0.000395076, 7.88113e-05, -0.000121048", \
-  "0.00559505, 0.00511176, 0.00441187, 0.00363952, 0.00272965, 0.0018259, 0.00105355" \
+  "-0.000816662, -0.000683696, -0.000549221, -0.000458142, -0.000394476, -0.000356344, -0.000335422", \
+  "-0.00089956, -0.000803699, -0.00067071, -0.000554199, -0.000457335, -0.000392594, -0.000354839", \
+  "-0.000861658, -0.000831159, -0.000754977, -0.000653198, -0.000539688, -0.000447075, -0.000386312", \
+  "-0.000594802, -0.000646177, -0.000673486, -0.00065404, -0.000586513, -0.00049782, -0.000422645", \
+  "0.000145285, -1.7087e-05, -0.000195206, -0.000330476, -0.000418251, -0.000435494, -0.000407368", \
+  "0.00187194, 0.001564, 0.00116193, 0.000775782, 0.000388566, 7.40971e-05, -0.000123396", \
+  "0.00559385, 0.00511367, 0.00441609, 0.00364249, 0.00273567, 0.00183287, 0.00106" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0032204;
-      rise_capacitance : 0.00321499;
-      fall_capacitance : 0.0032258;
+      capacitance : 0.00322482;
+      rise_capacitance : 0.00322459;
+      fall_capacitance : 0.00322505;
       max_transition : 0.64;
     }
   }
@@ -170,52 +170,52 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.00976269, 0.0128316, 0.0187845, 0.0284409, 0.0474716, 0.0853055, 0.160824", \
-  "0.0129745, 0.0167936, 0.0226595, 0.0323189, 0.0514028, 0.0892902, 0.16485", \
-  "0.0167823, 0.0224082, 0.0304174, 0.0403401, 0.0593965, 0.0973182, 0.172922", \
-  "0.0214446, 0.0294923, 0.0411295, 0.0552113, 0.075655, 0.113541, 0.189133", \
-  "0.0269474, 0.0380905, 0.0546212, 0.0751564, 0.104602, 0.146329, 0.221805", \
-  "0.0335876, 0.0488287, 0.0715305, 0.100376, 0.143061, 0.20347, 0.287644", \
-  "0.041419, 0.0615729, 0.0925166, 0.131947, 0.191552, 0.278638, 0.400977" \
+  "0.00976681, 0.0128395, 0.0187894, 0.0284441, 0.0474836, 0.0853244, 0.160852", \
+  "0.01298, 0.016796, 0.022659, 0.0323235, 0.0514142, 0.0893158, 0.164885", \
+  "0.0168381, 0.0224252, 0.0304306, 0.0403298, 0.0594, 0.0973444, 0.172979", \
+  "0.0215902, 0.0295476, 0.041206, 0.0552491, 0.0756612, 0.113557, 0.189202", \
+  "0.027405, 0.0384068, 0.0548813, 0.0752532, 0.104701, 0.146328, 0.221885", \
+  "0.0342635, 0.0492171, 0.0719279, 0.100577, 0.143104, 0.203507, 0.287653", \
+  "0.0416352, 0.0617927, 0.0926992, 0.132106, 0.191671, 0.278677, 0.401028" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.00562066, 0.00945666, 0.0177351, 0.0315604, 0.0592144, 0.114522, 0.225149", \
-  "0.00839144, 0.0110471, 0.0180806, 0.0315703, 0.0592197, 0.11453, 0.225146", \
-  "0.0128997, 0.0165263, 0.0219604, 0.0330664, 0.0592533, 0.114546, 0.22516", \
-  "0.0191371, 0.0246969, 0.0322145, 0.0419153, 0.0633017, 0.114709, 0.225184", \
-  "0.030766, 0.0374722, 0.0488109, 0.0622329, 0.0813944, 0.123948, 0.225589", \
-  "0.046984, 0.0570255, 0.0715795, 0.0912236, 0.120126, 0.160654, 0.244505", \
-  "0.0699065, 0.0837125, 0.106069, 0.133729, 0.175456, 0.234834, 0.317896" \
+  "0.00564304, 0.00945013, 0.0177575, 0.0316014, 0.059251, 0.114626, 0.225519", \
+  "0.00833741, 0.0110014, 0.0180552, 0.0315758, 0.0592937, 0.114654, 0.225373", \
+  "0.012497, 0.0162312, 0.0218223, 0.0330482, 0.0593066, 0.114711, 0.225419", \
+  "0.0186406, 0.0240487, 0.0319114, 0.0415633, 0.0631781, 0.114769, 0.225529", \
+  "0.0280204, 0.0357137, 0.0470763, 0.0609158, 0.0810716, 0.123587, 0.225619", \
+  "0.0429755, 0.0537244, 0.0697971, 0.0897235, 0.118774, 0.160093, 0.244435", \
+  "0.0678863, 0.0826733, 0.104999, 0.133037, 0.174773, 0.234471, 0.318095" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.0090375, 0.0114562, 0.0160625, 0.0235189, 0.0382359, 0.0675255, 0.126017", \
-  "0.0121215, 0.015436, 0.0202079, 0.0276827, 0.0424427, 0.0717708, 0.130285", \
-  "0.0160377, 0.0209602, 0.027928, 0.0361687, 0.0509355, 0.0802913, 0.138831", \
-  "0.0209696, 0.0281602, 0.0384995, 0.0507828, 0.0680952, 0.0974334, 0.155975", \
-  "0.0270643, 0.0373774, 0.0522756, 0.0704671, 0.0962104, 0.131911, 0.190448", \
-  "0.0349563, 0.0493233, 0.0703844, 0.0964098, 0.134261, 0.187255, 0.259507", \
-  "0.0453018, 0.0646292, 0.0940486, 0.130563, 0.184766, 0.262236, 0.369327" \
+  "0.00903591, 0.0114501, 0.0160586, 0.0235158, 0.0382336, 0.0675246, 0.126016", \
+  "0.0121325, 0.0154399, 0.0201954, 0.0276783, 0.0424407, 0.0717687, 0.130286", \
+  "0.0160894, 0.0209905, 0.0279336, 0.0361586, 0.0509311, 0.0802924, 0.138839", \
+  "0.0211775, 0.0283083, 0.0385825, 0.0508083, 0.0680988, 0.0974437, 0.155999", \
+  "0.0276844, 0.0378, 0.0526445, 0.0706697, 0.0963764, 0.131955, 0.190477", \
+  "0.0358026, 0.0499134, 0.0709068, 0.0968466, 0.134602, 0.187402, 0.259591", \
+  "0.0456826, 0.0649988, 0.0942071, 0.1308, 0.184961, 0.262345, 0.369409" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.00443002, 0.00701923, 0.0130904, 0.0232521, 0.0435879, 0.0842639, 0.16562", \
-  "0.00697097, 0.0088331, 0.0136529, 0.0232608, 0.0435966, 0.08427, 0.165622", \
-  "0.0109847, 0.0138403, 0.0177886, 0.0254307, 0.0437735, 0.0842875, 0.165631", \
-  "0.0173494, 0.0214061, 0.0273007, 0.0346985, 0.0490334, 0.0850759, 0.165674", \
-  "0.0290699, 0.0341128, 0.042683, 0.0535329, 0.0681558, 0.0963852, 0.167606", \
-  "0.0454766, 0.0535715, 0.0658546, 0.0815667, 0.103458, 0.135211, 0.190783", \
-  "0.0684761, 0.0807765, 0.0995598, 0.123109, 0.155943, 0.20262, 0.267114" \
+  "0.00437539, 0.00699337, 0.0130778, 0.023252, 0.0435983, 0.0842892, 0.165661", \
+  "0.00683359, 0.00876248, 0.0136239, 0.0232517, 0.0435933, 0.0842837, 0.165671", \
+  "0.0106461, 0.0135124, 0.017701, 0.0252789, 0.0437496, 0.0842875, 0.16567", \
+  "0.016585, 0.0208295, 0.0269379, 0.0343781, 0.0487885, 0.084909, 0.165668", \
+  "0.0260113, 0.0322191, 0.0412432, 0.0519781, 0.0675569, 0.0959141, 0.167304", \
+  "0.0412332, 0.0503851, 0.0635069, 0.0793143, 0.101953, 0.13391, 0.190216", \
+  "0.0665648, 0.0799039, 0.09901, 0.122155, 0.155285, 0.201814, 0.266572" \
 );
         }
       }
@@ -225,35 +225,35 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.00810417, 0.00836223, 0.00865936, 0.0088798, 0.00904203, 0.00914196, 0.0091974", \
-  "0.00805194, 0.00817347, 0.00840935, 0.00865052, 0.00887479, 0.00903504, 0.00913272", \
-  "0.00825649, 0.00829913, 0.00830982, 0.00846967, 0.00868866, 0.00889643, 0.00904428", \
-  "0.00896594, 0.00878277, 0.0087363, 0.00856048, 0.00861143, 0.0087631, 0.00892415", \
-  "0.0105448, 0.010154, 0.00987202, 0.00959495, 0.00911619, 0.00891489, 0.00892017", \
-  "0.0143996, 0.0135074, 0.0128694, 0.0119181, 0.0111787, 0.0103127, 0.00964482", \
-  "0.0218736, 0.0208086, 0.0195615, 0.0181351, 0.0163506, 0.0144614, 0.0126214" \
+  "0.00810256, 0.00834467, 0.00861488, 0.00879532, 0.00887439, 0.00883044, 0.00887268", \
+  "0.00805665, 0.0081732, 0.00837873, 0.0085791, 0.00871916, 0.00873012, 0.00881592", \
+  "0.00825984, 0.00825504, 0.00829134, 0.00840328, 0.00853739, 0.00859811, 0.00873408", \
+  "0.00892972, 0.00876614, 0.00863704, 0.00852563, 0.00849039, 0.00849514, 0.00865223", \
+  "0.0105615, 0.0101963, 0.00978107, 0.00943958, 0.00903131, 0.00870765, 0.00869049", \
+  "0.0141699, 0.0135502, 0.012743, 0.0119326, 0.0110643, 0.0100936, 0.00944022", \
+  "0.0217827, 0.0208593, 0.0195455, 0.0180728, 0.0162665, 0.01434, 0.0125382" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "-0.00210499, -0.00181311, -0.00152415, -0.00133533, -0.0012071, -0.00113183, -0.00109101", \
-  "-0.00221724, -0.00203455, -0.00176138, -0.0015249, -0.00133152, -0.00120427, -0.00113075", \
-  "-0.00209937, -0.00204315, -0.00191264, -0.00171323, -0.00149012, -0.0013093, -0.00119153", \
-  "-0.00151138, -0.00163019, -0.00170923, -0.00169125, -0.00156992, -0.00140217, -0.00125903", \
-  "5.33718e-05, -0.000348483, -0.000704219, -0.00100953, -0.00120337, -0.00125918, -0.00121756", \
-  "0.00357254, 0.00287553, 0.00205928, 0.00122863, 0.000425992, -0.000228336, -0.000644169", \
-  "0.01114, 0.0100734, 0.00860941, 0.0070021, 0.00513299, 0.00329135, 0.00172356" \
+  "-0.0021184, -0.00182637, -0.00153719, -0.0013484, -0.00122035, -0.0011452, -0.00110447", \
+  "-0.00223666, -0.0020452, -0.00177261, -0.00153583, -0.00134249, -0.00121533, -0.00114195", \
+  "-0.00211056, -0.00206643, -0.00192334, -0.00172384, -0.00150067, -0.00131999, -0.00120238", \
+  "-0.0015189, -0.0016531, -0.00173106, -0.00170611, -0.00158151, -0.00141285, -0.00126961", \
+  "3.37597e-05, -0.000340679, -0.00073715, -0.00103244, -0.00122658, -0.00127528, -0.00123032", \
+  "0.0035739, 0.00289476, 0.00203119, 0.00121785, 0.000413397, -0.000237044, -0.000648573", \
+  "0.0111164, 0.0100824, 0.00861357, 0.00700821, 0.00514546, 0.00330601, 0.00173695" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00610596;
-      rise_capacitance : 0.00609616;
-      fall_capacitance : 0.00611577;
+      capacitance : 0.00611445;
+      rise_capacitance : 0.00611408;
+      fall_capacitance : 0.00611482;
       max_transition : 0.64;
     }
   }
@@ -280,52 +280,52 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.00973718, 0.0128022, 0.0187501, 0.0284027, 0.0474308, 0.0852631, 0.160781", \
-  "0.0129418, 0.0167646, 0.0226271, 0.0322839, 0.0513639, 0.0892493, 0.164807", \
-  "0.0167473, 0.0223748, 0.0303844, 0.040308, 0.0593606, 0.0972794, 0.17288", \
-  "0.0214068, 0.0294543, 0.0410946, 0.0551774, 0.0756229, 0.113505, 0.189095", \
-  "0.0269093, 0.0380548, 0.0545849, 0.0751224, 0.104569, 0.146296, 0.221769", \
-  "0.0335475, 0.0487922, 0.0714943, 0.100338, 0.143025, 0.203437, 0.287611", \
-  "0.0413768, 0.0615333, 0.0924766, 0.131909, 0.191516, 0.278604, 0.400944" \
+  "0.00973913, 0.0128085, 0.0187514, 0.0284044, 0.0474369, 0.0852764, 0.16081", \
+  "0.0129468, 0.0167669, 0.022628, 0.032287, 0.0513713, 0.0892673, 0.16484", \
+  "0.0168062, 0.0223935, 0.0303973, 0.0402954, 0.0593684, 0.0972998, 0.172914", \
+  "0.0215581, 0.0295124, 0.0411733, 0.0552154, 0.0756275, 0.113521, 0.18915", \
+  "0.0273699, 0.0383694, 0.0548459, 0.0752204, 0.104669, 0.146286, 0.221835", \
+  "0.0342053, 0.0491842, 0.0718939, 0.100538, 0.143069, 0.203465, 0.287593", \
+  "0.0415652, 0.0617539, 0.0926605, 0.132068, 0.191639, 0.278636, 0.400989" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.00562786, 0.0094533, 0.017731, 0.0315578, 0.0592115, 0.114519, 0.225146", \
-  "0.00840015, 0.0110542, 0.0180812, 0.0315678, 0.059217, 0.114527, 0.225143", \
-  "0.0128964, 0.0165295, 0.0219671, 0.0330655, 0.0592504, 0.114543, 0.225157", \
-  "0.019117, 0.0247041, 0.0322159, 0.0419218, 0.0633075, 0.114707, 0.22518", \
-  "0.0307614, 0.0374807, 0.0488083, 0.0622329, 0.0813983, 0.12395, 0.22559", \
-  "0.0469758, 0.057027, 0.0715782, 0.0912234, 0.120131, 0.16066, 0.244506", \
-  "0.0698968, 0.0836992, 0.106061, 0.13373, 0.175457, 0.234835, 0.317898" \
+  "0.00565754, 0.00944068, 0.0177377, 0.0315768, 0.0592694, 0.114596, 0.225265", \
+  "0.00834312, 0.0110049, 0.0180527, 0.0315837, 0.0592694, 0.114629, 0.22534", \
+  "0.0124954, 0.0162157, 0.0218188, 0.0330224, 0.0592518, 0.114595, 0.225319", \
+  "0.0186189, 0.0240219, 0.0318841, 0.0415257, 0.0631601, 0.114665, 0.225291", \
+  "0.0280327, 0.0356776, 0.0470689, 0.0608792, 0.0810021, 0.123467, 0.225621", \
+  "0.0429995, 0.0536535, 0.0697526, 0.0896838, 0.118703, 0.159974, 0.244291", \
+  "0.0678212, 0.0825999, 0.104952, 0.133026, 0.174681, 0.234252, 0.317873" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.00901579, 0.0114311, 0.0160333, 0.0234877, 0.0382029, 0.0674917, 0.125982", \
-  "0.0120933, 0.0154086, 0.0201816, 0.0276531, 0.0424114, 0.0717377, 0.130252", \
-  "0.0160084, 0.0209301, 0.0278991, 0.0361416, 0.0509063, 0.0802597, 0.138798", \
-  "0.0209361, 0.0281279, 0.0384707, 0.050755, 0.0680682, 0.0974035, 0.155943", \
-  "0.0270287, 0.0373459, 0.0522446, 0.0704353, 0.0961806, 0.131883, 0.190418", \
-  "0.0349173, 0.0492898, 0.0703522, 0.0963772, 0.13423, 0.187226, 0.259479", \
-  "0.0452601, 0.064591, 0.0940106, 0.130529, 0.184734, 0.262205, 0.369298" \
+  "0.00901468, 0.0114251, 0.0160302, 0.0234852, 0.0382019, 0.0674919, 0.125984", \
+  "0.0121105, 0.0154175, 0.0201731, 0.0276532, 0.0424137, 0.0717403, 0.130256", \
+  "0.0160709, 0.0209702, 0.0279122, 0.036137, 0.0509073, 0.0802659, 0.138811", \
+  "0.0211512, 0.0282886, 0.0385622, 0.0507867, 0.0680773, 0.0974204, 0.155974", \
+  "0.0276508, 0.0377794, 0.0526235, 0.0706472, 0.096353, 0.131934, 0.190453", \
+  "0.0358142, 0.0498898, 0.0708843, 0.096823, 0.13458, 0.187379, 0.25957", \
+  "0.0457044, 0.0649873, 0.0941873, 0.13078, 0.184945, 0.262327, 0.369393" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.00443651, 0.00702093, 0.0130881, 0.0232501, 0.0435858, 0.0842619, 0.165618", \
-  "0.00697706, 0.00884075, 0.0136601, 0.0232595, 0.0435943, 0.0842678, 0.16562", \
-  "0.0109918, 0.0138478, 0.0177968, 0.0254352, 0.043774, 0.0842856, 0.16563", \
-  "0.017351, 0.0214106, 0.0272965, 0.0347052, 0.049036, 0.0850748, 0.165672", \
-  "0.029071, 0.0341264, 0.0426926, 0.0535412, 0.0681653, 0.0963953, 0.167607", \
-  "0.045476, 0.0535795, 0.0658592, 0.0815687, 0.103467, 0.135216, 0.190792", \
-  "0.0684721, 0.0807584, 0.0995661, 0.123107, 0.155951, 0.202627, 0.267121" \
+  "0.00438409, 0.00699206, 0.013077, 0.0232464, 0.0435886, 0.084279, 0.165654", \
+  "0.00682042, 0.00877304, 0.0136256, 0.0232471, 0.0435882, 0.084281, 0.165658", \
+  "0.0106416, 0.0135074, 0.0177017, 0.0252829, 0.0437474, 0.0842849, 0.165665", \
+  "0.0165937, 0.0208419, 0.0269411, 0.0343788, 0.0487946, 0.0849163, 0.165663", \
+  "0.025931, 0.032248, 0.0412033, 0.0519739, 0.067561, 0.0959128, 0.167288", \
+  "0.0411665, 0.0503335, 0.0635315, 0.0793061, 0.101944, 0.133904, 0.190197", \
+  "0.066616, 0.0797346, 0.0990056, 0.122098, 0.155269, 0.201801, 0.266558" \
 );
         }
       }
@@ -335,35 +335,35 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.0159619, 0.0164704, 0.0170555, 0.0174898, 0.01781, 0.0180054, 0.0181163", \
-  "0.0158614, 0.0160989, 0.0165632, 0.0170382, 0.01748, 0.0177968, 0.0179869", \
-  "0.0162709, 0.0163534, 0.01637, 0.0166834, 0.0171144, 0.0175209, 0.017814", \
-  "0.0176895, 0.0173238, 0.0172266, 0.0168719, 0.0169665, 0.0172622, 0.0175777", \
-  "0.0208526, 0.0200656, 0.0195021, 0.0189437, 0.0179829, 0.0175737, 0.0175763", \
-  "0.0285573, 0.0267777, 0.0254968, 0.0235943, 0.0221131, 0.0203773, 0.0190336", \
-  "0.0435085, 0.0413785, 0.0388836, 0.0360293, 0.0324591, 0.0286773, 0.0249919" \
+  "0.0159682, 0.0164521, 0.0170015, 0.0173853, 0.0176015, 0.0175896, 0.0174682", \
+  "0.0158782, 0.0161165, 0.0165382, 0.0169615, 0.0172979, 0.0174048, 0.0173705", \
+  "0.0162891, 0.0162701, 0.0163694, 0.0166178, 0.0169415, 0.0171434, 0.017216", \
+  "0.0176281, 0.0172984, 0.0170336, 0.0168612, 0.0168543, 0.0169428, 0.0170444", \
+  "0.0208881, 0.0201602, 0.0193355, 0.0186422, 0.0179169, 0.0173744, 0.0171341", \
+  "0.0281038, 0.0268643, 0.0252599, 0.0236438, 0.021927, 0.0200764, 0.0186098", \
+  "0.04333, 0.0414838, 0.0388592, 0.0359256, 0.0323443, 0.0285018, 0.0245682" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "-0.00399027, -0.00341535, -0.00284647, -0.00247463, -0.00222197, -0.00207357, -0.00199306", \
-  "-0.00421026, -0.00385173, -0.00331367, -0.00284795, -0.00246701, -0.00221623, -0.0020713", \
-  "-0.00397288, -0.00386333, -0.00360903, -0.00321723, -0.00277842, -0.00242263, -0.00219079", \
-  "-0.00279566, -0.00303409, -0.00319632, -0.00316587, -0.00293059, -0.00260258, -0.00232212", \
-  "0.000337145, -0.000470833, -0.00118209, -0.00179695, -0.00218987, -0.00230909, -0.00223338", \
-  "0.0073762, 0.00597896, 0.00434778, 0.00268293, 0.00107447, -0.00023959, -0.00107887", \
-  "0.0225136, 0.020377, 0.0174488, 0.0142328, 0.0104923, 0.00680556, 0.00366442" \
+  "-0.00401452, -0.00344087, -0.00287215, -0.00250059, -0.00224828, -0.00210012, -0.00201979", \
+  "-0.00424655, -0.00387175, -0.00333625, -0.00287027, -0.00248942, -0.00223878, -0.00209411", \
+  "-0.00399422, -0.00391052, -0.00363112, -0.00323971, -0.00280073, -0.00244491, -0.00221312", \
+  "-0.0028131, -0.00308426, -0.00324332, -0.00319876, -0.00295688, -0.00262641, -0.00234481", \
+  "0.000292499, -0.000458037, -0.00125185, -0.00184481, -0.00223869, -0.00234378, -0.00226105", \
+  "0.00737576, 0.00601412, 0.00428463, 0.00265573, 0.00104345, -0.000262501, -0.00109198", \
+  "0.0224596, 0.0203875, 0.0174465, 0.0142339, 0.0105065, 0.00682514, 0.00368342" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0119202;
-      rise_capacitance : 0.0119011;
-      fall_capacitance : 0.0119392;
+      capacitance : 0.0119387;
+      rise_capacitance : 0.0119373;
+      fall_capacitance : 0.0119402;
       max_transition : 0.64;
     }
   }
@@ -390,52 +390,52 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.00972439, 0.0127874, 0.0187329, 0.0283835, 0.0474104, 0.0852419, 0.160759", \
-  "0.0129255, 0.0167501, 0.0226108, 0.0322664, 0.0513445, 0.0892288, 0.164786", \
-  "0.0167299, 0.0223582, 0.0303679, 0.040292, 0.0593426, 0.09726, 0.17286", \
-  "0.0213879, 0.0294354, 0.0410772, 0.0551605, 0.0756068, 0.113487, 0.189075", \
-  "0.0268903, 0.038037, 0.0545668, 0.0751054, 0.104552, 0.14628, 0.221751", \
-  "0.0335275, 0.0487739, 0.0714762, 0.100319, 0.143006, 0.203421, 0.287595", \
-  "0.0413558, 0.0615136, 0.0924567, 0.131889, 0.191497, 0.278586, 0.400927" \
+  "0.00972252, 0.0127899, 0.0187331, 0.0283831, 0.0474137, 0.0852508, 0.160778", \
+  "0.0129324, 0.0167547, 0.0226131, 0.0322699, 0.0513503, 0.0892416, 0.164809", \
+  "0.0167861, 0.0223774, 0.0303803, 0.0402774, 0.0593474, 0.0972794, 0.172894", \
+  "0.021539, 0.0294946, 0.0411547, 0.055196, 0.0756079, 0.113499, 0.189117", \
+  "0.0273477, 0.0383533, 0.0548289, 0.0752017, 0.104647, 0.146265, 0.221805", \
+  "0.0342018, 0.049163, 0.0718738, 0.100521, 0.143053, 0.203444, 0.287566", \
+  "0.0415416, 0.0617314, 0.0926423, 0.132045, 0.191619, 0.278627, 0.400969" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.00563202, 0.00945157, 0.0177289, 0.0315565, 0.0592101, 0.114518, 0.225144", \
-  "0.00840433, 0.0110576, 0.0180814, 0.0315665, 0.0592157, 0.114525, 0.225142", \
-  "0.0128947, 0.016531, 0.0219704, 0.033065, 0.059249, 0.114541, 0.225155", \
-  "0.0191153, 0.0247077, 0.0322166, 0.0419249, 0.0633104, 0.114706, 0.225178", \
-  "0.0307591, 0.037485, 0.048807, 0.0622329, 0.0814003, 0.12395, 0.225591", \
-  "0.0469718, 0.0570278, 0.0715776, 0.0912233, 0.120133, 0.160662, 0.244507", \
-  "0.0698919, 0.0836925, 0.106056, 0.133731, 0.175457, 0.234835, 0.317899" \
+  "0.00564391, 0.00943944, 0.017734, 0.0315662, 0.0592407, 0.114581, 0.225305", \
+  "0.00834711, 0.0110035, 0.0180437, 0.0315718, 0.0592462, 0.114562, 0.225223", \
+  "0.0124872, 0.0162132, 0.0218173, 0.0330254, 0.059247, 0.114562, 0.225293", \
+  "0.0186018, 0.0240058, 0.0318653, 0.0415206, 0.0631304, 0.114683, 0.225267", \
+  "0.0280313, 0.0356785, 0.0470399, 0.0608506, 0.0809917, 0.123492, 0.225618", \
+  "0.0429584, 0.0537025, 0.0697471, 0.089646, 0.118657, 0.159906, 0.244095", \
+  "0.0677645, 0.0826403, 0.104918, 0.132996, 0.174632, 0.234195, 0.317718" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.00900503, 0.0114185, 0.0160186, 0.023472, 0.0381865, 0.0674748, 0.125965", \
-  "0.0120791, 0.0153949, 0.0201685, 0.0276383, 0.0423957, 0.0717212, 0.130235", \
-  "0.0159938, 0.020915, 0.0278846, 0.036128, 0.0508917, 0.0802439, 0.138781", \
-  "0.0209194, 0.0281118, 0.0384563, 0.0507411, 0.0680548, 0.0973886, 0.155928", \
-  "0.027011, 0.0373301, 0.0522291, 0.0704194, 0.0961657, 0.131869, 0.190404", \
-  "0.0348977, 0.049273, 0.0703361, 0.0963609, 0.134215, 0.187212, 0.259465", \
-  "0.0452392, 0.0645719, 0.0939917, 0.130512, 0.184719, 0.26219, 0.369283" \
+  "0.00900632, 0.0114152, 0.0160185, 0.0234727, 0.0381884, 0.0674782, 0.125969", \
+  "0.0120995, 0.015406, 0.0201615, 0.0276408, 0.0424004, 0.071726, 0.130242", \
+  "0.0160509, 0.020959, 0.0279016, 0.0361261, 0.0508952, 0.0802533, 0.138799", \
+  "0.0211583, 0.0282787, 0.0385515, 0.0507762, 0.0680672, 0.0974104, 0.155963", \
+  "0.0276395, 0.0377632, 0.0526103, 0.0706362, 0.0963423, 0.131924, 0.190442", \
+  "0.0357656, 0.0498705, 0.0708736, 0.0968146, 0.134574, 0.187374, 0.259565", \
+  "0.0456449, 0.0649546, 0.094173, 0.130769, 0.184936, 0.26232, 0.369384" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.00443962, 0.00702257, 0.013087, 0.0232491, 0.0435848, 0.0842609, 0.165616", \
-  "0.00698001, 0.00884447, 0.0136637, 0.0232588, 0.0435931, 0.0842667, 0.165619", \
-  "0.0109952, 0.0138515, 0.0178013, 0.0254375, 0.0437742, 0.0842846, 0.165629", \
-  "0.0173517, 0.0214128, 0.0272982, 0.0347085, 0.0490372, 0.0850743, 0.165671", \
-  "0.0290715, 0.0341332, 0.0426975, 0.0535454, 0.0681701, 0.0964003, 0.167607", \
-  "0.0454759, 0.0535837, 0.0658616, 0.0815697, 0.103472, 0.135218, 0.190797", \
-  "0.0684701, 0.0807493, 0.0995692, 0.123106, 0.155955, 0.20263, 0.267124" \
+  "0.00438517, 0.00699367, 0.013075, 0.0232467, 0.0435867, 0.0842809, 0.165659", \
+  "0.00682143, 0.00877288, 0.013626, 0.0232454, 0.0435895, 0.0842813, 0.165648", \
+  "0.0106367, 0.0135089, 0.0176979, 0.0252832, 0.0437474, 0.0842748, 0.165647", \
+  "0.0165702, 0.0208332, 0.0269217, 0.0343736, 0.0487932, 0.0849055, 0.165659", \
+  "0.0259792, 0.0322774, 0.0412318, 0.0519712, 0.0675556, 0.0959137, 0.167297", \
+  "0.0411751, 0.0503904, 0.0635233, 0.0792935, 0.101932, 0.133891, 0.190183", \
+  "0.0666285, 0.0797999, 0.0990049, 0.122143, 0.155263, 0.201791, 0.266564" \
 );
         }
       }
@@ -445,35 +445,35 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.0316771, 0.0326862, 0.0338477, 0.0347093, 0.0353442, 0.0357336, 0.0359527", \
-  "0.0314803, 0.0319499, 0.0328709, 0.033813, 0.0346908, 0.0353178, 0.035698", \
-  "0.0322994, 0.0324621, 0.0324906, 0.0331107, 0.0339634, 0.0347726, 0.0353521", \
-  "0.0351363, 0.0344059, 0.0342071, 0.0334948, 0.0336783, 0.0342604, 0.0348848", \
-  "0.0414682, 0.0398888, 0.0387619, 0.0376409, 0.0357176, 0.0348913, 0.0348887", \
-  "0.056873, 0.0533184, 0.0507516, 0.0469467, 0.0439794, 0.0405051, 0.0378124", \
-  "0.0867783, 0.0825181, 0.0775282, 0.0718179, 0.0646741, 0.0571105, 0.0497343" \
+  "0.0316986, 0.0326706, 0.0337791, 0.0345759, 0.0350643, 0.0351752, 0.0349944", \
+  "0.0315267, 0.0320093, 0.0328649, 0.0337338, 0.0344703, 0.034832, 0.0347845", \
+  "0.0323464, 0.0323067, 0.0325281, 0.033054, 0.0337588, 0.0342882, 0.0344611", \
+  "0.0350238, 0.0343648, 0.0338264, 0.0335304, 0.0335885, 0.0338842, 0.0340994", \
+  "0.0415473, 0.0400887, 0.0384385, 0.0370469, 0.0356886, 0.0347593, 0.0343369", \
+  "0.0559747, 0.0534974, 0.0502929, 0.0470827, 0.0436058, 0.0401039, 0.0372857", \
+  "0.0864259, 0.0827325, 0.0774913, 0.0716423, 0.0644972, 0.0567924, 0.0490691" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "-0.00776079, -0.00661975, -0.00549101, -0.00475312, -0.00425157, -0.00395691, -0.00379705", \
-  "-0.00819623, -0.00748598, -0.00641815, -0.0054939, -0.00473786, -0.00424004, -0.0039523", \
-  "-0.0077197, -0.00750356, -0.00700171, -0.00622511, -0.00535493, -0.00464914, -0.00418917", \
-  "-0.00536414, -0.00584177, -0.00617039, -0.00611497, -0.00565179, -0.00500328, -0.00444816", \
-  "0.000904837, -0.000715429, -0.0021377, -0.00337169, -0.00416274, -0.0044088, -0.0042649", \
-  "0.0149836, 0.0121858, 0.00892478, 0.00559161, 0.00237152, -0.000261978, -0.00194815", \
-  "0.0452608, 0.0409846, 0.0351275, 0.0286943, 0.021211, 0.0138342, 0.00754631" \
+  "-0.00780704, -0.00667073, -0.00554336, -0.00480631, -0.00430552, -0.00401137, -0.00385183", \
+  "-0.00826754, -0.0075257, -0.00646454, -0.00554018, -0.00478399, -0.00428606, -0.00399856", \
+  "-0.00776252, -0.00759925, -0.00704755, -0.00627279, -0.00540237, -0.00469622, -0.00423603", \
+  "-0.00541095, -0.00595475, -0.00627448, -0.00618991, -0.00571284, -0.00505786, -0.00449883", \
+  "0.000797816, -0.00070616, -0.00229389, -0.00348101, -0.00427289, -0.00448928, -0.00432896", \
+  "0.0149477, 0.0122208, 0.00875883, 0.00549912, 0.00227316, -0.000338813, -0.00199777", \
+  "0.0451514, 0.0410019, 0.0351149, 0.0286842, 0.0212236, 0.0138561, 0.007569" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0235485;
-      rise_capacitance : 0.0235111;
-      fall_capacitance : 0.0235859;
+      capacitance : 0.0235881;
+      rise_capacitance : 0.0235877;
+      fall_capacitance : 0.0235886;
       max_transition : 0.64;
     }
   }
@@ -500,52 +500,52 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.00971798, 0.01278, 0.0187243, 0.028374, 0.0474002, 0.0852313, 0.160749", \
-  "0.0129173, 0.0167429, 0.0226027, 0.0322576, 0.0513348, 0.0892185, 0.164775", \
-  "0.0167211, 0.0223498, 0.0303597, 0.0402839, 0.0593337, 0.0972503, 0.172849", \
-  "0.0213785, 0.0294259, 0.0410684, 0.055152, 0.0755987, 0.113478, 0.189065", \
-  "0.0268808, 0.0380281, 0.0545577, 0.0750969, 0.104543, 0.146272, 0.221741", \
-  "0.0335175, 0.0487648, 0.0714672, 0.10031, 0.142997, 0.203412, 0.287586", \
-  "0.0413452, 0.0615037, 0.0924467, 0.13188, 0.191488, 0.278578, 0.400919" \
+  "0.00971658, 0.0127812, 0.0187242, 0.0283735, 0.047402, 0.0852369, 0.160755", \
+  "0.0129249, 0.0167465, 0.0226046, 0.0322604, 0.0513408, 0.0892284, 0.164791", \
+  "0.0167832, 0.0223695, 0.0303731, 0.04027, 0.0593382, 0.097267, 0.172878", \
+  "0.021528, 0.0294859, 0.0411466, 0.055188, 0.0755959, 0.11349, 0.189111", \
+  "0.0273446, 0.0383422, 0.0548192, 0.0751945, 0.104638, 0.146254, 0.2218", \
+  "0.034197, 0.0491433, 0.0718652, 0.100513, 0.143045, 0.203434, 0.287556", \
+  "0.0415378, 0.0617294, 0.0926338, 0.132038, 0.191616, 0.278613, 0.400964" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.00563514, 0.00945069, 0.0177279, 0.0315559, 0.0592093, 0.114517, 0.225143", \
-  "0.00840637, 0.0110593, 0.0180815, 0.0315659, 0.059215, 0.114524, 0.225141", \
-  "0.0128937, 0.0165317, 0.0219721, 0.0330648, 0.0592483, 0.11454, 0.225154", \
-  "0.0191144, 0.0247094, 0.0322169, 0.0419265, 0.0633118, 0.114705, 0.225177", \
-  "0.0307579, 0.0374871, 0.0488063, 0.0622329, 0.0814013, 0.123951, 0.225592", \
-  "0.0469697, 0.0570281, 0.0715773, 0.0912232, 0.120134, 0.160664, 0.244507", \
-  "0.0698895, 0.0836891, 0.106054, 0.133731, 0.175458, 0.234835, 0.317901" \
+  "0.00563887, 0.00943634, 0.0177321, 0.0315598, 0.0592267, 0.114544, 0.225254", \
+  "0.00834434, 0.0110103, 0.0180441, 0.0315595, 0.0592333, 0.114559, 0.225244", \
+  "0.0124918, 0.0162032, 0.0218137, 0.0330192, 0.0592284, 0.114573, 0.225206", \
+  "0.0186141, 0.0240116, 0.0318572, 0.0415212, 0.0631196, 0.114646, 0.225235", \
+  "0.0280254, 0.0356738, 0.0470287, 0.0608327, 0.08098, 0.123455, 0.225552", \
+  "0.0429797, 0.0536259, 0.0697124, 0.089632, 0.118606, 0.159883, 0.244141", \
+  "0.0678882, 0.0825254, 0.104918, 0.132955, 0.17459, 0.234124, 0.31768" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.00899964, 0.0114122, 0.0160113, 0.0234642, 0.0381782, 0.0674663, 0.125957", \
-  "0.0120721, 0.015388, 0.0201619, 0.0276309, 0.0423878, 0.0717129, 0.130226", \
-  "0.0159865, 0.0209075, 0.0278774, 0.0361212, 0.0508844, 0.080236, 0.138773", \
-  "0.020911, 0.0281038, 0.0384491, 0.0507341, 0.068048, 0.0973811, 0.15592", \
-  "0.0270021, 0.0373223, 0.0522213, 0.0704115, 0.0961722, 0.131845, 0.190388", \
-  "0.0348879, 0.0492645, 0.070328, 0.0963528, 0.134212, 0.187274, 0.259505", \
-  "0.0452288, 0.0645623, 0.0939822, 0.130503, 0.184711, 0.262183, 0.369276" \
+  "0.00900113, 0.0114093, 0.0160113, 0.0234649, 0.0381801, 0.0674698, 0.125961", \
+  "0.0120945, 0.0154007, 0.020156, 0.0276344, 0.0423931, 0.0717191, 0.130234", \
+  "0.0160544, 0.0209544, 0.0278961, 0.0361209, 0.0508899, 0.0802481, 0.138793", \
+  "0.02114, 0.0282718, 0.0385461, 0.0507708, 0.068062, 0.097405, 0.155957", \
+  "0.0276299, 0.0377568, 0.0526048, 0.0706318, 0.0963393, 0.13192, 0.19044", \
+  "0.0357693, 0.0498555, 0.0708658, 0.0968098, 0.134569, 0.187373, 0.259565", \
+  "0.0456392, 0.0649437, 0.094163, 0.130763, 0.184932, 0.262319, 0.369383" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.00444114, 0.00702336, 0.0130864, 0.0232486, 0.0435843, 0.0842603, 0.165616", \
-  "0.00698146, 0.0088463, 0.0136654, 0.0232585, 0.0435926, 0.0842662, 0.165619", \
-  "0.0109969, 0.0138534, 0.0178035, 0.0254386, 0.0437744, 0.0842841, 0.165628", \
-  "0.0173521, 0.0214138, 0.0272997, 0.0347102, 0.0490378, 0.085074, 0.165671", \
-  "0.0290718, 0.0341365, 0.0426998, 0.0535027, 0.0684166, 0.0963679, 0.167631", \
-  "0.0454758, 0.0535859, 0.0658627, 0.0815237, 0.103271, 0.13511, 0.190615", \
-  "0.0684691, 0.0807447, 0.0995708, 0.123105, 0.155957, 0.202632, 0.267126" \
+  "0.00438023, 0.00699401, 0.013074, 0.0232458, 0.0435839, 0.0842791, 0.165641", \
+  "0.00682566, 0.00877486, 0.0136266, 0.0232457, 0.0435838, 0.0842788, 0.165643", \
+  "0.0106379, 0.0135041, 0.0177005, 0.0252831, 0.0437469, 0.0842753, 0.165652", \
+  "0.0165512, 0.0208087, 0.0269312, 0.0343734, 0.0487911, 0.0849106, 0.165647", \
+  "0.0259452, 0.0322177, 0.0412121, 0.0519686, 0.0675526, 0.0959063, 0.16729", \
+  "0.0411751, 0.0503213, 0.0634978, 0.0792948, 0.101933, 0.13389, 0.190181", \
+  "0.0665836, 0.0797932, 0.0990075, 0.122116, 0.155259, 0.201784, 0.266557" \
 );
         }
       }
@@ -555,35 +555,35 @@ library (epb_cells_fast_1p32V_m40C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.0631133, 0.0651238, 0.0674372, 0.0691545, 0.0704191, 0.0711953, 0.0716336", \
-  "0.0627238, 0.0636575, 0.0654915, 0.0673699, 0.0691162, 0.0703676, 0.0711187", \
-  "0.0643625, 0.0646851, 0.0647377, 0.0659706, 0.0676708, 0.0692799, 0.0704323", \
-  "0.0700358, 0.0685757, 0.0681736, 0.0667454, 0.0671058, 0.0682634, 0.0695082", \
-  "0.082705, 0.0795413, 0.0772881, 0.0750415, 0.071191, 0.0695318, 0.0695213", \
-  "0.11351, 0.106406, 0.101267, 0.0936559, 0.0877211, 0.0807661, 0.0753686", \
-  "0.173324, 0.164803, 0.154821, 0.143401, 0.129112, 0.113981, 0.0992205" \
+  "0.0631608, 0.0651178, 0.0673435, 0.0689618, 0.0700138, 0.0703742, 0.0701156", \
+  "0.0628174, 0.0637983, 0.0655179, 0.067292, 0.0688232, 0.0696575, 0.0697195", \
+  "0.0644698, 0.0643973, 0.0648539, 0.0659376, 0.067416, 0.0686146, 0.0690727", \
+  "0.0698235, 0.068505, 0.0674292, 0.0668814, 0.0670781, 0.0678094, 0.068373", \
+  "0.0828648, 0.0799519, 0.0766545, 0.0738601, 0.071261, 0.0695675, 0.0688217", \
+  "0.111718, 0.106765, 0.100356, 0.0939568, 0.086978, 0.0801615, 0.0747615", \
+  "0.172616, 0.165238, 0.154752, 0.14308, 0.128804, 0.113377, 0.0981645" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "-0.0153077, -0.0130344, -0.0107859, -0.00931585, -0.00831653, -0.00772937, -0.00741079", \
-  "-0.016174, -0.0147603, -0.0126329, -0.0107916, -0.0092853, -0.0082934, -0.00772003", \
-  "-0.0152191, -0.0147897, -0.0137928, -0.0122466, -0.0105137, -0.00910792, -0.00819168", \
-  "-0.0105069, -0.0114629, -0.0121243, -0.0120189, -0.0110999, -0.00981044, -0.00870598", \
-  "0.00170888, -0.000953695, -0.00409123, -0.00653209, -0.00815373, -0.00861982, -0.00833274", \
-  "0.0298772, 0.0249819, 0.0180459, 0.0114557, 0.0049855, -0.000305567, -0.00366447", \
-  "0.0907497, 0.0821937, 0.0704792, 0.0576116, 0.0426424, 0.0278853, 0.0153043" \
+  "-0.0153957, -0.0131328, -0.0108882, -0.00942047, -0.00842283, -0.00783682, -0.00751895", \
+  "-0.0163126, -0.0148374, -0.012726, -0.0108857, -0.00937953, -0.00838751, -0.00781467", \
+  "-0.0153123, -0.0149886, -0.0138915, -0.0123491, -0.0106148, -0.00920702, -0.00828928", \
+  "-0.0106109, -0.0117, -0.0123411, -0.0121767, -0.0112301, -0.00992669, -0.00881293", \
+  "0.00178933, -0.00122184, -0.00439801, -0.00677165, -0.00835761, -0.00879447, -0.00847657", \
+  "0.0300857, 0.0246248, 0.0176941, 0.0111704, 0.00471715, -0.00050615, -0.00382274", \
+  "0.0905251, 0.0822207, 0.0704371, 0.0575659, 0.0426337, 0.0278897, 0.0153128" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0468053;
-      rise_capacitance : 0.0467311;
-      fall_capacitance : 0.0468795;
+      capacitance : 0.0468873;
+      rise_capacitance : 0.0468886;
+      fall_capacitance : 0.0468861;
       max_transition : 0.64;
     }
   }

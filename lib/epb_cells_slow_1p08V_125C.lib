@@ -60,52 +60,52 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0215926, 0.0291645, 0.0436155, 0.0671842, 0.113935, 0.207169, 0.393478", \
-  "0.025653, 0.0332189, 0.047783, 0.0714855, 0.118351, 0.211662, 0.398015", \
-  "0.0345063, 0.0418903, 0.0564353, 0.0802287, 0.127234, 0.220663, 0.407094", \
-  "0.0480974, 0.0588192, 0.0743648, 0.0980852, 0.145163, 0.238724, 0.425268", \
-  "0.0657309, 0.0823617, 0.106217, 0.134481, 0.181466, 0.275055, 0.461705", \
-  "0.0880505, 0.113134, 0.149951, 0.193424, 0.254105, 0.348378, 0.534934", \
-  "0.115182, 0.15183, 0.206907, 0.273589, 0.36692, 0.493134, 0.682124" \
+  "0.0215901, 0.0291587, 0.0436053, 0.0671772, 0.113936, 0.207167, 0.393491", \
+  "0.0256422, 0.0332081, 0.0477723, 0.0714782, 0.118353, 0.211671, 0.398042", \
+  "0.0345076, 0.0418869, 0.056426, 0.0802275, 0.127238, 0.220693, 0.407148", \
+  "0.0481914, 0.0588501, 0.0743441, 0.0980873, 0.145188, 0.238783, 0.425361", \
+  "0.066032, 0.0825813, 0.106377, 0.13451, 0.181506, 0.275128, 0.461811", \
+  "0.0882516, 0.113522, 0.150205, 0.193628, 0.254234, 0.348354, 0.535012", \
+  "0.115133, 0.151975, 0.20703, 0.273621, 0.366971, 0.493165, 0.682117" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0159718, 0.0259677, 0.045968, 0.0793058, 0.145975, 0.27933, 0.546038", \
-  "0.015999, 0.0259817, 0.0459751, 0.0793093, 0.14598, 0.279326, 0.546036", \
-  "0.0184316, 0.0267481, 0.0460094, 0.079316, 0.145995, 0.27934, 0.546032", \
-  "0.029046, 0.0348992, 0.0497008, 0.0796564, 0.146037, 0.279343, 0.546056", \
-  "0.0462347, 0.0557324, 0.0683533, 0.0908325, 0.14847, 0.27939, 0.546106", \
-  "0.0725511, 0.0868974, 0.107186, 0.131288, 0.173728, 0.285748, 0.546197", \
-  "0.111609, 0.133536, 0.165474, 0.202537, 0.254483, 0.340073, 0.560362" \
+  "0.0160258, 0.0260071, 0.0460292, 0.0793649, 0.14612, 0.279754, 0.54632", \
+  "0.0160382, 0.026001, 0.0460369, 0.0793948, 0.146169, 0.279715, 0.546314", \
+  "0.0183059, 0.026651, 0.0460124, 0.0794154, 0.146171, 0.279747, 0.546284", \
+  "0.0284687, 0.0345288, 0.0494837, 0.0797299, 0.146216, 0.279542, 0.546251", \
+  "0.0451295, 0.0543377, 0.0677775, 0.0905395, 0.148138, 0.279759, 0.546319", \
+  "0.0711997, 0.0855247, 0.10593, 0.130308, 0.173464, 0.285733, 0.546321", \
+  "0.110889, 0.13308, 0.165161, 0.202276, 0.254425, 0.340144, 0.560465" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0187398, 0.0246596, 0.035972, 0.0544732, 0.0912304, 0.164582, 0.311192", \
-  "0.0229867, 0.0289493, 0.0403797, 0.0589805, 0.0958147, 0.169215, 0.315852", \
-  "0.0318408, 0.0379219, 0.0493816, 0.0680705, 0.105008, 0.178486, 0.325169", \
-  "0.0447094, 0.0541653, 0.067848, 0.0865282, 0.123506, 0.197072, 0.343822", \
-  "0.0621305, 0.0768489, 0.0981664, 0.123076, 0.160911, 0.234416, 0.381207", \
-  "0.0850595, 0.107564, 0.140471, 0.179155, 0.232895, 0.309768, 0.456332", \
-  "0.113882, 0.147396, 0.197491, 0.257246, 0.340467, 0.452466, 0.607541" \
+  "0.0187444, 0.0246538, 0.0359622, 0.0544603, 0.091217, 0.164569, 0.31118", \
+  "0.0229738, 0.0289335, 0.0403604, 0.0589603, 0.0957924, 0.169194, 0.315831", \
+  "0.0318156, 0.0378948, 0.0493459, 0.0680407, 0.104978, 0.178454, 0.32514", \
+  "0.0447617, 0.0542456, 0.0678375, 0.0864982, 0.123504, 0.197072, 0.343824", \
+  "0.0623135, 0.0770908, 0.0982616, 0.123208, 0.160889, 0.234449, 0.381251", \
+  "0.0851963, 0.107837, 0.140643, 0.179348, 0.233099, 0.309729, 0.456368", \
+  "0.113867, 0.147566, 0.197416, 0.257176, 0.340486, 0.452488, 0.607487" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0117965, 0.0191735, 0.033939, 0.0585515, 0.107779, 0.206236, 0.403159", \
-  "0.0118125, 0.0191794, 0.033947, 0.0585541, 0.107781, 0.206237, 0.403157", \
-  "0.0148559, 0.0203922, 0.033979, 0.0585885, 0.107799, 0.206249, 0.40316", \
-  "0.0246249, 0.0293241, 0.0391638, 0.0598977, 0.107841, 0.20627, 0.403175", \
-  "0.0415389, 0.0481633, 0.0589309, 0.0735254, 0.112394, 0.206423, 0.403248", \
-  "0.0667266, 0.077234, 0.0939832, 0.113714, 0.142471, 0.217529, 0.403268", \
-  "0.104589, 0.123422, 0.150198, 0.180028, 0.221229, 0.280616, 0.42774" \
+  "0.0118328, 0.0191876, 0.0339509, 0.0585664, 0.107808, 0.20629, 0.403226", \
+  "0.0118281, 0.0191846, 0.0339526, 0.0585684, 0.107809, 0.206291, 0.403226", \
+  "0.0148036, 0.020405, 0.0339535, 0.0585689, 0.107809, 0.206285, 0.403237", \
+  "0.0242801, 0.0292164, 0.0387625, 0.0596732, 0.107806, 0.206292, 0.403236", \
+  "0.0399259, 0.0472171, 0.0579571, 0.0727757, 0.112009, 0.206284, 0.403237", \
+  "0.0650692, 0.0767333, 0.0931397, 0.112327, 0.141775, 0.217149, 0.403222", \
+  "0.104373, 0.123218, 0.149523, 0.179621, 0.220867, 0.280201, 0.427648" \
 );
         }
       }
@@ -115,35 +115,35 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.00310063, 0.00317519, 0.00323477, 0.00326931, 0.00329146, 0.00330432, 0.00331137", \
-  "0.00301329, 0.00309133, 0.00317038, 0.00322492, 0.00326381, 0.00328736, 0.00330067", \
-  "0.00294753, 0.00301003, 0.00309139, 0.00316271, 0.00322309, 0.00326392, 0.00328803", \
-  "0.00293338, 0.00294803, 0.00300941, 0.00307975, 0.00315579, 0.00321812, 0.00325951", \
-  "0.00294629, 0.0029917, 0.00297611, 0.00300684, 0.00307618, 0.0031505, 0.00321143", \
-  "0.00312617, 0.00307168, 0.00305411, 0.00306048, 0.00304342, 0.00309463, 0.00315794", \
-  "0.00351995, 0.00342881, 0.00333404, 0.00325416, 0.00319023, 0.00314413, 0.00315841" \
+  "0.00309614, 0.00316704, 0.0032184, 0.00324101, 0.00324383, 0.00327052, 0.00330057", \
+  "0.00301261, 0.00308707, 0.00315764, 0.00320008, 0.00321931, 0.00325756, 0.00329257", \
+  "0.00294728, 0.00300518, 0.00307801, 0.00313754, 0.00317827, 0.00323336, 0.00327972", \
+  "0.00292232, 0.00295045, 0.00300111, 0.00305869, 0.00311357, 0.00319166, 0.00325595", \
+  "0.00295593, 0.00296071, 0.0029725, 0.00299863, 0.003044, 0.00313203, 0.00321619", \
+  "0.00311027, 0.00307514, 0.00304857, 0.0030338, 0.00301588, 0.00307886, 0.00316539", \
+  "0.00351657, 0.00342665, 0.0033243, 0.00324196, 0.00317252, 0.00311767, 0.00315171" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "-0.000223685, -0.000157442, -0.000108849, -8.23537e-05, -6.58638e-05, -5.65746e-05, -5.17442e-05", \
-  "-0.000309063, -0.000230607, -0.000159432, -0.000114661, -8.45711e-05, -6.68802e-05, -5.73273e-05", \
-  "-0.000389615, -0.000316425, -0.000232129, -0.000166853, -0.000116764, -8.49566e-05, -6.69068e-05", \
-  "-0.000418333, -0.000384016, -0.000312447, -0.000238307, -0.000167889, -0.000116159, -8.42717e-05", \
-  "-0.000398562, -0.000382695, -0.000351842, -0.000303143, -0.000230559, -0.00016212, -0.000112515", \
-  "-0.000240576, -0.000261886, -0.000291324, -0.000287575, -0.000261637, -0.000205186, -0.000147532", \
-  "0.00018753, 0.000101193, 3.13571e-06, -7.90573e-05, -0.000143041, -0.000166448, -0.000148828" \
+  "-0.000228721, -0.000162059, -0.000113154, -8.6517e-05, -7.00109e-05, -6.07572e-05, -5.58956e-05", \
+  "-0.000313767, -0.000234751, -0.000163237, -0.000118306, -8.81597e-05, -7.05205e-05, -6.1e-05", \
+  "-0.000392182, -0.000320317, -0.000235739, -0.000170283, -0.00012017, -8.83602e-05, -7.03788e-05", \
+  "-0.000431777, -0.00038744, -0.000315651, -0.000241444, -0.000171028, -0.000119364, -8.7568e-05", \
+  "-0.00039892, -0.000389568, -0.000357828, -0.000305014, -0.000233066, -0.000164724, -0.000115342", \
+  "-0.00023686, -0.00026802, -0.000291634, -0.000292553, -0.000262806, -0.000206996, -0.000149474", \
+  "0.000188446, 0.000102815, 3.95546e-06, -7.8853e-05, -0.000143214, -0.000166268, -0.000148934" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00298682;
-      rise_capacitance : 0.00298192;
-      fall_capacitance : 0.00299173;
+      capacitance : 0.00299;
+      rise_capacitance : 0.00298938;
+      fall_capacitance : 0.00299061;
       max_transition : 0.64;
     }
   }
@@ -170,52 +170,52 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.0189612, 0.0266633, 0.0411765, 0.06476, 0.111513, 0.204745, 0.391053", \
-  "0.0231013, 0.0307239, 0.0453456, 0.0690637, 0.115932, 0.209241, 0.395592", \
-  "0.0318165, 0.0394714, 0.0540111, 0.0778135, 0.12482, 0.218246, 0.404673", \
-  "0.0438582, 0.0556575, 0.0719641, 0.0956903, 0.142759, 0.236313, 0.422852", \
-  "0.0594394, 0.0775672, 0.102893, 0.13205, 0.17908, 0.272651, 0.459292", \
-  "0.0783193, 0.106115, 0.145006, 0.189792, 0.251549, 0.346018, 0.532564", \
-  "0.101378, 0.141336, 0.19939, 0.267986, 0.363096, 0.490488, 0.67978" \
+  "0.0189684, 0.0266621, 0.0411679, 0.0647574, 0.111513, 0.204771, 0.391073", \
+  "0.0230917, 0.0307239, 0.0453407, 0.0690607, 0.11593, 0.209258, 0.395641", \
+  "0.0318191, 0.0394576, 0.0540038, 0.077825, 0.124844, 0.218297, 0.404725", \
+  "0.0438881, 0.0557073, 0.0719717, 0.095706, 0.142802, 0.236367, 0.422956", \
+  "0.0595133, 0.0778062, 0.103025, 0.132105, 0.179153, 0.272778, 0.459451", \
+  "0.0786452, 0.106334, 0.145117, 0.189984, 0.251676, 0.346027, 0.532665", \
+  "0.101553, 0.141482, 0.199435, 0.268093, 0.363158, 0.490539, 0.679786" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.0129466, 0.0229353, 0.0429355, 0.076271, 0.142941, 0.276296, 0.543004", \
-  "0.0129666, 0.0229531, 0.0429423, 0.0762749, 0.14295, 0.276294, 0.543003", \
-  "0.0164623, 0.0240888, 0.0429505, 0.0762886, 0.142959, 0.276302, 0.542999", \
-  "0.0265994, 0.033004, 0.0471492, 0.076938, 0.142967, 0.276335, 0.54301", \
-  "0.0434348, 0.0529591, 0.0668972, 0.0887953, 0.145475, 0.276416, 0.543045", \
-  "0.0675642, 0.0827624, 0.104594, 0.129445, 0.17178, 0.28305, 0.543122", \
-  "0.103406, 0.127599, 0.161765, 0.199654, 0.252514, 0.338035, 0.557642" \
+  "0.0130219, 0.0229812, 0.0429894, 0.0763997, 0.143188, 0.276758, 0.543286", \
+  "0.0129903, 0.022977, 0.0429778, 0.0764207, 0.143137, 0.276693, 0.543281", \
+  "0.0162898, 0.0240397, 0.0430081, 0.0763692, 0.143215, 0.276751, 0.543264", \
+  "0.0262132, 0.0328541, 0.0470515, 0.0768847, 0.14308, 0.276659, 0.543268", \
+  "0.041764, 0.0519359, 0.0662081, 0.0882868, 0.145507, 0.276673, 0.543199", \
+  "0.0657756, 0.0816977, 0.103263, 0.12836, 0.171464, 0.283051, 0.543287", \
+  "0.102278, 0.127131, 0.161125, 0.199485, 0.252594, 0.338086, 0.557705" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.0166352, 0.0226683, 0.0340281, 0.0525402, 0.089299, 0.16265, 0.309259", \
-  "0.0209092, 0.0269572, 0.0384341, 0.0570496, 0.0938859, 0.167285, 0.313919", \
-  "0.0292792, 0.035961, 0.0474428, 0.0661494, 0.103087, 0.17656, 0.32324", \
-  "0.0407889, 0.0513782, 0.0658782, 0.08461, 0.121602, 0.195155, 0.341898", \
-  "0.056141, 0.0727609, 0.0950174, 0.12085, 0.159021, 0.232503, 0.379282", \
-  "0.0758935, 0.101112, 0.135715, 0.175787, 0.230624, 0.30789, 0.454439", \
-  "0.101082, 0.137935, 0.190399, 0.252139, 0.337099, 0.450095, 0.605652" \
+  "0.0166372, 0.0226586, 0.0340142, 0.0525233, 0.0892819, 0.162633, 0.309242", \
+  "0.0208883, 0.0269273, 0.0384014, 0.0570156, 0.0938507, 0.16725, 0.313886", \
+  "0.0292927, 0.0359402, 0.0474152, 0.0661216, 0.10306, 0.176533, 0.323214", \
+  "0.0408941, 0.0514156, 0.065878, 0.0845872, 0.121589, 0.195149, 0.341897", \
+  "0.0563836, 0.0727853, 0.0952435, 0.121033, 0.159, 0.232547, 0.379338", \
+  "0.0764195, 0.101308, 0.136065, 0.176076, 0.230828, 0.307857, 0.454477", \
+  "0.101152, 0.137892, 0.190493, 0.25219, 0.337052, 0.450151, 0.605615" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.00954887, 0.0169314, 0.0317016, 0.0563135, 0.105541, 0.203999, 0.400921", \
-  "0.00963918, 0.0169524, 0.0317076, 0.0563136, 0.105542, 0.203999, 0.400919", \
-  "0.0135399, 0.0187098, 0.0318047, 0.0563498, 0.105562, 0.20401, 0.400921", \
-  "0.0231355, 0.0282029, 0.0373972, 0.05784, 0.105621, 0.204043, 0.400944", \
-  "0.0379175, 0.0464047, 0.0577858, 0.0719146, 0.11066, 0.204166, 0.401008", \
-  "0.0613996, 0.0754657, 0.0920187, 0.11191, 0.14135, 0.215498, 0.401094", \
-  "0.0981154, 0.118971, 0.146936, 0.178097, 0.219962, 0.27943, 0.425804" \
+  "0.00958768, 0.0169397, 0.031703, 0.0563289, 0.105559, 0.204045, 0.400998", \
+  "0.00964377, 0.0169441, 0.031709, 0.056322, 0.105569, 0.204035, 0.401014", \
+  "0.0135805, 0.0186165, 0.0317704, 0.0563281, 0.10556, 0.204048, 0.40099", \
+  "0.0225614, 0.0279046, 0.0371719, 0.0576771, 0.105564, 0.204049, 0.401002", \
+  "0.0372748, 0.0454041, 0.056604, 0.071385, 0.110094, 0.204046, 0.401012", \
+  "0.0606149, 0.0736101, 0.0911246, 0.110922, 0.14047, 0.215279, 0.40099", \
+  "0.0970603, 0.118379, 0.146469, 0.177422, 0.219408, 0.278952, 0.425819" \
 );
         }
       }
@@ -225,35 +225,35 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.00537192, 0.0055559, 0.00569114, 0.00576448, 0.00580942, 0.00583493, 0.00584924", \
-  "0.00521336, 0.00539001, 0.00556261, 0.00567688, 0.00575552, 0.00580199, 0.00582764", \
-  "0.00510419, 0.00523768, 0.00540784, 0.0055544, 0.0056757, 0.00575629, 0.00580387", \
-  "0.00511607, 0.00513806, 0.00525284, 0.0053939, 0.005545, 0.0056675, 0.00574769", \
-  "0.00518172, 0.00521882, 0.00521576, 0.00525605, 0.00539226, 0.00553679, 0.00565477", \
-  "0.0055614, 0.00540295, 0.00537759, 0.00538526, 0.00533613, 0.0054326, 0.00555362", \
-  "0.00636372, 0.00616779, 0.00595114, 0.00577889, 0.00564228, 0.00554046, 0.00556104" \
+  "0.00536614, 0.00553734, 0.0056542, 0.0056987, 0.00570023, 0.00577283, 0.00582764", \
+  "0.00521517, 0.00537947, 0.00553281, 0.00561878, 0.00565681, 0.00574475, 0.00581468", \
+  "0.00510875, 0.00522648, 0.00537684, 0.0054949, 0.00557256, 0.0056983, 0.00578875", \
+  "0.00508551, 0.00513905, 0.00523448, 0.00534433, 0.00545148, 0.00562085, 0.00574337", \
+  "0.00517785, 0.00517778, 0.00519557, 0.00523391, 0.00531752, 0.00550579, 0.00566773", \
+  "0.00551616, 0.00542727, 0.00536441, 0.00532521, 0.00527036, 0.0054069, 0.00557198", \
+  "0.00637492, 0.00616303, 0.00593451, 0.00575308, 0.00561928, 0.00549446, 0.0055524" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "-0.000882968, -0.000712492, -0.000599912, -0.000543235, -0.000509584, -0.000491235, -0.000481802", \
-  "-0.0010464, -0.000861323, -0.000702041, -0.000607322, -0.000546151, -0.000511171, -0.000492562", \
-  "-0.00118246, -0.00102603, -0.000845843, -0.000710145, -0.000608959, -0.000546098, -0.000510942", \
-  "-0.0012192, -0.00113926, -0.000998636, -0.000848696, -0.000708072, -0.000606313, -0.000544305", \
-  "-0.00111678, -0.00112583, -0.00106238, -0.00096899, -0.000827547, -0.000694252, -0.000598275", \
-  "-0.000766117, -0.000859572, -0.00092199, -0.000925996, -0.000879833, -0.00077371, -0.000663849", \
-  "0.000106993, -8.82214e-05, -0.000310864, -0.000491036, -0.000630852, -0.000686682, -0.000659439" \
+  "-0.000892504, -0.000721014, -0.000607942, -0.00055103, -0.000517344, -0.000499022, -0.000489534", \
+  "-0.00105556, -0.000869299, -0.000709149, -0.000614094, -0.000552832, -0.000517897, -0.000499312", \
+  "-0.00118756, -0.00103311, -0.000852213, -0.00071624, -0.000615114, -0.000552377, -0.000517396", \
+  "-0.00123566, -0.00114924, -0.00100453, -0.000854348, -0.00071369, -0.000612121, -0.000550338", \
+  "-0.0011404, -0.00113202, -0.0010757, -0.000973718, -0.000832763, -0.000699323, -0.000603606", \
+  "-0.000783681, -0.000863507, -0.000924524, -0.000935282, -0.000882811, -0.000777305, -0.000667531", \
+  "0.000112009, -8.84546e-05, -0.000309608, -0.000490136, -0.000630517, -0.000686003, -0.000659318" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00563838;
-      rise_capacitance : 0.00562922;
-      fall_capacitance : 0.00564754;
+      capacitance : 0.00564428;
+      rise_capacitance : 0.00564331;
+      fall_capacitance : 0.00564525;
       max_transition : 0.64;
     }
   }
@@ -280,52 +280,52 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.0188863, 0.0265764, 0.0410788, 0.0646575, 0.111407, 0.204637, 0.390944", \
-  "0.0230318, 0.0306448, 0.0452546, 0.0689655, 0.115829, 0.209135, 0.395484", \
-  "0.0317376, 0.0393967, 0.053928, 0.0777218, 0.124721, 0.218142, 0.404566", \
-  "0.0437678, 0.0555694, 0.0718853, 0.0956069, 0.142666, 0.236214, 0.422748", \
-  "0.0593199, 0.077471, 0.102806, 0.131968, 0.178996, 0.272559, 0.459191", \
-  "0.0781925, 0.106008, 0.144908, 0.189701, 0.251466, 0.345933, 0.532471", \
-  "0.101249, 0.141215, 0.199279, 0.267881, 0.363003, 0.490404, 0.679695" \
+  "0.0188893, 0.0265705, 0.0410673, 0.0646493, 0.111402, 0.204651, 0.390975", \
+  "0.0230226, 0.030643, 0.0452455, 0.0689625, 0.115826, 0.209154, 0.395513", \
+  "0.0317443, 0.0393873, 0.053927, 0.0777338, 0.124737, 0.218182, 0.404617", \
+  "0.0438053, 0.0556261, 0.0718931, 0.095623, 0.142709, 0.236273, 0.422846", \
+  "0.0594177, 0.0777178, 0.102938, 0.132023, 0.179058, 0.27267, 0.459338", \
+  "0.0786336, 0.106223, 0.145022, 0.189894, 0.251594, 0.345936, 0.532588", \
+  "0.101458, 0.141368, 0.19933, 0.267994, 0.363087, 0.490462, 0.679731" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.012939, 0.0229293, 0.0429284, 0.0762627, 0.142934, 0.276288, 0.542997", \
-  "0.0129624, 0.0229469, 0.0429334, 0.0762684, 0.142942, 0.276287, 0.542995", \
-  "0.0164825, 0.024092, 0.0429379, 0.0762828, 0.142951, 0.276294, 0.542991", \
-  "0.0266429, 0.0330294, 0.047181, 0.076943, 0.142956, 0.276327, 0.543002", \
-  "0.0434363, 0.0529527, 0.0669283, 0.0888124, 0.14547, 0.276409, 0.543036", \
-  "0.067572, 0.0827965, 0.104604, 0.129469, 0.171817, 0.283059, 0.543113", \
-  "0.103392, 0.127607, 0.16178, 0.199686, 0.252542, 0.33806, 0.557649" \
+  "0.0129659, 0.0229501, 0.0429764, 0.0763324, 0.143014, 0.276594, 0.543232", \
+  "0.012974, 0.0229509, 0.0429759, 0.07634, 0.143036, 0.276608, 0.543245", \
+  "0.0163032, 0.0240389, 0.0429774, 0.076337, 0.143029, 0.276605, 0.543243", \
+  "0.0262299, 0.0328504, 0.0470578, 0.0767839, 0.143058, 0.276528, 0.543183", \
+  "0.0417599, 0.0518845, 0.0661723, 0.0882783, 0.145325, 0.276583, 0.543226", \
+  "0.0657368, 0.0816157, 0.103201, 0.128319, 0.171453, 0.282877, 0.54325", \
+  "0.102365, 0.127084, 0.161096, 0.199332, 0.252431, 0.337913, 0.557654" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.0165727, 0.0225951, 0.0339473, 0.0524563, 0.0892131, 0.162563, 0.309171", \
-  "0.0208498, 0.0268899, 0.038358, 0.0569685, 0.0938016, 0.167198, 0.313832", \
-  "0.0292132, 0.0358985, 0.0473733, 0.0660725, 0.103005, 0.176475, 0.323153", \
-  "0.0407088, 0.0513076, 0.0658098, 0.0845389, 0.121525, 0.195074, 0.341813", \
-  "0.056043, 0.0726676, 0.094939, 0.120778, 0.15895, 0.232426, 0.3792", \
-  "0.0757838, 0.101007, 0.135626, 0.175707, 0.230552, 0.307819, 0.454362", \
-  "0.100965, 0.137829, 0.190298, 0.252046, 0.33702, 0.450022, 0.605581" \
+  "0.0165749, 0.0225872, 0.0339354, 0.0524431, 0.0891996, 0.162549, 0.309159", \
+  "0.0208482, 0.0268769, 0.038343, 0.056953, 0.0937857, 0.167183, 0.313817", \
+  "0.029235, 0.0358912, 0.0473565, 0.0660574, 0.102991, 0.176464, 0.323143", \
+  "0.0408531, 0.0513674, 0.0658249, 0.0845326, 0.121528, 0.195084, 0.341829", \
+  "0.0563276, 0.0727291, 0.095188, 0.120977, 0.158943, 0.232484, 0.379271", \
+  "0.0762448, 0.10125, 0.136011, 0.176024, 0.230775, 0.307804, 0.454418", \
+  "0.101159, 0.13784, 0.190439, 0.252134, 0.336995, 0.450098, 0.605559" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.00954703, 0.0169267, 0.0316956, 0.0563073, 0.105536, 0.203993, 0.400916", \
-  "0.00964408, 0.0169439, 0.0317035, 0.0563095, 0.105537, 0.203994, 0.400914", \
-  "0.0135604, 0.018717, 0.0318123, 0.0563444, 0.105557, 0.204005, 0.400916", \
-  "0.0231495, 0.0282337, 0.0374228, 0.0578461, 0.105615, 0.204037, 0.400938", \
-  "0.0379293, 0.046419, 0.0578107, 0.0719497, 0.110674, 0.204159, 0.401002", \
-  "0.0614387, 0.0754999, 0.0920662, 0.111928, 0.14138, 0.215514, 0.40109", \
-  "0.0981099, 0.118987, 0.146958, 0.178127, 0.219997, 0.279462, 0.425818" \
+  "0.00958278, 0.0169304, 0.0316964, 0.0563203, 0.105552, 0.204028, 0.400971", \
+  "0.00964307, 0.0169326, 0.0316989, 0.0563176, 0.105558, 0.204033, 0.400991", \
+  "0.0135555, 0.018628, 0.0317705, 0.0563186, 0.105561, 0.20404, 0.401002", \
+  "0.0225846, 0.0279261, 0.0371801, 0.0576803, 0.105552, 0.204029, 0.400969", \
+  "0.0372478, 0.0453675, 0.0566179, 0.0713984, 0.110097, 0.204038, 0.400999", \
+  "0.0605648, 0.0737161, 0.0910764, 0.110928, 0.140475, 0.215273, 0.400992", \
+  "0.0971455, 0.118257, 0.146389, 0.177404, 0.219407, 0.278954, 0.425784" \
 );
         }
       }
@@ -335,35 +335,35 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.0105729, 0.010934, 0.0111996, 0.0113438, 0.0114324, 0.0114822, 0.0115095", \
-  "0.0102595, 0.0106069, 0.0109466, 0.0111715, 0.0113264, 0.0114174, 0.0114695", \
-  "0.0100435, 0.0103061, 0.010641, 0.0109296, 0.0111686, 0.0113277, 0.0114209", \
-  "0.0100683, 0.0101106, 0.0103357, 0.0106135, 0.0109108, 0.0111516, 0.0113107", \
-  "0.0102022, 0.0102727, 0.0102657, 0.0103422, 0.0106101, 0.0108945, 0.011127", \
-  "0.0109606, 0.0106438, 0.0105914, 0.0106045, 0.0105028, 0.0106913, 0.010929", \
-  "0.012567, 0.0121742, 0.0117396, 0.0113937, 0.0111182, 0.0109114, 0.0109493" \
+  "0.0105676, 0.0109096, 0.0111509, 0.0112598, 0.0112803, 0.011332, 0.0114641", \
+  "0.0102706, 0.0105988, 0.0109133, 0.0111019, 0.0111875, 0.0112813, 0.0114382", \
+  "0.0100603, 0.0102989, 0.0106076, 0.0108601, 0.01103, 0.0111938, 0.0113885", \
+  "0.010013, 0.010123, 0.0103259, 0.0105628, 0.0107916, 0.0110339, 0.0112988", \
+  "0.0102003, 0.0101942, 0.0102432, 0.0103458, 0.0105267, 0.0108113, 0.0111508", \
+  "0.0108755, 0.0107007, 0.0105651, 0.0105018, 0.0104399, 0.01062, 0.0109636", \
+  "0.0125916, 0.0121683, 0.011718, 0.0113494, 0.0110577, 0.010799, 0.0109288" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "-0.00162533, -0.00129111, -0.00107009, -0.000958629, -0.000892379, -0.000856224, -0.00083763", \
-  "-0.00194824, -0.00158441, -0.00127125, -0.00108487, -0.000964398, -0.000895461, -0.000858793", \
-  "-0.00221736, -0.00190925, -0.00155458, -0.00128743, -0.00108816, -0.000964305, -0.000895015", \
-  "-0.00228835, -0.00213154, -0.00185533, -0.00156016, -0.00128329, -0.00108289, -0.000960733", \
-  "-0.00208109, -0.0021026, -0.00197816, -0.0017959, -0.00151783, -0.00125567, -0.00106682", \
-  "-0.00137884, -0.00156821, -0.00169486, -0.00170514, -0.00161732, -0.00141003, -0.00119477", \
-  "0.000367105, -2.38116e-05, -0.00047043, -0.000832433, -0.00111481, -0.00123074, -0.00118131" \
+  "-0.0016436, -0.00130862, -0.00108673, -0.000974842, -0.000908509, -0.000872362, -0.000853633", \
+  "-0.00196297, -0.00159926, -0.0012853, -0.00109854, -0.000978049, -0.000909292, -0.000872709", \
+  "-0.0022248, -0.00192241, -0.00156745, -0.00130009, -0.00110098, -0.000977304, -0.000908318", \
+  "-0.00231902, -0.00215047, -0.00186687, -0.00157188, -0.00129516, -0.00109512, -0.000973341", \
+  "-0.0021296, -0.00211504, -0.00200542, -0.0018061, -0.00152959, -0.00126713, -0.00107857", \
+  "-0.00141613, -0.00157774, -0.00170167, -0.00172564, -0.00162478, -0.00141857, -0.00120321", \
+  "0.00037656, -2.56247e-05, -0.000469264, -0.000831949, -0.00111563, -0.00123072, -0.00118225" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.010985;
-      rise_capacitance : 0.0109672;
-      fall_capacitance : 0.0110027;
+      capacitance : 0.0109986;
+      rise_capacitance : 0.0109969;
+      fall_capacitance : 0.0110003;
       max_transition : 0.64;
     }
   }
@@ -390,52 +390,52 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.0188487, 0.0265329, 0.04103, 0.0646063, 0.111354, 0.204583, 0.39089", \
-  "0.0229969, 0.0306052, 0.045209, 0.0689164, 0.115777, 0.209082, 0.39543", \
-  "0.0316982, 0.0393593, 0.0538865, 0.077676, 0.124672, 0.21809, 0.404513", \
-  "0.0437226, 0.0555254, 0.0718458, 0.0955653, 0.14262, 0.236164, 0.422696", \
-  "0.0592603, 0.077423, 0.102762, 0.131926, 0.178954, 0.272513, 0.459141", \
-  "0.0781291, 0.105955, 0.14486, 0.189656, 0.251425, 0.34589, 0.532424", \
-  "0.101184, 0.141155, 0.199223, 0.267829, 0.362957, 0.490362, 0.679652" \
+  "0.0188589, 0.0265234, 0.0410181, 0.0645931, 0.111346, 0.204589, 0.390902", \
+  "0.0229916, 0.030601, 0.0451995, 0.0689078, 0.115776, 0.20909, 0.395455", \
+  "0.031707, 0.0393473, 0.0538842, 0.0776811, 0.124688, 0.218118, 0.404554", \
+  "0.0437598, 0.0555854, 0.071855, 0.0955814, 0.142654, 0.236223, 0.422768", \
+  "0.0593483, 0.0776757, 0.102894, 0.131981, 0.17901, 0.272618, 0.459269", \
+  "0.0785732, 0.10617, 0.144978, 0.189854, 0.251553, 0.345893, 0.532515", \
+  "0.101359, 0.141313, 0.199277, 0.26796, 0.363039, 0.490424, 0.679677" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.0129349, 0.0229262, 0.0429248, 0.0762585, 0.14293, 0.276285, 0.542993", \
-  "0.0129602, 0.0229436, 0.0429289, 0.0762651, 0.142938, 0.276283, 0.542992", \
-  "0.0164922, 0.0240934, 0.0429352, 0.0762798, 0.142947, 0.27629, 0.542987", \
-  "0.0266644, 0.0330419, 0.0471967, 0.0769455, 0.142951, 0.276323, 0.542998", \
-  "0.0434369, 0.0529493, 0.0669437, 0.0888208, 0.145467, 0.276406, 0.543032", \
-  "0.0675755, 0.0828135, 0.10461, 0.129481, 0.171835, 0.283063, 0.543109", \
-  "0.103385, 0.127611, 0.161788, 0.199702, 0.252555, 0.338073, 0.557653" \
+  "0.0129866, 0.0229429, 0.0429507, 0.0763155, 0.142985, 0.276466, 0.543236", \
+  "0.0129695, 0.0229437, 0.0429537, 0.0763182, 0.143007, 0.276491, 0.543214", \
+  "0.0162903, 0.0240275, 0.0429512, 0.0763174, 0.143, 0.276483, 0.543223", \
+  "0.0262578, 0.0327884, 0.0470465, 0.0767699, 0.143003, 0.276468, 0.543228", \
+  "0.0417733, 0.0518569, 0.0661622, 0.0882762, 0.145282, 0.276457, 0.543239", \
+  "0.0657198, 0.081587, 0.103132, 0.12825, 0.171356, 0.282743, 0.543238", \
+  "0.102262, 0.127064, 0.161019, 0.199321, 0.252254, 0.337859, 0.557576" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.0165414, 0.0225584, 0.0339069, 0.0524144, 0.0891701, 0.16252, 0.309128", \
-  "0.0208211, 0.0268562, 0.0383199, 0.0569279, 0.0937594, 0.167155, 0.313789", \
-  "0.0291802, 0.0358672, 0.0473385, 0.066034, 0.102964, 0.176433, 0.32311", \
-  "0.0406688, 0.0512724, 0.0657756, 0.0845033, 0.121487, 0.195033, 0.341771", \
-  "0.0559941, 0.072621, 0.0948998, 0.120743, 0.158914, 0.232388, 0.37916", \
-  "0.0757291, 0.100955, 0.135582, 0.175666, 0.230516, 0.307784, 0.454323", \
-  "0.100907, 0.137777, 0.190247, 0.252, 0.33698, 0.449985, 0.605545" \
+  "0.0165445, 0.0225494, 0.033895, 0.0524014, 0.0891575, 0.162508, 0.309116", \
+  "0.0208196, 0.0268451, 0.0383069, 0.0569145, 0.0937462, 0.167142, 0.313778", \
+  "0.0292098, 0.0358687, 0.0473311, 0.0660302, 0.102964, 0.176434, 0.323112", \
+  "0.040814, 0.0513397, 0.0658, 0.0845055, 0.121499, 0.195054, 0.341797", \
+  "0.0563074, 0.0727098, 0.0951689, 0.120954, 0.15892, 0.23246, 0.379246", \
+  "0.0763053, 0.101227, 0.135991, 0.176004, 0.230754, 0.307783, 0.454397", \
+  "0.10101, 0.137803, 0.190402, 0.252101, 0.336967, 0.45007, 0.60553" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.00954598, 0.0169252, 0.0316925, 0.0563042, 0.105533, 0.20399, 0.400913", \
-  "0.00964613, 0.0169392, 0.0317014, 0.0563074, 0.105534, 0.203991, 0.400911", \
-  "0.0135704, 0.0187204, 0.031816, 0.0563417, 0.105554, 0.204002, 0.400913", \
-  "0.0231561, 0.0282489, 0.0374356, 0.057849, 0.105611, 0.204034, 0.400935", \
-  "0.0379351, 0.046426, 0.0578231, 0.0719672, 0.110681, 0.204156, 0.400999", \
-  "0.0614582, 0.0755169, 0.0920898, 0.111936, 0.141396, 0.215521, 0.401088", \
-  "0.0981071, 0.118996, 0.146969, 0.178143, 0.220015, 0.279478, 0.425824" \
+  "0.00957773, 0.0169262, 0.0316933, 0.0563183, 0.105558, 0.204027, 0.400989", \
+  "0.00964331, 0.0169269, 0.0316958, 0.0563122, 0.105551, 0.204038, 0.400974", \
+  "0.0135227, 0.0186081, 0.031766, 0.0563172, 0.105557, 0.204031, 0.400982", \
+  "0.022573, 0.0279395, 0.0371764, 0.0576812, 0.105558, 0.204027, 0.400987", \
+  "0.0371511, 0.0453253, 0.0566152, 0.0713932, 0.110095, 0.204034, 0.400974", \
+  "0.0604089, 0.0735065, 0.0911129, 0.110911, 0.14046, 0.215279, 0.400973", \
+  "0.0971338, 0.11824, 0.146323, 0.177407, 0.219413, 0.27895, 0.425814" \
 );
         }
       }
@@ -445,35 +445,35 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.0209749, 0.0216899, 0.0222167, 0.022503, 0.022678, 0.0227775, 0.0228321", \
-  "0.0203517, 0.0210407, 0.0217145, 0.0221606, 0.0224674, 0.0226489, 0.0227522", \
-  "0.0199219, 0.0204429, 0.0211073, 0.02168, 0.0221542, 0.0224696, 0.0226539", \
-  "0.0199725, 0.0200557, 0.0205013, 0.0210524, 0.0216422, 0.0221218, 0.0224367", \
-  "0.0202431, 0.0203802, 0.0203655, 0.0205145, 0.0210459, 0.0216097, 0.0220715", \
-  "0.021759, 0.0211254, 0.0210193, 0.0210434, 0.0208361, 0.0212077, 0.0216777", \
-  "0.0249735, 0.0241871, 0.0233165, 0.0226229, 0.02207, 0.0216521, 0.0217236" \
+  "0.0209735, 0.0216575, 0.0221488, 0.0223896, 0.0224674, 0.0224632, 0.0227284", \
+  "0.0203831, 0.0210417, 0.0216784, 0.0220775, 0.0222849, 0.0223703, 0.0226766", \
+  "0.0199667, 0.0204458, 0.0210712, 0.0215968, 0.0219695, 0.0221823, 0.0225793", \
+  "0.0198703, 0.0200976, 0.0205152, 0.0210092, 0.0215007, 0.0218712, 0.0224011", \
+  "0.0202458, 0.0202302, 0.0203409, 0.0205793, 0.0209714, 0.0214337, 0.0221093", \
+  "0.0215979, 0.0212467, 0.020975, 0.0208511, 0.0208048, 0.0210543, 0.0217414", \
+  "0.0250271, 0.0241792, 0.0232877, 0.0225591, 0.0219436, 0.021408, 0.0216771" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "-0.00311007, -0.00244831, -0.00201038, -0.00178934, -0.00165785, -0.00158609, -0.00154919", \
-  "-0.00375189, -0.00303052, -0.00240958, -0.00203987, -0.00180081, -0.00166397, -0.00159117", \
-  "-0.00428707, -0.00367565, -0.00297197, -0.00244194, -0.00204647, -0.00180063, -0.00166306", \
-  "-0.00442662, -0.00411604, -0.00356864, -0.00298302, -0.00243366, -0.00203595, -0.0017935", \
-  "-0.00400962, -0.00405607, -0.00380966, -0.00344963, -0.0028983, -0.00237842, -0.00200383", \
-  "-0.00260417, -0.00298543, -0.00324053, -0.00326334, -0.0030922, -0.00268257, -0.00225651", \
-  "0.00088741, 0.000105088, -0.000789483, -0.00151514, -0.00208264, -0.00231876, -0.00222496" \
+  "-0.00314864, -0.00248604, -0.00204617, -0.0018239, -0.00169209, -0.00162023, -0.00158297", \
+  "-0.00378116, -0.00306129, -0.00243927, -0.00206895, -0.00182982, -0.00169328, -0.00162055", \
+  "-0.00430128, -0.00370313, -0.00299989, -0.00246957, -0.00207434, -0.0018287, -0.00169159", \
+  "-0.00448818, -0.00415455, -0.00359309, -0.00300865, -0.00245981, -0.00206271, -0.00182079", \
+  "-0.00411149, -0.00408427, -0.00386694, -0.00347275, -0.00292514, -0.00240446, -0.00202989", \
+  "-0.00268636, -0.00301205, -0.00326086, -0.00331032, -0.00311188, -0.00270368, -0.00227658", \
+  "0.000901362, 9.49178e-05, -0.000793767, -0.0015205, -0.00208993, -0.00232337, -0.00223052" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0216781;
-      rise_capacitance : 0.0216432;
-      fall_capacitance : 0.021713;
+      capacitance : 0.0217099;
+      rise_capacitance : 0.0217086;
+      fall_capacitance : 0.0217111;
       max_transition : 0.64;
     }
   }
@@ -500,52 +500,52 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.01883, 0.0265111, 0.0410056, 0.0645806, 0.111328, 0.204557, 0.390863", \
-  "0.0229794, 0.0305854, 0.0451862, 0.0688918, 0.115752, 0.209055, 0.395403", \
-  "0.0316784, 0.0393406, 0.0538656, 0.0776531, 0.124647, 0.218064, 0.404486", \
-  "0.0436999, 0.0555034, 0.0718261, 0.0955444, 0.142597, 0.23614, 0.42267", \
-  "0.0592305, 0.077399, 0.10274, 0.131906, 0.178933, 0.27249, 0.459116", \
-  "0.0780975, 0.105928, 0.144835, 0.189633, 0.251404, 0.345869, 0.532401", \
-  "0.101152, 0.141125, 0.199195, 0.267803, 0.362933, 0.490341, 0.679631" \
+  "0.0188342, 0.0265098, 0.0409923, 0.0645674, 0.111316, 0.204555, 0.390858", \
+  "0.0229723, 0.0305833, 0.0451759, 0.068885, 0.115748, 0.209055, 0.395419", \
+  "0.0316876, 0.0393303, 0.053862, 0.0776598, 0.124661, 0.21808, 0.404524", \
+  "0.0437485, 0.055563, 0.0718361, 0.0955575, 0.142631, 0.236192, 0.422733", \
+  "0.0593648, 0.0776467, 0.102873, 0.131956, 0.178992, 0.272583, 0.459248", \
+  "0.0785685, 0.106143, 0.144953, 0.189831, 0.251531, 0.345859, 0.532492", \
+  "0.101323, 0.141279, 0.199253, 0.267936, 0.363015, 0.490393, 0.67964" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.0129329, 0.0229246, 0.042923, 0.0762564, 0.142928, 0.276283, 0.542991", \
-  "0.012959, 0.022942, 0.0429266, 0.0762634, 0.142936, 0.276281, 0.54299", \
-  "0.0164969, 0.024094, 0.0429344, 0.0762783, 0.142945, 0.276288, 0.542985", \
-  "0.0266751, 0.0330481, 0.0472045, 0.0769466, 0.142949, 0.276321, 0.542995", \
-  "0.043437, 0.0529475, 0.0669514, 0.088825, 0.145466, 0.276405, 0.543029", \
-  "0.0675771, 0.082822, 0.104612, 0.129487, 0.171844, 0.283065, 0.543107", \
-  "0.103381, 0.127613, 0.161792, 0.199709, 0.252562, 0.338079, 0.557655" \
+  "0.0130095, 0.0229394, 0.04294, 0.0762803, 0.143007, 0.27643, 0.54324", \
+  "0.0129642, 0.0229371, 0.0429366, 0.076291, 0.142981, 0.27638, 0.543219", \
+  "0.0163092, 0.0240321, 0.04293, 0.0762985, 0.142968, 0.276414, 0.543131", \
+  "0.0262574, 0.0328459, 0.0470355, 0.0767727, 0.143009, 0.276436, 0.543211", \
+  "0.0417461, 0.0518834, 0.0661541, 0.0882846, 0.145284, 0.276408, 0.543115", \
+  "0.065778, 0.081621, 0.103134, 0.128213, 0.171313, 0.282664, 0.54322", \
+  "0.102217, 0.127044, 0.160978, 0.199267, 0.252162, 0.337746, 0.557634" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.0165257, 0.02254, 0.0338867, 0.0523934, 0.0891487, 0.162498, 0.309106", \
-  "0.0208069, 0.0268394, 0.0383008, 0.0569076, 0.0937384, 0.167134, 0.313767", \
-  "0.0291637, 0.0358515, 0.047321, 0.0660148, 0.102944, 0.176412, 0.323089", \
-  "0.0406488, 0.0512547, 0.0657585, 0.0844855, 0.121467, 0.195012, 0.34175", \
-  "0.0559696, 0.0725977, 0.0948802, 0.120725, 0.158897, 0.232368, 0.379139", \
-  "0.0757017, 0.100929, 0.135559, 0.175646, 0.230498, 0.307766, 0.454304", \
-  "0.100878, 0.13775, 0.190222, 0.251977, 0.33696, 0.449966, 0.605527" \
+  "0.0165206, 0.0225312, 0.0338741, 0.0523795, 0.0891355, 0.162485, 0.309095", \
+  "0.0208079, 0.0268306, 0.0382901, 0.0568973, 0.0937287, 0.167125, 0.313759", \
+  "0.0292044, 0.0358575, 0.0473167, 0.0660142, 0.102946, 0.176416, 0.323095", \
+  "0.0408267, 0.0513336, 0.0657919, 0.084497, 0.12149, 0.195046, 0.34179", \
+  "0.0563537, 0.072701, 0.0951614, 0.120945, 0.158911, 0.232451, 0.379239", \
+  "0.076258, 0.101209, 0.135977, 0.175989, 0.230742, 0.307772, 0.454386", \
+  "0.10107, 0.137779, 0.190391, 0.252093, 0.336959, 0.450062, 0.605524" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.00954542, 0.0169243, 0.0316909, 0.0563026, 0.105531, 0.203989, 0.400911", \
-  "0.00964705, 0.0169369, 0.0317003, 0.0563064, 0.105533, 0.20399, 0.40091", \
-  "0.0135754, 0.0187219, 0.0318178, 0.0563403, 0.105553, 0.204001, 0.400912", \
-  "0.0231593, 0.0282565, 0.0374419, 0.0578505, 0.10561, 0.204033, 0.400934", \
-  "0.0379381, 0.0464295, 0.0578293, 0.0719759, 0.110685, 0.204154, 0.400997", \
-  "0.061468, 0.0755253, 0.0921016, 0.111941, 0.141403, 0.215525, 0.401087", \
-  "0.0981056, 0.119, 0.146974, 0.178151, 0.220024, 0.279486, 0.425828" \
+  "0.00957941, 0.0169253, 0.0316941, 0.0563161, 0.105553, 0.204034, 0.400977", \
+  "0.00966089, 0.0169235, 0.0316945, 0.0563165, 0.105551, 0.204034, 0.400984", \
+  "0.0135533, 0.0186343, 0.0317741, 0.0563165, 0.105549, 0.204032, 0.400988", \
+  "0.0225699, 0.0279531, 0.0371794, 0.0576769, 0.105555, 0.204031, 0.400963", \
+  "0.0372014, 0.0453789, 0.0566214, 0.0713864, 0.110098, 0.204033, 0.400964", \
+  "0.0603814, 0.0735034, 0.0911317, 0.110913, 0.140465, 0.215259, 0.400986", \
+  "0.0971468, 0.118174, 0.146343, 0.177388, 0.219404, 0.278948, 0.425805" \
 );
         }
       }
@@ -555,35 +555,35 @@ library (epb_cells_slow_1p08V_125C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.0417825, 0.0432058, 0.0442543, 0.0448235, 0.0451735, 0.0453724, 0.0454763", \
-  "0.04054, 0.0419122, 0.0432542, 0.0441431, 0.0447544, 0.0451164, 0.0453143", \
-  "0.0396826, 0.0407203, 0.0420445, 0.043185, 0.0441301, 0.0447578, 0.0451306", \
-  "0.0397847, 0.0399495, 0.0408358, 0.0419342, 0.0431094, 0.0440632, 0.0446877", \
-  "0.0403289, 0.0405992, 0.0405688, 0.0408626, 0.0419211, 0.0430445, 0.0439638", \
-  "0.0433598, 0.0420925, 0.0418783, 0.0419237, 0.0415058, 0.0422458, 0.0431826", \
-  "0.0497904, 0.0482167, 0.0464736, 0.0450859, 0.0439779, 0.0431379, 0.0432787" \
+  "0.0417812, 0.0431577, 0.0441495, 0.044655, 0.0448592, 0.0448108, 0.0452387", \
+  "0.0406074, 0.0419296, 0.0432142, 0.0440372, 0.0444952, 0.0446132, 0.0451415", \
+  "0.0397756, 0.0407425, 0.0420034, 0.043077, 0.0438817, 0.0442653, 0.0449362", \
+  "0.0395863, 0.0400515, 0.0408931, 0.041904, 0.0429301, 0.0436615, 0.0445797", \
+  "0.0403458, 0.0403017, 0.0405385, 0.0410451, 0.0418941, 0.0427842, 0.0439962", \
+  "0.0430484, 0.0423385, 0.0417886, 0.0415543, 0.0415317, 0.0420039, 0.0432798", \
+  "0.0498993, 0.0482033, 0.0464218, 0.0449703, 0.04375, 0.0427134, 0.0431599" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "-0.00608343, -0.00476655, -0.0038948, -0.00345457, -0.00319261, -0.00304966, -0.00297614", \
-  "-0.00736311, -0.00592663, -0.00469011, -0.00395373, -0.00347748, -0.00320485, -0.00305977", \
-  "-0.0084304, -0.00721232, -0.00581061, -0.00475479, -0.00396697, -0.00347713, -0.00320305", \
-  "-0.00870699, -0.00808889, -0.00699913, -0.00583259, -0.00473825, -0.00394593, -0.00346289", \
-  "-0.0078705, -0.00796689, -0.00747647, -0.00676095, -0.00566311, -0.00462777, -0.0038817", \
-  "-0.00505868, -0.00582372, -0.00633572, -0.00638358, -0.00604584, -0.00523151, -0.00438386", \
-  "0.00192414, 0.000359024, -0.00143146, -0.00288443, -0.00402218, -0.00449868, -0.00431614" \
+  "-0.00615657, -0.00483974, -0.0039643, -0.00352174, -0.00325921, -0.00311606, -0.00304176", \
+  "-0.00742164, -0.00598897, -0.00475058, -0.00401287, -0.00353644, -0.00326438, -0.00311939", \
+  "-0.00845414, -0.00726614, -0.00586726, -0.00481177, -0.00402481, -0.00353559, -0.00326237", \
+  "-0.00883813, -0.00817179, -0.00705362, -0.0058896, -0.00479542, -0.00400312, -0.00352012", \
+  "-0.00808652, -0.00803236, -0.00759789, -0.00681354, -0.00572358, -0.00468587, -0.00393856", \
+  "-0.00523835, -0.00589189, -0.00638863, -0.00648803, -0.00609375, -0.00528099, -0.00442956", \
+  "0.00194274, 0.000327189, -0.00145068, -0.00290485, -0.00404546, -0.00451498, -0.00433276" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0430644;
-      rise_capacitance : 0.0429954;
-      fall_capacitance : 0.0431335;
+      capacitance : 0.0431315;
+      rise_capacitance : 0.0431312;
+      fall_capacitance : 0.0431319;
       max_transition : 0.64;
     }
   }

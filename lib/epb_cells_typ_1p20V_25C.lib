@@ -60,52 +60,52 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0148566, 0.0197319, 0.0290577, 0.0441966, 0.0741226, 0.13371, 0.252721", \
-  "0.0189775, 0.0237479, 0.0330745, 0.0482894, 0.0783104, 0.137973, 0.257031", \
-  "0.026011, 0.0321432, 0.0414769, 0.0566871, 0.0867744, 0.146529, 0.26566", \
-  "0.0348704, 0.0441831, 0.0576269, 0.0739125, 0.103933, 0.163735, 0.28295", \
-  "0.0460925, 0.0597833, 0.0798291, 0.104193, 0.138735, 0.198505, 0.317699", \
-  "0.0594309, 0.0789861, 0.108664, 0.145162, 0.196903, 0.268446, 0.387643", \
-  "0.0759426, 0.102854, 0.144745, 0.19769, 0.274882, 0.382223, 0.52777" \
+  "0.0148554, 0.0197253, 0.0290518, 0.0441909, 0.0741272, 0.133723, 0.252772", \
+  "0.0189774, 0.0237446, 0.0330679, 0.0482903, 0.0783178, 0.137996, 0.257072", \
+  "0.0260295, 0.0321413, 0.0414798, 0.0566872, 0.0867832, 0.146564, 0.26569", \
+  "0.0349803, 0.0442129, 0.0576369, 0.0738965, 0.103953, 0.163788, 0.283021", \
+  "0.046137, 0.0598463, 0.0800417, 0.104305, 0.138759, 0.19852, 0.317809", \
+  "0.0597524, 0.0793314, 0.108924, 0.145261, 0.197086, 0.268483, 0.387686", \
+  "0.075939, 0.103077, 0.144931, 0.197694, 0.274904, 0.382277, 0.527841" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.0100987, 0.0165702, 0.0295067, 0.0510848, 0.0942379, 0.180548, 0.353178", \
-  "0.0108759, 0.0166013, 0.029523, 0.0510844, 0.094243, 0.180547, 0.353176", \
-  "0.0160451, 0.0199987, 0.0305634, 0.0511233, 0.0942564, 0.180564, 0.353174", \
-  "0.025309, 0.0307315, 0.0387937, 0.0552163, 0.0945537, 0.180601, 0.353198", \
-  "0.0395291, 0.0472662, 0.0594537, 0.0740036, 0.104816, 0.18202, 0.353293", \
-  "0.0589854, 0.0720815, 0.0903189, 0.111938, 0.14368, 0.204367, 0.356627", \
-  "0.0888906, 0.10723, 0.134938, 0.168413, 0.215866, 0.282062, 0.402566" \
+  "0.0101328, 0.0165923, 0.0295463, 0.0511528, 0.0943114, 0.180797, 0.353459", \
+  "0.0108637, 0.0165892, 0.0295513, 0.0511238, 0.0943417, 0.180691, 0.353539", \
+  "0.0159445, 0.0199654, 0.0305501, 0.051135, 0.0943791, 0.180733, 0.353556", \
+  "0.0245364, 0.0301771, 0.0386058, 0.0551012, 0.0946383, 0.180797, 0.353534", \
+  "0.0376007, 0.0460782, 0.0583667, 0.0733956, 0.104627, 0.181939, 0.353371", \
+  "0.0571535, 0.0698839, 0.0886486, 0.110926, 0.143082, 0.203887, 0.356473", \
+  "0.0878761, 0.106068, 0.133977, 0.167724, 0.215536, 0.281946, 0.402592" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.012819, 0.0164126, 0.0232431, 0.0343518, 0.05636, 0.100231, 0.187888", \
-  "0.0171514, 0.0207047, 0.027578, 0.0387561, 0.0608252, 0.10474, 0.192422", \
-  "0.0237245, 0.028959, 0.0364832, 0.0476734, 0.0698026, 0.113771, 0.20149", \
-  "0.0324966, 0.04048, 0.0520287, 0.0657331, 0.0879107, 0.131903, 0.219661", \
-  "0.0438365, 0.0558611, 0.0736669, 0.0943805, 0.123773, 0.168383, 0.25611", \
-  "0.0581932, 0.0758443, 0.102575, 0.134062, 0.178913, 0.239809, 0.329451", \
-  "0.0768196, 0.101718, 0.140005, 0.187123, 0.255067, 0.347773, 0.471909" \
+  "0.0128209, 0.0164059, 0.0232345, 0.0343436, 0.0563516, 0.100223, 0.187881", \
+  "0.0171475, 0.020697, 0.02757, 0.0387444, 0.0608154, 0.104729, 0.192413", \
+  "0.0237674, 0.0289709, 0.0364688, 0.0476642, 0.0697952, 0.113768, 0.20149", \
+  "0.0326178, 0.040609, 0.0520979, 0.0657463, 0.0879, 0.131909, 0.219675", \
+  "0.0441285, 0.0562135, 0.0737687, 0.0946257, 0.123886, 0.16841, 0.256157", \
+  "0.0587065, 0.0764135, 0.102699, 0.13446, 0.179142, 0.239946, 0.329447", \
+  "0.0767314, 0.101931, 0.140118, 0.187312, 0.255095, 0.347884, 0.47196" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.00697986, 0.0114211, 0.0203229, 0.0351573, 0.0648341, 0.12419, 0.242913", \
-  "0.00807333, 0.0117639, 0.0203385, 0.0351658, 0.0648382, 0.124196, 0.242911", \
-  "0.0130907, 0.0156846, 0.0221489, 0.0354169, 0.06485, 0.124199, 0.242922", \
-  "0.0212354, 0.0254701, 0.0313781, 0.0410836, 0.0660942, 0.124271, 0.242952", \
-  "0.0342476, 0.0401577, 0.0497041, 0.0608791, 0.0797012, 0.128108, 0.243051", \
-  "0.0537448, 0.0636684, 0.078752, 0.0953198, 0.119178, 0.156069, 0.25152", \
-  "0.0841014, 0.0996836, 0.121786, 0.148089, 0.184379, 0.233547, 0.30808" \
+  "0.00698402, 0.011422, 0.0203237, 0.0351655, 0.0648538, 0.124225, 0.242969", \
+  "0.00806038, 0.0117136, 0.0203214, 0.0351638, 0.0648529, 0.124225, 0.242969", \
+  "0.0127627, 0.0155359, 0.0220351, 0.0353589, 0.0648535, 0.124217, 0.24298", \
+  "0.0205708, 0.0247912, 0.031029, 0.0407842, 0.0660283, 0.124225, 0.242981", \
+  "0.0329035, 0.0394697, 0.048742, 0.0599341, 0.0787746, 0.127624, 0.242956", \
+  "0.0522528, 0.0623754, 0.0769941, 0.0938565, 0.11766, 0.155038, 0.250953", \
+  "0.0828608, 0.0985469, 0.121009, 0.147367, 0.183727, 0.233029, 0.307653" \
 );
         }
       }
@@ -115,35 +115,35 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "0.00378812, 0.00389434, 0.00399628, 0.00406333, 0.00410953, 0.00413701, 0.00415226", \
-  "0.00369225, 0.00378, 0.00389017, 0.00398173, 0.00405553, 0.00410389, 0.00413186", \
-  "0.00366057, 0.00370129, 0.00378764, 0.00388237, 0.00397969, 0.00405565, 0.00410413", \
-  "0.00369806, 0.0037356, 0.0037284, 0.00378997, 0.00388165, 0.00397681, 0.00405037", \
-  "0.00393003, 0.00384898, 0.00387312, 0.00380748, 0.00381852, 0.00389328, 0.00397561", \
-  "0.00435831, 0.00433787, 0.00415414, 0.00408191, 0.00400163, 0.00392412, 0.0039498", \
-  "0.00558993, 0.00535479, 0.00509961, 0.00484965, 0.00458637, 0.00434446, 0.00416602" \
+  "0.00378277, 0.00388391, 0.00397517, 0.00402661, 0.00404005, 0.00403129, 0.0041129", \
+  "0.00369453, 0.00377651, 0.0038756, 0.00395113, 0.00399193, 0.00400441, 0.00409706", \
+  "0.003656, 0.00369974, 0.00377304, 0.00385165, 0.00391621, 0.00395725, 0.00406969", \
+  "0.00370044, 0.00370794, 0.0037253, 0.00376813, 0.00382585, 0.00388561, 0.00402289", \
+  "0.0038923, 0.00385071, 0.00381963, 0.00379116, 0.00378228, 0.00381529, 0.00396433", \
+  "0.0043976, 0.00428782, 0.00416053, 0.00406487, 0.00394775, 0.00385476, 0.00394332", \
+  "0.00557178, 0.00536012, 0.00509277, 0.00483177, 0.00456046, 0.0043021, 0.00414226" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08");
           values ( \
-  "-0.000476193, -0.000372824, -0.000286293, -0.000235207, -0.000202173, -0.000183141, -0.000173012", \
-  "-0.000582001, -0.000481427, -0.000372895, -0.000294981, -0.000238315, -0.000203533, -0.000184089", \
-  "-0.000639406, -0.000579859, -0.000476432, -0.000380515, -0.000296229, -0.000237703, -0.0002028", \
-  "-0.000629426, -0.000595539, -0.000547003, -0.000468729, -0.000373034, -0.00029027, -0.000233834", \
-  "-0.000444107, -0.000470809, -0.00049467, -0.000476097, -0.000425077, -0.000345459, -0.000274059", \
-  "4.76727e-05, -5.32535e-05, -0.000175924, -0.000267148, -0.00032006, -0.000325379, -0.000286481", \
-  "0.00121147, 0.000988307, 0.000722434, 0.00046715, 0.000210598, 3.07907e-06, -0.000119571" \
+  "-0.000482345, -0.000378707, -0.000292034, -0.000240884, -0.000207823, -0.000188878, -0.000178717", \
+  "-0.000587604, -0.000486809, -0.000377811, -0.000299628, -0.000242928, -0.000208144, -0.000188809", \
+  "-0.000651578, -0.00058289, -0.000480718, -0.000384728, -0.000300446, -0.000241975, -0.000207124", \
+  "-0.000630219, -0.000608062, -0.00055229, -0.000472697, -0.000377077, -0.000294367, -0.000238039", \
+  "-0.000451825, -0.000484603, -0.000501533, -0.000485206, -0.00042886, -0.000349317, -0.000277869", \
+  "4.21591e-05, -6.43891e-05, -0.000180562, -0.000269609, -0.000325953, -0.000327566, -0.000288934", \
+  "0.00120558, 0.00099268, 0.000723544, 0.000468667, 0.000212267, 4.36849e-06, -0.000118357" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00310034;
-      rise_capacitance : 0.00309521;
-      fall_capacitance : 0.00310548;
+      capacitance : 0.00310372;
+      rise_capacitance : 0.00310348;
+      fall_capacitance : 0.00310398;
       max_transition : 0.64;
     }
   }
@@ -170,52 +170,52 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.0133394, 0.0182606, 0.0276175, 0.0427661, 0.0726938, 0.13228, 0.251289", \
-  "0.0175262, 0.0222987, 0.0316435, 0.046865, 0.0768863, 0.136546, 0.255601", \
-  "0.0237502, 0.0304555, 0.040088, 0.055266, 0.0853548, 0.145105, 0.264233", \
-  "0.0315873, 0.0416655, 0.0558439, 0.072511, 0.102534, 0.162329, 0.281534", \
-  "0.0410201, 0.0559607, 0.0772611, 0.10232, 0.137336, 0.197102, 0.316285", \
-  "0.0526504, 0.0737376, 0.105019, 0.142379, 0.194903, 0.267059, 0.386251", \
-  "0.0666381, 0.0959517, 0.139509, 0.19358, 0.271913, 0.380212, 0.526358" \
+  "0.0133364, 0.0182552, 0.0276147, 0.0427677, 0.0727036, 0.132304, 0.251337", \
+  "0.0175227, 0.0223018, 0.0316395, 0.0468702, 0.0768972, 0.136569, 0.255633", \
+  "0.0237868, 0.0304713, 0.0400716, 0.0552794, 0.0853736, 0.145139, 0.264305", \
+  "0.0316767, 0.0417555, 0.055877, 0.0725108, 0.102557, 0.162375, 0.281625", \
+  "0.0414119, 0.0562429, 0.0774554, 0.102414, 0.137377, 0.197138, 0.316369", \
+  "0.0531801, 0.0742137, 0.10515, 0.14247, 0.195099, 0.267111, 0.386318", \
+  "0.0669191, 0.095998, 0.139595, 0.193662, 0.272004, 0.38025, 0.526447" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.0083101, 0.0147641, 0.02771, 0.0492826, 0.0924381, 0.178748, 0.351377", \
-  "0.00948665, 0.0149328, 0.0277068, 0.0492929, 0.0924416, 0.17875, 0.351374", \
-  "0.0149546, 0.0189502, 0.029099, 0.0493307, 0.0924404, 0.178762, 0.351377", \
-  "0.0233004, 0.0293379, 0.0378289, 0.0539124, 0.0928691, 0.178781, 0.351396", \
-  "0.0359339, 0.0453576, 0.0579035, 0.0729048, 0.103523, 0.180236, 0.351484", \
-  "0.0545262, 0.0683314, 0.0876157, 0.110633, 0.142816, 0.20303, 0.354953", \
-  "0.0830663, 0.102241, 0.131214, 0.165996, 0.21434, 0.280945, 0.401158" \
+  "0.00832544, 0.0147764, 0.0277499, 0.0493514, 0.0925687, 0.179031, 0.351608", \
+  "0.00949251, 0.0149452, 0.0277421, 0.0493674, 0.0925281, 0.178965, 0.351706", \
+  "0.0147057, 0.0187526, 0.0289779, 0.0493666, 0.092563, 0.178965, 0.351762", \
+  "0.0226208, 0.028786, 0.0374845, 0.0536571, 0.0928764, 0.178951, 0.351763", \
+  "0.0346564, 0.043913, 0.0568707, 0.0723405, 0.10317, 0.180132, 0.351725", \
+  "0.0528652, 0.0666738, 0.0863937, 0.109335, 0.141953, 0.202652, 0.354761", \
+  "0.0815907, 0.101506, 0.130561, 0.165329, 0.213944, 0.280932, 0.401186" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.0116628, 0.0153076, 0.0221663, 0.0332827, 0.0552918, 0.0991623, 0.186818", \
-  "0.0159075, 0.0196173, 0.0265084, 0.0376881, 0.0597605, 0.103673, 0.191353", \
-  "0.0218272, 0.0275154, 0.0354138, 0.0466193, 0.0687384, 0.112707, 0.200424", \
-  "0.0296869, 0.0383761, 0.0505594, 0.0646195, 0.0868641, 0.13084, 0.218596", \
-  "0.0393858, 0.0525995, 0.0713285, 0.0927261, 0.122576, 0.167323, 0.255057", \
-  "0.0519555, 0.0711902, 0.0989675, 0.131618, 0.17715, 0.238591, 0.32841", \
-  "0.0678911, 0.0952661, 0.135197, 0.183523, 0.252436, 0.346012, 0.470692" \
+  "0.0116598, 0.0152991, 0.0221565, 0.0332729, 0.0552823, 0.0991527, 0.18681", \
+  "0.0158959, 0.0196029, 0.0264955, 0.0376781, 0.05975, 0.103663, 0.191344", \
+  "0.0218267, 0.0275393, 0.035409, 0.0466059, 0.0687365, 0.112706, 0.200426", \
+  "0.0297396, 0.0384717, 0.0505833, 0.0646368, 0.0868533, 0.130856, 0.218617", \
+  "0.0398623, 0.0530213, 0.0715042, 0.0929866, 0.122729, 0.167369, 0.255105", \
+  "0.0525868, 0.0717566, 0.0993325, 0.132006, 0.177429, 0.238757, 0.328406", \
+  "0.0681817, 0.0953317, 0.135238, 0.183695, 0.25254, 0.346132, 0.470755" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.00573494, 0.01018, 0.0190841, 0.0339176, 0.0635979, 0.122953, 0.241676", \
-  "0.00725941, 0.0107085, 0.0191064, 0.0339282, 0.0636011, 0.12296, 0.241674", \
-  "0.012073, 0.0150116, 0.021189, 0.0342575, 0.0636311, 0.122975, 0.241687", \
-  "0.0199895, 0.0242588, 0.0307401, 0.0399899, 0.0650329, 0.123014, 0.241696", \
-  "0.0325233, 0.0391407, 0.0490933, 0.0601506, 0.0789033, 0.126961, 0.241834", \
-  "0.0507181, 0.0620653, 0.0774628, 0.0944313, 0.118297, 0.155345, 0.250391", \
-  "0.0792859, 0.0952109, 0.119382, 0.146217, 0.183282, 0.232815, 0.307249" \
+  "0.00574868, 0.0101812, 0.0190836, 0.0339259, 0.0636125, 0.122983, 0.241729", \
+  "0.00723499, 0.0106487, 0.0190801, 0.0339236, 0.0636107, 0.122979, 0.241722", \
+  "0.0118464, 0.0148897, 0.0210686, 0.0341948, 0.0636116, 0.122981, 0.241727", \
+  "0.0191894, 0.0238032, 0.0302954, 0.0399084, 0.0649131, 0.122991, 0.241741", \
+  "0.0307387, 0.037939, 0.0477097, 0.0591716, 0.0779492, 0.12653, 0.241741", \
+  "0.0488162, 0.0598929, 0.0752771, 0.0927128, 0.116876, 0.154229, 0.24987", \
+  "0.0776837, 0.0948067, 0.118343, 0.145527, 0.182518, 0.232232, 0.306863" \
 );
         }
       }
@@ -225,35 +225,35 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "0.0066214, 0.00686174, 0.00708398, 0.00722378, 0.00731715, 0.00737139, 0.00740139", \
-  "0.00646104, 0.00664598, 0.00687614, 0.00706382, 0.00721202, 0.00730779, 0.00736179", \
-  "0.00644916, 0.00650882, 0.00668126, 0.00687086, 0.00706418, 0.00721298, 0.00730779", \
-  "0.00653382, 0.00660541, 0.00658478, 0.0066971, 0.00687602, 0.00706178, 0.00720458", \
-  "0.00697448, 0.00690085, 0.00687313, 0.00676081, 0.00676009, 0.00690217, 0.00706057", \
-  "0.00795623, 0.00784427, 0.00746219, 0.00731819, 0.00714899, 0.00697535, 0.00701856", \
-  "0.0104355, 0.00996031, 0.00940603, 0.00887371, 0.00832699, 0.00783091, 0.00746132" \
+  "0.00661536, 0.00684086, 0.00704054, 0.00714638, 0.00716931, 0.00715539, 0.00732579", \
+  "0.00646742, 0.00663758, 0.00684434, 0.0069977, 0.0070751, 0.00710019, 0.00729579", \
+  "0.00642969, 0.00650798, 0.00665174, 0.0068063, 0.00692822, 0.00700538, 0.00724419", \
+  "0.00654361, 0.00654841, 0.00657662, 0.00665186, 0.00675542, 0.00686858, 0.00715538", \
+  "0.00696481, 0.00685801, 0.00678409, 0.00671749, 0.00668041, 0.00674257, 0.00704257", \
+  "0.00802525, 0.00776867, 0.00749111, 0.00727523, 0.00703871, 0.00683375, 0.00700896", \
+  "0.0104417, 0.00996739, 0.00938791, 0.00883291, 0.00828463, 0.00775771, 0.00741812" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.16");
           values ( \
-  "-0.00142297, -0.00117759, -0.00098433, -0.000876719, -0.000809787, -0.000772248, -0.000752497", \
-  "-0.00161104, -0.00138967, -0.00115648, -0.000994586, -0.000880288, -0.000811623, -0.000773818", \
-  "-0.00168664, -0.00156448, -0.0013561, -0.00116127, -0.00099278, -0.000877631, -0.000809728", \
-  "-0.00160767, -0.00157977, -0.00147937, -0.0013279, -0.00114004, -0.000978482, -0.000869149", \
-  "-0.00124114, -0.00128586, -0.001358, -0.00132856, -0.00123314, -0.0010815, -0.000944827", \
-  "-0.00020346, -0.00040932, -0.000693425, -0.000887531, -0.00100987, -0.00102995, -0.000961772", \
-  "0.00220568, 0.00173248, 0.00114905, 0.000606982, 7.1694e-05, -0.00035921, -0.000616662" \
+  "-0.00143403, -0.0011885, -0.000995087, -0.000887389, -0.000820447, -0.000783004, -0.000763201", \
+  "-0.00161942, -0.00139941, -0.00116525, -0.00100301, -0.00088867, -0.000820035, -0.000782377", \
+  "-0.00170972, -0.00157272, -0.00136416, -0.00116907, -0.00100058, -0.000885558, -0.000817778", \
+  "-0.00162706, -0.00159518, -0.0014912, -0.00133552, -0.00114747, -0.00098594, -0.000876833", \
+  "-0.00123069, -0.00131828, -0.00136886, -0.00134656, -0.00124178, -0.00108949, -0.000952431", \
+  "-0.000185502, -0.00043599, -0.000697275, -0.000893189, -0.00101973, -0.00103394, -0.000966065", \
+  "0.00221139, 0.00173337, 0.00114917, 0.000609813, 7.55295e-05, -0.000355977, -0.000613964" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00586534;
-      rise_capacitance : 0.00585569;
-      fall_capacitance : 0.00587498;
+      capacitance : 0.0058719;
+      rise_capacitance : 0.00587137;
+      fall_capacitance : 0.00587242;
       max_transition : 0.64;
     }
   }
@@ -280,52 +280,52 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.013296, 0.0182091, 0.0275592, 0.0427032, 0.0726278, 0.132212, 0.25122", \
-  "0.0174846, 0.0222526, 0.0315896, 0.0468058, 0.0768227, 0.136479, 0.255533", \
-  "0.023695, 0.0304035, 0.0400389, 0.0552108, 0.0852945, 0.145041, 0.264166", \
-  "0.0315284, 0.041607, 0.0557891, 0.0724603, 0.10248, 0.162269, 0.28147", \
-  "0.0409529, 0.0558957, 0.077204, 0.102267, 0.137286, 0.197046, 0.316225", \
-  "0.0525806, 0.0736705, 0.104959, 0.142316, 0.194848, 0.267008, 0.386196", \
-  "0.0665619, 0.0958759, 0.139444, 0.193514, 0.271852, 0.380157, 0.526306" \
+  "0.0132967, 0.0182093, 0.0275549, 0.0426999, 0.0726284, 0.132227, 0.25125", \
+  "0.0174839, 0.0222541, 0.0315879, 0.0468088, 0.0768289, 0.136498, 0.255578", \
+  "0.0237355, 0.0304226, 0.0400238, 0.0552221, 0.0853153, 0.14507, 0.264205", \
+  "0.031621, 0.0417032, 0.0558245, 0.0724594, 0.102507, 0.162312, 0.281537", \
+  "0.0413636, 0.0561864, 0.0773964, 0.102358, 0.137323, 0.197072, 0.316325", \
+  "0.0530944, 0.0741539, 0.10509, 0.142415, 0.195042, 0.267043, 0.386229", \
+  "0.0668767, 0.0959242, 0.139537, 0.193607, 0.271944, 0.380199, 0.526366" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.00830288, 0.0147615, 0.0277054, 0.0492769, 0.0924337, 0.178743, 0.351372", \
-  "0.00949967, 0.014945, 0.0277042, 0.0492877, 0.0924361, 0.178746, 0.35137", \
-  "0.0149627, 0.018963, 0.0291046, 0.0493262, 0.0924373, 0.178757, 0.351372", \
-  "0.0233069, 0.0293477, 0.0378457, 0.0539225, 0.0928733, 0.178775, 0.351392", \
-  "0.0359307, 0.0453638, 0.0579166, 0.0729132, 0.10353, 0.180239, 0.351479", \
-  "0.0545476, 0.0683088, 0.0876255, 0.110645, 0.142831, 0.203038, 0.354953", \
-  "0.0830418, 0.102219, 0.131212, 0.165993, 0.214348, 0.280954, 0.401166" \
+  "0.0083432, 0.0147741, 0.027729, 0.049328, 0.0925318, 0.178883, 0.351691", \
+  "0.00948886, 0.0149474, 0.0277241, 0.0493307, 0.0925331, 0.178866, 0.351565", \
+  "0.0147136, 0.0187674, 0.0289889, 0.0492989, 0.0924763, 0.178945, 0.351697", \
+  "0.0226191, 0.0287657, 0.0374789, 0.053607, 0.092799, 0.178946, 0.351695", \
+  "0.0346033, 0.0438467, 0.0568165, 0.0723108, 0.103171, 0.180135, 0.351632", \
+  "0.052804, 0.0665922, 0.0862969, 0.109248, 0.141859, 0.202534, 0.354743", \
+  "0.0816183, 0.101427, 0.130505, 0.165229, 0.213737, 0.280671, 0.401023" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.0116283, 0.0152662, 0.0221198, 0.0332335, 0.055241, 0.0991106, 0.186766", \
-  "0.0158667, 0.0195792, 0.0264653, 0.037641, 0.059711, 0.103622, 0.191301", \
-  "0.0217843, 0.0274717, 0.0353751, 0.046576, 0.0686911, 0.112658, 0.200373", \
-  "0.02963, 0.0383303, 0.0505168, 0.0645781, 0.0868206, 0.130792, 0.218547", \
-  "0.0393285, 0.0525464, 0.0712754, 0.0926803, 0.122532, 0.167278, 0.25501", \
-  "0.0518925, 0.0711322, 0.0989098, 0.131568, 0.177102, 0.238547, 0.328367", \
-  "0.0678187, 0.0951959, 0.135133, 0.183468, 0.252383, 0.345965, 0.470648" \
+  "0.0116305, 0.0152647, 0.0221177, 0.0332313, 0.0552395, 0.0991099, 0.186765", \
+  "0.0158642, 0.019571, 0.0264577, 0.0376377, 0.0597071, 0.103619, 0.1913", \
+  "0.0217969, 0.027506, 0.0353757, 0.0465687, 0.0686956, 0.112663, 0.200382", \
+  "0.0296995, 0.0384387, 0.0505496, 0.0646028, 0.0868176, 0.130817, 0.218577", \
+  "0.0398229, 0.0529916, 0.0714736, 0.0929544, 0.122695, 0.167335, 0.25507", \
+  "0.0525595, 0.0717285, 0.0993043, 0.131979, 0.177401, 0.238729, 0.328376", \
+  "0.0681669, 0.0952948, 0.135206, 0.183664, 0.252508, 0.346099, 0.470724" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.00573518, 0.0101745, 0.0190815, 0.0339152, 0.0635942, 0.122951, 0.241673", \
-  "0.00727066, 0.0107142, 0.0191038, 0.0339237, 0.0635971, 0.122957, 0.241671", \
-  "0.0120812, 0.0150261, 0.021201, 0.034259, 0.063628, 0.122972, 0.241684", \
-  "0.0199872, 0.0242708, 0.0307536, 0.0400122, 0.0650422, 0.12301, 0.241692", \
-  "0.0325256, 0.0391667, 0.0491153, 0.0601754, 0.0789168, 0.126964, 0.241831", \
-  "0.0507128, 0.0620808, 0.0774757, 0.0944498, 0.118309, 0.155361, 0.250393", \
-  "0.0792699, 0.0952061, 0.119388, 0.146223, 0.183298, 0.232833, 0.307262" \
+  "0.00574542, 0.0101759, 0.0190771, 0.0339216, 0.0636059, 0.122984, 0.24171", \
+  "0.00724699, 0.0106452, 0.0190787, 0.0339233, 0.0636106, 0.122975, 0.241734", \
+  "0.0118338, 0.0149008, 0.0210695, 0.0341955, 0.0636104, 0.122974, 0.241731", \
+  "0.0191822, 0.0237942, 0.0302975, 0.0399124, 0.0649132, 0.122979, 0.241734", \
+  "0.0306905, 0.0379143, 0.0477252, 0.0591707, 0.0779495, 0.126533, 0.241725", \
+  "0.0487462, 0.0598843, 0.0752452, 0.0926985, 0.116862, 0.154217, 0.249866", \
+  "0.0775865, 0.0946999, 0.118318, 0.145504, 0.182512, 0.232227, 0.306867" \
 );
         }
       }
@@ -335,35 +335,35 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "0.0130361, 0.013509, 0.0139462, 0.0142216, 0.0144056, 0.0145124, 0.0145712", \
-  "0.012719, 0.0130833, 0.0135366, 0.0139064, 0.014198, 0.0143864, 0.0144944", \
-  "0.0126971, 0.0128129, 0.0131522, 0.0135257, 0.0139064, 0.0142004, 0.0143864", \
-  "0.0128682, 0.013008, 0.0129644, 0.013184, 0.0135356, 0.0139004, 0.0141812", \
-  "0.0137483, 0.0136023, 0.0135426, 0.0133167, 0.0133099, 0.0135895, 0.0138991", \
-  "0.0157166, 0.0154884, 0.0147242, 0.0144344, 0.0140935, 0.0137419, 0.0138199", \
-  "0.0206734, 0.019723, 0.018613, 0.0175469, 0.0164514, 0.0154566, 0.0147126" \
+  "0.0130329, 0.0134838, 0.0138911, 0.0141242, 0.0142196, 0.0141992, 0.0143744", \
+  "0.0127422, 0.0130832, 0.0135053, 0.0138315, 0.0140336, 0.0140936, 0.0143192", \
+  "0.0126676, 0.0128286, 0.0131253, 0.0134532, 0.0137444, 0.013904, 0.0142124", \
+  "0.0128958, 0.0128989, 0.0129761, 0.0131506, 0.0134072, 0.0136472, 0.0140384", \
+  "0.0137381, 0.0135225, 0.0133678, 0.0132705, 0.0132595, 0.0133879, 0.0138199", \
+  "0.0158576, 0.0153437, 0.0147954, 0.0143583, 0.0139243, 0.0135643, 0.0137623", \
+  "0.0206874, 0.0197381, 0.0185903, 0.0174958, 0.0163782, 0.0153066, 0.0145794" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.002, 0.008, 0.02, 0.04, 0.08, 0.16, 0.32");
           values ( \
-  "-0.00266821, -0.0021858, -0.00180583, -0.00159404, -0.0014622, -0.00138822, -0.00134927", \
-  "-0.00304053, -0.00260424, -0.00214512, -0.00182632, -0.00160114, -0.00146579, -0.00139126", \
-  "-0.0031878, -0.00294864, -0.00253835, -0.00215465, -0.00182275, -0.00159585, -0.00146201", \
-  "-0.00302778, -0.00297548, -0.00277902, -0.00248179, -0.00211217, -0.00179418, -0.0015789", \
-  "-0.00229591, -0.00238396, -0.00253264, -0.00247696, -0.00229221, -0.00199511, -0.00172689", \
-  "-0.000219259, -0.000629087, -0.00120078, -0.00159115, -0.00183943, -0.00188561, -0.00175553", \
-  "0.00460113, 0.00365455, 0.00248655, 0.00140079, 0.000327745, -0.000538026, -0.00105877" \
+  "-0.00268818, -0.00220706, -0.00182711, -0.00161532, -0.00148351, -0.00140976, -0.00137075", \
+  "-0.00305378, -0.00262292, -0.00216291, -0.00184362, -0.00161844, -0.00148317, -0.00140891", \
+  "-0.003231, -0.00296307, -0.00255399, -0.00217051, -0.00183889, -0.00161228, -0.00147866", \
+  "-0.003067, -0.00300635, -0.00280313, -0.00249814, -0.00212855, -0.00181044, -0.00159532", \
+  "-0.00227601, -0.00245289, -0.00255556, -0.00251454, -0.00231124, -0.00201301, -0.00174358", \
+  "-0.000189763, -0.000692061, -0.00121551, -0.00160847, -0.00186441, -0.0018975, -0.00176693", \
+  "0.00461205, 0.003654, 0.00248411, 0.0014041, 0.000332991, -0.000533851, -0.00105528" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0114389;
-      rise_capacitance : 0.0114202;
-      fall_capacitance : 0.0114576;
+      capacitance : 0.0114539;
+      rise_capacitance : 0.0114529;
+      fall_capacitance : 0.0114549;
       max_transition : 0.64;
     }
   }
@@ -390,52 +390,52 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.0132742, 0.0181834, 0.0275301, 0.0426718, 0.0725948, 0.132178, 0.251186", \
-  "0.0174637, 0.0222295, 0.0315627, 0.0467761, 0.0767908, 0.136446, 0.255499", \
-  "0.0236675, 0.0303775, 0.0400144, 0.0551832, 0.0852644, 0.145009, 0.264133", \
-  "0.031499, 0.0415778, 0.0557618, 0.072435, 0.102453, 0.162239, 0.281438", \
-  "0.0409194, 0.0558633, 0.0771754, 0.10224, 0.137261, 0.197019, 0.316194", \
-  "0.0525458, 0.0736371, 0.104928, 0.142285, 0.19482, 0.266983, 0.386168", \
-  "0.0665239, 0.095838, 0.139411, 0.193481, 0.271821, 0.380129, 0.52628" \
+  "0.0132746, 0.0181825, 0.0275272, 0.0426703, 0.0725957, 0.132181, 0.25121", \
+  "0.0174642, 0.0222336, 0.0315585, 0.0467771, 0.0767935, 0.13646, 0.255525", \
+  "0.0237099, 0.0303968, 0.0399995, 0.0551953, 0.085283, 0.145031, 0.264174", \
+  "0.0315795, 0.0416727, 0.0557982, 0.0724312, 0.102473, 0.162285, 0.281505", \
+  "0.0413084, 0.0561569, 0.0773701, 0.102329, 0.137294, 0.197051, 0.316288", \
+  "0.0530612, 0.0741173, 0.105062, 0.142393, 0.19502, 0.267011, 0.386204", \
+  "0.0667904, 0.0958855, 0.139502, 0.193571, 0.271917, 0.380174, 0.526324" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.00829914, 0.0147601, 0.027703, 0.049274, 0.0924315, 0.178741, 0.35137", \
-  "0.009506, 0.014951, 0.0277028, 0.0492851, 0.0924334, 0.178744, 0.351368", \
-  "0.0149666, 0.0189692, 0.0291074, 0.0493239, 0.0924357, 0.178755, 0.35137", \
-  "0.02331, 0.0293525, 0.0378539, 0.0539275, 0.0928754, 0.178772, 0.35139", \
-  "0.0359291, 0.0453668, 0.057923, 0.0729173, 0.103535, 0.18024, 0.351476", \
-  "0.0545582, 0.0682974, 0.0876304, 0.110651, 0.142839, 0.203043, 0.354954", \
-  "0.0830295, 0.102207, 0.131211, 0.165992, 0.214353, 0.280959, 0.40117" \
+  "0.00832619, 0.0147661, 0.0277122, 0.0493098, 0.0924942, 0.17882, 0.351633", \
+  "0.00950285, 0.0149338, 0.027704, 0.0493022, 0.0924643, 0.178876, 0.351628", \
+  "0.0147126, 0.0187514, 0.0289812, 0.0493085, 0.0924904, 0.178792, 0.351626", \
+  "0.0226424, 0.0287179, 0.0374668, 0.0536028, 0.0927914, 0.178871, 0.351634", \
+  "0.0346521, 0.0438807, 0.0568201, 0.0722897, 0.103138, 0.180077, 0.351632", \
+  "0.0528152, 0.0665642, 0.0862556, 0.109191, 0.141762, 0.202403, 0.35469", \
+  "0.0817095, 0.101411, 0.13048, 0.165191, 0.213646, 0.280419, 0.40103" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.011611, 0.0152455, 0.0220965, 0.0332089, 0.0552156, 0.0990848, 0.18674", \
-  "0.015846, 0.0195601, 0.0264437, 0.0376175, 0.0596863, 0.103597, 0.191275", \
-  "0.0217628, 0.0274498, 0.0353557, 0.0465544, 0.0686675, 0.112633, 0.200348", \
-  "0.0296015, 0.0383075, 0.0504955, 0.0645574, 0.0867989, 0.130769, 0.218522", \
-  "0.0392999, 0.0525199, 0.071249, 0.0926574, 0.122511, 0.167256, 0.254987", \
-  "0.0518636, 0.071105, 0.0988817, 0.131543, 0.177078, 0.238525, 0.328345", \
-  "0.0677826, 0.0951609, 0.135102, 0.18344, 0.252357, 0.345942, 0.470626" \
+  "0.0116079, 0.0152423, 0.0220929, 0.0332055, 0.0552124, 0.0990827, 0.186739", \
+  "0.015849, 0.0195554, 0.0264395, 0.0376176, 0.0596856, 0.103597, 0.191276", \
+  "0.0217778, 0.0274892, 0.0353601, 0.0465516, 0.0686771, 0.112644, 0.200362", \
+  "0.0296937, 0.0384261, 0.0505361, 0.0645876, 0.0868025, 0.130801, 0.21856", \
+  "0.0398204, 0.0529749, 0.0714598, 0.0929409, 0.122681, 0.16732, 0.255054", \
+  "0.0525447, 0.0717082, 0.0992878, 0.131965, 0.177389, 0.238716, 0.328365", \
+  "0.0681777, 0.0952657, 0.135186, 0.183643, 0.252489, 0.346087, 0.470708" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.00573506, 0.0101739, 0.0190801, 0.0339139, 0.0635923, 0.122949, 0.241671", \
-  "0.00727922, 0.010717, 0.0191024, 0.0339215, 0.063595, 0.122955, 0.241669", \
-  "0.0120852, 0.0150332, 0.0212069, 0.0342597, 0.0636265, 0.12297, 0.241682", \
-  "0.0199859, 0.0242767, 0.0307602, 0.0400234, 0.0650468, 0.123007, 0.24169", \
-  "0.0325267, 0.0391796, 0.0491263, 0.0601877, 0.0789236, 0.126966, 0.241829", \
-  "0.0507096, 0.0620865, 0.0774812, 0.0944588, 0.118315, 0.155369, 0.250395", \
-  "0.0792618, 0.0952037, 0.11939, 0.146226, 0.183305, 0.232843, 0.307268" \
+  "0.00574601, 0.0101731, 0.0190762, 0.0339216, 0.0636008, 0.122973, 0.241727", \
+  "0.00724065, 0.0106558, 0.0190744, 0.0339211, 0.0636044, 0.122979, 0.241727", \
+  "0.0118518, 0.0149118, 0.0210752, 0.0341976, 0.063603, 0.122969, 0.241724", \
+  "0.0191729, 0.0237891, 0.0302967, 0.0399132, 0.0649101, 0.122975, 0.241714", \
+  "0.030655, 0.0378736, 0.0477073, 0.0591633, 0.0779512, 0.126529, 0.241727", \
+  "0.0487525, 0.0599113, 0.0752667, 0.0926916, 0.116863, 0.154222, 0.249848", \
+  "0.0777493, 0.0944866, 0.118227, 0.145493, 0.18251, 0.232216, 0.306853" \
 );
         }
       }
@@ -445,35 +445,35 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "0.0258656, 0.0268035, 0.0276707, 0.0282171, 0.0285819, 0.0287944, 0.0289108", \
-  "0.0252349, 0.0259578, 0.0268575, 0.0275919, 0.0281715, 0.0285435, 0.0287572", \
-  "0.0251929, 0.025421, 0.0260941, 0.0268347, 0.0275919, 0.0281751, 0.0285448", \
-  "0.025537, 0.0258131, 0.0257235, 0.0261579, 0.0268563, 0.0275787, 0.0281367", \
-  "0.0272959, 0.0270051, 0.0268816, 0.0264279, 0.0264099, 0.0269619, 0.0275751", \
-  "0.0312373, 0.0307765, 0.0292481, 0.028667, 0.0279818, 0.027275, 0.027425", \
-  "0.0411489, 0.0392481, 0.0370268, 0.0348936, 0.0327, 0.0307068, 0.0292153" \
+  "0.0258719, 0.0267759, 0.0276011, 0.0280911, 0.0283335, 0.0283408, 0.0284656", \
+  "0.0252919, 0.0259771, 0.0268297, 0.0275067, 0.0279723, 0.0281487, 0.0283552", \
+  "0.0251377, 0.0254722, 0.0260796, 0.0267591, 0.0273915, 0.0277683, 0.0281476", \
+  "0.0256013, 0.0256013, 0.0257755, 0.0261567, 0.0267279, 0.0272511, 0.0278007", \
+  "0.027285, 0.0268548, 0.0265353, 0.0263799, 0.0264399, 0.0267579, 0.0273663", \
+  "0.0315224, 0.0304966, 0.0294015, 0.028517, 0.0277118, 0.0270986, 0.0272618", \
+  "0.0411848, 0.0392847, 0.036991, 0.0348204, 0.032574, 0.0304596, 0.0288853" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.004, 0.016, 0.04, 0.08, 0.16, 0.32, 0.64");
           values ( \
-  "-0.00515867, -0.00420217, -0.00344874, -0.00302858, -0.0027669, -0.00262002, -0.00254267", \
-  "-0.00589945, -0.00503331, -0.00412232, -0.00348969, -0.00304273, -0.00277402, -0.00262603", \
-  "-0.00619006, -0.00571687, -0.00490276, -0.0041413, -0.00348256, -0.00303218, -0.00276646", \
-  "-0.00586789, -0.00576683, -0.00537824, -0.00478948, -0.00405634, -0.00342547, -0.00299831", \
-  "-0.00440539, -0.00458005, -0.00488182, -0.00477365, -0.00441025, -0.00382222, -0.00329091", \
-  "-0.000249861, -0.00106769, -0.00221492, -0.00299815, -0.00349839, -0.00359681, -0.00334292", \
-  "0.00939212, 0.00749879, 0.00516164, 0.00298849, 0.000839949, -0.000895555, -0.00194288" \
+  "-0.00519823, -0.00424627, -0.00349336, -0.00307304, -0.00281134, -0.0026648, -0.00258722", \
+  "-0.00592281, -0.00507001, -0.00415869, -0.00352558, -0.00307878, -0.00281023, -0.00266274", \
+  "-0.00627793, -0.00574728, -0.00493669, -0.00417596, -0.00351765, -0.00306759, -0.00280209", \
+  "-0.00595055, -0.00583199, -0.00542939, -0.00482552, -0.00409272, -0.00346121, -0.00303379", \
+  "-0.00437459, -0.0047303, -0.00493556, -0.004856, -0.00445467, -0.0038638, -0.00332878", \
+  "-0.000202043, -0.00121066, -0.00225964, -0.00304677, -0.00356065, -0.00363013, -0.00337282", \
+  "0.00941237, 0.00749312, 0.00515114, 0.00298883, 0.000843626, -0.000893917, -0.00194143" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.022586;
-      rise_capacitance : 0.0225493;
-      fall_capacitance : 0.0226228;
+      capacitance : 0.0226193;
+      rise_capacitance : 0.0226188;
+      fall_capacitance : 0.0226197;
       max_transition : 0.64;
     }
   }
@@ -500,52 +500,52 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.0132633, 0.0181705, 0.0275155, 0.0426561, 0.0725783, 0.132161, 0.251169", \
-  "0.0174532, 0.022218, 0.0315492, 0.0467613, 0.0767749, 0.136429, 0.255482", \
-  "0.0236538, 0.0303646, 0.0400021, 0.0551694, 0.0852493, 0.144993, 0.264116", \
-  "0.0314843, 0.0415632, 0.0557481, 0.0724223, 0.102439, 0.162224, 0.281422", \
-  "0.0409026, 0.055847, 0.0771612, 0.102227, 0.137248, 0.197005, 0.316179", \
-  "0.0525283, 0.0736203, 0.104913, 0.142269, 0.194806, 0.26697, 0.386154", \
-  "0.0665049, 0.0958191, 0.139395, 0.193465, 0.271806, 0.380115, 0.526267" \
+  "0.013264, 0.0181715, 0.0275079, 0.0426508, 0.0725755, 0.13216, 0.251182", \
+  "0.0174534, 0.0222187, 0.031546, 0.0467613, 0.0767785, 0.136439, 0.255499", \
+  "0.0236957, 0.0303849, 0.0399878, 0.0551815, 0.0852669, 0.145013, 0.264153", \
+  "0.0315665, 0.0416595, 0.0557849, 0.0724168, 0.102459, 0.162265, 0.281473", \
+  "0.041285, 0.0561387, 0.0773565, 0.102318, 0.137281, 0.19703, 0.316267", \
+  "0.0530811, 0.0741008, 0.105045, 0.142374, 0.195003, 0.266994, 0.386175", \
+  "0.0668018, 0.0958584, 0.139487, 0.193559, 0.27191, 0.38017, 0.526317" \
 );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.00829723, 0.0147594, 0.0277018, 0.0492725, 0.0924303, 0.17874, 0.351368", \
-  "0.00950911, 0.0149539, 0.0277021, 0.0492838, 0.092432, 0.178742, 0.351366", \
-  "0.0149684, 0.0189723, 0.0291087, 0.0493228, 0.0924349, 0.178754, 0.35137", \
-  "0.0233116, 0.0293549, 0.037858, 0.05393, 0.0928764, 0.178771, 0.351389", \
-  "0.0359282, 0.0453682, 0.0579262, 0.0729194, 0.103536, 0.180241, 0.351475", \
-  "0.0545634, 0.0682916, 0.0876328, 0.110654, 0.142843, 0.203045, 0.354954", \
-  "0.0830233, 0.102201, 0.13121, 0.165992, 0.214355, 0.280962, 0.401173" \
+  "0.00834078, 0.0147629, 0.0277044, 0.0492953, 0.0924649, 0.178829, 0.351537", \
+  "0.00948822, 0.0149358, 0.0277038, 0.0492958, 0.0924511, 0.178799, 0.351554", \
+  "0.0147066, 0.0187645, 0.0289785, 0.0492952, 0.0924673, 0.178831, 0.35153", \
+  "0.0226361, 0.0287293, 0.0374704, 0.0535923, 0.0927797, 0.178784, 0.351542", \
+  "0.0346535, 0.0438928, 0.0568029, 0.07228, 0.10314, 0.180039, 0.351498", \
+  "0.0528925, 0.0665632, 0.0862887, 0.109172, 0.141729, 0.202386, 0.354516", \
+  "0.0816577, 0.101373, 0.130381, 0.165156, 0.213597, 0.28038, 0.400863" \
 );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.0116023, 0.0152352, 0.0220849, 0.0331966, 0.0552029, 0.0990718, 0.186727", \
-  "0.0158357, 0.0195506, 0.0264329, 0.0376057, 0.0596739, 0.103584, 0.191262", \
-  "0.0217521, 0.0274389, 0.035346, 0.0465435, 0.0686556, 0.11262, 0.200335", \
-  "0.0295873, 0.038296, 0.0504849, 0.0645471, 0.086788, 0.130757, 0.218509", \
-  "0.0392856, 0.0525066, 0.0712357, 0.092646, 0.1225, 0.167266, 0.254969", \
-  "0.0518479, 0.0710904, 0.0988673, 0.131531, 0.177066, 0.238605, 0.328328", \
-  "0.0677645, 0.0951433, 0.135086, 0.183426, 0.252344, 0.34593, 0.470615" \
+  "0.0116016, 0.0152326, 0.0220817, 0.0331936, 0.0552004, 0.0990706, 0.186727", \
+  "0.0158416, 0.0195461, 0.0264288, 0.037606, 0.0596737, 0.103584, 0.191265", \
+  "0.0217715, 0.0274821, 0.0353526, 0.0465434, 0.0686684, 0.112634, 0.200352", \
+  "0.0296728, 0.0384173, 0.0505285, 0.0645801, 0.0867941, 0.130793, 0.218551", \
+  "0.0398393, 0.0529642, 0.0714518, 0.0929333, 0.122674, 0.167313, 0.255047", \
+  "0.0525217, 0.0716945, 0.0992794, 0.131958, 0.177384, 0.238712, 0.32836", \
+  "0.068141, 0.0952246, 0.135169, 0.183634, 0.252486, 0.346082, 0.470708" \
 );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.00573498, 0.0101737, 0.0190794, 0.0339132, 0.0635914, 0.122948, 0.24167", \
-  "0.00728347, 0.0107183, 0.0191016, 0.0339203, 0.063594, 0.122955, 0.241668", \
-  "0.0120872, 0.0150367, 0.0212098, 0.03426, 0.0636257, 0.122969, 0.241681", \
-  "0.0199852, 0.0242797, 0.0307635, 0.0400289, 0.0650491, 0.123006, 0.241689", \
-  "0.0325272, 0.0391861, 0.0491318, 0.0601939, 0.0788256, 0.127045, 0.241811", \
-  "0.0507082, 0.0620903, 0.0774844, 0.0944634, 0.118219, 0.155275, 0.250404", \
-  "0.0792577, 0.0952024, 0.119392, 0.146227, 0.183309, 0.232848, 0.307272" \
+  "0.0057443, 0.0101715, 0.0190745, 0.0339199, 0.0636033, 0.122977, 0.24172", \
+  "0.00724279, 0.010656, 0.0190757, 0.0339191, 0.0636, 0.122967, 0.241701", \
+  "0.0118389, 0.014892, 0.021074, 0.0341937, 0.0636051, 0.122976, 0.241716", \
+  "0.0191406, 0.02378, 0.0302972, 0.0399129, 0.064907, 0.122975, 0.241716", \
+  "0.0306298, 0.0378194, 0.0476741, 0.0591637, 0.0779521, 0.126526, 0.24172", \
+  "0.0486481, 0.0598827, 0.0752522, 0.092688, 0.11686, 0.15421, 0.249852", \
+  "0.0777499, 0.0946361, 0.1182, 0.145506, 0.182493, 0.232212, 0.306847" \
 );
         }
       }
@@ -555,35 +555,35 @@ library (epb_cells_typ_1p20V_25C) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "0.0515291, 0.0533972, 0.0551239, 0.0562135, 0.0569407, 0.0573631, 0.0575983", \
-  "0.0502713, 0.0517115, 0.0535039, 0.0549655, 0.0561211, 0.0568651, 0.0572863", \
-  "0.0501892, 0.050642, 0.0519822, 0.0534594, 0.0549655, 0.0561283, 0.0568663", \
-  "0.0508793, 0.0514282, 0.0512466, 0.0521094, 0.0535002, 0.0549414, 0.0560503", \
-  "0.054396, 0.0538152, 0.0535649, 0.0526565, 0.0526145, 0.0537126, 0.0549342", \
-  "0.0622835, 0.0613573, 0.0583, 0.057136, 0.055762, 0.0543436, 0.054634", \
-  "0.0821047, 0.0783037, 0.0738589, 0.0695905, 0.0652033, 0.0612133, 0.0582217" \
+  "0.0515417, 0.0533539, 0.0550099, 0.0560179, 0.0565687, 0.0566671, 0.0566983", \
+  "0.0503911, 0.051769, 0.0534859, 0.0548635, 0.0558391, 0.0562507, 0.0564703", \
+  "0.0500877, 0.0507653, 0.051987, 0.0533718, 0.0546979, 0.0555343, 0.0560743", \
+  "0.0510222, 0.0510156, 0.051381, 0.0521718, 0.0533586, 0.0544686, 0.0553903", \
+  "0.0543798, 0.053522, 0.0528737, 0.0526109, 0.0527957, 0.0534966, 0.0545382", \
+  "0.0628615, 0.0608065, 0.0586132, 0.0568276, 0.0552832, 0.0542068, 0.05431", \
+  "0.0821793, 0.0783781, 0.0737917, 0.0694609, 0.0649537, 0.0607381, 0.0575737" \
 );
         }
         fall_power (energy_7x7) {
           index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
           index_2 ("0.008, 0.032, 0.08, 0.16, 0.32, 0.64, 1.28");
           values ( \
-  "-0.0101444, -0.0082397, -0.00673932, -0.00590243, -0.00538105, -0.0050884, -0.00493426", \
-  "-0.0116221, -0.00989623, -0.00808147, -0.0068212, -0.00593065, -0.00539523, -0.00510031", \
-  "-0.0121993, -0.0112581, -0.00963635, -0.00811937, -0.00680697, -0.00590959, -0.00538012", \
-  "-0.0115528, -0.0113543, -0.0105814, -0.0094096, -0.00794942, -0.00669282, -0.00584186", \
-  "-0.00862726, -0.0089756, -0.00958339, -0.00936408, -0.00865439, -0.00748045, -0.00642245", \
-  "-0.000319241, -0.00195058, -0.00424879, -0.00575416, -0.00685284, -0.00702816, -0.00652271", \
-  "0.0189693, 0.0151825, 0.0105071, 0.00615912, 0.00185958, -0.00161539, -0.00371589" \
+  "-0.0102213, -0.008326, -0.00682678, -0.00598975, -0.00546838, -0.00517639, -0.00502166", \
+  "-0.0116667, -0.00997015, -0.0081558, -0.00689518, -0.00600513, -0.00547002, -0.00517591", \
+  "-0.0123739, -0.0113177, -0.00970493, -0.0081904, -0.00687885, -0.00598171, -0.00545213", \
+  "-0.0117224, -0.011487, -0.0106859, -0.00948484, -0.00802595, -0.00676776, -0.00591569", \
+  "-0.00857611, -0.00928843, -0.0096983, -0.00954167, -0.00874525, -0.00756984, -0.00650394", \
+  "-0.000243147, -0.00226372, -0.00436186, -0.0059354, -0.00696308, -0.00710441, -0.0065926", \
+  "0.0189875, 0.0151433, 0.010455, 0.00612729, 0.00183566, -0.00163825, -0.00373219" \
 );
         }
       }
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0448803;
-      rise_capacitance : 0.0448074;
-      fall_capacitance : 0.0449532;
+      capacitance : 0.0449509;
+      rise_capacitance : 0.0449523;
+      fall_capacitance : 0.0449495;
       max_transition : 0.64;
     }
   }

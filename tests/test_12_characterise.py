@@ -149,3 +149,11 @@ def test_deck_measures_every_load_and_leaks_once():
     assert deck.count("dc va0") == 1
     _, names = characterise.tran_deck("epb_inv_1", "/x/n.spice", TYP, [], 0.04, LOADS)
     assert "leak_low" not in names
+
+
+@pytest.mark.parametrize("slew", characterise.SLEWS_NS)
+def test_leaf_deck_steps_by_error_control_under_one_cap(slew):
+    deck, _ = characterise.tran_deck("epb_inv_1", "/x/n.spice", TYP, [], slew, LOADS)
+    assert characterise.ERROR_CONTROL in deck.splitlines()
+    (tran,) = [line for line in deck.splitlines() if line.startswith("tran ")]
+    assert tran.split()[-1] == "20p"

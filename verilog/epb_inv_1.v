@@ -9,7 +9,7 @@ module epb_inv_1 (Y, A);
 
   // cell_rise and cell_fall of typ_1p20V_25C at 0.04 ns input slew and 0.01 pF
   specify
-    (A => Y) = (0.0566871, 0.0476734);
+    (A => Y) = (0.0566872, 0.0476642);
   endspecify
 endmodule
 `endcelldefine

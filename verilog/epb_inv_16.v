@@ -9,7 +9,7 @@ module epb_inv_16 (Y, A);
 
   // cell_rise and cell_fall of typ_1p20V_25C at 0.04 ns input slew and 0.16 pF
   specify
-    (A => Y) = (0.0551694, 0.0465435);
+    (A => Y) = (0.0551815, 0.0465434);
   endspecify
 endmodule
 `endcelldefine

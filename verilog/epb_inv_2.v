@@ -9,7 +9,7 @@ module epb_inv_2 (Y, A);
 
   // cell_rise and cell_fall of typ_1p20V_25C at 0.04 ns input slew and 0.02 pF
   specify
-    (A => Y) = (0.055266, 0.0466193);
+    (A => Y) = (0.0552794, 0.0466059);
   endspecify
 endmodule
 `endcelldefine

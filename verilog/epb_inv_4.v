@@ -9,7 +9,7 @@ module epb_inv_4 (Y, A);
 
   // cell_rise and cell_fall of typ_1p20V_25C at 0.04 ns input slew and 0.04 pF
   specify
-    (A => Y) = (0.0552108, 0.046576);
+    (A => Y) = (0.0552221, 0.0465687);
   endspecify
 endmodule
 `endcelldefine

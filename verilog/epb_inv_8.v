@@ -9,7 +9,7 @@ module epb_inv_8 (Y, A);
 
   // cell_rise and cell_fall of typ_1p20V_25C at 0.04 ns input slew and 0.08 pF
   specify
-    (A => Y) = (0.0551832, 0.0465544);
+    (A => Y) = (0.0551953, 0.0465516);
   endspecify
 endmodule
 `endcelldefine

@@ -97,9 +97,11 @@ The supply energy of a single edge can be negative: when A rises, the PMOS gate-
 
 The Verilog models take their specify delays from the typical Liberty tables at 40 ps input slew and 10 fF per unit of drive.
 
+The leaf decks take their time steps from ngspice's truncation error control, with gear integration and trtol=0.15 as signoff runs them, and a 20 ps cap (ERROR_CONTROL and LEAF_MAX_STEP_PS in epb/characterise.py). ngspice then takes short steps wherever an output moves, at every input slew and load, and long ones over the settled stretches. We ran the same decks at a uniform 0.5 ps step on the netlists that `signoff extract` wrote at commit 0bb4aeb, whose cells are the ones characterised here. Every delay and slew of the five inverters at the three corners (2940 points) in the committed Liberty lies within 1.1 % and 0.8 ps of those runs. tests/test_36_leaf_steps.py holds three points of the transition tables to the 0.5 ps step within the specification's 5 % or 2 ps.
+
 ### Transmitter decks
 
-Each of the seven load copies of epb_cmos2cml_1 has a bias cell of its own, so a transmitter deck holds fourteen cells and is by far the slowest to run. Its delay and slew thresholds are shares of each output's own settled swing, read just before each input edge. The pair switches in some 20 ps even on a slow input ramp, so the edges need short time steps, while the settled stretches between them do not. We therefore cap the step at 20 ps and add a guide source, a PWL source at 0 V, whose corners lie two fine steps apart from the start of each input ramp to 0.7 ns after its end. ngspice lands on every corner and restarts its step at a tenth of the spacing, so over an edge no step is much longer than the fine step (the inverters' ramp-based step, but at most 4 ps) and most are well under it. The run ends 0.7 ns after the second ramp.
+Each of the seven load copies of epb_cmos2cml_1 has a bias cell of its own, so a transmitter deck holds fourteen cells and is by far the slowest to run. Its delay and slew thresholds are shares of each output's own settled swing, read just before each input edge. The pair switches in some 20 ps even on a slow input ramp, so the edges need short time steps, while the settled stretches between them do not. We therefore cap the step at 20 ps and add a guide source, a PWL source at 0 V, whose corners lie two fine steps apart from the start of each input ramp to 0.7 ns after its end. ngspice lands on every corner and restarts its step at a tenth of the spacing, so over an edge no step is much longer than the fine step (a twentieth of the input ramp, within 1 ps and 4 ps) and most are well under it. The run ends 0.7 ns after the second ramp.
 
 | item | value |
 |---|---|
@@ -219,7 +221,7 @@ CI must end within 60 minutes on 2 cores. The plan gives each step a budget, and
 | `signoff run signoff/epb_cells.toml` (faults 103 s, arcs 98 s) | 202 s | 8 min |
 | `signoff run signoff/epb_bridge.toml`: drawn checks 49 s, spec 1715 s, faults 358 s | 2072 s | 30 min |
 
-The make step is 100 s over its budget without the effort fits. Characterisation runs 153 decks worth 655 core-seconds, of which the transmitter's 24 decks take 262 s (each copy has a bias cell of its own and a 1 ps step over the fastest input edge), the receiver's 21 decks 201 s and epb_inv_16's 21 decks 96 s. Since then `make` runs the effort fits and the routed block side by side after characterisation, because the flow keeps to one thread, and the two took 194 s together against 237 s one after the other (a clean `make` of this Makefile on commit b60d70b, on two cores that other jobs shared). Fine steps over the edges only, as on the CML decks, made the leaf decks 23 % cheaper (147 core-seconds against 191), but moved some Liberty values by up to 2.5 ps (8 %), more than the rebuilt check allows, so they were not kept.
+The make step is 100 s over its budget without the effort fits. Characterisation runs 153 decks worth 655 core-seconds, of which the transmitter's 24 decks take 262 s (each copy has a bias cell of its own and a 1 ps step over the fastest input edge), the receiver's 21 decks 201 s and epb_inv_16's 21 decks 96 s. Since then `make` runs the effort fits and the routed block side by side after characterisation, because the flow keeps to one thread, and the two took 194 s together against 237 s one after the other (a clean `make` of this Makefile on commit b60d70b, on two cores that other jobs shared). The leaf decks now step by error control (Characterisation). The five inverters' decks at the three corners took 108 core-seconds in that form, against 220 with the step capped at a twentieth of the input ramp, in runs on the extracted netlists of commit 0bb4aeb, each form run two decks at a time on two cores while the other cores ran the same kind of load.
 
 The spec check of epb_bridge is the largest item. Seconds per run are the time from the deck to its last file in build/signoff/epb_bridge/spec, one ngspice thread each, and two runs go at once.
 
@@ -238,7 +240,7 @@ The clean-clone CI run of commit f868509, with the effort fits and the routed bl
 
 Each effort deck spends about 34 s reading its netlist, 55 s expanding the subcircuits of 6300 instances and 29 s on its operating point before 149 s of transient (ngspice's own figures on a copy of the typical deck). A .nodeset for every chain node made the operating point slower, so it was not kept. The bridge's faults take 358 s, most of it the rx_errors run of the crossed-input fault, which runs the rx bench at 24 points on one core.
 
-The benches still to come were costed at about 3,470 core-seconds on schematic decks at a 20 ps cap (DR35: the lane at six corners 156, the rate list 505, the x4 and x8 macros 1,872, the lane Monte Carlo 780 and the crossed-input fault's lane run 156). On extracted netlists the runs so far took 1.2 to 1.4 times their schematic time (doc/receiver_bench.md, Time step), so these benches would add about 35 to 40 minutes on 2 cores to an epb_bridge step that already takes about 29 minutes with the 10 ps cap. That does not fit, so before they are added the cost per run must fall: the macro bench needs a settled operating point and one PRBS7 pass, and the effort deck and the characterisation decks are the next places to cut (their parse and expansion time, and fine steps only over the edges).
+The benches still to come were costed at about 3,470 core-seconds on schematic decks at a 20 ps cap (DR35: the lane at six corners 156, the rate list 505, the x4 and x8 macros 1,872, the lane Monte Carlo 780 and the crossed-input fault's lane run 156). On extracted netlists the runs so far took 1.2 to 1.4 times their schematic time (doc/receiver_bench.md, Time step), so these benches would add about 35 to 40 minutes on 2 cores to an epb_bridge step that already takes about 29 minutes with the 10 ps cap. That does not fit, so before they are added the cost per run must fall: the macro bench needs a settled operating point and one PRBS7 pass, and the effort deck's parse and expansion time and the transmitter's characterisation decks are the next places to cut.
 
 ## Parts not built yet
 
