@@ -51,8 +51,11 @@ $(VENV)/bin/pytest: tests/requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r tests/requirements.txt
 
+# the test files run in TEST_JOBS processes, each file whole in one of them
+TEST_JOBS ?= 2
+
 test: $(VENV)/bin/pytest
-	$(VENV)/bin/python -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q -n $(TEST_JOBS) --dist loadfile tests
 	$(MAKE) -C flow/loopback sim sim_final
 
 # both configurations run, and either one failing fails the target

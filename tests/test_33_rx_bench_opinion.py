@@ -1,5 +1,6 @@
 """Second opinions on the receiver's figures, on the schematic netlists."""
 
+import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 
@@ -177,7 +178,7 @@ def test_offset_against_a_pelgrom_sum(corners, tmp_path):
     hand, terms = pelgrom_offset_mv(here, tmp_path / "op")
 
     seeds = range(1, 31)
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0)) or 1) as pool:
         runs = [pool.submit(rxbench.run_offset, point(corners, "typ_1p20V_25C", seed=seed), tmp_path / f"s{seed}")
                 for seed in seeds]
         offsets = [run.result()["input_offset_mv"] for run in runs]

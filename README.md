@@ -34,7 +34,7 @@ On a fresh machine with the tools below, two commands:
 | netgen, klayout, ngspice | run by signoff and by our characteriser |
 | OpenROAD flow scripts in $FLOW_HOME (default /opt/orfs/flow), yosys, openroad | the routed loopback block |
 | iverilog | the loopback block's testbench |
-| python3 (3.11 or later) with venv | the generators; the tests and the effort report run in build/venv with pytest, liberty-parser and matplotlib from PyPI |
+| python3 (3.11 or later) with venv | the generators; the tests and the effort report run in build/venv with pytest, pytest-xdist, liberty-parser and matplotlib from PyPI |
 | IHP SG13G2 under $PDK_ROOT (default /opt/pdk) | the kit |
 
 `signoff` is a tool the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is the state until the whole first release exists. CI (.ci/run) installs the packages it uses, runs `make check` and fails when the sign-off fails.
