@@ -224,7 +224,7 @@ class Choice:
                 "g_stage1": round(self.g_stage1, 3), "p_stage1": round(self.p_stage1, 2),
                 "stage1_units": round(self.stage1_units, 3), "unit_ff": round(self.unit_ff, 3),
                 "H": round(self.electrical, 2), "rho": round(self.rho, 3),
-                "ideal_stages": round(self.ideal_stages, 2), "stages": self.stages,
+                "ideal_stages": round(self.ideal_stages, 3), "stages": self.stages,
                 "stage_effort": round(self.stage_effort, 3), "chain": list(self.chain)}
 
 

@@ -84,13 +84,22 @@ def fit_table(fits, corner):
     return lines
 
 
+def alone_note(choices):
+    """A sentence for the corners whose fit would choose no leaves, or nothing."""
+    alone = [corner for corner in FIT_CORNERS if not choices[corner]["chain"]]
+    if not alone:
+        return ""
+    return (f" At {' and '.join(alone)} the nearest stage count is 1, so stage 1 would drive the load "
+            "alone (none).")
+
+
 def choice_table(choices):
     lines = ["| corner | tau (ps) | p_inv | rho | g of stage 1 | H | log F / log rho | stages | "
              "stage effort | chain |", "|---|---|---|---|---|---|---|---|---|---|"]
     for corner in FIT_CORNERS:
         c = choices[corner]
         lines.append(f"| {corner} | {c['tau_ps']:.2f} | {c['p_inv']:.3f} | {c['rho']:.2f} | {c['g_stage1']:.3f} | "
-                     f"{c['H']:.1f} | {c['ideal_stages']:.2f} | {c['stages']} | {c['stage_effort']:.2f} | "
+                     f"{c['H']:.1f} | {c['ideal_stages']:.3f} | {c['stages']} | {c['stage_effort']:.2f} | "
                      f"{effort.label(c['chain'])} |")
     return lines
 
@@ -179,7 +188,7 @@ def report(fits, choices, chain, posts, delays, check, made):
         f"The chain is chosen at {effort.CHOICE_CORNER}: leaves of {effort.label(chain)} unit leaves, built as "
         + ", then ".join(" + ".join(stage) for stage in effort.chain_cells(chain))
         + f". It is written to epb/rx_chain.json, which the rx bench reads and the lane will read. "
-        "The slow and fast fits would choose the chains in the last column.",
+        "The slow and fast fits would choose the chains in the last column." + alone_note(choices),
         "",
         "## Brute-force sweep",
         "",

@@ -81,3 +81,11 @@ def test_report_and_plot(tmp_path):
     assert "| slow_1p08V_m40C_res_wcs swing=0.15 | 841.9 |" in text
     effort_report.plot(fits, tmp_path / "fits.png")
     assert (tmp_path / "fits.png").read_bytes()[:4] == b"\x89PNG"
+
+
+def test_a_corner_whose_fit_chooses_no_leaves_is_named():
+    choices = {corner: {"chain": [8, 20]} for corner in effort_report.FIT_CORNERS}
+    assert effort_report.alone_note(choices) == ""
+    choices["fast_1p32V_m40C"]["chain"] = []
+    assert effort_report.alone_note(choices) == (
+        " At fast_1p32V_m40C the nearest stage count is 1, so stage 1 would drive the load alone (none).")

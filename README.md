@@ -8,7 +8,7 @@ The leaf cells are ordinary row cells on the kit's CoreSite. They abut the kit's
 |---|---|---|---|
 | epb_inv_1, _2, _4, _8, _16 | Y = !A | 3, 4, 6, 10, 19 | drawn, checked and characterised |
 | epb_tap_1 | end cap | 2 | drawn and checked |
-| epb_cmos2cml_1 | CMOS to CML, YP = A, YN = !A, rppd loads | 68 | drawn and checked, tx bench rows pass at twelve corners (doc/circuits.md) |
+| epb_cmos2cml_1 | CMOS to CML, YP = A, YN = !A, rppd loads | 68 | drawn and checked, tx bench rows pass at twelve corners with A driven through epb_inv_2 from a 30 ps edge, as on the tx bench; with the kit's sg13g2_buf_1 on A, tx_dcd fails its 1 % at the typical corner (doc/circuits.md, How the figures are read) |
 | epb_bias_1 | VBN for the lane's tails, rppd replica | 242 | drawn and checked, bias bench in epb_cells and the corner study |
 | epb_cml2cmos_1 | CML to CMOS, Y = AP | 190 | drawn, checked and characterised |
 | receiver chain | leaves of 8 and 16 + 4 unit inverters into 150 fF, chosen by logical effort (doc/effort.md) | | fitted, chosen and swept at three corners |

@@ -8,7 +8,7 @@ Both cells are described once in epb/cml.py (class Sizes), and the schematic net
 
 | part | devices (W by L per finger) | role |
 |---|---|---|
-| split inverter | 2 NMOS fingers of 0.74 um, 2 PMOS fingers of 0.55 um, L = 0.13 um | N1 = !A |
+| split inverter | 2 NMOS fingers of 0.74 um, 2 PMOS fingers of 0.47 um, L = 0.13 um | N1 = !A |
 | transmission gate | 2 NMOS fingers of 0.5 um (gate at VDD), 2 PMOS fingers of 0.75 um (gate at VSS) | N2 = A, delayed as the inverter is |
 | drive inverters | two equal inverters of one NMOS finger of 0.75 um and one PMOS finger of 1.0 um | AT = A from N1, AB = !A from N2 |
 | pair | one finger of 1 um by 0.13 um a side | AB on the YP side, AT on the YN side |
@@ -145,7 +145,7 @@ The clean-clone CI run of commit 482e504 (`.ci/run` on cores 0 and 1, with an em
 | tx_tail (uA), both states | 122.8 | 185.2 (ff, -40 C, bcs) | 30 to 200 |
 | tx_delay (ps) | 99.5 | 176.9 (ss, -40 C, wcs) | 0 to 250 |
 | tx_vbn (V) | 0.436 | 0.576 (ss, 125 C, bcs) | 0.35 to 0.65 |
-| tx_dcd (%) | -0.70 (ss, -40 C) | +0.70 (sf, 25 C, wcs) | -1 to 1 |
+| tx_dcd (%), A through epb_inv_2 (How the figures are read) | -0.70 (ss, -40 C) | +0.70 (sf, 25 C, wcs) | -1 to 1 |
 | mc_tx_swing (mV) | 275.5 | 401.1 | 200 to 500, every sample |
 | mc_tx_swing_settled (mV) | 285.9 | 409.6 | 200 to 500, every sample |
 | mc_tx_sentinel (mV, sigma) | 14.93 | | at least 0.5 |
@@ -205,8 +205,10 @@ On the drawn cells the duty-cycle error stays within -0.79 % and +0.70 %, the sl
 | swing_mv | per wire, the lowest high level less the highest low level, over 1010 and one PRBS7 pass, the worse wire |
 | swing_settled_mv | per wire, the level at the end of 20 ones less the level at the end of 20 zeros, the worse wire |
 | tx_delay_ps | A at 50 % to the YP and YN crossing, the slowest single edge over 1010, the runs of 20 and the PRBS7 pass (edges after a run start from the full swing and are the slowest) |
-| tx_dcd_pct | time with YP above YN over whole periods of 1010, over the period, less 50 % |
+| tx_dcd_pct | time with YP above YN over whole periods of 1010, over the period, less 50 %, with A driven through epb_inv_2 from a 30 ps edge (below) |
 | tail_ua | the transmitter's own supply current at the end of each run of 20 equal bits, printed once for each state so that the row judges both |
+
+tx_dcd holds with A driven as on the tx bench, through epb_inv_2 from a 30 ps edge. That inverter rises more slowly than it falls, so A arrives with a duty-cycle error of its own, -0.54 % at typ_1p20V_25C and -0.72 % at slow_1p08V_125C (read at VDD/2 over the six whole periods of 1010), and it offsets part of the transmitter's own error, which is positive. With the kit's sg13g2_buf_1 on A, whose error is +0.03 % at typ_1p20V_25C, tx_dcd reads +1.17 % at typ_1p20V_25C, +1.28 % at typ_1p20V_25C with the worst-case resistor and at slow_1p08V_125C, and +1.47 % at sf_1p20V_25C with the worst-case resistor, so it fails its 1 % there. A block that drives TX_A from a kit buffer therefore misses tx_dcd at these four points. These come from runs of the tx bench on the netlists that `signoff extract` wrote from the cells of commit 946b8a0, once as committed and once with the kit's schematic sg13g2_buf_1 in place of epb_inv_2 and the data's sense turned over (tx_dcd with epb_inv_2 reads +0.16 %, +0.25 %, -0.31 % and +0.70 % at the same four points).
 
 A bit ends at the outputs where the wires turn toward the next bit. The bench finds that turnaround as the extreme of YP - YN before each crossing of 1010 and samples every bit at its boundary plus the earliest turnaround, so a sample never catches a wire already on its way to the next bit. A settled level is flat up to the boundary that ends its run and can leave it sooner than a 1010 bit turns, so the settled swing is read at the boundary itself. The figures are computed by epb/measure.py from the waveform that the deck writes, both in our study and as signoff's post step.
 

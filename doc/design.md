@@ -14,10 +14,11 @@ This document describes what is built. The parts not built yet are listed at the
 | epb_inv_8 | Y = !A | 8 fingers each | 10 | 18.144 | sg13g2_inv_8, 10 sites |
 | epb_inv_16 | Y = !A | 16 fingers each | 19 | 34.474 | sg13g2_inv_16, 19 sites |
 | epb_tap_1 | none | ties only | 2 | 3.629 | end cap |
-| epb_cmos2cml_1 | YP = A, YN = !A (CML) | split, drive inverters, NMOS pair, 12 tail fingers, two rhigh loads | 56 | 101.606 | none |
-| epb_bias_1 | VBN | divider, replica, amplifier, VBN diode, compensation | 187 | 339.293 | none |
+| epb_cmos2cml_1 | YP = A, YN = !A (CML) | split, drive inverters, NMOS pair, 15 tail fingers, two rppd loads | 68 | 123.38 | none |
+| epb_bias_1 | VBN | rhigh divider, replica of 5 rppd units and 3 tail fingers, amplifier, VBN diode, compensation | 242 | 439.08 | none |
+| epb_cml2cmos_1 | Y = AP (CML in) | NMOS pair, tail on VBL, rhigh feeds, folded PMOS cascodes, mirrors, restoring and output inverters | 190 | 344.74 | none |
 
-A finger is an sg13_lv_nmos of 0.74 um and an sg13_lv_pmos of 1.035 um, both at L = 0.13 um. The ratio beta = 1.40 comes from the P:N ratio sweep on extracted layouts (report "P:N ratio of the unit inverter", written by `python3 -m epb.beta`). On the FO4 bench described below it gives the least worst-corner difference between rise and fall (0.4 ps), while the least mean FO4 delay lies near beta = 1.6 and is 1.7 % to 1.9 % faster, depending on the corner. We chose balanced edges over that delay because the receiver chain is judged on duty cycle. An earlier sweep chose 1.60 on a bench whose input edge came from a copy at fanout 1. That edge was too fast, and it turned the sign of rise minus fall at beta = 1.6. The areas are those that `signoff run signoff/epb_cells.toml` reports as CELL.area_um2, and they equal the kit's at every drive.
+A finger is an sg13_lv_nmos of 0.74 um and an sg13_lv_pmos of 1.035 um, both at L = 0.13 um. The ratio beta = 1.40 comes from the P:N ratio sweep on extracted layouts (report "P:N ratio of the unit inverter", written by `python3 -m epb.beta`). On the FO4 bench described below it gives the least worst-corner difference between rise and fall (0.4 ps), while the least mean FO4 delay lies near beta = 1.6 and is 1.7 % to 1.9 % faster, depending on the corner. We chose balanced edges over that delay because the receiver chain is judged on duty cycle. An earlier sweep chose 1.60 on a bench whose input edge came from a copy at fanout 1. That edge was too fast, and it turned the sign of rise minus fall at beta = 1.6. The areas are those that `signoff run signoff/epb_cells.toml` reports as CELL.area_um2 (on commit 946b8a0), and the inverters' equal the kit's at every drive.
 
 Ports follow the kit's order, outputs first, then inputs, then VDD and VSS.
 
@@ -238,6 +239,8 @@ The clean-clone CI run of commit b60d70b, the first with the 10 ps cap, passed i
 
 The clean-clone CI run of commit f868509, with the effort fits and the routed block side by side and nothing else on the machine, passed in 2918 s: `make` 528 s (characterisation 332 s, effort fits and routed block together 184 s), tests 249 s, epb_cells 224 s and epb_bridge 1917 s (spec 1536 s, faults 380 s). Its runs were about 10 % slower than those of b60d70b (rx 17.6 s against 15.5 s a run), so epb_bridge is at its 30-minute budget in one run and 117 s over it in the other, and `make` is still 168 s over its 6 minutes.
 
+The clean-clone CI run of commit 946b8a0, the first with the leaf decks on error control, passed in 3099 s while our other simulations ran on the machine's remaining cores: `make` 572 s (characterisation 333 s), tests 284 s (venv 25 s, pytest 253 s with one file after another), epb_cells 252 s and epb_bridge 1990 s (spec 1592 s, faults 385 s). Characterisation took no less wall time than before although the leaf decks take half their core-seconds, because the transmitter's decks end the pool. The tests now run in two processes, each test file whole in one of them (TEST_JOBS in the Makefile), which took pytest from 245 s to 151 s on two cores of the same machine during that run.
+
 Each effort deck spends about 34 s reading its netlist, 55 s expanding the subcircuits of 6300 instances and 29 s on its operating point before 149 s of transient (ngspice's own figures on a copy of the typical deck). A .nodeset for every chain node made the operating point slower, so it was not kept. The bridge's faults take 358 s, most of it the rx_errors run of the crossed-input fault, which runs the rx bench at 24 points on one core.
 
 The benches still to come were costed at about 3,470 core-seconds on schematic decks at a 20 ps cap (DR35: the lane at six corners 156, the rate list 505, the x4 and x8 macros 1,872, the lane Monte Carlo 780 and the crossed-input fault's lane run 156). On extracted netlists the runs so far took 1.2 to 1.4 times their schematic time (doc/receiver_bench.md, Time step), so these benches would add about 35 to 40 minutes on 2 cores to an epb_bridge step that already takes about 29 minutes with the 10 ps cap. That does not fit, so before they are added the cost per run must fall: the macro bench needs a settled operating point and one PRBS7 pass, and the effort deck's parse and expansion time and the transmitter's characterisation decks are the next places to cut.
@@ -245,6 +248,15 @@ The benches still to come were costed at about 3,470 core-seconds on schematic d
 ## Parts not built yet
 
 These parts are planned, and each has a row in `signoff/pending` until its bench passes. The sizes in the plan come from schematic studies and are a starting point. The rules below come from the design review table (cases C1 to C4 and rows DR15 to DR19) and from the transmitter's study, and every figure they name is a limit or a run of ours.
+
+The built receiver already misses four of the lane's rows by its own figures on the extracted cell, from the clean-clone CI run of commit 482e504 (doc/circuits.md, Extracted cell and Mismatch), so the lane will not meet them with this receiver:
+
+| row | limit | the receiver alone |
+|---|---|---|
+| lane_delay | at most 600 ps | rx_delay reads 724 ps at ss, -40 C with the worst-case resistor at 150 mV |
+| lane_dcd | within 3 % | the rx bench reads down to -3.73 % |
+| mc_dcd | 3 sigma within 5 % | rx_mc_dcd reaches 11.4 % at ss, -40 C with the worst-case resistor |
+| mc_delay_spread | sigma at most 10 ps | at ss, -40 C with the worst-case resistor rx_delay has a mean of 740 ps and reaches 856 ps over 29 samples, so its sigma is at least 21 ps |
 
 ### Receiver
 
@@ -269,7 +281,7 @@ The kit's model gives R = 2 x 35 Ohm um / w + rsh l / (w + 0.012 um) at 27 C, wi
 
 ### Mismatch at the minimum swing
 
-Monte Carlo also runs the rx bench at 150 mV input, with 30 fixed seeds, at the typical corner and at ss, 1.08 V and -40 C. Every sample must have zero PRBS7 errors, and dcd_pct is held to the limits of mc_dcd. In the lane's Monte Carlo, every sample must also count zero errors, not only meet the duty-cycle and delay rows (case C2).
+Monte Carlo also runs the rx bench at 150 mV input, with 30 fixed seeds, at the typical corner and at ss, 1.08 V and -40 C. Every sample must have zero PRBS7 errors, and dcd_pct is held to the limits of mc_dcd, which the built receiver already misses (above). In the lane's Monte Carlo, every sample must also count zero errors, not only meet the duty-cycle and delay rows (case C2).
 
 ### Receiver beside a busy transmitter
 
