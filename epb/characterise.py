@@ -66,7 +66,8 @@ def max_step_ps(slew_ns):
 
 # Truncation error sets the step of the leaf and receiver decks: with signoff's own trtol of
 # 0.15 and gear integration, ngspice takes short steps wherever an output moves, at any input
-# slew and load, and long ones in between, up to the cap.
+# slew and load, and long ones in between, up to the cap. On the schematic receiver this
+# matched a 1 ps step cap within 0.1 ps at a tenth of its run time.
 ERROR_CONTROL = ".option method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 LEAF_MAX_STEP_PS = 20.0
 
@@ -483,9 +484,6 @@ def reduce_cml_arcs(cell, corner, slews, loads, outputs, results):
 # signoff/epb_cells.toml, which must therefore read ["0.7 * vdd", "vdd"] for AP and AN.
 RX_SWING = 0.3
 RX_SETTLE_NS = 2.0
-# On the schematic receiver, error control matched a 1 ps step cap within 0.1 ps at a tenth
-# of its run time.
-RX_OPTIONS = ERROR_CONTROL
 RX_MAX_STEP_PS = 50.0
 RX_LEVEL_TOLERANCE = 0.001      # V between a wire's level in the deck and the one stated
 RX_VBN_DRIFT = 0.001            # V that the shared VBN may move over a deck
@@ -561,7 +559,7 @@ def rx_arc_deck(cell, bias_cell, netlists, corner, models, slew, loads, pair, ou
             rx_instance(cell, "_pin", nodes),
             f"cl_pin y_pin 0 {bias_load}p",
         ]
-    lines += [".nodeset v(vbn)=0.5", ".option noopiter", RX_OPTIONS]
+    lines += [".nodeset v(vbn)=0.5", ".option noopiter", ERROR_CONTROL]
 
     mid, lower, upper = DELAY_THRESHOLD * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
     rise_at, fall_at = (up, down) if follows else (down, up)

@@ -191,7 +191,7 @@ def test_deck_shares_one_bias_cell_and_places_ports_by_name(receiver):
     assert deck.count(" epb_bias_1\n") == 1
     assert "x1 y1 p1 n1 vbn vdd1 0 0 epb_cml2cmos_1" in deck
     assert "vb_pin" not in deck
-    assert characterise.RX_OPTIONS in deck
+    assert characterise.ERROR_CONTROL in deck
     assert len(names) == len(LOADS) * len(characterise.RX_QUANTITIES) + len(characterise.RX_DECK)
 
 

@@ -7,7 +7,6 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from epb import characterise, corners, ngspice
-from epb.kit import kit_root
 
 REFERENCE_STEP_PS = 0.5
 BAND, FLOOR_PS = 0.05, 2.0

@@ -256,7 +256,7 @@ The built receiver already misses four of the lane's rows by its own figures on 
 | lane_delay | at most 600 ps | rx_delay reads 724 ps at ss, -40 C with the worst-case resistor at 150 mV |
 | lane_dcd | within 3 % | the rx bench reads down to -3.73 % |
 | mc_dcd | 3 sigma within 5 % | rx_mc_dcd reaches 11.4 % at ss, -40 C with the worst-case resistor |
-| mc_delay_spread | sigma at most 10 ps | at ss, -40 C with the worst-case resistor rx_delay has a mean of 740 ps and reaches 856 ps over 29 samples, so its sigma is at least 21 ps |
+| mc_delay_spread | sigma at most 10 ps | at ss, -40 C with the worst-case resistor rx_delay has a mean of 740 ps and reaches 856 ps over 29 samples, so its sigma is at least 21 ps (35.1 ps in the same samples of the clean-clone CI run of bac6385) |
 
 ### Receiver
 
